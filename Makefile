@@ -1,0 +1,44 @@
+# divsar build and run targets
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+SEED ?= 7
+CONFIG := signoff/divsar.toml
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+
+.PHONY: all netlist typ corners mc test signoff clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem wants a ~/.xschem folder, and netlists started together need the memory undo
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x \
+	  --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+	  -o $(CURDIR)/build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/xschem/$*.log)"; exit 1; }
+
+typ: netlist
+	signoff sim $(CONFIG) levels --corner typ
+	signoff sim $(CONFIG) sine --corner typ
+
+corners: netlist
+	for corner in slow_cold slow_hot fast_cold; do signoff sim $(CONFIG) levels --corner $$corner || exit 1; done
+
+mc: netlist
+	DIVSAR_SEED=$(SEED) $(PYTHON) benches/mc.py
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
