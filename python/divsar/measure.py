@@ -4,6 +4,7 @@ import math
 import re
 
 import numpy as np
+from scipy import fft
 
 BITS = 8
 LSB_V = 6.25e-3
@@ -83,7 +84,7 @@ def coherent_spectrum(record, cycles, samples, harmonics=7):
     if math.gcd(int(cycles), int(samples)) != 1 or not 0 < cycles < samples / 2:
         raise MeasurementError(f"{cycles} cycles in {samples} samples is not a coherent record")
 
-    power = np.abs(np.fft.rfft(record - record.mean())) ** 2
+    power = np.abs(fft.rfft(record - record.mean())) ** 2
     power[0] = 0.0
     signal = power[cycles]
     noise = power.sum() - signal

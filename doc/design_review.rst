@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed twice by reading it against the specification, before any circuit existed. Each finding below names the case that fails, its severity, what was changed, and the run that shows the change works. Findings whose parts are not built yet are marked open and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A 6-bit trim of about +/-45 mV leaves a comparator 48 mV from the reference pinned, and with about 17 mV rms of bit-to-reference spread roughly half of the 5-sample model runs hold one such comparator.
+     - serious
+     - 7-bit sign-and-magnitude trim, counters saturating at +/-63, at least +/-70 mV at the least sensitive corner, coarse steps of 4 codes until the first reversal.
+     - ``trim`` bench at every corner (rows trim_range, trim_step, trim_monotonic); ``offsets`` bench, 30 samples. Model rows open.
+   * - 2
+     - mV per trim code follows I_D/g_m, which moves by about 1.5x between the cold and hot corners, so one range and one step cannot both hold at every corner.
+     - serious
+     - Range set at the least sensitive corner, step at the most sensitive one.
+     - ``trim`` bench at slow_cold and slow_hot, with the others.
+   * - 3
+     - The static budget of the 64 levels added up to 0.6 LSB, and the end levels would read 255 and 1 with nothing fitted.
+     - serious
+     - Budget of 0.4 LSB at codes 2 and 254, dummy within +/-0.1 Cu, 2 ohm VREF source, at least 200 pF of decoupling, reference loaded like a bit comparator.
+     - ``levels`` at every corner with every level's error printed; ``dac`` prints gain, termination and VREF dip (rows dac_termination, dac_vref_dip, vref_decoupling).
+   * - 4
+     - The reference's own offset (about 13 mV rms) becomes the converter's offset, so a full-scale sine clips and the end codes are lost.
+     - serious
+     - The reference has its own counter, zeroed after reset with the top plates shorted by the zero switch. The model's sine is at -1 dBFS.
+     - ``zeroing`` run at typ (rows zeroing_single_crossing, zeroing_reference_decides). Model printout of the converter offset open.
+   * - 5
+     - A power-of-two selection schedule locks onto a coherent test sine, and one comparator stays 4.5 mV off for 30,000 conversions.
+     - serious
+     - LFSR-scrambled schedule with the same shares, convergence judged by a band of +/-2 steps.
+     - Open: model convergence rows and the logic bench's schedule case.
+   * - 6
+     - A core of 1,000 to 1,500 PSP devices costs 26 to 40 CPU-minutes for 70 conversions, at or past the 30-minute limit of one run.
+     - serious
+     - Core kept near 1,000 devices, 64 levels run as four runs of 16 after two warm-ups.
+     - Time of one levels run and of the whole CI run, recorded in the README.
+   * - 7
+     - A 120 ohm switch and 50 ohm source into 6.4 pF leave 0.2 to 0.8 LSB of a full-scale step after 6.25 ns of track at the slow corners.
+     - moderate
+     - Switch at most 65 ohm at slow_cold over 0.2 to 1.0 V, its junction counted in the top-plate parasitic.
+     - ``switch`` bench at every corner (rows switch_ron, switch_settling).
+   * - 8
+     - 72 or more flip-flops clocked at 40 MHz cost 75 to 104 uW against 30 uW in the power table.
+     - moderate
+     - Only the selected counter is clocked, logic budget 60 uW from the routed netlist.
+     - Open: flow power at 40 MHz.
+   * - 9
+     - A gate at VIN + VDD sits 2.2 V above the grounded bulk, so no LV device staying within 1.45 V on every terminal pair is impossible.
+     - moderate
+     - Budget restated as Vgs, Vgd and Vds within +/-1.45 V at every instant, gate-discharge device cascoded.
+     - ``switch`` bench, largest terminal voltage with 1.05 V input at every corner (row switch_stress).
+   * - 10
+     - In a zeroing conversion comparator 7 still fires and steps the DAC by 0.4 V, and the few kilohms of the zero switch leave about 27 mV on the plates, which trims the reference about 4 LSB away from zero.
+     - serious
+     - While ZERO is high the MSB trigger is held low, so no bit comparator fires and the DAC stays in reset, and the reference is clocked from the convert phase through its own select gate.
+     - ``zeroing`` run at typ (row zeroing_bit_chain_idle).
+   * - 11
+     - Nothing checks the reference's inputs or the trim buses of the core, and an LFSR schedule fires the reference beside comparator 0 only once in 128 conversions.
+     - serious
+     - The levels runs rotate REFSEL through all eight bits and count every conversion where the reference did not decide or read otherwise than its bit.
+     - ``levels`` (row levels_reference_agrees). A short run with unequal offsets and their trim codes is open.
+   * - 12
+     - All 64 levels end in binary 10, so a dead or late LSB comparator reads 0 where 0 is expected and passes.
+     - serious
+     - DONE is read in every conversion, and each levels run adds one level at code 3, 97, 128 or 191, so both values of D0 and D1 are expected and their errors count.
+     - ``levels`` (rows levels_all_decided, levels_lsb_both_values, and the code error).
+   * - 13
+     - The reference trimmed after a cold reset is off by about 10 mV at 110 C, because mV per code grows with temperature, and every bit comparator follows it.
+     - serious
+     - Short zeroing bursts repeated at long intervals, bit trims kept.
+     - Open: logic and the model's temperature-step case.
+   * - 14
+     - A decision bench at trim code 0 passes while a comparator trimmed near code 63 carries about 70 % more capacitance on one integration node and decides late.
+     - moderate
+     - The decision bench runs codes -63, 0 and +63, each 1 mV above and below that code's threshold, and the slowest counts.
+     - ``decision`` at every corner (row decision_time).
+   * - 15
+     - With CAL_EN low at reset the 512 zeroing conversions do not move the reference's counter, which then holds its reset value.
+     - moderate
+     - Zeroing steps run whatever CAL_EN is, and CAL_EN gates the background steps only.
+     - Open: logic bench case with CAL_EN low at reset.

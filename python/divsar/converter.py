@@ -1,0 +1,171 @@
+"""Transient runs of the whole converter (divsar_core) in ngspice."""
+
+import dataclasses
+import os
+import pathlib
+import re
+import subprocess
+
+from divsar import measure
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+PERIOD_NS = 25.0
+TRACK_NS = 6.25
+EDGE_NS = 0.1
+READ_NS = 3.0
+KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+BIT_NAMES = [f"d{bit}" for bit in range(7, -1, -1)]
+FLAGS = ["dref", "done", "refdone"]
+
+
+@dataclasses.dataclass
+class Corner:
+    name: str
+    vdd: float
+    vref: float
+    vcm: float
+    header: pathlib.Path
+    netlist: pathlib.Path
+    folder: pathlib.Path
+
+    @classmethod
+    def from_signoff(cls):
+        environment = os.environ
+        try:
+            return cls(environment["SIGNOFF_CORNER"], float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_VREF"]),
+                       float(environment["SIGNOFF_VCM"]), pathlib.Path(environment["SIGNOFF_HEADER"]),
+                       pathlib.Path(environment["SIGNOFF_NETLIST"]), pathlib.Path(environment["SIGNOFF_DIR"]))
+        except KeyError as missing:
+            raise SystemExit(f"{missing} is not set: run this bench through signoff") from None
+
+
+@dataclasses.dataclass
+class Conversion:
+    """One conversion's inputs; trims are signed codes keyed by comparator name (7 ... 0, r)."""
+    differential: float = 0.0
+    refsel: int = 0
+    zero: bool = False
+    trims: dict = dataclasses.field(default_factory=dict)
+
+
+@dataclasses.dataclass
+class Result:
+    code: int
+    bits: list
+    dref: int
+    done: int
+    refdone: int
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def _pwl(times_values):
+    return "pwl(" + " ".join(f"{time:.4g}n {value:.6g}" for time, value in times_values) + ")"
+
+
+def _stepped(values, start_ns=0.0):
+    """A waveform that takes values[n] from the start of conversion n's track phase, with real edges."""
+    points = [(0.0, values[0])]
+    for index in range(1, len(values)):
+        if values[index] != values[index - 1]:
+            time = start_ns + index * PERIOD_NS
+            points += [(time, values[index - 1]), (time + EDGE_NS, values[index])]
+    return _pwl(points)
+
+
+def trim_bits(code):
+    """Sign-and-magnitude lines T6 ... T0 of a code from -63 to 63."""
+    if not -63 <= code <= 63:
+        raise ValueError(f"trim code {code} is outside -63 ... 63")
+    magnitude = abs(code)
+    return [int(code < 0)] + [(magnitude >> shift) & 1 for shift in range(5, -1, -1)]
+
+
+def deck(corner, conversions, trims, title, extra="", inputs=None):
+    """A transient deck of the core converting `conversions` in turn; each result is read in the next track phase."""
+    count = len(conversions)
+    stop = count * PERIOD_NS + READ_NS + 1.0
+    high = TRACK_NS - EDGE_NS
+    lines = [f"* divsar {title}", f".include {corner.header}", f".include {corner.netlist}",
+             f".include {KIT_CELLS}", f".include {ROOT / 'spice' / 'divsar_core.spice'}",
+             f".param vdd={corner.vdd} vref={corner.vref} vcm={corner.vcm}",
+             ".option method=gear reltol=1e-3 num_threads=1", ""]
+
+    # supplies through their source impedance
+    lines += ["vdd_source vdd_ext 0 {vdd}", "rvdd vdd_ext vdd 1",
+              "vref_source vref_ext 0 {vref}", "rvref vref_ext vref 2", ""]
+
+    # clock, high in track
+    lines += [f"vclk clk_ext 0 pulse(0 {{vdd}} 0 {EDGE_NS}n {EDGE_NS}n {high}n {PERIOD_NS}n)", "rclk clk_ext clk 50", ""]
+
+    # inputs through 50 ohm
+    positive = [corner.vcm + conversion.differential / 2 for conversion in conversions]
+    negative = [corner.vcm - conversion.differential / 2 for conversion in conversions]
+    if inputs is None:
+        inputs = (_stepped(positive), _stepped(negative))
+    lines += [f"vinp inp_ext 0 {inputs[0]}", "rinp inp_ext vinp 50", f"vinn inn_ext 0 {inputs[1]}", "rinn inn_ext vinn 50", ""]
+
+    # reference select and zeroing, changed as each track phase begins
+    for bit in range(8):
+        levels = [corner.vdd * (conversion.refsel == bit and not conversion.zero) for conversion in conversions]
+        lines.append(f"vrefsel{bit} refsel{bit} 0 {_stepped(levels)}")
+    lines.append(f"vzero zero 0 {_stepped([corner.vdd * conversion.zero for conversion in conversions])}")
+
+    # trim codes, static unless a conversion sets its own
+    for name in [*(str(bit) for bit in range(7, -1, -1)), "r"]:
+        codes = [conversion.trims.get(name, trims.get(name, 0)) for conversion in conversions]
+        per_line = zip(*(trim_bits(code) for code in codes))
+        for line, values in zip(range(6, -1, -1), per_line):
+            lines.append(f"vtrim{name}_{line} trim{name}_{line} 0 {_stepped([corner.vdd * value for value in values])}")
+    lines.append("")
+
+    pins = ["vdd 0 vref vinp vinn clk zero", " ".join(f"refsel{bit}" for bit in range(7, -1, -1)),
+            " ".join(f"trim{name}_{line}" for name in [*(str(bit) for bit in range(7, -1, -1)), "r"] for line in range(6, -1, -1)),
+            " ".join(BIT_NAMES + FLAGS)]
+    lines.append("xcore " + pins[0])
+    lines += ["+ " + line for line in pins[1:]]
+    lines.append("+ divsar_core")
+    lines.append("")
+
+    # every result, read in the following track phase
+    for index in range(count):
+        at = (index + 1) * PERIOD_NS + READ_NS
+        for name in BIT_NAMES + FLAGS:
+            lines.append(f".meas tran {name}_{index} find v({name}) at={at}n")
+    lines.append(extra)
+    lines.append(".save " + " ".join(f"v({name})" for name in BIT_NAMES + FLAGS) + " i(vdd_source) i(vref_source)")
+    lines.append(f".tran 0.1n {stop}n")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def run(corner, folder, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(text)
+    with open(folder / "run.log", "w") as log:
+        return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def results(corner, folder, count):
+    text = (folder / "run.log").read_text(errors="replace")
+    if re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation interrupted", text):
+        raise SimulationError(f"ngspice failed in {folder}: " + next(line for line in text.splitlines()
+                                                                   if re.search(r"(?i)error|fatal|timestep", line)))
+    names = [f"{name}_{index}" for index in range(count) for name in BIT_NAMES + FLAGS]
+    try:
+        values = measure.read_figures(text, names)
+    except measure.MeasurementError as error:
+        raise SimulationError(f"{folder}: {error}") from None
+    threshold = corner.vdd / 2
+    out = []
+    for index in range(count):
+        logic = {name: int(values[f"{name}_{index}"] > threshold) for name in BIT_NAMES + FLAGS}
+        bits = [logic[name] for name in BIT_NAMES]
+        out.append(Result(measure.decode(bits), bits, logic["dref"], logic["done"], logic["refdone"]))
+    return out, text
+
+
+def measured(text, name):
+    return measure.read_figures(text, [name])[name]

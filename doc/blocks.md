@@ -38,7 +38,7 @@ Pins VDD VREF VSS IN OUT, parameter `units` (the half-units of the bit whose set
 
 ## cdac
 
-Pins TOP B7A B7B B6A B6B B5A B5B B4A B4B B3A B3B B2A B2B B1A B1B VSS. One side of the array: every half-unit of 25 fF is its own cap_cmim, bit k has 2^(k-2) half-units in each of its halves A and B (bit 1 one each), and the dummy, whose bottom plate is VSS, makes up one Cu together with the top-plate parasitic.
+Pins TOP B7A B7B B6A B6B B5A B5B B4A B4B B3A B3B B2A B2B B1A B1B VSS. One side of the array: every half-unit of 25 fF is its own cap_cmim, bit k has 2^(k-1) half-units in each of its halves A and B (64 for the MSB, one for bit 1), and the dummy, whose bottom plate is VSS, makes up one Cu together with the top-plate parasitic.
 
 ## bootstrap_switch
 
