@@ -43,6 +43,10 @@ xnf1 f2 mb VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 m=1
 * reference decoupling
 xdecap VREF VSS vref_decap
 
+* supply decoupling, about 12 pF of thin-oxide gate under the clock and latch rows, so the
+* comparator and driver edges do not ring on the bench's 1 ohm feed
+xdecap_vdd VSS VDD VSS VSS sg13_lv_nmos w=20u l=10u ng=1 m=4
+
 * sampling switches and zeroing short
 xsample_p VDD VSS trk trkb VINP TOP_P bootstrap_switch
 xsample_n VDD VSS trk trkb VINN TOP_N bootstrap_switch

@@ -91,14 +91,15 @@ def deck(corner, conversions, trims, title, extra="", inputs=None):
     lines = [f"* divsar {title}", f".include {corner.header}", f".include {corner.netlist}",
              f".include {KIT_CELLS}", f".include {ROOT / 'spice' / 'divsar_core.spice'}",
              f".param vdd={corner.vdd} vref={corner.vref} vcm={corner.vcm}",
-             ".option method=gear reltol=1e-3 num_threads=1", ""]
+             ".option reltol=1e-3 num_threads=1", ""]
 
     # supplies through their source impedance
     lines += ["vdd_source vdd_ext 0 {vdd}", "rvdd vdd_ext vdd 1",
               "vref_source vref_ext 0 {vref}", "rvref vref_ext vref 2", ""]
 
-    # clock, high in track
-    lines += [f"vclk clk_ext 0 pulse(0 {{vdd}} 0 {EDGE_NS}n {EDGE_NS}n {high}n {PERIOD_NS}n)", "rclk clk_ext clk 50", ""]
+    # clock, high in track; the run starts in track, where the operating point is defined
+    low = PERIOD_NS - TRACK_NS - EDGE_NS
+    lines += [f"vclk clk_ext 0 pulse({{vdd}} 0 {high}n {EDGE_NS}n {EDGE_NS}n {low}n {PERIOD_NS}n)", "rclk clk_ext clk 50", ""]
 
     # inputs through 50 ohm
     positive = [corner.vcm + conversion.differential / 2 for conversion in conversions]
