@@ -4,8 +4,11 @@ K {}
 V {}
 S {.param units=1
 .param octaves='log(units)/log(2)'
-.param replica_ff='3+2.6*octaves+0.3*octaves*octaves'
-.param replica_side='1e-6*(sqrt(0.0256+6*replica_ff)-0.16)/3'}
+.param resistor_um='2+octaves'
+.param charge_ff='2.2+1.2*octaves+0.24*octaves*octaves'
+.param discharge_ff='10+4*octaves+0.55*octaves*octaves'
+.param charge_side='1e-6*(sqrt(0.0256+6*charge_ff)-0.16)/3'
+.param discharge_side='1e-6*(sqrt(0.0256+6*discharge_ff)-0.16)/3'}
 E {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=VREF}
@@ -22,62 +25,110 @@ C {lab_pin.sym} -20 120 0 0 {name=l10 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 20 90 0 0 {name=l11 sig_type=std_logic lab=stage1}
 C {lab_pin.sym} 20 150 0 0 {name=l12 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 120 0 0 {name=l13 sig_type=std_logic lab=VSS}
-T {same input as the driver} -60 200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 0 0 0 {name=MP2 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input stage, inv_1 size,\nso the comparator sees its usual load} -60 200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 0 0 0 {name=MP2 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 230 0 0 0 {name=l14 sig_type=std_logic lab=stage1}
-C {lab_pin.sym} 270 -30 0 0 {name=l15 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 270 30 0 0 {name=l16 sig_type=std_logic lab=replica}
-C {lab_pin.sym} 270 0 0 0 {name=l17 sig_type=std_logic lab=VREF}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 120 0 0 {name=MN2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 270 -30 0 0 {name=l15 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 270 30 0 0 {name=l16 sig_type=std_logic lab=stage2}
+C {lab_pin.sym} 270 0 0 0 {name=l17 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 120 0 0 {name=MN2 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 230 120 0 0 {name=l18 sig_type=std_logic lab=stage1}
-C {lab_pin.sym} 270 90 0 0 {name=l19 sig_type=std_logic lab=replica}
+C {lab_pin.sym} 270 90 0 0 {name=l19 sig_type=std_logic lab=stage2}
 C {lab_pin.sym} 270 150 0 0 {name=l20 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 270 120 0 0 {name=l21 sig_type=std_logic lab=VSS}
-T {VREF stage, the driver's PMOS for half\na half-unit, so the replica slews like\nthe DAC. The strong NMOS resets it fast.} 190 200 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 400 60 0 0 {name=CREPLICA model=cap_cmim w=replica_side l=replica_side m=1 spiceprefix=X}
-C {lab_pin.sym} 400 30 0 0 {name=l22 sig_type=std_logic lab=replica}
-C {lab_pin.sym} 400 90 0 0 {name=l23 sig_type=std_logic lab=VSS}
-T {MIM replica of 3 + 2.6 n + 0.3 n^2 fF, n = log2(units).\nThe larger bits settle from a larger step and carry\nthe VREF recovery, so their replica grows faster\nthan log2. Fitted at slow_cold and fast_cold.} 380 110 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 0 0 0 {name=l24 sig_type=std_logic lab=replica}
-C {lab_pin.sym} 620 -30 0 0 {name=l25 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 620 30 0 0 {name=l26 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 620 0 0 0 {name=l27 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 120 0 0 {name=MN3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 120 0 0 {name=l28 sig_type=std_logic lab=replica}
-C {lab_pin.sym} 620 90 0 0 {name=l29 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 620 150 0 0 {name=l30 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 120 0 0 {name=l31 sig_type=std_logic lab=VSS}
-T {threshold inverter near VREF/2} 540 200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 850 0 0 0 {name=MP5 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 830 0 0 0 {name=l32 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 870 -30 0 0 {name=l33 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 870 30 0 0 {name=l34 sig_type=std_logic lab=buffer1}
-C {lab_pin.sym} 870 0 0 0 {name=l35 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 850 120 0 0 {name=MN5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 830 120 0 0 {name=l36 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 870 90 0 0 {name=l37 sig_type=std_logic lab=buffer1}
-C {lab_pin.sym} 870 150 0 0 {name=l38 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 870 120 0 0 {name=l39 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=MP6 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1080 0 0 0 {name=l40 sig_type=std_logic lab=buffer1}
-C {lab_pin.sym} 1120 -30 0 0 {name=l41 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1120 30 0 0 {name=l42 sig_type=std_logic lab=buffer2}
-C {lab_pin.sym} 1120 0 0 0 {name=l43 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 120 0 0 {name=MN6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1080 120 0 0 {name=l44 sig_type=std_logic lab=buffer1}
-C {lab_pin.sym} 1120 90 0 0 {name=l45 sig_type=std_logic lab=buffer2}
-C {lab_pin.sym} 1120 150 0 0 {name=l46 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1120 120 0 0 {name=l47 sig_type=std_logic lab=VSS}
-T {Two small inverters add a fixed delay that\nscales over corners like the driver chain,\nwhich the replica's ramp alone does not.} 790 200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1350 0 0 0 {name=MP4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1330 0 0 0 {name=l48 sig_type=std_logic lab=buffer2}
-C {lab_pin.sym} 1370 -30 0 0 {name=l49 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1370 30 0 0 {name=l50 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1370 0 0 0 {name=l51 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1350 120 0 0 {name=MN4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1330 120 0 0 {name=l52 sig_type=std_logic lab=buffer2}
-C {lab_pin.sym} 1370 90 0 0 {name=l53 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1370 150 0 0 {name=l54 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1370 120 0 0 {name=l55 sig_type=std_logic lab=VSS}
-T {buffer to the next comparator's clock} 1290 200 0 0 0.3 0.3 {}
+T {full VDD gate drive\nfor the NMOS replica} 190 200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=MP3 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 -300 0 0 {name=l22 sig_type=std_logic lab=stage1}
+C {lab_pin.sym} 520 -330 0 0 {name=l23 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 520 -270 0 0 {name=l24 sig_type=std_logic lab=charge_drain}
+C {lab_pin.sym} 520 -300 0 0 {name=l25 sig_type=std_logic lab=VREF}
+C {sg13g2_pr/rppd.sym} 520 -200 0 0 {name=RCHARGE w=0.5e-6 l='resistor_um*1e-6' model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 -230 0 0 {name=l26 sig_type=std_logic lab=charge_drain}
+C {lab_pin.sym} 520 -170 0 0 {name=l27 sig_type=std_logic lab=charged}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -80 0 0 {name=MN3 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 -80 0 0 {name=l28 sig_type=std_logic lab=stage1}
+C {lab_pin.sym} 520 -110 0 0 {name=l29 sig_type=std_logic lab=charged}
+C {lab_pin.sym} 520 -50 0 0 {name=l30 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 520 -80 0 0 {name=l31 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 650 -100 0 0 {name=CCHARGE model=cap_cmim w=charge_side l=charge_side m=1 spiceprefix=X}
+C {lab_pin.sym} 650 -130 0 0 {name=l32 sig_type=std_logic lab=charged}
+C {lab_pin.sym} 650 -70 0 0 {name=l33 sig_type=std_logic lab=VSS}
+T {PMOS timed path. A copy of the driver's VREF PMOS\n(1.6 um, half a half-unit) charges its MIM through rppd,\nwhose 170 ppm/K keeps the RC part flat over temperature\nand holds the typ and fast delays up.\nResistor 2 + log2(units) um long, 0.5 um wide.\nMIM 2.2 + 1.2 n + 0.24 n^2 fF, n = log2(units).\nThe 1.5 um NMOS empties the MIM directly for a fast reset.} 440 -520 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=MP4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 -300 0 0 {name=l34 sig_type=std_logic lab=charged}
+C {lab_pin.sym} 820 -330 0 0 {name=l35 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 -270 0 0 {name=l36 sig_type=std_logic lab=charged_bar}
+C {lab_pin.sym} 820 -300 0 0 {name=l37 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -180 0 0 {name=MN4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 -180 0 0 {name=l38 sig_type=std_logic lab=charged}
+C {lab_pin.sym} 820 -210 0 0 {name=l39 sig_type=std_logic lab=charged_bar}
+C {lab_pin.sym} 820 -150 0 0 {name=l40 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 -180 0 0 {name=l41 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1050 -300 0 0 {name=MP5 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1030 -300 0 0 {name=l42 sig_type=std_logic lab=charged_bar}
+C {lab_pin.sym} 1070 -330 0 0 {name=l43 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1070 -270 0 0 {name=l44 sig_type=std_logic lab=charged_sense}
+C {lab_pin.sym} 1070 -300 0 0 {name=l45 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1050 -180 0 0 {name=MN5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1030 -180 0 0 {name=l46 sig_type=std_logic lab=charged_bar}
+C {lab_pin.sym} 1070 -210 0 0 {name=l47 sig_type=std_logic lab=charged_sense}
+C {lab_pin.sym} 1070 -150 0 0 {name=l48 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1070 -180 0 0 {name=l49 sig_type=std_logic lab=VSS}
+T {threshold inverter near VDD/2\nand its buffer} 740 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 400 0 0 {name=MP6 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 400 0 0 {name=l50 sig_type=std_logic lab=stage2}
+C {lab_pin.sym} 520 370 0 0 {name=l51 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 520 430 0 0 {name=l52 sig_type=std_logic lab=discharged}
+C {lab_pin.sym} 520 400 0 0 {name=l53 sig_type=std_logic lab=VREF}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 520 0 0 {name=MN6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 520 0 0 {name=l54 sig_type=std_logic lab=stage2}
+C {lab_pin.sym} 520 490 0 0 {name=l55 sig_type=std_logic lab=discharged}
+C {lab_pin.sym} 520 550 0 0 {name=l56 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 520 520 0 0 {name=l57 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 650 460 0 0 {name=CDISCHARGE model=cap_cmim w=discharge_side l=discharge_side m=1 spiceprefix=X}
+C {lab_pin.sym} 650 430 0 0 {name=l58 sig_type=std_logic lab=discharged}
+C {lab_pin.sym} 650 490 0 0 {name=l59 sig_type=std_logic lab=VSS}
+T {NMOS timed path. A copy of the driver's NMOS, gate at VDD,\nempties a MIM precharged to VREF. It is mobility limited and\nslows when hot as the DAC's tail does, so it sets the slow_hot delay.\n0.3 um NMOS, MIM 10 + 4 n + 0.55 n^2 fF.\nThe 1.6 um PMOS precharges from VREF between conversions.} 440 600 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=MP7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 400 0 0 {name=l60 sig_type=std_logic lab=discharged}
+C {lab_pin.sym} 820 370 0 0 {name=l61 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 430 0 0 {name=l62 sig_type=std_logic lab=discharged_sense}
+C {lab_pin.sym} 820 400 0 0 {name=l63 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 520 0 0 {name=MN7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 520 0 0 {name=l64 sig_type=std_logic lab=discharged}
+C {lab_pin.sym} 820 490 0 0 {name=l65 sig_type=std_logic lab=discharged_sense}
+C {lab_pin.sym} 820 550 0 0 {name=l66 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 520 0 0 {name=l67 sig_type=std_logic lab=VSS}
+T {threshold inverter} 740 600 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MP8 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 0 0 0 {name=l68 sig_type=std_logic lab=charged_sense}
+C {lab_pin.sym} 1320 -30 0 0 {name=l69 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1320 30 0 0 {name=l70 sig_type=std_logic lab=both}
+C {lab_pin.sym} 1320 0 0 0 {name=l71 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1450 0 0 0 {name=MP9 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1430 0 0 0 {name=l72 sig_type=std_logic lab=discharged_sense}
+C {lab_pin.sym} 1470 -30 0 0 {name=l73 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1470 30 0 0 {name=l74 sig_type=std_logic lab=both}
+C {lab_pin.sym} 1470 0 0 0 {name=l75 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 120 0 0 {name=MN8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 120 0 0 {name=l76 sig_type=std_logic lab=charged_sense}
+C {lab_pin.sym} 1320 90 0 0 {name=l77 sig_type=std_logic lab=both}
+C {lab_pin.sym} 1320 150 0 0 {name=l78 sig_type=std_logic lab=nand_tail}
+C {lab_pin.sym} 1320 120 0 0 {name=l79 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 240 0 0 {name=MN9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 240 0 0 {name=l80 sig_type=std_logic lab=discharged_sense}
+C {lab_pin.sym} 1320 210 0 0 {name=l81 sig_type=std_logic lab=nand_tail}
+C {lab_pin.sym} 1320 270 0 0 {name=l82 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 240 0 0 {name=l83 sig_type=std_logic lab=VSS}
+T {NAND of both paths, so OUT rises\nafter the slower replica. A falling IN\nresets it through the PMOS timed path.} 1240 320 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1650 0 0 0 {name=MP10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1630 0 0 0 {name=l84 sig_type=std_logic lab=both}
+C {lab_pin.sym} 1670 -30 0 0 {name=l85 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1670 30 0 0 {name=l86 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1670 0 0 0 {name=l87 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1650 120 0 0 {name=MN10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1630 120 0 0 {name=l88 sig_type=std_logic lab=both}
+C {lab_pin.sym} 1670 90 0 0 {name=l89 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1670 150 0 0 {name=l90 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1670 120 0 0 {name=l91 sig_type=std_logic lab=VSS}
+T {buffer to the next comparator's clock} 1590 200 0 0 0.3 0.3 {}
