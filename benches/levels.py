@@ -25,19 +25,20 @@ def main():
     codes = trims.search(corner)
     print("trim codes from a transistor search at this corner: " + " ".join(f"{name}={code}" for name, code in codes.items()))
 
-    processes, runs = [], plan()
-    for run, expected in enumerate(runs):
+    runs, jobs = [], []
+    for run, expected in enumerate(plan()):
         conversions = [converter.Conversion(measure.code_centre_volts(code)) for code in [expected[0]] * WARM_UP + expected]
         for index, conversion in enumerate(conversions):
             conversion.refsel = index % 8
         folder = corner.folder / f"run{run}"
-        processes.append((folder, conversions, expected,
-                          converter.run(corner, folder, converter.deck(corner, conversions, codes, f"levels run {run}"))))
+        runs.append((folder, conversions, expected))
+        jobs.append((folder, converter.deck(corner, conversions, codes, f"levels run {run}")))
+    for (folder, _), code in zip(jobs, converter.run_all(corner, jobs)):
+        if code != 0:
+            raise SystemExit(f"ngspice exited with {code} in {folder}")
 
     errors, undone, disagreements, seen = [], 0, 0, {(bit, value): 0 for bit in (0, 1) for value in (0, 1)}
-    for folder, conversions, expected, process in processes:
-        if process.wait() != 0:
-            raise SystemExit(f"ngspice exited with {process.returncode} in {folder}")
+    for folder, conversions, expected in runs:
         results, _ = converter.results(corner, folder, len(conversions))
         for index, (conversion, result) in enumerate(zip(conversions[WARM_UP:], results[WARM_UP:])):
             target = expected[index]

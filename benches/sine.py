@@ -29,9 +29,8 @@ def main():
     extra = "\n".join([f".meas tran vdd_current avg i(vdd_source) from={start}n to={stop}n",
                        f".meas tran vref_current avg i(vref_source) from={start}n to={stop}n"])
     folder = corner.folder / "sine"
-    process = converter.run(corner, folder, converter.deck(corner, conversions, codes, "sine", extra, inputs))
-    if process.wait() != 0:
-        raise SystemExit(f"ngspice exited with {process.returncode} in {folder}")
+    if converter.run(corner, folder, converter.deck(corner, conversions, codes, "sine", extra, inputs)) != 0:
+        raise SystemExit(f"ngspice failed in {folder}")
     results, text = converter.results(corner, folder, count)
 
     record = [result.code for result in results[WARM_UP:]]

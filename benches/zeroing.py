@@ -13,12 +13,12 @@ CODES = list(range(-8, 9))
 
 def main():
     corner = converter.Corner.from_signoff()
-    codes = [CODES[0]] * WARM_UP + CODES
-    conversions = [converter.Conversion(zero=True, trims={"r": code}) for code in codes]
+    # Two ordinary conversions of a zero input first, so the top plates start from a sampled level
+    conversions = [converter.Conversion(refsel=0, trims={"r": CODES[0]}) for _ in range(WARM_UP)]
+    conversions += [converter.Conversion(zero=True, trims={"r": code}) for code in CODES]
     folder = corner.folder / "zeroing"
-    process = converter.run(corner, folder, converter.deck(corner, conversions, {}, "zeroing", ""))
-    if process.wait() != 0:
-        raise SystemExit(f"ngspice exited with {process.returncode} in {folder}")
+    if converter.run(corner, folder, converter.deck(corner, conversions, {}, "zeroing", "")) != 0:
+        raise SystemExit(f"ngspice failed in {folder}")
     results, _ = converter.results(corner, folder, len(conversions))
 
     decisions = []

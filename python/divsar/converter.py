@@ -1,5 +1,6 @@
 """Transient runs of the whole converter (divsar_core) in ngspice."""
 
+import concurrent.futures
 import dataclasses
 import os
 import pathlib
@@ -13,6 +14,7 @@ PERIOD_NS = 25.0
 TRACK_NS = 6.25
 EDGE_NS = 0.1
 READ_NS = 3.0
+OPTIONS = ".option reltol=1e-3 num_threads=1"
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 BIT_NAMES = [f"d{bit}" for bit in range(7, -1, -1)]
 FLAGS = ["dref", "done", "refdone"]
@@ -91,7 +93,7 @@ def deck(corner, conversions, trims, title, extra="", inputs=None):
     lines = [f"* divsar {title}", f".include {corner.header}", f".include {corner.netlist}",
              f".include {KIT_CELLS}", f".include {ROOT / 'spice' / 'divsar_core.spice'}",
              f".param vdd={corner.vdd} vref={corner.vref} vcm={corner.vcm}",
-             ".option reltol=1e-3 num_threads=1", ""]
+             OPTIONS, ""]
 
     # supplies through their source impedance
     lines += ["vdd_source vdd_ext 0 {vdd}", "rvdd vdd_ext vdd 1",
@@ -143,10 +145,26 @@ def deck(corner, conversions, trims, title, extra="", inputs=None):
 
 
 def run(corner, folder, text):
+    """Run a deck in its own folder; a run that ngspice gives up on is tried once more with gear integration.
+
+    SG13G2's PSP devices now and then stop a long run with 'timestep too small', at instants that move with
+    the integration method, so the second try changes only the method. Returns ngspice's exit code.
+    """
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(text)
-    with open(folder / "run.log", "w") as log:
-        return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    for attempt, method in enumerate(["trap", "gear"]):
+        (folder / "run.sp").write_text(text.replace(OPTIONS, OPTIONS + f" method={method}"))
+        with open(folder / "run.log", "w") as log:
+            code = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+        if "timestep too small" not in (folder / "run.log").read_text(errors="replace").lower():
+            return code
+        (folder / "run.log").rename(folder / f"run.{method}.log")
+    return code
+
+
+def run_all(corner, jobs):
+    """Run (folder, deck) pairs at once, one ngspice process each; returns their exit codes."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        return list(pool.map(lambda job: run(corner, *job), jobs))
 
 
 def results(corner, folder, count):

@@ -1,0 +1,26 @@
+"""Trim codes of the core's nine comparators from a transistor search at one corner."""
+
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2] / "benches"))
+
+from comparator_search import Bench  # noqa: E402
+
+NAMES = ["r", "7", "6", "5", "4", "3", "2", "1", "0"]
+
+
+def search(corner):
+    """The code that brings a comparator's threshold closest to zero at this corner.
+
+    The reference is zeroed so, and every bit comparator is then trimmed onto the reference. A run
+    without mismatch holds nine copies of one circuit, so the bits take the reference's code.
+    """
+    folder = corner.folder / "trim_search"
+    folder.mkdir(parents=True, exist_ok=True)
+    bench = Bench(1, name="zero", header=corner.header, netlist=corner.netlist, folder=folder, vdd=corner.vdd, vcm=corner.vcm)
+    pair = list(dict.fromkeys(bench.code_for([0.0])[0]))
+    thresholds = bench.thresholds([pair])[0]
+    threshold, code = min(zip(thresholds, pair), key=lambda item: abs(item[0]))
+    print(f"comparator threshold {threshold * 1e3:+.3f} mV at trim code {code:+d}, the closest to zero at this corner")
+    return dict.fromkeys(NAMES, code)
