@@ -1,0 +1,213 @@
+"""Threshold and trim-code search over comparator instances in one transistor deck."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+CODE_MIN, CODE_MAX = -63, 63
+SLOTS = 16
+PERIOD_NS = 4.5
+DELAY_NS = 1.2
+HIGH_NS = 2.3
+SPAN_V = 0.15
+FINE_SPAN_V = 0.012
+RESOLUTION_V = 0.05e-3
+STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class NoThreshold(SimulationError):
+    pass
+
+
+def trim_levels(code, vdd):
+    """Levels of T6 ... T0 for a sign-and-magnitude code."""
+    if not CODE_MIN <= code <= CODE_MAX:
+        raise ValueError(f"trim code {code} outside {CODE_MIN} ... {CODE_MAX}")
+    magnitude = abs(code)
+    bits = [1 if code < 0 else 0] + [(magnitude >> bit) & 1 for bit in range(5, -1, -1)]
+    return [vdd * bit for bit in bits]
+
+
+def _pwl(values):
+    """A level per clock cycle, changed during the reset phase that precedes the cycle."""
+    points = [f"0 {values[0]:.9g}"]
+    for cycle in range(1, len(values)):
+        start = DELAY_NS + cycle * PERIOD_NS - 1.8
+        points.append(f"{start:.4f}n {values[cycle - 1]:.9g} {start + 0.05:.4f}n {values[cycle]:.9g}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def _sample_ns(cycle):
+    return DELAY_NS + cycle * PERIOD_NS + 0.1 + HIGH_NS - 0.1
+
+
+class Bench:
+    """N comparators on one supply and clock, each with its own inputs and trim code per cycle."""
+
+    def __init__(self, count, header=None, netlist=None, folder=None, vdd=None, vcm=None, name="search"):
+        self.count = count
+        self.header = Path(header or os.environ["SIGNOFF_HEADER"])
+        self.netlist = Path(netlist or os.environ["SIGNOFF_NETLIST"])
+        self.folder = Path(folder or os.environ.get("SIGNOFF_DIR", "."))
+        self.vdd = float(vdd if vdd is not None else os.environ["SIGNOFF_VDD"])
+        self.vcm = float(vcm if vcm is not None else os.environ.get("SIGNOFF_VCM", 0.6))
+        self.name = name
+        self.runs = 0
+
+    def deck(self, trials):
+        cycles = len(trials[0])
+        stop = DELAY_NS + cycles * PERIOD_NS
+        lines = [f"comparator search, {self.count} instances, {cycles} decisions each",
+                 f".include {self.header}", f".include {self.netlist}", f".include {STANDARD_CELLS}",
+                 f"vsupply vdd_source 0 {self.vdd}", "rsupply vdd_source vdd 1",
+                 f"vclock clk_source 0 pulse(0 {self.vdd} {DELAY_NS}n 100p 100p {HIGH_NS}n {PERIOD_NS}n)",
+                 "rclock clk_source clk 50"]
+        for index, schedule in enumerate(trials):
+            differential = [vd for _, vd in schedule]
+            levels = [trim_levels(code, self.vdd) for code, _ in schedule]
+            lines += [f"vinp{index} inp_source{index} 0 {_pwl([self.vcm + vd / 2 for vd in differential])}",
+                      f"vinn{index} inn_source{index} 0 {_pwl([self.vcm - vd / 2 for vd in differential])}",
+                      f"rinp{index} inp_source{index} inp{index} 50",
+                      f"rinn{index} inn_source{index} inn{index} 50"]
+            pins = [f"t{bit}_{index}" for bit in (6, 5, 4, 3, 2, 1, 0)]
+            for pin, column in zip(pins, zip(*levels)):
+                lines.append(f"v{pin} {pin} 0 {_pwl(list(column))}")
+            outputs = [f"{name}{index}" for name in ("outp", "outn", "outpb", "outnb", "valid")]
+            lines.append(f"x{index} vdd 0 clk inp{index} inn{index} {' '.join(outputs)} {' '.join(pins)} comparator")
+
+            # kit inverters of the drivers' input size stand in for the drivers and latches
+            for output in outputs[:4]:
+                lines.append(f"xload_{output} load_{output} {output} vdd 0 sg13g2_inv_2")
+            lines.append(f"xload_{outputs[4]} load_{outputs[4]} {outputs[4]} vdd 0 sg13g2_inv_1")
+            for cycle in range(cycles):
+                at = f"{_sample_ns(cycle):.4f}n"
+                lines.append(f".meas tran p_{index}_{cycle} find v(outp{index}) at={at}")
+                lines.append(f".meas tran n_{index}_{cycle} find v(outn{index}) at={at}")
+        lines += [".option method=gear reltol=1e-4", f".tran 20p {stop:.4f}n", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def decide(self, trials):
+        """trials[i] is a list of (code, differential input) per cycle. True where OUTP won."""
+        if len(trials) != self.count or len({len(schedule) for schedule in trials}) != 1:
+            raise ValueError("every instance needs the same number of trials")
+        self.runs += 1
+        path = self.folder / f"{self.name}_{self.runs}.sp"
+        path.write_text(self.deck(trials))
+        done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=self.folder)
+        path.with_suffix(".log").write_text(done.stdout + done.stderr)
+        values = dict(re.findall(r"(?m)^([pn]_\d+_\d+)\s*=\s*(\S+)", done.stdout))
+        errors = re.findall(r"(?mi)^(error.*|.*timestep too small.*|.*simulation\(s\) aborted.*)$", done.stdout + done.stderr)
+        if done.returncode or errors:
+            raise SimulationError(f"{path.name}: {errors[0] if errors else f'exit code {done.returncode}'}")
+        decisions = []
+        for index, schedule in enumerate(trials):
+            row = []
+            for cycle in range(len(schedule)):
+                try:
+                    high_p = float(values[f"p_{index}_{cycle}"])
+                    high_n = float(values[f"n_{index}_{cycle}"])
+                except (KeyError, ValueError):
+                    raise SimulationError(f"{path.name}: no decision of instance {index} in cycle {cycle}") from None
+                if max(high_p, high_n) < self.vdd / 2 or min(high_p, high_n) > self.vdd / 2:
+                    raise SimulationError(f"{path.name}: instance {index} undecided in cycle {cycle}")
+                row.append(high_p > high_n)
+            decisions.append(row)
+        return decisions
+
+    def thresholds(self, codes, centres=None, span=SPAN_V, resolution=RESOLUTION_V):
+        """Threshold in volts of each instance at each of its codes, within span of its centre.
+
+        codes[i] is a code or a list of codes of instance i; the cycles of a run are shared
+        among its codes, and each window is split as many ways at every run.
+        """
+        lists = [code if isinstance(code, (list, tuple)) else [code] for code in codes]
+        centres = centres or [0.0] * self.count
+        windows = [[[centre - span, centre + span] for _ in codes_of] for centre, codes_of in zip(centres, lists)]
+        first = True
+        while max(high - low for instance in windows for low, high in instance) > 2 * resolution:
+            trials, points = [], []
+            for instance, codes_of in zip(windows, lists):
+                share = SLOTS // len(codes_of)
+                schedule, places = [], []
+                for (low, high), code in zip(instance, codes_of):
+                    width = (high - low) / (share + 1)
+                    places.append([low + width * (slot + 1) for slot in range(share)])
+                    schedule += [(code, place) for place in places[-1]]
+                trials.append(schedule + [schedule[-1]] * (SLOTS - len(schedule)))
+                points.append(places)
+            decisions = self.decide(trials)
+            for index, row in enumerate(decisions):
+                cursor = 0
+                for number, place in enumerate(points[index]):
+                    outcome = row[cursor:cursor + len(place)]
+                    cursor += len(place)
+                    low, high = windows[index][number]
+                    above = [point for point, outp in zip(place, outcome) if outp]
+                    below = [point for point, outp in zip(place, outcome) if not outp]
+                    if first and (not above or not below):
+                        raise NoThreshold(f"instance {index} at code {lists[index][number]} has no threshold "
+                                          f"within {span * 1e3:.0f} mV of {centres[index] * 1e3:.1f} mV")
+                    first_above = min(above) if above else high
+                    last_below = max([point for point in below if point < first_above], default=low)
+                    windows[index][number] = [last_below, first_above]
+            first = False
+        return [[(low + high) / 2 for low, high in instance] if isinstance(code, (list, tuple)) else sum(instance[0]) / 2
+                for instance, code in zip(windows, codes)]
+
+    def code_for(self, targets, fixed=None):
+        """Per instance, the two codes whose thresholds straddle targets[i]; fixed[i] holds an instance's code."""
+        fixed = fixed or {}
+        bounds = [[CODE_MIN, CODE_MAX] for _ in range(self.count)]
+        while any(high - low > 1 for index, (low, high) in enumerate(bounds) if index not in fixed):
+            trials = []
+            for index, (low, high) in enumerate(bounds):
+                if index in fixed:
+                    trials.append([(fixed[index], targets[index])] * SLOTS)
+                    continue
+                codes = sorted({round(low + (high - low) * (slot + 1) / (SLOTS + 1)) for slot in range(SLOTS)} - {low, high}) or [low]
+                trials.append([(codes[min(slot, len(codes) - 1)], targets[index]) for slot in range(SLOTS)])
+            decisions = self.decide(trials)
+            for index, row in enumerate(decisions):
+                if index in fixed:
+                    continue
+                low, high = bounds[index]
+                for (code, _), outp in zip(trials[index], row):
+                    # OUTP at the target means this code's threshold lies below it
+                    if outp and code > low:
+                        low = code
+                    if not outp and code < high:
+                        high = code
+                bounds[index] = [min(low, high), max(low, high)]
+        return bounds
+
+
+def cancel(count, reference_code=0, **bench):
+    """Raw offset of each instance against instance 0 at code 0, and the code that brings it closest.
+
+    Returns (raw offsets in mV, codes, residuals in mV); instance 0 keeps reference_code.
+    """
+    search = Bench(count, **bench)
+    raw = search.thresholds([0] * count)
+    reference = raw[0] if reference_code == 0 else search.thresholds([reference_code] + [0] * (count - 1))[0]
+    bounds = search.code_for([reference] * count, fixed={0: reference_code})
+
+    # both neighbouring codes at once, near the reference, since the codes straddle it
+    pairs = [[reference_code]] + [list(dict.fromkeys(pair)) for pair in bounds[1:]]
+    try:
+        near = search.thresholds(pairs, centres=[reference] * count, span=FINE_SPAN_V)
+    except NoThreshold:
+        # a comparator pinned at the end of the trim range
+        near = search.thresholds(pairs)
+    codes, residuals = [reference_code], [0.0]
+    for index in range(1, count):
+        candidates = [(abs(threshold - reference), code, threshold - reference) for code, threshold in zip(pairs[index], near[index])]
+        _, code, residual = min(candidates)
+        codes.append(code)
+        residuals.append(residual * 1e3)
+    offsets = [(threshold - raw[0]) * 1e3 for threshold in raw]
+    return offsets, codes, residuals
