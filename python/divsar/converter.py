@@ -14,6 +14,7 @@ PERIOD_NS = 25.0
 TRACK_NS = 6.25
 EDGE_NS = 0.1
 READ_NS = 3.0
+RAMP_NS = 1.0
 OPTIONS = ".option reltol=1e-3 num_threads=1"
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 BIT_NAMES = [f"d{bit}" for bit in range(7, -1, -1)]
@@ -95,11 +96,13 @@ def deck(corner, conversions, trims, title, extra="", inputs=None):
              f".param vdd={corner.vdd} vref={corner.vref} vcm={corner.vcm}",
              OPTIONS, ""]
 
-    # supplies through their source impedance
-    lines += ["vdd_source vdd_ext 0 {vdd}", "rvdd vdd_ext vdd 1",
-              "vref_source vref_ext 0 {vref}", "rvref vref_ext vref 2", ""]
+    # Supplies through their source impedance, ramped up from zero. The boost capacitors of the
+    # sampling switches float at any operating point, which ngspice then often fails to find at the
+    # slow corners, so every run starts from rest (uic) and the warm-up conversions cover the ramp.
+    lines += [f"vdd_source vdd_ext 0 pwl(0 0 {RAMP_NS}n {{vdd}})", "rvdd vdd_ext vdd 1",
+              f"vref_source vref_ext 0 pwl(0 0 {RAMP_NS}n {{vref}})", "rvref vref_ext vref 2", ""]
 
-    # clock, high in track; the run starts in track, where the operating point is defined
+    # clock, high in track; the run starts in track
     low = PERIOD_NS - TRACK_NS - EDGE_NS
     lines += [f"vclk clk_ext 0 pulse({{vdd}} 0 {high}n {EDGE_NS}n {EDGE_NS}n {low}n {PERIOD_NS}n)", "rclk clk_ext clk 50", ""]
 
@@ -139,7 +142,7 @@ def deck(corner, conversions, trims, title, extra="", inputs=None):
             lines.append(f".meas tran {name}_{index} find v({name}) at={at}n")
     lines.append(extra)
     lines.append(".save " + " ".join(f"v({name})" for name in BIT_NAMES + FLAGS) + " i(vdd_source) i(vref_source)")
-    lines.append(f".tran 0.1n {stop}n")
+    lines.append(f".tran 0.1n {stop}n uic")
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
