@@ -32,4 +32,8 @@ Widening the switch to 36 um without scaling its discharge path slowed turn-off 
 
 ## Converter run stopped at an operating point
 
-The first whole-converter runs began in the convert phase with both top plates floating, and ngspice found no operating point. The runs now start in track, where the sampling switches define the top plates.
+The first whole-converter runs began in the convert phase with both top plates floating, and ngspice found no operating point. Starting in track helped at typ, but at slow_cold two of the four levels runs still failed at the operating point, because the boost capacitors of the sampling switches float in any static state. The runs now start from rest (`uic`) with the supplies ramped over 1 ns, and the two warm-up conversions cover the ramp.
+
+## Levels run stopped with "timestep too small"
+
+One of the four typ levels runs stopped at 432 ns, in the conversion of code 254, with ngspice reporting trouble at the internal VDD node. It failed at the same instant on a second try, so it is not random. A short deck with the same codes ran through, so it depends on the run's history. The converter runs now retry once with gear integration, which took that run to its end with every code right, and the core got 12 pF of VDD decoupling.
