@@ -31,8 +31,9 @@ typ: netlist
 corners: netlist
 	for corner in slow_cold slow_hot fast_cold; do signoff sim $(CONFIG) levels --corner $$corner || exit 1; done
 
+# the reference and eight more comparators, one mismatch draw
 mc: netlist
-	DIVSAR_SEED=$(SEED) $(PYTHON) benches/mc.py
+	DIVSAR_COMPARATORS=9 signoff sim $(CONFIG) offsets --corner typ --samples 1 --seed $(SEED)
 
 test:
 	$(PYTHON) -m pytest -q tests

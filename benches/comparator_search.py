@@ -13,6 +13,7 @@ HIGH_NS = 2.3
 SPAN_V = 0.15
 FINE_SPAN_V = 0.012
 RESOLUTION_V = 0.05e-3
+UNDECIDED_WINDOW_V = 0.02
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
 
@@ -22,6 +23,17 @@ class SimulationError(RuntimeError):
 
 class NoThreshold(SimulationError):
     pass
+
+
+def settle(undecided, width, where):
+    """Window of the inputs still metastable at the sampling instant, which lie on the threshold.
+
+    Near the threshold at slow corners the latch may take longer than the sampling delay.
+    Undecided inputs spread over a wide window mean a broken comparator and fail the search.
+    """
+    if width > UNDECIDED_WINDOW_V:
+        raise SimulationError(f"{where} undecided from {min(undecided) * 1e3:.2f} mV over {width * 1e3:.1f} mV")
+    return [min(undecided), max(undecided)]
 
 
 def trim_levels(code, vdd):
@@ -113,9 +125,8 @@ class Bench:
                     high_n = float(values[f"n_{index}_{cycle}"])
                 except (KeyError, ValueError):
                     raise SimulationError(f"{path.name}: no decision of instance {index} in cycle {cycle}") from None
-                if max(high_p, high_n) < self.vdd / 2 or min(high_p, high_n) > self.vdd / 2:
-                    raise SimulationError(f"{path.name}: instance {index} undecided in cycle {cycle}")
-                row.append(high_p > high_n)
+                undecided = max(high_p, high_n) < self.vdd / 2 or min(high_p, high_n) > self.vdd / 2
+                row.append(None if undecided else high_p > high_n)
             decisions.append(row)
         return decisions
 
@@ -148,10 +159,14 @@ class Bench:
                     cursor += len(place)
                     low, high = windows[index][number]
                     above = [point for point, outp in zip(place, outcome) if outp]
-                    below = [point for point, outp in zip(place, outcome) if not outp]
+                    below = [point for point, outp in zip(place, outcome) if outp is False]
+                    undecided = [point for point, outp in zip(place, outcome) if outp is None]
                     if first and (not above or not below):
                         raise NoThreshold(f"instance {index} at code {lists[index][number]} has no threshold "
                                           f"within {span * 1e3:.0f} mV of {centres[index] * 1e3:.1f} mV")
+                    if undecided:
+                        windows[index][number] = settle(undecided, max(undecided) - min(undecided), f"instance {index}")
+                        continue
                     first_above = min(above) if above else high
                     last_below = max([point for point in below if point < first_above], default=low)
                     windows[index][number] = [last_below, first_above]
@@ -177,7 +192,9 @@ class Bench:
                     continue
                 low, high = bounds[index]
                 for (code, _), outp in zip(trials[index], row):
-                    # OUTP at the target means this code's threshold lies below it
+                    # OUTP at the target means this code's threshold lies below it, as does a
+                    # threshold within microvolts of it
+                    outp = outp is not False
                     if outp and code > low:
                         low = code
                     if not outp and code < high:

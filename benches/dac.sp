@@ -11,20 +11,33 @@ xdecap vref 0 vref_decap
 xcdac_p top_p b7a_p b7b_p b6a_p b6b_p b5a_p b5b_p b4a_p b4b_p b3a_p b3b_p b2a_p b2b_p b1a_p b1b_p 0 cdac
 xcdac_n top_n b7a_n b7b_n b6a_n b6b_n b5a_n b5b_n b4a_n b4b_n b3a_n b3b_n b2a_n b2b_n b1a_n b1b_n 0 cdac
 
-* Top-plate parasitic stand-in, 35.3 fF per side for the nine comparator inputs
-* (22.5 fF), the zero switch (3 fF) and the bus (10 fF). The precharge switch below
-* stands in for the bootstrapped switch and brings its own junction.
-xparasitic_p top_p 0 cap_cmim w=4.8u l=4.8u
-xparasitic_n top_n 0 cap_cmim w=4.8u l=4.8u
-
-* precharge to the common mode, released at 3 ns
+* Everything else on the top plates, as in the core: the sampling switches held open (they load
+* the plates with their junctions alone), the zero switch held open, the nine comparators held
+* in reset, and the core's 10 fF estimate of the top-plate bus
 vcm cm_source 0 {vcm}
 rcm_p cm_source cm_p 50
 rcm_n cm_source cm_n 50
+xsample_p vdd 0 0 vdd cm_p top_p bootstrap_switch
+xsample_n vdd 0 0 vdd cm_n top_n bootstrap_switch
+
+* A minimum NMOS sets the top plates to the common mode at the operating point and lets go at
+* 3 ns; it adds well under 1 fF to each plate
 vtrack track_source 0 pulse({vcm+vdd} 0 3n 100p 100p 1u 2u)
 rtrack track_source track 50
-xswitch_p top_p track cm_p 0 sg13_lv_nmos w=12u l=0.13u ng=2
-xswitch_n top_n track cm_n 0 sg13_lv_nmos w=12u l=0.13u ng=2
+xprecharge_p top_p track cm_p 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
+xprecharge_n top_n track cm_n 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
+xzero vdd 0 0 vdd top_p top_n zero_switch
+xcomparator0 vdd 0 0 top_p top_n outp_c0 outn_c0 outpb_c0 outnb_c0 valid_c0 0 0 0 0 0 0 0 comparator
+xcomparator1 vdd 0 0 top_p top_n outp_c1 outn_c1 outpb_c1 outnb_c1 valid_c1 0 0 0 0 0 0 0 comparator
+xcomparator2 vdd 0 0 top_p top_n outp_c2 outn_c2 outpb_c2 outnb_c2 valid_c2 0 0 0 0 0 0 0 comparator
+xcomparator3 vdd 0 0 top_p top_n outp_c3 outn_c3 outpb_c3 outnb_c3 valid_c3 0 0 0 0 0 0 0 comparator
+xcomparator4 vdd 0 0 top_p top_n outp_c4 outn_c4 outpb_c4 outnb_c4 valid_c4 0 0 0 0 0 0 0 comparator
+xcomparator5 vdd 0 0 top_p top_n outp_c5 outn_c5 outpb_c5 outnb_c5 valid_c5 0 0 0 0 0 0 0 comparator
+xcomparator6 vdd 0 0 top_p top_n outp_c6 outn_c6 outpb_c6 outnb_c6 valid_c6 0 0 0 0 0 0 0 comparator
+xcomparator7 vdd 0 0 top_p top_n outp_c7 outn_c7 outpb_c7 outnb_c7 valid_c7 0 0 0 0 0 0 0 comparator
+xcomparator8 vdd 0 0 top_p top_n outp_c8 outn_c8 outpb_c8 outnb_c8 valid_c8 0 0 0 0 0 0 0 comparator
+cwire_top_p top_p 0 10f
+cwire_top_n top_n 0 10f
 
 * Comparator stand-ins, every bit decides 1. OUTP and OUTPB come out of equal
 * gate chains from complementary sources, as a latch's outputs do.

@@ -72,5 +72,13 @@ setplot noise2
 let output_noise_mv = onoise_total * 1000
 let input_noise_mv = inoise_total * 1000
 print output_noise_mv input_noise_mv
+
+* CLK low, in reset: input capacitance of the idle comparator
+alterparam clock_level = 0
+alterparam hold = 1e12
+reset
+ac lin 1 100meg 100meg
+let input_cgg_reset_ff = abs(imag(i(vinp))) / (2 * pi * 100e6) * 1e15
+print input_cgg_reset_ff
 .endc
 .end

@@ -1,16 +1,22 @@
-"""Bit comparator against the reference, before and after a transistor trim search."""
+"""Bit comparators against the reference, before and after a transistor trim search."""
 
+import os
 import sys
 
 from comparator_search import SimulationError, cancel
 
 
 def main():
+    # make mc asks for all nine comparators; the offsets rows judge the first bit comparator
+    count = int(os.environ.get("DIVSAR_COMPARATORS", "2"))
     try:
-        offsets, codes, residuals = cancel(2)
+        offsets, codes, residuals = cancel(count)
     except SimulationError as error:
         print(f"offsets: {error}", file=sys.stderr)
         return 1
+    for index in range(1, count):
+        print(f"comparator {index}: {offsets[index]:+.3f} mV against the reference before trim, "
+              f"code {codes[index]:+d}, {residuals[index]:+.3f} mV after")
     print(f"trim_code = {codes[1]}")
     print(f"raw_mv = {offsets[1]:.4f}")
     print(f"trimmed_mv = {residuals[1]:.4f}")

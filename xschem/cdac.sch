@@ -77,7 +77,4 @@ C {sg13g2_pr/cap_cmim.sym} 1560 0 0 0 {name=C1B model=cap_cmim w=4.03e-6 l=4.03e
 C {lab_pin.sym} 1560 -30 0 0 {name=l43 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} 1560 30 0 0 {name=l44 sig_type=std_logic lab=B1B}
 T {bit 1 half B, 1} 1530 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 0 0 0 {name=CDUMMY model=cap_cmim w=2.18e-6 l=2.18e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1680 -30 0 0 {name=l45 sig_type=std_logic lab=TOP}
-C {lab_pin.sym} 1680 30 0 0 {name=l46 sig_type=std_logic lab=VSS}
-T {dummy 7.5 fF, 2.18 um square.\nDummy plus top-plate parasitic make one Cu (50 fF).\nParasitic estimate per side, 42.5 fF:\n  nine comparator inputs 9 x 2.5 fF = 22.5 fF\n  bootstrapped switch junction 7 fF\n  zero switch off-state 3 fF\n  top-plate bus, about 300 um of TopMetal1 over\n  the 16 x 16 array at 0.033 fF/um = 10 fF} 1650 60 0 0 0.2 0.2 {}
+T {No dummy. The top-plate parasitic alone makes about one Cu:\nthe dac bench, with the sampling switch, the zero switch,\nnine comparators in reset and 10 fF of bus on each plate,\nfinds 0.89 to 1.08 Cu over the four corners.\nVSS stays a pin for the array's substrate ring.} 1650 60 0 0 0.2 0.2 {}

@@ -22,8 +22,8 @@ C {ipin.sym} -400 560 0 0 {name=p15 lab=T2}
 C {ipin.sym} -400 600 0 0 {name=p16 lab=T1}
 C {ipin.sym} -400 640 0 0 {name=p17 lab=T0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1
-l=0.13u
-w=2u
+l=0.3u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -34,8 +34,8 @@ C {lab_pin.sym} 20 -30 0 0 {name=l2 sig_type=std_logic lab=DP}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M2
-l=0.13u
-w=2u
+l=0.3u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -45,11 +45,11 @@ C {lab_pin.sym} 180 0 0 0 {name=l5 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 220 -30 0 0 {name=l6 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 220 30 0 0 {name=l7 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {input pair: 0.26 um^2 keeps mismatch near 13 mV rms per comparator, Cgg about 3 fF} -40 60 0 0 0.2 0.2 {}
+T {input pair: 0.3 um^2 for about 10 mV rms pair offset. At 0.3 um the halo leaves a lower threshold than at 0.13 um, four times the current per width at slow_cold} -40 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 140 0 0 {name=M0
 l=0.13u
-w=4u
-ng=2
+w=8u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -58,10 +58,10 @@ C {lab_pin.sym} 80 140 0 0 {name=l9 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 120 110 0 0 {name=l10 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 120 170 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 140 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {tail: wide so the pair keeps its Vgs at slow_cold} -40 200 0 0 0.2 0.2 {}
+T {tail: 8 um, so the clock switch takes little of the pair's Vgs at slow_cold} -40 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -160 0 0 {name=M3
-l=0.13u
-w=0.4u
+l=0.3u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -72,8 +72,8 @@ C {lab_pin.sym} 20 -190 0 0 {name=l14 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 20 -130 0 0 {name=l15 sig_type=std_logic lab=DP}
 C {lab_pin.sym} 20 -160 0 0 {name=l16 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -160 0 0 {name=M4
-l=0.13u
-w=0.4u
+l=0.3u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -84,8 +84,8 @@ C {lab_pin.sym} 220 -190 0 0 {name=l18 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 220 -130 0 0 {name=l19 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 220 -160 0 0 {name=l20 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M5
-l=0.13u
-w=0.4u
+l=0.2u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -96,8 +96,8 @@ C {lab_pin.sym} 20 -330 0 0 {name=l22 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 -270 0 0 {name=l23 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 20 -300 0 0 {name=l24 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=M6
-l=0.13u
-w=0.4u
+l=0.2u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -107,7 +107,7 @@ C {lab_pin.sym} 180 -300 0 0 {name=l25 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 220 -330 0 0 {name=l26 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 -270 0 0 {name=l27 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 220 -300 0 0 {name=l28 sig_type=std_logic lab=VDD}
-T {latch: small, because the integration nodes carry the trim and set the speed} -40 -360 0 0 0.2 0.2 {}
+T {latch: 0.3 um NMOS and 0.2 um PMOS for their lower threshold at 1.08 V and -20 C. Small, since the pair's current discharges their gates with the latch nodes} -40 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=MR1
 l=0.13u
 w=0.15u
@@ -159,7 +159,7 @@ C {lab_pin.sym} 840 -300 0 0 {name=l44 sig_type=std_logic lab=VDD}
 T {reset: minimum size, the track phase gives them nanoseconds} 400 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -240 0 0 {name=MBP1N
 l=0.13u
-w=0.5u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -183,7 +183,7 @@ C {lab_pin.sym} 1120 -330 0 0 {name=l51 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1120 -360 0 0 {name=l52 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -240 0 0 {name=MBN1N
 l=0.13u
-w=0.5u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -205,7 +205,7 @@ C {lab_pin.sym} 1280 -360 0 0 {name=l57 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 1320 -390 0 0 {name=l58 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1320 -330 0 0 {name=l59 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1320 -360 0 0 {name=l60 sig_type=std_logic lab=VDD}
-T {first inverters: about 2 fF on each latch node, the only load it sees} 1060 -180 0 0 0.2 0.2 {}
+T {first inverters: skewed to a high switching point, so OUTP starts to rise as soon as its latch node leaves VDD. The NMOS only clears OUTP during reset} 1060 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -240 0 0 {name=MBP2N
 l=0.13u
 w=0.5u
@@ -327,10 +327,10 @@ C {lab_pin.sym} -220 380 0 0 {name=l97 sig_type=std_logic lab=T6}
 C {lab_pin.sym} -180 350 0 0 {name=l98 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -180 410 0 0 {name=l99 sig_type=std_logic lab=T6B}
 C {lab_pin.sym} -180 380 0 0 {name=l100 sig_type=std_logic lab=VDD}
-T {sign complement, the N side's select line} -240 560 0 0 0.2 0.2 {}
-T {trim: a varactor per bit and side, gate on the integration node. Its channel node is pulled to VDD while Tj is low and to the side's select line (T6 or T6B) while Tj is high, so a code adds inversion charge to one side only and +0 equals -0. Binary widths of one 0.15 um unit} 0 440 0 0 0.2 0.2 {}
+T {sign complement, gate of the P side's sign switch} -240 560 0 0 0.2 0.2 {}
+T {trim: a varactor per bit and side, gate on the integration node. Its channel node is pulled low only while Tj is high and its side is selected, and held at VDD otherwise, so a code adds inversion charge to one side only and +0 equals -0. Binary widths of one 0.15 um unit. 0.15 um long, since longer ones push slow_cold decisions at codes +/-63 past 1.3 ns} 0 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 620 0 0 {name=MCP0
-l=0.13u
+l=0.15u
 w=0.15u
 ng=1
 m=1
@@ -351,7 +351,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} -20 740 0 0 {name=l105 sig_type=std_logic lab=T0}
 C {lab_pin.sym} 20 710 0 0 {name=l106 sig_type=std_logic lab=SP0}
-C {lab_pin.sym} 20 770 0 0 {name=l107 sig_type=std_logic lab=T6}
+C {lab_pin.sym} 20 770 0 0 {name=l107 sig_type=std_logic lab=PSEL}
 C {lab_pin.sym} 20 740 0 0 {name=l108 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 860 0 0 {name=MUP0
 l=0.13u
@@ -366,7 +366,7 @@ C {lab_pin.sym} 20 830 0 0 {name=l110 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 890 0 0 {name=l111 sig_type=std_logic lab=SP0}
 C {lab_pin.sym} 20 860 0 0 {name=l112 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1020 0 0 {name=MCN0
-l=0.13u
+l=0.15u
 w=0.15u
 ng=1
 m=1
@@ -387,7 +387,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} -20 1140 0 0 {name=l117 sig_type=std_logic lab=T0}
 C {lab_pin.sym} 20 1110 0 0 {name=l118 sig_type=std_logic lab=SN0}
-C {lab_pin.sym} 20 1170 0 0 {name=l119 sig_type=std_logic lab=T6B}
+C {lab_pin.sym} 20 1170 0 0 {name=l119 sig_type=std_logic lab=NSEL}
 C {lab_pin.sym} 20 1140 0 0 {name=l120 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1260 0 0 {name=MUN0
 l=0.13u
@@ -402,7 +402,7 @@ C {lab_pin.sym} 20 1230 0 0 {name=l122 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1290 0 0 {name=l123 sig_type=std_logic lab=SN0}
 C {lab_pin.sym} 20 1260 0 0 {name=l124 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 620 0 0 {name=MCP1
-l=0.13u
+l=0.15u
 w=0.30u
 ng=1
 m=1
@@ -423,7 +423,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 280 740 0 0 {name=l129 sig_type=std_logic lab=T1}
 C {lab_pin.sym} 320 710 0 0 {name=l130 sig_type=std_logic lab=SP1}
-C {lab_pin.sym} 320 770 0 0 {name=l131 sig_type=std_logic lab=T6}
+C {lab_pin.sym} 320 770 0 0 {name=l131 sig_type=std_logic lab=PSEL}
 C {lab_pin.sym} 320 740 0 0 {name=l132 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 860 0 0 {name=MUP1
 l=0.13u
@@ -438,7 +438,7 @@ C {lab_pin.sym} 320 830 0 0 {name=l134 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 320 890 0 0 {name=l135 sig_type=std_logic lab=SP1}
 C {lab_pin.sym} 320 860 0 0 {name=l136 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1020 0 0 {name=MCN1
-l=0.13u
+l=0.15u
 w=0.30u
 ng=1
 m=1
@@ -459,7 +459,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 280 1140 0 0 {name=l141 sig_type=std_logic lab=T1}
 C {lab_pin.sym} 320 1110 0 0 {name=l142 sig_type=std_logic lab=SN1}
-C {lab_pin.sym} 320 1170 0 0 {name=l143 sig_type=std_logic lab=T6B}
+C {lab_pin.sym} 320 1170 0 0 {name=l143 sig_type=std_logic lab=NSEL}
 C {lab_pin.sym} 320 1140 0 0 {name=l144 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1260 0 0 {name=MUN1
 l=0.13u
@@ -474,7 +474,7 @@ C {lab_pin.sym} 320 1230 0 0 {name=l146 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 320 1290 0 0 {name=l147 sig_type=std_logic lab=SN1}
 C {lab_pin.sym} 320 1260 0 0 {name=l148 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 620 0 0 {name=MCP2
-l=0.13u
+l=0.15u
 w=0.60u
 ng=1
 m=1
@@ -495,7 +495,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 580 740 0 0 {name=l153 sig_type=std_logic lab=T2}
 C {lab_pin.sym} 620 710 0 0 {name=l154 sig_type=std_logic lab=SP2}
-C {lab_pin.sym} 620 770 0 0 {name=l155 sig_type=std_logic lab=T6}
+C {lab_pin.sym} 620 770 0 0 {name=l155 sig_type=std_logic lab=PSEL}
 C {lab_pin.sym} 620 740 0 0 {name=l156 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 860 0 0 {name=MUP2
 l=0.13u
@@ -510,7 +510,7 @@ C {lab_pin.sym} 620 830 0 0 {name=l158 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 890 0 0 {name=l159 sig_type=std_logic lab=SP2}
 C {lab_pin.sym} 620 860 0 0 {name=l160 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1020 0 0 {name=MCN2
-l=0.13u
+l=0.15u
 w=0.60u
 ng=1
 m=1
@@ -531,7 +531,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 580 1140 0 0 {name=l165 sig_type=std_logic lab=T2}
 C {lab_pin.sym} 620 1110 0 0 {name=l166 sig_type=std_logic lab=SN2}
-C {lab_pin.sym} 620 1170 0 0 {name=l167 sig_type=std_logic lab=T6B}
+C {lab_pin.sym} 620 1170 0 0 {name=l167 sig_type=std_logic lab=NSEL}
 C {lab_pin.sym} 620 1140 0 0 {name=l168 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1260 0 0 {name=MUN2
 l=0.13u
@@ -546,7 +546,7 @@ C {lab_pin.sym} 620 1230 0 0 {name=l170 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 1290 0 0 {name=l171 sig_type=std_logic lab=SN2}
 C {lab_pin.sym} 620 1260 0 0 {name=l172 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 620 0 0 {name=MCP3
-l=0.13u
+l=0.15u
 w=1.20u
 ng=1
 m=1
@@ -567,7 +567,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 880 740 0 0 {name=l177 sig_type=std_logic lab=T3}
 C {lab_pin.sym} 920 710 0 0 {name=l178 sig_type=std_logic lab=SP3}
-C {lab_pin.sym} 920 770 0 0 {name=l179 sig_type=std_logic lab=T6}
+C {lab_pin.sym} 920 770 0 0 {name=l179 sig_type=std_logic lab=PSEL}
 C {lab_pin.sym} 920 740 0 0 {name=l180 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 860 0 0 {name=MUP3
 l=0.13u
@@ -582,7 +582,7 @@ C {lab_pin.sym} 920 830 0 0 {name=l182 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 890 0 0 {name=l183 sig_type=std_logic lab=SP3}
 C {lab_pin.sym} 920 860 0 0 {name=l184 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1020 0 0 {name=MCN3
-l=0.13u
+l=0.15u
 w=1.20u
 ng=1
 m=1
@@ -603,7 +603,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 880 1140 0 0 {name=l189 sig_type=std_logic lab=T3}
 C {lab_pin.sym} 920 1110 0 0 {name=l190 sig_type=std_logic lab=SN3}
-C {lab_pin.sym} 920 1170 0 0 {name=l191 sig_type=std_logic lab=T6B}
+C {lab_pin.sym} 920 1170 0 0 {name=l191 sig_type=std_logic lab=NSEL}
 C {lab_pin.sym} 920 1140 0 0 {name=l192 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 1260 0 0 {name=MUN3
 l=0.13u
@@ -618,7 +618,7 @@ C {lab_pin.sym} 920 1230 0 0 {name=l194 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 1290 0 0 {name=l195 sig_type=std_logic lab=SN3}
 C {lab_pin.sym} 920 1260 0 0 {name=l196 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 620 0 0 {name=MCP4
-l=0.13u
+l=0.15u
 w=2.40u
 ng=2
 m=1
@@ -639,7 +639,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1180 740 0 0 {name=l201 sig_type=std_logic lab=T4}
 C {lab_pin.sym} 1220 710 0 0 {name=l202 sig_type=std_logic lab=SP4}
-C {lab_pin.sym} 1220 770 0 0 {name=l203 sig_type=std_logic lab=T6}
+C {lab_pin.sym} 1220 770 0 0 {name=l203 sig_type=std_logic lab=PSEL}
 C {lab_pin.sym} 1220 740 0 0 {name=l204 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 860 0 0 {name=MUP4
 l=0.13u
@@ -654,7 +654,7 @@ C {lab_pin.sym} 1220 830 0 0 {name=l206 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 890 0 0 {name=l207 sig_type=std_logic lab=SP4}
 C {lab_pin.sym} 1220 860 0 0 {name=l208 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1020 0 0 {name=MCN4
-l=0.13u
+l=0.15u
 w=2.40u
 ng=2
 m=1
@@ -675,7 +675,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1180 1140 0 0 {name=l213 sig_type=std_logic lab=T4}
 C {lab_pin.sym} 1220 1110 0 0 {name=l214 sig_type=std_logic lab=SN4}
-C {lab_pin.sym} 1220 1170 0 0 {name=l215 sig_type=std_logic lab=T6B}
+C {lab_pin.sym} 1220 1170 0 0 {name=l215 sig_type=std_logic lab=NSEL}
 C {lab_pin.sym} 1220 1140 0 0 {name=l216 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1260 0 0 {name=MUN4
 l=0.13u
@@ -690,7 +690,7 @@ C {lab_pin.sym} 1220 1230 0 0 {name=l218 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 1290 0 0 {name=l219 sig_type=std_logic lab=SN4}
 C {lab_pin.sym} 1220 1260 0 0 {name=l220 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 620 0 0 {name=MCP5
-l=0.13u
+l=0.15u
 w=4.80u
 ng=4
 m=1
@@ -711,7 +711,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1480 740 0 0 {name=l225 sig_type=std_logic lab=T5}
 C {lab_pin.sym} 1520 710 0 0 {name=l226 sig_type=std_logic lab=SP5}
-C {lab_pin.sym} 1520 770 0 0 {name=l227 sig_type=std_logic lab=T6}
+C {lab_pin.sym} 1520 770 0 0 {name=l227 sig_type=std_logic lab=PSEL}
 C {lab_pin.sym} 1520 740 0 0 {name=l228 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 860 0 0 {name=MUP5
 l=0.13u
@@ -726,7 +726,7 @@ C {lab_pin.sym} 1520 830 0 0 {name=l230 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 890 0 0 {name=l231 sig_type=std_logic lab=SP5}
 C {lab_pin.sym} 1520 860 0 0 {name=l232 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1020 0 0 {name=MCN5
-l=0.13u
+l=0.15u
 w=4.80u
 ng=4
 m=1
@@ -747,7 +747,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1480 1140 0 0 {name=l237 sig_type=std_logic lab=T5}
 C {lab_pin.sym} 1520 1110 0 0 {name=l238 sig_type=std_logic lab=SN5}
-C {lab_pin.sym} 1520 1170 0 0 {name=l239 sig_type=std_logic lab=T6B}
+C {lab_pin.sym} 1520 1170 0 0 {name=l239 sig_type=std_logic lab=NSEL}
 C {lab_pin.sym} 1520 1140 0 0 {name=l240 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1260 0 0 {name=MUN5
 l=0.13u
@@ -762,3 +762,173 @@ C {lab_pin.sym} 1520 1230 0 0 {name=l242 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 1290 0 0 {name=l243 sig_type=std_logic lab=SN5}
 C {lab_pin.sym} 1520 1260 0 0 {name=l244 sig_type=std_logic lab=VDD}
 T {select switch scaled with its varactor for one RC per bit, pull-up minimum} 0 1440 0 0 0.2 0.2 {}
+T {sign switches: one per side, shared by its six select switches and as wide as the four largest of them} -300 1560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 1660 0 0 {name=MGP
+l=0.13u
+w=4u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -220 1660 0 0 {name=l1001 sig_type=std_logic lab=T6B}
+C {lab_pin.sym} -180 1630 0 0 {name=l1002 sig_type=std_logic lab=PSEL}
+C {lab_pin.sym} -180 1690 0 0 {name=l1003 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -180 1660 0 0 {name=l1004 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 1800 0 0 {name=MGN
+l=0.13u
+w=4u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -220 1800 0 0 {name=l1005 sig_type=std_logic lab=T6}
+C {lab_pin.sym} -180 1770 0 0 {name=l1006 sig_type=std_logic lab=NSEL}
+C {lab_pin.sym} -180 1830 0 0 {name=l1007 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -180 1800 0 0 {name=l1008 sig_type=std_logic lab=VSS}
+T {inactive side: a minimum pull-up per bit holds the channel nodes at VDD. An NMOS select switch alone would leave them floating near VDD - Vt, pumped by the integration node, and the threshold would follow the clock history} 0 1560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1660 0 0 {name=MHP0
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} -20 1660 0 0 {name=l1009 sig_type=std_logic lab=T6B}
+C {lab_pin.sym} 20 1630 0 0 {name=l1010 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1690 0 0 {name=l1011 sig_type=std_logic lab=SP0}
+C {lab_pin.sym} 20 1660 0 0 {name=l1012 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MHN0
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} -20 1800 0 0 {name=l1013 sig_type=std_logic lab=T6}
+C {lab_pin.sym} 20 1770 0 0 {name=l1014 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1830 0 0 {name=l1015 sig_type=std_logic lab=SN0}
+C {lab_pin.sym} 20 1800 0 0 {name=l1016 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1660 0 0 {name=MHP1
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 280 1660 0 0 {name=l1017 sig_type=std_logic lab=T6B}
+C {lab_pin.sym} 320 1630 0 0 {name=l1018 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 320 1690 0 0 {name=l1019 sig_type=std_logic lab=SP1}
+C {lab_pin.sym} 320 1660 0 0 {name=l1020 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1800 0 0 {name=MHN1
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 280 1800 0 0 {name=l1021 sig_type=std_logic lab=T6}
+C {lab_pin.sym} 320 1770 0 0 {name=l1022 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 320 1830 0 0 {name=l1023 sig_type=std_logic lab=SN1}
+C {lab_pin.sym} 320 1800 0 0 {name=l1024 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1660 0 0 {name=MHP2
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 580 1660 0 0 {name=l1025 sig_type=std_logic lab=T6B}
+C {lab_pin.sym} 620 1630 0 0 {name=l1026 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 1690 0 0 {name=l1027 sig_type=std_logic lab=SP2}
+C {lab_pin.sym} 620 1660 0 0 {name=l1028 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1800 0 0 {name=MHN2
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 580 1800 0 0 {name=l1029 sig_type=std_logic lab=T6}
+C {lab_pin.sym} 620 1770 0 0 {name=l1030 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 1830 0 0 {name=l1031 sig_type=std_logic lab=SN2}
+C {lab_pin.sym} 620 1800 0 0 {name=l1032 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1660 0 0 {name=MHP3
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 880 1660 0 0 {name=l1033 sig_type=std_logic lab=T6B}
+C {lab_pin.sym} 920 1630 0 0 {name=l1034 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 920 1690 0 0 {name=l1035 sig_type=std_logic lab=SP3}
+C {lab_pin.sym} 920 1660 0 0 {name=l1036 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1800 0 0 {name=MHN3
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 880 1800 0 0 {name=l1037 sig_type=std_logic lab=T6}
+C {lab_pin.sym} 920 1770 0 0 {name=l1038 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 920 1830 0 0 {name=l1039 sig_type=std_logic lab=SN3}
+C {lab_pin.sym} 920 1800 0 0 {name=l1040 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1660 0 0 {name=MHP4
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1180 1660 0 0 {name=l1041 sig_type=std_logic lab=T6B}
+C {lab_pin.sym} 1220 1630 0 0 {name=l1042 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 1690 0 0 {name=l1043 sig_type=std_logic lab=SP4}
+C {lab_pin.sym} 1220 1660 0 0 {name=l1044 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1800 0 0 {name=MHN4
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1180 1800 0 0 {name=l1045 sig_type=std_logic lab=T6}
+C {lab_pin.sym} 1220 1770 0 0 {name=l1046 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 1830 0 0 {name=l1047 sig_type=std_logic lab=SN4}
+C {lab_pin.sym} 1220 1800 0 0 {name=l1048 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1660 0 0 {name=MHP5
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1480 1660 0 0 {name=l1049 sig_type=std_logic lab=T6B}
+C {lab_pin.sym} 1520 1630 0 0 {name=l1050 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 1690 0 0 {name=l1051 sig_type=std_logic lab=SP5}
+C {lab_pin.sym} 1520 1660 0 0 {name=l1052 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1800 0 0 {name=MHN5
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1480 1800 0 0 {name=l1053 sig_type=std_logic lab=T6}
+C {lab_pin.sym} 1520 1770 0 0 {name=l1054 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 1830 0 0 {name=l1055 sig_type=std_logic lab=SN5}
+C {lab_pin.sym} 1520 1800 0 0 {name=l1056 sig_type=std_logic lab=VDD}
