@@ -37,3 +37,39 @@ The first whole-converter runs began in the convert phase with both top plates f
 ## Levels run stopped with "timestep too small"
 
 One of the four typ levels runs stopped at 432 ns, in the conversion of code 254, with ngspice reporting trouble at the internal VDD node. It failed at the same instant on a second try, so it is not random. A short deck with the same codes ran through, so it depends on the run's history. The converter runs now retry once with gear integration, which took that run to its end with every code right, and the core got 12 pF of VDD decoupling.
+
+## NMOS switch in front of the trim varactor
+
+The first trim put an NMOS switch between the integration node and each trim capacitor. It passes only VDD - Vth, so the capacitor joined late in integration, and the trim was weak and not monotonic at slow_cold (`trim`). The varactor's gate now sits on the integration node and its channel node is switched instead.
+
+## Floating trim channel nodes
+
+With Tj low, a varactor's channel node floated and leaked to its select line, which inverted the P-side varactors and gave 11.6 mV of offset at code +0 at slow_hot. Later, with the node held only by an NMOS passing a high level, each decision pumped it and a code-32 threshold moved by more than 0.5 mV over a few cycles. Every bit now has a pull-up PMOS per side, gated by the side's sign.
+
+## Noise at the wrong operating point
+
+`.noise` at the free balanced operating point found the input pair in triode, with a gain of only 0.03 to 0.2 to the integration nodes, so the estimate read 2 to 11 mV. The noise bench now holds the latch nodes at VDD for that operating point, which is where integration starts.
+
+## Comparator too slow at slow_cold
+
+With a 2/0.13 um input pair the decision took 1.49 ns at slow_cold against the 1.3 ns row (`decision`). At 0.55 V of gate drive, ss and -20 C, the pair carried only 2.4 uA/um. The kit's NMOS at 0.3 um length has a much lower threshold and carries 11.3 uA/um there, so the pair is now 1/0.3 um with an 8 um tail, and the decision takes 1.20 ns.
+
+## Trim deck timed out
+
+A trim deck with one transient per decision took longer than signoff's 30 minutes at typ. The trim bench is now a command on the shared multi-cycle search, with eight identical comparators sharing the codes in one deck, in about 9 minutes a corner.
+
+## Sign-dependent trim offset (open)
+
+Code 0 sits 1.7 to 4.5 mV below code -1 at every corner (`trim`), so the step at the change of sign breaks monotonicity and the step limit. At code 0 the unused side has two pull-ups on each trim node and the active side one, which is the suspected cause. It is not fixed yet; driving every trim node from one buffered gate is the next step.
+
+## Heavy 31/32 carry (open)
+
+The largest trim bit weighs more than the five others together, so the 31 to 32 step is 2.3 to 5.2 mV (`trim`). Its width must come down.
+
+## DAC bench operating point
+
+With the real sampling switches tracking at the start, ngspice found no operating point at one corner or another, because the boost capacitors float. The DAC bench now holds the sampling switches open, so they load the plates with their junctions only, and a minimum NMOS sets the plates to the common mode at the operating point.
+
+## Top-plate parasitic larger than planned
+
+With the real switches, comparators and zero switch on the plates, the DAC bench found dummy plus parasitic 0.12 Cu above one unit at typ and 0.23 Cu above at fast_cold. The sampling switch alone brings 23 fF. The dummy was removed, which leaves -0.02 Cu at typ, +0.08 Cu at fast_cold and -0.10 to -0.11 Cu at the slow corners. The parasitic moves by 0.19 Cu over the corners, so no fixed dummy can hold all four inside +/-0.1 Cu.
