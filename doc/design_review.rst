@@ -16,7 +16,7 @@ The plan was reviewed twice by reading it against the specification, before any 
      - A 6-bit trim of about +/-45 mV leaves a comparator 48 mV from the reference pinned, and with about 17 mV rms of bit-to-reference spread roughly half of the 5-sample model runs hold one such comparator.
      - serious
      - 7-bit sign-and-magnitude trim, counters saturating at +/-63, at least +/-70 mV at the least sensitive corner, coarse steps of 4 codes until the first reversal.
-     - ``trim`` bench at every corner (rows trim_range, trim_step, trim_monotonic); ``offsets`` bench, 30 samples. Model rows open.
+     - ``trim`` bench at every corner (rows trim_range, trim_step, trim_monotonic); ``offsets`` bench, 30 samples. The trim still falls short at slow_cold and slow_hot, and its step and monotonicity miss, which signoff/pending lists. Model rows open.
    * - 2
      - mV per trim code follows I_D/g_m, which moves by about 1.5x between the cold and hot corners, so one range and one step cannot both hold at every corner.
      - serious
@@ -25,8 +25,8 @@ The plan was reviewed twice by reading it against the specification, before any 
    * - 3
      - The static budget of the 64 levels added up to 0.6 LSB, and the end levels would read 255 and 1 with nothing fitted.
      - serious
-     - Budget of 0.4 LSB at codes 2 and 254, dummy within +/-0.1 Cu, 2 ohm VREF source, at least 200 pF of decoupling, reference loaded like a bit comparator.
-     - ``levels`` at every corner with every level's error printed; ``dac`` prints gain, termination and VREF dip (rows dac_termination, dac_vref_dip, vref_decoupling).
+     - Budget of 0.4 LSB at codes 2 and 254, dummy plus parasitic within +/-0.1 Cu of one unit, 2 ohm VREF source, at least 200 pF of decoupling, reference loaded like a bit comparator. The measured parasitic alone is about one unit, so the dummy was dropped.
+     - ``levels`` at every corner with every level's error printed; ``dac`` prints gain, termination and VREF dip with the real switches and comparators on the plates (rows dac_termination, dac_vref_dip, vref_decoupling). Termination misses by 0.006 Cu at the slow corners, listed in signoff/pending.
    * - 4
      - The reference's own offset (about 13 mV rms) becomes the converter's offset, so a full-scale sine clips and the end codes are lost.
      - serious
