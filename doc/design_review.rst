@@ -40,7 +40,7 @@ The plan was reviewed twice by reading it against the specification, before any 
    * - 6
      - A core of 1,000 to 1,500 PSP devices costs 26 to 40 CPU-minutes for 70 conversions, at or past the 30-minute limit of one run.
      - serious
-     - Core kept near 1,000 devices, 64 levels run as four runs of 16 after two warm-ups.
+     - 64 levels run as four parallel runs of 16 after two warm-ups. The core came to 1,371 PSP devices, mostly the nine 75-device comparators, but a run of 19 conversions still costs only 224 s of CPU (0.47 s per ns).
      - Time of one levels run and of the whole CI run, recorded in the README.
    * - 7
      - A 120 ohm switch and 50 ohm source into 6.4 pF leave 0.2 to 0.8 LSB of a full-scale step after 6.25 ns of track at the slow corners.

@@ -328,7 +328,7 @@ C {lab_pin.sym} -180 350 0 0 {name=l98 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -180 410 0 0 {name=l99 sig_type=std_logic lab=T6B}
 C {lab_pin.sym} -180 380 0 0 {name=l100 sig_type=std_logic lab=VDD}
 T {sign complement, gate of the P side's sign switch} -240 560 0 0 0.2 0.2 {}
-T {trim: a varactor per bit and side, gate on the integration node. Its channel node is pulled low only while Tj is high and its side is selected, and held at VDD otherwise, so a code adds inversion charge to one side only and +0 equals -0. Binary widths of one 0.15 um unit. 0.15 um long, since longer ones push slow_cold decisions at codes +/-63 past 1.3 ns} 0 440 0 0 0.2 0.2 {}
+T {trim: a varactor per bit and side, gate on the integration node. Its channel node is pulled low only while Tj is high and its side is selected, and held at VDD otherwise, so a code adds inversion charge to one side only and +0 equals -0. Binary widths of a 0.15 um unit, the upper three bits 3.5, 5 and 7 % narrower because the small devices give less than their share (the 7/8, 15/16 and 31/32 carries were 2.0, 2.8 and 5.3 mV at slow_cold). 0.15 um long, since longer ones push slow_cold decisions at codes +/-63 past 1.3 ns} 0 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 620 0 0 {name=MCP0
 l=0.15u
 w=0.15u
@@ -547,7 +547,7 @@ C {lab_pin.sym} 620 1290 0 0 {name=l171 sig_type=std_logic lab=SN2}
 C {lab_pin.sym} 620 1260 0 0 {name=l172 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 620 0 0 {name=MCP3
 l=0.15u
-w=1.20u
+w=1.16u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -559,7 +559,7 @@ C {lab_pin.sym} 920 650 0 0 {name=l175 sig_type=std_logic lab=SP3}
 C {lab_pin.sym} 920 620 0 0 {name=l176 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 740 0 0 {name=MSP3
 l=0.13u
-w=1.20u
+w=1.16u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -583,7 +583,7 @@ C {lab_pin.sym} 920 890 0 0 {name=l183 sig_type=std_logic lab=SP3}
 C {lab_pin.sym} 920 860 0 0 {name=l184 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1020 0 0 {name=MCN3
 l=0.15u
-w=1.20u
+w=1.16u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -595,7 +595,7 @@ C {lab_pin.sym} 920 1050 0 0 {name=l187 sig_type=std_logic lab=SN3}
 C {lab_pin.sym} 920 1020 0 0 {name=l188 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1140 0 0 {name=MSN3
 l=0.13u
-w=1.20u
+w=1.16u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -619,7 +619,7 @@ C {lab_pin.sym} 920 1290 0 0 {name=l195 sig_type=std_logic lab=SN3}
 C {lab_pin.sym} 920 1260 0 0 {name=l196 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 620 0 0 {name=MCP4
 l=0.15u
-w=2.40u
+w=2.28u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -631,7 +631,7 @@ C {lab_pin.sym} 1220 650 0 0 {name=l199 sig_type=std_logic lab=SP4}
 C {lab_pin.sym} 1220 620 0 0 {name=l200 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 740 0 0 {name=MSP4
 l=0.13u
-w=2.40u
+w=2.28u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -655,7 +655,7 @@ C {lab_pin.sym} 1220 890 0 0 {name=l207 sig_type=std_logic lab=SP4}
 C {lab_pin.sym} 1220 860 0 0 {name=l208 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1020 0 0 {name=MCN4
 l=0.15u
-w=2.40u
+w=2.28u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -667,7 +667,7 @@ C {lab_pin.sym} 1220 1050 0 0 {name=l211 sig_type=std_logic lab=SN4}
 C {lab_pin.sym} 1220 1020 0 0 {name=l212 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1140 0 0 {name=MSN4
 l=0.13u
-w=2.40u
+w=2.28u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -691,7 +691,7 @@ C {lab_pin.sym} 1220 1290 0 0 {name=l219 sig_type=std_logic lab=SN4}
 C {lab_pin.sym} 1220 1260 0 0 {name=l220 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 620 0 0 {name=MCP5
 l=0.15u
-w=4.80u
+w=4.46u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -703,7 +703,7 @@ C {lab_pin.sym} 1520 650 0 0 {name=l223 sig_type=std_logic lab=SP5}
 C {lab_pin.sym} 1520 620 0 0 {name=l224 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 740 0 0 {name=MSP5
 l=0.13u
-w=4.80u
+w=4.46u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -727,7 +727,7 @@ C {lab_pin.sym} 1520 890 0 0 {name=l231 sig_type=std_logic lab=SP5}
 C {lab_pin.sym} 1520 860 0 0 {name=l232 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1020 0 0 {name=MCN5
 l=0.15u
-w=4.80u
+w=4.46u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -739,7 +739,7 @@ C {lab_pin.sym} 1520 1050 0 0 {name=l235 sig_type=std_logic lab=SN5}
 C {lab_pin.sym} 1520 1020 0 0 {name=l236 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1140 0 0 {name=MSN5
 l=0.13u
-w=4.80u
+w=4.46u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -787,9 +787,9 @@ C {lab_pin.sym} -220 1800 0 0 {name=l1005 sig_type=std_logic lab=T6}
 C {lab_pin.sym} -180 1770 0 0 {name=l1006 sig_type=std_logic lab=NSEL}
 C {lab_pin.sym} -180 1830 0 0 {name=l1007 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -180 1800 0 0 {name=l1008 sig_type=std_logic lab=VSS}
-T {inactive side: a minimum pull-up per bit holds the channel nodes at VDD. An NMOS select switch alone would leave them floating near VDD - Vt, pumped by the integration node, and the threshold would follow the clock history} 0 1560 0 0 0.2 0.2 {}
+T {inactive side: a weak pull-up per bit holds the channel nodes at VDD. An NMOS select switch alone would leave them floating near VDD - Vt, pumped by the integration node, and the threshold would follow the clock history. It is 1 um long because at code 0 it stands beside the bit's own pull-up on one side only, and a strong one made that side's varactors look heavier, a 3.4 mV step at the change of sign} 0 1560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1660 0 0 {name=MHP0
-l=0.13u
+l=1u
 w=0.15u
 ng=1
 m=1
@@ -801,7 +801,7 @@ C {lab_pin.sym} 20 1630 0 0 {name=l1010 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1690 0 0 {name=l1011 sig_type=std_logic lab=SP0}
 C {lab_pin.sym} 20 1660 0 0 {name=l1012 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MHN0
-l=0.13u
+l=1u
 w=0.15u
 ng=1
 m=1
@@ -813,7 +813,7 @@ C {lab_pin.sym} 20 1770 0 0 {name=l1014 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1830 0 0 {name=l1015 sig_type=std_logic lab=SN0}
 C {lab_pin.sym} 20 1800 0 0 {name=l1016 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1660 0 0 {name=MHP1
-l=0.13u
+l=1u
 w=0.15u
 ng=1
 m=1
@@ -825,7 +825,7 @@ C {lab_pin.sym} 320 1630 0 0 {name=l1018 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 320 1690 0 0 {name=l1019 sig_type=std_logic lab=SP1}
 C {lab_pin.sym} 320 1660 0 0 {name=l1020 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1800 0 0 {name=MHN1
-l=0.13u
+l=1u
 w=0.15u
 ng=1
 m=1
@@ -837,7 +837,7 @@ C {lab_pin.sym} 320 1770 0 0 {name=l1022 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 320 1830 0 0 {name=l1023 sig_type=std_logic lab=SN1}
 C {lab_pin.sym} 320 1800 0 0 {name=l1024 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1660 0 0 {name=MHP2
-l=0.13u
+l=1u
 w=0.15u
 ng=1
 m=1
@@ -849,7 +849,7 @@ C {lab_pin.sym} 620 1630 0 0 {name=l1026 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 1690 0 0 {name=l1027 sig_type=std_logic lab=SP2}
 C {lab_pin.sym} 620 1660 0 0 {name=l1028 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1800 0 0 {name=MHN2
-l=0.13u
+l=1u
 w=0.15u
 ng=1
 m=1
@@ -861,7 +861,7 @@ C {lab_pin.sym} 620 1770 0 0 {name=l1030 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 1830 0 0 {name=l1031 sig_type=std_logic lab=SN2}
 C {lab_pin.sym} 620 1800 0 0 {name=l1032 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 1660 0 0 {name=MHP3
-l=0.13u
+l=1u
 w=0.15u
 ng=1
 m=1
@@ -873,7 +873,7 @@ C {lab_pin.sym} 920 1630 0 0 {name=l1034 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 1690 0 0 {name=l1035 sig_type=std_logic lab=SP3}
 C {lab_pin.sym} 920 1660 0 0 {name=l1036 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 1800 0 0 {name=MHN3
-l=0.13u
+l=1u
 w=0.15u
 ng=1
 m=1
@@ -885,7 +885,7 @@ C {lab_pin.sym} 920 1770 0 0 {name=l1038 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 1830 0 0 {name=l1039 sig_type=std_logic lab=SN3}
 C {lab_pin.sym} 920 1800 0 0 {name=l1040 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1660 0 0 {name=MHP4
-l=0.13u
+l=1u
 w=0.15u
 ng=1
 m=1
@@ -897,7 +897,7 @@ C {lab_pin.sym} 1220 1630 0 0 {name=l1042 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 1690 0 0 {name=l1043 sig_type=std_logic lab=SP4}
 C {lab_pin.sym} 1220 1660 0 0 {name=l1044 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1800 0 0 {name=MHN4
-l=0.13u
+l=1u
 w=0.15u
 ng=1
 m=1
@@ -909,7 +909,7 @@ C {lab_pin.sym} 1220 1770 0 0 {name=l1046 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 1830 0 0 {name=l1047 sig_type=std_logic lab=SN4}
 C {lab_pin.sym} 1220 1800 0 0 {name=l1048 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1660 0 0 {name=MHP5
-l=0.13u
+l=1u
 w=0.15u
 ng=1
 m=1
@@ -921,7 +921,7 @@ C {lab_pin.sym} 1520 1630 0 0 {name=l1050 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 1690 0 0 {name=l1051 sig_type=std_logic lab=SP5}
 C {lab_pin.sym} 1520 1660 0 0 {name=l1052 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1800 0 0 {name=MHN5
-l=0.13u
+l=1u
 w=0.15u
 ng=1
 m=1
@@ -932,3 +932,28 @@ C {lab_pin.sym} 1480 1800 0 0 {name=l1053 sig_type=std_logic lab=T6}
 C {lab_pin.sym} 1520 1770 0 0 {name=l1054 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 1830 0 0 {name=l1055 sig_type=std_logic lab=SN5}
 C {lab_pin.sym} 1520 1800 0 0 {name=l1056 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1660 0 0 {name=MKP
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1980 1660 0 0 {name=l2001 sig_type=std_logic lab=T6B}
+C {lab_pin.sym} 2020 1630 0 0 {name=l2002 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2020 1690 0 0 {name=l2003 sig_type=std_logic lab=PSEL}
+C {lab_pin.sym} 2020 1660 0 0 {name=l2004 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1800 0 0 {name=MKN
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1980 1800 0 0 {name=l2005 sig_type=std_logic lab=T6}
+C {lab_pin.sym} 2020 1770 0 0 {name=l2006 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2020 1830 0 0 {name=l2007 sig_type=std_logic lab=NSEL}
+C {lab_pin.sym} 2020 1800 0 0 {name=l2008 sig_type=std_logic lab=VDD}
+T {inactive select line tied to VDD, so a selected bit on the inactive side is held by its NMOS switch as soon as integration pulls its channel node down} 1960 1560 0 0 0.2 0.2 {}

@@ -18,10 +18,23 @@ Eight StrongARM comparators, one per bit, fire in turn on the residue of a split
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) and names the run that made it.
+Every figure below comes from the schematic, since no layout is drawn yet, and was printed by `signoff run signoff/divsar.toml` in a clean clone (the CI run of the current design). Each names its bench; the worst corner is given where a row covers all four corners.
 
-| Row | Limit | Figure | Run |
+| Row | Limit | Figure | Bench, corner |
 |---|---|---|---|
+| levels_typical | at most 0.5 LSB | 0 LSB on all 68 levels | levels, typ |
+| levels_corners | at most 1 LSB | 1 LSB | levels, slow_hot |
+| power | at most 500 uW | 426 uW (252 from VDD, 170 from VREF) | sine, typ |
+| decision_time | at most 1.3 ns | 1.20 ns | decision, slow_cold |
+| comparator_noise (estimate from .noise) | at most 1.0 mV | 0.90 mV | noise, slow_hot |
+| offset_sigma_trimmed | at most 1.5 mV | 0.41 mV, 30 samples | offsets, typ |
+| offset_sigma_raw | printed | 15.1 mV, 30 samples | offsets, typ |
+| sine_sndr | printed | 49.1 dB, 32 samples | sine, typ |
+| model rows, logic and flow | | not built yet, listed in signoff/pending | |
+
+The converter's own rows also hold: every conversion finished (DONE high), the reference decided beside each of the eight bits in turn and agreed with it, both values of D0 and D1 were expected and read, and in zeroing conversions the bit chain stayed idle while the reference decided. The block budgets of the architecture stand as rows of signoff/divsar.toml too, and the ones missed (trim range and step, comparator input capacitance, the 1.1 ns and 0.8 mV comparator budgets, and the DAC termination at the slow corners) are listed with their figures in signoff/pending.
+
+One levels run (19 conversions, 475 ns) of the 1,371-device core took 224 s of CPU alone on this machine (0.47 s per simulated ns, slow_cold) and about 12 minutes when the whole sign-off shared the 8 cores. The whole CI run took 31 minutes on 8 cores.
 
 ## Running it
 

@@ -58,14 +58,17 @@ With a 2/0.13 um input pair the decision took 1.49 ns at slow_cold against the 1
 
 A trim deck with one transient per decision took longer than signoff's 30 minutes at typ. The trim bench is now a command on the shared multi-cycle search, with eight identical comparators sharing the codes in one deck, in about 9 minutes a corner.
 
-## Sign-dependent trim offset (open)
+## Sign-dependent trim offset
 
-Code 0 sits 1.7 to 4.5 mV below code -1 at every corner (`trim`), so the step at the change of sign breaks monotonicity and the step limit. At code 0 the unused side has two pull-ups on each trim node and the active side one, which is the suspected cause. It is not fixed yet; driving every trim node from one buffered gate is the next step.
+Code 0 sat 1.7 to 4.5 mV below code -1 at every corner (`trim`), which broke monotonicity, and the zeroing run at typ saw the reference's decision change three times between trim codes -8 and +8. Removing the sign-gated pull-ups made +0 and -0 equal, so they were the cause. At code 0 the inactive side's channel nodes had two pull-ups and the active side's one, so the inactive side's varactors were held harder and looked heavier. The sign-gated pull-ups are now 1 um long, and the inactive side's select line is tied to VDD, so a selected bit there is still held by its switch. The step at the change of sign is now under 0.1 mV at slow_cold, and the zeroing run crosses once.
 
-## Heavy 31/32 carry (open)
+## Heavy upper trim bits
 
-The largest trim bit weighs more than the five others together, so the 31 to 32 step is 2.3 to 5.2 mV (`trim`). Its width must come down.
+The 7/8, 15/16 and 31/32 carries stepped 2.0, 2.8 and 5.3 mV at slow_cold, because the minimum-width varactors give less than their share. The upper three bits are now 3.5, 5 and 7 % narrower than binary, which brought the largest step to 3.95 mV at slow_cold and 4.06 mV at fast_cold. The remaining excess is still at the carries, so the weights need another pass.
 
+## Trim range against trim step (open after three attempts)
+
+The first cut reached 40 mV at slow_cold, the second 44 mV and the third 59 mV, against 70 mV. The trim's mV per code at fast_cold is 1.8 times that at slow_cold, more than the 1.5 the plan assumed, so a linear 63-step trim that reaches 70 mV at slow_cold steps at least 2.02 mV at fast_cold. Widening every varactor by 20 % reached the range but took the slow_cold decision to 1.26 ns against the locked 1.3 ns, so it was not kept. A trim whose unit tracks I_D/g_m, or a finer code, is needed.
 ## DAC bench operating point
 
 With the real sampling switches tracking at the start, ngspice found no operating point at one corner or another, because the boost capacitors float. The DAC bench now holds the sampling switches open, so they load the plates with their junctions only, and a minimum NMOS sets the plates to the common mode at the operating point.
