@@ -31,9 +31,9 @@ typ: netlist
 corners: netlist
 	for corner in slow_cold slow_hot fast_cold; do signoff sim $(CONFIG) levels --corner $$corner || exit 1; done
 
-# the reference and eight more comparators, one mismatch draw
+# the reference and eight more comparators; signoff draws at least two samples
 mc: netlist
-	DIVSAR_COMPARATORS=9 signoff sim $(CONFIG) offsets --corner typ --samples 1 --seed $(SEED)
+	DIVSAR_COMPARATORS=9 signoff sim $(CONFIG) offsets --corner typ --samples 2 --seed $(SEED)
 
 test:
 	$(PYTHON) -m pytest -q tests

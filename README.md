@@ -23,13 +23,13 @@ Every figure below comes from the schematic, since no layout is drawn yet, and w
 | Row | Limit | Figure | Bench, corner |
 |---|---|---|---|
 | levels_typical | at most 0.5 LSB | 0 LSB on all 68 levels | levels, typ |
-| levels_corners | at most 1 LSB | 1 LSB | levels, slow_hot |
-| power | at most 500 uW | 426 uW (252 from VDD, 170 from VREF) | sine, typ |
-| decision_time | at most 1.3 ns | 1.20 ns | decision, slow_cold |
-| comparator_noise (estimate from .noise) | at most 1.0 mV | 0.90 mV | noise, slow_hot |
-| offset_sigma_trimmed | at most 1.5 mV | 0.41 mV, 30 samples | offsets, typ |
-| offset_sigma_raw | printed | 15.1 mV, 30 samples | offsets, typ |
-| sine_sndr | printed | 49.1 dB, 32 samples | sine, typ |
+| levels_corners | at most 1 LSB | 0 LSB on all 68 levels at every corner | levels, all four corners |
+| power | at most 500 uW | 427 uW (256 from VDD, 171 from VREF) | sine, typ |
+| decision_time | at most 1.3 ns | 1.17 ns, worst of trim codes -63, 0 and +63 | decision, slow_cold |
+| comparator_noise (estimate from .noise) | at most 1.0 mV | 0.92 mV | noise, slow_hot |
+| offset_sigma_trimmed | at most 1.5 mV | 0.56 mV, 30 samples | offsets, typ |
+| offset_sigma_raw | printed | 14.4 mV, 30 samples | offsets, typ |
+| sine_sndr | printed | 48.5 dB, 32 samples | sine, typ |
 | model rows, logic and flow | | not built yet, listed in signoff/pending | |
 
 The converter's own rows also hold: every conversion finished (DONE high), the reference decided beside each of the eight bits in turn and agreed with it, both values of D0 and D1 were expected and read, and in zeroing conversions the bit chain stayed idle while the reference decided. The block budgets of the architecture stand as rows of signoff/divsar.toml too, and the ones missed (trim range and step, comparator input capacitance, the 1.1 ns and 0.8 mV comparator budgets, and the DAC termination at the slow corners) are listed with their figures in signoff/pending.
@@ -52,7 +52,7 @@ make test
 | `make netlist` | netlists the xschem leaf cells into build/xschem |
 | `make typ` | the whole converter on transistors at typical, 64 DC levels and the 32-sample sine |
 | `make corners` | the 64 levels at the slow and fast corners |
-| `make mc SEED=7` | each comparator's offset before and after trim, for one mismatch draw |
+| `make mc SEED=7` | each comparator's offset before and after trim, for two mismatch draws from that seed (signoff draws at least two) |
 | `make test` | the measurement code's tests |
 
 ## Layout of the repository
