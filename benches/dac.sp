@@ -221,7 +221,8 @@ shold1 diff held1 hold1_control 0 hold_switch
 chold1 held1 0 1p
 berror1 error1 0 v=abs(v(delayed)-v(held1))
 
-.option method=gear reltol=1e-4
+* 1 Gohm from every node to ground lets ngspice find the operating point at every corner
+.option method=gear reltol=1e-4 rshunt=1e9
 .tran 5p 24n
 
 * full-scale swing, termination and VREF dip

@@ -34,7 +34,7 @@ Every figure below comes from the schematic, since no layout is drawn yet, and w
 
 The converter's own rows also hold: every conversion finished (DONE high), the reference decided beside each of the eight bits in turn and agreed with it, both values of D0 and D1 were expected and read, and in zeroing conversions the bit chain stayed idle while the reference decided. The block budgets of the architecture stand as rows of signoff/divsar.toml too, and the ones missed (trim range and step, comparator input capacitance, the 1.1 ns and 0.8 mV comparator budgets, and the DAC termination at the slow corners) are listed with their figures in signoff/pending.
 
-One levels run (19 conversions, 475 ns) of the 1,371-device core took 224 s of CPU alone on this machine (0.47 s per simulated ns, slow_cold) and about 12 minutes when the whole sign-off shared the 8 cores. The whole CI run took 31 minutes on 8 cores.
+One levels run (19 conversions, 475 ns) of the 1,371-device core took 224 s of CPU alone on this machine (0.47 s per simulated ns, slow_cold) and about 12 minutes when the whole sign-off shared the 8 cores. The whole CI run took 31 minutes on 8 cores, and 51 minutes when another comparator run shared the machine.
 
 ## Running it
 

@@ -71,8 +71,8 @@ The 7/8, 15/16 and 31/32 carries stepped 2.0, 2.8 and 5.3 mV at slow_cold, becau
 The first cut reached 40 mV at slow_cold, the second 44 mV and the third 59 mV, against 70 mV. The trim's mV per code at fast_cold is 1.8 times that at slow_cold, more than the 1.5 the plan assumed, so a linear 63-step trim that reaches 70 mV at slow_cold steps at least 2.02 mV at fast_cold. Widening every varactor by 20 % reached the range but took the slow_cold decision to 1.26 ns against the locked 1.3 ns, so it was not kept. A trim whose unit tracks I_D/g_m, or a finer code, is needed.
 ## DAC bench operating point
 
-With the real sampling switches tracking at the start, ngspice found no operating point at one corner or another, because the boost capacitors float. The DAC bench now holds the sampling switches open, so they load the plates with their junctions only, and a minimum NMOS sets the plates to the common mode at the operating point.
+With the real sampling switches tracking at the start, ngspice found no operating point at one corner or another, because the boost capacitors float. The DAC bench now holds the sampling switches open, so they load the plates with their junctions only, and a minimum NMOS sets the plates to the common mode at the operating point. With the final comparator the operating point still failed at slow_hot, and 1 Gohm from every node to ground (rshunt) let ngspice find it at all four corners.
 
 ## Top-plate parasitic larger than planned
 
-With the real switches, comparators and zero switch on the plates, the DAC bench found dummy plus parasitic 0.12 Cu above one unit at typ and 0.23 Cu above at fast_cold. The sampling switch alone brings 23 fF. The dummy was removed, which leaves -0.02 Cu at typ, +0.08 Cu at fast_cold and -0.10 to -0.11 Cu at the slow corners. The parasitic moves by 0.19 Cu over the corners, so no fixed dummy can hold all four inside +/-0.1 Cu.
+With the real switches, comparators and zero switch on the plates, the DAC bench found dummy plus parasitic 0.12 Cu above one unit at typ and 0.23 Cu above at fast_cold. The sampling switch alone brings 23 fF. The dummy was removed. With the final comparator that leaves +0.04 Cu at typ, -0.05 Cu at the slow corners and +0.15 Cu at fast_cold. The parasitic moves by about 0.2 Cu over the corners, so no fixed dummy can hold all four inside +/-0.1 Cu.
