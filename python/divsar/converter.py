@@ -154,7 +154,7 @@ def run(corner, folder, text):
     the integration method, so the second try changes only the method. Returns ngspice's exit code.
     """
     folder.mkdir(parents=True, exist_ok=True)
-    for attempt, method in enumerate(["trap", "gear"]):
+    for method in ("trap", "gear"):
         (folder / "run.sp").write_text(text.replace(OPTIONS, OPTIONS + f" method={method}"))
         with open(folder / "run.log", "w") as log:
             code = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
