@@ -1,9 +1,12 @@
 """Bit comparators against the reference, before and after a transistor trim search."""
 
 import os
+import pathlib
 import sys
 
-from comparator_search import SimulationError, cancel
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
+
+from divsar.comparator_search import SimulationError, cancel  # noqa: E402
 
 
 def main():

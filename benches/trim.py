@@ -1,8 +1,11 @@
 """Comparator threshold at every trim code, its reach from code 0, largest step and wrong-way steps."""
 
+import pathlib
 import sys
 
-from comparator_search import CODE_MAX, CODE_MIN, SLOTS, Bench, NoThreshold, SimulationError, settle
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
+
+from divsar.comparator_search import CODE_MAX, CODE_MIN, SLOTS, Bench, NoThreshold, SimulationError, settle  # noqa: E402
 
 ANCHORS = [CODE_MIN, -32, 0, 32, CODE_MAX]
 ANCHOR_SPAN_V = 0.2

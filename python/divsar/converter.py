@@ -7,7 +7,7 @@ import pathlib
 import re
 import subprocess
 
-from divsar import measure
+from divsar import measure, trimcode
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 PERIOD_NS = 25.0
@@ -78,14 +78,6 @@ def _stepped(values, start_ns=0.0):
     return _pwl(points)
 
 
-def trim_bits(code):
-    """Sign-and-magnitude lines T6 ... T0 of a code from -63 to 63."""
-    if not -63 <= code <= 63:
-        raise ValueError(f"trim code {code} is outside -63 ... 63")
-    magnitude = abs(code)
-    return [int(code < 0)] + [(magnitude >> shift) & 1 for shift in range(5, -1, -1)]
-
-
 def deck(corner, conversions, trims, title, extra="", inputs=None):
     """A transient deck of the core converting `conversions` in turn; each result is read in the next track phase."""
     count = len(conversions)
@@ -122,13 +114,13 @@ def deck(corner, conversions, trims, title, extra="", inputs=None):
     # trim codes, static unless a conversion sets its own
     for name in [*(str(bit) for bit in range(7, -1, -1)), "r"]:
         codes = [conversion.trims.get(name, trims.get(name, 0)) for conversion in conversions]
-        per_line = zip(*(trim_bits(code) for code in codes))
-        for line, values in zip(range(6, -1, -1), per_line):
-            lines.append(f"vtrim{name}_{line} trim{name}_{line} 0 {_stepped([corner.vdd * value for value in values])}")
+        per_line = zip(*(trimcode.bits(code) for code in codes))
+        for pin, values in zip(trimcode.pins(f"trim{name}"), per_line):
+            lines.append(f"v{pin} {pin} 0 {_stepped([corner.vdd * value for value in values])}")
     lines.append("")
 
     pins = ["vdd 0 vref vinp vinn clk zero", " ".join(f"refsel{bit}" for bit in range(7, -1, -1)),
-            " ".join(f"trim{name}_{line}" for name in [*(str(bit) for bit in range(7, -1, -1)), "r"] for line in range(6, -1, -1)),
+            " ".join(pin for name in [*(str(bit) for bit in range(7, -1, -1)), "r"] for pin in trimcode.pins(f"trim{name}")),
             " ".join(BIT_NAMES + FLAGS)]
     lines.append("xcore " + pins[0])
     lines += ["+ " + line for line in pins[1:]]

@@ -1,11 +1,6 @@
 """Trim codes of the core's nine comparators from a transistor search at one corner."""
 
-import pathlib
-import sys
-
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2] / "benches"))
-
-from comparator_search import Bench  # noqa: E402
+from divsar.comparator_search import Bench
 
 NAMES = ["r", "7", "6", "5", "4", "3", "2", "1", "0"]
 

@@ -5,7 +5,9 @@ import re
 import subprocess
 from pathlib import Path
 
-CODE_MIN, CODE_MAX = -63, 63
+from divsar import trimcode
+from divsar.trimcode import CODE_MAX, CODE_MIN
+
 SLOTS = 16
 PERIOD_NS = 4.5
 DELAY_NS = 1.2
@@ -37,12 +39,8 @@ def settle(undecided, width, where):
 
 
 def trim_levels(code, vdd):
-    """Levels of T6 ... T0 for a sign-and-magnitude code."""
-    if not CODE_MIN <= code <= CODE_MAX:
-        raise ValueError(f"trim code {code} outside {CODE_MIN} ... {CODE_MAX}")
-    magnitude = abs(code)
-    bits = [1 if code < 0 else 0] + [(magnitude >> bit) & 1 for bit in range(5, -1, -1)]
-    return [vdd * bit for bit in bits]
+    """Levels of the trim lines, sign first, for a sign-and-magnitude code."""
+    return [vdd * bit for bit in trimcode.bits(code)]
 
 
 def _pwl(values):
@@ -86,7 +84,7 @@ class Bench:
                       f"vinn{index} inn_source{index} 0 {_pwl([self.vcm - vd / 2 for vd in differential])}",
                       f"rinp{index} inp_source{index} inp{index} 50",
                       f"rinn{index} inn_source{index} inn{index} 50"]
-            pins = [f"t{bit}_{index}" for bit in (6, 5, 4, 3, 2, 1, 0)]
+            pins = trimcode.pins(f"t{index}")
             for pin, column in zip(pins, zip(*levels)):
                 lines.append(f"v{pin} {pin} 0 {_pwl(list(column))}")
             outputs = [f"{name}{index}" for name in ("outp", "outn", "outpb", "outnb", "valid")]
