@@ -33,7 +33,12 @@ corners: netlist
 
 # the reference and eight more comparators; signoff draws at least two samples
 mc: netlist
-	DIVSAR_COMPARATORS=9 signoff sim $(CONFIG) offsets --corner typ --samples 2 --seed $(SEED)
+	DIVSAR_COMPARATORS=9 signoff sim $(CONFIG) offsets --corner typ --samples 2 --seed $(SEED); \
+	status=$$?; \
+	for log in build/signoff/divsar.sim.offsets/spec/offsets/*/command.log; do \
+	  echo "== $$(basename $$(dirname $$log))"; grep -E '^(reference|comparator) ' $$log; \
+	done; \
+	exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,13 +1,15 @@
-"""Comparator threshold at every trim code, its reach from code 0, largest step and wrong-way steps."""
+"""Comparator trim at its carries: reach from code 0, largest step and wrong-way steps."""
 
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
 
-from divsar.comparator_search import CODE_MAX, CODE_MIN, SLOTS, Bench, NoThreshold, SimulationError, settle  # noqa: E402
+from divsar import measure, trimcode  # noqa: E402
+from divsar.comparator_search import CODE_MAX, CODE_MIN, Bench, NoThreshold, SimulationError, settle  # noqa: E402
 
-ANCHORS = [CODE_MIN, -32, 0, 32, CODE_MAX]
+HALF = (CODE_MAX + 1) // 2
+ANCHORS = [CODE_MIN, -HALF, 0, HALF, CODE_MAX]
 ANCHOR_SPAN_V = 0.2
 INSTANCES = 8
 WINDOW_V = 0.006
@@ -50,13 +52,13 @@ def search(bench, groups, centres, span):
         trials, places = [], []
         for codes in groups:
             pending = [code for code in codes if code in open_codes()] or codes[:1]
-            share = SLOTS // len(pending)
+            share = bench.slots // len(pending)
             schedule, tried = [], []
             for code in pending:
                 for point in points(code, share):
                     schedule.append((code, point))
                     tried.append((code, point))
-            trials.append(schedule + [schedule[-1]] * (SLOTS - len(schedule)))
+            trials.append(schedule + [schedule[-1]] * (bench.slots - len(schedule)))
             places.append(tried)
         decisions = bench.decide(trials)
 
@@ -97,30 +99,33 @@ def interpolate(anchors, code):
 
 
 def main():
+    pairs = trimcode.carries()
     try:
-        # anchors over the whole span, then every other code in a narrow window around the guess
+        # anchors over the whole span, then the carries' codes in a narrow window around the guess
         anchor_bench = Bench(len(ANCHORS), name="anchors")
         anchors = search(anchor_bench, [[code] for code in ANCHORS], {code: 0.0 for code in ANCHORS}, ANCHOR_SPAN_V)
-        rest = [code for code in range(CODE_MIN, CODE_MAX + 1) if code not in anchors]
+        rest = sorted({code for pair in pairs for code in pair} - set(anchors))
         groups = [rest[index::INSTANCES] for index in range(INSTANCES)]
         guesses = {code: interpolate(anchors, code) for code in rest}
-        thresholds = {**anchors, **search(Bench(INSTANCES, name="codes"), groups, guesses, WINDOW_V)}
-    except SimulationError as error:
+
+        # one cycle a code and run, which bisects each window
+        codes_bench = Bench(INSTANCES, name="codes", slots=max(len(group) for group in groups))
+        thresholds = {**anchors, **search(codes_bench, groups, guesses, WINDOW_V)}
+        millivolts = {code: threshold * 1e3 for code, threshold in thresholds.items()}
+        figures = measure.trim_figures(millivolts, pairs)
+    except (SimulationError, measure.MeasurementError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
 
-    # reach from code 0, steps between adjacent codes
-    millivolts = [thresholds[code] * 1e3 for code in range(CODE_MIN, CODE_MAX + 1)]
-    zero = thresholds[0] * 1e3
-    steps = [upper - lower for lower, upper in zip(millivolts, millivolts[1:])]
-    for code, threshold in zip(range(CODE_MIN, CODE_MAX + 1), millivolts):
-        print(f"code {code:4d} threshold {threshold:9.3f} mV")
-    print(f"threshold_negative_mv = {millivolts[0]:.4f}")
-    print(f"threshold_zero_mv = {zero:.4f}")
-    print(f"threshold_positive_mv = {millivolts[-1]:.4f}")
-    print(f"range_mv = {min(millivolts[-1] - zero, zero - millivolts[0]):.4f}")
-    print(f"step_mv = {max(abs(step) for step in steps):.4f}")
-    print(f"nonmonotonic_steps = {sum(1 for step in steps if step < 0)}")
+    for code in sorted(millivolts):
+        print(f"code {code:4d} threshold {millivolts[code]:9.3f} mV")
+    for lower, upper in pairs:
+        print(f"step {lower:4d} to {upper:4d}: {millivolts[upper] - millivolts[lower]:+.3f} mV")
+    print(f"threshold_negative_mv = {millivolts[CODE_MIN]:.4f}")
+    print(f"threshold_zero_mv = {millivolts[0]:.4f}")
+    print(f"threshold_positive_mv = {millivolts[CODE_MAX]:.4f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 

@@ -1,6 +1,7 @@
 """Threshold and trim-code search over comparator instances in one transistor deck."""
 
 import os
+import random
 import re
 import subprocess
 from pathlib import Path
@@ -8,13 +9,16 @@ from pathlib import Path
 from divsar import trimcode
 from divsar.trimcode import CODE_MAX, CODE_MIN
 
-SLOTS = 16
-PERIOD_NS = 4.5
+SLOTS = 4
+PERIOD_NS = 3.8
 DELAY_NS = 1.2
 HIGH_NS = 2.3
+CHANGE_NS = 0.8
 SPAN_V = 0.15
-FINE_SPAN_V = 0.012
+FINE_SPAN_V = 0.004
+FINE_RESOLUTION_V = 0.1e-3
 RESOLUTION_V = 0.05e-3
+COARSE_V = 1.25e-3
 UNDECIDED_WINDOW_V = 0.02
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
@@ -47,7 +51,7 @@ def _pwl(values):
     """A level per clock cycle, changed during the reset phase that precedes the cycle."""
     points = [f"0 {values[0]:.9g}"]
     for cycle in range(1, len(values)):
-        start = DELAY_NS + cycle * PERIOD_NS - 1.8
+        start = DELAY_NS + cycle * PERIOD_NS - CHANGE_NS
         points.append(f"{start:.4f}n {values[cycle - 1]:.9g} {start + 0.05:.4f}n {values[cycle]:.9g}")
     return "pwl(" + " ".join(points) + ")"
 
@@ -59,8 +63,9 @@ def _sample_ns(cycle):
 class Bench:
     """N comparators on one supply and clock, each with its own inputs and trim code per cycle."""
 
-    def __init__(self, count, header=None, netlist=None, folder=None, vdd=None, vcm=None, name="search"):
+    def __init__(self, count, header=None, netlist=None, folder=None, vdd=None, vcm=None, name="search", slots=SLOTS):
         self.count = count
+        self.slots = slots
         self.header = Path(header or os.environ["SIGNOFF_HEADER"])
         self.netlist = Path(netlist or os.environ["SIGNOFF_NETLIST"])
         self.folder = Path(folder or os.environ.get("SIGNOFF_DIR", "."))
@@ -98,7 +103,7 @@ class Bench:
                 at = f"{_sample_ns(cycle):.4f}n"
                 lines.append(f".meas tran p_{index}_{cycle} find v(outp{index}) at={at}")
                 lines.append(f".meas tran n_{index}_{cycle} find v(outn{index}) at={at}")
-        lines += [".option method=gear reltol=1e-4", f".tran 20p {stop:.4f}n", ".end"]
+        lines += [".option method=gear reltol=1e-4", f".tran 100p {stop:.4f}n", ".end"]
         return "\n".join(lines) + "\n"
 
     def decide(self, trials):
@@ -128,26 +133,30 @@ class Bench:
             decisions.append(row)
         return decisions
 
-    def thresholds(self, codes, centres=None, span=SPAN_V, resolution=RESOLUTION_V):
-        """Threshold in volts of each instance at each of its codes, within span of its centre.
+    def thresholds(self, codes, centres=None, span=SPAN_V, resolution=RESOLUTION_V, windows=None):
+        """Threshold in volts of each instance at each of its codes.
 
-        codes[i] is a code or a list of codes of instance i; the cycles of a run are shared
-        among its codes, and each window is split as many ways at every run.
+        codes[i] is a code or a list of codes of instance i; the cycles of a run are shared among
+        its codes. Each code is searched within span of its instance's centre, or within
+        windows[i][j] where given, and every run splits each window as many ways as it has cycles.
         """
         lists = [code if isinstance(code, (list, tuple)) else [code] for code in codes]
         centres = centres or [0.0] * self.count
-        windows = [[[centre - span, centre + span] for _ in codes_of] for centre, codes_of in zip(centres, lists)]
-        first = True
+        # windows given by the caller are known to hold their thresholds
+        first = windows is None
+        if windows is None:
+            windows = [[[centre - span, centre + span] for _ in codes_of] for centre, codes_of in zip(centres, lists)]
+        windows = [[list(window) for window in instance] for instance in windows]
         while max(high - low for instance in windows for low, high in instance) > 2 * resolution:
             trials, points = [], []
             for instance, codes_of in zip(windows, lists):
-                share = SLOTS // len(codes_of)
+                share = self.slots // len(codes_of)
                 schedule, places = [], []
                 for (low, high), code in zip(instance, codes_of):
                     width = (high - low) / (share + 1)
                     places.append([low + width * (slot + 1) for slot in range(share)])
                     schedule += [(code, place) for place in places[-1]]
-                trials.append(schedule + [schedule[-1]] * (SLOTS - len(schedule)))
+                trials.append(schedule + [schedule[-1]] * (self.slots - len(schedule)))
                 points.append(places)
             decisions = self.decide(trials)
             for index, row in enumerate(decisions):
@@ -161,7 +170,7 @@ class Bench:
                     undecided = [point for point, outp in zip(place, outcome) if outp is None]
                     if first and (not above or not below):
                         raise NoThreshold(f"instance {index} at code {lists[index][number]} has no threshold "
-                                          f"within {span * 1e3:.0f} mV of {centres[index] * 1e3:.1f} mV")
+                                          f"between {low * 1e3:.1f} and {high * 1e3:.1f} mV")
                     if undecided:
                         windows[index][number] = settle(undecided, max(undecided) - min(undecided), f"instance {index}")
                         continue
@@ -172,57 +181,91 @@ class Bench:
         return [[(low + high) / 2 for low, high in instance] if isinstance(code, (list, tuple)) else sum(instance[0]) / 2
                 for instance, code in zip(windows, codes)]
 
-    def code_for(self, targets, fixed=None):
-        """Per instance, the two codes whose thresholds straddle targets[i]; fixed[i] holds an instance's code."""
+    def code_for(self, targets, fixed=None, bounds=None):
+        """Per instance, the two adjacent codes whose thresholds straddle targets[i].
+
+        fixed[i] holds an instance's code. bounds[i] narrows the first guess of the codes; a bound
+        that turns out not to straddle the target is opened to the end of the code range.
+        """
         fixed = fixed or {}
-        bounds = [[CODE_MIN, CODE_MAX] for _ in range(self.count)]
+        bounds = [list(bound) for bound in bounds] if bounds else [[CODE_MIN, CODE_MAX] for _ in range(self.count)]
+        checked = [False] * self.count
         while any(high - low > 1 for index, (low, high) in enumerate(bounds) if index not in fixed):
             trials = []
             for index, (low, high) in enumerate(bounds):
                 if index in fixed:
-                    trials.append([(fixed[index], targets[index])] * SLOTS)
+                    trials.append([(fixed[index], targets[index])] * self.slots)
                     continue
-                codes = sorted({round(low + (high - low) * (slot + 1) / (SLOTS + 1)) for slot in range(SLOTS)} - {low, high}) or [low]
-                trials.append([(codes[min(slot, len(codes) - 1)], targets[index]) for slot in range(SLOTS)])
+                inner = self.slots if checked[index] else self.slots - 2
+                codes = {round(low + (high - low) * (slot + 1) / (inner + 1)) for slot in range(inner)} - {low, high}
+                codes = sorted(codes if checked[index] else codes | {low, high}) or [low]
+                trials.append([(codes[min(slot, len(codes) - 1)], targets[index]) for slot in range(self.slots)])
             decisions = self.decide(trials)
             for index, row in enumerate(decisions):
                 if index in fixed:
                     continue
                 low, high = bounds[index]
-                for (code, _), outp in zip(trials[index], row):
-                    # OUTP at the target means this code's threshold lies below it, as does a
-                    # threshold within microvolts of it
-                    outp = outp is not False
-                    if outp and code > low:
-                        low = code
-                    if not outp and code < high:
-                        high = code
-                bounds[index] = [min(low, high), max(low, high)]
+                # OUTP at the target means this code's threshold lies below it, as does a
+                # threshold within microvolts of it
+                results = {code: outp is not False for (code, _), outp in zip(trials[index], row)}
+                if not checked[index]:
+                    if not results[low]:
+                        bounds[index] = [CODE_MIN, low]
+                        continue
+                    if results[high]:
+                        bounds[index] = [high, CODE_MAX]
+                        continue
+                    checked[index] = True
+                results.update({low: True, high: False})
+                below = max(code for code, outp in results.items() if outp)
+                above = min(code for code, outp in results.items() if not outp and code > below)
+                bounds[index] = [below, above]
         return bounds
 
 
-def cancel(count, reference_code=0, **bench):
-    """Raw offset of each instance against instance 0 at code 0, and the code that brings it closest.
+def dither(seed, instance, resolution):
+    """A window offset of less than one search step, its own for every sample and instance.
 
-    Returns (raw offsets in mV, codes, residuals in mV); instance 0 keeps reference_code.
+    Thresholds found on a grid shared by two samples come out as exact multiples of its step, so
+    every instance's fine window is moved by a seeded fraction of the final resolution.
+    """
+    return random.Random(f"{seed}:{instance}").uniform(-resolution, resolution)
+
+
+def cancel(count, seed=0, **bench):
+    """The reference (instance 0) zeroed, and every other instance trimmed onto it.
+
+    Returns the thresholds at code 0, the codes chosen and the thresholds at those codes, in mV.
+    The zeroed reference takes the code whose threshold lies nearest 0 V, and every bit comparator
+    the code whose threshold lies nearest the zeroed reference.
     """
     search = Bench(count, **bench)
-    raw = search.thresholds([0] * count)
-    reference = raw[0] if reference_code == 0 else search.thresholds([reference_code] + [0] * (count - 1))[0]
-    bounds = search.code_for([reference] * count, fixed={0: reference_code})
+    raw = search.thresholds([0] * count, span=SPAN_V, resolution=COARSE_V)
 
-    # both neighbouring codes at once, near the reference, since the codes straddle it
-    pairs = [[reference_code]] + [list(dict.fromkeys(pair)) for pair in bounds[1:]]
-    try:
-        near = search.thresholds(pairs, centres=[reference] * count, span=FINE_SPAN_V)
-    except NoThreshold:
-        # a comparator pinned at the end of the trim range
-        near = search.thresholds(pairs)
-    codes, residuals = [reference_code], [0.0]
+    # codes straddling 0 V, searched first between half and twice the code at the typical step
+    guesses = []
+    for threshold in raw:
+        estimate = -threshold / (trimcode.TYPICAL_STEP_MV * 1e-3)
+        low, high = sorted((estimate / 2, estimate * 2))
+        guesses.append([max(CODE_MIN, round(low) - 3), min(CODE_MAX, round(high) + 3)])
+    bounds = search.code_for([0.0] * count, bounds=guesses)
+
+    # both codes of each pair, each in a window on its own side of 0 V; a comparator pinned at
+    # the end of its trim range is searched over the whole span instead
+    pairs = [list(dict.fromkeys(bound)) for bound in bounds]
+    if all(len(pair) == 2 for pair in pairs):
+        windows = []
+        for instance in range(count):
+            shift = dither(seed, instance, FINE_RESOLUTION_V)
+            windows.append([[shift - FINE_SPAN_V, shift + FINE_RESOLUTION_V], [shift - FINE_RESOLUTION_V, shift + FINE_SPAN_V]])
+        near = search.thresholds(pairs, windows=windows, resolution=FINE_RESOLUTION_V)
+    else:
+        near = search.thresholds(pairs, resolution=FINE_RESOLUTION_V)
+
+    reference_threshold, reference_code = min(zip(near[0], pairs[0]), key=lambda item: abs(item[0]))
+    codes, trimmed = [reference_code], [reference_threshold * 1e3]
     for index in range(1, count):
-        candidates = [(abs(threshold - reference), code, threshold - reference) for code, threshold in zip(pairs[index], near[index])]
-        _, code, residual = min(candidates)
+        threshold, code = min(zip(near[index], pairs[index]), key=lambda item: abs(item[0] - reference_threshold))
         codes.append(code)
-        residuals.append(residual * 1e3)
-    offsets = [(threshold - raw[0]) * 1e3 for threshold in raw]
-    return offsets, codes, residuals
+        trimmed.append(threshold * 1e3)
+    return [threshold * 1e3 for threshold in raw], codes, trimmed

@@ -129,3 +129,27 @@ def read_figures(text, names):
             raise MeasurementError(f"{name} = {found[name]} is not a finite number")
         values[name] = value
     return values
+
+
+# Comparator trim
+
+def trim_figures(thresholds, pairs):
+    """Reach from code 0, largest step and wrong-way steps of a trim, thresholds in mV keyed by code.
+
+    pairs lists the adjacent codes (lower, upper) whose step is judged. A larger code must raise the
+    threshold, so a negative step counts as wrong-way.
+    """
+    if not pairs:
+        raise MeasurementError("no code pairs to judge")
+    codes = {code for pair in pairs for code in pair} | {0, min(thresholds), max(thresholds)}
+    missing = [code for code in codes if code not in thresholds or not math.isfinite(thresholds[code])]
+    if missing:
+        raise MeasurementError(f"no threshold at codes {sorted(missing)}")
+    for lower, upper in pairs:
+        if upper != lower + 1:
+            raise MeasurementError(f"codes {lower} and {upper} are not adjacent")
+    steps = [thresholds[upper] - thresholds[lower] for lower, upper in pairs]
+    zero = thresholds[0]
+    return {"range_mv": min(thresholds[max(thresholds)] - zero, zero - thresholds[min(thresholds)]),
+            "step_mv": max(abs(step) for step in steps),
+            "nonmonotonic_steps": sum(1 for step in steps if step < 0)}

@@ -5,6 +5,9 @@ CODE_MAX = 2 ** MAGNITUDE_BITS - 1
 CODE_MIN = -CODE_MAX
 LINES = MAGNITUDE_BITS + 1
 
+# threshold move per code at typ, a first guess for the code searches
+TYPICAL_STEP_MV = 1.5
+
 
 def bits(code):
     """Bus lines from the sign down to the magnitude's LSB, as 0 and 1; the sign is 1 for a negative code."""
@@ -17,3 +20,19 @@ def bits(code):
 def pins(prefix):
     """Net names of the bus in subcircuit order, e.g. trim7_6 ... trim7_0."""
     return [f"{prefix}_{line}" for line in range(LINES - 1, -1, -1)]
+
+
+def carries():
+    """Adjacent code pairs where the trim's step is checked: the sign change and each order of carry.
+
+    A binary array's step into a multiple of 2^j depends on j alone, so each order is taken at its
+    lowest and highest place in the magnitude, on both signs.
+    """
+    pairs = {(-1, 0), (0, 1)}
+    for order in range(MAGNITUDE_BITS):
+        span = 2 ** order
+        for upper in (span, CODE_MAX + 1 - span):
+            if 0 < upper <= CODE_MAX:
+                pairs.add((upper - 1, upper))
+                pairs.add((-upper, -(upper - 1)))
+    return sorted(pairs)

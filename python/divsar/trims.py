@@ -1,6 +1,6 @@
 """Trim codes of the core's nine comparators from a transistor search at one corner."""
 
-from divsar.comparator_search import Bench
+from divsar.comparator_search import cancel
 
 NAMES = ["r", "7", "6", "5", "4", "3", "2", "1", "0"]
 
@@ -13,9 +13,7 @@ def search(corner):
     """
     folder = corner.folder / "trim_search"
     folder.mkdir(parents=True, exist_ok=True)
-    bench = Bench(1, name="zero", header=corner.header, netlist=corner.netlist, folder=folder, vdd=corner.vdd, vcm=corner.vcm)
-    pair = list(dict.fromkeys(bench.code_for([0.0])[0]))
-    thresholds = bench.thresholds([pair])[0]
-    threshold, code = min(zip(thresholds, pair), key=lambda item: abs(item[0]))
-    print(f"comparator threshold {threshold * 1e3:+.3f} mV at trim code {code:+d}, the closest to zero at this corner")
-    return dict.fromkeys(NAMES, code)
+    _, codes, thresholds = cancel(1, name="zero", header=corner.header, netlist=corner.netlist, folder=folder,
+                                  vdd=corner.vdd, vcm=corner.vcm)
+    print(f"comparator threshold {thresholds[0]:+.3f} mV at trim code {codes[0]:+d}, the closest to zero at this corner")
+    return dict.fromkeys(NAMES, codes[0])
