@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist typ corners mc test signoff clean
+.PHONY: all netlist typ corners mc test signoff clean crossed
 
 all: netlist
 
@@ -48,3 +48,13 @@ signoff: netlist
 
 clean:
 	rm -rf build
+
+# each block's shortest bench at the crossed corners, one run at a time; not part of CI
+CROSSED := ff_hot_low ss_cold_high sf_cold sf_hot fs_cold fs_hot ss_bcs ff_wcs
+CROSSED_BENCHES ?= ron switch dac decision noise
+crossed: netlist
+	@mkdir -p build/crossed
+	@status=0; for corner in $(CROSSED); do for bench in $(CROSSED_BENCHES); do \
+	  signoff sim corners/crossed.toml $$bench --corner $$corner >build/crossed/$$bench.$$corner.log 2>&1 || status=1; \
+	  grep -E '^row ' build/crossed/$$bench.$$corner.log | sed "s/^/$$bench $$corner: /"; \
+	done; done; exit $$status

@@ -14,11 +14,12 @@ ANCHOR_SPAN_V = 0.2
 INSTANCES = 8
 WINDOW_V = 0.006
 RESOLUTION_V = 0.1e-3
+COARSE_V = 1.25e-3
 LIMIT_V = 0.4
 RUNS = 30
 
 
-def search(bench, groups, centres, span):
+def search(bench, groups, centres, span, resolution=RESOLUTION_V):
     """Threshold of every code of groups[i] on instance i, each code bracketed on its own.
 
     A code keeps the highest input that gave OUTN and the lowest that gave OUTP. Where one of
@@ -42,7 +43,7 @@ def search(bench, groups, centres, span):
 
     def open_codes():
         return [code for code in below
-                if below[code] is None or above[code] is None or above[code] - below[code] > 2 * RESOLUTION_V]
+                if below[code] is None or above[code] is None or above[code] - below[code] > 2 * resolution]
 
     for _ in range(RUNS):
         if not open_codes():
@@ -85,7 +86,7 @@ def search(bench, groups, centres, span):
                     if reach[code] > LIMIT_V:
                         raise NoThreshold(f"code {code} has no threshold within {LIMIT_V * 1e3:.0f} mV")
     else:
-        raise SimulationError(f"thresholds not resolved to {RESOLUTION_V * 2e3:.2f} mV in {RUNS} runs")
+        raise SimulationError(f"thresholds not resolved to {resolution * 2e3:.2f} mV in {RUNS} runs")
     return {code: (below[code] + above[code]) / 2 for code in below}
 
 
@@ -101,16 +102,15 @@ def interpolate(anchors, code):
 def main():
     pairs = trimcode.carries()
     try:
-        # anchors over the whole span, then the carries' codes in a narrow window around the guess
+        # coarse anchors over the whole span, then every code of the carries in a narrow window
+        # around its interpolated guess, one cycle a code and run, which bisects each window
         anchor_bench = Bench(len(ANCHORS), name="anchors")
-        anchors = search(anchor_bench, [[code] for code in ANCHORS], {code: 0.0 for code in ANCHORS}, ANCHOR_SPAN_V)
-        rest = sorted({code for pair in pairs for code in pair} - set(anchors))
-        groups = [rest[index::INSTANCES] for index in range(INSTANCES)]
-        guesses = {code: interpolate(anchors, code) for code in rest}
-
-        # one cycle a code and run, which bisects each window
+        anchors = search(anchor_bench, [[code] for code in ANCHORS], {code: 0.0 for code in ANCHORS}, ANCHOR_SPAN_V, COARSE_V)
+        codes = sorted({code for pair in pairs for code in pair} | set(ANCHORS))
+        groups = [codes[index::INSTANCES] for index in range(INSTANCES)]
+        guesses = {code: interpolate(anchors, code) for code in codes}
         codes_bench = Bench(INSTANCES, name="codes", slots=max(len(group) for group in groups))
-        thresholds = {**anchors, **search(codes_bench, groups, guesses, WINDOW_V)}
+        thresholds = search(codes_bench, groups, guesses, WINDOW_V)
         millivolts = {code: threshold * 1e3 for code, threshold in thresholds.items()}
         figures = measure.trim_figures(millivolts, pairs)
     except (SimulationError, measure.MeasurementError) as error:
