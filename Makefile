@@ -36,7 +36,7 @@ mc: netlist
 	DIVSAR_COMPARATORS=9 signoff sim $(CONFIG) offsets --corner typ --samples 2 --seed $(SEED); \
 	status=$$?; \
 	for log in build/signoff/divsar.sim.offsets/spec/offsets/*/command.log; do \
-	  echo "== $$(basename $$(dirname $$log))"; grep -E '^(reference|comparator) ' $$log; \
+	  echo "== $$(basename $$(dirname $$log))"; grep -E '^(reference|comparator)' $$log | grep -v ' = '; \
 	done; \
 	exit $$status
 

@@ -18,7 +18,7 @@ SPAN_V = 0.15
 FINE_SPAN_V = 0.004
 FINE_RESOLUTION_V = 0.1e-3
 RESOLUTION_V = 0.05e-3
-COARSE_V = 1.25e-3
+COARSE_V = 0.3e-3
 UNDECIDED_WINDOW_V = 0.02
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
