@@ -34,8 +34,9 @@ xload_settle out_settle dac_side
 .meas tran rise_long find v(out_settle) at=236n
 .meas tran fall_first find v(out_settle) at=261n
 .meas tran fall_long find v(out_settle) at=361n
-.meas tran settle_lsb param='abs(rise_first-rise_long)/6.25m'
-.meas tran settle_lsb param='abs(fall_first-fall_long)/6.25m'
+* A differential step moves one side up and the other down, so the differential error is the
+* rising edge's error less the falling edge's, against the differential LSB
+.meas tran settle_lsb param='abs((rise_first-rise_long)-(fall_first-fall_long))/6.25m'
 
 * sine at 13/32 of the sample rate, 32 held samples after two warm-up cycles
 vsupply_sine supply_sine 0 {vdd}
