@@ -12,11 +12,14 @@ xcdac_p top_p b7a_p b7b_p b6a_p b6b_p b5a_p b5b_p b4a_p b4b_p b3a_p b3b_p b2a_p 
 xcdac_n top_n b7a_n b7b_n b6a_n b6b_n b5a_n b5b_n b4a_n b4b_n b3a_n b3b_n b2a_n b2b_n b1a_n b1b_n 0 cdac
 
 * Everything else on the top plates, as in the core: the sampling switches held open (they load
-* the plates with their junctions alone), the zero switch held open, the nine comparators held
-* in reset, and the core's 10 fF estimate of the top-plate bus
-vcm cm_source 0 {vcm}
-rcm_p cm_source cm_p 50
-rcm_n cm_source cm_n 50
+* the plates with their junctions alone), the zero switch held open, the nine comparators fired
+* in turn as in a conversion, and the core's 10 fF estimate of the top-plate bus
+* The plates start half an LSB below full scale, the input that every stand-in's decision of 1
+* converts, so each fired comparator sees the residue it would see in that conversion
+vcm_p cm_p_source 0 {vcm+0.3984375}
+vcm_n cm_n_source 0 {vcm-0.3984375}
+rcm_p cm_p_source cm_p 50
+rcm_n cm_n_source cm_n 50
 xsample_p vdd 0 0 vdd cm_p top_p bootstrap_switch
 xsample_n vdd 0 0 vdd cm_n top_n bootstrap_switch
 
@@ -27,15 +30,35 @@ rtrack track_source track 50
 xprecharge_p top_p track cm_p 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
 xprecharge_n top_n track cm_n 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
 xzero vdd 0 0 vdd top_p top_n zero_switch
-xcomparator0 vdd 0 0 top_p top_n outp_c0 outn_c0 outpb_c0 outnb_c0 valid_c0 0 0 0 0 0 0 0 comparator
-xcomparator1 vdd 0 0 top_p top_n outp_c1 outn_c1 outpb_c1 outnb_c1 valid_c1 0 0 0 0 0 0 0 comparator
-xcomparator2 vdd 0 0 top_p top_n outp_c2 outn_c2 outpb_c2 outnb_c2 valid_c2 0 0 0 0 0 0 0 comparator
-xcomparator3 vdd 0 0 top_p top_n outp_c3 outn_c3 outpb_c3 outnb_c3 valid_c3 0 0 0 0 0 0 0 comparator
-xcomparator4 vdd 0 0 top_p top_n outp_c4 outn_c4 outpb_c4 outnb_c4 valid_c4 0 0 0 0 0 0 0 comparator
-xcomparator5 vdd 0 0 top_p top_n outp_c5 outn_c5 outpb_c5 outnb_c5 valid_c5 0 0 0 0 0 0 0 comparator
-xcomparator6 vdd 0 0 top_p top_n outp_c6 outn_c6 outpb_c6 outnb_c6 valid_c6 0 0 0 0 0 0 0 comparator
-xcomparator7 vdd 0 0 top_p top_n outp_c7 outn_c7 outpb_c7 outnb_c7 valid_c7 0 0 0 0 0 0 0 comparator
-xcomparator8 vdd 0 0 top_p top_n outp_c8 outn_c8 outpb_c8 outnb_c8 valid_c8 0 0 0 0 0 0 0 comparator
+xcomparator0 vdd 0 clock_c0 top_p top_n outp_c0 outn_c0 outpb_c0 outnb_c0 valid_c0 0 0 0 0 0 0 0 comparator
+xcomparator1 vdd 0 clock_c1 top_p top_n outp_c1 outn_c1 outpb_c1 outnb_c1 valid_c1 0 0 0 0 0 0 0 comparator
+xcomparator2 vdd 0 clock_c2 top_p top_n outp_c2 outn_c2 outpb_c2 outnb_c2 valid_c2 0 0 0 0 0 0 0 comparator
+xcomparator3 vdd 0 clock_c3 top_p top_n outp_c3 outn_c3 outpb_c3 outnb_c3 valid_c3 0 0 0 0 0 0 0 comparator
+xcomparator4 vdd 0 clock_c4 top_p top_n outp_c4 outn_c4 outpb_c4 outnb_c4 valid_c4 0 0 0 0 0 0 0 comparator
+xcomparator5 vdd 0 clock_c5 top_p top_n outp_c5 outn_c5 outpb_c5 outnb_c5 valid_c5 0 0 0 0 0 0 0 comparator
+xcomparator6 vdd 0 clock_c6 top_p top_n outp_c6 outn_c6 outpb_c6 outnb_c6 valid_c6 0 0 0 0 0 0 0 comparator
+xcomparator7 vdd 0 clock_c7 top_p top_n outp_c7 outn_c7 outpb_c7 outnb_c7 valid_c7 0 0 0 0 0 0 0 comparator
+xcomparator8 vdd 0 clock_c8 top_p top_n outp_c8 outn_c8 outpb_c8 outnb_c8 valid_c8 0 0 0 0 0 0 0 comparator
+* comparator clocks, each rising as its comparator fires in a conversion and falling with the track phase;
+* comparator 0 fires as the LSB does and comparator 8 as the reference beside the MSB
+vfire0 fire0_source 0 pulse(0 {vdd} 17.5n 100p 100p 3.5n 1u)
+rfire0 fire0_source clock_c0 50
+vfire1 fire1_source 0 pulse(0 {vdd} 15.8n 100p 100p 5.2n 1u)
+rfire1 fire1_source clock_c1 50
+vfire2 fire2_source 0 pulse(0 {vdd} 13.8n 100p 100p 7.2n 1u)
+rfire2 fire2_source clock_c2 50
+vfire3 fire3_source 0 pulse(0 {vdd} 11.8n 100p 100p 9.2n 1u)
+rfire3 fire3_source clock_c3 50
+vfire4 fire4_source 0 pulse(0 {vdd} 9.8n 100p 100p 11.2n 1u)
+rfire4 fire4_source clock_c4 50
+vfire5 fire5_source 0 pulse(0 {vdd} 7.8n 100p 100p 13.2n 1u)
+rfire5 fire5_source clock_c5 50
+vfire6 fire6_source 0 pulse(0 {vdd} 5.8n 100p 100p 15.2n 1u)
+rfire6 fire6_source clock_c6 50
+vfire7 fire7_source 0 pulse(0 {vdd} 3.8n 100p 100p 17.2n 1u)
+rfire7 fire7_source clock_c7 50
+vfire8 fire8_source 0 pulse(0 {vdd} 3.8n 100p 100p 17.2n 1u)
+rfire8 fire8_source clock_c8 50
 cwire_top_p top_p 0 10f
 cwire_top_n top_n 0 10f
 

@@ -1,6 +1,8 @@
 bootstrapped sampling switch and zero switch
 
-.option method=gear reltol=1e-4
+* 1 Gohm from every node to ground lets ngspice find the operating point with the boost capacitors
+* floating, at the crossed corners too
+.option method=gear reltol=1e-4 rshunt=1e9
 
 * clock buffer from kit inverters, TRKB one stage after TRK
 .subckt clock_buffer VDD CLK TRK TRKB
