@@ -232,15 +232,13 @@ def dither(seed, instance, resolution):
     return random.Random(f"{seed}:{instance}").uniform(-resolution, resolution)
 
 
-def cancel(count, seed=0, **bench):
-    """The reference (instance 0) zeroed, and every other instance trimmed onto it.
+def straddle(search, seed=0):
+    """Per instance, the two adjacent codes whose thresholds lie either side of 0 V, and those thresholds.
 
-    Returns the thresholds at code 0, the codes chosen and the thresholds at those codes, in mV.
-    The zeroed reference takes the code whose threshold lies nearest 0 V, and every bit comparator
-    the code whose threshold lies nearest the zeroed reference.
+    Returns the thresholds at code 0, the code pairs and their thresholds, all in volts. Thresholds
+    rise with the code, so on a zero input the first code of a pair reads OUTP and the second OUTN.
     """
-    search = Bench(count, **bench)
-    raw = search.thresholds([0] * count, span=SPAN_V, resolution=COARSE_V)
+    raw = search.thresholds([0] * search.count, span=SPAN_V, resolution=COARSE_V)
 
     # codes straddling 0 V, searched first between half and twice the code at the typical step
     guesses = []
@@ -248,20 +246,30 @@ def cancel(count, seed=0, **bench):
         estimate = -threshold / (trimcode.TYPICAL_STEP_MV * 1e-3)
         low, high = sorted((estimate / 2, estimate * 2))
         guesses.append([max(CODE_MIN, round(low) - 3), min(CODE_MAX, round(high) + 3)])
-    bounds = search.code_for([0.0] * count, bounds=guesses)
+    bounds = search.code_for([0.0] * search.count, bounds=guesses)
 
     # both codes of each pair, each in a window on its own side of 0 V; a comparator pinned at
     # the end of its trim range is searched over the whole span instead
     pairs = [list(dict.fromkeys(bound)) for bound in bounds]
     if all(len(pair) == 2 for pair in pairs):
         windows = []
-        for instance in range(count):
+        for instance in range(search.count):
             shift = dither(seed, instance, FINE_RESOLUTION_V)
             windows.append([[shift - FINE_SPAN_V, shift + FINE_RESOLUTION_V], [shift - FINE_RESOLUTION_V, shift + FINE_SPAN_V]])
         near = search.thresholds(pairs, windows=windows, resolution=FINE_RESOLUTION_V)
     else:
         near = search.thresholds(pairs, resolution=FINE_RESOLUTION_V)
+    return raw, pairs, near
 
+
+def cancel(count, seed=0, **bench):
+    """The reference (instance 0) zeroed, and every other instance trimmed onto it.
+
+    Returns the thresholds at code 0, the codes chosen and the thresholds at those codes, in mV.
+    The zeroed reference takes the code whose threshold lies nearest 0 V, and every bit comparator
+    the code whose threshold lies nearest the zeroed reference.
+    """
+    raw, pairs, near = straddle(Bench(count, **bench), seed)
     reference_threshold, reference_code = min(zip(near[0], pairs[0]), key=lambda item: abs(item[0]))
     codes, trimmed = [reference_code], [reference_threshold * 1e3]
     for index in range(1, count):
