@@ -20,6 +20,7 @@ rinp inp_source inp 50
 rinn inn_source inn 50
 
 * trim code 0
+vt7 t7 0 0
 vt6 t6 0 0
 vt5 t5 0 0
 vt4 t4 0 0
@@ -28,7 +29,7 @@ vt2 t2 0 0
 vt1 t1 0 0
 vt0 t0 0 0
 
-x1 vdd 0 clk inp inn outp outn outpb outnb valid t6 t5 t4 t3 t2 t1 t0 comparator
+x1 vdd 0 clk inp inn outp outn outpb outnb valid t7 t6 t5 t4 t3 t2 t1 t0 comparator
 
 * latch hold, open in the transient
 rhold_p x1.xp vdd {hold}

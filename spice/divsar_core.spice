@@ -29,15 +29,15 @@ xnf1 f2 mb VSS VSS sg13_lv_nmos w=0.15u l=0.3u ng=1 m=1
 
 .subckt divsar_core VDD VSS VREF VINP VINN CLK ZERO
 + REFSEL7 REFSEL6 REFSEL5 REFSEL4 REFSEL3 REFSEL2 REFSEL1 REFSEL0
-+ TRIM7_6 TRIM7_5 TRIM7_4 TRIM7_3 TRIM7_2 TRIM7_1 TRIM7_0
-+ TRIM6_6 TRIM6_5 TRIM6_4 TRIM6_3 TRIM6_2 TRIM6_1 TRIM6_0
-+ TRIM5_6 TRIM5_5 TRIM5_4 TRIM5_3 TRIM5_2 TRIM5_1 TRIM5_0
-+ TRIM4_6 TRIM4_5 TRIM4_4 TRIM4_3 TRIM4_2 TRIM4_1 TRIM4_0
-+ TRIM3_6 TRIM3_5 TRIM3_4 TRIM3_3 TRIM3_2 TRIM3_1 TRIM3_0
-+ TRIM2_6 TRIM2_5 TRIM2_4 TRIM2_3 TRIM2_2 TRIM2_1 TRIM2_0
-+ TRIM1_6 TRIM1_5 TRIM1_4 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0
-+ TRIM0_6 TRIM0_5 TRIM0_4 TRIM0_3 TRIM0_2 TRIM0_1 TRIM0_0
-+ TRIMR_6 TRIMR_5 TRIMR_4 TRIMR_3 TRIMR_2 TRIMR_1 TRIMR_0
++ TRIM7_7 TRIM7_6 TRIM7_5 TRIM7_4 TRIM7_3 TRIM7_2 TRIM7_1 TRIM7_0
++ TRIM6_7 TRIM6_6 TRIM6_5 TRIM6_4 TRIM6_3 TRIM6_2 TRIM6_1 TRIM6_0
++ TRIM5_7 TRIM5_6 TRIM5_5 TRIM5_4 TRIM5_3 TRIM5_2 TRIM5_1 TRIM5_0
++ TRIM4_7 TRIM4_6 TRIM4_5 TRIM4_4 TRIM4_3 TRIM4_2 TRIM4_1 TRIM4_0
++ TRIM3_7 TRIM3_6 TRIM3_5 TRIM3_4 TRIM3_3 TRIM3_2 TRIM3_1 TRIM3_0
++ TRIM2_7 TRIM2_6 TRIM2_5 TRIM2_4 TRIM2_3 TRIM2_2 TRIM2_1 TRIM2_0
++ TRIM1_7 TRIM1_6 TRIM1_5 TRIM1_4 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0
++ TRIM0_7 TRIM0_6 TRIM0_5 TRIM0_4 TRIM0_3 TRIM0_2 TRIM0_1 TRIM0_0
++ TRIMR_7 TRIMR_6 TRIMR_5 TRIMR_4 TRIMR_3 TRIMR_2 TRIMR_1 TRIMR_0
 + D7 D6 D5 D4 D3 D2 D1 D0 DREF DONE REFDONE
 
 * reference decoupling
@@ -61,7 +61,7 @@ cwire_top_p TOP_P VSS 10f
 cwire_top_n TOP_N VSS 10f
 
 * bit 7
-xcmp7 VDD VSS clk7 TOP_P TOP_N outp7 outn7 outpb7 outnb7 valid7 TRIM7_6 TRIM7_5 TRIM7_4 TRIM7_3 TRIM7_2 TRIM7_1 TRIM7_0 comparator
+xcmp7 VDD VSS clk7 TOP_P TOP_N outp7 outn7 outpb7 outnb7 valid7 TRIM7_7 TRIM7_6 TRIM7_5 TRIM7_4 TRIM7_3 TRIM7_2 TRIM7_1 TRIM7_0 comparator
 xdrv_p7a VDD VREF VSS outpb7 BP7A dac_driver units=64
 xdrv_p7b VDD VREF VSS outn7 BP7B dac_driver units=64
 xdrv_n7a VDD VREF VSS outnb7 BN7A dac_driver units=64
@@ -73,7 +73,7 @@ cwire_bn7b BN7B VSS 32f
 xdelay7 VDD VREF VSS valid7 trig6 delay_cell units=64
 
 * bit 6
-xcmp6 VDD VSS clk6 TOP_P TOP_N outp6 outn6 outpb6 outnb6 valid6 TRIM6_6 TRIM6_5 TRIM6_4 TRIM6_3 TRIM6_2 TRIM6_1 TRIM6_0 comparator
+xcmp6 VDD VSS clk6 TOP_P TOP_N outp6 outn6 outpb6 outnb6 valid6 TRIM6_7 TRIM6_6 TRIM6_5 TRIM6_4 TRIM6_3 TRIM6_2 TRIM6_1 TRIM6_0 comparator
 xdrv_p6a VDD VREF VSS outpb6 BP6A dac_driver units=32
 xdrv_p6b VDD VREF VSS outn6 BP6B dac_driver units=32
 xdrv_n6a VDD VREF VSS outnb6 BN6A dac_driver units=32
@@ -85,7 +85,7 @@ cwire_bn6b BN6B VSS 16f
 xdelay6 VDD VREF VSS valid6 trig5 delay_cell units=32
 
 * bit 5
-xcmp5 VDD VSS clk5 TOP_P TOP_N outp5 outn5 outpb5 outnb5 valid5 TRIM5_6 TRIM5_5 TRIM5_4 TRIM5_3 TRIM5_2 TRIM5_1 TRIM5_0 comparator
+xcmp5 VDD VSS clk5 TOP_P TOP_N outp5 outn5 outpb5 outnb5 valid5 TRIM5_7 TRIM5_6 TRIM5_5 TRIM5_4 TRIM5_3 TRIM5_2 TRIM5_1 TRIM5_0 comparator
 xdrv_p5a VDD VREF VSS outpb5 BP5A dac_driver units=16
 xdrv_p5b VDD VREF VSS outn5 BP5B dac_driver units=16
 xdrv_n5a VDD VREF VSS outnb5 BN5A dac_driver units=16
@@ -97,7 +97,7 @@ cwire_bn5b BN5B VSS 8f
 xdelay5 VDD VREF VSS valid5 trig4 delay_cell units=16
 
 * bit 4
-xcmp4 VDD VSS clk4 TOP_P TOP_N outp4 outn4 outpb4 outnb4 valid4 TRIM4_6 TRIM4_5 TRIM4_4 TRIM4_3 TRIM4_2 TRIM4_1 TRIM4_0 comparator
+xcmp4 VDD VSS clk4 TOP_P TOP_N outp4 outn4 outpb4 outnb4 valid4 TRIM4_7 TRIM4_6 TRIM4_5 TRIM4_4 TRIM4_3 TRIM4_2 TRIM4_1 TRIM4_0 comparator
 xdrv_p4a VDD VREF VSS outpb4 BP4A dac_driver units=8
 xdrv_p4b VDD VREF VSS outn4 BP4B dac_driver units=8
 xdrv_n4a VDD VREF VSS outnb4 BN4A dac_driver units=8
@@ -109,7 +109,7 @@ cwire_bn4b BN4B VSS 4f
 xdelay4 VDD VREF VSS valid4 trig3 delay_cell units=8
 
 * bit 3
-xcmp3 VDD VSS clk3 TOP_P TOP_N outp3 outn3 outpb3 outnb3 valid3 TRIM3_6 TRIM3_5 TRIM3_4 TRIM3_3 TRIM3_2 TRIM3_1 TRIM3_0 comparator
+xcmp3 VDD VSS clk3 TOP_P TOP_N outp3 outn3 outpb3 outnb3 valid3 TRIM3_7 TRIM3_6 TRIM3_5 TRIM3_4 TRIM3_3 TRIM3_2 TRIM3_1 TRIM3_0 comparator
 xdrv_p3a VDD VREF VSS outpb3 BP3A dac_driver units=4
 xdrv_p3b VDD VREF VSS outn3 BP3B dac_driver units=4
 xdrv_n3a VDD VREF VSS outnb3 BN3A dac_driver units=4
@@ -121,7 +121,7 @@ cwire_bn3b BN3B VSS 2f
 xdelay3 VDD VREF VSS valid3 trig2 delay_cell units=4
 
 * bit 2
-xcmp2 VDD VSS clk2 TOP_P TOP_N outp2 outn2 outpb2 outnb2 valid2 TRIM2_6 TRIM2_5 TRIM2_4 TRIM2_3 TRIM2_2 TRIM2_1 TRIM2_0 comparator
+xcmp2 VDD VSS clk2 TOP_P TOP_N outp2 outn2 outpb2 outnb2 valid2 TRIM2_7 TRIM2_6 TRIM2_5 TRIM2_4 TRIM2_3 TRIM2_2 TRIM2_1 TRIM2_0 comparator
 xdrv_p2a VDD VREF VSS outpb2 BP2A dac_driver units=2
 xdrv_p2b VDD VREF VSS outn2 BP2B dac_driver units=2
 xdrv_n2a VDD VREF VSS outnb2 BN2A dac_driver units=2
@@ -133,7 +133,7 @@ cwire_bn2b BN2B VSS 2f
 xdelay2 VDD VREF VSS valid2 trig1 delay_cell units=2
 
 * bit 1
-xcmp1 VDD VSS clk1 TOP_P TOP_N outp1 outn1 outpb1 outnb1 valid1 TRIM1_6 TRIM1_5 TRIM1_4 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0 comparator
+xcmp1 VDD VSS clk1 TOP_P TOP_N outp1 outn1 outpb1 outnb1 valid1 TRIM1_7 TRIM1_6 TRIM1_5 TRIM1_4 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0 comparator
 xdrv_p1a VDD VREF VSS outpb1 BP1A dac_driver units=1
 xdrv_p1b VDD VREF VSS outn1 BP1B dac_driver units=1
 xdrv_n1a VDD VREF VSS outnb1 BN1A dac_driver units=1
@@ -145,14 +145,14 @@ cwire_bn1b BN1B VSS 2f
 xdelay1 VDD VREF VSS valid1 trig0 delay_cell units=1
 
 * bit 0, which switches no DAC; its dummy drivers give it a bit comparator's load
-xcmp0 VDD VSS clk0 TOP_P TOP_N outp0 outn0 outpb0 outnb0 valid0 TRIM0_6 TRIM0_5 TRIM0_4 TRIM0_3 TRIM0_2 TRIM0_1 TRIM0_0 comparator
+xcmp0 VDD VSS clk0 TOP_P TOP_N outp0 outn0 outpb0 outnb0 valid0 TRIM0_7 TRIM0_6 TRIM0_5 TRIM0_4 TRIM0_3 TRIM0_2 TRIM0_1 TRIM0_0 comparator
 xdummy_outp0 VDD VREF VSS outp0 dummy_outp0 dac_driver units=1
 xdummy_outn0 VDD VREF VSS outn0 dummy_outn0 dac_driver units=1
 xdummy_outpb0 VDD VREF VSS outpb0 dummy_outpb0 dac_driver units=1
 xdummy_outnb0 VDD VREF VSS outnb0 dummy_outnb0 dac_driver units=1
 
 * reference; its dummy drivers give it a bit comparator's load
-xcmpr VDD VSS clkr TOP_P TOP_N outpr outnr outpbr outnbr validr TRIMR_6 TRIMR_5 TRIMR_4 TRIMR_3 TRIMR_2 TRIMR_1 TRIMR_0 comparator
+xcmpr VDD VSS clkr TOP_P TOP_N outpr outnr outpbr outnbr validr TRIMR_7 TRIMR_6 TRIMR_5 TRIMR_4 TRIMR_3 TRIMR_2 TRIMR_1 TRIMR_0 comparator
 xdummy_outpr VDD VREF VSS outpr dummy_outpr dac_driver units=1
 xdummy_outnr VDD VREF VSS outnr dummy_outnr dac_driver units=1
 xdummy_outpbr VDD VREF VSS outpbr dummy_outpbr dac_driver units=1

@@ -1,6 +1,6 @@
 """Sign-and-magnitude trim code of one comparator and its bus lines."""
 
-MAGNITUDE_BITS = 6
+MAGNITUDE_BITS = 7
 CODE_MAX = 2 ** MAGNITUDE_BITS - 1
 CODE_MIN = -CODE_MAX
 LINES = MAGNITUDE_BITS + 1
