@@ -22,10 +22,10 @@ C {ipin.sym} -400 560 0 0 {name=p15 lab=T3}
 C {ipin.sym} -400 600 0 0 {name=p16 lab=T2}
 C {ipin.sym} -400 640 0 0 {name=p17 lab=T1}
 C {ipin.sym} -400 680 0 0 {name=p18 lab=T0}
-T {input pair: 0.6 um^2, about 38 uA per um^2 at slow_cold at any length from 0.2 to 0.3 um, so the area follows the current that the decision time needs. At 0.13 um the halo leaves a higher threshold} 0 -70 0 0 0.2 0.2 {}
+T {input pair: 0.72 um^2 for the decision time and the noise. About 38 uA per um^2 at slow_cold at any length from 0.2 to 0.3 um, so the area follows the current that the decision time needs. At 0.13 um the halo leaves a higher threshold} 0 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1
 l=0.3u
-w=2u
+w=2.4u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -37,7 +37,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M2
 l=0.3u
-w=2u
+w=2.4u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -49,7 +49,7 @@ C {lab_pin.sym} 220 30 0 0 {name=l7 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M0
 l=0.13u
-w=16u
+w=19.2u
 ng=8
 m=1
 model=sg13_lv_nmos

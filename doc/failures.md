@@ -66,9 +66,30 @@ Code 0 sat 1.7 to 4.5 mV below code -1 at every corner (`trim`), which broke mon
 
 The 7/8, 15/16 and 31/32 carries stepped 2.0, 2.8 and 5.3 mV at slow_cold, because the minimum-width varactors give less than their share. The upper three bits are now 3.5, 5 and 7 % narrower than binary, which brought the largest step to 3.95 mV at slow_cold and 4.06 mV at fast_cold. The remaining excess is still at the carries, so the weights need another pass.
 
-## Trim range against trim step (open after three attempts)
+## Trim range against trim step
 
-The first cut reached 40 mV at slow_cold, the second 44 mV and the third 59 mV, against 70 mV. The trim's mV per code at fast_cold is 1.8 times that at slow_cold, more than the 1.5 the plan assumed, so a linear 63-step trim that reaches 70 mV at slow_cold steps at least 2.02 mV at fast_cold. Widening every varactor by 20 % reached the range but took the slow_cold decision to 1.26 ns against the locked 1.3 ns, so it was not kept. A trim whose unit tracks I_D/g_m, or a finer code, is needed.
+The first cut reached 40 mV at slow_cold, the second 44 mV and the third 59 mV, against 70 mV. The trim's mV per code at fast_cold is 1.8 times that at slow_cold, more than the 1.5 the plan assumed, so a linear 63-step trim that reaches 70 mV at slow_cold steps at least 2.02 mV at fast_cold. Widening every varactor by 20 % reached the range but took the slow_cold decision to 1.26 ns against the locked 1.3 ns, so it was not kept. The trim now has seven magnitude bits.
+
+## Short trim varactors loaded both sides
+
+With seven bits of 0.15/0.2 um fingers the range at code 127 was 67 mV at slow_cold, and with 0.15/0.25 um fingers 79 mV, while the decision at code 127 took 1.23 to 1.28 ns there. These were exploratory runs of the decision deck with a 1.5/0.3 um pair. A short finger carries about as much overlap capacitance as inversion charge, and the overlap loads both integration nodes whatever the code. Fingers of 0.15/0.5 um with half as many fingers per bit reached 98 mV for the same gate area at a slightly shorter decision, so the trim now uses 0.15/0.4 um fingers for about 80 mV.
+
+## Near-tie loser through a NOR latch
+
+Cross-coupled NOR gates on the latch nodes (series PMOS 1.2 um, NMOS 0.3 or 0.6 um) let the loser reach 0.59 V at 0.1 uV from the threshold (typ), against 0.61 V for the driver's switching point. While the latch hangs, both latch nodes sag below the NOR's switching point together and both outputs rise. The series PMOS were also slow, with 1.81 ns at slow_cold behind the 1/0.3 um pair and 1.35 ns behind a 1.5/0.3 um pair. An inverter with a low switching point, cross-coupled NMOS pull-downs and latch PMOS as wide as the latch NMOS, which lifts the metastable level, brought the loser to 0.48 V at typ in the same exploratory runs, and the decision bench now checks it at every corner.
+
+## Output stage supplied from the other latch node
+
+An output inverter whose PMOS source sat on the other latch node rises only once the two latch nodes are a threshold apart, so the loser cannot rise at all. It drew the output's charge through the latch PMOS, and the decision took 2.2 ns at slow_cold, so it was dropped.
+
+## Decision and noise budgets with the 2.0 um pair
+
+With a 2.0/0.3 um pair and a 16 um tail the decision took 1.111 ns at code -127 and slow_cold (`decision`) against the 1.1 ns budget, and the noise was 0.804 mV at slow_hot (`noise`) against 0.8 mV. A 2.2 um pair left the noise at 0.800 mV. The trim's range was more than needed, but a smaller trim lowers the capacitance of the integration nodes and raises the noise, so the pair went to 2.4/0.3 um with a 19.2 um tail instead. Its input capacitance is the cost (see the next entry).
+
+## Input capacitance against the 3 fF budget (open after three attempts)
+
+The fired input capacitance was 3.6 to 3.95 fF with a 1/0.3 um pair, 6.6 to 6.9 fF with 2.0/0.3 um and 8.0 to 8.9 fF with 2.4/0.3 um (`noise`). The kit's NMOS gives about 38 uA per um² of gate at slow_cold for any length between 0.2 and 0.3 um, and less outside, so the gate area is fixed by the current that the decision needs. A pair of 3 fF would carry about 35 % of the present current. Against the 1/0.3 um pair, each comparator adds about 1.5 fF in reset and 4.6 fF fired, so the nine add about 13 fF (0.27 Cu) in reset and up to 41 fF (0.8 Cu) fired to each top plate, which the DAC's termination must absorb.
+
 ## DAC bench operating point
 
 With the real sampling switches tracking at the start, ngspice found no operating point at one corner or another, because the boost capacitors float. The DAC bench now holds the sampling switches open, so they load the plates with their junctions only, and a minimum NMOS sets the plates to the common mode at the operating point. With the final comparator the operating point still failed at slow_hot, and 1 Gohm from every node to ground (rshunt) let ngspice find it at all four corners.
