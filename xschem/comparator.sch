@@ -49,8 +49,8 @@ C {lab_pin.sym} 220 30 0 0 {name=l7 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M0
 l=0.13u
-w=19.2u
-ng=8
+w=9.6u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -59,7 +59,7 @@ C {lab_pin.sym} 380 0 0 0 {name=l9 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 420 -30 0 0 {name=l10 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 420 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {tail: 8 um per um of pair, so the clock switch takes little of the pair's Vgs at slow_cold} 360 40 0 0 0.2 0.2 {}
+T {tail: 4 um per um of pair. Twice as wide was only 10 ps faster at slow_cold and doubled the clock load} 360 40 0 0 0.2 0.2 {}
 T {latch: NMOS 1 um for regeneration gm. PMOS 1 um, so the metastable level of XP and XN sits above the switching point of the output stage} 0 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=M3
 l=0.3u
@@ -109,10 +109,10 @@ C {lab_pin.sym} 580 -400 0 0 {name=l25 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 620 -430 0 0 {name=l26 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 -370 0 0 {name=l27 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 620 -400 0 0 {name=l28 sig_type=std_logic lab=VDD}
-T {reset: minimum size, the reset phase gives them nanoseconds} 1000 -470 0 0 0.2 0.2 {}
+T {reset: DP and DN carry the pair's drains and the trim varactors, so their PMOS are 0.5 um wide and those of the latch nodes 0.3 um, to come back to VDD well inside a 2 ns reset phase} 1000 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -400 0 0 {name=MR1
 l=0.13u
-w=0.15u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -124,7 +124,7 @@ C {lab_pin.sym} 1020 -370 0 0 {name=l31 sig_type=std_logic lab=DP}
 C {lab_pin.sym} 1020 -400 0 0 {name=l32 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -400 0 0 {name=MR2
 l=0.13u
-w=0.15u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -136,7 +136,7 @@ C {lab_pin.sym} 1220 -370 0 0 {name=l35 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 1220 -400 0 0 {name=l36 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -400 0 0 {name=MR3
 l=0.13u
-w=0.15u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -148,7 +148,7 @@ C {lab_pin.sym} 1420 -370 0 0 {name=l39 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 1420 -400 0 0 {name=l40 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -400 0 0 {name=MR4
 l=0.13u
-w=0.15u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
