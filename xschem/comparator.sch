@@ -427,9 +427,9 @@ C {lab_pin.sym} -20 900 0 0 {name=l123 sig_type=std_logic lab=T7}
 C {lab_pin.sym} 20 870 0 0 {name=l124 sig_type=std_logic lab=T7B}
 C {lab_pin.sym} 20 930 0 0 {name=l125 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 900 0 0 {name=l126 sig_type=std_logic lab=VSS}
-T {trim: a varactor per bit and side, gate on the integration node, channel node pulled low only while Tj is high and its side is selected, held at VDD otherwise, so a code adds inversion charge to one side only and +0 equals -0. Bits 2 to 6 are 1, 2, 4, 8 and 16 fingers of 0.15/0.4 um, so they scale exactly. Bit 1 is one 0.15/0.2 um finger and bit 0 one 0.15/0.13 um finger, its size set by the minimum width. Long fingers add inversion charge with less overlap, which is present in both states, so the same range costs less capacitance on the integration nodes. Select switch as wide as its varactor, pull-up minimum. Hold PMOS 1 um long, because at code 0 it stands beside the bit's own pull-up on one side only, and a strong one made that side's varactors look heavier} 0 1230 0 0 0.2 0.2 {}
+T {trim: a varactor per bit and side, gate on the integration node, channel node pulled low only while Tj is high and its side is selected, held at VDD otherwise, so a code adds inversion charge to one side only and +0 equals -0. Bits 2 to 6 are 1, 2, 4, 8 and 16 fingers of 0.15/0.4 um, so they scale exactly. Bit 1 is one 0.15/0.25 um finger and bit 0 one 0.15/0.16 um finger, since a finger's weight grows with its length less about 0.09 um (0.15/0.2 and 0.15/0.13 um gave 0.36 and 0.17 of a long finger at slow_cold) Long fingers add inversion charge with less overlap, which is present in both states, so the same range costs less capacitance on the integration nodes. Select switch as wide as its varactor, pull-up minimum. Hold PMOS 1 um long, because at code 0 it stands beside the bit's own pull-up on one side only, and a strong one made that side's varactors look heavier} 0 1230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=MCP0
-l=0.13u
+l=0.16u
 w=0.15u
 ng=1
 m=1
@@ -477,7 +477,7 @@ C {lab_pin.sym} 620 1270 0 0 {name=l140 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 1330 0 0 {name=l141 sig_type=std_logic lab=SP0}
 C {lab_pin.sym} 620 1300 0 0 {name=l142 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1300 0 0 {name=MCP1
-l=0.2u
+l=0.25u
 w=0.15u
 ng=1
 m=1
@@ -766,7 +766,7 @@ C {lab_pin.sym} 5420 1330 0 0 {name=l237 sig_type=std_logic lab=SP6}
 C {lab_pin.sym} 5420 1300 0 0 {name=l238 sig_type=std_logic lab=VDD}
 T {trim, N side: the same bits on DN} 0 2030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2100 0 0 {name=MCN0
-l=0.13u
+l=0.16u
 w=0.15u
 ng=1
 m=1
@@ -814,7 +814,7 @@ C {lab_pin.sym} 620 2070 0 0 {name=l252 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 2130 0 0 {name=l253 sig_type=std_logic lab=SN0}
 C {lab_pin.sym} 620 2100 0 0 {name=l254 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 2100 0 0 {name=MCN1
-l=0.2u
+l=0.25u
 w=0.15u
 ng=1
 m=1
