@@ -86,6 +86,10 @@ An output inverter whose PMOS source sat on the other latch node rises only once
 
 With a 2.0/0.3 um pair and a 16 um tail the decision took 1.111 ns at code -127 and slow_cold (`decision`) against the 1.1 ns budget, and the noise was 0.804 mV at slow_hot (`noise`) against 0.8 mV. A 2.2 um pair left the noise at 0.800 mV. The trim's range was more than needed, but a smaller trim lowers the capacitance of the integration nodes and raises the noise, so the pair went to 2.4/0.3 um with a 19.2 um tail instead, which met both budgets (1.003 ns at slow_cold, 0.783 mV at slow_hot). Halving the tail to 9.6 um then cost only 10 ps at slow_cold and lowered the noise, because integration takes longer. The input capacitance is the cost (see the next entry).
 
+## Trim carries too heavy (open)
+
+A check of the seven-bit trim at its binary carries (the shared threshold search, codes either side of every carry, schematic) found it monotonic there at slow_cold and fast_cold, with 76.4 mV of range at slow_cold, but the carries stepped up to 2.84 mV at slow_cold and 3.97 mV at fast_cold against 2 mV. Bits 0 and 1 (0.15/0.13 and 0.15/0.2 um) gave 0.17 and 0.36 of a long finger instead of 0.25 and 0.5, because a finger's weight grows with its length less about 0.09 um. At 0.15/0.16 and 0.15/0.25 um the small carries fell to 0.77 mV at slow_cold and 1.03 mV at fast_cold, and the largest step is now the 63/64 carry, 2.29 mV at slow_cold and 3.16 mV at fast_cold. Bit 6 is heavier than its 16 fingers for a reason not found yet. Near code 0 the step at fast_cold is about twice that at slow_cold, not 1.8 times, and the trim is compressive, so with 77 mV of range at slow_cold the steps near code 0 at fast_cold are already 1.5 to 1.8 mV before any carry error.
+
 ## Input capacitance against the 3 fF budget (open after three attempts)
 
 The fired input capacitance was 3.6 to 3.95 fF with a 1/0.3 um pair, 6.6 to 6.9 fF with 2.0/0.3 um and 7.9 to 8.7 fF with 2.4/0.3 um (`noise`, all four corners). The kit's NMOS gives about 38 uA per um² of gate at slow_cold for any length between 0.2 and 0.3 um, and less outside, so the gate area is fixed by the current that the decision needs. A pair of 3 fF would carry about 35 % of the present current. Against the 1/0.3 um pair, each comparator adds about 1.5 fF in reset and 4.6 fF fired, so the nine add about 13 fF (0.27 Cu) in reset and up to 41 fF (0.8 Cu) fired to each top plate, which the DAC's termination must absorb.
