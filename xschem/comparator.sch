@@ -109,7 +109,7 @@ C {lab_pin.sym} 580 -400 0 0 {name=l25 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 620 -430 0 0 {name=l26 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 -370 0 0 {name=l27 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 620 -400 0 0 {name=l28 sig_type=std_logic lab=VDD}
-T {reset: DP and DN carry the pair's drains and the trim varactors, so their PMOS are 0.5 um wide and those of the latch nodes 0.3 um, to come back to VDD well inside a 2 ns reset phase} 1000 -470 0 0 0.2 0.2 {}
+T {reset: DP and DN carry the pair's drains and the trim varactors, so their PMOS are 0.5 um wide, and those of the latch nodes 0.3 um} 1000 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -400 0 0 {name=MR1
 l=0.13u
 w=0.5u
@@ -427,7 +427,7 @@ C {lab_pin.sym} -20 900 0 0 {name=l123 sig_type=std_logic lab=T7}
 C {lab_pin.sym} 20 870 0 0 {name=l124 sig_type=std_logic lab=T7B}
 C {lab_pin.sym} 20 930 0 0 {name=l125 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 900 0 0 {name=l126 sig_type=std_logic lab=VSS}
-T {trim: a varactor per bit and side, gate on the integration node, channel node pulled low only while Tj is high and its side is selected, held at VDD otherwise, so a code adds inversion charge to one side only and +0 equals -0. Bits 2 to 6 are 1, 2, 4, 8 and 16 fingers of 0.15/0.4 um, so they scale exactly. Bit 1 is one 0.15/0.25 um finger and bit 0 one 0.15/0.16 um finger, since a finger's weight grows with its length less about 0.09 um (0.15/0.2 and 0.15/0.13 um gave 0.36 and 0.17 of a long finger at slow_cold) Long fingers add inversion charge with less overlap, which is present in both states, so the same range costs less capacitance on the integration nodes. Select switch as wide as its varactor, pull-up minimum. Hold PMOS 1 um long, because at code 0 it stands beside the bit's own pull-up on one side only, and a strong one made that side's varactors look heavier} 0 1230 0 0 0.2 0.2 {}
+T {trim: a varactor per bit and side, gate on the integration node, channel node pulled low only while Tj is high and its side is selected, held at VDD otherwise, so a code adds inversion charge to one side only and +0 equals -0. Bits 2 to 5 are 1, 2, 4 and 8 fingers of 0.15/0.4 um. Bit 6 is 15 of them and one 0.15/0.2 um finger, because 16 fingers stepped 2.3 mV at slow_cold and 3.2 mV at fast_cold at the 63/64 carry. Bit 1 is one 0.15/0.25 um finger and bit 0 one 0.15/0.16 um finger, since a finger's weight grows with its length less about 0.09 um (0.15/0.2 and 0.15/0.13 um gave 0.36 and 0.17 of a long finger at slow_cold). Long fingers add inversion charge with less overlap, which is present in both states, so the same range costs less capacitance on the integration nodes. Select switch as wide as its varactor, pull-up minimum. Hold PMOS 1 um long, because at code 0 it stands beside the bit's own pull-up on one side only, and a strong one made that side's varactors look heavier} 0 1230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=MCP0
 l=0.16u
 w=0.15u
@@ -718,8 +718,8 @@ C {lab_pin.sym} 4620 1330 0 0 {name=l221 sig_type=std_logic lab=SP5}
 C {lab_pin.sym} 4620 1300 0 0 {name=l222 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4800 1300 0 0 {name=MCP6
 l=0.4u
-w=2.4u
-ng=16
+w=2.25u
+ng=15
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -728,7 +728,19 @@ C {lab_pin.sym} 4780 1300 0 0 {name=l223 sig_type=std_logic lab=DP}
 C {lab_pin.sym} 4820 1270 0 0 {name=l224 sig_type=std_logic lab=SP6}
 C {lab_pin.sym} 4820 1330 0 0 {name=l225 sig_type=std_logic lab=SP6}
 C {lab_pin.sym} 4820 1300 0 0 {name=l226 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5000 1300 0 0 {name=MSP6
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 1300 0 0 {name=MCP6X
+l=0.2u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4980 1300 0 0 {name=l227 sig_type=std_logic lab=DP}
+C {lab_pin.sym} 5020 1270 0 0 {name=l228 sig_type=std_logic lab=SP6}
+C {lab_pin.sym} 5020 1330 0 0 {name=l229 sig_type=std_logic lab=SP6}
+C {lab_pin.sym} 5020 1300 0 0 {name=l230 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5200 1300 0 0 {name=MSP6
 l=0.13u
 w=2.4u
 ng=2
@@ -736,11 +748,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 4980 1300 0 0 {name=l227 sig_type=std_logic lab=T6}
-C {lab_pin.sym} 5020 1270 0 0 {name=l228 sig_type=std_logic lab=SP6}
-C {lab_pin.sym} 5020 1330 0 0 {name=l229 sig_type=std_logic lab=PSEL}
-C {lab_pin.sym} 5020 1300 0 0 {name=l230 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5200 1300 0 0 {name=MUP6
+C {lab_pin.sym} 5180 1300 0 0 {name=l231 sig_type=std_logic lab=T6}
+C {lab_pin.sym} 5220 1270 0 0 {name=l232 sig_type=std_logic lab=SP6}
+C {lab_pin.sym} 5220 1330 0 0 {name=l233 sig_type=std_logic lab=PSEL}
+C {lab_pin.sym} 5220 1300 0 0 {name=l234 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5400 1300 0 0 {name=MUP6
 l=0.13u
 w=0.15u
 ng=1
@@ -748,11 +760,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 5180 1300 0 0 {name=l231 sig_type=std_logic lab=T6}
-C {lab_pin.sym} 5220 1270 0 0 {name=l232 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5220 1330 0 0 {name=l233 sig_type=std_logic lab=SP6}
-C {lab_pin.sym} 5220 1300 0 0 {name=l234 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5400 1300 0 0 {name=MHP6
+C {lab_pin.sym} 5380 1300 0 0 {name=l235 sig_type=std_logic lab=T6}
+C {lab_pin.sym} 5420 1270 0 0 {name=l236 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5420 1330 0 0 {name=l237 sig_type=std_logic lab=SP6}
+C {lab_pin.sym} 5420 1300 0 0 {name=l238 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1460 0 0 {name=MHP6
 l=1u
 w=0.15u
 ng=1
@@ -760,10 +772,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 5380 1300 0 0 {name=l235 sig_type=std_logic lab=T7B}
-C {lab_pin.sym} 5420 1270 0 0 {name=l236 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5420 1330 0 0 {name=l237 sig_type=std_logic lab=SP6}
-C {lab_pin.sym} 5420 1300 0 0 {name=l238 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 1460 0 0 {name=l239 sig_type=std_logic lab=T7B}
+C {lab_pin.sym} 20 1430 0 0 {name=l240 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1490 0 0 {name=l241 sig_type=std_logic lab=SP6}
+C {lab_pin.sym} 20 1460 0 0 {name=l242 sig_type=std_logic lab=VDD}
 T {trim, N side: the same bits on DN} 0 2030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2100 0 0 {name=MCN0
 l=0.16u
@@ -773,10 +785,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} -20 2100 0 0 {name=l239 sig_type=std_logic lab=DN}
-C {lab_pin.sym} 20 2070 0 0 {name=l240 sig_type=std_logic lab=SN0}
-C {lab_pin.sym} 20 2130 0 0 {name=l241 sig_type=std_logic lab=SN0}
-C {lab_pin.sym} 20 2100 0 0 {name=l242 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 2100 0 0 {name=l243 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 20 2070 0 0 {name=l244 sig_type=std_logic lab=SN0}
+C {lab_pin.sym} 20 2130 0 0 {name=l245 sig_type=std_logic lab=SN0}
+C {lab_pin.sym} 20 2100 0 0 {name=l246 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 2100 0 0 {name=MSN0
 l=0.13u
 w=0.15u
@@ -785,10 +797,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 180 2100 0 0 {name=l243 sig_type=std_logic lab=T0}
-C {lab_pin.sym} 220 2070 0 0 {name=l244 sig_type=std_logic lab=SN0}
-C {lab_pin.sym} 220 2130 0 0 {name=l245 sig_type=std_logic lab=NSEL}
-C {lab_pin.sym} 220 2100 0 0 {name=l246 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 180 2100 0 0 {name=l247 sig_type=std_logic lab=T0}
+C {lab_pin.sym} 220 2070 0 0 {name=l248 sig_type=std_logic lab=SN0}
+C {lab_pin.sym} 220 2130 0 0 {name=l249 sig_type=std_logic lab=NSEL}
+C {lab_pin.sym} 220 2100 0 0 {name=l250 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 2100 0 0 {name=MUN0
 l=0.13u
 w=0.15u
@@ -797,10 +809,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 380 2100 0 0 {name=l247 sig_type=std_logic lab=T0}
-C {lab_pin.sym} 420 2070 0 0 {name=l248 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 420 2130 0 0 {name=l249 sig_type=std_logic lab=SN0}
-C {lab_pin.sym} 420 2100 0 0 {name=l250 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 380 2100 0 0 {name=l251 sig_type=std_logic lab=T0}
+C {lab_pin.sym} 420 2070 0 0 {name=l252 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 2130 0 0 {name=l253 sig_type=std_logic lab=SN0}
+C {lab_pin.sym} 420 2100 0 0 {name=l254 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 2100 0 0 {name=MHN0
 l=1u
 w=0.15u
@@ -809,10 +821,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 580 2100 0 0 {name=l251 sig_type=std_logic lab=T7}
-C {lab_pin.sym} 620 2070 0 0 {name=l252 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 620 2130 0 0 {name=l253 sig_type=std_logic lab=SN0}
-C {lab_pin.sym} 620 2100 0 0 {name=l254 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 580 2100 0 0 {name=l255 sig_type=std_logic lab=T7}
+C {lab_pin.sym} 620 2070 0 0 {name=l256 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 2130 0 0 {name=l257 sig_type=std_logic lab=SN0}
+C {lab_pin.sym} 620 2100 0 0 {name=l258 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 2100 0 0 {name=MCN1
 l=0.25u
 w=0.15u
@@ -821,10 +833,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 780 2100 0 0 {name=l255 sig_type=std_logic lab=DN}
-C {lab_pin.sym} 820 2070 0 0 {name=l256 sig_type=std_logic lab=SN1}
-C {lab_pin.sym} 820 2130 0 0 {name=l257 sig_type=std_logic lab=SN1}
-C {lab_pin.sym} 820 2100 0 0 {name=l258 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 780 2100 0 0 {name=l259 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 820 2070 0 0 {name=l260 sig_type=std_logic lab=SN1}
+C {lab_pin.sym} 820 2130 0 0 {name=l261 sig_type=std_logic lab=SN1}
+C {lab_pin.sym} 820 2100 0 0 {name=l262 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2100 0 0 {name=MSN1
 l=0.13u
 w=0.15u
@@ -833,10 +845,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 980 2100 0 0 {name=l259 sig_type=std_logic lab=T1}
-C {lab_pin.sym} 1020 2070 0 0 {name=l260 sig_type=std_logic lab=SN1}
-C {lab_pin.sym} 1020 2130 0 0 {name=l261 sig_type=std_logic lab=NSEL}
-C {lab_pin.sym} 1020 2100 0 0 {name=l262 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 980 2100 0 0 {name=l263 sig_type=std_logic lab=T1}
+C {lab_pin.sym} 1020 2070 0 0 {name=l264 sig_type=std_logic lab=SN1}
+C {lab_pin.sym} 1020 2130 0 0 {name=l265 sig_type=std_logic lab=NSEL}
+C {lab_pin.sym} 1020 2100 0 0 {name=l266 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2100 0 0 {name=MUN1
 l=0.13u
 w=0.15u
@@ -845,10 +857,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1180 2100 0 0 {name=l263 sig_type=std_logic lab=T1}
-C {lab_pin.sym} 1220 2070 0 0 {name=l264 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1220 2130 0 0 {name=l265 sig_type=std_logic lab=SN1}
-C {lab_pin.sym} 1220 2100 0 0 {name=l266 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1180 2100 0 0 {name=l267 sig_type=std_logic lab=T1}
+C {lab_pin.sym} 1220 2070 0 0 {name=l268 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 2130 0 0 {name=l269 sig_type=std_logic lab=SN1}
+C {lab_pin.sym} 1220 2100 0 0 {name=l270 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2100 0 0 {name=MHN1
 l=1u
 w=0.15u
@@ -857,10 +869,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1380 2100 0 0 {name=l267 sig_type=std_logic lab=T7}
-C {lab_pin.sym} 1420 2070 0 0 {name=l268 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1420 2130 0 0 {name=l269 sig_type=std_logic lab=SN1}
-C {lab_pin.sym} 1420 2100 0 0 {name=l270 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1380 2100 0 0 {name=l271 sig_type=std_logic lab=T7}
+C {lab_pin.sym} 1420 2070 0 0 {name=l272 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1420 2130 0 0 {name=l273 sig_type=std_logic lab=SN1}
+C {lab_pin.sym} 1420 2100 0 0 {name=l274 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2100 0 0 {name=MCN2
 l=0.4u
 w=0.15u
@@ -869,10 +881,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1580 2100 0 0 {name=l271 sig_type=std_logic lab=DN}
-C {lab_pin.sym} 1620 2070 0 0 {name=l272 sig_type=std_logic lab=SN2}
-C {lab_pin.sym} 1620 2130 0 0 {name=l273 sig_type=std_logic lab=SN2}
-C {lab_pin.sym} 1620 2100 0 0 {name=l274 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1580 2100 0 0 {name=l275 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 1620 2070 0 0 {name=l276 sig_type=std_logic lab=SN2}
+C {lab_pin.sym} 1620 2130 0 0 {name=l277 sig_type=std_logic lab=SN2}
+C {lab_pin.sym} 1620 2100 0 0 {name=l278 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2100 0 0 {name=MSN2
 l=0.13u
 w=0.15u
@@ -881,10 +893,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1780 2100 0 0 {name=l275 sig_type=std_logic lab=T2}
-C {lab_pin.sym} 1820 2070 0 0 {name=l276 sig_type=std_logic lab=SN2}
-C {lab_pin.sym} 1820 2130 0 0 {name=l277 sig_type=std_logic lab=NSEL}
-C {lab_pin.sym} 1820 2100 0 0 {name=l278 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1780 2100 0 0 {name=l279 sig_type=std_logic lab=T2}
+C {lab_pin.sym} 1820 2070 0 0 {name=l280 sig_type=std_logic lab=SN2}
+C {lab_pin.sym} 1820 2130 0 0 {name=l281 sig_type=std_logic lab=NSEL}
+C {lab_pin.sym} 1820 2100 0 0 {name=l282 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2100 0 0 {name=MUN2
 l=0.13u
 w=0.15u
@@ -893,10 +905,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1980 2100 0 0 {name=l279 sig_type=std_logic lab=T2}
-C {lab_pin.sym} 2020 2070 0 0 {name=l280 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2020 2130 0 0 {name=l281 sig_type=std_logic lab=SN2}
-C {lab_pin.sym} 2020 2100 0 0 {name=l282 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1980 2100 0 0 {name=l283 sig_type=std_logic lab=T2}
+C {lab_pin.sym} 2020 2070 0 0 {name=l284 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2020 2130 0 0 {name=l285 sig_type=std_logic lab=SN2}
+C {lab_pin.sym} 2020 2100 0 0 {name=l286 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 2100 0 0 {name=MHN2
 l=1u
 w=0.15u
@@ -905,10 +917,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2180 2100 0 0 {name=l283 sig_type=std_logic lab=T7}
-C {lab_pin.sym} 2220 2070 0 0 {name=l284 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2220 2130 0 0 {name=l285 sig_type=std_logic lab=SN2}
-C {lab_pin.sym} 2220 2100 0 0 {name=l286 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2180 2100 0 0 {name=l287 sig_type=std_logic lab=T7}
+C {lab_pin.sym} 2220 2070 0 0 {name=l288 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2220 2130 0 0 {name=l289 sig_type=std_logic lab=SN2}
+C {lab_pin.sym} 2220 2100 0 0 {name=l290 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2100 0 0 {name=MCN3
 l=0.4u
 w=0.3u
@@ -917,10 +929,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2380 2100 0 0 {name=l287 sig_type=std_logic lab=DN}
-C {lab_pin.sym} 2420 2070 0 0 {name=l288 sig_type=std_logic lab=SN3}
-C {lab_pin.sym} 2420 2130 0 0 {name=l289 sig_type=std_logic lab=SN3}
-C {lab_pin.sym} 2420 2100 0 0 {name=l290 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2380 2100 0 0 {name=l291 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 2420 2070 0 0 {name=l292 sig_type=std_logic lab=SN3}
+C {lab_pin.sym} 2420 2130 0 0 {name=l293 sig_type=std_logic lab=SN3}
+C {lab_pin.sym} 2420 2100 0 0 {name=l294 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 2100 0 0 {name=MSN3
 l=0.13u
 w=0.3u
@@ -929,10 +941,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2580 2100 0 0 {name=l291 sig_type=std_logic lab=T3}
-C {lab_pin.sym} 2620 2070 0 0 {name=l292 sig_type=std_logic lab=SN3}
-C {lab_pin.sym} 2620 2130 0 0 {name=l293 sig_type=std_logic lab=NSEL}
-C {lab_pin.sym} 2620 2100 0 0 {name=l294 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2580 2100 0 0 {name=l295 sig_type=std_logic lab=T3}
+C {lab_pin.sym} 2620 2070 0 0 {name=l296 sig_type=std_logic lab=SN3}
+C {lab_pin.sym} 2620 2130 0 0 {name=l297 sig_type=std_logic lab=NSEL}
+C {lab_pin.sym} 2620 2100 0 0 {name=l298 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 2100 0 0 {name=MUN3
 l=0.13u
 w=0.15u
@@ -941,10 +953,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2780 2100 0 0 {name=l295 sig_type=std_logic lab=T3}
-C {lab_pin.sym} 2820 2070 0 0 {name=l296 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2820 2130 0 0 {name=l297 sig_type=std_logic lab=SN3}
-C {lab_pin.sym} 2820 2100 0 0 {name=l298 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2780 2100 0 0 {name=l299 sig_type=std_logic lab=T3}
+C {lab_pin.sym} 2820 2070 0 0 {name=l300 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2820 2130 0 0 {name=l301 sig_type=std_logic lab=SN3}
+C {lab_pin.sym} 2820 2100 0 0 {name=l302 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 2100 0 0 {name=MHN3
 l=1u
 w=0.15u
@@ -953,10 +965,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2980 2100 0 0 {name=l299 sig_type=std_logic lab=T7}
-C {lab_pin.sym} 3020 2070 0 0 {name=l300 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3020 2130 0 0 {name=l301 sig_type=std_logic lab=SN3}
-C {lab_pin.sym} 3020 2100 0 0 {name=l302 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2980 2100 0 0 {name=l303 sig_type=std_logic lab=T7}
+C {lab_pin.sym} 3020 2070 0 0 {name=l304 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3020 2130 0 0 {name=l305 sig_type=std_logic lab=SN3}
+C {lab_pin.sym} 3020 2100 0 0 {name=l306 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3200 2100 0 0 {name=MCN4
 l=0.4u
 w=0.6u
@@ -965,10 +977,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3180 2100 0 0 {name=l303 sig_type=std_logic lab=DN}
-C {lab_pin.sym} 3220 2070 0 0 {name=l304 sig_type=std_logic lab=SN4}
-C {lab_pin.sym} 3220 2130 0 0 {name=l305 sig_type=std_logic lab=SN4}
-C {lab_pin.sym} 3220 2100 0 0 {name=l306 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3180 2100 0 0 {name=l307 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 3220 2070 0 0 {name=l308 sig_type=std_logic lab=SN4}
+C {lab_pin.sym} 3220 2130 0 0 {name=l309 sig_type=std_logic lab=SN4}
+C {lab_pin.sym} 3220 2100 0 0 {name=l310 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3400 2100 0 0 {name=MSN4
 l=0.13u
 w=0.6u
@@ -977,10 +989,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3380 2100 0 0 {name=l307 sig_type=std_logic lab=T4}
-C {lab_pin.sym} 3420 2070 0 0 {name=l308 sig_type=std_logic lab=SN4}
-C {lab_pin.sym} 3420 2130 0 0 {name=l309 sig_type=std_logic lab=NSEL}
-C {lab_pin.sym} 3420 2100 0 0 {name=l310 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3380 2100 0 0 {name=l311 sig_type=std_logic lab=T4}
+C {lab_pin.sym} 3420 2070 0 0 {name=l312 sig_type=std_logic lab=SN4}
+C {lab_pin.sym} 3420 2130 0 0 {name=l313 sig_type=std_logic lab=NSEL}
+C {lab_pin.sym} 3420 2100 0 0 {name=l314 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 2100 0 0 {name=MUN4
 l=0.13u
 w=0.15u
@@ -989,10 +1001,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3580 2100 0 0 {name=l311 sig_type=std_logic lab=T4}
-C {lab_pin.sym} 3620 2070 0 0 {name=l312 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3620 2130 0 0 {name=l313 sig_type=std_logic lab=SN4}
-C {lab_pin.sym} 3620 2100 0 0 {name=l314 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3580 2100 0 0 {name=l315 sig_type=std_logic lab=T4}
+C {lab_pin.sym} 3620 2070 0 0 {name=l316 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3620 2130 0 0 {name=l317 sig_type=std_logic lab=SN4}
+C {lab_pin.sym} 3620 2100 0 0 {name=l318 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3800 2100 0 0 {name=MHN4
 l=1u
 w=0.15u
@@ -1001,10 +1013,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3780 2100 0 0 {name=l315 sig_type=std_logic lab=T7}
-C {lab_pin.sym} 3820 2070 0 0 {name=l316 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3820 2130 0 0 {name=l317 sig_type=std_logic lab=SN4}
-C {lab_pin.sym} 3820 2100 0 0 {name=l318 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3780 2100 0 0 {name=l319 sig_type=std_logic lab=T7}
+C {lab_pin.sym} 3820 2070 0 0 {name=l320 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3820 2130 0 0 {name=l321 sig_type=std_logic lab=SN4}
+C {lab_pin.sym} 3820 2100 0 0 {name=l322 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4000 2100 0 0 {name=MCN5
 l=0.4u
 w=1.2u
@@ -1013,10 +1025,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3980 2100 0 0 {name=l319 sig_type=std_logic lab=DN}
-C {lab_pin.sym} 4020 2070 0 0 {name=l320 sig_type=std_logic lab=SN5}
-C {lab_pin.sym} 4020 2130 0 0 {name=l321 sig_type=std_logic lab=SN5}
-C {lab_pin.sym} 4020 2100 0 0 {name=l322 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3980 2100 0 0 {name=l323 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 4020 2070 0 0 {name=l324 sig_type=std_logic lab=SN5}
+C {lab_pin.sym} 4020 2130 0 0 {name=l325 sig_type=std_logic lab=SN5}
+C {lab_pin.sym} 4020 2100 0 0 {name=l326 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 2100 0 0 {name=MSN5
 l=0.13u
 w=1.2u
@@ -1025,10 +1037,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 4180 2100 0 0 {name=l323 sig_type=std_logic lab=T5}
-C {lab_pin.sym} 4220 2070 0 0 {name=l324 sig_type=std_logic lab=SN5}
-C {lab_pin.sym} 4220 2130 0 0 {name=l325 sig_type=std_logic lab=NSEL}
-C {lab_pin.sym} 4220 2100 0 0 {name=l326 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4180 2100 0 0 {name=l327 sig_type=std_logic lab=T5}
+C {lab_pin.sym} 4220 2070 0 0 {name=l328 sig_type=std_logic lab=SN5}
+C {lab_pin.sym} 4220 2130 0 0 {name=l329 sig_type=std_logic lab=NSEL}
+C {lab_pin.sym} 4220 2100 0 0 {name=l330 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4400 2100 0 0 {name=MUN5
 l=0.13u
 w=0.15u
@@ -1037,10 +1049,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 4380 2100 0 0 {name=l327 sig_type=std_logic lab=T5}
-C {lab_pin.sym} 4420 2070 0 0 {name=l328 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 4420 2130 0 0 {name=l329 sig_type=std_logic lab=SN5}
-C {lab_pin.sym} 4420 2100 0 0 {name=l330 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4380 2100 0 0 {name=l331 sig_type=std_logic lab=T5}
+C {lab_pin.sym} 4420 2070 0 0 {name=l332 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4420 2130 0 0 {name=l333 sig_type=std_logic lab=SN5}
+C {lab_pin.sym} 4420 2100 0 0 {name=l334 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4600 2100 0 0 {name=MHN5
 l=1u
 w=0.15u
@@ -1049,23 +1061,35 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 4580 2100 0 0 {name=l331 sig_type=std_logic lab=T7}
-C {lab_pin.sym} 4620 2070 0 0 {name=l332 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 4620 2130 0 0 {name=l333 sig_type=std_logic lab=SN5}
-C {lab_pin.sym} 4620 2100 0 0 {name=l334 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4580 2100 0 0 {name=l335 sig_type=std_logic lab=T7}
+C {lab_pin.sym} 4620 2070 0 0 {name=l336 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4620 2130 0 0 {name=l337 sig_type=std_logic lab=SN5}
+C {lab_pin.sym} 4620 2100 0 0 {name=l338 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4800 2100 0 0 {name=MCN6
 l=0.4u
-w=2.4u
-ng=16
+w=2.25u
+ng=15
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 4780 2100 0 0 {name=l335 sig_type=std_logic lab=DN}
-C {lab_pin.sym} 4820 2070 0 0 {name=l336 sig_type=std_logic lab=SN6}
-C {lab_pin.sym} 4820 2130 0 0 {name=l337 sig_type=std_logic lab=SN6}
-C {lab_pin.sym} 4820 2100 0 0 {name=l338 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5000 2100 0 0 {name=MSN6
+C {lab_pin.sym} 4780 2100 0 0 {name=l339 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 4820 2070 0 0 {name=l340 sig_type=std_logic lab=SN6}
+C {lab_pin.sym} 4820 2130 0 0 {name=l341 sig_type=std_logic lab=SN6}
+C {lab_pin.sym} 4820 2100 0 0 {name=l342 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 2100 0 0 {name=MCN6X
+l=0.2u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4980 2100 0 0 {name=l343 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 5020 2070 0 0 {name=l344 sig_type=std_logic lab=SN6}
+C {lab_pin.sym} 5020 2130 0 0 {name=l345 sig_type=std_logic lab=SN6}
+C {lab_pin.sym} 5020 2100 0 0 {name=l346 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5200 2100 0 0 {name=MSN6
 l=0.13u
 w=2.4u
 ng=2
@@ -1073,11 +1097,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 4980 2100 0 0 {name=l339 sig_type=std_logic lab=T6}
-C {lab_pin.sym} 5020 2070 0 0 {name=l340 sig_type=std_logic lab=SN6}
-C {lab_pin.sym} 5020 2130 0 0 {name=l341 sig_type=std_logic lab=NSEL}
-C {lab_pin.sym} 5020 2100 0 0 {name=l342 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5200 2100 0 0 {name=MUN6
+C {lab_pin.sym} 5180 2100 0 0 {name=l347 sig_type=std_logic lab=T6}
+C {lab_pin.sym} 5220 2070 0 0 {name=l348 sig_type=std_logic lab=SN6}
+C {lab_pin.sym} 5220 2130 0 0 {name=l349 sig_type=std_logic lab=NSEL}
+C {lab_pin.sym} 5220 2100 0 0 {name=l350 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5400 2100 0 0 {name=MUN6
 l=0.13u
 w=0.15u
 ng=1
@@ -1085,11 +1109,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 5180 2100 0 0 {name=l343 sig_type=std_logic lab=T6}
-C {lab_pin.sym} 5220 2070 0 0 {name=l344 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5220 2130 0 0 {name=l345 sig_type=std_logic lab=SN6}
-C {lab_pin.sym} 5220 2100 0 0 {name=l346 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5400 2100 0 0 {name=MHN6
+C {lab_pin.sym} 5380 2100 0 0 {name=l351 sig_type=std_logic lab=T6}
+C {lab_pin.sym} 5420 2070 0 0 {name=l352 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5420 2130 0 0 {name=l353 sig_type=std_logic lab=SN6}
+C {lab_pin.sym} 5420 2100 0 0 {name=l354 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2260 0 0 {name=MHN6
 l=1u
 w=0.15u
 ng=1
@@ -1097,10 +1121,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 5380 2100 0 0 {name=l347 sig_type=std_logic lab=T7}
-C {lab_pin.sym} 5420 2070 0 0 {name=l348 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5420 2130 0 0 {name=l349 sig_type=std_logic lab=SN6}
-C {lab_pin.sym} 5420 2100 0 0 {name=l350 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 2260 0 0 {name=l355 sig_type=std_logic lab=T7}
+C {lab_pin.sym} 20 2230 0 0 {name=l356 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 2290 0 0 {name=l357 sig_type=std_logic lab=SN6}
+C {lab_pin.sym} 20 2260 0 0 {name=l358 sig_type=std_logic lab=VDD}
 T {sign switches: one per side, shared by its seven select switches. Inactive select line tied to VDD, so a selected bit on the inactive side is held by its NMOS switch as soon as integration pulls its channel node down (2.97 um, 0.6 of the seven select switches together)} 0 2830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2900 0 0 {name=MGP
 l=0.13u
@@ -1110,10 +1134,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} -20 2900 0 0 {name=l351 sig_type=std_logic lab=T7B}
-C {lab_pin.sym} 20 2870 0 0 {name=l352 sig_type=std_logic lab=PSEL}
-C {lab_pin.sym} 20 2930 0 0 {name=l353 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 2900 0 0 {name=l354 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 2900 0 0 {name=l359 sig_type=std_logic lab=T7B}
+C {lab_pin.sym} 20 2870 0 0 {name=l360 sig_type=std_logic lab=PSEL}
+C {lab_pin.sym} 20 2930 0 0 {name=l361 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 2900 0 0 {name=l362 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 2900 0 0 {name=MGN
 l=0.13u
 w=2.97u
@@ -1122,10 +1146,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 180 2900 0 0 {name=l355 sig_type=std_logic lab=T7}
-C {lab_pin.sym} 220 2870 0 0 {name=l356 sig_type=std_logic lab=NSEL}
-C {lab_pin.sym} 220 2930 0 0 {name=l357 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 220 2900 0 0 {name=l358 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 180 2900 0 0 {name=l363 sig_type=std_logic lab=T7}
+C {lab_pin.sym} 220 2870 0 0 {name=l364 sig_type=std_logic lab=NSEL}
+C {lab_pin.sym} 220 2930 0 0 {name=l365 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 2900 0 0 {name=l366 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 2900 0 0 {name=MKP
 l=0.13u
 w=0.5u
@@ -1134,10 +1158,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 380 2900 0 0 {name=l359 sig_type=std_logic lab=T7B}
-C {lab_pin.sym} 420 2870 0 0 {name=l360 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 420 2930 0 0 {name=l361 sig_type=std_logic lab=PSEL}
-C {lab_pin.sym} 420 2900 0 0 {name=l362 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 380 2900 0 0 {name=l367 sig_type=std_logic lab=T7B}
+C {lab_pin.sym} 420 2870 0 0 {name=l368 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 2930 0 0 {name=l369 sig_type=std_logic lab=PSEL}
+C {lab_pin.sym} 420 2900 0 0 {name=l370 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 2900 0 0 {name=MKN
 l=0.13u
 w=0.5u
@@ -1146,7 +1170,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 580 2900 0 0 {name=l363 sig_type=std_logic lab=T7}
-C {lab_pin.sym} 620 2870 0 0 {name=l364 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 620 2930 0 0 {name=l365 sig_type=std_logic lab=NSEL}
-C {lab_pin.sym} 620 2900 0 0 {name=l366 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 580 2900 0 0 {name=l371 sig_type=std_logic lab=T7}
+C {lab_pin.sym} 620 2870 0 0 {name=l372 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 2930 0 0 {name=l373 sig_type=std_logic lab=NSEL}
+C {lab_pin.sym} 620 2900 0 0 {name=l374 sig_type=std_logic lab=VDD}
