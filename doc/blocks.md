@@ -32,7 +32,7 @@ The comparator is an NMOS-input StrongARM. The input pair (2.4/0.3 um) carries a
 
 The output stage lets only the winner through. Each latch node drives an inverter with a low switching point (NMOS 1 um, PMOS 0.8 um), so its output rises only once the node falls below the metastable level, and a cross-coupled NMOS on each output pulls the other one down as soon as it rises. In a near-tie, while both latch nodes hang at the metastable level, both outputs stay low and VALID, the OR of the two outputs, waits for the winner. The decision bench checks this at code 0 with inputs 10 uV and 0.1 uV either side of the threshold. It prints the loser's highest level, the lowest level of the loser's complement and the switching point of the DAC driver's first stage, which is measured at the corner by a DC sweep of a driver of its own, and the row near_tie_loser asks that both stay clear of it.
 
-The trim is capacitive. Each bit has a varactor per side whose gate sits on the integration node (DP or DN) and whose channel node is pulled low only while its bit is high and its side is selected, so a code adds inversion charge to one side only. Bits 2 to 6 are 1, 2, 4, 8 and 16 fingers of 0.15/0.4 um, so their weights are multiples of one finger. Bit 1 is one 0.15/0.25 um finger and bit 0 one 0.15/0.16 um finger, because a finger's weight grows with its length less about 0.09 um. The long fingers matter because the overlap capacitance, present whether a bit is on or off, loads both integration nodes and slows every decision without adding range. In exploratory decision runs at slow_cold, 0.15/0.5 um fingers reached 98 mV where 0.15/0.25 um fingers of the same gate area reached 79 mV, at about the same decision time.
+The trim is capacitive. Each bit has a varactor per side whose gate sits on the integration node (DP or DN) and whose channel node is pulled low only while its bit is high and its side is selected, so a code adds inversion charge to one side only. Bits 2 to 5 are 1, 2, 4 and 8 fingers of 0.15/0.4 um, so their weights are multiples of one finger. Bit 6 is 15 such fingers and one of 0.15/0.2 um, because with 16 it came out heavier than bits 0 to 5 together by more than one step. Bit 1 is one 0.15/0.25 um finger and bit 0 one 0.15/0.16 um finger, because a finger's weight grows with its length less about 0.09 um. The long fingers matter because the overlap capacitance, present whether a bit is on or off, loads both integration nodes and slows every decision without adding range. In exploratory decision runs at slow_cold, 0.15/0.5 um fingers reached 98 mV where 0.15/0.25 um fingers of the same gate area reached 79 mV, at about the same decision time.
 
 We went from six to seven magnitude bits because mV per code follows I_D/g_m of the input pair, which is about twice as large at fast_cold as at slow_cold near code 0. A 63-step trim that reaches 70 mV at slow_cold therefore steps more than 2 mV at fast_cold, while 127 steps leave room for the step row. Because the coarse step (about 4.6 mV) and the convergence band (2.3 mV) stay in millivolts, the finer code does not slow calibration: a replay of the loop at slow_cold (python/divsar/replay.py, 50 seeded samples of nine comparators, offsets of 10 mV rms up to 70 mV, 0.8 mV of comparator noise, the -1 dBFS near-Nyquist sine) converged in a median of 14,916 conversions at the new 0.60 mV step against 16,076 at the old 0.93 mV step, and some sample of a five-sample set passed 20,000 conversions in 5 of 10 sets against 8 of 10.
 
@@ -40,12 +40,12 @@ Figures from the schematic with estimated wire loads, from the `decision` and `n
 
 | Corner | Decision at codes -127 / 0 / +127 (ns) | Near-tie loser (V) | Driver switching point (V) | Noise (mV) | Input Cgg fired (fF) | Trim range (mV) | Energy per decision (fJ) |
 |---|---|---|---|---|---|---|---|
-| typ | 0.630 / 0.548 / 0.631 | 0.511 | 0.605 | 0.596 | 8.31 | 119.3 | 137 |
-| slow_cold | 1.022 / 0.907 / 1.021 | 0.289 | 0.542 | 0.466 | 7.92 | 76.9 | 101 |
+| typ | 0.628 / 0.547 / 0.629 | 0.495 | 0.605 | 0.596 | 8.31 | 118.0 | 137 |
+| slow_cold | 1.021 / 0.907 / 1.020 | 0.265 | 0.542 | 0.466 | 7.92 | 76.0 | 101 |
 | slow_hot | 0.930 / 0.849 / 0.932 | 0.385 | 0.545 | 0.753 | 8.03 | 117.7 | 109 |
-| fast_cold | 0.445 / 0.373 / 0.445 | 0.473 | 0.665 | 0.538 | 8.73 | 131.2 | 175 |
+| fast_cold | 0.443 / 0.373 / 0.443 | 0.473 | 0.665 | 0.538 | 8.73 | 129.8 | 175 |
 
-A check of the trim at its carries (the shared threshold search over codes either side of every binary carry and near code 0, schematic, slow_cold and fast_cold) found no step of the wrong sign. The largest steps are at the 63/64 carries, 2.29 mV at slow_cold and 3.16 mV at fast_cold, against 2 mV, and the trim_step row stays open. Every other step checked is under 1.3 mV at slow_cold and 1.9 mV at fast_cold. The trim bench itself was not run on this circuit.
+A check of the trim at its carries (the shared threshold search over codes either side of every binary carry and near code 0, schematic) found no step of the wrong sign at slow_cold and fast_cold. With bit 6 at 16 fingers the 63/64 carries stepped 2.29 mV at slow_cold and 3.16 mV at fast_cold. With the present bit 6 they step 1.05 mV and 1.19 mV, and the other steps, checked before bit 6 was changed, stay under 1.3 mV at slow_cold and 1.9 mV at fast_cold. The largest steps at fast_cold are now near code 0 (1.5 to 1.8 mV), because the trim is compressive. The trim bench itself was not run on this circuit, nor the carry check at typ and slow_hot.
 
 ## dac_driver
 

@@ -86,9 +86,9 @@ An output inverter whose PMOS source sat on the other latch node rises only once
 
 With a 2.0/0.3 um pair and a 16 um tail the decision took 1.111 ns at code -127 and slow_cold (`decision`) against the 1.1 ns budget, and the noise was 0.804 mV at slow_hot (`noise`) against 0.8 mV. A 2.2 um pair left the noise at 0.800 mV. The trim's range was more than needed, but a smaller trim lowers the capacitance of the integration nodes and raises the noise, so the pair went to 2.4/0.3 um with a 19.2 um tail instead, which met both budgets (1.003 ns at slow_cold, 0.783 mV at slow_hot). Halving the tail to 9.6 um then cost only 10 ps at slow_cold and lowered the noise, because integration takes longer. The input capacitance is the cost (see the next entry).
 
-## Trim carries too heavy (open)
+## Trim carries too heavy
 
-A check of the seven-bit trim at its binary carries (the shared threshold search, codes either side of every carry, schematic) found it monotonic there at slow_cold and fast_cold, with 76.4 mV of range at slow_cold, but the carries stepped up to 2.84 mV at slow_cold and 3.97 mV at fast_cold against 2 mV. Bits 0 and 1 (0.15/0.13 and 0.15/0.2 um) gave 0.17 and 0.36 of a long finger instead of 0.25 and 0.5, because a finger's weight grows with its length less about 0.09 um. At 0.15/0.16 and 0.15/0.25 um the small carries fell to 0.77 mV at slow_cold and 1.03 mV at fast_cold, and the largest step is now the 63/64 carry, 2.29 mV at slow_cold and 3.16 mV at fast_cold. Bit 6 is heavier than its 16 fingers for a reason not found yet. Near code 0 the step at fast_cold is about twice that at slow_cold, not 1.8 times, and the trim is compressive, so with 77 mV of range at slow_cold the steps near code 0 at fast_cold are already 1.5 to 1.8 mV before any carry error.
+A check of the seven-bit trim at its binary carries (the shared threshold search, codes either side of every carry, schematic) found it monotonic there at slow_cold and fast_cold, with 76.4 mV of range at slow_cold, but the carries stepped up to 2.84 mV at slow_cold and 3.97 mV at fast_cold against 2 mV. Bits 0 and 1 (0.15/0.13 and 0.15/0.2 um) gave 0.17 and 0.36 of a long finger instead of 0.25 and 0.5, because a finger's weight grows with its length less about 0.09 um. At 0.15/0.16 and 0.15/0.25 um the small carries fell to 0.77 mV at slow_cold and 1.03 mV at fast_cold, and the largest step was then the 63/64 carry, 2.29 mV at slow_cold and 3.16 mV at fast_cold, so bit 6 came out heavier than its 16 fingers. The cause was not found. One of its fingers was shortened to 0.15/0.3 um, which left 1.75 mV at slow_cold, and then to 0.15/0.2 um, which left 1.05 mV at slow_cold and 1.19 mV at fast_cold. Near code 0 the step at fast_cold is about twice that at slow_cold, not 1.8 times, and the trim is compressive, so with 77 mV of range at slow_cold the steps near code 0 at fast_cold are 1.5 to 1.8 mV, which leaves little room for the range to grow.
 
 ## Input capacitance against the 3 fF budget (open after three attempts)
 
