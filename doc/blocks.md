@@ -42,7 +42,7 @@ Figures from the schematic with estimated wire loads, from the `decision` and `n
 |---|---|---|---|---|---|---|---|
 | typ | 0.628 / 0.547 / 0.629 | 0.495 | 0.605 | 0.596 | 8.31 | 118.0 | 137 |
 | slow_cold | 1.021 / 0.907 / 1.020 | 0.265 | 0.542 | 0.466 | 7.92 | 76.0 | 101 |
-| slow_hot | 0.930 / 0.849 / 0.932 | 0.385 | 0.545 | 0.753 | 8.03 | 117.7 | 109 |
+| slow_hot | 0.928 / 0.850 / 0.930 | 0.384 | 0.544 | 0.753 | 8.03 | 116.3 | 109 |
 | fast_cold | 0.443 / 0.373 / 0.443 | 0.473 | 0.665 | 0.538 | 8.73 | 129.8 | 175 |
 
 A check of the trim at its carries (the shared threshold search over codes either side of every binary carry and near code 0, schematic) found no step of the wrong sign at slow_cold and fast_cold. With bit 6 at 16 fingers the 63/64 carries stepped 2.29 mV at slow_cold and 3.16 mV at fast_cold. With the present bit 6 they step 1.05 mV and 1.19 mV, and the other steps, checked before bit 6 was changed, stay under 1.3 mV at slow_cold and 1.9 mV at fast_cold. The largest steps at fast_cold are now near code 0 (1.5 to 1.8 mV), because the trim is compressive. The trim bench itself was not run on this circuit, nor the carry check at typ and slow_hot.
