@@ -30,15 +30,15 @@ rtrack track_source track 50
 xprecharge_p top_p track cm_p 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
 xprecharge_n top_n track cm_n 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
 xzero vdd 0 0 vdd top_p top_n zero_switch
-xcomparator0 vdd 0 clock_c0 top_p top_n outp_c0 outn_c0 outpb_c0 outnb_c0 valid_c0 0 0 0 0 0 0 0 comparator
-xcomparator1 vdd 0 clock_c1 top_p top_n outp_c1 outn_c1 outpb_c1 outnb_c1 valid_c1 0 0 0 0 0 0 0 comparator
-xcomparator2 vdd 0 clock_c2 top_p top_n outp_c2 outn_c2 outpb_c2 outnb_c2 valid_c2 0 0 0 0 0 0 0 comparator
-xcomparator3 vdd 0 clock_c3 top_p top_n outp_c3 outn_c3 outpb_c3 outnb_c3 valid_c3 0 0 0 0 0 0 0 comparator
-xcomparator4 vdd 0 clock_c4 top_p top_n outp_c4 outn_c4 outpb_c4 outnb_c4 valid_c4 0 0 0 0 0 0 0 comparator
-xcomparator5 vdd 0 clock_c5 top_p top_n outp_c5 outn_c5 outpb_c5 outnb_c5 valid_c5 0 0 0 0 0 0 0 comparator
-xcomparator6 vdd 0 clock_c6 top_p top_n outp_c6 outn_c6 outpb_c6 outnb_c6 valid_c6 0 0 0 0 0 0 0 comparator
-xcomparator7 vdd 0 clock_c7 top_p top_n outp_c7 outn_c7 outpb_c7 outnb_c7 valid_c7 0 0 0 0 0 0 0 comparator
-xcomparator8 vdd 0 clock_c8 top_p top_n outp_c8 outn_c8 outpb_c8 outnb_c8 valid_c8 0 0 0 0 0 0 0 comparator
+xcomparator0 vdd 0 clock_c0 top_p top_n outp_c0 outn_c0 outpb_c0 outnb_c0 valid_c0 0 0 0 0 0 0 0 0 comparator
+xcomparator1 vdd 0 clock_c1 top_p top_n outp_c1 outn_c1 outpb_c1 outnb_c1 valid_c1 0 0 0 0 0 0 0 0 comparator
+xcomparator2 vdd 0 clock_c2 top_p top_n outp_c2 outn_c2 outpb_c2 outnb_c2 valid_c2 0 0 0 0 0 0 0 0 comparator
+xcomparator3 vdd 0 clock_c3 top_p top_n outp_c3 outn_c3 outpb_c3 outnb_c3 valid_c3 0 0 0 0 0 0 0 0 comparator
+xcomparator4 vdd 0 clock_c4 top_p top_n outp_c4 outn_c4 outpb_c4 outnb_c4 valid_c4 0 0 0 0 0 0 0 0 comparator
+xcomparator5 vdd 0 clock_c5 top_p top_n outp_c5 outn_c5 outpb_c5 outnb_c5 valid_c5 0 0 0 0 0 0 0 0 comparator
+xcomparator6 vdd 0 clock_c6 top_p top_n outp_c6 outn_c6 outpb_c6 outnb_c6 valid_c6 0 0 0 0 0 0 0 0 comparator
+xcomparator7 vdd 0 clock_c7 top_p top_n outp_c7 outn_c7 outpb_c7 outnb_c7 valid_c7 0 0 0 0 0 0 0 0 comparator
+xcomparator8 vdd 0 clock_c8 top_p top_n outp_c8 outn_c8 outpb_c8 outnb_c8 valid_c8 0 0 0 0 0 0 0 0 comparator
 * comparator clocks, each rising as its comparator fires in a conversion and falling with the track phase;
 * comparator 0 fires as the LSB does and comparator 8 as the reference beside the MSB
 vfire0 fire0_source 0 pulse(0 {vdd} 17.5n 100p 100p 3.5n 1u)

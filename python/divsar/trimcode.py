@@ -6,7 +6,7 @@ CODE_MIN = -CODE_MAX
 LINES = MAGNITUDE_BITS + 1
 
 # threshold move per code at typ, a first guess for the code searches
-TYPICAL_STEP_MV = 1.5
+TYPICAL_STEP_MV = 0.9
 
 
 def bits(code):
