@@ -31,15 +31,21 @@ def main():
         for index, conversion in enumerate(conversions):
             conversion.refsel = index % 8
         folder = corner.folder / f"run{run}"
-        runs.append((folder, conversions, expected))
-        jobs.append((folder, converter.deck(corner, conversions, codes, f"levels run {run}")))
+        skews, names, saves = converter.skew_measures(corner, conversions)
+        runs.append((folder, conversions, expected, names))
+        jobs.append((folder, converter.deck(corner, conversions, codes, f"levels run {run}", skews, saves=saves)))
     for (folder, _), code in zip(jobs, converter.run_all(corner, jobs)):
         if code != 0:
             raise SystemExit(f"ngspice exited with {code} in {folder}")
 
     errors, undone, disagreements, seen = [], 0, 0, {(bit, value): 0 for bit in (0, 1) for value in (0, 1)}
-    for folder, conversions, expected in runs:
-        results, _ = converter.results(corner, folder, len(conversions))
+    skews = []
+    for folder, conversions, expected, names in runs:
+        results, text = converter.results(corner, folder, len(conversions))
+        for name, skew in zip(names, converter.skews_ps(text, names)):
+            index = int(name.split("_")[1])
+            print(f"conversion {index} of {folder.name}: reference clock {skew:+.1f} ps from clk{conversions[index].refsel}")
+            skews.append(skew)
         for index, (conversion, result) in enumerate(zip(conversions[WARM_UP:], results[WARM_UP:])):
             target = expected[index]
             error = result.code - target
@@ -54,6 +60,7 @@ def main():
             print(f"code_error_lsb = {abs(error)}")
 
     print(f"worst code error {measure.worst(errors):+g} LSB over {len(errors)} levels")
+    print(f"reference_skew_ps = {measure.worst(skews):.1f}")
     print(f"undone_conversions = {undone}")
     print(f"reference_disagreements = {disagreements}")
     print(f"lsb_values_missing = {sum(1 for count in seen.values() if count == 0)}")

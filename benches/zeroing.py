@@ -1,36 +1,71 @@
-"""divsar zeroing: the reference's trim stepped through codes with the top plates shorted and the bit chain idle."""
+"""divsar zeroing: the logic's sequence from the supply ramp, ordinary conversions and then the reference's trim stepped with ZERO high."""
 
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
 
-from divsar import converter  # noqa: E402
+from divsar import converter, trimcode, trims  # noqa: E402
 
-WARM_UP = 2
-CODES = list(range(-8, 9))
+PREAMBLE_REFSEL = [5, 6, 7]
+BELOW = 8
+ABOVE = 8
+
+
+def window(crossing):
+    """Sixteen codes around the expected crossing, moved inward at the ends of the trim code."""
+    first = min(max(crossing - BELOW, trimcode.CODE_MIN), trimcode.CODE_MAX - BELOW - ABOVE + 1)
+    return list(range(first, first + BELOW + ABOVE))
+
+
+def judge(codes, decisions):
+    """The crossing that fits the decisions best, with the reference reading OUTP below it and OUTN from it on.
+
+    Returns (crossing code, codes that read the wrong way). The crossing must leave a code on each
+    side, so a run that never crosses counts its whole wrong side.
+    """
+    fits = []
+    for split in range(1, len(codes)):
+        wrong = sum(1 for decision in decisions[:split] if decision != 1) + sum(1 for decision in decisions[split:] if decision != 0)
+        fits.append((wrong, abs(split - len(codes) // 2), codes[split]))
+    wrong, _, crossing = min(fits)
+    return crossing, wrong
 
 
 def main():
     corner = converter.Corner.from_signoff()
-    # Two ordinary conversions of a zero input first, so the top plates start from a sampled level
-    conversions = [converter.Conversion(refsel=0, trims={"r": CODES[0]}) for _ in range(WARM_UP)]
-    conversions += [converter.Conversion(zero=True, trims={"r": code}) for code in CODES]
-    folder = corner.folder / "zeroing"
-    if converter.run(corner, folder, converter.deck(corner, conversions, {}, "zeroing", "")) != 0:
-        raise SystemExit(f"ngspice failed in {folder}")
-    results, _ = converter.results(corner, folder, len(conversions))
+    pair, thresholds = trims.straddle(corner)
+    codes = trims.search(corner, (pair, thresholds))
+    above = [code for code, threshold in zip(pair, thresholds) if threshold > 0]
+    if len(pair) != 2 or len(above) != 1:
+        raise SystemExit(f"the comparator search found no crossing: codes {pair}, thresholds {thresholds}")
+    expected = above[0]
+    steps = window(expected)
+    print(f"comparator search: threshold {thresholds[0] * 1e3:+.3f} mV at {pair[0]:+d}, {thresholds[1] * 1e3:+.3f} mV at {pair[1]:+d}")
 
-    decisions = []
-    for code, result in zip(CODES, results[WARM_UP:]):
+    # The logic holds the reference's counter at zero through the preamble and keeps REFSEL as
+    # it was, so the last select stays high through every zeroing conversion.
+    conversions = [converter.Conversion(refsel=refsel, trims={"r": 0}) for refsel in PREAMBLE_REFSEL]
+    conversions += [converter.Conversion(refsel=PREAMBLE_REFSEL[-1], zero=True, trims={"r": code}) for code in steps]
+    skews, names, saves = converter.skew_measures(corner, conversions)
+    folder = corner.folder / "zeroing"
+    if converter.run(corner, folder, converter.deck(corner, conversions, codes, "zeroing", skews, saves=saves)) != 0:
+        raise SystemExit(f"ngspice failed in {folder}")
+    results, text = converter.results(corner, folder, len(conversions))
+    for name, skew in zip(names, converter.skews_ps(text, names)):
+        print(f"preamble conversion {name.split('_')[1]}: reference clock {skew:+.1f} ps from its bit's clock")
+
+    zeroing = results[len(PREAMBLE_REFSEL):]
+    for code, result in zip(steps, zeroing):
         print(f"reference trim {code:+3d}: DREF {result.dref}, REFDONE {result.refdone}, DONE {result.done}")
-        decisions.append(result.dref)
-    changes = [index for index in range(1, len(decisions)) if decisions[index] != decisions[index - 1]]
-    print(f"zero_crossings = {len(changes)}")
-    if changes:
-        print(f"zero_crossing_code = {CODES[changes[0]]}")
-    print(f"reference_undecided = {sum(1 - result.refdone for result in results[WARM_UP:])}")
-    print(f"bit_chain_fired = {sum(result.done for result in results[WARM_UP:])}")
+    decisions = [result.dref for result in zeroing]
+    crossing, wrong = judge(steps, decisions)
+    print(f"crossing at code {crossing:+d} in the core, {expected:+d} from the comparator search")
+    print(f"zero_crossings = {sum(1 for index in range(1, len(decisions)) if decisions[index] != decisions[index - 1])}")
+    print(f"wrong_side_codes = {wrong}")
+    print(f"crossing_error_codes = {crossing - expected}")
+    print(f"reference_undecided = {sum(1 - result.refdone for result in zeroing)}")
+    print(f"bit_chain_fired = {sum(result.done for result in zeroing)}")
 
 
 if __name__ == "__main__":

@@ -1,13 +1,5 @@
 * divsar core: the converter's analog blocks, its clocking and its output latches
 
-* Transmission gate in every comparator clock path, so the reference's selected
-* clock and each bit's clock see the same pass device and the same and2
-.subckt clock_pass A B EN ENB VDD VSS
-* minimum pair; the load is one and2 input
-xn A EN B VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xp A ENB B VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-.ends clock_pass
-
 * D latch, transparent while EN is high, holding while EN is low
 .subckt output_latch D Q EN ENB VDD VSS
 * input gate, small so the comparator output barely sees it
@@ -168,48 +160,65 @@ xtrack trk convraw ZERO VDD VSS sg13g2_nor2_2
 xtrackb trkb trk VDD VSS sg13g2_inv_4
 cwire_conv conv VSS 20f
 
-* MSB trigger, and the reference's own trigger for zeroing conversions
+* MSB triggers: trig7 is held low while ZERO is high, so no bit comparator fires in a
+* zeroing conversion, and trig7r clocks the reference in every conversion. The two are the
+* same cell on the same input and load, so the reference's slot 7 matches bit 7.
 xtrig7 trig7 trkraw ZERO VDD VSS sg13g2_nor2_1
-xtrigz trigz trkraw zerob VDD VSS sg13g2_nor2_1
+xtrig7r trig7r trkraw VSS VDD VSS sg13g2_nor2_1
+cwire_trig7 trig7 VSS 2f
+cwire_trig7r trig7r VSS 2f
 
-* comparator clocks; every clock passes one transmission gate and one and2
-xpass7 trig7 trigq7 VDD VSS VDD VSS clock_pass
-xgate7 clk7 trigq7 conv VDD VSS sg13g2_and2_1
-xpass6 trig6 trigq6 VDD VSS VDD VSS clock_pass
-xgate6 clk6 trigq6 conv VDD VSS sg13g2_and2_1
-xpass5 trig5 trigq5 VDD VSS VDD VSS clock_pass
-xgate5 clk5 trigq5 conv VDD VSS sg13g2_and2_1
-xpass4 trig4 trigq4 VDD VSS VDD VSS clock_pass
-xgate4 clk4 trigq4 conv VDD VSS sg13g2_and2_1
-xpass3 trig3 trigq3 VDD VSS VDD VSS clock_pass
-xgate3 clk3 trigq3 conv VDD VSS sg13g2_and2_1
-xpass2 trig2 trigq2 VDD VSS VDD VSS clock_pass
-xgate2 clk2 trigq2 conv VDD VSS sg13g2_and2_1
-xpass1 trig1 trigq1 VDD VSS VDD VSS clock_pass
-xgate1 clk1 trigq1 conv VDD VSS sg13g2_and2_1
-xpass0 trig0 trigq0 VDD VSS VDD VSS clock_pass
-xgate0 clk0 trigq0 conv VDD VSS sg13g2_and2_1
+* reference select, ZERO low gating every REFSEL line; slot 7 also serves zeroing
+xsel7 rsel7 REFSEL7 ZERO VDD VSS sg13g2_or2_1
+xsel6 rsel6 REFSEL6 zerob conv VDD VSS sg13g2_and3_1
+xsel5 rsel5 REFSEL5 zerob conv VDD VSS sg13g2_and3_1
+xsel4 rsel4 REFSEL4 zerob conv VDD VSS sg13g2_and3_1
+xsel3 rsel3 REFSEL3 zerob conv VDD VSS sg13g2_and3_1
+xsel2 rsel2 REFSEL2 zerob conv VDD VSS sg13g2_and3_1
+xsel1 rsel1 REFSEL1 zerob conv VDD VSS sg13g2_and3_1
+xsel0 rsel0 REFSEL0 zerob conv VDD VSS sg13g2_and3_1
 
-* reference clock, one-hot select of a bit trigger, or the zeroing trigger
-xsel_inv7 selb7 REFSEL7 VDD VSS sg13g2_inv_1
-xsel7 trig7 trigr REFSEL7 selb7 VDD VSS clock_pass
-xsel_inv6 selb6 REFSEL6 VDD VSS sg13g2_inv_1
-xsel6 trig6 trigr REFSEL6 selb6 VDD VSS clock_pass
-xsel_inv5 selb5 REFSEL5 VDD VSS sg13g2_inv_1
-xsel5 trig5 trigr REFSEL5 selb5 VDD VSS clock_pass
-xsel_inv4 selb4 REFSEL4 VDD VSS sg13g2_inv_1
-xsel4 trig4 trigr REFSEL4 selb4 VDD VSS clock_pass
-xsel_inv3 selb3 REFSEL3 VDD VSS sg13g2_inv_1
-xsel3 trig3 trigr REFSEL3 selb3 VDD VSS clock_pass
-xsel_inv2 selb2 REFSEL2 VDD VSS sg13g2_inv_1
-xsel2 trig2 trigr REFSEL2 selb2 VDD VSS clock_pass
-xsel_inv1 selb1 REFSEL1 VDD VSS sg13g2_inv_1
-xsel1 trig1 trigr REFSEL1 selb1 VDD VSS clock_pass
-xsel_inv0 selb0 REFSEL0 VDD VSS sg13g2_inv_1
-xsel0 trig0 trigr REFSEL0 selb0 VDD VSS clock_pass
-xselz trigz trigr ZERO zerob VDD VSS clock_pass
-xbleed trigr VDD VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 m=1
-xgater clkr trigr conv VDD VSS sg13g2_and2_1
+* Every comparator clock, the reference's included, is one a22oi into one nand4 input.
+* A bit's trigger drives the same a22oi pin and the same nand4 pin as in the reference's
+* gates, and its unused pins sit at the levels that the unselected slots hold there.
+* Bits 6 to 0 are gated by conv so that they reset at the start of track; bit 7's
+* trigger already is.
+
+* bit clocks
+xpick7 pick7 trig7 VDD VSS VSS VDD VSS sg13g2_a22oi_1
+xpick6 pick6 VSS VSS conv trig6 VDD VSS sg13g2_a22oi_1
+xpick5 pick5 trig5 conv VSS VSS VDD VSS sg13g2_a22oi_1
+xpick4 pick4 VSS VSS conv trig4 VDD VSS sg13g2_a22oi_1
+xpick3 pick3 trig3 conv VSS VSS VDD VSS sg13g2_a22oi_1
+xpick2 pick2 VSS VSS conv trig2 VDD VSS sg13g2_a22oi_1
+xpick1 pick1 trig1 conv VSS VSS VDD VSS sg13g2_a22oi_1
+xpick0 pick0 VSS VSS conv trig0 VDD VSS sg13g2_a22oi_1
+xgate7 clk7 pick7 VDD VDD VDD VDD VSS sg13g2_nand4_1
+xgate6 clk6 pick6 VDD VDD VDD VDD VSS sg13g2_nand4_1
+xgate5 clk5 VDD pick5 VDD VDD VDD VSS sg13g2_nand4_1
+xgate4 clk4 VDD pick4 VDD VDD VDD VSS sg13g2_nand4_1
+xgate3 clk3 VDD VDD pick3 VDD VDD VSS sg13g2_nand4_1
+xgate2 clk2 VDD VDD pick2 VDD VDD VSS sg13g2_nand4_1
+xgate1 clk1 VDD VDD VDD pick1 VDD VSS sg13g2_nand4_1
+xgate0 clk0 VDD VDD VDD pick0 VDD VSS sg13g2_nand4_1
+
+* reference clock, the selected bit's trigger through its pair's a22oi
+xpickr76 pickr76 trig7r rsel7 rsel6 trig6 VDD VSS sg13g2_a22oi_1
+xpickr54 pickr54 trig5 rsel5 rsel4 trig4 VDD VSS sg13g2_a22oi_1
+xpickr32 pickr32 trig3 rsel3 rsel2 trig2 VDD VSS sg13g2_a22oi_1
+xpickr10 pickr10 trig1 rsel1 rsel0 trig0 VDD VSS sg13g2_a22oi_1
+xgater clkr pickr76 pickr54 pickr32 pickr10 VDD VSS sg13g2_nand4_1
+
+* clock wires, one length for every comparator
+cwire_clk7 clk7 VSS 4f
+cwire_clk6 clk6 VSS 4f
+cwire_clk5 clk5 VSS 4f
+cwire_clk4 clk4 VSS 4f
+cwire_clk3 clk3 VSS 4f
+cwire_clk2 clk2 VSS 4f
+cwire_clk1 clk1 VSS 4f
+cwire_clk0 clk0 VSS 4f
+cwire_clkr clkr VSS 4f
 
 * output latches, transparent while CLK is low
 xlatch7 outp7 D7 conv convb VDD VSS output_latch

@@ -78,7 +78,7 @@ def _stepped(values, start_ns=0.0):
     return _pwl(points)
 
 
-def deck(corner, conversions, trims, title, extra="", inputs=None):
+def deck(corner, conversions, trims, title, extra="", inputs=None, saves=()):
     """A transient deck of the core converting `conversions` in turn; each result is read in the next track phase."""
     count = len(conversions)
     stop = count * PERIOD_NS + READ_NS + 1.0
@@ -105,9 +105,10 @@ def deck(corner, conversions, trims, title, extra="", inputs=None):
         inputs = (_stepped(positive), _stepped(negative))
     lines += [f"vinp inp_ext 0 {inputs[0]}", "rinp inp_ext vinp 50", f"vinn inn_ext 0 {inputs[1]}", "rinn inn_ext vinn 50", ""]
 
-    # reference select and zeroing, changed as each track phase begins
+    # reference select and zeroing, changed as each track phase begins; the core itself
+    # ignores REFSEL while ZERO is high, so the select is held through zeroing as the logic holds it
     for bit in range(8):
-        levels = [corner.vdd * (conversion.refsel == bit and not conversion.zero) for conversion in conversions]
+        levels = [corner.vdd * (conversion.refsel == bit) for conversion in conversions]
         lines.append(f"vrefsel{bit} refsel{bit} 0 {_stepped(levels)}")
     lines.append(f"vzero zero 0 {_stepped([corner.vdd * conversion.zero for conversion in conversions])}")
 
@@ -133,7 +134,7 @@ def deck(corner, conversions, trims, title, extra="", inputs=None):
         for name in BIT_NAMES + FLAGS:
             lines.append(f".meas tran {name}_{index} find v({name}) at={at}n")
     lines.append(extra)
-    lines.append(".save " + " ".join(f"v({name})" for name in BIT_NAMES + FLAGS) + " i(vdd_source) i(vref_source)")
+    lines.append(".save " + " ".join(f"v({name})" for name in [*BIT_NAMES, *FLAGS, *saves]) + " i(vdd_source) i(vref_source)")
     lines.append(f".tran 0.1n {stop}n uic")
     lines.append(".end")
     return "\n".join(lines) + "\n"
@@ -157,8 +158,9 @@ def run(corner, folder, text):
 
 
 def run_all(corner, jobs):
-    """Run (folder, deck) pairs at once, one ngspice process each; returns their exit codes."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+    """Run (folder, deck) pairs, one ngspice process each, DIVSAR_PROCESSES at a time (all by default)."""
+    processes = int(os.environ.get("DIVSAR_PROCESSES", len(jobs)))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(processes, len(jobs)))) as pool:
         return list(pool.map(lambda job: run(corner, *job), jobs))
 
 
@@ -179,6 +181,31 @@ def results(corner, folder, count):
         bits = [logic[name] for name in BIT_NAMES]
         out.append(Result(measure.decode(bits), bits, logic["dref"], logic["done"], logic["refdone"]))
     return out, text
+
+
+def skew_measures(corner, conversions):
+    """Measures of the reference's clock against its selected bit's clock, one a conversion, and the nodes they need.
+
+    Each is the time from clk<k> to clkr at half the supply, both rising after that conversion's
+    track phase ends, so a reference that lags its bit reads positive.
+    """
+    level = corner.vdd / 2
+    lines, names = [], []
+    for index, conversion in enumerate(conversions):
+        if conversion.zero or conversion.refsel is None:
+            continue
+        after = f"{index * PERIOD_NS + TRACK_NS - 2 * EDGE_NS:.4g}n"
+        name = f"skew_{index}"
+        lines.append(f".meas tran {name} trig v(xcore.clk{conversion.refsel}) val={level:.4g} rise=1 td={after} "
+                     f"targ v(xcore.clkr) val={level:.4g} rise=1 td={after}")
+        names.append(name)
+    saves = [f"xcore.clk{bit}" for bit in range(8)] + ["xcore.clkr"]
+    return "\n".join(lines), names, saves
+
+
+def skews_ps(text, names):
+    values = measure.read_figures(text, names)
+    return [values[name] * 1e12 for name in names]
 
 
 def measured(text, name):
