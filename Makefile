@@ -24,12 +24,26 @@ build/xschem/%.spice: xschem/%.sch
 	  -o $(CURDIR)/build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/xschem/$*.log)"; exit 1; }
 
+# signoff sim exits non-zero on a row it cannot measure yet (model_agreement before the model
+# exists), so every bench of a target runs, and the target then fails on a log without rows or on
+# a row that missed or went unmeasured, unless signoff/pending lists that row
+RUNS := build/runs
+VERDICT = for log in $(1); do grep -q '^row ' $$log || { echo "$$log: no row was judged"; exit 1; }; done; \
+	pending=$$(sed -n 's/^divsar:spec:\([^ ]*\).*/\1/p' signoff/pending); \
+	open=$$(grep -h '^row ' $(1) | grep -E '^row [^,]*, (missed|not measured)' | sed 's/^row \([^,]*\),.*/\1/' | sort -u | grep -vxF "$$pending"); \
+	if [ -n "$$open" ]; then echo "rows not met:" $$open; exit 1; fi; echo "every row met or pending"
+
 typ: netlist
-	signoff sim $(CONFIG) levels --corner typ
-	signoff sim $(CONFIG) sine --corner typ
+	@mkdir -p $(RUNS) && rm -f $(RUNS)/typ.*.log
+	signoff sim $(CONFIG) levels --corner typ 2>&1 | tee $(RUNS)/typ.levels.log
+	signoff sim $(CONFIG) sine --corner typ 2>&1 | tee $(RUNS)/typ.sine.log
+	@$(call VERDICT,$(RUNS)/typ.levels.log $(RUNS)/typ.sine.log)
 
 corners: netlist
-	for corner in slow_cold slow_hot fast_cold; do signoff sim $(CONFIG) levels --corner $$corner || exit 1; done
+	@mkdir -p $(RUNS) && rm -f $(RUNS)/corners.*.log
+	for corner in slow_cold slow_hot fast_cold; do \
+	  signoff sim $(CONFIG) levels --corner $$corner 2>&1 | tee $(RUNS)/corners.$$corner.log; done
+	@$(call VERDICT,$(RUNS)/corners.slow_cold.log $(RUNS)/corners.slow_hot.log $(RUNS)/corners.fast_cold.log)
 
 # the reference and eight more comparators; signoff draws at least two samples
 mc: netlist

@@ -87,3 +87,28 @@ The plan was reviewed twice by reading it against the specification, before any 
      - moderate
      - Zeroing steps run whatever CAL_EN is, and CAL_EN gates the background steps only.
      - Open: logic bench case with CAL_EN low at reset.
+   * - 16
+     - With REFSEL7 high while ZERO is high (a reset value would do it), trig7 was held low while the select gates of bit 7 and of zeroing both drove the reference's trigger. The low side won, clkr never rose, every zeroing conversion was skipped and the reference kept its raw offset. The zeroing bench forced REFSEL low whenever ZERO was high, so it never saw this.
+     - serious
+     - Every REFSEL line is gated by ZERO low inside the core. The reference's slot 7 is clocked by its own copy of the MSB trigger, which fires in every conversion, and is selected by REFSEL7 or ZERO, so a zeroing conversion clocks the reference whatever REFSEL holds.
+     - ``zeroing`` at typ and slow_cold with REFSEL7 held high through ZERO (rows zeroing_reference_decides, zeroing_bit_chain_idle).
+   * - 17
+     - Zeroing from power-up with ZERO high from the first conversion never closes the sampling switches, so the plates sit near 0.40 V. The trim's mV per code there is less than half that at 0.6 V, so the reference is zeroed to the wrong code, and at slow_cold it does not decide in time.
+     - serious
+     - The logic runs ordinary conversions with VALID low before every zeroing burst, so the plates hold the input's common mode.
+     - ``zeroing`` starts from the supply ramp with three ordinary conversions of a zero input and then 16 zeroing conversions, at typ and slow_cold.
+   * - 18
+     - Every core run gave all nine comparators one common trim code, so the upper trim lines stayed low in every transistor run. A reversed bus, two swapped buses or lines tied low passed levels, sine and zeroing at every corner.
+     - serious
+     - A short core run walks codes through each comparator's trim bus.
+     - ``trimwalk`` at typ (row trimwalk_wrong_moves). Each comparator in turn sees a residue placed between the thresholds of two codes from the comparator's own search, and the reference beside it reads the other way. Every line tied low, a reversed magnitude or whole bus, an inverted sign and a bus swapped with another comparator's change at least one reading. A line tied high is caught only where the plan happens to cover it.
+   * - 19
+     - The zeroing rows counted crossings only, so an inverted TRIMR sign line or a reversed TRIMR bus would still cross once and the loop would run to the end of the code.
+     - serious
+     - The reference must read OUTP below the crossing and OUTN from it on, and the crossing must lie within one code of the first code above zero in the comparator's own search at that corner. Both runs put the crossing between the same two codes unless one of them sits within a fraction of a step of zero, where the plates' source impedance and the kickback onto them can tip it, so one code is allowed. Two would let a wrong weight on the lowest trim line pass.
+     - ``zeroing`` at typ and slow_cold (rows zeroing_wrong_side, zeroing_crossing_code).
+   * - 20
+     - The reference's clock lagged its bit's clock by 104 to 211 ps at slow_cold against +/-30 ps, because the reference's trigger carried nine pass-gate junctions, a bleeder and an and2 while each bit's trigger carried one pass gate.
+     - moderate
+     - Every comparator clock, the reference's included, passes one a22oi and one nand4 input into the same wire. A bit's trigger drives the same pins as in the reference's gates, and the unused pins of a bit's gates sit where the reference's unselected slots sit.
+     - ``levels`` at every corner measures clkr against the selected clk<k> in every conversion (row reference_skew).

@@ -180,19 +180,21 @@ xsel0 rsel0 REFSEL0 zerob conv VDD VSS sg13g2_and3_1
 
 * Every comparator clock, the reference's included, is one a22oi into one nand4 input.
 * A bit's trigger drives the same a22oi pin and the same nand4 pin as in the reference's
-* gates, and its unused pins sit at the levels that the unselected slots hold there.
+* gates, and its unused pins sit at the levels that the reference's other slots hold when
+* that bit fires. An even bit's partner has fired by then, so its A1 is tied high; with it
+* low the reference lagged the even bits by about 8 ps at typ.
 * Bits 6 to 0 are gated by conv so that they reset at the start of track; bit 7's
 * trigger already is.
 
 * bit clocks
 xpick7 pick7 trig7 VDD VSS VSS VDD VSS sg13g2_a22oi_1
-xpick6 pick6 VSS VSS conv trig6 VDD VSS sg13g2_a22oi_1
+xpick6 pick6 VDD VSS conv trig6 VDD VSS sg13g2_a22oi_1
 xpick5 pick5 trig5 conv VSS VSS VDD VSS sg13g2_a22oi_1
-xpick4 pick4 VSS VSS conv trig4 VDD VSS sg13g2_a22oi_1
+xpick4 pick4 VDD VSS conv trig4 VDD VSS sg13g2_a22oi_1
 xpick3 pick3 trig3 conv VSS VSS VDD VSS sg13g2_a22oi_1
-xpick2 pick2 VSS VSS conv trig2 VDD VSS sg13g2_a22oi_1
+xpick2 pick2 VDD VSS conv trig2 VDD VSS sg13g2_a22oi_1
 xpick1 pick1 trig1 conv VSS VSS VDD VSS sg13g2_a22oi_1
-xpick0 pick0 VSS VSS conv trig0 VDD VSS sg13g2_a22oi_1
+xpick0 pick0 VDD VSS conv trig0 VDD VSS sg13g2_a22oi_1
 xgate7 clk7 pick7 VDD VDD VDD VDD VSS sg13g2_nand4_1
 xgate6 clk6 pick6 VDD VDD VDD VDD VSS sg13g2_nand4_1
 xgate5 clk5 VDD pick5 VDD VDD VDD VSS sg13g2_nand4_1

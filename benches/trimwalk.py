@@ -1,0 +1,151 @@
+"""divsar trimwalk: codes walked through every comparator's trim bus on the transistor core."""
+
+import math
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
+
+from divsar import converter, measure, trimcode, trims, trimwalk  # noqa: E402
+from divsar.comparator_search import Bench  # noqa: E402
+
+BITS = range(7, -1, -1)
+RUNS = [[7, 6, 5, 4, 3], [2, 1, 0]]
+WARM_UP = 1
+CODES_PER_INSTANCE = 4
+
+# Residue room left between the comparator under test and the nearest decision above it
+GUARD_V = 2.5e-3
+UPPER_MARGIN_V = 1.0e-3
+
+
+def transition(bit):
+    """Differential input at which comparator bit decides, on the path with D7 high and D6 ... above it low."""
+    return 0.0 if bit == 7 else 2 ** bit * measure.LSB_V
+
+
+def upper_margins(bit, volts, threshold):
+    """Distance of every comparator above bit from its own decision on that path, in volts."""
+    margins = []
+    for upper in range(bit + 1, 8):
+        residue = volts - transition(upper)
+        margins.append(abs(residue - threshold))
+    return margins
+
+
+def reference_tests(slots, thresholds, step):
+    """A code for the reference in every conversion, reading the other way from the comparator beside it.
+
+    Opposite readings make a swap of the two buses change both. Codes are picked greedily so
+    that the reference's own tests catch every slip the bit comparators' tests catch.
+    """
+    chosen, tests = [], []
+    for bit, test in slots:
+        residue = (thresholds[test.first] + thresholds[test.second]) / 2
+        options = []
+        for code, threshold in thresholds.items():
+            candidate = trimwalk.Test(code, test.first, test.second)
+            if candidate.expected == test.expected or int(threshold < residue) != candidate.expected:
+                continue
+            if abs(threshold - residue) < 0.4 * step:
+                continue
+            gain = len(trimwalk.caught(tests + [candidate]) - trimwalk.caught(tests))
+            options.append((gain, abs(threshold - residue), -abs(code), candidate))
+        if not options:
+            raise SystemExit(f"no reference code reads against comparator {bit} at code {test.code:+d}")
+        best = max(options, key=lambda option: option[:3])[3]
+        tests.append(best)
+        chosen.append(best)
+    return chosen
+
+
+def main():
+    corner = converter.Corner.from_signoff()
+    pair, found = trims.straddle(corner)
+    base = trims.search(corner, (pair, found))["r"]
+    folder = corner.folder / "trim_thresholds"
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Step size from two anchor codes, which sets how many steps each comparator's residue may reach
+    anchor = 2 ** (trimcode.MAGNITUDE_BITS - 2)
+    bench = Bench(2, name="anchor", header=corner.header, netlist=corner.netlist, folder=folder, vdd=corner.vdd, vcm=corner.vcm)
+    low, high = bench.thresholds([-anchor, anchor])
+    step = (high - low) / (2 * anchor)
+    print(f"trim step {step * 1e3:.3f} mV at this corner, from codes {-anchor:+d} and {anchor:+d}")
+    if step <= 0:
+        raise SystemExit("the trim moves the threshold the wrong way between the anchor codes")
+
+    plans = {}
+    for bit in BITS:
+        room = (128 if bit == 7 else 2 ** bit) * measure.LSB_V - GUARD_V
+        plans[bit] = trimwalk.plan(room / step)
+        missed = set(trimwalk.faults()) | {"swapped"}
+        missed -= trimwalk.caught(plans[bit], base=base)
+        if missed:
+            raise SystemExit(f"comparator {bit}: the tests would miss {', '.join(sorted(missed))}")
+
+    # Thresholds of every code the tests use, on a few instances of the comparator
+    codes = sorted({base} | {code for tests in plans.values() for test in tests for code in (test.code, test.first, test.second)})
+    groups = [codes[index:index + CODES_PER_INSTANCE] for index in range(0, len(codes), CODES_PER_INSTANCE)]
+    bench = Bench(len(groups), name="codes", header=corner.header, netlist=corner.netlist, folder=folder, vdd=corner.vdd, vcm=corner.vcm)
+    centres = [sum(group) / len(group) * step for group in groups]
+    measured = bench.thresholds(groups, centres=centres, span=max(0.15, max(abs(code) for code in codes) * step * 1.5))
+    thresholds = {code: value for group, values in zip(groups, measured) for code, value in zip(group, values)}
+    for code in codes:
+        print(f"threshold at code {code:+4d}: {thresholds[code] * 1e3:+8.3f} mV")
+
+    slots = [(bit, test) for bit in BITS for test in plans[bit]]
+    references = dict(zip(range(len(slots)), reference_tests(slots, thresholds, step)))
+    missed = set(trimwalk.faults()) | {"swapped"}
+    missed -= trimwalk.caught(list(references.values()), base=base)
+    if missed:
+        raise SystemExit(f"reference: the tests would miss {', '.join(sorted(missed))}")
+
+    # One conversion a test, the reference beside the comparator under test
+    runs, jobs, index = [], [], 0
+    for number, bits in enumerate(RUNS):
+        conversions, judged = [], []
+        for bit in bits:
+            for test in plans[bit]:
+                residue = (thresholds[test.first] + thresholds[test.second]) / 2
+                volts = transition(bit) + residue
+                nearest = min(upper_margins(bit, volts, thresholds[base]), default=math.inf)
+                if nearest < UPPER_MARGIN_V or abs(volts) > 128 * measure.LSB_V:
+                    raise SystemExit(f"comparator {bit} at code {test.code:+d}: input {volts * 1e3:.2f} mV leaves "
+                                     f"{nearest * 1e3:.2f} mV to the decisions above it")
+                reference = references[index]
+                index += 1
+                if int(thresholds[test.code] < residue) != test.expected:
+                    raise SystemExit(f"comparator {bit}: code {test.code:+d} lies on the wrong side of its residue "
+                                     f"in the comparator's own search, so this test cannot judge the core")
+                codes_now = {str(bit): test.code, "r": reference.code}
+                conversions.append(converter.Conversion(volts, refsel=bit, trims=codes_now))
+                judged.append((bit, test, reference, residue))
+        warm = [converter.Conversion(conversions[0].differential, refsel=conversions[0].refsel) for _ in range(WARM_UP)]
+        conversions = warm + conversions
+        folder = corner.folder / f"walk{number}"
+        runs.append((folder, conversions, judged))
+        jobs.append((folder, converter.deck(corner, conversions, dict.fromkeys(trims.NAMES, base), f"trim walk {number}")))
+    for (folder, _), code in zip(jobs, converter.run_all(corner, jobs)):
+        if code != 0:
+            raise SystemExit(f"ngspice exited with {code} in {folder}")
+
+    wrong = 0
+    for folder, conversions, judged in runs:
+        results, _ = converter.results(corner, folder, len(conversions))
+        for (bit, test, reference, residue), result in zip(judged, results[WARM_UP:]):
+            path = [1] + [0] * (6 - bit) if bit < 7 else []
+            upper = result.bits[:7 - bit]
+            read = result.bits[7 - bit]
+            misses = int(read != test.expected) + int(result.dref != reference.expected or not result.refdone)
+            misses += sum(1 for got, want in zip(upper, path) if got != want)
+            wrong += misses
+            print(f"comparator {bit} code {test.code:+4d}, reference code {reference.code:+4d}, residue {residue * 1e3:+7.3f} mV: "
+                  f"D{bit} {read} (expected {test.expected}), DREF {result.dref} (expected {reference.expected}), "
+                  f"bits above {''.join(map(str, upper)) or '-'}{'' if not misses else '  WRONG'}")
+    print(f"tests = {len(slots)}")
+    print(f"wrong_moves = {wrong}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,45 @@
+import pytest
+
+from divsar import trimcode, trimwalk
+
+
+
+def slips(bits=None):
+    return set(trimwalk.faults(bits)) | {"swapped"}
+
+
+@pytest.mark.parametrize("bits", [6, 7])
+@pytest.mark.parametrize("reach", [1.5, 2.5, 6, 13.6, 28.4, 58, 120])
+def test_every_slip_changes_a_reading(bits, reach):
+    tests = trimwalk.plan(reach, bits)
+    assert trimwalk.caught(tests, bits) == slips(bits)
+    assert all(abs(test.residue) <= reach for test in tests)
+    assert {test.expected for test in tests} == {0, 1}
+
+
+def test_default_width_follows_the_encoder():
+    tests = trimwalk.plan(58)
+    assert max(abs(test.code) for test in tests) <= trimcode.CODE_MAX
+    assert trimwalk.caught(tests) == slips()
+
+
+def test_a_reading_follows_the_residue():
+    assert trimwalk.Test(-3, -2, -3).expected == 1
+    assert trimwalk.Test(3, 2, 3).expected == 0
+    assert trimwalk.Test(12, 8, 12).residue == 10
+
+
+def test_lines_decode_with_negative_zero():
+    assert trimwalk.lines_to_code([1, 0, 0, 0]) == 0
+    assert trimwalk.lines_to_code([1, 0, 1, 1]) == -3
+    assert trimwalk.lines_to_code(trimwalk.lines_of(-5, 3)) == -5
+
+
+def test_a_plan_without_the_top_bit_misses_a_slip():
+    tests = [test for test in trimwalk.plan(58, 6) if abs(test.code) < 32]
+    assert "line 5 tied low" not in trimwalk.caught(tests, 6)
+
+
+def test_no_room_beside_zero_fails():
+    with pytest.raises(ValueError):
+        trimwalk.plan(0.2, 6)

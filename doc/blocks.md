@@ -13,6 +13,19 @@ Each bit k = 7 ... 1 owns 2^(k-1) Cu per side, split into two equal halves. Half
 | N side, half A | OUTNB | VREF | VREF | 0 |
 | N side, half B | OUTP | 0 | VREF | 0 |
 
+## Core clocking
+
+Every comparator clock, the reference's included, passes exactly one sg13g2_a22oi_1 and one input of an sg13g2_nand4_1 into the same 4 fF of wire. The reference's four a22oi gates each take two bit triggers with their select lines, and its nand4 ORs the four pairs. A bit's own a22oi and nand4 see its trigger on the same pins as the reference's gates, and their unused pins are tied to the levels that the unselected slots hold, so the two paths switch alike and the reference fires within a few picoseconds of its bit.
+
+| Select | Drives | Gated by |
+|---|---|---|
+| slot 7 | the reference from trig7r, a copy of the MSB trigger that fires in every conversion | REFSEL7 or ZERO |
+| slots 6 ... 0 | the reference from trig6 ... trig0 | REFSEL low while ZERO is high, and conv |
+| bit 7 | comparator 7 from trig7, held low while ZERO is high | |
+| bits 6 ... 0 | comparators 6 ... 0 from their delay cells | conv |
+
+While ZERO is high the bit chain stays idle and the reference fires from slot 7 whatever REFSEL holds, so the logic can leave REFSEL as it is through a zeroing burst.
+
 ## comparator
 
 | Pin | Direction | Function |

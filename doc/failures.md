@@ -76,3 +76,11 @@ With the real sampling switches tracking at the start, ngspice found no operatin
 ## Top-plate parasitic larger than planned
 
 With the real switches, comparators and zero switch on the plates, the DAC bench found dummy plus parasitic 0.12 Cu above one unit at typ and 0.23 Cu above at fast_cold. The sampling switch alone brings 23 fF. The dummy was removed. With the final comparator that leaves +0.04 Cu at typ, -0.05 Cu at the slow corners and +0.15 Cu at fast_cold. The parasitic moves by about 0.2 Cu over the corners, so no fixed dummy can hold all four inside +/-0.1 Cu.
+
+## Reference clock lost in zeroing conversions
+
+With REFSEL7 high while ZERO was high, trig7 was held low while the select gates of bit 7 and of zeroing both drove the reference's trigger, so the low side won, the trigger peaked at 0.27 V (typ) and clkr never rose. Every zeroing conversion was skipped, and the zeroing bench did not see it because it forced REFSEL low whenever ZERO was high. The pass-gate mux is gone. Every REFSEL line is now gated by ZERO low, and the reference's slot 7 takes its own copy of the MSB trigger, selected by REFSEL7 or ZERO. The zeroing bench holds REFSEL7 high through ZERO.
+
+## Reference clock late against its bit
+
+The reference's clock lagged its bit's clock by 104 to 211 ps at slow_cold against +/-30 ps, because its trigger carried nine pass-gate junctions, a bleeder and an and2 while a bit's trigger carried one pass gate. Every clock now passes one a22oi and one nand4 input into the same wire, with a bit's trigger on the same pins as in the reference's gates.
