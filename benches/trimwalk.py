@@ -10,7 +10,7 @@ from divsar import converter, measure, trimcode, trims, trimwalk  # noqa: E402
 from divsar.comparator_search import Bench  # noqa: E402
 
 BITS = range(7, -1, -1)
-RUNS = [[7, 6, 5, 4, 3], [2, 1, 0]]
+RUNS = [[7, 6, 5, 3], [4, 2, 1, 0]]
 WARM_UP = 1
 CODES_PER_INSTANCE = 4
 
@@ -33,30 +33,14 @@ def upper_margins(bit, volts, threshold):
     return margins
 
 
-def reference_tests(slots, thresholds, step):
-    """A code for the reference in every conversion, reading the other way from the comparator beside it.
-
-    Opposite readings make a swap of the two buses change both. Codes are picked greedily so
-    that the reference's own tests catch every slip the bit comparators' tests catch.
-    """
-    chosen, tests = [], []
-    for bit, test in slots:
-        residue = (thresholds[test.first] + thresholds[test.second]) / 2
-        options = []
-        for code, threshold in thresholds.items():
-            candidate = trimwalk.Test(code, test.first, test.second)
-            if candidate.expected == test.expected or int(threshold < residue) != candidate.expected:
-                continue
-            if abs(threshold - residue) < 0.4 * step:
-                continue
-            gain = len(trimwalk.caught(tests + [candidate]) - trimwalk.caught(tests))
-            options.append((gain, abs(threshold - residue), -abs(code), candidate))
-        if not options:
-            raise SystemExit(f"no reference code reads against comparator {bit} at code {test.code:+d}")
-        best = max(options, key=lambda option: option[:3])[3]
-        tests.append(best)
-        chosen.append(best)
-    return chosen
+def opposite(test, thresholds, step):
+    """The measured code that reads the other way from test at its residue, by the widest margin."""
+    residue = (thresholds[test.first] + thresholds[test.second]) / 2
+    options = [(abs(threshold - residue), -abs(code), code) for code, threshold in thresholds.items()
+               if int(threshold < residue) != test.expected and abs(threshold - residue) >= step / 2]
+    if not options:
+        raise SystemExit(f"no code reads against code {test.code:+d} at its residue")
+    return trimwalk.Test(max(options)[2], test.first, test.second)
 
 
 def main():
@@ -75,9 +59,10 @@ def main():
     if step <= 0:
         raise SystemExit("the trim moves the threshold the wrong way between the anchor codes")
 
+    # The reference walks its own bus beside comparator 7
     plans = {}
-    for bit in BITS:
-        room = (128 if bit == 7 else 2 ** bit) * measure.LSB_V - GUARD_V
+    for bit in [*BITS, "r"]:
+        room = (128 if bit in (7, "r") else 2 ** bit) * measure.LSB_V - GUARD_V
         plans[bit] = trimwalk.plan(room / step)
         missed = set(trimwalk.faults()) | {"swapped"}
         missed -= trimwalk.caught(plans[bit], base=base)
@@ -94,27 +79,21 @@ def main():
     for code in codes:
         print(f"threshold at code {code:+4d}: {thresholds[code] * 1e3:+8.3f} mV")
 
-    slots = [(bit, test) for bit in BITS for test in plans[bit]]
-    references = dict(zip(range(len(slots)), reference_tests(slots, thresholds, step)))
-    missed = set(trimwalk.faults()) | {"swapped"}
-    missed -= trimwalk.caught(list(references.values()), base=base)
-    if missed:
-        raise SystemExit(f"reference: the tests would miss {', '.join(sorted(missed))}")
-
-    # One conversion a test, the reference beside the comparator under test
-    runs, jobs, index = [], [], 0
+    # One conversion a test. The other comparator of the pair reads the other way, so a swap of
+    # the two buses changes both readings.
+    walks = {bit: [(test, opposite(test, thresholds, step)) for test in plans[bit]] for bit in BITS}
+    walks[7] += [(opposite(test, thresholds, step), test) for test in plans["r"]]
+    runs, jobs = [], []
     for number, bits in enumerate(RUNS):
         conversions, judged = [], []
         for bit in bits:
-            for test in plans[bit]:
+            for test, reference in walks[bit]:
                 residue = (thresholds[test.first] + thresholds[test.second]) / 2
                 volts = transition(bit) + residue
                 nearest = min(upper_margins(bit, volts, thresholds[base]), default=math.inf)
                 if nearest < UPPER_MARGIN_V or abs(volts) > 128 * measure.LSB_V:
                     raise SystemExit(f"comparator {bit} at code {test.code:+d}: input {volts * 1e3:.2f} mV leaves "
                                      f"{nearest * 1e3:.2f} mV to the decisions above it")
-                reference = references[index]
-                index += 1
                 if int(thresholds[test.code] < residue) != test.expected:
                     raise SystemExit(f"comparator {bit}: code {test.code:+d} lies on the wrong side of its residue "
                                      f"in the comparator's own search, so this test cannot judge the core")
@@ -143,7 +122,7 @@ def main():
             print(f"comparator {bit} code {test.code:+4d}, reference code {reference.code:+4d}, residue {residue * 1e3:+7.3f} mV: "
                   f"D{bit} {read} (expected {test.expected}), DREF {result.dref} (expected {reference.expected}), "
                   f"bits above {''.join(map(str, upper)) or '-'}{'' if not misses else '  WRONG'}")
-    print(f"tests = {len(slots)}")
+    print(f"tests = {sum(len(walk) for walk in walks.values())}")
     print(f"wrong_moves = {wrong}")
 
 

@@ -34,7 +34,21 @@ Every figure below comes from the schematic, since no layout is drawn yet, and w
 
 The converter's own rows also hold: every conversion finished (DONE high), the reference decided beside each of the eight bits in turn and agreed with it, both values of D0 and D1 were expected and read, and in zeroing conversions the bit chain stayed idle while the reference decided. The block budgets of the architecture stand as rows of signoff/divsar.toml too, and the ones missed (trim range and step, comparator input capacitance, the 1.1 ns and 0.8 mV comparator budgets, and the DAC termination at the slow corners) are listed with their figures in signoff/pending.
 
+### Core connections
+
+The runs below check the wiring between the core's parts. They were made with `signoff sim signoff/divsar.toml BENCH --corner CORNER` on the schematic, one bench at a time, and have not been through a whole `signoff run` yet.
+
+| Row | Limit | Figure | Bench, corner | CPU |
+|---|---|---|---|---|
+| reference_skew | -30 to +30 ps | +12.9 ps worst over 76 conversions, before the even bits' clock pins were matched | levels, typ | 50 min (4 runs) |
+| trimwalk_wrong_moves | 0 | 0 of 34 tests, each judging a bit comparator and the reference | trimwalk, typ | 34 min |
+| zeroing_wrong_side, zeroing_crossing_code | 0, within one code | 0, crossing at +1 in the core and in the search | zeroing, typ | 8.6 min |
+
+The trim walk places each comparator's residue between the thresholds of two codes, which a search of the comparator alone measures at the same corner. In every test the reference beside it holds a code that reads the other way, so a swap of the two buses changes both readings.
+
 One levels run (19 conversions, 475 ns) of the 1,371-device core took 224 s of CPU alone on this machine (0.47 s per simulated ns, slow_cold) and about 12 minutes when the whole sign-off shared the 8 cores. The whole CI run took 31 minutes on 8 cores, and 51 minutes when another comparator run shared the machine.
+
+With the current comparator and clocking, each of the four typ levels runs took 720 to 768 s of ngspice analysis time while other simulations shared the machine, about three times the figure above, and the trim walk adds 34 CPU-minutes at typ. The CI total has not been rerun with them.
 
 ## Running it
 
@@ -50,8 +64,8 @@ make test
 | Target | What it does |
 |---|---|
 | `make netlist` | netlists the xschem leaf cells into build/xschem |
-| `make typ` | the whole converter on transistors at typical, 64 DC levels and the 32-sample sine |
-| `make corners` | the 64 levels at the slow and fast corners |
+| `make typ` | the whole converter on transistors at typical, 64 DC levels and the 32-sample sine; it runs both benches and fails only on a row that missed or went unmeasured and is not in signoff/pending |
+| `make corners` | the 64 levels at the slow and fast corners, judged in the same way |
 | `make mc SEED=7` | each comparator's offset before and after trim, for two mismatch draws from that seed (signoff draws at least two) |
 | `make test` | the measurement code's tests |
 
