@@ -42,7 +42,10 @@ The runs below check the wiring between the core's parts. They were made with `s
 |---|---|---|---|---|
 | reference_skew | -30 to +30 ps | +12.9 ps worst over 76 conversions, before the even bits' clock pins were matched | levels, typ | 50 min (4 runs) |
 | trimwalk_wrong_moves | 0 | 0 of 34 tests, each judging a bit comparator and the reference | trimwalk, typ | 34 min |
-| zeroing_wrong_side, zeroing_crossing_code | 0, within one code | 0, crossing at +1 in the core and in the search | zeroing, typ | 8.6 min |
+| zeroing_wrong_side, zeroing_crossing_code | 0, within one code | 0, crossing at +1 in the core and in the search | zeroing, typ | 8.5 min |
+| zeroing_wrong_side, zeroing_crossing_code | 0, within one code | 0, crossing at +1 in the core and in the search | zeroing, slow_cold | 8.5 min |
+
+Both zeroing runs start from the supply ramp with three ordinary conversions (REFSEL 5, 6 and 7) and then hold REFSEL7 high through 16 zeroing conversions. In their ordinary conversions the reference's clock came within 0.7 ps of its bit's clock at both corners, with the even bits' clock pins matched.
 
 The trim walk places each comparator's residue between the thresholds of two codes, which a search of the comparator alone measures at the same corner. In every test the reference beside it holds a code that reads the other way, so a swap of the two buses changes both readings.
 

@@ -84,3 +84,5 @@ With REFSEL7 high while ZERO was high, trig7 was held low while the select gates
 ## Reference clock late against its bit
 
 The reference's clock lagged its bit's clock by 104 to 211 ps at slow_cold against +/-30 ps, because its trigger carried nine pass-gate junctions, a bleeder and an and2 while a bit's trigger carried one pass gate. Every clock now passes one a22oi and one nand4 input into the same wire, with a bit's trigger on the same pins as in the reference's gates.
+
+The first cut of these gates left the unused A1 pin of an even bit's a22oi low. In the reference's gate that pin carries the odd partner's trigger, which has already fired, so the reference lagged the even bits by 5 to 12.9 ps at typ (`levels`) while the odd bits matched within 0.5 ps. With that pin tied high the reference came within 0.7 ps of bits 5, 6 and 7 at typ and slow_cold (`zeroing`, ordinary conversions).
