@@ -5,31 +5,10 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "python"))
 
-from divsar import converter, trimcode, trims  # noqa: E402
+from divsar import converter, trims  # noqa: E402
+from divsar.crossing import judge, window  # noqa: E402
 
 PREAMBLE_REFSEL = [5, 6, 7]
-BELOW = 8
-ABOVE = 8
-
-
-def window(crossing):
-    """Sixteen codes around the expected crossing, moved inward at the ends of the trim code."""
-    first = min(max(crossing - BELOW, trimcode.CODE_MIN), trimcode.CODE_MAX - BELOW - ABOVE + 1)
-    return list(range(first, first + BELOW + ABOVE))
-
-
-def judge(codes, decisions):
-    """The crossing that fits the decisions best, with the reference reading OUTP below it and OUTN from it on.
-
-    Returns (crossing code, codes that read the wrong way). The crossing must leave a code on each
-    side, so a run that never crosses counts its whole wrong side.
-    """
-    fits = []
-    for split in range(1, len(codes)):
-        wrong = sum(1 for decision in decisions[:split] if decision != 1) + sum(1 for decision in decisions[split:] if decision != 0)
-        fits.append((wrong, abs(split - len(codes) // 2), codes[split]))
-    wrong, _, crossing = min(fits)
-    return crossing, wrong
 
 
 def main():
