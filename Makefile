@@ -6,11 +6,12 @@ PYTHON ?= python3
 SEED ?= 7
 CONFIG := signoff/divsar.toml
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist typ corners mc test signoff clean
+.PHONY: all netlist layout pex typ corners mc test signoff clean
 
 all: netlist
 
@@ -23,6 +24,13 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
 	  -o $(CURDIR)/build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/xschem/$*.log)"; exit 1; }
+
+# Magic waits for input after a script error, so stdin is closed to make it quit
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/comparator.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl </dev/null >build/layout/magic.log 2>&1
+	@test -s build/layout/comparator.gds || { echo "magic wrote no GDS (see build/layout/magic.log)"; exit 1; }
 
 typ: netlist
 	signoff sim $(CONFIG) levels --corner typ
