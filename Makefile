@@ -32,6 +32,15 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl </dev/null >build/layout/magic.log 2>&1
 	@test -s build/layout/comparator.gds || { echo "magic wrote no GDS (see build/layout/magic.log)"; exit 1; }
 
+# Every step runs, since signoff sim fails a bench with an unmeasured row; the verdict comes at the end
+pex: netlist layout
+	@status=0; \
+	signoff run signoff/comparator.toml --only drc,lvs,pex || status=1; \
+	signoff sim $(CONFIG) decision --corner typ || status=1; \
+	signoff sim $(CONFIG) noise --corner typ || status=1; \
+	signoff sim $(CONFIG) offsets --corner typ --samples 2 --seed $(SEED) || status=1; \
+	exit $$status
+
 typ: netlist
 	signoff sim $(CONFIG) levels --corner typ
 	signoff sim $(CONFIG) sine --corner typ
