@@ -76,3 +76,7 @@ With the real sampling switches tracking at the start, ngspice found no operatin
 ## Top-plate parasitic larger than planned
 
 With the real switches, comparators and zero switch on the plates, the DAC bench found dummy plus parasitic 0.12 Cu above one unit at typ and 0.23 Cu above at fast_cold. The sampling switch alone brings 23 fF. The dummy was removed. With the final comparator that leaves +0.04 Cu at typ, -0.05 Cu at the slow corners and +0.15 Cu at fast_cold. The parasitic moves by about 0.2 Cu over the corners, so no fixed dummy can hold all four inside +/-0.1 Cu.
+
+## Extracted comparator too slow
+
+The first layout passes DRC and LVS, but its extracted netlist decides in 2.26 ns at typ against the locked 1.3 ns (`decision`, signoff/comparator.toml), where the schematic takes 0.69 ns. The threshold over the trim codes moved from -95 ... +95 mV to +17 ... +55 mV. The wiring adds 28 to 29 fF on DP and DN and 43 to 45 fF on XP and XN, against the 2 fF and 1 fF estimates, so the integration slows down, the varactors' share of the node shrinks, and the small difference between the two sides becomes a systematic offset. The cause is the placement: one guard ring per device, rows 30 to 45 um wide, tracks that span whole rows and latch nets spread over six channels. The fix is a compact core with shared diffusion and one ring per matched group, local routing of DP, DN, XP and XN, and the trim arrays beside the core.
