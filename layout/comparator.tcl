@@ -2,7 +2,7 @@
 
 # Devices as in xschem/comparator.sch, with the width of one finger. A device drawn with
 # several fingers is one schematic device, which LVS merges back, so the fingers placed in
-# the rows below must add up to the schematic's width. Dummies have every terminal on a rail.
+# the rows below must add up to the schematic's width.
 # Columns: name type finger_w l drain gate source
 set devices {
     M1    n 0.25  0.30  DP    INP   TAIL
@@ -10,7 +10,6 @@ set devices {
     M3    n 0.25  0.30  XP    XN    DP
     M4    n 0.25  0.30  XN    XP    DN
     M0    n 2     0.13  TAIL  CLK   VSS
-    DN1   n 0.25  0.30  VSS   VSS   VSS
 
     M5    p 0.15  0.20  XP    XN    VDD
     M6    p 0.15  0.20  XN    XP    VDD
@@ -18,7 +17,6 @@ set devices {
     MR2   p 0.15  0.13  DN    CLK   VDD
     MR3   p 0.15  0.13  XP    CLK   VDD
     MR4   p 0.15  0.13  XN    CLK   VDD
-    DP1   p 0.15  0.20  VDD   VDD   VDD
 
     MBP1N n 0.15  0.13  OUTP  XP    VSS
     MBP2N n 0.50  0.13  OUTPB OUTP  VSS
@@ -91,26 +89,31 @@ set devices {
     MHN5  p 0.15  1     SN5   T6    VDD
 }
 
-# Rows from the bottom: name, kind (n, p, or a ptap or ntap strip), the side that faces
-# the gate channel (a strip's only channel), and the fingers from left to right.
-# Neighbouring fingers of equal width share the diffusion of their common net; a bar
-# breaks the diffusion and a double bar leaves a wider gap between groups.
-set rows {
-    tap_low  ntap n {}
-    hold     p    n {MHP5 MHP4 | MHP3 MHP2 | MHP1 MHP0 || MHN0 MHN1 | MHN2 MHN3 | MHN4 MHN5}
-    pullup   p    s {MUP5 MUP4 | MUP3 MUP2 | MUP1 MUP0 | MKP || MSP || MKN | MUN0 MUN1 | MUN2 MUN3 | MUN4 MUN5}
-    tap_mid  ptap s {}
-    switch   n    s {MSP5 MSP5 MSP5 MSP5 | MSP4 MSP4 | MSP3 | MSP2 | MSP1 | MSP0 | MGP MGP MGP MGP ||
-                     MSN ||
-                     MGN MGN MGN MGN | MSN0 | MSN1 | MSN2 | MSN3 | MSN4 MSN4 | MSN5 MSN5 MSN5 MSN5}
-    varactor n    n {MCP5 MCP5 MCP5 MCP5 | MCP4 MCP4 | MCP3 | MCP2 | MCP1 | MCP0 ||
-                     M0 M0 M0 M0 ||
-                     MCN0 | MCN1 | MCN2 | MCN3 | MCN4 MCN4 | MCN5 MCN5 MCN5 MCN5}
-    core_low n    n {M4 M2 M1 M1 M2 M4}
-    core_high n   s {MV1 MV2 | MBP2N | MBP1N || M3 M1 M2 M2 M1 M3 || MBN1N | MBN2N}
-    latch    p    n {MR1 MR3 M5 M5 | M6 M6 MR4 MR2}
-    output   p    s {MBP2P MBP1P | MV3 MV4 | MBN1P MBN2P}
-    tap_high ntap s {}
+# Devices and nets of the N side that mirror those of the P side
+set partners {
+    M1 M2  M3 M4  M5 M6  MR1 MR2  MR3 MR4
+    MBP1N MBN1N  MBP2N MBN2N  MBP1P MBN1P  MBP2P MBN2P
+    MCP0 MCN0  MCP1 MCN1  MCP2 MCN2  MCP3 MCN3  MCP4 MCN4  MCP5 MCN5
+    MSP0 MSN0  MSP1 MSN1  MSP2 MSN2  MSP3 MSN3  MSP4 MSN4  MSP5 MSN5
+    MUP0 MUN0  MUP1 MUN1  MUP2 MUN2  MUP3 MUN3  MUP4 MUN4  MUP5 MUN5
+    MHP0 MHN0  MHP1 MHN1  MHP2 MHN2  MHP3 MHN3  MHP4 MHN4  MHP5 MHN5
+    MKP MKN  MGP MGN  M0 M0  TAP TAP
+    DP DN  XP XN  INP INN  OUTP OUTN  OUTPB OUTNB  PSEL NSEL  T6B T6
+    SP0 SN0  SP1 SN1  SP2 SN2  SP3 SN3  SP4 SN4  SP5 SN5
+}
+
+# Rows of the P side from the centre outwards: name, kind (n or p), the side that faces the
+# gate channel, and the fingers from left to right. The N side is the mirror image below
+# the centre, with each device replaced by its partner; a device without a partner leaves
+# its place empty there. Neighbouring fingers of equal width share the diffusion of their
+# common net, a bar breaks the diffusion and a double bar leaves a wider gap. A finger
+# marked with a quote starts its diffusion with the drain; TAP is a substrate or well tie.
+set half_rows {
+    core_p   n s {TAP || MBP2N | MBP1N || M0 || M3 M1 M1 M1 M1 M3 || M0' || TAP}
+    latch_p  p s {TAP || MBP2P MBP1P || MR1 MR3 M5 M5 || TAP}
+    trim_p   n s {TAP || MCP5 MCP5 MCP5 MCP5 | MCP4 MCP4 | MCP3 | MCP2 | MCP1 | MCP0 || TAP}
+    switch_p n n {TAP || MV1 MV2 | MSN || MGP MGP MGP MGP | MSP0 | MSP1 | MSP2 | MSP3 | MSP4 MSP4 | MSP5 MSP5 MSP5 MSP5 || TAP}
+    pull_p   p s {TAP || MV3 MV4 | MSP || MKP | MUP0 MUP1 | MUP2 MUP3 | MUP4 MUP5 || MHP0 MHP1 | MHP2 MHP3 | MHP4 MHP5 || TAP}
 }
 
 # Ports in the schematic's order
@@ -118,11 +121,10 @@ set ports {VDD VSS CLK INP INN OUTP OUTN OUTPB OUTNB VALID T6 T5 T4 T3 T2 T1 T0}
 
 # Spacing in um
 set break_gap 0.40
-set group_gap 1.00
+set group_gap 0.80
 set track_pitch 0.42
 set channel_margin 0.30
 set spine_pitch 0.50
-set tap_pitch 3.0
 set well_margin 0.45
 
 # Helpers
@@ -195,6 +197,9 @@ proc finger_cell {type w l gate_side} {
     return $name
 }
 
+# A tie is a tap square painted into the row, with its pin on the source and drain side
+set tap_size 0.52
+
 # Start from empty cells, since load would read back the last run's
 file mkdir build/layout
 cd build/layout
@@ -203,13 +208,42 @@ file delete {*}[glob -nocomplain *.mag]
 foreach {name type w l drain gate source} $devices {
     set device($name) [dict create type $type w $w l $l D $drain G $gate S $source]
 }
+foreach {first second} $partners {
+    set partner($first) $second
+    set partner($second) $first
+}
+proc partner_of {name} {
+    global partner
+    return [expr {[info exists partner($name)] ? $partner($name) : ""}]
+}
+
+# Whole stack from the bottom: the N side's rows mirrored, then the P side's
+set rows {}
+set count [expr {[llength $half_rows] / 4}]
+for {set index [expr {$count - 1}]} {$index >= 0} {incr index -1} {
+    lassign [lrange $half_rows [expr {4 * $index}] [expr {4 * $index + 3}]] row kind side tokens
+    set image {}
+    foreach token $tokens {
+        set bare [string trimright $token ']
+        if {$token in {| ||}} {
+            lappend image $token
+        } elseif {[partner_of $bare] ne ""} {
+            lappend image [string map [list $bare [partner_of $bare]] $token]
+        } else {
+            lappend image "~$bare"
+        }
+    }
+    lappend rows [string map {_p _n} $row] $kind [expr {$side eq "s" ? "n" : "s"}] $image
+}
+lappend rows {*}$half_rows
 
 # Whether a run of fingers, up to the next break, abuts when its first has left_net on the left
 proc run_fits {tokens left_net} {
     global device
-    set width [dict get $device([lindex $tokens 0]) w]
+    set width [dict get $device([string trim [lindex $tokens 0] ~']) w]
     foreach token $tokens {
         if {$token in {| ||}} { break }
+        set token [string trim $token ~']
         set nets [list [dict get $device($token) D] [dict get $device($token) S]]
         if {[dict get $device($token) w] != $width || $left_net ni $nets} { return 0 }
         set left_net [expr {$left_net eq [lindex $nets 0] ? [lindex $nets 1] : [lindex $nets 0]}]
@@ -217,21 +251,10 @@ proc run_fits {tokens left_net} {
     return 1
 }
 
-# Place the fingers of each row from x = 0; nets: net -> {x y row channel role}
-set nets {}
-proc add_pin {net x y row channel role} {
-    global nets net_pins channel_nets
-    lappend net_pins($net) [list [snap $x] $y $row $channel $role]
-    if {[lsearch $nets $net] < 0} { lappend nets $net }
-    if {[lsearch $channel_nets($channel) $net] < 0} { lappend channel_nets($channel) $net }
-}
-
+# Place the fingers of each row from x = 0. A finger is {cell origin left right gate};
+# a tie is {TAP x}, and an empty place is left out.
 foreach {row kind side tokens} $rows {
-    set channel_nets($row.g) {}
-    set channel_nets($row.sd) {}
     set row_fingers($row) {}
-    if {$kind in {ptap ntap}} { continue }
-
     set gap 0.0
     set previous {}
     set x_right 0.0
@@ -241,28 +264,41 @@ foreach {row kind side tokens} $rows {
         set token [lindex $tokens $index]
         if {$token eq "|"} { set gap $break_gap; continue }
         if {$token eq "||"} { set gap $group_gap; continue }
-        set this $device($token)
-        if {[dict get $this type] ne $kind} { error "$token is not of kind $kind in row $row" }
+        if {$token eq "TAP"} {
+            set origin [expr {$previous eq "" && $x_right == 0.0 ? 0.0 : $x_right + $gap}]
+            lappend row_fingers($row) [list TAP [expr {$origin + $tap_size / 2.0}]]
+            set x_right [expr {$origin + $tap_size}]
+            set previous {}
+            set gap 0.0
+            continue
+        }
+        set name [string trim $token ~']
+        set this $device($name)
+        if {[dict get $this type] ne $kind} { error "$name is not of kind $kind in row $row" }
         set cell [finger_cell $kind [dict get $this w] [dict get $this l] $side]
         lassign $cell_shape($cell) left right contact_y gate_x gate_y x1 y1 x2 y2
         set drain [dict get $this D]
         set source [dict get $this S]
 
         # Abut on the left neighbour's right net; after a break, put the source on the left
-        # unless the run of abutted fingers that follows only fits the other way round
+        # unless the run that follows only fits the other way round or the finger is marked
         if {$previous ne "" && $gap == 0.0} {
             lassign $previous previous_net previous_contact previous_w
             if {$previous_w != [dict get $this w] || $previous_net ni [list $drain $source]} {
-                error "$token in row $row shares no diffusion with its left neighbour"
+                error "$name in row $row shares no diffusion with its left neighbour"
             }
             set left_net $previous_net
             set origin [expr {$previous_contact - $left}]
         } else {
-            set left_net [expr {[run_fits [lrange $tokens $index end] $source] ? $source : $drain}]
-            set origin [expr {$previous eq "" ? -$x1 : $x_right + $gap - $x1}]
+            set first [expr {[string index $token end] eq "'" ? $drain : $source}]
+            set other [expr {$first eq $drain ? $source : $drain}]
+            set left_net [expr {[run_fits [lrange $tokens $index end] $first] ? $first : $other}]
+            set origin [expr {$previous eq "" && $x_right == 0.0 ? -$x1 : $x_right + $gap - $x1}]
         }
         set right_net [expr {$left_net eq $drain ? $source : $drain}]
-        lappend row_fingers($row) [list $cell $origin $left_net $right_net [dict get $this G]]
+        if {[string index $token 0] ne "~"} {
+            lappend row_fingers($row) [list $cell $origin $left_net $right_net [dict get $this G]]
+        }
         set previous [list $right_net [expr {$origin + $right}] [dict get $this w]]
         set x_right [expr {$origin + $x2}]
         set bottom [expr {min($bottom, $y1)}]
@@ -270,40 +306,42 @@ foreach {row kind side tokens} $rows {
         set gap 0.0
     }
     set row_width($row) $x_right
-    set row_extent($row) [list $bottom $top]
+    set row_extent($row) [list [expr {min($bottom, -$tap_size / 2.0)}] [expr {max($top, $tap_size / 2.0)}]]
 }
 
-# Centre the rows on x = 0; the taps span the widest row
-set width [tcl::mathfunc::max {*}[lmap {row kind side tokens} $rows {
-    expr {[info exists row_width($row)] ? $row_width($row) : 0}}]]
+# Centre the rows on x = 0
 foreach {row kind side tokens} $rows {
-    if {$kind in {ptap ntap}} {
-        set row_extent($row) {-0.25 0.25}
-        continue
-    }
     set shift [expr {-$row_width($row) / 2.0}]
     set row_fingers($row) [lmap finger $row_fingers($row) {
         lset finger 1 [snap [expr {[lindex $finger 1] + $shift}]]
         set finger
     }]
 }
+set width [tcl::mathfunc::max {*}[lmap {row kind side tokens} $rows {set row_width($row)}]]
 
-# Pins in row coordinates; a tap strip has a pin every tap_pitch
+# Pins: net -> {x y row channel}
+set nets {}
 foreach {row kind side tokens} $rows {
-    if {$kind in {ptap ntap}} {
-        set net [expr {$kind eq "ptap" ? "VSS" : "VDD"}]
-        set count [expr {int($width / $tap_pitch) / 2}]
-        for {set step -$count} {$step <= $count} {incr step} {
-            add_pin $net [expr {$step * $tap_pitch}] 0.0 $row $row.g T
-        }
-        continue
-    }
+    set channel_nets($row.g) {}
+    set channel_nets($row.sd) {}
+}
+proc add_pin {net x y row channel} {
+    global nets net_pins channel_nets
+    lappend net_pins($net) [list [snap $x] $y $row $channel]
+    if {[lsearch $nets $net] < 0} { lappend nets $net }
+    if {[lsearch $channel_nets($channel) $net] < 0} { lappend channel_nets($channel) $net }
+}
+foreach {row kind side tokens} $rows {
     foreach finger $row_fingers($row) {
+        if {[lindex $finger 0] eq "TAP"} {
+            add_pin [expr {$kind eq "n" ? "VSS" : "VDD"}] [lindex $finger 1] 0.0 $row $row.sd
+            continue
+        }
         lassign $finger cell origin left_net right_net gate_net
         lassign $cell_shape($cell) left right contact_y gate_x gate_y
-        add_pin $left_net [expr {$origin + $left}] $contact_y $row $row.sd D
-        add_pin $right_net [expr {$origin + $right}] $contact_y $row $row.sd D
-        add_pin $gate_net [expr {$origin + $gate_x}] $gate_y $row $row.g G
+        add_pin $left_net [expr {$origin + $left}] $contact_y $row $row.sd
+        add_pin $right_net [expr {$origin + $right}] $contact_y $row $row.sd
+        add_pin $gate_net [expr {$origin + $gate_x}] $gate_y $row $row.g
     }
 }
 
@@ -315,15 +353,11 @@ foreach net $nets {
 # Channels in vertical order; a row owns its gate channel and its source and drain channel
 set channels {}
 foreach {row kind side tokens} $rows {
-    if {$kind in {ptap ntap}} {
-        set channel_parts($row) [expr {$side eq "s" ? [list $row.g row] : [list row $row.g]}]
-    } else {
-        set channel_parts($row) [expr {$side eq "s" ? [list $row.g row $row.sd] : [list $row.sd row $row.g]}]
-    }
+    set channel_parts($row) [expr {$side eq "s" ? [list $row.g row $row.sd] : [list $row.sd row $row.g]}]
     foreach part $channel_parts($row) {
         if {$part ne "row"} {
             lappend channels $part
-            # below its row: tracks are counted downwards from the row
+            # below its row, tracks are counted downwards from the row
             set channel_below($part) [expr {[lsearch $channel_parts($row) $part] == 0}]
         }
     }
@@ -333,37 +367,81 @@ foreach channel $channels {
     set channel_index($channel) $index
     incr index
 }
+set last_channel [expr {[llength $channels] - 1}]
 
-# Vertical Metal3 spines for nets in more than one channel, at the pins' mean x
-set spines {}
-foreach net $nets {
-    set used {}
-    set xs {}
-    foreach pin $net_pins($net) {
-        lappend used $channel_index([lindex $pin 3])
-        lappend xs [lindex $pin 0]
+# The name shared by a net and its mirror image, so that both sides sort alike
+proc canonical {net} {
+    set other [partner_of $net]
+    return [expr {$other ne "" && [string compare $other $net] < 0 ? $other : $net}]
+}
+
+# The x that adds the least track length to the net's channels, the nearest to the pins'
+# mean x among equals
+proc spine_centre {pins} {
+    set xs [lmap pin $pins {lindex $pin 0}]
+    set mean [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
+    foreach pin $pins {
+        lassign $pin x y row channel
+        if {![info exists low($channel)] || $x < $low($channel)} { set low($channel) $x }
+        if {![info exists high($channel)] || $x > $high($channel)} { set high($channel) $x }
     }
-    set used [lsort -integer -unique $used]
+    set best ""
+    foreach x [lsort -real -unique $xs] {
+        set cost 0.0
+        foreach channel [array names low] {
+            set cost [expr {$cost + max(0, $low($channel) - $x) + max(0, $x - $high($channel))}]
+        }
+        set cost [expr {$cost + 0.001 * abs($x - $mean)}]
+        if {$best eq "" || $cost < $best_cost - 1e-9} {
+            set best $x
+            set best_cost $cost
+        }
+    }
+    return $best
+}
+
+# Vertical Metal3 spines for nets in more than one channel. A net and its mirror image share
+# one x, and a spine is kept clear of the others and of their mirror images.
+proc spine_free {x first last} {
+    global spines spine_pitch last_channel
+    foreach spine $spines {
+        lassign $spine other_x other_first other_last
+        foreach {low high} [list $first $last [expr {$last_channel - $last}] [expr {$last_channel - $first}]] {
+            if {abs($other_x - $x) < $spine_pitch - 0.001 && $other_first <= $high && $low <= $other_last} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+set spines {}
+foreach net [lsort -command {apply {{a b} {string compare [canonical $a] [canonical $b]}}} $nets] {
+    if {[info exists net_spine($net)]} { continue }
+    set used [lsort -integer -unique [lmap pin $net_pins($net) {set channel_index([lindex $pin 3])}]]
     if {[llength $used] < 2} { continue }
     set first [lindex $used 0]
     set last [lindex $used end]
-    set centre [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
-    for {set step 0} {$step < 60} {incr step} {
+    set centre [spine_centre $net_pins($net)]
+    for {set step 0} {$step < 80} {incr step} {
         set x [snap [expr {$centre + (($step + 1) / 2) * ($step % 2 ? 1 : -1) * $spine_pitch}]]
-        set free 1
-        foreach spine $spines {
-            lassign $spine other_x other_first other_last
-            if {abs($other_x - $x) < $spine_pitch - 0.001 && $other_first <= $last && $first <= $other_last} {
-                set free 0
-            }
-        }
-        if {$free} { break }
+        if {[spine_free $x $first $last]} { break }
     }
     lappend spines [list $x $first $last]
     set net_spine($net) [list $x $first $last]
+    set other [partner_of $net]
+    if {$other ne "" && $other ne $net && [info exists net_pins($other)] &&
+        [lsort -integer -unique [lmap pin $net_pins($other) {set channel_index([lindex $pin 3])}]] eq
+        [lsort -integer [lmap index $used {expr {$last_channel - $index}}]] &&
+        ($last < $last_channel - $last || $first > $last_channel - $first)} {
+        set mirror [list $x [expr {$last_channel - $last}] [expr {$last_channel - $first}]]
+        lappend spines $mirror
+        set net_spine($other) $mirror
+    }
 }
 
-# Metal2 tracks by the left-edge rule, one net per track segment; track 0 is nearest its row
+# Metal2 tracks, one net per track segment, track 0 nearest its row. Segments are taken
+# longest first into the first track where they fit, which the mirror image repeats.
 foreach channel $channels {
     set intervals {}
     foreach net $channel_nets($channel) {
@@ -379,20 +457,33 @@ foreach channel $channels {
             set left [expr {$middle - 0.4}]
             set right [expr {$middle + 0.4}]
         }
-        lappend intervals [list $net $left $right]
+        lappend intervals [list $net $left $right [expr {$right - $left}] [canonical $net]]
     }
-    set track_ends {}
-    foreach interval [lsort -real -index 1 $intervals] {
+    set ordered [lsort -command {apply {{a b} {
+        foreach index {3 1} sign {-1 1} {
+            set difference [expr {$sign * ([lindex $a $index] - [lindex $b $index])}]
+            if {abs($difference) > 1e-6} { return [expr {$difference > 0 ? 1 : -1}] }
+        }
+        return [string compare [lindex $a 4] [lindex $b 4]]
+    }}} $intervals]
+    set tracks {}
+    foreach interval $ordered {
         lassign $interval net left right
         set track 0
-        while {$track < [llength $track_ends] && [lindex $track_ends $track] + 0.3 > $left} { incr track }
-        if {$track == [llength $track_ends]} { lappend track_ends $right } else { lset track_ends $track $right }
+        while {$track < [llength $tracks]} {
+            set clear 1
+            foreach segment [lindex $tracks $track] {
+                if {[lindex $segment 0] < $right + 0.3 && $left < [lindex $segment 1] + 0.3} { set clear 0 }
+            }
+            if {$clear} { break }
+            incr track
+        }
+        if {$track == [llength $tracks]} { lappend tracks {} }
+        lset tracks $track [concat [lindex $tracks $track] [list [list $left $right]]]
         set track_of($channel,$net) [list $track $left $right]
     }
-    set channel_tracks($channel) [llength $track_ends]
+    set channel_tracks($channel) [llength $tracks]
 }
-
-foreach channel $channels { puts "channel $channel: $channel_tracks($channel) tracks, $channel_nets($channel)" }
 
 # Stack rows and channels from the bottom
 set y 0.0
@@ -421,43 +512,39 @@ proc track_y {channel net} {
     return [snap [expr {$bottom + $channel_margin + $track * $track_pitch}]]
 }
 
-# Draw the fingers
+# Draw the fingers and the ties
 load comparator
 box values 0 0 0 0
 foreach {row kind side tokens} $rows {
     foreach finger $row_fingers($row) {
         lassign $finger cell origin
-        getcell $cell child 0 0 parent ${origin}um $row_y($row)um
+        set y $row_y($row)
+        if {$cell eq "TAP"} {
+            set size [expr {$tap_size / 2.0}]
+            if {$kind eq "n"} { set layers {psd psc} } else { set layers {nsd nsc} }
+            paint_rect [lindex $layers 0] [expr {$origin - $size}] [expr {$y - $size}] [expr {$origin + $size}] [expr {$y + $size}]
+            paint_rect [lindex $layers 1] [expr {$origin - 0.08}] [expr {$y - 0.08}] [expr {$origin + 0.08}] [expr {$y + 0.08}]
+            paint_rect m1 [expr {$origin - 0.13}] [expr {$y - 0.13}] [expr {$origin + 0.13}] [expr {$y + 0.13}]
+            continue
+        }
+        getcell $cell child 0 0 parent ${origin}um ${y}um
     }
 }
 
-# Tap strips across the widest row
-set half [expr {$width / 2.0 + 0.3}]
-foreach {row kind side tokens} $rows {
-    if {$kind eq "ptap"} {
-        paint_rect psd -$half [expr {$row_y($row) - 0.15}] $half [expr {$row_y($row) + 0.15}]
-        paint_rect psc [expr {0.07 - $half}] [expr {$row_y($row) - 0.08}] [expr {$half - 0.07}] [expr {$row_y($row) + 0.08}]
-    } elseif {$kind eq "ntap"} {
-        paint_rect nsd -$half [expr {$row_y($row) - 0.15}] $half [expr {$row_y($row) + 0.15}]
-        paint_rect nsc [expr {0.07 - $half}] [expr {$row_y($row) - 0.08}] [expr {$half - 0.07}] [expr {$row_y($row) + 0.08}]
-    }
-    if {$kind in {ptap ntap}} {
-        paint_rect m1 [expr {0.02 - $half}] [expr {$row_y($row) - 0.13}] [expr {$half - 0.02}] [expr {$row_y($row) + 0.13}]
-    }
-}
-
-# One well over each group of PMOS rows with their channels and VDD strip
+# One well over each group of PMOS rows and their channels
 set well_bottom ""
+set half_width [expr {$width / 2.0}]
 foreach {row kind side tokens} [concat $rows {end n n {}}] {
-    if {$kind in {p ntap}} {
+    if {$kind eq "p"} {
         set parts [lmap part $channel_parts($row) {expr {$part eq "row" ? $row_span($row) : $channel_span($part)}}]
         if {$well_bottom eq ""} { set well_bottom [lindex $parts 0 0] }
         set well_top [lindex $parts end 1]
-        # the VDD strips at the ends of the block need the well around them too
+        # at the ends of the block the well reaches past the outer ties
         if {$row eq [lindex $rows 0]} { set well_bottom [expr {$well_bottom - $well_margin}] }
         if {$row eq [lindex $rows end-3]} { set well_top [expr {$well_top + $well_margin}] }
     } elseif {$well_bottom ne ""} {
-        paint_rect nwell [expr {-$half - $well_margin}] $well_bottom [expr {$half + $well_margin}] $well_top
+        paint_rect nwell [expr {-$half_width - $well_margin}] $well_bottom \
+            [expr {$half_width + $well_margin}] $well_top
         set well_bottom ""
     }
 }
@@ -465,7 +552,7 @@ foreach {row kind side tokens} [concat $rows {end n n {}}] {
 foreach net $nets {
     # Pins: Metal1 from the contact straight to the track, Via1 onto it
     foreach pin $net_pins($net) {
-        lassign $pin x py row channel role
+        lassign $pin x py row channel
         set y [snap [expr {$row_y($row) + $py}]]
         set ty [track_y $channel $net]
         set up [expr {$ty > $y ? 1 : -1}]
@@ -505,6 +592,15 @@ foreach port $ports {
     incr index
 }
 
+foreach channel $channels { puts "channel $channel: $channel_tracks($channel) tracks, $channel_nets($channel)" }
+foreach net {DP DN XP XN TAIL} {
+    set tracks {}
+    foreach channel $channels {
+        if {[info exists track_of($channel,$net)]} { lappend tracks "$channel:[format %.1f [expr {[lindex $track_of($channel,$net) 2] - [lindex $track_of($channel,$net) 1]}]]" }
+    }
+    set spine [expr {[info exists net_spine($net)] ? [format %.1f [expr {abs([track_y [lindex $channels [lindex $net_spine($net) 2]] $net] - [track_y [lindex $channels [lindex $net_spine($net) 1]] $net])}]] : 0}]
+    puts "debug $net spine $spine tracks $tracks"
+}
 select top cell
 puts "comparator: [llength $nets] nets, [llength $spines] spines, box [box size]"
 save comparator
