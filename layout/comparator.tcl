@@ -9,7 +9,7 @@ set devices {
     M2    n 0.25  0.30  DN    INN   TAIL
     M3    n 0.25  0.30  XP    XN    DP
     M4    n 0.25  0.30  XN    XP    DN
-    M0    n 2     0.13  TAIL  CLK   VSS
+    M0    n 1     0.13  TAIL  CLK   VSS
 
     M5    p 0.15  0.20  XP    XN    VDD
     M6    p 0.15  0.20  XN    XP    VDD
@@ -37,27 +37,27 @@ set devices {
     MCP1  n 0.30  0.15  SP1   DP    SP1
     MCP2  n 0.60  0.15  SP2   DP    SP2
     MCP3  n 1.16  0.15  SP3   DP    SP3
-    MCP4  n 1.14  0.15  SP4   DP    SP4
-    MCP5  n 1.115 0.15  SP5   DP    SP5
+    MCP4  n 2.28  0.15  SP4   DP    SP4
+    MCP5  n 2.23  0.15  SP5   DP    SP5
     MCN0  n 0.15  0.15  SN0   DN    SN0
     MCN1  n 0.30  0.15  SN1   DN    SN1
     MCN2  n 0.60  0.15  SN2   DN    SN2
     MCN3  n 1.16  0.15  SN3   DN    SN3
-    MCN4  n 1.14  0.15  SN4   DN    SN4
-    MCN5  n 1.115 0.15  SN5   DN    SN5
+    MCN4  n 2.28  0.15  SN4   DN    SN4
+    MCN5  n 2.23  0.15  SN5   DN    SN5
 
     MSP0  n 0.15  0.13  SP0   T0    PSEL
     MSP1  n 0.30  0.13  SP1   T1    PSEL
     MSP2  n 0.60  0.13  SP2   T2    PSEL
     MSP3  n 1.16  0.13  SP3   T3    PSEL
-    MSP4  n 1.14  0.13  SP4   T4    PSEL
-    MSP5  n 1.115 0.13  SP5   T5    PSEL
+    MSP4  n 2.28  0.13  SP4   T4    PSEL
+    MSP5  n 2.23  0.13  SP5   T5    PSEL
     MSN0  n 0.15  0.13  SN0   T0    NSEL
     MSN1  n 0.30  0.13  SN1   T1    NSEL
     MSN2  n 0.60  0.13  SN2   T2    NSEL
     MSN3  n 1.16  0.13  SN3   T3    NSEL
-    MSN4  n 1.14  0.13  SN4   T4    NSEL
-    MSN5  n 1.115 0.13  SN5   T5    NSEL
+    MSN4  n 2.28  0.13  SN4   T4    NSEL
+    MSN5  n 2.23  0.13  SN5   T5    NSEL
     MGP   n 1     0.13  PSEL  T6B   VSS
     MGN   n 1     0.13  NSEL  T6    VSS
 
@@ -109,11 +109,11 @@ set partners {
 # common net, a bar breaks the diffusion and a double bar leaves a wider gap. A finger
 # marked with a quote starts its diffusion with the drain; TAP is a substrate or well tie.
 set half_rows {
-    core_p   n s {TAP || MBP2N | MBP1N || M0 || M3 M1 M1 M1 M1 M3 || M0' || TAP}
-    latch_p  p s {TAP || MBP2P MBP1P || MR1 MR3 M5 M5 || TAP}
-    trim_p   n s {TAP || MCP5 MCP5 MCP5 MCP5 | MCP4 MCP4 | MCP3 | MCP2 | MCP1 | MCP0 || TAP}
-    switch_p n n {TAP || MV1 MV2 | MSN || MGP MGP MGP MGP | MSP0 | MSP1 | MSP2 | MSP3 | MSP4 MSP4 | MSP5 MSP5 MSP5 MSP5 || TAP}
-    pull_p   p s {TAP || MV3 MV4 | MSP || MKP | MUP0 MUP1 | MUP2 MUP3 | MUP4 MUP5 || MHP0 MHP1 | MHP2 MHP3 | MHP4 MHP5 || TAP}
+    core_p   n s {TAP || M0 M0 M0 M0 || M1 M1 M3 M3 M1 M1 || MBP1N | MBP2N || MV1 MV2 || TAP}
+    latch_p  p s {TAP || MR1 MR3 M5 M5 || MBP1P MBP2P || MV3 MV4 || TAP}
+    trim_p   n s {TAP || MCP5 MCP5 | MCP4 | MCP3 | MCP2 | MCP1 | MCP0 || TAP}
+    switch_p n n {TAP || MSN || MGP MGP MGP MGP | MSP0 | MSP1 | MSP2 | MSP3 | MSP4 | MSP5 MSP5 || TAP}
+    pull_p   p s {TAP || MSP || MKP | MUP0 MUP1 | MUP2 MUP3 | MUP4 MUP5 || MHP0 MHP1 | MHP2 MHP3 | MHP4 MHP5 || TAP}
 }
 
 # Ports in the schematic's order
@@ -402,12 +402,14 @@ proc spine_centre {pins} {
 
 # Vertical Metal3 spines for nets in more than one channel. A net and its mirror image share
 # one x, and a spine is kept clear of the others and of their mirror images.
-proc spine_free {x first last} {
-    global spines spine_pitch last_channel
+proc spine_free {net x first last} {
+    global spines spine_pitch last_channel critical
     foreach spine $spines {
-        lassign $spine other_x other_first other_last
+        lassign $spine other_x other_first other_last other_net
+        set pitch $spine_pitch
+        if {$net in $critical || $other_net in $critical} { set pitch [expr {3 * $spine_pitch}] }
         foreach {low high} [list $first $last [expr {$last_channel - $last}] [expr {$last_channel - $first}]] {
-            if {abs($other_x - $x) < $spine_pitch - 0.001 && $other_first <= $high && $low <= $other_last} {
+            if {abs($other_x - $x) < $pitch - 0.001 && $other_first <= $high && $low <= $other_last} {
                 return 0
             }
         }
@@ -415,8 +417,11 @@ proc spine_free {x first last} {
     return 1
 }
 
+# The integration and latch nodes keep three spine pitches from every other spine
+set critical {}
 set spines {}
-foreach net [lsort -command {apply {{a b} {string compare [canonical $a] [canonical $b]}}} $nets] {
+foreach net [concat $critical [lsort -command {apply {{a b} {string compare [canonical $a] [canonical $b]}}} $nets]] {
+    if {![info exists net_pins($net)]} { continue }
     if {[info exists net_spine($net)]} { continue }
     set used [lsort -integer -unique [lmap pin $net_pins($net) {set channel_index([lindex $pin 3])}]]
     if {[llength $used] < 2} { continue }
@@ -425,9 +430,9 @@ foreach net [lsort -command {apply {{a b} {string compare [canonical $a] [canoni
     set centre [spine_centre $net_pins($net)]
     for {set step 0} {$step < 80} {incr step} {
         set x [snap [expr {$centre + (($step + 1) / 2) * ($step % 2 ? 1 : -1) * $spine_pitch}]]
-        if {[spine_free $x $first $last]} { break }
+        if {[spine_free $net $x $first $last]} { break }
     }
-    lappend spines [list $x $first $last]
+    lappend spines [list $x $first $last $net]
     set net_spine($net) [list $x $first $last]
     set other [partner_of $net]
     if {$other ne "" && $other ne $net && [info exists net_pins($other)] &&
@@ -435,7 +440,7 @@ foreach net [lsort -command {apply {{a b} {string compare [canonical $a] [canoni
         [lsort -integer [lmap index $used {expr {$last_channel - $index}}]] &&
         ($last < $last_channel - $last || $first > $last_channel - $first)} {
         set mirror [list $x [expr {$last_channel - $last}] [expr {$last_channel - $first}]]
-        lappend spines $mirror
+        lappend spines [concat $mirror $other]
         set net_spine($other) $mirror
     }
 }
@@ -593,6 +598,7 @@ foreach port $ports {
 }
 
 foreach channel $channels { puts "channel $channel: $channel_tracks($channel) tracks, $channel_nets($channel)" }
+foreach net {XP} { puts "pins $net [lmap pin $net_pins($net) {list [lindex $pin 0] [lindex $pin 3]}] spine [lindex $net_spine($net) 0]" }
 foreach net {DP DN XP XN TAIL} {
     set tracks {}
     foreach channel $channels {
