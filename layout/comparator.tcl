@@ -490,6 +490,13 @@ foreach channel $channels {
     set channel_tracks($channel) [llength $tracks]
 }
 
+# A channel and its mirror image take the height of the fuller one, so that both sides
+# of the block stay alike
+foreach channel $channels {
+    set image [lindex $channels [expr {$last_channel - $channel_index($channel)}]]
+    set height_tracks($channel) [expr {max($channel_tracks($channel), $channel_tracks($image))}]
+}
+
 # Stack rows and channels from the bottom
 set y 0.0
 foreach {row kind side tokens} $rows {
@@ -500,7 +507,7 @@ foreach {row kind side tokens} $rows {
             set row_span($row) [list $y [expr {$y + $top - $bottom}]]
             set y [expr {$y + $top - $bottom}]
         } else {
-            set height [expr {2 * $channel_margin + max(0, $channel_tracks($part) - 1) * $track_pitch}]
+            set height [expr {2 * $channel_margin + max(0, $height_tracks($part) - 1) * $track_pitch}]
             set channel_span($part) [list $y [expr {$y + $height}]]
             set y [expr {$y + $height}]
         }
