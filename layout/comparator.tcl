@@ -97,7 +97,7 @@ set partners {
     MSP0 MSN0  MSP1 MSN1  MSP2 MSN2  MSP3 MSN3  MSP4 MSN4  MSP5 MSN5
     MUP0 MUN0  MUP1 MUN1  MUP2 MUN2  MUP3 MUN3  MUP4 MUN4  MUP5 MUN5
     MHP0 MHN0  MHP1 MHN1  MHP2 MHN2  MHP3 MHN3  MHP4 MHN4  MHP5 MHN5
-    MKP MKN  MGP MGN  M0 M0  TAP TAP
+    MKP MKN  MGP MGN  M0 M0  PTAP PTAP  NTAP NTAP
     DP DN  XP XN  INP INN  OUTP OUTN  OUTPB OUTNB  PSEL NSEL  T6B T6
     SP0 SN0  SP1 SN1  SP2 SN2  SP3 SN3  SP4 SN4  SP5 SN5
 }
@@ -107,13 +107,14 @@ set partners {
 # the centre, with each device replaced by its partner; a device without a partner leaves
 # its place empty there. Neighbouring fingers of equal width share the diffusion of their
 # common net, a bar breaks the diffusion and a double bar leaves a wider gap. A finger
-# marked with a quote starts its diffusion with the drain; TAP is a substrate or well tie.
+# marked with a quote starts its diffusion with the drain; PTAP and NTAP are substrate and
+# well ties. A row of kind n may hold PMOS groups, each of which gets its own well.
 set half_rows {
-    core_p   n s {TAP || M0 M0 M0 M0 || M1 M1 M3 M3 M1 M1 || MBP1N | MBP2N || MV1 MV2 || TAP}
-    latch_p  p s {TAP || MR1 MR3 M5 M5 || MBP1P MBP2P || MV3 MV4 || TAP}
-    trim_p   n s {TAP || MCP5 MCP5 | MCP4 | MCP3 | MCP2 | MCP1 | MCP0 || TAP}
-    switch_p n n {TAP || MSN || MGP MGP MGP MGP | MSP0 | MSP1 | MSP2 | MSP3 | MSP4 | MSP5 MSP5 || TAP}
-    pull_p   p s {TAP || MSP || MKP | MUP0 MUP1 | MUP2 MUP3 | MUP4 MUP5 || MHP0 MHP1 | MHP2 MHP3 | MHP4 MHP5 || TAP}
+    core_p   n s {PTAP || M0 M0 M0 M0 || M1 M1 M1 M1 M3 M3 || MR1 MR3 M5 M5 | MBP1P MBP2P | NTAP | MV3 MV4 ||
+                  MBP1N | MBP2N | MV1 MV2 || PTAP}
+    trim_p   n s {PTAP || MCP5 MCP5 | MCP4 | MCP3 | MCP2 | MCP1 | MCP0 || PTAP}
+    switch_p n n {PTAP || MSN || MGP MGP MGP MGP | MSP0 | MSP1 | MSP2 | MSP3 | MSP4 | MSP5 MSP5 || PTAP}
+    pull_p   p s {NTAP || MSP || MKP | MUP0 MUP1 | MUP2 MUP3 | MUP4 MUP5 || MHP0 MHP1 | MHP2 MHP3 | MHP4 MHP5 || NTAP}
 }
 
 # Ports in the schematic's order
@@ -252,7 +253,7 @@ proc run_fits {tokens left_net} {
 }
 
 # Place the fingers of each row from x = 0. A finger is {cell origin left right gate};
-# a tie is {TAP x}, and an empty place is left out.
+# a tie is {PTAP x} or {NTAP x}, and an empty place is left out.
 foreach {row kind side tokens} $rows {
     set row_fingers($row) {}
     set gap 0.0
@@ -264,9 +265,9 @@ foreach {row kind side tokens} $rows {
         set token [lindex $tokens $index]
         if {$token eq "|"} { set gap $break_gap; continue }
         if {$token eq "||"} { set gap $group_gap; continue }
-        if {$token eq "TAP"} {
+        if {$token in {PTAP NTAP}} {
             set origin [expr {$previous eq "" && $x_right == 0.0 ? 0.0 : $x_right + $gap}]
-            lappend row_fingers($row) [list TAP [expr {$origin + $tap_size / 2.0}]]
+            lappend row_fingers($row) [list $token [expr {$origin + $tap_size / 2.0}]]
             set x_right [expr {$origin + $tap_size}]
             set previous {}
             set gap 0.0
@@ -274,8 +275,8 @@ foreach {row kind side tokens} $rows {
         }
         set name [string trim $token ~']
         set this $device($name)
-        if {[dict get $this type] ne $kind} { error "$name is not of kind $kind in row $row" }
-        set cell [finger_cell $kind [dict get $this w] [dict get $this l] $side]
+        if {$kind eq "p" && [dict get $this type] ne "p"} { error "$name is not a PMOS in row $row" }
+        set cell [finger_cell [dict get $this type] [dict get $this w] [dict get $this l] $side]
         lassign $cell_shape($cell) left right contact_y gate_x gate_y x1 y1 x2 y2
         set drain [dict get $this D]
         set source [dict get $this S]
@@ -333,8 +334,8 @@ proc add_pin {net x y row channel} {
 }
 foreach {row kind side tokens} $rows {
     foreach finger $row_fingers($row) {
-        if {[lindex $finger 0] eq "TAP"} {
-            add_pin [expr {$kind eq "n" ? "VSS" : "VDD"}] [lindex $finger 1] 0.0 $row $row.sd
+        if {[lindex $finger 0] in {PTAP NTAP}} {
+            add_pin [expr {[lindex $finger 0] eq "PTAP" ? "VSS" : "VDD"}] [lindex $finger 1] 0.0 $row $row.sd
             continue
         }
         lassign $finger cell origin left_net right_net gate_net
@@ -403,11 +404,10 @@ proc spine_centre {pins} {
 # Vertical Metal3 spines for nets in more than one channel. A net and its mirror image share
 # one x, and a spine is kept clear of the others and of their mirror images.
 proc spine_free {net x first last} {
-    global spines spine_pitch last_channel critical
+    global spines spine_pitch last_channel
     foreach spine $spines {
         lassign $spine other_x other_first other_last other_net
         set pitch $spine_pitch
-        if {$net in $critical || $other_net in $critical} { set pitch [expr {3 * $spine_pitch}] }
         foreach {low high} [list $first $last [expr {$last_channel - $last}] [expr {$last_channel - $first}]] {
             if {abs($other_x - $x) < $pitch - 0.001 && $other_first <= $high && $low <= $other_last} {
                 return 0
@@ -417,8 +417,8 @@ proc spine_free {net x first last} {
     return 1
 }
 
-# The integration and latch nodes keep three spine pitches from every other spine
-set critical {}
+# The integration and latch nodes are routed first
+set critical {DP DN XP XN}
 set spines {}
 foreach net [concat $critical [lsort -command {apply {{a b} {string compare [canonical $a] [canonical $b]}}} $nets]] {
     if {![info exists net_pins($net)]} { continue }
@@ -445,8 +445,9 @@ foreach net [concat $critical [lsort -command {apply {{a b} {string compare [can
     }
 }
 
-# Metal2 tracks, one net per track segment, track 0 nearest its row. Segments are taken
-# longest first into the first track where they fit, which the mirror image repeats.
+# Metal2 tracks, one net per track segment, track 0 nearest its row. The integration and
+# latch nodes are taken first, then the longest segments, each into the first track where
+# it fits, which the mirror image repeats.
 foreach channel $channels {
     set intervals {}
     foreach net $channel_nets($channel) {
@@ -462,10 +463,11 @@ foreach channel $channels {
             set left [expr {$middle - 0.4}]
             set right [expr {$middle + 0.4}]
         }
-        lappend intervals [list $net $left $right [expr {$right - $left}] [canonical $net]]
+        lappend intervals [list $net $left $right [expr {$right - $left}] [canonical $net] \
+            [expr {$net in $critical ? 0 : 1}]]
     }
     set ordered [lsort -command {apply {{a b} {
-        foreach index {3 1} sign {-1 1} {
+        foreach index {5 3 1} sign {1 -1 1} {
             set difference [expr {$sign * ([lindex $a $index] - [lindex $b $index])}]
             if {abs($difference) > 1e-6} { return [expr {$difference > 0 ? 1 : -1}] }
         }
@@ -531,15 +533,49 @@ foreach {row kind side tokens} $rows {
     foreach finger $row_fingers($row) {
         lassign $finger cell origin
         set y $row_y($row)
-        if {$cell eq "TAP"} {
+        if {$cell in {PTAP NTAP}} {
             set size [expr {$tap_size / 2.0}]
-            if {$kind eq "n"} { set layers {psd psc} } else { set layers {nsd nsc} }
+            if {$cell eq "PTAP"} { set layers {psd psc} } else { set layers {nsd nsc} }
             paint_rect [lindex $layers 0] [expr {$origin - $size}] [expr {$y - $size}] [expr {$origin + $size}] [expr {$y + $size}]
             paint_rect [lindex $layers 1] [expr {$origin - 0.08}] [expr {$y - 0.08}] [expr {$origin + 0.08}] [expr {$y + 0.08}]
             paint_rect m1 [expr {$origin - 0.13}] [expr {$y - 0.13}] [expr {$origin + 0.13}] [expr {$y + 0.13}]
             continue
         }
         getcell $cell child 0 0 parent ${origin}um ${y}um
+    }
+}
+
+# In a row of kind n, one well over each group of PMOS fingers and well ties
+foreach {row kind side tokens} $rows {
+    if {$kind ne "n"} { continue }
+    set groups {}
+    set open 0
+    foreach finger $row_fingers($row) {
+        lassign $finger cell origin
+        if {$cell eq "NTAP"} {
+            set extent [list [expr {$origin - $tap_size / 2.0}] [expr {$origin + $tap_size / 2.0}] \
+                [expr {-$tap_size / 2.0}] [expr {$tap_size / 2.0}]]
+        } elseif {[string index $cell 0] eq "p"} {
+            lassign $cell_shape($cell) left right contact_y gate_x gate_y x1 y1 x2 y2
+            set extent [list [expr {$origin + $x1}] [expr {$origin + $x2}] $y1 $y2]
+        } else {
+            set open 0
+            continue
+        }
+        # wells closer than the minimum substrate width between them are joined
+        if {$open && [lindex $extent 0] - [lindex $groups end 1] < 2.0} {
+            lassign [lindex $groups end] gx1 gx2 gy1 gy2
+            lset groups end [list $gx1 [lindex $extent 1] [expr {min($gy1, [lindex $extent 2])}] \
+                [expr {max($gy2, [lindex $extent 3])}]]
+        } else {
+            lappend groups $extent
+            set open 1
+        }
+    }
+    foreach group $groups {
+        lassign $group gx1 gx2 gy1 gy2
+        paint_rect nwell [expr {$gx1 - $well_margin}] [expr {$row_y($row) + $gy1 - $well_margin}] \
+            [expr {$gx2 + $well_margin}] [expr {$row_y($row) + $gy2 + $well_margin}]
     }
 }
 
