@@ -445,10 +445,25 @@ foreach net [concat $critical [lsort -command {apply {{a b} {string compare [can
     }
 }
 
+# Whether a segment fits on a track; a segment of another net also stays off the tracks
+# beside an integration or latch node
+proc track_clear {tracks track net left right} {
+    global critical
+    foreach neighbour [list [expr {$track - 1}] $track [expr {$track + 1}]] {
+        if {$neighbour < 0 || $neighbour >= [llength $tracks]} { continue }
+        foreach segment [lindex $tracks $neighbour] {
+            lassign $segment segment_left segment_right segment_net
+            if {$neighbour != $track && ($segment_net in $critical) == ($net in $critical)} { continue }
+            if {$segment_left < $right + 0.3 && $left < $segment_right + 0.3} { return 0 }
+        }
+    }
+    return 1
+}
+
 # Metal2 tracks, one net per track segment, track 0 nearest its row. The integration and
 # latch nodes are taken first, then the longest segments, each into the first track where
 # it fits, which the mirror image repeats.
-foreach channel $channels {
+foreach channel [lreverse $channels] {
     set intervals {}
     foreach net $channel_nets($channel) {
         set xs {}
@@ -473,20 +488,26 @@ foreach channel $channels {
         }
         return [string compare [lindex $a 4] [lindex $b 4]]
     }}} $intervals]
+    # Below the centre, a net first tries the track that its mirror image took above
     set tracks {}
+    set image [lindex $channels [expr {$last_channel - $channel_index($channel)}]]
+    set first_pass {}
+    set second_pass {}
     foreach interval $ordered {
-        lassign $interval net left right
-        set track 0
-        while {$track < [llength $tracks]} {
-            set clear 1
-            foreach segment [lindex $tracks $track] {
-                if {[lindex $segment 0] < $right + 0.3 && $left < [lindex $segment 1] + 0.3} { set clear 0 }
-            }
-            if {$clear} { break }
-            incr track
+        set mirror [partner_of [lindex $interval 0]]
+        if {$mirror eq ""} { set mirror [lindex $interval 0] }
+        if {$channel_index($channel) < $last_channel / 2.0 && [info exists track_of($image,$mirror)]} {
+            lappend first_pass [concat $interval [lindex $track_of($image,$mirror) 0]]
+        } else {
+            lappend second_pass [concat $interval 0]
         }
-        if {$track == [llength $tracks]} { lappend tracks {} }
-        lset tracks $track [concat [lindex $tracks $track] [list [list $left $right]]]
+    }
+    foreach interval [concat $first_pass $second_pass] {
+        lassign $interval net left right
+        set track [lindex $interval end]
+        while {![track_clear $tracks $track $net $left $right]} { incr track }
+        while {[llength $tracks] <= $track} { lappend tracks {} }
+        lset tracks $track [concat [lindex $tracks $track] [list [list $left $right $net]]]
         set track_of($channel,$net) [list $track $left $right]
     }
     set channel_tracks($channel) [llength $tracks]
