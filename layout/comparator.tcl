@@ -5,14 +5,14 @@
 # the rows below must add up to the schematic's width.
 # Columns: name type finger_w l drain gate source
 set devices {
-    M1    n 0.25  0.30  DP    INP   TAIL
-    M2    n 0.25  0.30  DN    INN   TAIL
-    M3    n 0.25  0.30  XP    XN    DP
-    M4    n 0.25  0.30  XN    XP    DN
-    M0    n 1     0.13  TAIL  CLK   VSS
+    M1    n 0.25  0.30  DP    INP   TAIL   # four fingers, 1 um
+    M2    n 0.25  0.30  DN    INN   TAIL   # four fingers, 1 um
+    M3    n 0.25  0.30  XP    XN    DP     # two fingers, 0.5 um
+    M4    n 0.25  0.30  XN    XP    DN     # two fingers, 0.5 um
+    M0    n 1     0.13  TAIL  CLK   VSS    # eight fingers, four per core row
 
-    M5    p 0.15  0.20  XP    XN    VDD
-    M6    p 0.15  0.20  XN    XP    VDD
+    M5    p 0.15  0.20  XP    XN    VDD    # two fingers, 0.3 um
+    M6    p 0.15  0.20  XN    XP    VDD    # two fingers, 0.3 um
     MR1   p 0.15  0.13  DP    CLK   VDD
     MR2   p 0.15  0.13  DN    CLK   VDD
     MR3   p 0.15  0.13  XP    CLK   VDD
@@ -37,29 +37,29 @@ set devices {
     MCP1  n 0.30  0.15  SP1   DP    SP1
     MCP2  n 0.60  0.15  SP2   DP    SP2
     MCP3  n 1.16  0.15  SP3   DP    SP3
-    MCP4  n 2.28  0.15  SP4   DP    SP4
-    MCP5  n 2.23  0.15  SP5   DP    SP5
+    MCP4  n 2.28  0.15  SP4   DP    SP4    # one wide finger keeps DP short
+    MCP5  n 2.23  0.15  SP5   DP    SP5    # two fingers, 4.46 um
     MCN0  n 0.15  0.15  SN0   DN    SN0
     MCN1  n 0.30  0.15  SN1   DN    SN1
     MCN2  n 0.60  0.15  SN2   DN    SN2
     MCN3  n 1.16  0.15  SN3   DN    SN3
-    MCN4  n 2.28  0.15  SN4   DN    SN4
-    MCN5  n 2.23  0.15  SN5   DN    SN5
+    MCN4  n 2.28  0.15  SN4   DN    SN4    # one wide finger keeps DN short
+    MCN5  n 2.23  0.15  SN5   DN    SN5    # two fingers, 4.46 um
 
     MSP0  n 0.15  0.13  SP0   T0    PSEL
     MSP1  n 0.30  0.13  SP1   T1    PSEL
     MSP2  n 0.60  0.13  SP2   T2    PSEL
     MSP3  n 1.16  0.13  SP3   T3    PSEL
     MSP4  n 2.28  0.13  SP4   T4    PSEL
-    MSP5  n 2.23  0.13  SP5   T5    PSEL
+    MSP5  n 2.23  0.13  SP5   T5    PSEL   # two fingers, 4.46 um
     MSN0  n 0.15  0.13  SN0   T0    NSEL
     MSN1  n 0.30  0.13  SN1   T1    NSEL
     MSN2  n 0.60  0.13  SN2   T2    NSEL
     MSN3  n 1.16  0.13  SN3   T3    NSEL
     MSN4  n 2.28  0.13  SN4   T4    NSEL
-    MSN5  n 2.23  0.13  SN5   T5    NSEL
-    MGP   n 1     0.13  PSEL  T6B   VSS
-    MGN   n 1     0.13  NSEL  T6    VSS
+    MSN5  n 2.23  0.13  SN5   T5    NSEL   # two fingers, 4.46 um
+    MGP   n 1     0.13  PSEL  T6B   VSS    # four fingers, 4 um
+    MGN   n 1     0.13  NSEL  T6    VSS    # four fingers, 4 um
 
     MUP0  p 0.15  0.13  SP0   T0    VDD
     MUP1  p 0.15  0.13  SP1   T1    VDD
@@ -206,7 +206,8 @@ file mkdir build/layout
 cd build/layout
 file delete {*}[glob -nocomplain *.mag]
 
-foreach {name type w l drain gate source} $devices {
+# The table's notes start with a hash
+foreach {name type w l drain gate source} [regsub -all -line {#.*$} $devices ""] {
     set device($name) [dict create type $type w $w l $l D $drain G $gate S $source]
 }
 foreach {first second} $partners {
@@ -661,16 +662,6 @@ foreach port $ports {
     incr index
 }
 
-foreach channel $channels { puts "channel $channel: $channel_tracks($channel) tracks, $channel_nets($channel)" }
-foreach net {XP} { puts "pins $net [lmap pin $net_pins($net) {list [lindex $pin 0] [lindex $pin 3]}] spine [lindex $net_spine($net) 0]" }
-foreach net {DP DN XP XN TAIL} {
-    set tracks {}
-    foreach channel $channels {
-        if {[info exists track_of($channel,$net)]} { lappend tracks "$channel:[format %.1f [expr {[lindex $track_of($channel,$net) 2] - [lindex $track_of($channel,$net) 1]}]]" }
-    }
-    set spine [expr {[info exists net_spine($net)] ? [format %.1f [expr {abs([track_y [lindex $channels [lindex $net_spine($net) 2]] $net] - [track_y [lindex $channels [lindex $net_spine($net) 1]] $net])}]] : 0}]
-    puts "debug $net spine $spine tracks $tracks"
-}
 select top cell
 puts "comparator: [llength $nets] nets, [llength $spines] spines, box [box size]"
 save comparator

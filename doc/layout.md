@@ -1,43 +1,51 @@
 # Comparator layout
 
-The comparator is drawn by layout/comparator.tcl, a Magic script that `make layout` runs in batch. It writes build/layout/comparator.gds, which is never committed. The picture below is made by layout/render_png.py from that GDS.
+The comparator is drawn by layout/comparator.tcl, a Magic script that `make layout` runs in batch. It writes build/layout/comparator.gds, which is never committed. The picture below is made by layout/render_png.py from that GDS (Metal1 blue, Metal2 orange, Metal3 olive, wells grey).
 
 ![comparator layout](comparator_layout.png)
 
+## Floorplan
+
+The block is 23.9 um wide and 54.7 um tall. The P side of the comparator sits above the centre line and the N side is its mirror image below, so DP and DN, XP and XN, and the two trim arrays see the same geometry. Rows are listed from the centre outwards. The N side repeats them with every device replaced by its partner (M1 by M2, MCP3 by MCN3, and so on).
+
+| Row | Contents | Gate channel |
+|---|---|---|
+| core_p | substrate tie, tail M0, input pair M1 and latch NMOS M3, reset and latch PMOS MR1 MR3 M5 in their own well with a well tie, output stage MBP1P MBP2P MBP1N MBP2N, VALID gate MV1 ... MV4 | towards the centre |
+| trim_p | the varactors MCP5 ... MCP0 | towards core_p |
+| switch_p | inverter MSN for T6B, select pull-down MGP, switches MSP0 ... MSP5 | outwards |
+| pull_p | inverter MSP, select pull-up MKP, pull-ups MUP0 ... MUP5, holds MHP0 ... MHP5 (one well over the row) | towards switch_p |
+
+The VALID gate and the T6 inverter have no partner, so the N side leaves their places empty. OUTNB therefore crosses the centre to reach MV2 and MV4.
+
+DP stays inside the core row and the varactor row next to it. Its track above core_p joins the drains of M1, the sources of M3 and the drain of MR1, and a short Metal3 spine takes it to the varactor gates in the next channel. XP and XN cannot stay on one side, because every latch device takes its gate from the other side's node. Each joins three channels around the centre with one spine.
+
 ## How the script works
 
-The top of the script holds the device table, which follows xschem/comparator.sch: name, type, w, l, ng, the four terminal nets, the row and whether the device is mirrored. A change of size or of the device list is made there, and LVS against the schematic catches a table that has fallen behind. Each distinct device is drawn once by the kit's generator (sg13g2::sg13_lv_nmos_draw and sg13g2::sg13_lv_pmos_draw) with its own guard ring, and the cell is reused for every device of that size.
+The top of the script holds the device table, which follows xschem/comparator.sch with the width of one finger. Each finger is drawn once per size by the kit's generator (sg13g2::sg13_lv_nmos_draw and sg13g2::sg13_lv_pmos_draw, one finger, no ring, no vias) and reused. The row table below it lists the fingers of each P-side row from left to right, and the N side is generated from it. A change of size, finger count or trim width is made in these two tables, and LVS catches a table that has fallen behind the schematic, since the fingers of a device must add up to its schematic width.
 
-Rows are stacked from the bottom in the order of the `rows` list, and each row owns two channels. The gate contacts face one channel and the sources, drains and ring taps face the other. Every pin is brought out on its own stack (Metal1, Via1, Metal2, Via2) and a Metal3 stub runs straight to the net's Metal4 track in that channel. Tracks are packed by the left-edge rule. A net that appears in more than one channel gets one vertical Metal5 spine, placed at the mean x of its pins and moved sideways until it is 0.5 um clear of the other spines. Ports are labelled on their first Metal4 track, in the schematic's order.
+Neighbouring fingers of equal width abut on their common net and share its diffusion, so a run such as `M1 M1 M1 M1 M3 M3` becomes one strip, DP M1 TAIL M1 DP M1 TAIL M1 DP M3 XP M3 DP. A bar breaks the diffusion and a double bar leaves a wider gap between groups. The first finger of a run puts its source on the left unless the run only fits the other way round. PTAP and NTAP are substrate and well ties painted into the rows. In a row of NMOS, each group of PMOS fingers and well ties gets its own well. A row of PMOS lies in one well with its channels.
 
-The generator draws no vias of its own (`viasrc`, `viadrn` and `viagate` are 0). Its vias on narrow devices broke V1.b against the gate contact, and a Via2 painted on top of its Via1 was split by Magic into offset cuts. The ring is therefore pushed out (`set_y_to_guard 0.65`) to leave room for each pin's stack outside the contacts.
-
-| Row | Devices | Gate channel |
-|---|---|---|
-| trim_hold | MHP5 ... MHP0, MHN0 ... MHN5 | below |
-| trim_up | MUP5 ... MUP0, MKP, MKN, MUN0 ... MUN5 | above |
-| trim_hi | MCP5 ... MSP3, MSN3 ... MCN5 | below |
-| trim_lo | MCP2 ... MSP0, MGP, MGN, MSN0 ... MCN2 | above |
-| core_n | dummy, M3A, M4A, M1A, M2A, M0, M2B, M1B, M4B, M3B, dummy | below |
-| core_p | dummy, M5A, M6A, MR3, MR1, MR2, MR4, M6B, M5B, dummy | above |
-| out_n | MBP1N, MBP2N, MV1, MV2, MBN2N, MBN1N, MSN | below |
-| out_p | MBP1P, MBP2P, MV3, MV4, MBN2P, MBN1P, MSP | above |
+Each row owns two channels, one for the gates and one for the sources and drains. Every pin runs straight up or down on Metal1 to its net's Metal2 track and drops a Via1 there. Tracks span only their own pins. DP, DN, XP and XN are placed first in each channel, and other nets keep one track away from them. A net in more than one channel gets one vertical Metal3 spine at the x that adds the least track length. Below the centre, each net first takes the track and spine x of its mirror image above, and each channel is as tall as its image, so the two sides come out equal. Ports are labelled on their first Metal2 track.
 
 ## Matching
 
-Every row is centred on x = 0 and the N half of each row is the mirror image of the P half, so DP and DN, XP and XN and the two trim arrays see the same geometry. The input pair and the latch NMOS are split into halves in the order M3A M4A M1A M2A, tail, M2B M1B M4B M3B, which puts both centroids of each pair on the axis. The latch PMOS follow the same pattern in the row above. Each core row ends in a dummy whose terminals are all on its supply, which LVS drops.
+Every device of the core is centred on its side's half of the mirror, and the mirror is exact. The extracted wiring on DP and DN agrees within 0.01 fF. XP and XN differ by 0.3 fF, since both cross the centre and their spines cannot be mirror images of each other. The input pair is not common-centroid. M1 lies above the centre line and M2 below it, 6.1 um apart, so a gradient across the centre line gives an offset, which the background trim removes. We gave up the common-centroid pair of the first cut because its DP and DN could not be routed alike. Dummy fingers are not drawn. The tail fingers and the ties stand at the ends of the core strips instead.
 
 ## Extracted wiring
 
-`signoff extract signoff/comparator.toml comparator` writes build/extracted/comparator.spice with capacitance only. The totals per net, coupling included, for this first placement are:
+`signoff run signoff/comparator.toml --only drc,lvs,pex` passes DRC and LVS (77 devices and 17 ports). `signoff extract signoff/comparator.toml comparator` writes build/extracted/comparator.spice with capacitance only. The totals per net, coupling included, are:
 
-| Net | Extracted | Estimate in the schematic |
-|---|---|---|
-| DP, DN | 29.1, 27.5 fF | 2 fF |
-| XP, XN | 44.6, 43.0 fF | 1 fF |
-| OUTP, OUTN, OUTPB, OUTNB | 5.9, 6.7, 7.4, 7.9 fF | 5 fF |
-| VALID | 6.2 fF | 3 fF |
-| TAIL | 11.5 fF | |
-| CLK | 10.3 fF | |
+| Net | This layout | First placement | Target |
+|---|---|---|---|
+| DP, DN | 4.64, 4.64 fF | 29.1, 27.5 fF | 3 fF, matched within 0.1 fF |
+| XP, XN | 5.95, 6.27 fF | 44.6, 43.0 fF | 2 fF, matched |
+| OUTP, OUTN, OUTPB, OUTNB | 5.62, 4.59, 5.53, 4.35 fF | 5.9, 6.7, 7.4, 7.9 fF | 5 fF |
+| VALID | 2.36 fF | 6.2 fF | 3 fF |
+| TAIL | 8.93 fF | 11.5 fF | as small as possible |
+| CLK | 5.58 fF | 10.3 fF | |
 
-The integration and latch nodes are 15 to 45 times heavier than planned, and the difference between the two sides gives a systematic offset. Both come from the placement, not from the flow. One guard ring per device spreads each row over 30 to 45 um, every track runs from a net's leftmost to its rightmost pin, and XP and XN reach six channels. The next placement must share diffusion inside matched groups with one ring around each group, keep the core in one block with DP, DN, XP and XN routed locally, and bring the trim varactors next to it.
+DP carries 1.9 fF to ground, 0.74 fF to XP and 0.56 fF to TAIL. XP carries 1.2 fF each to VDD and ground, 1.0 fF to XN and 0.7 fF each to DP and OUTP.
+
+DECISION_TABLE
+
+Only DP, DN, VALID and the outputs come near their targets. The rest of the gap is the channel routing itself: every pin has its own stub and every net its own track in each channel it touches, and XP and XN reach three channels across the centre. Reaching 2 fF on XP and XN needs the core drawn and wired by hand, with the cross-coupling made on Metal1 and poly inside the strips.
