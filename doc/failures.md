@@ -79,4 +79,4 @@ With the real switches, comparators and zero switch on the plates, the DAC bench
 
 ## Extracted comparator too slow
 
-The first layout passes DRC and LVS, but its extracted netlist decides in 2.26 ns at typ against the locked 1.3 ns (`decision`, signoff/comparator.toml), where the schematic takes 0.69 ns. The threshold over the trim codes moved from -95 ... +95 mV to +17 ... +55 mV. The wiring adds 28 to 29 fF on DP and DN and 43 to 45 fF on XP and XN, against the 2 fF and 1 fF estimates, so the integration slows down, the varactors' share of the node shrinks, and the small difference between the two sides becomes a systematic offset. The cause is the placement: one guard ring per device, rows 30 to 45 um wide, tracks that span whole rows and latch nets spread over six channels. The fix is a compact core with shared diffusion and one ring per matched group, local routing of DP, DN, XP and XN, and the trim arrays beside the core.
+The first layout passed DRC and LVS, but its extracted netlist decided in 2.26 ns at typ against the locked 1.3 ns (`decision`, signoff/comparator.toml), where the schematic takes 0.69 ns. Its wiring put 28 to 29 fF on DP and DN and 43 to 45 fF on XP and XN, against the 2 fF and 1 fF estimates, and the difference between the sides shifted the threshold to +17 ... +55 mV. The cause was the placement: one guard ring per device, rows 30 to 45 um wide, tracks that spanned whole rows and latch nets spread over six channels. The layout now abuts the fingers of each group on shared diffusion, keeps the latch PMOS and the output stage in the core row, puts the varactors in the row beside it, and draws the N side as the mirror image of the P side. This brought DP and DN to 4.64 fF each and XP and XN to 6.0 and 6.3 fF, and the decision to 1.00 ns at typ and 2.03 ns at slow_cold, where the schematic takes 1.17 ns. The slow_cold row is still missed. The channel routing gives every pin its own stub and every net its own track, and XP and XN cross the centre, so the core needs to be wired by hand.

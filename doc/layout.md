@@ -46,6 +46,17 @@ Every device of the core is centred on its side's half of the mirror, and the mi
 
 DP carries 1.9 fF to ground, 0.74 fF to XP and 0.56 fF to TAIL. XP carries 1.2 fF each to VDD and ground, 1.0 fF to XN and 0.7 fF each to DP and OUTP.
 
-DECISION_TABLE
+The decision and noise benches were run on this extracted netlist and on the schematic, whose estimated wire loads are 2 fF on DP and DN and 1 fF on XP and XN:
+
+| Figure | Extracted layout | Schematic | Bench, corner |
+|---|---|---|---|
+| decision time, worst of codes -63, 0, +63 | 1.00 ns | 0.69 ns | decision, typ |
+| decision time, worst of codes -63, 0, +63 | 2.03 ns | 1.17 ns | decision, slow_cold |
+| threshold over the trim codes | -50.6 ... +47.0 mV | -95.3 ... +95.4 mV | decision, typ |
+| threshold over the trim codes | -28.7 ... +26.8 mV | -58.3 ... +58.4 mV | decision, slow_cold |
+| input-referred noise (estimate from .noise) | 0.59 mV | 0.73 mV | noise, typ |
+| input capacitance, fired | 5.54 fF | 3.77 fF | noise, typ |
+
+The first placement took 2.26 ns at typ. The locked 1.3 ns is met at typ but missed at slow_cold. The threshold stays centred on zero, so the two sides match, but the trim reaches only half the schematic's range, because the wiring on DP and DN dilutes the varactors. The noise is lower, since the heavier DP and DN lengthen the integration.
 
 Only DP, DN, VALID and the outputs come near their targets. The rest of the gap is the channel routing itself: every pin has its own stub and every net its own track in each channel it touches, and XP and XN reach three channels across the centre. Reaching 2 fF on XP and XN needs the core drawn and wired by hand, with the cross-coupling made on Metal1 and poly inside the strips.
