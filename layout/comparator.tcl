@@ -110,8 +110,8 @@ set partners {
 # marked with a quote starts its diffusion with the drain; PTAP and NTAP are substrate and
 # well ties. A row of kind n may hold PMOS groups, each of which gets its own well.
 set half_rows {
-    core_p   n s {PTAP || M0 M0 M0 M0 || M1 M1 M1 M1 M3 M3 || MR1 MR3 M5 M5 | MBP1P MBP2P | NTAP | MV3 MV4 ||
-                  MBP1N | MBP2N | MV1 MV2 || PTAP}
+    core_p   n s {PTAP || M0 M0 M0 M0 || M1 M1 M1 M1 M3 M3 || MR1 MR3 M5 M5 | MBP1P MBP2P | NTAP ||
+                  MBP1N | MBP2N | MV1 MV2 || NTAP | MV3 MV4 || PTAP}
     trim_p   n s {PTAP || MCP5 MCP5 | MCP4 | MCP3 | MCP2 | MCP1 | MCP0 || PTAP}
     switch_p n n {PTAP || MSN || MGP MGP MGP MGP | MSP0 | MSP1 | MSP2 | MSP3 | MSP4 | MSP5 MSP5 || PTAP}
     pull_p   p s {NTAP || MSP || MKP | MUP0 MUP1 | MUP2 MUP3 | MUP4 MUP5 || MHP0 MHP1 | MHP2 MHP3 | MHP4 MHP5 || NTAP}
@@ -405,10 +405,11 @@ proc spine_centre {pins} {
 # Vertical Metal3 spines for nets in more than one channel. A net and its mirror image share
 # one x, and a spine is kept clear of the others and of their mirror images.
 proc spine_free {net x first last} {
-    global spines spine_pitch last_channel
+    global spines spine_pitch last_channel critical
     foreach spine $spines {
         lassign $spine other_x other_first other_last other_net
         set pitch $spine_pitch
+        if {$net in $critical && $other_net in $critical} { set pitch [expr {3 * $spine_pitch}] }
         foreach {low high} [list $first $last [expr {$last_channel - $last}] [expr {$last_channel - $first}]] {
             if {abs($other_x - $x) < $pitch - 0.001 && $other_first <= $high && $low <= $other_last} {
                 return 0
@@ -418,7 +419,8 @@ proc spine_free {net x first last} {
     return 1
 }
 
-# The integration and latch nodes are routed first
+# The integration and latch nodes are routed first, and their spines keep three pitches
+# apart
 set critical {DP DN XP XN}
 set spines {}
 foreach net [concat $critical [lsort -command {apply {{a b} {string compare [canonical $a] [canonical $b]}}} $nets]] {
@@ -429,13 +431,26 @@ foreach net [concat $critical [lsort -command {apply {{a b} {string compare [can
     set first [lindex $used 0]
     set last [lindex $used end]
     set centre [spine_centre $net_pins($net)]
+
+    # XP and XN both cross the centre, so they cannot share an x; they stand equally far
+    # to either side of the middle of their best places
+    set other [partner_of $net]
+    if {[info exists reserved($net)]} {
+        set centre $reserved($net)
+    } elseif {$net in $critical && $other ni [list "" $net] && [info exists net_pins($other)]} {
+        set other_used [lmap pin $net_pins($other) {set channel_index([lindex $pin 3])}]
+        if {[tcl::mathfunc::min {*}$other_used] <= $last && $first <= [tcl::mathfunc::max {*}$other_used]} {
+            set middle [expr {($centre + [spine_centre $net_pins($other)]) / 2.0}]
+            set centre [expr {$middle - 1.5 * $spine_pitch}]
+            set reserved($other) [expr {$middle + 1.5 * $spine_pitch}]
+        }
+    }
     for {set step 0} {$step < 80} {incr step} {
         set x [snap [expr {$centre + (($step + 1) / 2) * ($step % 2 ? 1 : -1) * $spine_pitch}]]
         if {[spine_free $net $x $first $last]} { break }
     }
     lappend spines [list $x $first $last $net]
     set net_spine($net) [list $x $first $last]
-    set other [partner_of $net]
     if {$other ne "" && $other ne $net && [info exists net_pins($other)] &&
         [lsort -integer -unique [lmap pin $net_pins($other) {set channel_index([lindex $pin 3])}]] eq
         [lsort -integer [lmap index $used {expr {$last_channel - $index}}]] &&
@@ -446,15 +461,15 @@ foreach net [concat $critical [lsort -command {apply {{a b} {string compare [can
     }
 }
 
-# Whether a segment fits on a track; a segment of another net also stays off the tracks
-# beside an integration or latch node
+# Whether a segment fits on a track; an integration or latch node also keeps the tracks
+# beside it free of other nets
 proc track_clear {tracks track net left right} {
     global critical
     foreach neighbour [list [expr {$track - 1}] $track [expr {$track + 1}]] {
         if {$neighbour < 0 || $neighbour >= [llength $tracks]} { continue }
         foreach segment [lindex $tracks $neighbour] {
             lassign $segment segment_left segment_right segment_net
-            if {$neighbour != $track && ($segment_net in $critical) == ($net in $critical)} { continue }
+            if {$neighbour != $track && $segment_net ni $critical && $net ni $critical} { continue }
             if {$segment_left < $right + 0.3 && $left < $segment_right + 0.3} { return 0 }
         }
     }
