@@ -79,4 +79,4 @@ With the real switches, comparators and zero switch on the plates, the DAC bench
 
 ## Extracted comparator too slow
 
-The first layout passed DRC and LVS, but its extracted netlist decided in 2.26 ns at typ against the locked 1.3 ns (`decision`, signoff/comparator.toml), where the schematic takes 0.69 ns. Its wiring put 28 to 29 fF on DP and DN and 43 to 45 fF on XP and XN, against the 2 fF and 1 fF estimates, and the difference between the sides shifted the threshold to +17 ... +55 mV. The cause was the placement: one guard ring per device, rows 30 to 45 um wide, tracks that spanned whole rows and latch nets spread over six channels. The layout now abuts the fingers of each group on shared diffusion, keeps the latch PMOS and the output stage in the core row, puts the varactors in the row beside it, and draws the N side as the mirror image of the P side. This brought DP and DN to 4.64 fF each and XP and XN to 6.0 and 6.3 fF, and the decision to 1.00 ns at typ and 2.03 ns at slow_cold, where the schematic takes 1.17 ns. The slow_cold row is still missed. The channel routing gives every pin its own stub and every net its own track, and XP and XN cross the centre, so the core needs to be wired by hand.
+The first layout passed DRC and LVS, but its extracted netlist decided in 2.26 ns at typ against the locked 1.3 ns (`decision`, signoff/comparator.toml), where the schematic takes 0.69 ns. Its wiring put 28 to 29 fF on DP and DN and 43 to 45 fF on XP and XN, against the 2 fF and 1 fF estimates, and the difference between the sides shifted the threshold to +17 ... +55 mV. The cause was the placement: one guard ring per device, rows 30 to 45 um wide, tracks that spanned whole rows and latch nets spread over six channels. The layout now abuts the fingers of each group on shared diffusion, keeps the latch PMOS and the output stage in the core row, puts the varactors in the row beside it, and draws the N side as the mirror image of the P side. This brought DP and DN to 4.5 fF each and XP and XN to 5.3 and 5.6 fF, and the decision to 0.98 ns at typ and 1.94 ns at slow_cold, where the schematic takes 1.17 ns. The slow_cold row is still missed. The channel routing gives every pin its own stub and every net its own track, and XP and XN cross the centre, so the core needs to be wired by hand.

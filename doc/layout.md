@@ -6,11 +6,11 @@ The comparator is drawn by layout/comparator.tcl, a Magic script that `make layo
 
 ## Floorplan
 
-The block is 23.9 um wide and 54.7 um tall. The P side of the comparator sits above the centre line and the N side is its mirror image below, so DP and DN, XP and XN, and the two trim arrays see the same geometry. Rows are listed from the centre outwards. The N side repeats them with every device replaced by its partner (M1 by M2, MCP3 by MCN3, and so on).
+The block is 25.2 um wide and 55.6 um tall. The P side of the comparator sits above the centre line and the N side is its mirror image below, so DP and DN, XP and XN, and the two trim arrays see the same geometry. Rows are listed from the centre outwards. The N side repeats them with every device replaced by its partner (M1 by M2, MCP3 by MCN3, and so on).
 
 | Row | Contents | Gate channel |
 |---|---|---|
-| core_p | substrate tie, tail M0, input pair M1 and latch NMOS M3, reset and latch PMOS MR1 MR3 M5 in their own well with a well tie, output stage MBP1P MBP2P MBP1N MBP2N, VALID gate MV1 ... MV4 | towards the centre |
+| core_p | substrate ties, tail M0, input pair M1 and latch NMOS M3, then in one well the reset and latch PMOS MR1 MR3 M5 with MBP1P MBP2P and a well tie, then MBP1N MBP2N and the VALID gate MV1 ... MV4 | towards the centre |
 | trim_p | the varactors MCP5 ... MCP0 | towards core_p |
 | switch_p | inverter MSN for T6B, select pull-down MGP, switches MSP0 ... MSP5 | outwards |
 | pull_p | inverter MSP, select pull-up MKP, pull-ups MUP0 ... MUP5, holds MHP0 ... MHP5 (one well over the row) | towards switch_p |
@@ -25,7 +25,7 @@ The top of the script holds the device table, which follows xschem/comparator.sc
 
 Neighbouring fingers of equal width abut on their common net and share its diffusion, so a run such as `M1 M1 M1 M1 M3 M3` becomes one strip, DP M1 TAIL M1 DP M1 TAIL M1 DP M3 XP M3 DP. A bar breaks the diffusion and a double bar leaves a wider gap between groups. The first finger of a run puts its source on the left unless the run only fits the other way round. PTAP and NTAP are substrate and well ties painted into the rows. In a row of NMOS, each group of PMOS fingers and well ties gets its own well. A row of PMOS lies in one well with its channels.
 
-Each row owns two channels, one for the gates and one for the sources and drains. Every pin runs straight up or down on Metal1 to its net's Metal2 track and drops a Via1 there. Tracks span only their own pins. DP, DN, XP and XN are placed first in each channel, and other nets keep one track away from them. A net in more than one channel gets one vertical Metal3 spine at the x that adds the least track length. Below the centre, each net first takes the track and spine x of its mirror image above, and each channel is as tall as its image, so the two sides come out equal. Ports are labelled on their first Metal2 track.
+Each row owns two channels, one for the gates and one for the sources and drains. Every pin runs straight up or down on Metal1 to its net's Metal2 track and drops a Via1 there. Tracks span only their own pins. DP, DN, XP and XN are placed first in each channel and keep the tracks beside them free of other nets. A net in more than one channel gets one vertical Metal3 spine at the x that adds the least track length. The spines of DP, DN, XP and XN keep three spine pitches from each other, and XP and XN, which both cross the centre, stand equally far to either side of the middle of their best places. Below the centre, each net first takes the track and spine x of its mirror image above, and each channel is as tall as its image, so the two sides come out equal. Ports are labelled on their first Metal2 track.
 
 ## Matching
 
@@ -37,26 +37,26 @@ Every device of the core is centred on its side's half of the mirror, and the mi
 
 | Net | This layout | First placement | Target |
 |---|---|---|---|
-| DP, DN | 4.64, 4.64 fF | 29.1, 27.5 fF | 3 fF, matched within 0.1 fF |
-| XP, XN | 5.95, 6.27 fF | 44.6, 43.0 fF | 2 fF, matched |
-| OUTP, OUTN, OUTPB, OUTNB | 5.62, 4.59, 5.53, 4.35 fF | 5.9, 6.7, 7.4, 7.9 fF | 5 fF |
-| VALID | 2.36 fF | 6.2 fF | 3 fF |
-| TAIL | 8.93 fF | 11.5 fF | as small as possible |
-| CLK | 5.58 fF | 10.3 fF | |
+| DP, DN | 4.49, 4.48 fF | 29.1, 27.5 fF | 3 fF, matched within 0.1 fF |
+| XP, XN | 5.27, 5.58 fF | 44.6, 43.0 fF | 2 fF, matched |
+| OUTP, OUTN, OUTPB, OUTNB | 5.74, 5.75, 3.40, 3.58 fF | 5.9, 6.7, 7.4, 7.9 fF | 5 fF |
+| VALID | 1.66 fF | 6.2 fF | 3 fF |
+| TAIL | 7.08 fF | 11.5 fF | as small as possible |
+| CLK | 5.38 fF | 10.3 fF | |
 
-DP carries 1.9 fF to ground, 0.74 fF to XP and 0.56 fF to TAIL. XP carries 1.2 fF each to VDD and ground, 1.0 fF to XN and 0.7 fF each to DP and OUTP.
+DP carries 1.9 fF to ground, 0.57 fF to TAIL and 0.4 fF each to VDD and XP. XP carries 1.3 fF each to VDD and ground, 0.75 fF to OUTP and 0.59 fF to XN.
 
 The decision and noise benches were run on this extracted netlist and on the schematic, whose estimated wire loads are 2 fF on DP and DN and 1 fF on XP and XN:
 
 | Figure | Extracted layout | Schematic | Bench, corner |
 |---|---|---|---|
-| decision time, worst of codes -63, 0, +63 | 1.00 ns | 0.69 ns | decision, typ |
-| decision time, worst of codes -63, 0, +63 | 2.03 ns | 1.17 ns | decision, slow_cold |
-| threshold over the trim codes | -50.6 ... +47.0 mV | -95.3 ... +95.4 mV | decision, typ |
-| threshold over the trim codes | -28.7 ... +26.8 mV | -58.3 ... +58.4 mV | decision, slow_cold |
+| decision time, worst of codes -63, 0, +63 | 0.98 ns | 0.69 ns | decision, typ |
+| decision time, worst of codes -63, 0, +63 | 1.94 ns | 1.17 ns | decision, slow_cold |
+| threshold over the trim codes | -50.7 ... +48.3 mV | -95.3 ... +95.4 mV | decision, typ |
+| threshold over the trim codes | -29.1 ... +27.9 mV | -58.3 ... +58.4 mV | decision, slow_cold |
 | input-referred noise (estimate from .noise) | 0.59 mV | 0.73 mV | noise, typ |
-| input capacitance, fired | 5.54 fF | 3.77 fF | noise, typ |
+| input capacitance, fired | 5.18 fF | 3.77 fF | noise, typ |
 
-The first placement took 2.26 ns at typ. The locked 1.3 ns is met at typ but missed at slow_cold. The threshold stays centred on zero, so the two sides match, but the trim reaches only half the schematic's range, because the wiring on DP and DN dilutes the varactors. The noise is lower, since the heavier DP and DN lengthen the integration.
+The first placement took 2.26 ns at typ. The locked 1.3 ns is met at typ but missed at slow_cold. On the previous iteration of this layout (4.6 fF on DP and DN, 6.0 and 6.3 fF on XP and XN, 2.03 ns at slow_cold), deleting the wiring capacitance of XP and XN from the extracted netlist brought the slow_cold decision to 1.34 ns, and deleting that of DP and DN brought it to 1.80 ns. The latch nodes are where the time goes. The threshold stays centred on zero, so the two sides match, but the trim reaches only half the schematic's range, because the wiring on DP and DN dilutes the varactors. The noise is lower, since the heavier DP and DN lengthen the integration.
 
 Only DP, DN, VALID and the outputs come near their targets. The rest of the gap is the channel routing itself: every pin has its own stub and every net its own track in each channel it touches, and XP and XN reach three channels across the centre. Reaching 2 fF on XP and XN needs the core drawn and wired by hand, with the cross-coupling made on Metal1 and poly inside the strips.
