@@ -29,7 +29,7 @@ Each row owns two channels, one for the gates and one for the sources and drains
 
 ## Matching
 
-Every device of the core is centred on its side's half of the mirror, and the mirror is exact. The extracted wiring on DP and DN agrees within 0.01 fF. XP and XN differ by 0.3 fF, since both cross the centre and their spines cannot be mirror images of each other. The input pair is not common-centroid. M1 lies above the centre line and M2 below it, 6.1 um apart, so a gradient across the centre line gives an offset, which the background trim removes. We gave up the common-centroid pair of the first cut because its DP and DN could not be routed alike. Dummy fingers are not drawn. The tail fingers and the ties stand at the ends of the core strips instead.
+Every device of the P side has its partner on the N side at the same x, mirrored about the centre line, and the mirror is exact. The extracted wiring on DP and DN agrees within 0.01 fF. XP and XN differ by 0.3 fF, since both cross the centre and their spines cannot be mirror images of each other. The input pair is not common-centroid. M1 lies above the centre line and M2 below it, 6.1 um apart, so a gradient across the centre line gives an offset, which the background trim removes. We gave up the common-centroid pair of the first cut because its DP and DN could not be routed alike. Dummy fingers are not drawn. The tail fingers and the ties stand at the ends of the core strips instead.
 
 ## Extracted wiring
 
@@ -59,4 +59,4 @@ The decision and noise benches were run on this extracted netlist and on the sch
 
 The first placement took 2.26 ns at typ. The locked 1.3 ns is met at typ but missed at slow_cold. On the previous iteration of this layout (4.6 fF on DP and DN, 6.0 and 6.3 fF on XP and XN, 2.03 ns at slow_cold), deleting the wiring capacitance of XP and XN from the extracted netlist brought the slow_cold decision to 1.34 ns, and deleting that of DP and DN brought it to 1.80 ns. The latch nodes are where the time goes. The threshold stays centred on zero, so the two sides match, but the trim reaches only half the schematic's range, because the wiring on DP and DN dilutes the varactors. The noise is lower, since the heavier DP and DN lengthen the integration.
 
-Only DP, DN, VALID and the outputs come near their targets. The rest of the gap is the channel routing itself: every pin has its own stub and every net its own track in each channel it touches, and XP and XN reach three channels across the centre. Reaching 2 fF on XP and XN needs the core drawn and wired by hand, with the cross-coupling made on Metal1 and poly inside the strips.
+Only DP, DN, VALID and the outputs come near their targets. The rest of the gap comes from the channel routing itself, since every pin has its own stub and every net its own track in each channel it touches, and XP and XN reach three channels across the centre. Reaching 2 fF on XP and XN needs the core drawn and wired by hand, with the cross-coupling made on Metal1 and poly inside the strips.
