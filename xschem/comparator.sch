@@ -158,79 +158,6 @@ C {lab_pin.sym} 1580 -400 0 0 {name=l41 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 1620 -430 0 0 {name=l42 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 -370 0 0 {name=l43 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 1620 -400 0 0 {name=l44 sig_type=std_logic lab=VDD}
-T {estimated wire loads until the layout replaces them} 1000 -70 0 0 0.2 0.2 {}
-C {capa.sym} 1000 0 0 0 {name=CDP
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1000 -30 0 0 {name=l45 sig_type=std_logic lab=DP}
-C {lab_pin.sym} 1000 30 0 0 {name=l46 sig_type=std_logic lab=VSS}
-T {integration node 2 fF} 1020 40 0 0 0.2 0.2 {}
-C {capa.sym} 1200 0 0 0 {name=CDN
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1200 -30 0 0 {name=l47 sig_type=std_logic lab=DN}
-C {lab_pin.sym} 1200 30 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {integration node 2 fF} 1220 40 0 0 0.2 0.2 {}
-C {capa.sym} 1400 0 0 0 {name=CXP
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1400 -30 0 0 {name=l49 sig_type=std_logic lab=XP}
-C {lab_pin.sym} 1400 30 0 0 {name=l50 sig_type=std_logic lab=VSS}
-T {latch node 1 fF} 1420 40 0 0 0.2 0.2 {}
-C {capa.sym} 1600 0 0 0 {name=CXN
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1600 -30 0 0 {name=l51 sig_type=std_logic lab=XN}
-C {lab_pin.sym} 1600 30 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {latch node 1 fF} 1620 40 0 0 0.2 0.2 {}
-C {capa.sym} 1800 0 0 0 {name=COUTP
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1800 -30 0 0 {name=l53 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 1800 30 0 0 {name=l54 sig_type=std_logic lab=VSS}
-T {output 5 fF} 1820 40 0 0 0.2 0.2 {}
-C {capa.sym} 2000 0 0 0 {name=COUTN
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 2000 -30 0 0 {name=l55 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 2000 30 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {output 5 fF} 2020 40 0 0 0.2 0.2 {}
-C {capa.sym} 2200 0 0 0 {name=COUTPB
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 2200 -30 0 0 {name=l57 sig_type=std_logic lab=OUTPB}
-C {lab_pin.sym} 2200 30 0 0 {name=l58 sig_type=std_logic lab=VSS}
-T {output 5 fF} 2220 40 0 0 0.2 0.2 {}
-C {capa.sym} 2400 0 0 0 {name=COUTNB
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 2400 -30 0 0 {name=l59 sig_type=std_logic lab=OUTNB}
-C {lab_pin.sym} 2400 30 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {output 5 fF} 2420 40 0 0 0.2 0.2 {}
-C {capa.sym} 2600 0 0 0 {name=CVALID
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 2600 -30 0 0 {name=l61 sig_type=std_logic lab=VALID}
-C {lab_pin.sym} 2600 30 0 0 {name=l62 sig_type=std_logic lab=VSS}
-T {VALID 3 fF} 2620 40 0 0 0.2 0.2 {}
 T {output stage: low switching point (NMOS 1 um over PMOS 0.8 um), so an output rises only once its latch node falls below the metastable level. The cross-coupled NMOS pull the loser down as soon as the winner rises, and hold both low while the latch hangs in a near-tie} 2000 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -400 0 0 {name=MBP1P
 l=0.13u
