@@ -1,65 +1,70 @@
 # divsar comparator layout, drawn finger by finger with the kit's MOS generator
 
 # Devices as in xschem/comparator.sch, with the width of one finger. A device drawn with
-# several fingers is one schematic device, which LVS merges back, so the fingers placed in
-# the rows below must add up to the schematic's width.
+# several fingers is one schematic device, which LVS merges back, so the fingers placed
+# below must add up to the schematic's width.
 # Columns: name type finger_w l drain gate source
 set devices {
-    M1    n 0.25  0.30  DP    INP   TAIL   # four fingers, 1 um
-    M2    n 0.25  0.30  DN    INN   TAIL   # four fingers, 1 um
-    M3    n 0.25  0.30  XP    XN    DP     # two fingers, 0.5 um
-    M4    n 0.25  0.30  XN    XP    DN     # two fingers, 0.5 um
-    M0    n 1     0.13  TAIL  CLK   VSS    # eight fingers, four per core row
+    M1    n 1.2   0.30  DP    INP   TAIL   # two fingers, 2.4 um
+    M2    n 1.2   0.30  DN    INN   TAIL   # two fingers, 2.4 um
+    M3    n 1     0.30  XP    XN    DP
+    M4    n 1     0.30  XN    XP    DN
+    M0    n 1.2   0.13  TAIL  CLK   VSS    # eight fingers, four per side
+    M5    p 1     0.20  XP    XN    VDD
+    M6    p 1     0.20  XN    XP    VDD
+    MR1   p 0.50  0.13  DP    CLK   VDD
+    MR2   p 0.50  0.13  DN    CLK   VDD
+    MR3   p 0.30  0.13  XP    CLK   VDD
+    MR4   p 0.30  0.13  XN    CLK   VDD
 
-    M5    p 0.15  0.20  XP    XN    VDD    # two fingers, 0.3 um
-    M6    p 0.15  0.20  XN    XP    VDD    # two fingers, 0.3 um
-    MR1   p 0.15  0.13  DP    CLK   VDD
-    MR2   p 0.15  0.13  DN    CLK   VDD
-    MR3   p 0.15  0.13  XP    CLK   VDD
-    MR4   p 0.15  0.13  XN    CLK   VDD
-
-    MBP1N n 0.15  0.13  OUTP  XP    VSS
+    MBP1P p 0.80  0.13  OUTP  XP    VDD
+    MBP1N n 1     0.13  OUTP  XP    VSS
+    MBP1C n 1     0.13  OUTP  OUTN  VSS
+    MBN1P p 0.80  0.13  OUTN  XN    VDD
+    MBN1N n 1     0.13  OUTN  XN    VSS
+    MBN1C n 1     0.13  OUTN  OUTP  VSS
+    MBP2P p 1     0.13  OUTPB OUTP  VDD
     MBP2N n 0.50  0.13  OUTPB OUTP  VSS
-    MBN1N n 0.15  0.13  OUTN  XN    VSS
+    MBN2P p 1     0.13  OUTNB OUTN  VDD
     MBN2N n 0.50  0.13  OUTNB OUTN  VSS
     MV1   n 0.60  0.13  VALID OUTPB VM
     MV2   n 0.60  0.13  VM    OUTNB VSS
-    MSN   n 0.15  0.13  T6B   T6    VSS
-    MBP1P p 1     0.13  OUTP  XP    VDD
-    MBP2P p 1     0.13  OUTPB OUTP  VDD
-    MBN1P p 1     0.13  OUTN  XN    VDD
-    MBN2P p 1     0.13  OUTNB OUTN  VDD
     MV3   p 0.60  0.13  VALID OUTPB VDD
     MV4   p 0.60  0.13  VALID OUTNB VDD
-    MSP   p 0.30  0.13  T6B   T6    VDD
+    MSN   n 0.15  0.13  T7B   T7    VSS
+    MSP   p 0.30  0.13  T7B   T7    VDD
 
-    MCP0  n 0.15  0.15  SP0   DP    SP0
-    MCP1  n 0.30  0.15  SP1   DP    SP1
-    MCP2  n 0.60  0.15  SP2   DP    SP2
-    MCP3  n 1.16  0.15  SP3   DP    SP3
-    MCP4  n 2.28  0.15  SP4   DP    SP4    # one wide finger keeps DP short
-    MCP5  n 2.23  0.15  SP5   DP    SP5    # two fingers, 4.46 um
-    MCN0  n 0.15  0.15  SN0   DN    SN0
-    MCN1  n 0.30  0.15  SN1   DN    SN1
-    MCN2  n 0.60  0.15  SN2   DN    SN2
-    MCN3  n 1.16  0.15  SN3   DN    SN3
-    MCN4  n 2.28  0.15  SN4   DN    SN4    # one wide finger keeps DN short
-    MCN5  n 2.23  0.15  SN5   DN    SN5    # two fingers, 4.46 um
+    MCP0  n 0.15  0.16  SP0   DP    SP0
+    MCP1  n 0.15  0.25  SP1   DP    SP1
+    MCP2  n 0.15  0.40  SP2   DP    SP2
+    MCP3  n 0.15  0.40  SP3   DP    SP3    # two fingers
+    MCP4  n 0.15  0.40  SP4   DP    SP4    # four fingers
+    MCP5  n 0.15  0.40  SP5   DP    SP5    # eight fingers
+    MCP6  n 0.15  0.40  SP6   DP    SP6    # sixteen fingers
+    MCN0  n 0.15  0.16  SN0   DN    SN0
+    MCN1  n 0.15  0.25  SN1   DN    SN1
+    MCN2  n 0.15  0.40  SN2   DN    SN2
+    MCN3  n 0.15  0.40  SN3   DN    SN3    # two fingers
+    MCN4  n 0.15  0.40  SN4   DN    SN4    # four fingers
+    MCN5  n 0.15  0.40  SN5   DN    SN5    # eight fingers
+    MCN6  n 0.15  0.40  SN6   DN    SN6    # sixteen fingers
 
     MSP0  n 0.15  0.13  SP0   T0    PSEL
-    MSP1  n 0.30  0.13  SP1   T1    PSEL
-    MSP2  n 0.60  0.13  SP2   T2    PSEL
-    MSP3  n 1.16  0.13  SP3   T3    PSEL
-    MSP4  n 2.28  0.13  SP4   T4    PSEL
-    MSP5  n 2.23  0.13  SP5   T5    PSEL   # two fingers, 4.46 um
+    MSP1  n 0.15  0.13  SP1   T1    PSEL
+    MSP2  n 0.15  0.13  SP2   T2    PSEL
+    MSP3  n 0.30  0.13  SP3   T3    PSEL
+    MSP4  n 0.60  0.13  SP4   T4    PSEL
+    MSP5  n 1.20  0.13  SP5   T5    PSEL
+    MSP6  n 1.20  0.13  SP6   T6    PSEL   # two fingers, 2.4 um
     MSN0  n 0.15  0.13  SN0   T0    NSEL
-    MSN1  n 0.30  0.13  SN1   T1    NSEL
-    MSN2  n 0.60  0.13  SN2   T2    NSEL
-    MSN3  n 1.16  0.13  SN3   T3    NSEL
-    MSN4  n 2.28  0.13  SN4   T4    NSEL
-    MSN5  n 2.23  0.13  SN5   T5    NSEL   # two fingers, 4.46 um
-    MGP   n 1     0.13  PSEL  T6B   VSS    # four fingers, 4 um
-    MGN   n 1     0.13  NSEL  T6    VSS    # four fingers, 4 um
+    MSN1  n 0.15  0.13  SN1   T1    NSEL
+    MSN2  n 0.15  0.13  SN2   T2    NSEL
+    MSN3  n 0.30  0.13  SN3   T3    NSEL
+    MSN4  n 0.60  0.13  SN4   T4    NSEL
+    MSN5  n 1.20  0.13  SN5   T5    NSEL
+    MSN6  n 1.20  0.13  SN6   T6    NSEL   # two fingers, 2.4 um
+    MGP   n 0.99  0.13  PSEL  T7B   VSS    # three fingers, 2.97 um
+    MGN   n 0.99  0.13  NSEL  T7    VSS    # three fingers, 2.97 um
 
     MUP0  p 0.15  0.13  SP0   T0    VDD
     MUP1  p 0.15  0.13  SP1   T1    VDD
@@ -67,58 +72,62 @@ set devices {
     MUP3  p 0.15  0.13  SP3   T3    VDD
     MUP4  p 0.15  0.13  SP4   T4    VDD
     MUP5  p 0.15  0.13  SP5   T5    VDD
+    MUP6  p 0.15  0.13  SP6   T6    VDD
     MUN0  p 0.15  0.13  SN0   T0    VDD
     MUN1  p 0.15  0.13  SN1   T1    VDD
     MUN2  p 0.15  0.13  SN2   T2    VDD
     MUN3  p 0.15  0.13  SN3   T3    VDD
     MUN4  p 0.15  0.13  SN4   T4    VDD
     MUN5  p 0.15  0.13  SN5   T5    VDD
-    MKP   p 0.50  0.13  PSEL  T6B   VDD
-    MKN   p 0.50  0.13  NSEL  T6    VDD
-    MHP0  p 0.15  1     SP0   T6B   VDD
-    MHP1  p 0.15  1     SP1   T6B   VDD
-    MHP2  p 0.15  1     SP2   T6B   VDD
-    MHP3  p 0.15  1     SP3   T6B   VDD
-    MHP4  p 0.15  1     SP4   T6B   VDD
-    MHP5  p 0.15  1     SP5   T6B   VDD
-    MHN0  p 0.15  1     SN0   T6    VDD
-    MHN1  p 0.15  1     SN1   T6    VDD
-    MHN2  p 0.15  1     SN2   T6    VDD
-    MHN3  p 0.15  1     SN3   T6    VDD
-    MHN4  p 0.15  1     SN4   T6    VDD
-    MHN5  p 0.15  1     SN5   T6    VDD
+    MUN6  p 0.15  0.13  SN6   T6    VDD
+    MKP   p 0.50  0.13  PSEL  T7B   VDD
+    MKN   p 0.50  0.13  NSEL  T7    VDD
+    MHP0  p 0.15  1     SP0   T7B   VDD
+    MHP1  p 0.15  1     SP1   T7B   VDD
+    MHP2  p 0.15  1     SP2   T7B   VDD
+    MHP3  p 0.15  1     SP3   T7B   VDD
+    MHP4  p 0.15  1     SP4   T7B   VDD
+    MHP5  p 0.15  1     SP5   T7B   VDD
+    MHP6  p 0.15  1     SP6   T7B   VDD
+    MHN0  p 0.15  1     SN0   T7    VDD
+    MHN1  p 0.15  1     SN1   T7    VDD
+    MHN2  p 0.15  1     SN2   T7    VDD
+    MHN3  p 0.15  1     SN3   T7    VDD
+    MHN4  p 0.15  1     SN4   T7    VDD
+    MHN5  p 0.15  1     SN5   T7    VDD
+    MHN6  p 0.15  1     SN6   T7    VDD
 }
 
 # Devices and nets of the N side that mirror those of the P side
 set partners {
     M1 M2  M3 M4  M5 M6  MR1 MR2  MR3 MR4
-    MBP1N MBN1N  MBP2N MBN2N  MBP1P MBN1P  MBP2P MBN2P
-    MCP0 MCN0  MCP1 MCN1  MCP2 MCN2  MCP3 MCN3  MCP4 MCN4  MCP5 MCN5
-    MSP0 MSN0  MSP1 MSN1  MSP2 MSN2  MSP3 MSN3  MSP4 MSN4  MSP5 MSN5
-    MUP0 MUN0  MUP1 MUN1  MUP2 MUN2  MUP3 MUN3  MUP4 MUN4  MUP5 MUN5
-    MHP0 MHN0  MHP1 MHN1  MHP2 MHN2  MHP3 MHN3  MHP4 MHN4  MHP5 MHN5
+    MBP1P MBN1P  MBP1N MBN1N  MBP1C MBN1C  MBP2P MBN2P  MBP2N MBN2N
+    MCP0 MCN0  MCP1 MCN1  MCP2 MCN2  MCP3 MCN3  MCP4 MCN4  MCP5 MCN5  MCP6 MCN6
+    MSP0 MSN0  MSP1 MSN1  MSP2 MSN2  MSP3 MSN3  MSP4 MSN4  MSP5 MSN5  MSP6 MSN6
+    MUP0 MUN0  MUP1 MUN1  MUP2 MUN2  MUP3 MUN3  MUP4 MUN4  MUP5 MUN5  MUP6 MUN6
+    MHP0 MHN0  MHP1 MHN1  MHP2 MHN2  MHP3 MHN3  MHP4 MHN4  MHP5 MHN5  MHP6 MHN6
     MKP MKN  MGP MGN  M0 M0  PTAP PTAP  NTAP NTAP
-    DP DN  XP XN  INP INN  OUTP OUTN  OUTPB OUTNB  PSEL NSEL  T6B T6
-    SP0 SN0  SP1 SN1  SP2 SN2  SP3 SN3  SP4 SN4  SP5 SN5
+    DP DN  XP XN  INP INN  OUTP OUTN  OUTPB OUTNB  PSEL NSEL  T7B T7
+    SP0 SN0  SP1 SN1  SP2 SN2  SP3 SN3  SP4 SN4  SP5 SN5  SP6 SN6
 }
 
-# Rows of the P side from the centre outwards: name, kind (n or p), the side that faces the
-# gate channel, and the fingers from left to right. The N side is the mirror image below
-# the centre, with each device replaced by its partner; a device without a partner leaves
-# its place empty there. Neighbouring fingers of equal width share the diffusion of their
-# common net, a bar breaks the diffusion and a double bar leaves a wider gap. A finger
-# marked with a quote starts its diffusion with the drain; PTAP and NTAP are substrate and
-# well ties. A row of kind n may hold PMOS groups, each of which gets its own well.
+# Rows of the trim switches and pull-ups on the P side, from the core outwards: name, kind
+# (n or p), the side that faces the gate channel, and the fingers from left to right. The
+# N side is the mirror image below the core, with each device replaced by its partner; a
+# device without a partner leaves its place empty there. Neighbouring fingers of equal
+# width share the diffusion of their common net, a bar breaks the diffusion and a double
+# bar leaves a wider gap. A finger marked with a quote starts its diffusion with the drain;
+# PTAP and NTAP are substrate and well ties. A row of kind n may hold PMOS groups, each of
+# which gets its own well.
 set half_rows {
-    core_p   n s {PTAP || M0 M0 M0 M0 || M1 M1 M1 M1 M3 M3 || MR1 MR3 M5 M5 | MBP1P MBP2P | NTAP ||
-                  MBP1N | MBP2N | MV1 MV2 || NTAP | MV3 MV4 || PTAP}
-    trim_p   n s {PTAP || MCP5 MCP5 | MCP4 | MCP3 | MCP2 | MCP1 | MCP0 || PTAP}
-    switch_p n n {PTAP || MSN || MGP MGP MGP MGP | MSP0 | MSP1 | MSP2 | MSP3 | MSP4 | MSP5 MSP5 || PTAP}
-    pull_p   p s {NTAP || MSP || MKP | MUP0 MUP1 | MUP2 MUP3 | MUP4 MUP5 || MHP0 MHP1 | MHP2 MHP3 | MHP4 MHP5 || NTAP}
+    switch_p n n {PTAP || MSN || MV1 MV2 || NTAP | MV3 MV4 || MGP MGP MGP | MSP0 | MSP1 | MSP2 | MSP3 |
+                  MSP4 | MSP5 | MSP6 MSP6 || PTAP}
+    pull_p   p s {NTAP || MSP || MKP | MUP0 MUP1 | MUP2 MUP3 | MUP4 MUP5 | MUP6 || MHP0 MHP1 |
+                  MHP2 MHP3 | MHP4 MHP5 | MHP6 || NTAP}
 }
 
 # Ports in the schematic's order
-set ports {VDD VSS CLK INP INN OUTP OUTN OUTPB OUTNB VALID T6 T5 T4 T3 T2 T1 T0}
+set ports {VDD VSS CLK INP INN OUTP OUTN OUTPB OUTNB VALID T7 T6 T5 T4 T3 T2 T1 T0}
 
 # Spacing in um
 set break_gap 0.40
@@ -219,6 +228,316 @@ proc partner_of {name} {
     return [expr {[info exists partner($name)] ? $partner($name) : ""}]
 }
 
+# A finger without gate contacts, centred on its gate and diffusion, for the hand-drawn core.
+# A finger that abuts a wider neighbour drops its contact on that side ("left" or "right")
+# and shares the neighbour's, since two contacts 0.1 um apart would make a contact bar.
+proc bare_cell {type w l {drop ""}} {
+    set name [string map {. p} "${type}_w${w}_l${l}_bare$drop"]
+    if {[file exists $name.mag]} { return $name }
+    if {$type eq "n"} {
+        set generator sg13_lv_nmos
+        set layers {ndiff ndiffc}
+    } else {
+        set generator sg13_lv_pmos
+        set layers {pdiff pdiffc}
+    }
+    load $name
+    box values 0 0 0 0
+    sg13g2::${generator}_draw [dict merge [sg13g2::${generator}_defaults] \
+        [list w $w l $l nf 1 guard 0 doports 0 viasrc 0 viadrn 0 viagate 0 topc 0 botc 0]]
+    save $name
+    if {$drop ne ""} {
+        foreach rect [mag_rects $name.mag [lindex $layers 1]] {
+            lassign $rect x1 y1 x2 y2
+            if {($drop eq "left") != ($x1 < 0)} { continue }
+            box values ${x1}um ${y1}um ${x2}um ${y2}um
+            erase [lindex $layers 1]
+            paint [lindex $layers 0]
+            box values [expr {$x1 - 0.06}]um ${y1}um [expr {$x2 + 0.06}]um ${y2}um
+            erase m1
+        }
+        save $name
+    }
+    return $name
+}
+
+# Core band: the StrongARM core in the middle with the trim varactors on either side. It is
+# drawn by hand in its own coordinates (x = 0 on the axis, y = 0 at its bottom edge). The
+# P side is drawn for x < 0 and mirrored to the N side, device by partner; the crossovers
+# and the trim pins are the only shapes that are not mirrored.
+set core_cells {}
+set core_shapes {}
+set core_pins {}
+
+proc core_finger {name x y {drop ""}} {
+    global core_cells device
+    set this $device($name)
+    set mirror [dict get {"" "" left right right left} $drop]
+    lappend core_cells [list [bare_cell [dict get $this type] [dict get $this w] [dict get $this l] $drop] $x $y]
+    lappend core_cells [list [bare_cell [dict get $this type] [dict get $this w] [dict get $this l] $mirror] [expr {-$x}] $y]
+}
+
+# A rectangle on the P side and its mirror image
+proc core_rect {layer x1 y1 x2 y2} {
+    global core_shapes
+    lappend core_shapes [list $layer $x1 $y1 $x2 $y2]
+    lappend core_shapes [list $layer [expr {-$x2}] $y1 [expr {-$x1}] $y2]
+}
+
+# A rectangle drawn once
+proc core_once {layer x1 y1 x2 y2} {
+    global core_shapes
+    lappend core_shapes [list $layer $x1 $y1 $x2 $y2]
+}
+
+proc core_box {mirror layer x y half_w half_h} {
+    set command [expr {$mirror ? "core_rect" : "core_once"}]
+    $command $layer [expr {$x - $half_w}] [expr {$y - $half_h}] [expr {$x + $half_w}] [expr {$y + $half_h}]
+}
+
+# Poly pad with its contact and a Metal1 pad
+proc core_polycont {x y {mirror 1}} {
+    core_box $mirror poly $x $y 0.15 0.15
+    core_box $mirror polycont $x $y 0.08 0.08
+    core_box $mirror m1 $x $y 0.15 0.15
+}
+
+# Via1 with Metal1 and Metal2 pads; Via2 with Metal2 and Metal3 pads
+proc core_via1 {x y {mirror 1}} {
+    core_box $mirror via1 $x $y 0.10 0.10
+    core_box $mirror m1 $x $y 0.15 0.15
+    core_box $mirror m2 $x $y 0.10 0.26
+}
+proc core_via2 {x y {mirror 1}} {
+    core_box $mirror via2 $x $y 0.10 0.10
+    core_box $mirror m2 $x $y 0.10 0.26
+    core_box $mirror m3 $x $y 0.10 0.26
+}
+
+proc core_pin {net x edge} {
+    global core_pins
+    lappend core_pins [list $net $x $edge]
+}
+
+# Rows of the core, by the centre y of their diffusion
+set y_tail 1.30
+set y_pair 3.06
+set y_latch_n 4.72
+set y_latch_p 6.75
+set y_out_p 8.80
+set y_out_n 10.46
+set core_top 12.40
+
+# Tail: eight fingers between VSS contacts at 0, 1.02 and 2.04 um, TAIL at 0.51 and 1.53 um
+foreach x {-0.255 -0.765 -1.275 -1.785} { core_finger M0 $x $y_tail }
+
+# Input pair: TAIL at 0.51 and 1.87 um, DP at 1.19 um under the latch NMOS's DP
+core_finger M1 -0.85 $y_pair
+core_finger M1 -1.53 $y_pair
+
+# Latch NMOS: XP inside at 0.51 um, DP outside at 1.19 um
+core_finger M3 -0.85 $y_latch_n
+
+# Latch and reset PMOS in one diffusion: VDD on the axis, MR3, XP, M5, VDD, MR1, DP. MR3 and
+# MR1 stand 0.1 um off their wider neighbour's contact, since a gate must keep its distance
+# from a step in the diffusion.
+core_finger MR3 -0.255 $y_latch_p left
+core_finger M5 -0.90 $y_latch_p
+core_finger MR1 -1.545 $y_latch_p right
+
+# Output stage: MBP1P and MBP1N share a gate column, as do MBP2P and MBP2N
+core_finger MBP1P -0.255 $y_out_p
+core_finger MBP2P -1.375 $y_out_p
+core_finger MBP1N -0.255 $y_out_n
+core_finger MBP1C -0.765 $y_out_n
+core_finger MBP2N -1.375 $y_out_n right
+
+# Magic cannot stack a via on a contact or on another via, so every via stands beside the
+# contact it serves, and the core needs no Metal3.
+
+# Clock: a poly bar under the tail and one over the reset PMOS, each with its own pin
+core_rect poly -3.20 0.45 0 0.58
+core_polycont -3.05 0.515
+core_rect m1 -3.20 0 -2.90 0.665
+core_pin CLK -3.05 bottom
+core_pin CLK 3.05 bottom
+foreach x {-0.255 -1.545} {
+    core_rect poly [expr {$x - 0.065}] [expr {$y_latch_p + 0.1}] [expr {$x + 0.065}] 7.74
+}
+core_rect poly -2.2 7.61 0 7.74
+core_polycont -2.05 7.675
+core_rect m1 -3.20 7.60 -2.05 7.76
+core_rect m1 -3.20 7.60 -2.90 $core_top
+core_pin CLK -3.05 top
+core_pin CLK 3.05 top
+
+# Tail node: Metal1 bar between the tail and the pair
+core_rect m1 -2.0 2.10 0 2.26
+foreach x {-0.51 -1.53} { core_rect m1 [expr {$x - 0.13}] 1.80 [expr {$x + 0.13}] 2.26 }
+foreach x {-0.51 -1.87} { core_rect m1 [expr {$x - 0.13}] 2.10 [expr {$x + 0.13}] 2.56 }
+
+# VSS of the tail: pins straight down, and a substrate tie beside the row
+foreach x {0 -1.02 -2.04} {
+    core_rect m1 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] 0.80
+    core_pin VSS $x bottom
+    if {$x != 0} { core_pin VSS [expr {-$x}] bottom }
+}
+core_rect psd -3.01 [expr {$y_tail - 0.26}] -2.49 [expr {$y_tail + 0.26}]
+core_rect psc -2.83 [expr {$y_tail - 0.08}] -2.67 [expr {$y_tail + 0.08}]
+core_rect m1 -2.88 [expr {$y_tail - 0.13}] -2.04 [expr {$y_tail + 0.13}]
+
+# Inputs: a poly bar over the pair and a Metal2 line down to the pin
+core_rect poly -3.75 3.73 -0.70 3.86
+core_polycont -3.6 3.795
+core_rect m1 -3.75 3.25 -3.45 3.945
+core_via1 -3.6 3.40
+core_rect m2 -3.7 0.05 -3.5 3.66
+core_via1 -3.6 0.30
+core_rect m1 -3.75 0 -3.45 0.45
+core_pin INP -3.6 bottom
+core_pin INN 3.6 bottom
+
+# DP: from the pair up through the latch NMOS to MR1, and out to the varactors
+core_rect m1 -1.32 2.53 -1.06 5.95
+core_rect m1 -1.93 5.75 -1.06 5.95
+core_rect m1 -1.93 5.75 -1.67 6.95
+core_rect m1 -3.75 4.64 -1.06 4.80
+
+# Latch gates: M3 and M5 share a poly column; each side's column reaches the other side's
+# drain strap under the strap of its own drain, so the crossover costs two short poly links
+core_rect poly -1.0 5.22 -0.70 6.07
+core_once poly -0.70 5.405 0.21 5.535
+core_polycont 0.36 5.47 0
+core_once poly -0.21 5.805 0.70 5.935
+core_polycont -0.36 5.87 0
+core_rect m1 -0.64 4.29 -0.38 8.15
+core_rect m1 -0.74 6.32 -0.38 7.18
+
+# XP to the output stage's gate column over the clock bar
+core_rect poly -0.45 7.92 -0.15 8.25
+core_rect polycont -0.38 7.99 -0.22 8.15
+core_rect m1 -0.64 7.99 -0.17 8.15
+
+# VDD: Metal2 rails beside the PMOS rows, a well tie, a Metal2 line to the pin at the top
+core_rect m1 -0.13 6.67 0.13 7.545
+core_rect m1 -1.34 7.0 -1.04 7.545
+core_rect m2 -2.6 7.30 0 7.50
+foreach x {0 -1.19} { core_via1 $x 7.40 }
+core_rect nsd -2.76 [expr {$y_latch_p - 0.26}] -2.24 [expr {$y_latch_p + 0.26}]
+core_rect nsc -2.58 [expr {$y_latch_p - 0.08}] -2.42 [expr {$y_latch_p + 0.08}]
+core_rect m1 -2.65 [expr {$y_latch_p - 0.15}] -2.35 7.245
+core_via1 -2.5 7.10
+core_rect m1 -0.15 9.13 0.15 9.645
+core_rect m1 -1.30 9.0 -1.0 9.645
+core_rect m2 -2.6 9.40 0 9.60
+foreach x {0 -1.15} { core_via1 $x 9.50 }
+core_rect m2 -2.6 6.84 -2.4 12.15
+core_via1 -2.5 12.05
+core_rect m1 -2.65 11.90 -2.35 $core_top
+core_pin VDD -2.5 top
+core_pin VDD 2.5 top
+core_rect nwell -3.0 5.85 0 9.61
+
+# Outputs: OUTP rises from MBP1P through MBP1N, gates MBP2 with a poly link under MBP1C
+core_rect m1 -0.64 8.47 -0.38 $core_top
+core_rect poly -1.31 9.385 -0.80 9.515
+core_polycont -0.65 9.45
+core_rect poly -1.44 9.30 -1.31 10.21
+core_rect poly -0.32 9.30 -0.19 9.85
+core_rect m1 -1.76 8.37 -1.50 $core_top
+core_pin OUTPB -1.63 top
+core_pin OUTNB 1.63 top
+core_pin OUTP -0.51 top
+core_pin OUTN 0.51 top
+
+# VSS of the output stage: pins straight up, the contact on the axis over a Metal2 link
+core_rect m1 -1.25 10.03 -0.89 $core_top
+core_pin VSS -1.07 top
+core_pin VSS 1.07 top
+core_rect m1 -0.13 10.60 0.13 11.195
+core_rect m2 -1.07 10.95 0 11.15
+foreach x {0 -1.07} { core_via1 $x 11.05 }
+
+# Cross-coupled output pull-downs, crossed over above the stage like the latch
+core_rect poly -0.83 10.96 -0.70 11.635
+core_once poly -0.70 11.505 0.21 11.635
+core_polycont 0.36 11.57 0
+core_once poly 0.70 10.96 0.83 12.035
+core_once poly -0.21 11.905 0.70 12.035
+core_polycont -0.36 11.97 0
+
+# Trim varactors: DP poly columns at 0.84 um through strips of one bit each, joined by a
+# poly bar on the line of the DP strap. Strips: bit, y offset from the bar, first and last
+# column counted from the core.
+set bar_y $y_latch_n
+set column_x0 -4.6
+set column_pitch 0.84
+set strips {
+    MCP6 0.35 1 8   MCP6 -0.35 1 8   MCP5 0.86 1 8   MCP4 -0.86 5 8
+    MCP3 1.37 7 8   MCP2 -1.37 8 8   MCP1 1.98 8 8   MCP0 -1.98 8 8
+}
+core_rect poly [expr {$column_x0 - 7 * $column_pitch - 0.2}] [expr {$bar_y - 0.1}] -3.55 [expr {$bar_y + 0.1}]
+core_polycont -3.70 $bar_y
+foreach {name offset first last} $strips {
+    set y [expr {$bar_y + $offset}]
+    for {set column $first} {$column <= $last} {incr column} {
+        core_finger $name [expr {$column_x0 - ($column - 1) * $column_pitch}] $y
+    }
+    set span($name) [list $y $first $last]
+}
+
+# Columns: 0.4 um wide from the bar to their outermost long strip, narrower to bits 1 and 0
+for {set column 1} {$column <= 8} {incr column} {
+    set low $bar_y
+    set high $bar_y
+    foreach {name offset first last} $strips {
+        if {$column < $first || $column > $last || [dict get $device($name) l] != 0.4} { continue }
+        set low [expr {min($low, $bar_y + $offset)}]
+        set high [expr {max($high, $bar_y + $offset)}]
+    }
+    set x [expr {$column_x0 - ($column - 1) * $column_pitch}]
+    core_rect poly [expr {$x - 0.2}] [expr {$low - 0.255}] [expr {$x + 0.2}] [expr {$high + 0.255}]
+}
+set x [expr {$column_x0 - 7 * $column_pitch}]
+core_rect poly [expr {$x - 0.125}] [expr {$bar_y + 1.37 + 0.2}] [expr {$x + 0.125}] [expr {$bar_y + 1.98 - 0.2}]
+core_rect poly [expr {$x - 0.08}] [expr {$bar_y - 1.98 + 0.2}] [expr {$x + 0.08}] [expr {$bar_y - 1.37 - 0.2}]
+
+# Each strip's contacts on one Metal1 line out to its net's Metal2 line, which takes the
+# P side's nets up to the top edge and the N side's down to the bottom edge
+set line_x0 -11.85
+set line_pitch 0.50
+set index 0
+foreach name {MCP6 MCP5 MCP3 MCP1 MCP4 MCP2 MCP0} {
+    set line_x($name) [expr {$line_x0 - $index * $line_pitch}]
+    incr index
+}
+foreach {name offset first last} $strips {
+    set y [expr {$bar_y + $offset}]
+    set right [expr {$column_x0 - ($first - 1) * $column_pitch + 0.55}]
+    core_rect m1 [expr {$line_x($name) - 0.15}] [expr {$y - 0.11}] $right [expr {$y + 0.11}]
+    core_via1 $line_x($name) $y
+}
+foreach name {MCP6 MCP5 MCP3 MCP1 MCP4 MCP2 MCP0} {
+    set x $line_x($name)
+    set low [tcl::mathfunc::min {*}[lmap {other offset first last} $strips {
+        expr {$other eq $name ? $bar_y + $offset : 99}}]]
+    set net [dict get $device($name) S]
+    core_once m2 [expr {$x - 0.1}] [expr {$low - 0.1}] [expr {$x + 0.1}] [expr {$core_top - 0.25}]
+    core_box 0 via1 $x [expr {$core_top - 0.4}] 0.10 0.10
+    core_once m1 [expr {$x - 0.15}] [expr {$core_top - 0.55}] [expr {$x + 0.15}] $core_top
+    core_pin $net $x top
+
+    set other [partner_of $name]
+    set high [tcl::mathfunc::max {*}[lmap {strip offset first last} $strips {
+        expr {$strip eq $name ? $bar_y + $offset : -99}}]]
+    set net [dict get $device($other) S]
+    core_once m2 [expr {-$x - 0.1}] 0.15 [expr {-$x + 0.1}] [expr {$high + 0.1}]
+    core_box 0 via1 [expr {-$x}] 0.3 0.10 0.10
+    core_once m1 [expr {-$x - 0.15}] 0 [expr {-$x + 0.15}] 0.45
+    core_pin $net [expr {-$x}] bottom
+}
+set core_half_width [expr {-$line_x0 + 6 * $line_pitch + 0.4}]
+
 # Whole stack from the bottom: the N side's rows mirrored, then the P side's
 set rows {}
 set count [expr {[llength $half_rows] / 4}]
@@ -237,6 +556,7 @@ for {set index [expr {$count - 1}]} {$index >= 0} {incr index -1} {
     }
     lappend rows [string map {_p _n} $row] $kind [expr {$side eq "s" ? "n" : "s"}] $image
 }
+lappend rows core hand x {}
 lappend rows {*}$half_rows
 
 # Whether a run of fingers, up to the next break, abuts when its first has left_net on the left
@@ -257,6 +577,11 @@ proc run_fits {tokens left_net} {
 # a tie is {PTAP x} or {NTAP x}, and an empty place is left out.
 foreach {row kind side tokens} $rows {
     set row_fingers($row) {}
+    if {$kind eq "hand"} {
+        set row_width($row) [expr {2 * $core_half_width}]
+        set row_extent($row) [list 0.0 $core_top]
+        continue
+    }
     set gap 0.0
     set previous {}
     set x_right 0.0
@@ -324,8 +649,14 @@ set width [tcl::mathfunc::max {*}[lmap {row kind side tokens} $rows {set row_wid
 # Pins: net -> {x y row channel}
 set nets {}
 foreach {row kind side tokens} $rows {
-    set channel_nets($row.g) {}
-    set channel_nets($row.sd) {}
+    if {$kind eq "hand"} {
+        set channel_parts($row) [list $row.lo row $row.hi]
+    } else {
+        set channel_parts($row) [expr {$side eq "s" ? [list $row.g row $row.sd] : [list $row.sd row $row.g]}]
+    }
+    foreach part $channel_parts($row) {
+        if {$part ne "row"} { set channel_nets($part) {} }
+    }
 }
 proc add_pin {net x y row channel} {
     global nets net_pins channel_nets
@@ -347,6 +678,15 @@ foreach {row kind side tokens} $rows {
     }
 }
 
+foreach pin $core_pins {
+    lassign $pin net x edge
+    if {$edge eq "top"} {
+        add_pin $net $x $core_top core core.hi
+    } else {
+        add_pin $net $x 0.0 core core.lo
+    }
+}
+
 # Abutted fingers give their shared contact twice; keep one pin per place
 foreach net $nets {
     set net_pins($net) [lsort -unique $net_pins($net)]
@@ -355,7 +695,6 @@ foreach net $nets {
 # Channels in vertical order; a row owns its gate channel and its source and drain channel
 set channels {}
 foreach {row kind side tokens} $rows {
-    set channel_parts($row) [expr {$side eq "s" ? [list $row.g row $row.sd] : [list $row.sd row $row.g]}]
     foreach part $channel_parts($row) {
         if {$part ne "row"} {
             lappend channels $part
@@ -403,9 +742,14 @@ proc spine_centre {pins} {
 }
 
 # Vertical Metal3 spines for nets in more than one channel. A net and its mirror image share
-# one x, and a spine is kept clear of the others and of their mirror images.
+# one x, and a spine is kept clear of the others and of their mirror images. A spine that
+# crosses the core band runs outside it.
 proc spine_free {net x first last} {
-    global spines spine_pitch last_channel critical
+    global spines spine_pitch last_channel critical channel_index core_half_width
+    if {$first <= $channel_index(core.lo) && $last >= $channel_index(core.hi) &&
+        abs($x) < $core_half_width + 0.3} {
+        return 0
+    }
     foreach spine $spines {
         lassign $spine other_x other_first other_last other_net
         set pitch $spine_pitch
@@ -445,7 +789,7 @@ foreach net [concat $critical [lsort -command {apply {{a b} {string compare [can
             set reserved($other) [expr {$middle + 1.5 * $spine_pitch}]
         }
     }
-    for {set step 0} {$step < 80} {incr step} {
+    for {set step 0} {$step < 200} {incr step} {
         set x [snap [expr {$centre + (($step + 1) / 2) * ($step % 2 ? 1 : -1) * $spine_pitch}]]
         if {[spine_free $net $x $first $last]} { break }
     }
@@ -582,6 +926,21 @@ foreach {row kind side tokens} $rows {
     }
 }
 
+# The core band
+foreach cell $core_cells {
+    lassign $cell name x y
+    getcell $name child 0 0 parent ${x}um [snap [expr {$row_y(core) + $y}]]um
+}
+# contacts go last, since painting a layer over a contact replaces the contact
+set contact_layers {polycont psc nsc via1 via2}
+foreach pass {0 1} {
+    foreach shape $core_shapes {
+        lassign $shape layer x1 y1 x2 y2
+        if {($layer in $contact_layers) != $pass} { continue }
+        paint_rect $layer $x1 [expr {$row_y(core) + $y1}] $x2 [expr {$row_y(core) + $y2}]
+    }
+}
+
 # In a row of kind n, one well over each group of PMOS fingers and well ties
 foreach {row kind side tokens} $rows {
     if {$kind ne "n"} { continue }
@@ -678,7 +1037,7 @@ foreach port $ports {
 }
 
 select top cell
-puts "comparator: [llength $nets] nets, [llength $spines] spines, box [box size]"
+puts "comparator: [llength $nets] nets, [llength $spines] spines, core at y $row_y(core), box [box size]"
 save comparator
 gds write comparator.gds
 quit -noprompt
