@@ -120,8 +120,8 @@ set partners {
 # PTAP and NTAP are substrate and well ties. A row of kind n may hold PMOS groups, each of
 # which gets its own well.
 set half_rows {
-    switch_p n n {PTAP || MSN || MV1 MV2 || NTAP | MV3 MV4 || MGP MGP MGP | MSP0 | MSP1 | MSP2 | MSP3 |
-                  MSP4 | MSP5 | MSP6 MSP6 || PTAP}
+    switch_p n n {PTAP || MGP MGP MGP | MSP0 | MSP1 | MSP2 || MV1 MV2 || NTAP | MV3 MV4 || MSP3 | MSP4 |
+                  MSP5 | MSP6 MSP6 || MSN || PTAP}
     pull_p   p s {NTAP || MSP || MKP | MUP0 MUP1 | MUP2 MUP3 | MUP4 MUP5 | MUP6 || MHP0 MHP1 |
                   MHP2 MHP3 | MHP4 MHP5 | MHP6 || NTAP}
 }
@@ -387,11 +387,12 @@ core_rect psc -2.83 [expr {$y_tail - 0.08}] -2.67 [expr {$y_tail + 0.08}]
 core_rect m1 -2.88 [expr {$y_tail - 0.13}] -2.04 [expr {$y_tail + 0.13}]
 
 # Inputs: a poly bar over the pair and a Metal2 line down to the pin
-core_rect poly -3.75 3.73 -0.70 3.86
-core_polycont -3.6 3.795
-core_rect m1 -3.75 3.25 -3.45 3.945
-core_via1 -3.6 3.40
-core_rect m2 -3.7 0.05 -3.5 3.66
+core_rect poly -2.60 3.73 -0.70 3.86
+core_polycont -2.45 3.795
+core_rect m1 -2.60 3.25 -2.30 3.945
+core_via1 -2.45 3.40
+core_rect m2 -2.55 0.40 -2.35 3.66
+core_rect m2 -3.70 0.40 -2.35 0.60
 core_via1 -3.6 0.30
 core_rect m1 -3.75 0 -3.45 0.45
 core_pin INP -3.6 bottom
@@ -401,7 +402,6 @@ core_pin INN 3.6 bottom
 core_rect m1 -1.32 2.53 -1.06 5.95
 core_rect m1 -1.93 5.75 -1.06 5.95
 core_rect m1 -1.93 5.75 -1.67 6.95
-core_rect m1 -3.75 4.64 -1.06 4.80
 
 # Latch gates: M3 and M5 share a poly column; each side's column reaches the other side's
 # drain strap under the strap of its own drain, so the crossover costs two short poly links
@@ -466,28 +466,32 @@ core_once poly 0.70 10.96 0.83 12.035
 core_once poly -0.21 11.905 0.70 12.035
 core_polycont -0.36 11.97 0
 
-# Trim varactors: DP poly columns at 0.84 um through strips of one bit each, joined by a
-# poly bar on the line of the DP strap. Strips: bit, y offset from the bar, first and last
-# column counted from the core.
+# Trim varactors: four DP poly columns at 0.84 um through strips of one bit each, with a
+# poly bar across the columns on the line of the DP strap. The strips hug the bar on both
+# sides, and above it they keep clear of the PMOS well. Strips: bit, y offset from the
+# bar, first and last column counted from the core.
 set bar_y $y_latch_n
-set column_x0 -4.6
+set column_x0 -3.37
 set column_pitch 0.84
+set columns 4
 set strips {
-    MCP6 0.35 1 8   MCP6 -0.35 1 8   MCP5 0.86 1 8   MCP4 -0.86 5 8
-    MCP3 1.37 7 8   MCP2 -1.37 8 8   MCP1 1.98 8 8   MCP0 -1.98 8 8
+    MCP6  0.29 1 4   MCP6 -0.29 1 4   MCP6 -0.80 1 4   MCP6 -1.31 1 4
+    MCP5  0.80 2 4   MCP5  1.31 2 4   MCP5 -2.33 3 4   MCP4 -1.82 1 4
+    MCP3  1.82 3 4   MCP2 -2.84 4 4   MCP1 -3.45 4 4   MCP0 -3.96 4 4
 }
-core_rect poly [expr {$column_x0 - 7 * $column_pitch - 0.2}] [expr {$bar_y - 0.1}] -3.55 [expr {$bar_y + 0.1}]
-core_polycont -3.70 $bar_y
+set last_x [expr {$column_x0 - ($columns - 1) * $column_pitch}]
+core_rect poly [expr {$last_x - 0.2}] [expr {$bar_y - 0.065}] -2.30 [expr {$bar_y + 0.065}]
+core_polycont -2.45 $bar_y
+core_rect m1 -2.45 [expr {$bar_y - 0.08}] -1.06 [expr {$bar_y + 0.08}]
 foreach {name offset first last} $strips {
     set y [expr {$bar_y + $offset}]
     for {set column $first} {$column <= $last} {incr column} {
         core_finger $name [expr {$column_x0 - ($column - 1) * $column_pitch}] $y
     }
-    set span($name) [list $y $first $last]
 }
 
-# Columns: 0.4 um wide from the bar to their outermost long strip, narrower to bits 1 and 0
-for {set column 1} {$column <= 8} {incr column} {
+# Columns: 0.4 um wide through the bar and their long strips, narrower to bits 1 and 0
+for {set column 1} {$column <= $columns} {incr column} {
     set low $bar_y
     set high $bar_y
     foreach {name offset first last} $strips {
@@ -498,26 +502,25 @@ for {set column 1} {$column <= 8} {incr column} {
     set x [expr {$column_x0 - ($column - 1) * $column_pitch}]
     core_rect poly [expr {$x - 0.2}] [expr {$low - 0.255}] [expr {$x + 0.2}] [expr {$high + 0.255}]
 }
-set x [expr {$column_x0 - 7 * $column_pitch}]
-core_rect poly [expr {$x - 0.125}] [expr {$bar_y + 1.37 + 0.2}] [expr {$x + 0.125}] [expr {$bar_y + 1.98 - 0.2}]
-core_rect poly [expr {$x - 0.08}] [expr {$bar_y - 1.98 + 0.2}] [expr {$x + 0.08}] [expr {$bar_y - 1.37 - 0.2}]
+core_rect poly [expr {$last_x - 0.125}] [expr {$bar_y - 3.45 + 0.2}] [expr {$last_x + 0.125}] [expr {$bar_y - 2.84 - 0.2}]
+core_rect poly [expr {$last_x - 0.08}] [expr {$bar_y - 3.96 + 0.2}] [expr {$last_x + 0.08}] [expr {$bar_y - 3.45 - 0.2}]
 
 # Each strip's contacts on one Metal1 line out to its net's Metal2 line, which takes the
 # P side's nets up to the top edge and the N side's down to the bottom edge
-set line_x0 -11.85
+set line_x0 -6.95
 set line_pitch 0.50
 set index 0
-foreach name {MCP6 MCP5 MCP3 MCP1 MCP4 MCP2 MCP0} {
+foreach name {MCP6 MCP5 MCP4 MCP3 MCP2 MCP1 MCP0} {
     set line_x($name) [expr {$line_x0 - $index * $line_pitch}]
     incr index
 }
 foreach {name offset first last} $strips {
     set y [expr {$bar_y + $offset}]
     set right [expr {$column_x0 - ($first - 1) * $column_pitch + 0.55}]
-    core_rect m1 [expr {$line_x($name) - 0.15}] [expr {$y - 0.11}] $right [expr {$y + 0.11}]
+    core_rect m1 [expr {$line_x($name) - 0.15}] [expr {$y - 0.08}] $right [expr {$y + 0.08}]
     core_via1 $line_x($name) $y
 }
-foreach name {MCP6 MCP5 MCP3 MCP1 MCP4 MCP2 MCP0} {
+foreach name {MCP6 MCP5 MCP4 MCP3 MCP2 MCP1 MCP0} {
     set x $line_x($name)
     set low [tcl::mathfunc::min {*}[lmap {other offset first last} $strips {
         expr {$other eq $name ? $bar_y + $offset : 99}}]]
@@ -531,9 +534,9 @@ foreach name {MCP6 MCP5 MCP3 MCP1 MCP4 MCP2 MCP0} {
     set high [tcl::mathfunc::max {*}[lmap {strip offset first last} $strips {
         expr {$strip eq $name ? $bar_y + $offset : -99}}]]
     set net [dict get $device($other) S]
-    core_once m2 [expr {-$x - 0.1}] 0.15 [expr {-$x + 0.1}] [expr {$high + 0.1}]
-    core_box 0 via1 [expr {-$x}] 0.3 0.10 0.10
-    core_once m1 [expr {-$x - 0.15}] 0 [expr {-$x + 0.15}] 0.45
+    core_once m2 [expr {-$x - 0.1}] 0.10 [expr {-$x + 0.1}] [expr {$high + 0.1}]
+    core_box 0 via1 [expr {-$x}] 0.25 0.10 0.10
+    core_once m1 [expr {-$x - 0.15}] 0 [expr {-$x + 0.15}] 0.40
     core_pin $net [expr {-$x}] bottom
 }
 set core_half_width [expr {-$line_x0 + 6 * $line_pitch + 0.4}]
@@ -763,9 +766,9 @@ proc spine_free {net x first last} {
     return 1
 }
 
-# The integration and latch nodes are routed first, and their spines keep three pitches
+# The second-stage outputs and VALID are routed first, and their spines keep three pitches
 # apart
-set critical {DP DN XP XN}
+set critical {OUTPB OUTNB VALID}
 set spines {}
 foreach net [concat $critical [lsort -command {apply {{a b} {string compare [canonical $a] [canonical $b]}}} $nets]] {
     if {![info exists net_pins($net)]} { continue }
@@ -776,8 +779,8 @@ foreach net [concat $critical [lsort -command {apply {{a b} {string compare [can
     set last [lindex $used end]
     set centre [spine_centre $net_pins($net)]
 
-    # XP and XN both cross the centre, so they cannot share an x; they stand equally far
-    # to either side of the middle of their best places
+    # OUTPB and OUTNB share their channels, so they cannot share an x; they stand equally
+    # far to either side of the middle of their best places
     set other [partner_of $net]
     if {[info exists reserved($net)]} {
         set centre $reserved($net)
@@ -805,8 +808,8 @@ foreach net [concat $critical [lsort -command {apply {{a b} {string compare [can
     }
 }
 
-# Whether a segment fits on a track; an integration or latch node also keeps the tracks
-# beside it free of other nets
+# Whether a segment fits on a track; a second-stage output also keeps the tracks beside
+# it free of other nets
 proc track_clear {tracks track net left right} {
     global critical
     foreach neighbour [list [expr {$track - 1}] $track [expr {$track + 1}]] {
@@ -820,8 +823,8 @@ proc track_clear {tracks track net left right} {
     return 1
 }
 
-# Metal2 tracks, one net per track segment, track 0 nearest its row. The integration and
-# latch nodes are taken first, then the longest segments, each into the first track where
+# Metal2 tracks, one net per track segment, track 0 nearest its row. The second-stage
+# outputs are taken first, then the longest segments, each into the first track where
 # it fits, which the mirror image repeats.
 foreach channel [lreverse $channels] {
     set intervals {}
