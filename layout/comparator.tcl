@@ -40,14 +40,16 @@ set devices {
     MCP3  n 0.15  0.40  SP3   DP    SP3    # two fingers
     MCP4  n 0.15  0.40  SP4   DP    SP4    # four fingers
     MCP5  n 0.15  0.40  SP5   DP    SP5    # eight fingers
-    MCP6  n 0.15  0.40  SP6   DP    SP6    # sixteen fingers
+    MCP6  n 0.15  0.40  SP6   DP    SP6    # fifteen fingers
+    MCP6X n 0.15  0.20  SP6   DP    SP6
     MCN0  n 0.15  0.16  SN0   DN    SN0
     MCN1  n 0.15  0.25  SN1   DN    SN1
     MCN2  n 0.15  0.40  SN2   DN    SN2
     MCN3  n 0.15  0.40  SN3   DN    SN3    # two fingers
     MCN4  n 0.15  0.40  SN4   DN    SN4    # four fingers
     MCN5  n 0.15  0.40  SN5   DN    SN5    # eight fingers
-    MCN6  n 0.15  0.40  SN6   DN    SN6    # sixteen fingers
+    MCN6  n 0.15  0.40  SN6   DN    SN6    # fifteen fingers
+    MCN6X n 0.15  0.20  SN6   DN    SN6
 
     MSP0  n 0.15  0.13  SP0   T0    PSEL
     MSP1  n 0.15  0.13  SP1   T1    PSEL
@@ -102,7 +104,7 @@ set devices {
 set partners {
     M1 M2  M3 M4  M5 M6  MR1 MR2  MR3 MR4
     MBP1P MBN1P  MBP1N MBN1N  MBP1C MBN1C  MBP2P MBN2P  MBP2N MBN2N
-    MCP0 MCN0  MCP1 MCN1  MCP2 MCN2  MCP3 MCN3  MCP4 MCN4  MCP5 MCN5  MCP6 MCN6
+    MCP0 MCN0  MCP1 MCN1  MCP2 MCN2  MCP3 MCN3  MCP4 MCN4  MCP5 MCN5  MCP6 MCN6  MCP6X MCN6X
     MSP0 MSN0  MSP1 MSN1  MSP2 MSN2  MSP3 MSN3  MSP4 MSN4  MSP5 MSN5  MSP6 MSN6
     MUP0 MUN0  MUP1 MUN1  MUP2 MUN2  MUP3 MUN3  MUP4 MUN4  MUP5 MUN5  MUP6 MUN6
     MHP0 MHN0  MHP1 MHN1  MHP2 MHN2  MHP3 MHN3  MHP4 MHN4  MHP5 MHN5  MHP6 MHN6
@@ -469,16 +471,19 @@ core_polycont -0.36 11.97 0
 # Trim varactors: four DP poly columns at 0.84 um through strips of one bit each, with a
 # poly bar across the columns on the line of the DP strap. The strips hug the bar on both
 # sides, and above it they keep clear of the PMOS well. Strips: bit, y offset from the
-# bar, first and last column counted from the core.
+# bar, first and last column counted from the core. The short finger of bit 6 sits at the
+# end of a long strip, 0.1 um off its column so that it shares the last contact, and the
+# column narrows to it there.
 set bar_y $y_latch_n
 set column_x0 -3.37
 set column_pitch 0.84
 set columns 4
 set strips {
-    MCP6  0.29 1 4   MCP6 -0.29 1 4   MCP6 -0.80 1 4   MCP6 -1.31 1 4
+    MCP6  0.29 1 4   MCP6 -0.29 1 4   MCP6 -0.80 1 4   MCP6 -1.31 1 3
     MCP5  0.80 2 4   MCP5  1.31 2 4   MCP5 -2.33 3 4   MCP4 -1.82 1 4
     MCP3  1.82 3 4   MCP2 -2.84 4 4   MCP1 -3.45 4 4   MCP0 -3.96 4 4
 }
+set short_fingers {MCP6X -1.31 4}
 set last_x [expr {$column_x0 - ($columns - 1) * $column_pitch}]
 core_rect poly [expr {$last_x - 0.2}] [expr {$bar_y - 0.065}] -2.30 [expr {$bar_y + 0.065}]
 core_polycont -2.45 $bar_y
@@ -488,6 +493,9 @@ foreach {name offset first last} $strips {
     for {set column $first} {$column <= $last} {incr column} {
         core_finger $name [expr {$column_x0 - ($column - 1) * $column_pitch}] $y
     }
+}
+foreach {name offset column} $short_fingers {
+    core_finger $name [expr {$column_x0 - ($column - 1) * $column_pitch + 0.1}] [expr {$bar_y + $offset}]
 }
 
 # Columns: 0.4 um wide through the bar and their long strips, narrower to bits 1 and 0
@@ -500,7 +508,14 @@ for {set column 1} {$column <= $columns} {incr column} {
         set high [expr {max($high, $bar_y + $offset)}]
     }
     set x [expr {$column_x0 - ($column - 1) * $column_pitch}]
-    core_rect poly [expr {$x - 0.2}] [expr {$low - 0.255}] [expr {$x + 0.2}] [expr {$high + 0.255}]
+    set top [expr {$high + 0.255}]
+    foreach {name offset short_column} $short_fingers {
+        set y [expr {$bar_y + $offset}]
+        if {$short_column != $column || $y < $low || $y > $high} { continue }
+        core_rect poly [expr {$x - 0.2}] [expr {$y + 0.22}] [expr {$x + 0.2}] $top
+        set top [expr {$y - 0.22}]
+    }
+    core_rect poly [expr {$x - 0.2}] [expr {$low - 0.255}] [expr {$x + 0.2}] $top
 }
 core_rect poly [expr {$last_x - 0.125}] [expr {$bar_y - 3.45 + 0.2}] [expr {$last_x + 0.125}] [expr {$bar_y - 2.84 - 0.2}]
 core_rect poly [expr {$last_x - 0.08}] [expr {$bar_y - 3.96 + 0.2}] [expr {$last_x + 0.08}] [expr {$bar_y - 3.45 - 0.2}]

@@ -1,6 +1,7 @@
 """Writes a PNG of a GDS layout with KLayout (run with $PYTHON_EXE, which has the klayout module)."""
 import sys
 
+import klayout.db as db
 import klayout.lay as lay
 
 # IHP SG13G2 layer numbers and the colours drawn
@@ -16,7 +17,7 @@ COLOURS = {
 }
 
 
-def render(gds, png, size=900):
+def render(gds, png, window=None, size=900):
     view = lay.LayoutView()
     view.load_layout(gds, 0)
     view.max_hier()
@@ -32,9 +33,13 @@ def render(gds, png, size=900):
             properties.dither_pattern = 1 if key == (31, 0) else 5
         view.set_layer_properties(layer, properties)
         layer.next()
-    view.zoom_fit()
+    if window:
+        view.zoom_box(db.DBox(*window))
+    else:
+        view.zoom_fit()
     view.save_image(png, size, size)
 
 
 if __name__ == "__main__":
-    render(sys.argv[1], sys.argv[2])
+    # an optional window x1 y1 x2 y2 in um shows part of the layout
+    render(sys.argv[1], sys.argv[2], [float(value) for value in sys.argv[3:7]] or None)

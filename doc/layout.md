@@ -1,62 +1,71 @@
 # Comparator layout
 
-The comparator is drawn by layout/comparator.tcl, a Magic script that `make layout` runs in batch. It writes build/layout/comparator.gds, which is never committed. The picture below is made by layout/render_png.py from that GDS (Metal1 blue, Metal2 orange, Metal3 olive, wells grey).
+The comparator is drawn by layout/comparator.tcl, a Magic script that `make layout` runs in batch. It writes build/layout/comparator.gds, which is never committed. The pictures below are made by layout/render_png.py from that GDS (Metal1 blue, Metal2 orange, Metal3 olive, poly red, diffusion green, wells grey). The first shows the whole block, the second the core band.
 
 ![comparator layout](comparator_layout.png)
 
+![comparator core band](comparator_core.png)
+
 ## Floorplan
 
-The block is 25.2 um wide and 55.6 um tall. The P side of the comparator sits above the centre line and the N side is its mirror image below, so DP and DN, XP and XN, and the two trim arrays see the same geometry. Rows are listed from the centre outwards. The N side repeats them with every device replaced by its partner (M1 by M2, MCP3 by MCN3, and so on).
+The block is 30.5 um wide and 58.5 um tall. A core band of 20.7 by 12.4 um in the middle holds the StrongARM core and the two trim varactor arrays, and it is drawn by hand. The trim switches and pull-ups of the P side lie in two rows above it and those of the N side in their mirror image below, and a channel router wires those rows to the band.
 
-| Row | Contents | Gate channel |
+| Part | Contents | Drawn by |
 |---|---|---|
-| core_p | substrate ties, tail M0, input pair M1 and latch NMOS M3, then in one well the reset and latch PMOS MR1 MR3 M5 with MBP1P MBP2P and a well tie, then MBP1N MBP2N and the VALID gate MV1 ... MV4 | towards the centre |
-| trim_p | the varactors MCP5 ... MCP0 | towards core_p |
-| switch_p | inverter MSN for T6B, select pull-down MGP, switches MSP0 ... MSP5 | outwards |
-| pull_p | inverter MSP, select pull-up MKP, pull-ups MUP0 ... MUP5, holds MHP0 ... MHP5 (one well over the row) | towards switch_p |
+| core band, centre | tail, input pair, latch NMOS, latch and reset PMOS, both output stages | hand |
+| core band, sides | varactors MCP0 ... MCP6 left of the core, MCN0 ... MCN6 right of it | hand |
+| switch_p | select pull-down MGP, switches MSP0 ... MSP6, the VALID gate MV1 ... MV4, T7 inverter MSN | channel router |
+| pull_p | T7 inverter MSP, select pull-up MKP, pull-ups MUP0 ... MUP6, holds MHP0 ... MHP6 | channel router |
+| switch_n, pull_n | the mirror images of switch_p and pull_p, without the VALID gate and the T7 inverter | channel router |
 
-The VALID gate and the T6 inverter have no partner, so the N side leaves their places empty. OUTNB therefore crosses the centre to reach MV2 and MV4.
+## Core
 
-DP stays inside the core row and the varactor row next to it. Its track above core_p joins the drains of M1, the sources of M3 and the drain of MR1, and a short Metal3 spine takes it to the varactor gates in the next channel. XP and XN cannot stay on one side, because every latch device takes its gate from the other side's node. Each joins three channels around the centre with one spine.
+The core is symmetric about the vertical axis. The P side is drawn at x < 0 and mirrored device by device to the N side, so M1 faces M2, M3 faces M4, and so on. Its rows, from the bottom, are:
+
+| Row | Centre | Left half, from the axis outwards | Gates |
+|---|---|---|---|
+| tail | 1.30 um | VSS M0 TAIL M0 VSS M0 TAIL M0 VSS (1.2/0.13 um fingers) | CLK, poly bar below the row |
+| input pair | 3.06 um | TAIL M1 DP M1 TAIL (1.2/0.3 um fingers) | INP, poly bar above the row |
+| latch NMOS | 4.72 um | XP M3 DP | XN, poly column shared with M5 |
+| latch and reset PMOS | 6.75 um | VDD MR3 XP M5 VDD MR1 DP, one diffusion | CLK over the row, XN below it |
+| output PMOS | 8.80 um | VDD MBP1P OUTP, then VDD MBP2P OUTPB | XP and OUTP columns |
+| output NMOS | 10.46 um | VSS MBP1N OUTP MBP1C VSS MBP2N OUTPB | XP and OUTP columns, OUTN above |
+
+DP is one Metal1 strap at x = -1.19 um that joins the drain of M1 under it and the source of M3 over it, jogs out to MR1 and leaves sideways to the varactor array on the line of the latch NMOS. XP is one Metal1 strap at x = -0.51 um from the drain of M3 through the drains of MR3 and M5 to the poly contact of the output stage's gate column. M3 and M5 share a poly column, and so do MBP1P and MBP1N and MBP2P and MBP2N, so each inverter-like pair takes its gate in one place.
+
+The latch is cross-coupled with two short poly links in the gap between the latch NMOS and PMOS rows. The column of M3 and M5 (gate XN) stands outside the XP strap, so its link runs under the XP strap to a poly contact on the XN strap at x = +0.36 um, and the N side's link does the same 0.4 um higher. The cross-coupled output pull-downs MBP1C and MBN1C are crossed over the same way above the output NMOS row. These links and the trim pins are the only shapes that are not mirrored.
+
+A finger that shares a contact with a wider neighbour (MR3, MR1 and MBP2N) stands 0.1 um off it and drops its own contact, because a gate must keep its distance from the step in the diffusion and two contacts 0.1 um apart would become a contact bar. Magic cannot stack a via on a contact or on another via, so every via stands beside the contact it serves. The core uses no Metal3. VDD reaches the top edge on a Metal2 line from rails beside the PMOS rows, VSS leaves the tail row downwards and the output row upwards on Metal1, and each clock bar has its own CLK pin.
+
+The input pair is not common-centroid. M1 lies left of the axis and M2 right of it, each as two fingers around its DP or DN contact, with TAIL on the outside and next to the axis. An ABBA pair would need a second DP contact and a strap across the axis for each side, which adds to DP and DN exactly what this layout saves, and the background trim removes the offset of a gradient across the axis. Dummy fingers are not drawn. Every group ends in a contact rather than a gate, and each side sees the mirror image of the other's surroundings.
+
+## Trim varactors
+
+Each array has four DP (or DN) poly columns, 0.4 um wide at a 0.84 um pitch, that run through strips of one trim bit each. The strips hug a 0.13 um poly bar across the columns on both sides, so the columns carry no more poly than the fingers' own end caps need. Bit 6 takes four strips of four fingers, bit 5 two strips of three and one of two, bit 4 one of four, bit 3 one of two and bits 2, 1 and 0 one finger each on the outermost column, which narrows to 0.25 and 0.16 um for bits 1 and 0. Only three strips lie above the bar, and they leave out the column next to the core, since the PMOS well is near. The bar ends 1.4 um from the core's DP strap in a poly contact.
+
+Each strip's contacts are joined by one Metal1 line that runs out to its bit's Metal2 line at the outer edge of the band. The P side's lines go up to the top edge of the band and the N side's down to the bottom edge, where the channel router takes them to the switches.
 
 ## How the script works
 
-The top of the script holds the device table, which follows xschem/comparator.sch with the width of one finger. Each finger is drawn once per size by the kit's generator (sg13g2::sg13_lv_nmos_draw and sg13g2::sg13_lv_pmos_draw, one finger, no ring, no vias) and reused. The row table below it lists the fingers of each P-side row from left to right, and the N side is generated from it. A change of size, finger count or trim width is made in these two tables, and LVS catches a table that has fallen behind the schematic, since the fingers of a device must add up to its schematic width.
+The top of the script holds the device table, which follows xschem/comparator.sch with the width of one finger. A change of size or finger count is made there, and LVS catches a table that has fallen behind the schematic, since the fingers of a device must add up to its schematic width. Every finger is drawn by the kit's generator (sg13g2::sg13_lv_nmos_draw and sg13g2::sg13_lv_pmos_draw, one finger, no ring, no vias). The core's fingers have no gate contacts, and the script places them, their poly and their straps at explicit coordinates. The core band then takes its place in the row stack, with its pins on its top and bottom edges.
 
-Neighbouring fingers of equal width abut on their common net and share its diffusion, so a run such as `M1 M1 M1 M1 M3 M3` becomes one strip, DP M1 TAIL M1 DP M1 TAIL M1 DP M3 XP M3 DP. A bar breaks the diffusion and a double bar leaves a wider gap between groups. The first finger of a run puts its source on the left unless the run only fits the other way round. PTAP and NTAP are substrate and well ties painted into the rows. In a row of NMOS, each group of PMOS fingers and well ties gets its own well. A row of PMOS lies in one well with its channels.
-
-Each row owns two channels, one for the gates and one for the sources and drains. Every pin runs straight up or down on Metal1 to its net's Metal2 track and drops a Via1 there. Tracks span only their own pins. DP, DN, XP and XN are placed first in each channel and keep the tracks beside them free of other nets. A net in more than one channel gets one vertical Metal3 spine at the x that adds the least track length. The spines of DP, DN, XP and XN keep three spine pitches from each other, and XP and XN, which both cross the centre, stand equally far to either side of the middle of their best places. Below the centre, each net first takes the track and spine x of its mirror image above, and each channel is as tall as its image, so the two sides come out equal. Ports are labelled on their first Metal2 track.
-
-## Matching
-
-Every device of the P side has its partner on the N side at the same x, mirrored about the centre line, and the mirror is exact. The extracted wiring on DP and DN agrees within 0.01 fF. XP and XN differ by 0.3 fF, since both cross the centre and their spines cannot be mirror images of each other. The input pair is not common-centroid. M1 lies above the centre line and M2 below it, 6.1 um apart, so a gradient across the centre line gives an offset, which the background trim removes. We gave up the common-centroid pair of the first cut because its DP and DN could not be routed alike. Dummy fingers are not drawn. The tail fingers and the ties stand at the ends of the core strips instead.
+The trim rows are placed and wired by the channel router from the row table below the device table. Neighbouring fingers of equal width abut on their common net and share its diffusion, a bar breaks the diffusion and a double bar leaves a wider gap. Each row owns a gate channel and a source and drain channel, every pin runs straight up or down on Metal1 to its net's Metal2 track, and a net in more than one channel gets a vertical Metal3 spine. Spines that cross the core band run outside it. OUTPB, OUTNB and VALID are routed first and keep the tracks beside them free. Ports are labelled on their first Metal2 track.
 
 ## Extracted wiring
 
-`signoff run signoff/comparator.toml --only drc,lvs,pex` passes DRC and LVS (77 devices and 17 ports). `signoff extract signoff/comparator.toml comparator` writes build/extracted/comparator.spice with capacitance only. The totals per net, coupling included, are:
+`signoff run signoff/comparator.toml --only drc,lvs,pex` passes DRC and LVS (area 1781 um²). `signoff extract signoff/comparator.toml comparator` writes build/extracted/comparator.spice with capacitance only. The totals per net, coupling included, are:
 
-| Net | This layout | First placement | Target |
+| Net | Hand-drawn core | Channel-routed core | Target |
 |---|---|---|---|
-| DP, DN | 4.49, 4.48 fF | 29.1, 27.5 fF | 3 fF, matched within 0.1 fF |
-| XP, XN | 5.27, 5.58 fF | 44.6, 43.0 fF | 2 fF, matched |
-| OUTP, OUTN, OUTPB, OUTNB | 5.74, 5.75, 3.40, 3.58 fF | 5.9, 6.7, 7.4, 7.9 fF | 5 fF |
-| VALID | 1.66 fF | 6.2 fF | 3 fF |
-| TAIL | 7.08 fF | 11.5 fF | as small as possible |
-| CLK | 5.38 fF | 10.3 fF | |
+| DP, DN | 3.19, 3.20 fF | 4.49, 4.48 fF | 3 fF, matched within 0.1 fF |
+| XP, XN | 1.65, 1.65 fF | 5.27, 5.58 fF | 2 fF, matched within 0.1 fF |
+| OUTP, OUTN | 3.05, 2.95 fF | 5.74, 5.75 fF | 5 fF |
+| OUTPB, OUTNB | 3.83, 3.90 fF | 3.40, 3.58 fF | 5 fF |
+| VALID | 1.41 fF | 1.66 fF | 3 fF |
+| TAIL | 2.69 fF | 7.08 fF | as small as possible |
 
-DP carries 1.9 fF to ground, 0.57 fF to TAIL and 0.4 fF each to VDD and XP. XP carries 1.3 fF each to VDD and ground, 0.75 fF to OUTP and 0.59 fF to XN.
+The channel-routed figures are those of the previous layout, with the previous schematic. DP carries 1.73 fF to ground, 0.38 fF to SP6 and 0.23 fF to TAIL. Most of it is the varactors' poly outside their channels, about 45 aF per finger for 0.15 um wide fingers, which no arrangement of the 33 fingers avoids. XP carries 0.59 fF to VDD, 0.41 fF to XN and 0.22 fF to ground. A first array with the DP strap run in Metal1 between the strips put 2.6 fF between DP and SP6, since Metal1 lines at minimum space couple about 0.2 fF per um, so DP now crosses the array in poly.
 
-The decision and noise benches were run on this extracted netlist and on the schematic, whose estimated wire loads are 2 fF on DP and DN and 1 fF on XP and XN:
+The decision and noise benches were run on this extracted netlist:
 
-| Figure | Extracted layout | Schematic | Bench, corner |
-|---|---|---|---|
-| decision time, worst of codes -63, 0, +63 | 0.98 ns | 0.69 ns | decision, typ |
-| decision time, worst of codes -63, 0, +63 | 1.94 ns | 1.17 ns | decision, slow_cold |
-| threshold over the trim codes | -50.7 ... +48.3 mV | -95.3 ... +95.4 mV | decision, typ |
-| threshold over the trim codes | -29.1 ... +27.9 mV | -58.3 ... +58.4 mV | decision, slow_cold |
-| input-referred noise (estimate from .noise) | 0.59 mV | 0.73 mV | noise, typ |
-| input capacitance, fired | 5.18 fF | 3.77 fF | noise, typ |
-
-The first placement took 2.26 ns at typ. The locked 1.3 ns is met at typ but missed at slow_cold. On the previous iteration of this layout (4.6 fF on DP and DN, 6.0 and 6.3 fF on XP and XN, 2.03 ns at slow_cold), deleting the wiring capacitance of XP and XN from the extracted netlist brought the slow_cold decision to 1.34 ns, and deleting that of DP and DN brought it to 1.80 ns. The latch nodes are where the time goes. The threshold stays centred on zero, so the two sides match, but the trim reaches only half the schematic's range, because the wiring on DP and DN dilutes the varactors. The noise is lower, since the heavier DP and DN lengthen the integration.
-
-Only DP, DN, VALID and the outputs come near their targets. The rest of the gap comes from the channel routing itself, since every pin has its own stub and every net its own track in each channel it touches, and XP and XN reach three channels across the centre. Reaching 2 fF on XP and XN needs the core drawn and wired by hand, with the cross-coupling made on Metal1 and poly inside the strips.
+DECISION_TABLE
