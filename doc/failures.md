@@ -104,4 +104,8 @@ With the real switches, comparators and zero switch on the plates, the DAC bench
 
 ## Extracted comparator too slow
 
-The first layout passed DRC and LVS, but its extracted netlist decided in 2.26 ns at typ against the locked 1.3 ns (`decision`, signoff/comparator.toml), where the schematic takes 0.69 ns. Its wiring put 28 to 29 fF on DP and DN and 43 to 45 fF on XP and XN, against the 2 fF and 1 fF estimates, and the difference between the sides shifted the threshold to +17 ... +55 mV. The cause was the placement: one guard ring per device, rows 30 to 45 um wide, tracks that spanned whole rows and latch nets spread over six channels. The layout now abuts the fingers of each group on shared diffusion, keeps the latch PMOS and the output stage in the core row, puts the varactors in the row beside it, and draws the N side as the mirror image of the P side. This brought DP and DN to 4.5 fF each and XP and XN to 5.3 and 5.6 fF, and the decision to 0.98 ns at typ and 1.94 ns at slow_cold, where the schematic takes 1.17 ns. The slow_cold row is still missed. The channel routing gives every pin its own stub and every net its own track, and XP and XN cross the centre, so the core needs to be wired by hand.
+The first layout passed DRC and LVS, but its extracted netlist decided in 2.26 ns at typ against the locked 1.3 ns (`decision`, signoff/comparator.toml), where the schematic takes 0.69 ns. Its wiring put 28 to 29 fF on DP and DN and 43 to 45 fF on XP and XN, against the 2 fF and 1 fF estimates, and the difference between the sides shifted the threshold to +17 ... +55 mV. The cause was the placement: one guard ring per device, rows 30 to 45 um wide, tracks that spanned whole rows and latch nets spread over six channels. The layout now abuts the fingers of each group on shared diffusion, keeps the latch PMOS and the output stage in the core row, puts the varactors in the row beside it, and draws the N side as the mirror image of the P side. This brought DP and DN to 4.5 fF each and XP and XN to 5.3 and 5.6 fF, and the decision to 0.98 ns at typ and 1.94 ns at slow_cold, where the schematic takes 1.17 ns. The slow_cold row was still missed, because the channel routing gave every pin its own stub and every net its own track, and XP and XN crossed the centre. The core is now drawn by hand, symmetric about the vertical axis, with DP and XP as single Metal1 straps over their diffusion, the latch crossed over with two short poly links and the varactors beside it (doc/layout.md). This brought XP and XN to 1.65 fF and DP and DN to 3.19 fF, and the decision to 0.919 ns at slow_cold and 0.581 ns at typ (worst of codes -127, 0 and +127).
+
+## DP strap between the varactor strips
+
+A trim array whose DP strap ran in Metal1 across the poly columns, with a strip of varactors on either side, put 5.5 fF on DP and DN, 2.6 fF of it to SP6 (extracted, signoff/comparator.toml). Metal1 lines at minimum space couple about 0.2 fF per um in the kit's extraction, and the strap ran 7 um between two strips' lines. A 0.13 um poly bar across the columns now joins them, with the strips hugging it on both sides, and the array has four columns instead of eight, which shortens the bar. DP is 3.19 fF, against 3.71 fF with a 0.2 um bar over eight columns. The rest of the 3 fF target is out of reach with 33 fingers 0.15 um wide, whose poly outside the channel costs about 45 aF each.

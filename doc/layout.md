@@ -68,4 +68,16 @@ The channel-routed figures are those of the previous layout, with the previous s
 
 The decision and noise benches were run on this extracted netlist:
 
-DECISION_TABLE
+| Figure | Extracted layout | Schematic with wire loads | Bench, corner |
+|---|---|---|---|
+| decision time at codes -127 / 0 / +127 | 0.919 / 0.823 / 0.917 ns | 1.021 / 0.907 / 1.020 ns | decision, slow_cold |
+| decision time at codes -127 / 0 / +127 | 0.580 / 0.493 / 0.581 ns | 0.628 / 0.547 / 0.629 ns | decision, typ |
+| threshold at codes -127 / 0 / +127 | -67.5 / +0.6 / +69.9 mV | | decision, slow_cold |
+| trim reach from code 0, the smaller direction | 68.1 mV | 76.0 mV | decision, slow_cold |
+| threshold at codes -127 / 0 / +127 | -104.2 / +1.0 / +107.8 mV | | decision, typ |
+| trim reach from code 0, the smaller direction | 105.2 mV | 118.0 mV | decision, typ |
+| input-referred noise (estimate from .noise) | 0.581 mV | 0.596 mV | noise, typ |
+| input-referred noise (estimate from .noise) | 0.733 mV | 0.753 mV | noise, slow_hot |
+| input capacitance, fired | 9.11 / 8.86 fF | 8.31 / 8.03 fF | noise, typ / slow_hot |
+
+The decision times are those of signoff/comparator.toml, and the noise figures come from the noise bench of signoff/divsar.toml, which also simulates the extracted comparator. The schematic figures are those of doc/blocks.md, with its estimated loads of 2 fF on DP and DN, 1 fF on XP and XN and 5 fF on each output. The extracted comparator decides faster than that schematic, because its outputs carry 3 to 4 fF instead of 5 fF and its latch nodes little more than their estimate. The threshold at code 0 sits 0.6 mV (slow_cold) and 1.0 mV (typ) off zero. The two crossover links and the P side's trim lines are the only unmatched wiring, and the background trim takes the offset out. The trim reaches about 10 % less than on the schematic, because the varactors' own poly outside their channels adds to DP and DN whatever the code.
