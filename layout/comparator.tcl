@@ -265,8 +265,8 @@ proc bare_cell {type w l {drop ""}} {
 
 # Core band: the StrongARM core in the middle with the trim varactors on either side. It is
 # drawn by hand in its own coordinates (x = 0 on the axis, y = 0 at its bottom edge). The
-# P side is drawn for x < 0 and mirrored to the N side, device by partner; the crossovers
-# and the trim pins are the only shapes that are not mirrored.
+# P side is drawn for x < 0 and mirrored to the N side; the crossovers and the trim pins
+# are the only shapes that are not mirrored.
 set core_cells {}
 set core_shapes {}
 set core_pins {}
@@ -304,16 +304,11 @@ proc core_polycont {x y {mirror 1}} {
     core_box $mirror m1 $x $y 0.15 0.15
 }
 
-# Via1 with Metal1 and Metal2 pads; Via2 with Metal2 and Metal3 pads
+# Via1 with Metal1 and Metal2 pads
 proc core_via1 {x y {mirror 1}} {
     core_box $mirror via1 $x $y 0.10 0.10
     core_box $mirror m1 $x $y 0.15 0.15
     core_box $mirror m2 $x $y 0.10 0.26
-}
-proc core_via2 {x y {mirror 1}} {
-    core_box $mirror via2 $x $y 0.10 0.10
-    core_box $mirror m2 $x $y 0.10 0.26
-    core_box $mirror m3 $x $y 0.10 0.26
 }
 
 proc core_pin {net x edge} {
@@ -950,7 +945,7 @@ foreach cell $core_cells {
     getcell $name child 0 0 parent ${x}um [snap [expr {$row_y(core) + $y}]]um
 }
 # contacts go last, since painting a layer over a contact replaces the contact
-set contact_layers {polycont psc nsc via1 via2}
+set contact_layers {polycont psc nsc via1}
 foreach pass {0 1} {
     foreach shape $core_shapes {
         lassign $shape layer x1 y1 x2 y2
