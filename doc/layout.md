@@ -57,27 +57,31 @@ The trim rows are placed and wired by the channel router from the row table belo
 
 | Net | Hand-drawn core | Channel-routed core | Target |
 |---|---|---|---|
-| DP, DN | 3.19, 3.20 fF | 4.49, 4.48 fF | 3 fF, matched within 0.1 fF |
+| DP, DN | 3.19, 3.19 fF | 4.49, 4.48 fF | 3 fF, matched within 0.1 fF |
 | XP, XN | 1.65, 1.65 fF | 5.27, 5.58 fF | 2 fF, matched within 0.1 fF |
 | OUTP, OUTN | 3.05, 2.95 fF | 5.74, 5.75 fF | 5 fF |
 | OUTPB, OUTNB | 3.83, 3.90 fF | 3.40, 3.58 fF | 5 fF |
 | VALID | 1.41 fF | 1.66 fF | 3 fF |
 | TAIL | 2.69 fF | 7.08 fF | as small as possible |
 
-The channel-routed figures are those of the previous layout, with the previous schematic. DP carries 1.73 fF to ground, 0.38 fF to SP6 and 0.23 fF to TAIL. Most of it is the varactors' poly outside their channels, about 45 aF per finger for 0.15 um wide fingers, which no arrangement of the 33 fingers avoids. XP carries 0.59 fF to VDD, 0.41 fF to XN and 0.22 fF to ground. A first array with the DP strap run in Metal1 between the strips put 2.6 fF between DP and SP6, since Metal1 lines at minimum space couple about 0.2 fF per um, so DP now crosses the array in poly.
+The channel-routed figures are those of the previous layout, with the previous schematic. DP and DN miss their target by 0.2 fF. DP carries 1.73 fF to ground, 0.37 fF to SP6 and 0.23 fF to TAIL. Most of it is the varactors' poly outside their channels, about 45 aF per finger for 0.15 um wide fingers, which no arrangement of the 33 fingers avoids. XP carries 0.59 fF to VDD, 0.41 fF to XN and 0.22 fF to ground. A first array with the DP strap run in Metal1 between the strips put 2.6 fF between DP and SP6, since Metal1 lines at minimum space couple about 0.2 fF per um, so DP now crosses the array in poly.
 
-The decision and noise benches were run on this extracted netlist:
+The decision and noise benches were run on this extracted netlist, one corner at a time with `signoff sim`. Each decision run took about 6 minutes of CPU and each noise run about 10 seconds.
 
-| Figure | Extracted layout | Schematic with wire loads | Bench, corner |
+| Corner | Decision at codes -127 / 0 / +127 | Threshold at codes -127 / 0 / +127 | Trim reach | Near-tie loser margin |
+|---|---|---|---|---|
+| typ | 0.580 / 0.493 / 0.581 ns (0.628 / 0.547 / 0.629) | -104.2 / +1.0 / +107.8 mV | 105.2 mV (118.0) | 0.178 V |
+| slow_cold | 0.919 / 0.823 / 0.917 ns (1.021 / 0.907 / 1.020) | -67.5 / +0.6 / +69.9 mV | 68.1 mV (76.0) | 0.337 V |
+| slow_hot | 0.850 / 0.763 / 0.851 ns (0.930 / 0.849 / 0.932) | -100.7 / +1.7 / +104.8 mV | 102.4 mV (117.7) | 0.180 V |
+| fast_cold | 0.410 / 0.336 / 0.409 ns (0.443 / 0.373 / 0.443) | -115.6 / +0.8 / +119.1 mV | 116.3 mV (129.8) | 0.185 V |
+
+These figures come from the decision bench of signoff/comparator.toml on the extracted netlist, and the schematic's figures from doc/blocks.md are given in parentheses. The trim reach is the smaller reach of codes -127 and +127 from code 0, and the near-tie loser margin is the distance of the losing output from the DAC driver's switching point. The locked 1.3 ns is met at all four corners, and every decision time is also inside the architecture's 1.1 ns budget.
+
+| Figure | Extracted layout | Schematic | Bench, corner |
 |---|---|---|---|
-| decision time at codes -127 / 0 / +127 | 0.919 / 0.823 / 0.917 ns | 1.021 / 0.907 / 1.020 ns | decision, slow_cold |
-| decision time at codes -127 / 0 / +127 | 0.580 / 0.493 / 0.581 ns | 0.628 / 0.547 / 0.629 ns | decision, typ |
-| threshold at codes -127 / 0 / +127 | -67.5 / +0.6 / +69.9 mV | | decision, slow_cold |
-| trim reach from code 0, the smaller direction | 68.1 mV | 76.0 mV | decision, slow_cold |
-| threshold at codes -127 / 0 / +127 | -104.2 / +1.0 / +107.8 mV | | decision, typ |
-| trim reach from code 0, the smaller direction | 105.2 mV | 118.0 mV | decision, typ |
 | input-referred noise (estimate from .noise) | 0.581 mV | 0.596 mV | noise, typ |
 | input-referred noise (estimate from .noise) | 0.733 mV | 0.753 mV | noise, slow_hot |
-| input capacitance, fired | 9.11 / 8.86 fF | 8.31 / 8.03 fF | noise, typ / slow_hot |
+| input capacitance, fired | 9.11 fF | 8.31 fF | noise, typ |
+| input capacitance, fired | 8.86 fF | 8.03 fF | noise, slow_hot |
 
-The decision times are those of signoff/comparator.toml, and the noise figures come from the noise bench of signoff/divsar.toml, which also simulates the extracted comparator. The schematic figures are those of doc/blocks.md, with its estimated loads of 2 fF on DP and DN, 1 fF on XP and XN and 5 fF on each output. The extracted comparator decides faster than that schematic, because its outputs carry 3 to 4 fF instead of 5 fF and its latch nodes little more than their estimate. The threshold at code 0 sits 0.6 mV (slow_cold) and 1.0 mV (typ) off zero. The two crossover links and the P side's trim lines are the only unmatched wiring, and the background trim takes the offset out. The trim reaches about 10 % less than on the schematic, because the varactors' own poly outside their channels adds to DP and DN whatever the code.
+The noise figures come from the noise bench of signoff/divsar.toml, which also simulates the extracted comparator. The schematic figures carry its estimated loads of 2 fF on DP and DN, 1 fF on XP and XN and 5 fF on each output. The extracted comparator decides faster than that schematic, because its outputs carry 3 to 4 fF instead of 5 fF and its latch nodes little more than their estimate. The threshold at code 0 sits 0.6 to 1.7 mV above zero. The two crossover links and the P side's trim lines are the only unmatched wiring, and the background trim takes the offset out. The trim reaches about 10 % less than on the schematic, because the varactors' own poly outside their channels adds to DP and DN whatever the code.
