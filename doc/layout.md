@@ -72,7 +72,7 @@ The decision and noise benches were run on this extracted netlist, one corner at
 |---|---|---|---|---|
 | typ | 0.580 / 0.493 / 0.581 ns (0.628 / 0.547 / 0.629) | -104.2 / +1.0 / +107.8 mV | 105.2 mV (118.0) | 0.178 V |
 | slow_cold | 0.919 / 0.823 / 0.917 ns (1.021 / 0.907 / 1.020) | -67.5 / +0.6 / +69.9 mV | 68.1 mV (76.0) | 0.337 V |
-| slow_hot | 0.850 / 0.763 / 0.851 ns (0.930 / 0.849 / 0.932) | -100.7 / +1.7 / +104.8 mV | 102.4 mV (117.7) | 0.180 V |
+| slow_hot | 0.850 / 0.763 / 0.851 ns (0.928 / 0.850 / 0.930) | -100.7 / +1.7 / +104.8 mV | 102.4 mV (116.3) | 0.180 V |
 | fast_cold | 0.410 / 0.336 / 0.409 ns (0.443 / 0.373 / 0.443) | -115.6 / +0.8 / +119.1 mV | 116.3 mV (129.8) | 0.185 V |
 
 These figures come from the decision bench of signoff/comparator.toml on the extracted netlist, and the schematic's figures from doc/blocks.md are given in parentheses. The trim reach is the smaller reach of codes -127 and +127 from code 0, and the near-tie loser margin is the distance of the losing output from the DAC driver's switching point. The locked 1.3 ns is met at all four corners, and every decision time is also inside the architecture's 1.1 ns budget.
