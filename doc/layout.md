@@ -41,7 +41,7 @@ The input pair is not common-centroid. M1 lies left of the axis and M2 right of 
 
 ## Trim varactors
 
-Each array has four DP (or DN) poly columns, 0.4 um wide at a 0.84 um pitch, that run through strips of one trim bit each. The strips hug a 0.13 um poly bar across the columns on both sides, so the columns carry no more poly than the fingers' own end caps need. Bit 6 takes four strips of four fingers, bit 5 two strips of three and one of two, bit 4 one of four, bit 3 one of two and bits 2, 1 and 0 one finger each on the outermost column, which narrows to 0.25 and 0.16 um for bits 1 and 0. Only three strips lie above the bar, and they leave out the column next to the core, since the PMOS well is near. The bar ends 1.4 um from the core's DP strap in a poly contact.
+Each array has four DP (or DN) poly columns, 0.4 um wide at a 0.84 um pitch, that run through strips of one trim bit each. The strips hug a 0.13 um poly bar across the columns on both sides, so the columns carry no more poly than the fingers' own end caps need. Bit 6 takes three strips of four long fingers and one of three, whose fourth place holds its short 0.15/0.2 um finger. That finger stands 0.1 um off its column to share the last contact, and the column narrows to it there. Bit 5 takes two strips of three and one of two, bit 4 one of four, bit 3 one of two, and bits 2, 1 and 0 one finger each on the outermost column, which narrows to 0.25 and 0.16 um for bits 1 and 0. Four strips lie above the bar, and all but the first leave out the column next to the core, since the PMOS well is near. The bar ends 1.4 um from the core's DP strap in a poly contact.
 
 Each strip's contacts are joined by one Metal1 line that runs out to its bit's Metal2 line at the outer edge of the band. The P side's lines go up to the top edge of the band and the N side's down to the bottom edge, where the channel router takes them to the switches.
 
@@ -64,7 +64,7 @@ The trim rows are placed and wired by the channel router from the row table belo
 | VALID | 1.41 fF | 1.66 fF | 3 fF |
 | TAIL | 2.69 fF | 7.08 fF | as small as possible |
 
-The channel-routed figures are those of the previous layout, with the previous schematic. DP and DN miss their target by 0.2 fF. DP carries 1.73 fF to ground, 0.37 fF to SP6 and 0.23 fF to TAIL. Most of it is the varactors' poly outside their channels, about 45 aF per finger for 0.15 um wide fingers, which no arrangement of the 33 fingers avoids. XP carries 0.59 fF to VDD, 0.41 fF to XN and 0.22 fF to ground. A first array with the DP strap run in Metal1 between the strips put 2.6 fF between DP and SP6, since Metal1 lines at minimum space couple about 0.2 fF per um, so DP now crosses the array in poly.
+The channel-routed figures are those of the previous layout, with the previous schematic. DP and DN miss their target by 0.2 fF. DP carries 1.73 fF to ground, 0.37 fF to SP6 and 0.23 fF to TAIL. Most of it is the varactors' poly outside their channels, about 45 aF per 0.15 um wide finger by the kit's extraction rules, which no arrangement of the 33 fingers avoids. XP carries 0.59 fF to VDD, 0.41 fF to XN and 0.22 fF to ground. A first array with the DP strap run in Metal1 between the strips put 2.6 fF between DP and SP6, since Metal1 lines at minimum space couple about 0.2 fF per um, so DP now crosses the array in poly.
 
 The decision and noise benches were run on this extracted netlist, one corner at a time with `signoff sim`. Each decision run took about 6 minutes of CPU and each noise run about 10 seconds.
 
