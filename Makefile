@@ -6,11 +6,12 @@ PYTHON ?= python3
 SEED ?= 7
 CONFIG := signoff/divsar.toml
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist typ corners mc test signoff clean crossed
+.PHONY: all netlist layout pex typ corners mc test signoff clean crossed
 
 all: netlist
 
@@ -32,6 +33,21 @@ VERDICT = for log in $(1); do grep -q '^row ' $$log || { echo "$$log: no row was
 	pending=$$(sed -n 's/^divsar:spec:\([^ ]*\).*/\1/p' signoff/pending); \
 	open=$$(grep -h '^row ' $(1) | grep -E '^row [^,]*, (missed|not measured)' | sed 's/^row \([^,]*\),.*/\1/' | sort -u | grep -vxF "$$pending"); \
 	if [ -n "$$open" ]; then echo "rows not met:" $$open; exit 1; fi; echo "every row met or pending"
+
+# Magic waits for input after a script error, so stdin is closed to make it quit
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/comparator.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl </dev/null >build/layout/magic.log 2>&1
+	@test -s build/layout/comparator.gds || { echo "magic wrote no GDS (see build/layout/magic.log)"; exit 1; }
+
+pex: netlist layout
+	@mkdir -p $(RUNS) && rm -f $(RUNS)/pex.*.log
+	signoff run signoff/comparator.toml --only drc,lvs,pex
+	signoff sim $(CONFIG) decision --corner typ 2>&1 | tee $(RUNS)/pex.decision.log
+	signoff sim $(CONFIG) noise --corner typ 2>&1 | tee $(RUNS)/pex.noise.log
+	signoff sim $(CONFIG) offsets --corner typ --samples 2 --seed $(SEED) 2>&1 | tee $(RUNS)/pex.offsets.log
+	@$(call VERDICT,$(RUNS)/pex.decision.log $(RUNS)/pex.noise.log $(RUNS)/pex.offsets.log)
 
 typ: netlist
 	@mkdir -p $(RUNS) && rm -f $(RUNS)/typ.*.log
