@@ -83,11 +83,11 @@ while k < 3
   let lo = -0.15
   let hi = 0.15
   let step = 0
-  while step < 13
+  while step < 12
     let mid = (lo + hi) / 2
     alterparam vd = $&mid
     reset
-    tran 10p 3n
+    tran 40p 3n
     meas tran trial_p find v(outp) at=2.9n
     meas tran trial_n find v(outn) at=2.9n
     if trial_p > trial_n
@@ -103,7 +103,7 @@ while k < 3
   let above = (lo + hi) / 2 + 1m
   alterparam vd = $&above
   reset
-  tran 5p 3n
+  tran 20p 3n
   let half = v(vdd)[0] / 2
   meas tran edge_above when v(clk)=$&half rise=1
   meas tran out_above when v(outp)=$&half rise=1
@@ -113,7 +113,7 @@ while k < 3
   let below = (lo + hi) / 2 - 1m
   alterparam vd = $&below
   reset
-  tran 5p 3n
+  tran 20p 3n
   let half = v(vdd)[0] / 2
   meas tran edge_below when v(clk)=$&half rise=1
   meas tran out_below when v(outn)=$&half rise=1
@@ -126,17 +126,17 @@ end
 let above = (lo + hi) / 2 + 1m
 alterparam vd = $&above
 reset
-tran 5p 6n
+tran 20p 6n
 meas tran charge integ i(vcomparator) from=0.4n to=5.9n
 let energy_fj = -charge * v(vdd)[0] * 1e15
 print energy_fj
 
-* near-tie at code 0: the bisection goes on to below 1 pV, then 10 uV and 0.1 uV either side
-while step < 42
+* near-tie at code 0: the bisection goes on to below 10 nV, then 10 uV and 0.1 uV either side
+while step < 26
   let mid = (lo + hi) / 2
   alterparam vd = $&mid
   reset
-  tran 10p 3n
+  tran 40p 3n
   meas tran trial_p find v(outp) at=2.9n
   meas tran trial_n find v(outn) at=2.9n
   if trial_p > trial_n
@@ -150,7 +150,7 @@ while tie < 4
   let trial = (lo + hi) / 2 + ties[tie]
   alterparam vd = $&trial
   reset
-  tran 5p 3n
+  tran 20p 3n
   meas tran peak_p max v(outp) from=0.5n to=2.9n
   meas tran peak_n max v(outn) from=0.5n to=2.9n
   meas tran dip_pb min v(outpb) from=0.5n to=2.9n

@@ -11,10 +11,10 @@ from divsar.comparator_search import CODE_MAX, CODE_MIN, Bench, NoThreshold, Sim
 HALF = (CODE_MAX + 1) // 2
 ANCHORS = [CODE_MIN, -HALF, 0, HALF, CODE_MAX]
 ANCHOR_SPAN_V = 0.2
-INSTANCES = 8
 WINDOW_V = 0.006
 RESOLUTION_V = 0.1e-3
 COARSE_V = 1.25e-3
+INSTANCES = 8
 LIMIT_V = 0.4
 RUNS = 30
 
@@ -102,14 +102,18 @@ def interpolate(anchors, code):
 def main():
     pairs = trimcode.carries()
     try:
-        # coarse anchors over the whole span, then every code of the carries in a narrow window
-        # around its interpolated guess, one cycle a code and run, which bisects each window
+        # Coarse anchors over the whole span, then every code of the carries in a narrow window
+        # around its interpolated guess, one cycle a code and run, which bisects each window.
+        # Each instance takes codes of one sign, so no sign line switches between its cycles, as
+        # in the converter, where a trim code holds still for many conversions. Codes of both
+        # signs on one instance read steps of several mV that no other run showed.
         anchor_bench = Bench(len(ANCHORS), name="anchors")
         anchors = search(anchor_bench, [[code] for code in ANCHORS], {code: 0.0 for code in ANCHORS}, ANCHOR_SPAN_V, COARSE_V)
         codes = sorted({code for pair in pairs for code in pair} | set(ANCHORS))
-        groups = [codes[index::INSTANCES] for index in range(INSTANCES)]
+        groups = [[code for code in codes if code < 0], [code for code in codes if code >= 0]]
+        groups = [side[index::INSTANCES // 2] for side in groups for index in range(INSTANCES // 2)]
         guesses = {code: interpolate(anchors, code) for code in codes}
-        codes_bench = Bench(INSTANCES, name="codes", slots=max(len(group) for group in groups))
+        codes_bench = Bench(len(groups), name="codes", slots=max(len(group) for group in groups))
         thresholds = search(codes_bench, groups, guesses, WINDOW_V)
         millivolts = {code: threshold * 1e3 for code, threshold in thresholds.items()}
         figures = measure.trim_figures(millivolts, pairs)

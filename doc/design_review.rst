@@ -112,3 +112,80 @@ The plan was reviewed twice by reading it against the specification, before any 
      - moderate
      - Every comparator clock, the reference's included, passes one a22oi and one nand4 input into the same wire. A bit's trigger drives the same pins as in the reference's gates, and the unused pins of a bit's gates sit where the reference's unselected slots sit.
      - ``levels`` at every corner measures clkr against the selected clk<k> in every conversion (row reference_skew).
+   * - 21
+     - No leaf schematic carried wire loads. With 2 fF on each integration node, 1 fF on each latch node and 5 fF on each output, the first comparator decided in 1.36 ns at slow_cold against the locked 1.3 ns and its trim reached only +/-49 mV.
+     - serious
+     - The comparator was rebalanced with the loads in its schematic (2.4/0.3 um pair, 9.6 um tail, seven-bit trim of long varactor fingers, new output stage), then drawn. The extracted layout replaces the estimates.
+     - ``decision`` and ``noise`` at every corner on the extracted comparator, in signoff/divsar.toml and signoff/comparator.toml (row decision_time).
+   * - 22
+     - In a near-tie the losing output rose to 0.8 to 0.9 V because the first output inverters switched high, so its driver swung the wrong DAC half.
+     - moderate
+     - Each latch node drives an inverter with a low switching point, and a cross-coupled NMOS on each output pulls the other one down once the winner rises. VALID is the OR of the two outputs, so it waits for the winner.
+     - ``decision`` at every corner: 10 uV and 0.1 uV either side of the code-0 threshold, against the switching point of the driver's first stage measured at the same corner (row near_tie_loser).
+   * - 23
+     - The DAC bench held all nine comparators in reset, so the capacitance and kickback that move while they fire never reached the termination figure.
+     - moderate
+     - The comparators fire in turn as in a conversion, and the plates start half an LSB below full scale so that each fired comparator sees the residue of that conversion.
+     - ``dac`` at every corner (rows dac_termination, delay_margin). Termination is listed open in signoff/pending.
+   * - 24
+     - The switch settling figure divided one side's error by the differential LSB, so it read about half the differential error.
+     - moderate
+     - The rising edge's error less the falling edge's, against the differential LSB.
+     - ``switch`` at every corner (row switch_settling).
+   * - 25
+     - A 127-code trim that reaches 70 mV at slow_cold steps about 0.55 mV there, and with a coarse start of 4 codes and a band of +/-2 steps the MSB comparator needs about 15,600 conversions on average.
+     - serious
+     - The coarse step (about 4.6 mV) and the band (+/-2.3 mV) are fixed in millivolts. A Python replay of the loop (python/divsar/replay.py) at the slow_cold step gave a median of 14,916 conversions against 16,076 at the old width, so seven magnitude bits were chosen.
+     - Open: model_convergence at every corner with the model. See also case 28.
+   * - 26
+     - The power row measured the analog core alone, and the logic's 60 uW would leave 13 uW of reserve.
+     - serious
+     - The analog core is held at 430 uW at typ. The logic's share from its routed netlist in normal operation is not built yet.
+     - ``sine`` at typ (row power). The logic's share is open with the logic.
+   * - 27
+     - The CI run took 94 minutes and 483 CPU-minutes under load, and the sine bench ran past its limit.
+     - serious
+     - Trim checked at the carries only, threshold searches with four decisions a run and a 100 ps step, on-resistances in a short deck that the planted fault reruns, command benches running one ngspice process at a time with signoff on every core, shorter decision and zeroing runs.
+     - CI prints the CPU time of each configuration and a table of simulation time per bench and corner (README).
+
+The plan as changed by the cases above (seven-bit trim, new output stage, gated REFSEL and matched clock paths, zeroing from reset, and the changed benches) was reviewed once more by reading it against the specification, with short Python replays and estimates and no simulation. Its findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 28
+     - At fast_cold the trim steps up to 1.83 mV per code near code 0, close to the +/-2.3 mV convergence band. In a replay of the loop with 0.47 mV of comparator noise, the median convergence was 23,700 conversions and 54 % of samples passed 20,000; with 1.0 mV per code the median was 8,800. The replay's own definition (window of the final mean, record length, noise) was not pinned down, since two replays at slow_cold differed by 1.8x.
+     - serious
+     - Open. Keep one code at or below about 1 mV at the most sensitive corner, with a unit that tracks I_D/g_m or a finer code, and pin the replay's definition before the width is fixed again.
+     - Open: model_convergence at every corner with five mismatch samples, and a replay test at the fast corner's step.
+   * - 29
+     - The largest trim step was quoted at fast_cold, though mV per code grows with temperature. An estimate from the trim's dependence on overdrive puts the step at fast and hot near 2.4 to 2.7 mV, over the 2 mV budget.
+     - serious
+     - The trim bench runs at the crossed corner ff_hot_low (fast, 1.08 V, 110 C), and doc/corners.md gives its step.
+     - ``trim`` at ff_hot_low (make crossed).
+   * - 30
+     - Adding the reference counter's net change to every bit counter after a requested burst is right only for a drift common to all comparators. A change of mV per code moves each comparator by an amount proportional to its own code, whose sign is random, so in a Monte Carlo of 2,000 samples the add made the worst bit-to-reference error larger in 72 % of them.
+     - serious
+     - Open with the logic. Drop the add and re-arm each bit counter's coarse step after a requested burst, or use a trim whose mV per code does not drift with temperature.
+     - Open: model and logic bench with the trim scale changed by 1.45x between the zeroing at reset and a requested burst.
+   * - 31
+     - With the logic's schedule bit 0 and bit 1 are each chosen in 1/128 of the conversions, so the levels runs would cover every bit's clock skew in only 17 % of cases.
+     - moderate
+     - The transistor runs set REFSEL round-robin from bit 7 to bit 0, independent of the logic's schedule, so each bit is paired nine times a corner.
+     - ``levels`` at every corner (row reference_skew), REFSEL = conversion index modulo 8.
+   * - 32
+     - The top-plate parasitic counted fired comparators, which with the new 8 to 9 fF input would call for a negative dummy. Only the capacitance present at the sampling instant sets the span, and then the comparators are in reset (about 3 fF each).
+     - moderate
+     - The DAC bench was run both ways at typ with the schematic comparator: +0.25 Cu with the comparators in reset and +0.52 Cu fired, against +/-0.1 Cu. The levels decide whether the gain and kickback fit the static budget.
+     - ``dac`` (row dac_termination, open) and ``levels`` at every corner (rows levels_typical, levels_corners).
+   * - 33
+     - Each comparator clock now passes an a22oi and a nand4, about 0.36 to 0.40 ns a bit at the slow corners with the kit's tables, which with a 1.0 ns delay cell leaves no spare before CLK rises again.
+     - moderate
+     - The extracted comparator decides in 0.94 ns at slow_cold, and the levels runs count every conversion whose LSB had not decided when CLK rose.
+     - ``levels`` at slow_cold and slow_hot (row levels_all_decided).

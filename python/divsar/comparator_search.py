@@ -10,15 +10,16 @@ from divsar import trimcode
 from divsar.trimcode import CODE_MAX, CODE_MIN
 
 SLOTS = 4
-PERIOD_NS = 3.8
+PERIOD_NS = 3.0
 DELAY_NS = 1.2
-HIGH_NS = 2.3
-CHANGE_NS = 0.8
+HIGH_NS = 1.9
+CHANGE_NS = 0.6
 SPAN_V = 0.15
-FINE_SPAN_V = 0.004
-FINE_RESOLUTION_V = 0.1e-3
+FINE_SPAN_V = 0.0025
+FINE_RESOLUTION_V = 0.15e-3
 RESOLUTION_V = 0.05e-3
-COARSE_V = 0.3e-3
+COARSE_V = 0.65e-3
+RAW_SPAN_V = 0.08
 UNDECIDED_WINDOW_V = 0.02
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
@@ -238,7 +239,8 @@ def straddle(search, seed=0):
     Returns the thresholds at code 0, the code pairs and their thresholds, all in volts. Thresholds
     rise with the code, so on a zero input the first code of a pair reads OUTP and the second OUTN.
     """
-    raw = search.thresholds([0] * search.count, span=SPAN_V, resolution=COARSE_V)
+    centres = [dither(seed, f"raw{instance}", COARSE_V) for instance in range(search.count)]
+    raw = search.thresholds([0] * search.count, centres=centres, span=RAW_SPAN_V, resolution=COARSE_V)
 
     # codes straddling 0 V, searched first between half and twice the code at the typical step
     guesses = []

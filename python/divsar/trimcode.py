@@ -23,16 +23,14 @@ def pins(prefix):
 
 
 def carries():
-    """Adjacent code pairs where the trim's step is checked: the sign change and each order of carry.
+    """Adjacent code pairs where the trim's step is checked: the sign change, each order of carry and the last code.
 
     A binary array's step into a multiple of 2^j depends on j alone, so each order is taken at its
-    lowest and highest place in the magnitude, on both signs.
+    lowest place, on both signs. The step into the last code shows how far the trim compresses.
     """
-    pairs = {(-1, 0), (0, 1)}
+    pairs = {(-1, 0), (0, 1), (CODE_MAX - 1, CODE_MAX), (CODE_MIN, CODE_MIN + 1)}
     for order in range(MAGNITUDE_BITS):
-        span = 2 ** order
-        for upper in (span, CODE_MAX + 1 - span):
-            if 0 < upper <= CODE_MAX:
-                pairs.add((upper - 1, upper))
-                pairs.add((-upper, -(upper - 1)))
+        upper = 2 ** order
+        pairs.add((upper - 1, upper))
+        pairs.add((-upper, -(upper - 1)))
     return sorted(pairs)
