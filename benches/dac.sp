@@ -39,25 +39,26 @@ xcomparator5 vdd 0 clock_c5 top_p top_n outp_c5 outn_c5 outpb_c5 outnb_c5 valid_
 xcomparator6 vdd 0 clock_c6 top_p top_n outp_c6 outn_c6 outpb_c6 outnb_c6 valid_c6 0 0 0 0 0 0 0 0 comparator
 xcomparator7 vdd 0 clock_c7 top_p top_n outp_c7 outn_c7 outpb_c7 outnb_c7 valid_c7 0 0 0 0 0 0 0 0 comparator
 xcomparator8 vdd 0 clock_c8 top_p top_n outp_c8 outn_c8 outpb_c8 outnb_c8 valid_c8 0 0 0 0 0 0 0 0 comparator
-* comparator clocks, each rising as its comparator fires in a conversion and falling with the track phase;
-* comparator 0 fires as the LSB does and comparator 8 as the reference beside the MSB
-vfire0 fire0_source 0 pulse(0 {vdd} 17.5n 100p 100p 3.5n 1u)
+* Comparator clocks, each rising just after the window in which the bit above it settles, so that
+* its kickback lands where its own bit's DAC step begins, as in a conversion. Comparator 0 fires
+* as the LSB does and comparator 8 as the reference beside the MSB.
+vfire0 fire0_source 0 pulse(0 {vdd} 17.95n 100p 100p 3.05n 1u)
 rfire0 fire0_source clock_c0 50
-vfire1 fire1_source 0 pulse(0 {vdd} 15.8n 100p 100p 5.2n 1u)
+vfire1 fire1_source 0 pulse(0 {vdd} 15.95n 100p 100p 5.05n 1u)
 rfire1 fire1_source clock_c1 50
-vfire2 fire2_source 0 pulse(0 {vdd} 13.8n 100p 100p 7.2n 1u)
+vfire2 fire2_source 0 pulse(0 {vdd} 13.95n 100p 100p 7.05n 1u)
 rfire2 fire2_source clock_c2 50
-vfire3 fire3_source 0 pulse(0 {vdd} 11.8n 100p 100p 9.2n 1u)
+vfire3 fire3_source 0 pulse(0 {vdd} 11.95n 100p 100p 9.05n 1u)
 rfire3 fire3_source clock_c3 50
-vfire4 fire4_source 0 pulse(0 {vdd} 9.8n 100p 100p 11.2n 1u)
+vfire4 fire4_source 0 pulse(0 {vdd} 9.95n 100p 100p 11.05n 1u)
 rfire4 fire4_source clock_c4 50
-vfire5 fire5_source 0 pulse(0 {vdd} 7.8n 100p 100p 13.2n 1u)
+vfire5 fire5_source 0 pulse(0 {vdd} 7.95n 100p 100p 13.05n 1u)
 rfire5 fire5_source clock_c5 50
-vfire6 fire6_source 0 pulse(0 {vdd} 5.8n 100p 100p 15.2n 1u)
+vfire6 fire6_source 0 pulse(0 {vdd} 5.95n 100p 100p 15.05n 1u)
 rfire6 fire6_source clock_c6 50
-vfire7 fire7_source 0 pulse(0 {vdd} 3.8n 100p 100p 17.2n 1u)
+vfire7 fire7_source 0 pulse(0 {vdd} 3.95n 100p 100p 17.05n 1u)
 rfire7 fire7_source clock_c7 50
-vfire8 fire8_source 0 pulse(0 {vdd} 3.8n 100p 100p 17.2n 1u)
+vfire8 fire8_source 0 pulse(0 {vdd} 3.95n 100p 100p 17.05n 1u)
 rfire8 fire8_source clock_c8 50
 cwire_top_p top_p 0 10f
 cwire_top_n top_n 0 10f
@@ -250,8 +251,8 @@ berror1 error1 0 v=abs(v(delayed)-v(held1))
 
 * full-scale swing, termination and VREF dip
 .meas tran start_diff find v(diff) at=3.9n
-.meas tran end_diff find v(diff) at=17.9n
-.meas tran end_vref find v(vref) at=17.9n
+.meas tran end_diff find v(diff) at=18.6n
+.meas tran end_vref find v(vref) at=18.6n
 .meas tran gain_error_lsb param='((start_diff-end_diff)-vref*127/128)/6.25m'
 .meas tran termination_error_cu param='127*end_vref/(start_diff-end_diff)-128'
 .meas tran start_vref find v(vref) at=3.9n

@@ -141,19 +141,23 @@ def deck(corner, conversions, trims, title, extra="", inputs=None, saves=()):
 
 
 def run(corner, folder, text):
-    """Run a deck in its own folder; a run that ngspice gives up on is tried once more with gear integration.
+    """Run a deck in its own folder; a run that ngspice gives up on is tried again with a finer step, then with gear.
 
     SG13G2's PSP devices now and then stop a long run with 'timestep too small', at instants that move with
-    the integration method, so the second try changes only the method. Returns ngspice's exit code.
+    the step and the integration method. A levels run at typ that was rerun with gear read 12 of its 17
+    levels one code high, while the three trapezoidal runs beside it read all of theirs right. Whether gear
+    or that run's levels caused it is not settled, so gear comes last.
+    Returns ngspice's exit code.
     """
     folder.mkdir(parents=True, exist_ok=True)
-    for method in ("trap", "gear"):
-        (folder / "run.sp").write_text(text.replace(OPTIONS, OPTIONS + f" method={method}"))
+    for name, method, step in (("trap", "trap", "0.1n"), ("fine", "trap", "0.05n"), ("gear", "gear", "0.1n")):
+        deck = text.replace(OPTIONS, OPTIONS + f" method={method}").replace(".tran 0.1n ", f".tran {step} ")
+        (folder / "run.sp").write_text(deck)
         with open(folder / "run.log", "w") as log:
             code = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
         if "timestep too small" not in (folder / "run.log").read_text(errors="replace").lower():
             return code
-        (folder / "run.log").rename(folder / f"run.{method}.log")
+        (folder / "run.log").rename(folder / f"run.{name}.log")
     return code
 
 
