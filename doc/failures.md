@@ -119,3 +119,23 @@ The first layout passed DRC and LVS, but its extracted netlist decided in 2.26 n
 ## DP strap between the varactor strips
 
 A trim array whose DP strap ran in Metal1 across the poly columns, with a strip of varactors on either side, put 5.5 fF on DP and DN, 2.6 fF of it to SP6 (extracted, signoff/comparator.toml). Metal1 lines at minimum space couple about 0.2 fF per um in the kit's extraction, and the strap ran 7 um between two strips' lines. A 0.13 um poly bar across the columns now joins them, with the strips hugging it on both sides, and the array has four columns instead of eight, which shortens the bar. DP is 3.19 fF, against 3.71 fF with a 0.2 um bar over eight columns. The rest of the 3 fF target is out of reach with 33 fingers 0.15 um wide, whose poly outside the channel costs about 45 aF each.
+
+## Switch bench without an operating point at a crossed corner
+
+At ss_cold_high (ss, 1.32 V, -20 C) the switch bench found no operating point, and ngspice's transient fallback stopped with "timestep too small", because the boost capacitors of the switches float in any static state. The bench now sets rshunt=1e9, as the DAC bench does, and every crossed corner ran through with gmin stepping (doc/corners.md).
+
+## DAC bench read a comparator's kickback as settling
+
+With the comparators fired in turn 0.2 ns before their bit's stand-in decided, delay_margin read 1.30 at typ and 0.32 at fast_cold (`dac`, schematic comparator), because the next comparator's kickback landed inside the window in which the bit above it was judged settled. Each comparator now fires just after that window closes, as it does after its delay cell in a conversion, and the margin reads 1.35 to 1.52 at typ, slow_cold and fast_cold with the extracted comparator.
+
+## Trim thresholds moved when an instance's sign changed between cycles
+
+The first trim run on the extracted comparator at slow_cold read nine wrong-way steps and steps of up to 15.6 mV (`trim`), where the schematic read none at fast_cold. Each of its eight instances took five codes of both signs in turn, so its sign lines switched between cycles. An instance now takes codes of one sign only, as in the converter, where a trim code holds still for many conversions.
+
+## Levels run rerun with gear read one code high
+
+One of the four typ levels runs stopped with "timestep too small" at 35 ns ("trouble with node vdd") and was rerun with gear integration. That run read 12 of its 17 levels (codes 191 to 246) one code high, while the other three runs read every level right, so levels_typical missed (`levels`, typ, extracted comparator). Whether gear or those levels caused it was not settled in the time available. Converter runs now retry first with a trapezoidal step of 50 ps and take gear last.
+
+## Converter runs three times slower than planned
+
+A levels run of 19 conversions took 224 s of CPU with the first circuit. With the seven-bit comparator it took about 300 s for 8 conversions (schematic comparator, typ), and with the extracted comparator 1,100 s for 19 conversions. In a run of the same 8 conversions the first circuit's comparator took 293 s and the new one 318 s, so the comparator is not the main cause, and neither KLU (8 % faster), a 0.25 ns step (13 %), one capacitor per DAC half instead of one per half-unit (no change) nor a reltol of 3e-3 (22 %) bought much. Gear integration was 1.5 times slower than trapezoidal. The cause was not found in the time available, and the CPU total of CI is over its budget (signoff/pending).

@@ -1,0 +1,53 @@
+# Crossed corners
+
+The locked corners of signoff/divsar.limits.toml move process, supply and temperature together: slow silicon at the low supply with -20 C or 110 C, fast silicon at the high supply and -20 C. The corners below take them apart where the specification's ranges (1.08 to 1.32 V, -20 to 110 C) allow, and cross the passives against the transistors. They live in corners/crossed.toml, which includes signoff/divsar.toml, so every row is judged with its own limit. `make crossed` runs each block's shortest bench there, one run at a time. They are not part of CI.
+
+| Corner | MOS | VDD | Temperature | Resistors, capacitors |
+|---|---|---|---|---|
+| ff_hot_low | ff | 1.08 V | 110 C | bcs |
+| ss_cold_high | ss | 1.32 V | -20 C | wcs |
+| sf_cold | sf | 1.08 V | -20 C | typical |
+| sf_hot | sf | 1.08 V | 110 C | typical |
+| fs_cold | fs | 1.08 V | -20 C | typical |
+| fs_hot | fs | 1.08 V | 110 C | typical |
+| ss_bcs | ss | 1.08 V | -20 C | bcs |
+| ff_wcs | ff | 1.32 V | -20 C | wcs |
+
+## Sampling switches
+
+`ron` and `switch` (schematic) at every crossed corner. The settling figures of the first three corners were read with the single-edge formula, the others with the differential one that the bench uses now (design review case 24).
+
+| Corner | Ron (ohm) | Settling (LSB) | HD3 (dBc) | Largest terminal voltage (V) | Zero switch off capacitance (fF) |
+|---|---|---|---|---|---|
+| ff_hot_low | 37.99 | 0.028 | -69.1 | 1.164 | 2.38 |
+| ss_cold_high | 23.62 | 0.041 | -68.4 | 1.427 | 2.87 |
+| sf_cold | 44.68 | 0.047 | -69.4 | 1.158 | 2.40 |
+| sf_hot | 45.57 | 0.046 | -71.2 | 1.154 | 2.42 |
+| fs_cold | 37.85 | 0.045 | -70.4 | 1.168 | 2.41 |
+| fs_hot | 39.70 | 0.045 | -70.5 | 1.177 | 2.93 |
+| ss_bcs | 50.01 | 0.047 | -68.4 | 1.170 | 2.94 |
+| ff_wcs | 20.54 | 0.047 | -67.6 | 1.429 | 2.77 |
+
+Every row held. One run failed: at ss_cold_high the switch bench found no operating point (ngspice's transient fallback stopped with "timestep too small"), because the boost capacitors float in any static state. The bench now sets rshunt=1e9, and the figures in the ss_cold_high line come from its rerun with that option. The switch stress comes closest to its 1.45 V limit at the high supply (1.427 V at ss_cold_high, 1.429 V at ff_wcs).
+
+## Comparator
+
+`noise` on the extracted comparator at every crossed corner, and `decision` on the extracted comparator at the two corners where the NMOS and PMOS are skewed apart at the low supply and -20 C. The locked corners' figures are in the README.
+
+| Corner | Noise, estimate from .noise (mV) | Fired input capacitance (fF) |
+|---|---|---|
+| ff_hot_low | 0.936 | 9.93 |
+| ss_cold_high | 0.459 | 8.74 |
+| sf_cold | 0.475 | 8.99 |
+| sf_hot | 0.777 | 9.12 |
+| fs_cold | 0.520 | 9.47 |
+| fs_hot | 0.858 | 9.66 |
+| ss_bcs | 0.466 | 8.77 |
+| ff_wcs | 0.536 | 9.47 |
+
+| Corner | Decision, worst of codes -127, 0 and +127 (ns) | Thresholds at codes -127 and +127 (mV) | Near-tie margin to the driver's switching point (V) |
+|---|---|---|---|
+| sf_cold | 0.698 | -78.0, +80.5 | 0.319 |
+| fs_cold | 0.600 | -98.0, +101.6 | 0.245 |
+
+The comparator_noise row (1.0 mV) held everywhere, but at ff_hot_low (fast, 1.08 V, 110 C) the estimate reads 0.936 mV, above the 0.8 mV budget and closer to the row than at any locked corner, because the noise grows with temperature and the low supply leaves the shortest integration. The decision row held at both skewed corners. The trim bench and the DAC bench were not run at the crossed corners, nor the converter's benches, so the step at fast and hot that design review case 29 estimates is still unmeasured.
