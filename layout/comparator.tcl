@@ -5,8 +5,8 @@
 # below must add up to the schematic's width.
 # Columns: name type finger_w l drain gate source
 set devices {
-    M1    n 1.2   0.30  DP    INP   TAIL   # two fingers, 2.4 um
-    M2    n 1.2   0.30  DN    INN   TAIL   # two fingers, 2.4 um
+    M1    n 0.9   0.30  DP    INP   TAIL   # two fingers, 1.8 um
+    M2    n 0.9   0.30  DN    INN   TAIL   # two fingers, 1.8 um
     M3    n 1     0.30  XP    XN    DP
     M4    n 1     0.30  XN    XP    DN
     M0    n 1.2   0.13  TAIL  CLK   VSS    # eight fingers, four per side
@@ -371,7 +371,7 @@ core_pin CLK 3.05 top
 # Tail node: Metal1 bar between the tail and the pair
 core_rect m1 -2.0 2.10 0 2.26
 foreach x {-0.51 -1.53} { core_rect m1 [expr {$x - 0.13}] 1.80 [expr {$x + 0.13}] 2.26 }
-foreach x {-0.51 -1.87} { core_rect m1 [expr {$x - 0.13}] 2.10 [expr {$x + 0.13}] 2.56 }
+foreach x {-0.51 -1.87} { core_rect m1 [expr {$x - 0.13}] 2.10 [expr {$x + 0.13}] 2.71 }
 
 # VSS of the tail: pins straight down, and a substrate tie beside the row
 foreach x {0 -1.02 -2.04} {
@@ -384,9 +384,9 @@ core_rect psc -2.83 [expr {$y_tail - 0.08}] -2.67 [expr {$y_tail + 0.08}]
 core_rect m1 -2.88 [expr {$y_tail - 0.13}] -2.04 [expr {$y_tail + 0.13}]
 
 # Inputs: a poly bar over the pair and a Metal2 line down to the pin
-core_rect poly -2.60 3.73 -0.70 3.86
-core_polycont -2.45 3.795
-core_rect m1 -2.60 3.25 -2.30 3.945
+core_rect poly -2.60 3.58 -0.70 3.71
+core_polycont -2.45 3.645
+core_rect m1 -2.60 3.25 -2.30 3.795
 core_via1 -2.45 3.40
 core_rect m2 -2.55 0.40 -2.35 3.66
 core_rect m2 -3.70 0.40 -2.35 0.60

@@ -22,10 +22,10 @@ C {ipin.sym} -400 560 0 0 {name=p15 lab=T3}
 C {ipin.sym} -400 600 0 0 {name=p16 lab=T2}
 C {ipin.sym} -400 640 0 0 {name=p17 lab=T1}
 C {ipin.sym} -400 680 0 0 {name=p18 lab=T0}
-T {input pair: 0.72 um^2 for the decision time and the noise. About 38 uA per um^2 at slow_cold at any length from 0.2 to 0.3 um, so the area follows the current that the decision time needs. At 0.13 um the halo leaves a higher threshold} 0 -70 0 0 0.2 0.2 {}
+T {input pair: 0.54 um^2. About 38 uA per um^2 at slow_cold at any length from 0.2 to 0.3 um, so the area follows the current that the decision time needs. A 2.4 um pair put 0.26 Cu more on each top plate in reset and the typ levels read code 254 as 255, so the pair gives up decision margin for the DAC's gain. At 0.13 um the halo leaves a higher threshold} 0 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1
 l=0.3u
-w=2.4u
+w=1.8u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -37,7 +37,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M2
 l=0.3u
-w=2.4u
+w=1.8u
 ng=2
 m=1
 model=sg13_lv_nmos

@@ -25,7 +25,7 @@ The core is symmetric about the vertical axis. The P side is drawn at x < 0 and 
 | Row | Centre | Left half, from the axis outwards | Gates |
 |---|---|---|---|
 | tail | 1.30 um | VSS M0 TAIL M0 VSS M0 TAIL M0 VSS (1.2/0.13 um fingers) | CLK, poly bar below the row |
-| input pair | 3.06 um | TAIL M1 DP M1 TAIL (1.2/0.3 um fingers) | INP, poly bar above the row |
+| input pair | 3.06 um | TAIL M1 DP M1 TAIL (0.9/0.3 um fingers) | INP, poly bar above the row |
 | latch NMOS | 4.72 um | XP M3 DP | XN, poly column shared with M5 |
 | latch and reset PMOS | 6.75 um | VDD MR3 XP M5 VDD MR1 DP, one diffusion | CLK over the row, XN below it |
 | output PMOS | 8.80 um | VDD MBP1P OUTP, then VDD MBP2P OUTPB | XP and OUTP columns |
