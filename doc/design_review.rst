@@ -115,7 +115,7 @@ The plan was reviewed twice by reading it against the specification, before any 
    * - 21
      - No leaf schematic carried wire loads. With 2 fF on each integration node, 1 fF on each latch node and 5 fF on each output, the first comparator decided in 1.36 ns at slow_cold against the locked 1.3 ns and its trim reached only +/-49 mV.
      - serious
-     - The comparator was rebalanced with the loads in its schematic (2.4/0.3 um pair, 9.6 um tail, seven-bit trim of long varactor fingers, new output stage), then drawn. The extracted layout replaces the estimates.
+     - The comparator was rebalanced with the loads in its schematic (9.6 um tail, seven-bit trim of long varactor fingers, new output stage), then drawn. Its pair went from 2.4/0.3 um to 1.8/0.3 um once the DAC's gain showed its capacitance (case 32). The extracted layout replaces the estimates.
      - ``decision`` and ``noise`` at every corner on the extracted comparator, in signoff/divsar.toml and signoff/comparator.toml (row decision_time).
    * - 22
      - In a near-tie the losing output rose to 0.8 to 0.9 V because the first output inverters switched high, so its driver swung the wrong DAC half.
@@ -182,7 +182,7 @@ The plan as changed by the cases above (seven-bit trim, new output stage, gated 
    * - 32
      - The top-plate parasitic counted fired comparators, which with the new 8 to 9 fF input would call for a negative dummy. Only the capacitance present at the sampling instant sets the span, and then the comparators are in reset (about 3 fF each).
      - moderate
-     - The DAC bench was run both ways at typ with the schematic comparator: +0.25 Cu with the comparators in reset and +0.52 Cu fired, against +/-0.1 Cu. The levels decide whether the gain and kickback fit the static budget.
+     - With the 2.4/0.3 um pair the DAC bench read +0.25 Cu at typ with the schematic comparators in reset and +0.52 Cu fired, against +/-0.1 Cu, and a typ levels run read code 254 as 255. The pair is now 1.8/0.3 um. The levels decide whether the gain and kickback fit the static budget.
      - ``dac`` (row dac_termination, open) and ``levels`` at every corner (rows levels_typical, levels_corners).
    * - 33
      - Each comparator clock now passes an a22oi and a nand4, about 0.36 to 0.40 ns a bit at the slow corners with the kit's tables, which with a 1.0 ns delay cell leaves no spare before CLK rises again.
