@@ -41,24 +41,15 @@ While ZERO is high the bit chain stays idle and the reference fires from slot 7 
 
 A larger trim code raises the threshold, which is the differential input at which OUTP and OUTN change over. Codes run from -127 to +127, and python/divsar/trimcode.py is the one encoder of the bus.
 
-The comparator is an NMOS-input StrongARM. The input pair (2.4/0.3 um) carries about 38 uA per um² of gate at slow_cold for any length between 0.2 and 0.3 um, so its area is set by the current that the decision time needs, and its input capacitance (7.9 to 8.7 fF fired, 2.9 to 3.0 fF in reset) is well above the 3 fF budget. The tail is 9.6 um, 4 um per um of pair, because twice that was only 10 ps faster at slow_cold. The latch PMOS are as wide as the latch NMOS (1 um), which lifts the metastable level of XP and XN above the switching point of the output stage.
+The comparator is an NMOS-input StrongARM. The input pair (1.8/0.3 um) carries about 38 uA per um² of gate at slow_cold for any length between 0.2 and 0.3 um, so its area is set by the current that the decision time needs, and its input capacitance (6.7 fF fired at slow_hot, extracted) is above the 3 fF budget. Its size is a compromise: a 2.4 um pair decided faster but loaded the top plates enough to tip code 254 at typ. The tail is 9.6 um, because twice that was only 10 ps faster at slow_cold. The latch PMOS are as wide as the latch NMOS (1 um), which lifts the metastable level of XP and XN above the switching point of the output stage.
 
 The output stage lets only the winner through. Each latch node drives an inverter with a low switching point (NMOS 1 um, PMOS 0.8 um), so its output rises only once the node falls below the metastable level, and a cross-coupled NMOS on each output pulls the other one down as soon as it rises. In a near-tie, while both latch nodes hang at the metastable level, both outputs stay low and VALID, the OR of the two outputs, waits for the winner. The decision bench checks this at code 0 with inputs 10 uV and 0.1 uV either side of the threshold. It prints the loser's highest level, the lowest level of the loser's complement and the switching point of the DAC driver's first stage, which is measured at the corner by a DC sweep of a driver of its own, and the row near_tie_loser asks that both stay clear of it.
 
 The trim is capacitive. Each bit has a varactor per side whose gate sits on the integration node (DP or DN) and whose channel node is pulled low only while its bit is high and its side is selected, so a code adds inversion charge to one side only. Bits 2 to 5 are 1, 2, 4 and 8 fingers of 0.15/0.4 um, so their weights are multiples of one finger. Bit 6 is 15 such fingers and one of 0.15/0.2 um, because with 16 it came out heavier than bits 0 to 5 together by more than one step. Bit 1 is one 0.15/0.25 um finger and bit 0 one 0.15/0.16 um finger, because a finger's weight grows with its length less about 0.09 um. The long fingers matter because the overlap capacitance, present whether a bit is on or off, loads both integration nodes and slows every decision without adding range. In exploratory decision runs at slow_cold, 0.15/0.5 um fingers reached 98 mV where 0.15/0.25 um fingers of the same gate area reached 79 mV, at about the same decision time.
 
-We went from six to seven magnitude bits because mV per code follows I_D/g_m of the input pair, which is about twice as large at fast_cold as at slow_cold near code 0. A 63-step trim that reaches 70 mV at slow_cold therefore steps more than 2 mV at fast_cold, while 127 steps leave room for the step row. Because the coarse step (about 4.6 mV) and the convergence band (2.3 mV) stay in millivolts, the finer code does not slow calibration: a replay of the loop at slow_cold (python/divsar/replay.py, 50 seeded samples of nine comparators, offsets of 10 mV rms up to 70 mV, 0.8 mV of comparator noise, the -1 dBFS near-Nyquist sine) converged in a median of 14,916 conversions at the new 0.60 mV step against 16,076 at the old 0.93 mV step, and some sample of a five-sample set passed 20,000 conversions in 5 of 10 sets against 8 of 10.
+We went from six to seven magnitude bits because mV per code follows I_D/g_m of the input pair, which is about twice as large at fast_cold as at slow_cold near code 0. A 63-step trim that reaches 70 mV at slow_cold therefore steps more than 2 mV at fast_cold, while 127 steps leave room for the step row. Because the coarse step (about 4.6 mV) and the convergence band (2.3 mV) stay in millivolts, the finer code does not slow calibration: a replay of the loop at slow_cold (python/divsar/replay.py, 50 seeded samples of nine comparators, offsets of 10 mV rms up to 70 mV, 0.8 mV of comparator noise, the -1 dBFS near-Nyquist sine) converged in a median of 14,916 conversions at the new 0.60 mV step against 16,076 at the old 0.93 mV step, and some sample of a five-sample set passed 20,000 conversions in 5 of 10 sets against 8 of 10. At the fast corners one code near code 0 is close to the 2.3 mV band, which may slow convergence there (design review case 28); the model will show it.
 
-Figures from the schematic with estimated wire loads, from the `decision` and `noise` benches. The near-tie loser is the highest level of the losing output over the four near-tie inputs, and the loser's complement never fell below 1.07 V at the slow corners, 1.18 V at typ and 1.30 V at fast_cold. The range is the smaller reach of codes -127 and +127 from code 0, from the thresholds that the decision bench finds. The energy is drawn from the comparator's own supply over a decision at code 0 and 1 mV and the reset that follows. At typ, nine comparators firing once a conversion at 40 MS/s draw about 49 uW from VDD.
-
-| Corner | Decision at codes -127 / 0 / +127 (ns) | Near-tie loser (V) | Driver switching point (V) | Noise (mV) | Input Cgg fired (fF) | Trim range (mV) | Energy per decision (fJ) |
-|---|---|---|---|---|---|---|---|
-| typ | 0.628 / 0.547 / 0.629 | 0.495 | 0.605 | 0.596 | 8.31 | 118.0 | 137 |
-| slow_cold | 1.021 / 0.907 / 1.020 | 0.265 | 0.542 | 0.466 | 7.92 | 76.0 | 101 |
-| slow_hot | 0.928 / 0.850 / 0.930 | 0.384 | 0.544 | 0.753 | 8.03 | 116.3 | 109 |
-| fast_cold | 0.443 / 0.373 / 0.443 | 0.473 | 0.665 | 0.538 | 8.73 | 129.8 | 175 |
-
-A check of the trim at its carries (the shared threshold search over codes either side of every binary carry and near code 0, schematic) found no step of the wrong sign at slow_cold and fast_cold. With bit 6 at 16 fingers the 63/64 carries stepped 2.29 mV at slow_cold and 3.16 mV at fast_cold. With the present bit 6 they step 1.05 mV and 1.19 mV, and the other steps, checked before bit 6 was changed, stay under 1.3 mV at slow_cold and 1.9 mV at fast_cold. The largest steps at fast_cold are now near code 0 (1.5 to 1.8 mV), because the trim is compressive. The trim bench itself was not run on this circuit, nor the carry check at typ and slow_hot.
+The comparator's figures at every corner, from its extracted netlist, are in the README, and the attempts that led here, with their schematic figures, are in doc/failures.md.
 
 ## dac_driver
 
