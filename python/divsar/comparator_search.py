@@ -10,10 +10,12 @@ from divsar import trimcode
 from divsar.trimcode import CODE_MAX, CODE_MIN
 
 SLOTS = 4
-PERIOD_NS = 3.0
+# Codes and inputs change just after the falling clock edge. The sign lines of the trim need most
+# of the reset phase to settle at slow_hot, and a code search with 0.6 ns there never converged.
+PERIOD_NS = 4.2
 DELAY_NS = 1.2
 HIGH_NS = 1.9
-CHANGE_NS = 0.6
+CHANGE_NS = 2.1
 SPAN_V = 0.15
 FINE_SPAN_V = 0.0025
 FINE_RESOLUTION_V = 0.15e-3

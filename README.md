@@ -18,7 +18,20 @@ Eight StrongARM comparators, one per bit, fire in turn on the residue of a split
 
 ## Results
 
-RESULTS_TABLE
+The comparator figures below come from its extracted netlist (Magic, capacitance only), the others from schematics. This session's clean-clone CI run of the present design was stopped before signoff/divsar.toml finished, so each figure names the run that made it, and the figures that no run of the present design has produced yet say so.
+
+| Row | Limit | Figure | Source |
+|---|---|---|---|
+| decision_time | at most 1.3 ns | 1.095 ns at slow_cold, worst of codes -127, 0 and +127 at 1 mV; 0.955 ns slow_hot, 0.657 ns typ, 0.466 ns fast_cold | extracted, `signoff run signoff/comparator.toml` in a clean clone (SIGNOFF PASS) |
+| decision_time_stretch | at most 0.9 ns (printed) | 1.095 ns at slow_cold | as above |
+| comparator_noise (estimate from .noise) | at most 1.0 mV | 0.778 mV at slow_hot; 0.625 typ, 0.495 slow_cold, 0.576 fast_cold | extracted, noise bench of the stopped clean-clone CI run |
+| offset_sigma_trimmed | at most 1.5 mV, 30 samples | 0.35 mV over 2 samples at typ and 2 at slow_hot; 30 samples not run on the present design | extracted, `signoff sim ... offsets --samples 2` |
+| offset_sigma_raw | printed | 2.7 mV over the same 2 samples at typ | as above |
+| levels_typical, levels_corners | 0.5 LSB at typ, 1 LSB at every corner | LEVELS_FIGURE | LEVELS_SOURCE |
+| power | at most 500 uW | not measured on the present design | sine, typ |
+| model rows, logic and flow | | not built yet, listed in signoff/pending | |
+
+The near-tie loser stays at least 0.24 V clear of the driver's switching point at every corner (row near_tie_loser), and the trim reaches -69.3 and +71.5 mV from code 0 at slow_cold, 69.7 mV on the smaller side (decision bench, extracted, same run). The fired input capacitance is 6.7 to 7.2 fF and 3.3 fF in reset (noise bench, extracted).
 
 The comparator is drawn (layout/comparator.tcl, doc/layout.md) and every bench of signoff/divsar.toml simulates its extracted netlist, capacitance only. signoff/comparator.toml signs the drawn comparator off on its own, with DRC, LVS, extraction and the decision time at the four corners. The other blocks are simulated as schematics with estimated wire loads. signoff prints "on the schematic" beside rows whose benches also hold kit standard cells, which it takes from their schematics, even where the comparator in that bench is the extracted one.
 
@@ -26,7 +39,24 @@ The block budgets of the architecture stand as rows of signoff/divsar.toml, and 
 
 ## CPU time
 
-CPU_TABLE
+CI is over its budget of 200 CPU-minutes. No clean-clone run of the present design finished in this session, so the table below adds up single-bench runs of this session on 8 cores, each one thread; the figures are ngspice's CPU or elapsed time with at most eight simulations on the machine. CI prints the real total (`CPU of this configuration`) and a table of simulation time by bench and corner from the ngspice logs (python/divsar/runtime.py), which leaves out the decision and noise decks because their control sections print no elapsed time.
+
+| Bench | Corners or samples | CPU minutes, one | Longest single run | Source |
+|---|---|---|---|---|
+| levels | 4 | about 75 to 100 a corner (4 runs of 19 conversions, and a retry where ngspice stops) | 25 min (a run retried with a 50 ps step) | levels, typ, extracted comparator |
+| sine | 1 | about 35 (34 conversions), estimated from the levels runs | 35 min | not run on the present design |
+| trimwalk | 1 | 34 | about 11 min | trimwalk, typ, schematic comparator of the first cut |
+| zeroing | 2 | 8.5 each | 8.5 min | zeroing, typ and slow_cold, schematic comparator of the first cut |
+| trim | 4 | about 19 a corner | 2 to 3 min | trim, slow_cold, extracted, with codes of both signs on one instance |
+| offsets | 30 samples | 1.65 a sample, 50 in all | 0.3 min | offsets, typ, extracted |
+| decision | 4, and 4 more in signoff/comparator.toml | 3.4 a corner | 3.4 min | decision, slow_cold, extracted; comparator.toml took 13.5 CPU-minutes for its four corners |
+| dac | 4 | about 6 a corner (wall time) | 6 min | dac, typ, slow_cold and fast_cold, extracted comparators fired |
+| switch, ron | 4 each | 2 to 3.3, and under 0.1 | 3.3 min | switch and ron at typ and slow_cold |
+| noise | 4 | under 0.2 | | noise, extracted |
+
+That adds up to about 600 CPU-minutes, three times the budget, and a machine with two cores could not finish it within CI's 120 minutes. A converter run costs about 60 s of CPU per conversion with the extracted comparators, against 12 s for the first circuit, and the levels runs alone take about 350 CPU-minutes at the four corners. doc/failures.md lists what was tried against it. The trim bench's carries, the short on-resistance deck for the planted switch fault, the searches with four decisions a run and the coarser steps of the decision bench cut the other benches' share.
+
+`make mc SEED=7` took 12 minutes of CPU and 6.5 minutes of wall time with the first cut's schematic comparator; it was not rerun on the extracted comparator.
 
 ## Running it
 
