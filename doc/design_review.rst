@@ -146,7 +146,7 @@ The plan was reviewed twice by reading it against the specification, before any 
      - The CI run took 94 minutes and 483 CPU-minutes under load, and the sine bench ran past its limit.
      - serious
      - Trim checked at the carries only, threshold searches with four decisions a run and a 100 ps step, on-resistances in a short deck that the planted fault reruns, command benches running one ngspice process at a time with signoff on every core, shorter decision and zeroing runs.
-     - CI prints the CPU time of each configuration and a table of simulation time per bench and corner (README).
+     - CI prints the CPU time of each configuration and a table of simulation time per bench and corner (README). The total is still about three times the budget, listed in signoff/pending (ci_cpu).
 
 The plan as changed by the cases above (seven-bit trim, new output stage, gated REFSEL and matched clock paths, zeroing from reset, and the changed benches) was reviewed once more by reading it against the specification, with short Python replays and estimates and no simulation. Its findings follow.
 
@@ -187,5 +187,5 @@ The plan as changed by the cases above (seven-bit trim, new output stage, gated 
    * - 33
      - Each comparator clock now passes an a22oi and a nand4, about 0.36 to 0.40 ns a bit at the slow corners with the kit's tables, which with a 1.0 ns delay cell leaves no spare before CLK rises again.
      - moderate
-     - The extracted comparator decides in 0.94 ns at slow_cold, and the levels runs count every conversion whose LSB had not decided when CLK rose.
+     - The extracted comparator decides in 1.10 ns at slow_cold, and the levels runs count every conversion whose LSB had not decided when CLK rose.
      - ``levels`` at slow_cold and slow_hot (row levels_all_decided).
