@@ -31,7 +31,9 @@ The comparator figures below come from its extracted netlist (Magic, capacitance
 | power | at most 500 uW | not measured on the present design | sine, typ |
 | model rows, logic and flow | | not built yet, listed in signoff/pending | |
 
-The near-tie loser stays at least 0.24 V clear of the driver's switching point at every corner (row near_tie_loser), and the trim reaches -69.3 and +71.5 mV from code 0 at slow_cold, 69.7 mV on the smaller side (decision bench, extracted, same run). The fired input capacitance is 6.7 to 7.2 fF and 3.3 fF in reset (noise bench, extracted).
+The near-tie loser stays at least 0.24 V clear of the driver's switching point at every corner (row near_tie_loser, decision bench, extracted, same run). The fired input capacitance is 6.7 to 7.2 fF and 3.3 fF in reset (noise bench, extracted).
+
+The trim bench on the extracted comparator (`signoff sim ... trim`, each corner) reached 69.5 mV at slow_cold against 70, stepped at most 2.0 mV at typ, 1.26 at slow_cold and 1.90 at slow_hot, and stepped the wrong way at the 63/64 carries of both signs at every corner (-0.3 and -2.0 mV at typ, -0.9 and -2.4 mV at fast_cold), because bit 6, made lighter to suit the schematic, is too light once drawn. These three rows stand in signoff/pending. The zeroing run at typ on the present design met every zeroing row: one crossing, no code on the wrong side, the crossing on the code of the comparator's own search, the bit chain idle and the reference deciding in every zeroing conversion.
 
 The comparator is drawn (layout/comparator.tcl, doc/layout.md) and every bench of signoff/divsar.toml simulates its extracted netlist, capacitance only. signoff/comparator.toml signs the drawn comparator off on its own, with DRC, LVS, extraction and the decision time at the four corners. The other blocks are simulated as schematics with estimated wire loads. signoff prints "on the schematic" beside rows whose benches also hold kit standard cells, which it takes from their schematics, even where the comparator in that bench is the extracted one.
 
