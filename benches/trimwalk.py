@@ -72,7 +72,8 @@ def main():
     # Thresholds of every code the tests use, on a few instances of the comparator
     codes = sorted({base} | {code for tests in plans.values() for test in tests for code in (test.code, test.first, test.second)})
     groups = [codes[index:index + CODES_PER_INSTANCE] for index in range(0, len(codes), CODES_PER_INSTANCE)]
-    bench = Bench(len(groups), name="codes", header=corner.header, netlist=corner.netlist, folder=folder, vdd=corner.vdd, vcm=corner.vcm)
+    bench = Bench(len(groups), name="codes", header=corner.header, netlist=corner.netlist, folder=folder, vdd=corner.vdd, vcm=corner.vcm,
+                  slots=4 * CODES_PER_INSTANCE)
     centres = [sum(group) / len(group) * step for group in groups]
     measured = bench.thresholds(groups, centres=centres, span=max(0.15, max(abs(code) for code in codes) * step * 1.5))
     thresholds = {code: value for group, values in zip(groups, measured) for code, value in zip(group, values)}
