@@ -27,7 +27,7 @@ The comparator figures below come from its extracted netlist (Magic, capacitance
 | comparator_noise (estimate from .noise) | at most 1.0 mV | 0.778 mV at slow_hot; 0.625 typ, 0.495 slow_cold, 0.576 fast_cold | extracted, noise bench of the stopped clean-clone CI run |
 | offset_sigma_trimmed | at most 1.5 mV, 30 samples | 0.35 mV over 2 samples at typ and 2 at slow_hot; 30 samples not run on the present design | extracted, `signoff sim ... offsets --samples 2` |
 | offset_sigma_raw | printed | 2.7 mV over the same 2 samples at typ | as above |
-| levels_typical, levels_corners | 0.5 LSB at typ, 1 LSB at every corner | LEVELS_FIGURE | LEVELS_SOURCE |
+| levels_typical, levels_corners | 0.5 LSB at typ, 1 LSB at every corner | 0 LSB on all 68 levels at typ, every conversion finished, the reference agreed with its bit in every conversion, reference skew +0.8 ps; the slow and fast corners not run on the present design | levels, typ, extracted comparators, `signoff sim` (4 runs of about 19 CPU-minutes each) |
 | power | at most 500 uW | not measured on the present design | sine, typ |
 | model rows, logic and flow | | not built yet, listed in signoff/pending | |
 
