@@ -143,3 +143,7 @@ A levels run of 19 conversions took 224 s of CPU with the first circuit. With th
 ## Input pair too wide for the DAC's gain
 
 With the 2.4/0.3 um pair the extracted comparator decided in 0.94 ns at slow_cold, but each comparator put about 3 fF on each top plate in reset and 9 fF fired. The DAC bench read the termination at +0.47 Cu at typ with the comparators fired (+0.25 Cu with the schematic comparators in reset, +0.04 Cu with the first circuit's comparator), and a typ levels run read code 254 as 255 (`levels`, trapezoidal step of 50 ps). The pair is now 1.8/0.3 um, with the layout's pair fingers narrowed to 0.9 um, which gives 6.7 fF fired at slow_hot and 1.10 ns at slow_cold (extracted). A 1.4/0.3 um pair had read 1.42 ns at slow_cold on the schematic with its estimated loads, so the pair cannot shrink much further without another way to the decision time.
+
+## Converter benches past their run limit
+
+With the extracted comparators the trim walk at typ did not finish within its 30-minute limit while other simulations shared the machine (`trimwalk`, typ), and a levels corner, the sine and the zeroing run come close to theirs. Their limits in signoff/divsar.toml are now 100 minutes for levels, 75 for the sine, 60 for zeroing and 90 for the trim walk. The trim walk has not been seen to finish on the present design.
