@@ -23,6 +23,7 @@ RESOLUTION_V = 0.05e-3
 COARSE_V = 0.65e-3
 RAW_SPAN_V = 0.08
 UNDECIDED_WINDOW_V = 0.02
+CODE_RUNS = 30
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
 
@@ -193,7 +194,12 @@ class Bench:
         fixed = fixed or {}
         bounds = [list(bound) for bound in bounds] if bounds else [[CODE_MIN, CODE_MAX] for _ in range(self.count)]
         checked = [False] * self.count
+        runs = 0
         while any(high - low > 1 for index, (low, high) in enumerate(bounds) if index not in fixed):
+            # decisions that contradict each other from run to run would otherwise search forever
+            runs += 1
+            if runs > CODE_RUNS:
+                raise SimulationError(f"codes not bracketed in {CODE_RUNS} runs: {bounds}")
             trials = []
             for index, (low, high) in enumerate(bounds):
                 if index in fixed:
