@@ -31,7 +31,7 @@ def main():
         for index, conversion in enumerate(conversions):
             conversion.refsel = index % 8
         folder = corner.folder / f"run{run}"
-        skews, names, saves = converter.skew_measures(corner, conversions)
+        skews, names, saves = converter.skew_measures(corner, conversions, warm_up=WARM_UP)
         runs.append((folder, conversions, expected, names))
         jobs.append((folder, converter.deck(corner, conversions, codes, f"levels run {run}", skews, saves=saves)))
     for (folder, _), code in zip(jobs, converter.run_all(corner, jobs)):

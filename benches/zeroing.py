@@ -26,7 +26,7 @@ def main():
     # it was, so the last select stays high through every zeroing conversion.
     conversions = [converter.Conversion(refsel=refsel, trims={"r": 0}) for refsel in PREAMBLE_REFSEL]
     conversions += [converter.Conversion(refsel=PREAMBLE_REFSEL[-1], zero=True, trims={"r": code}) for code in steps]
-    skews, names, saves = converter.skew_measures(corner, conversions)
+    skews, names, saves = converter.skew_measures(corner, conversions, warm_up=1)
     folder = corner.folder / "zeroing"
     if converter.run(corner, folder, converter.deck(corner, conversions, codes, "zeroing", skews, saves=saves)) != 0:
         raise SystemExit(f"ngspice failed in {folder}")

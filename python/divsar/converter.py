@@ -187,16 +187,17 @@ def results(corner, folder, count):
     return out, text
 
 
-def skew_measures(corner, conversions):
+def skew_measures(corner, conversions, warm_up=0):
     """Measures of the reference's clock against its selected bit's clock, one a conversion, and the nodes they need.
 
     Each is the time from clk<k> to clkr at half the supply, both rising after that conversion's
-    track phase ends, so a reference that lags its bit reads positive.
+    track phase ends, so a reference that lags its bit reads positive. The first warm_up conversions
+    are left out, as their codes are.
     """
     level = corner.vdd / 2
     lines, names = [], []
     for index, conversion in enumerate(conversions):
-        if conversion.zero or conversion.refsel is None:
+        if index < warm_up or conversion.zero or conversion.refsel is None:
             continue
         after = f"{index * PERIOD_NS + TRACK_NS - 2 * EDGE_NS:.4g}n"
         name = f"skew_{index}"
