@@ -147,3 +147,11 @@ With the 2.4/0.3 um pair the extracted comparator decided in 0.94 ns at slow_col
 ## Converter benches past their run limit
 
 With the extracted comparators the trim walk at typ did not finish within its 30-minute limit while other simulations shared the machine (`trimwalk`, typ), and a levels corner, the sine and the zeroing run come close to theirs. Their limits in signoff/divsar.toml are now 100 minutes for levels, 75 for the sine, 60 for zeroing and 90 for the trim walk. The trim walk has not been seen to finish on the present design.
+
+## Reference skew read across two conversions
+
+The clean-clone CI run read reference_skew at -2079 ps at slow_cold (`levels`). The first conversion starts with the supply ramp and does not finish at slow_cold (DONE low), so the measure found the bit's clock rising in the next conversion and the reference's clock in this one. A 4-conversion core run at slow_cold showed the same -1.81 ns on the first conversion and +0.5 to +0.6 ps on the other three. The skew is now measured on the conversions that the levels rows judge, after the warm-up, as the codes are.
+
+## Converter tolerances
+
+A 3-conversion core run at typ (extracted comparators) took 138 s of CPU with ngspice's default tolerances and KLU off, and 102 s with chgtol=1e-13, abstol=1e-9, vntol=1e-5 and KLU, reading the same codes. A maximum step of 0.2 ns instead of 0.1 ns was faster still but read 5 and 6 LSB low, so the step stays at 0.1 ns.
