@@ -1,5 +1,6 @@
 """divsar trimwalk: codes walked through every comparator's trim bus on the transistor core."""
 
+import concurrent.futures
 import math
 import pathlib
 import sys
@@ -17,6 +18,12 @@ CODES_PER_INSTANCE = 4
 # Residue room left between the comparator under test and the nearest decision above it
 GUARD_V = 2.5e-3
 UPPER_MARGIN_V = 1.0e-3
+
+# In the core a comparator's residue sits off the bench's ideal one in proportion to the DAC's
+# swing on its path, and the tests that lie half a step from a threshold need that shift. It is
+# read once, on comparator 6's path, the longest swing that the search grid can hold.
+SHIFT_BIT = 6
+SHIFT_GRID_V = [(-1.2 + 0.4 * step) * 1e-3 for step in range(15)]
 
 
 def transition(bit):
@@ -43,10 +50,31 @@ def opposite(test, thresholds, step):
     return trimwalk.Test(max(options)[2], test.first, test.second)
 
 
+def path_shift(corner, base, threshold):
+    """The core's residue on comparator SHIFT_BIT's path against the bench's, in volts, and the reference's beside it."""
+    centre = transition(SHIFT_BIT) + threshold
+    conversions = [converter.Conversion(centre + SHIFT_GRID_V[0], refsel=SHIFT_BIT)]
+    conversions += [converter.Conversion(centre + offset, refsel=SHIFT_BIT) for offset in SHIFT_GRID_V]
+    folder = corner.folder / "path_shift"
+    if converter.run(corner, folder, converter.deck(corner, conversions, dict.fromkeys(trims.NAMES, base), "path shift")) != 0:
+        raise SystemExit(f"ngspice failed in {folder}")
+    results, _ = converter.results(corner, folder, len(conversions))
+    readings = [result.bits[7 - SHIFT_BIT] for result in results[1:]]
+    references = [result.dref for result in results[1:]]
+    print(f"comparator {SHIFT_BIT} on its path, from {SHIFT_GRID_V[0] * 1e3:+.1f} mV: D{SHIFT_BIT} {''.join(map(str, readings))}, "
+          f"DREF {''.join(map(str, references))}")
+    try:
+        return trimwalk.input_crossing(SHIFT_GRID_V, readings), trimwalk.input_crossing(SHIFT_GRID_V, references)
+    except ValueError as error:
+        raise SystemExit(f"comparator {SHIFT_BIT} on its path: {error}") from None
+
+
 def main():
     corner = converter.Corner.from_signoff()
     pair, found = trims.straddle(corner)
     base = trims.search(corner, (pair, found))["r"]
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    shift_run = pool.submit(path_shift, corner, base, found[pair.index(base)])
     folder = corner.folder / "trim_thresholds"
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -80,6 +108,11 @@ def main():
     for code in codes:
         print(f"threshold at code {code:+4d}: {thresholds[code] * 1e3:+8.3f} mV")
 
+    shift, reference_shift = shift_run.result()
+    pool.shutdown()
+    print(f"residue shift on comparator {SHIFT_BIT}'s path: {shift * 1e3:+.2f} mV for comparator {SHIFT_BIT}, "
+          f"{reference_shift * 1e3:+.2f} mV for the reference beside it")
+
     # One conversion a test. The other comparator of the pair reads the other way, so a swap of
     # the two buses changes both readings.
     walks = {bit: [(test, opposite(test, thresholds, step)) for test in plans[bit]] for bit in BITS}
@@ -99,7 +132,8 @@ def main():
                     raise SystemExit(f"comparator {bit}: code {test.code:+d} lies on the wrong side of its residue "
                                      f"in the comparator's own search, so this test cannot judge the core")
                 codes_now = {str(bit): test.code, "r": reference.code}
-                conversions.append(converter.Conversion(volts, refsel=bit, trims=codes_now))
+                moved = volts + shift * transition(bit) / transition(SHIFT_BIT)
+                conversions.append(converter.Conversion(moved, refsel=bit, trims=codes_now))
                 judged.append((bit, test, reference, residue))
         warm = [converter.Conversion(conversions[0].differential, refsel=conversions[0].refsel) for _ in range(WARM_UP)]
         conversions = warm + conversions

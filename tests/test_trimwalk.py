@@ -43,3 +43,20 @@ def test_a_plan_without_the_top_bit_misses_a_slip():
 def test_no_room_beside_zero_fails():
     with pytest.raises(ValueError):
         trimwalk.plan(0.2, 6)
+
+
+def test_input_crossing_between_the_two_inputs():
+    inputs = [-1.0, -0.5, 0.0, 0.5, 1.0, 1.5]
+    assert trimwalk.input_crossing(inputs, [0, 0, 0, 1, 1, 1]) == pytest.approx(0.25)
+    assert trimwalk.input_crossing(inputs, [0, 0, 0, 0, 0, 1]) == pytest.approx(1.25)
+
+
+@pytest.mark.parametrize("readings", [[1, 1, 1, 0, 0, 0], [0, 0, 0, 0, 0, 0], [1] * 6, [0, 1, 0, 1, 1, 1], [0, 0, None, 1, 1, 1], [0, 1]])
+def test_input_crossing_refuses_other_readings(readings):
+    with pytest.raises(ValueError):
+        trimwalk.input_crossing([-1.0, -0.5, 0.0, 0.5, 1.0, 1.5], readings)
+
+
+def test_input_crossing_needs_rising_inputs():
+    with pytest.raises(ValueError):
+        trimwalk.input_crossing([0.0, 1.0, 0.5], [0, 1, 1])

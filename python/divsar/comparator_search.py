@@ -24,6 +24,7 @@ COARSE_V = 0.65e-3
 RAW_SPAN_V = 0.08
 UNDECIDED_WINDOW_V = 0.02
 CODE_RUNS = 30
+OPTIONS = ".option method=gear reltol=1e-4 abstol=1e-9 vntol=1e-5 klu"
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
 
@@ -107,7 +108,7 @@ class Bench:
                 at = f"{_sample_ns(cycle):.4f}n"
                 lines.append(f".meas tran p_{index}_{cycle} find v(outp{index}) at={at}")
                 lines.append(f".meas tran n_{index}_{cycle} find v(outn{index}) at={at}")
-        lines += [".option method=gear reltol=1e-4", f".tran 100p {stop:.4f}n", ".end"]
+        lines += [OPTIONS, f".tran 100p {stop:.4f}n", ".end"]
         return "\n".join(lines) + "\n"
 
     def decide(self, trials):

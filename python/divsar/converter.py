@@ -15,9 +15,9 @@ TRACK_NS = 6.25
 EDGE_NS = 0.1
 READ_NS = 3.0
 RAMP_NS = 1.0
-# Charge, current and voltage tolerances sized for fF nodes and uA branches: with ngspice's defaults
-# a conversion took a quarter more CPU and read the same codes.
-OPTIONS = ".option reltol=1e-3 chgtol=1e-13 abstol=1e-9 vntol=1e-5 klu num_threads=1"
+# Current and voltage tolerances sized for uA branches; chgtol stays at its default, because a
+# looser one moved the comparators' thresholds by up to 1.9 mV
+OPTIONS = ".option reltol=1e-3 abstol=1e-9 vntol=1e-5 klu num_threads=1"
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 BIT_NAMES = [f"d{bit}" for bit in range(7, -1, -1)]
 FLAGS = ["dref", "done", "refdone"]

@@ -95,3 +95,18 @@ def caught(tests, bits=None, base=0):
     if any(int(base < test.residue) != test.expected for test in tests):
         found.add("swapped")
     return found
+
+
+def input_crossing(inputs, readings):
+    """Input at which a comparator's reading steps from 0 to 1 as the input rises, midway between the two inputs.
+
+    The readings must change over exactly once, from 0 below to 1 above, inside the inputs given.
+    """
+    if len(inputs) < 2 or len(inputs) != len(readings) or sorted(inputs) != list(inputs) or len(set(inputs)) != len(inputs):
+        raise ValueError("the inputs must rise, with one reading each")
+    if any(reading not in (0, 1) for reading in readings):
+        raise ValueError(f"a reading that is not 0 or 1: {readings}")
+    steps = [index for index in range(1, len(readings)) if readings[index] != readings[index - 1]]
+    if len(steps) != 1 or readings[0] != 0:
+        raise ValueError(f"the readings do not step once from 0 to 1: {readings}")
+    return (inputs[steps[0] - 1] + inputs[steps[0]]) / 2

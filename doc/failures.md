@@ -154,4 +154,4 @@ The clean-clone CI run read reference_skew at -2079 ps at slow_cold (`levels`). 
 
 ## Converter tolerances
 
-A 3-conversion core run at typ (extracted comparators) took 138 s of CPU with ngspice's default tolerances and KLU off, and 102 s with chgtol=1e-13, abstol=1e-9, vntol=1e-5 and KLU, reading the same codes. A maximum step of 0.2 ns instead of 0.1 ns was faster still but read 5 and 6 LSB low, so the step stays at 0.1 ns.
+A 3-conversion core run at typ (extracted comparators) took 138 s of CPU with ngspice's default tolerances, 118 s with abstol=1e-9, vntol=1e-5 and KLU, and 102 s with chgtol=1e-13 as well, all three reading the same codes. The trim bench at typ with chgtol=1e-13 in the threshold searches took half the CPU, but its thresholds moved by up to 0.56 mV at small codes and 1.9 mV at code +127 against the default, where two searches with the default agree within 0.14 mV. chgtol stays at its default in both, and only the current and voltage tolerances and KLU changed. With those the trim bench at typ read the same thresholds as before at 26 of its 29 codes and 0.19 mV (one step of its search) apart at the other three, in 523 s of CPU against 738 s. A maximum step of 0.2 ns instead of 0.1 ns read 5 and 6 LSB low, so the step stays at 0.1 ns.
