@@ -21,9 +21,11 @@ UPPER_MARGIN_V = 1.0e-3
 
 # In the core a comparator's residue sits off the bench's ideal one in proportion to the DAC's
 # swing on its path, and the tests that lie half a step from a threshold need that shift. It is
-# read once, on comparator 6's path, the longest swing that the search grid can hold.
+# read once, on comparator 6's path, the longest swing below the MSB: a coarse grid, then a fine
+# one inside the coarse step where the reading changed over.
 SHIFT_BIT = 6
-SHIFT_GRID_V = [(-1.2 + 0.4 * step) * 1e-3 for step in range(15)]
+SHIFT_COARSE_V = [(-12.0 + 2.0 * step) * 1e-3 for step in range(8)]
+SHIFT_FINE_POINTS = 6
 
 
 def transition(bit):
@@ -50,21 +52,32 @@ def opposite(test, thresholds, step):
     return trimwalk.Test(max(options)[2], test.first, test.second)
 
 
-def path_shift(corner, base, threshold):
-    """The core's residue on comparator SHIFT_BIT's path against the bench's, in volts, and the reference's beside it."""
-    centre = transition(SHIFT_BIT) + threshold
-    conversions = [converter.Conversion(centre + SHIFT_GRID_V[0], refsel=SHIFT_BIT)]
-    conversions += [converter.Conversion(centre + offset, refsel=SHIFT_BIT) for offset in SHIFT_GRID_V]
-    folder = corner.folder / "path_shift"
-    if converter.run(corner, folder, converter.deck(corner, conversions, dict.fromkeys(trims.NAMES, base), "path shift")) != 0:
+def readings_on_path(corner, base, centre, offsets, name):
+    """Comparator SHIFT_BIT's and the reference's readings at centre + each offset, after one warm-up conversion."""
+    conversions = [converter.Conversion(centre + offset, refsel=SHIFT_BIT) for offset in [offsets[0], *offsets]]
+    folder = corner.folder / name
+    if converter.run(corner, folder, converter.deck(corner, conversions, dict.fromkeys(trims.NAMES, base), name)) != 0:
         raise SystemExit(f"ngspice failed in {folder}")
     results, _ = converter.results(corner, folder, len(conversions))
     readings = [result.bits[7 - SHIFT_BIT] for result in results[1:]]
     references = [result.dref for result in results[1:]]
-    print(f"comparator {SHIFT_BIT} on its path, from {SHIFT_GRID_V[0] * 1e3:+.1f} mV: D{SHIFT_BIT} {''.join(map(str, readings))}, "
-          f"DREF {''.join(map(str, references))}")
+    print(f"comparator {SHIFT_BIT} on its path, {offsets[0] * 1e3:+.2f} to {offsets[-1] * 1e3:+.2f} mV: "
+          f"D{SHIFT_BIT} {''.join(map(str, readings))}, DREF {''.join(map(str, references))}")
+    return readings, references
+
+
+def path_shift(corner, base, threshold):
+    """Offset from the bench's input at which comparator SHIFT_BIT changes over in the core, in volts."""
+    centre = transition(SHIFT_BIT) + threshold
     try:
-        return trimwalk.input_crossing(SHIFT_GRID_V, readings), trimwalk.input_crossing(SHIFT_GRID_V, references)
+        readings, _ = readings_on_path(corner, base, centre, SHIFT_COARSE_V, "path_coarse")
+        coarse = trimwalk.input_crossing(SHIFT_COARSE_V, readings)
+        step = SHIFT_COARSE_V[1] - SHIFT_COARSE_V[0]
+        low = coarse - step / 2
+        fine = [low + step * (point + 1) / (SHIFT_FINE_POINTS + 1) for point in range(SHIFT_FINE_POINTS)]
+        grid = [low, *fine, low + step]
+        readings, _ = readings_on_path(corner, base, centre, fine, "path_fine")
+        return trimwalk.input_crossing(grid, [0, *readings, 1])
     except ValueError as error:
         raise SystemExit(f"comparator {SHIFT_BIT} on its path: {error}") from None
 
@@ -108,10 +121,10 @@ def main():
     for code in codes:
         print(f"threshold at code {code:+4d}: {thresholds[code] * 1e3:+8.3f} mV")
 
-    shift, reference_shift = shift_run.result()
+    shift = shift_run.result()
     pool.shutdown()
-    print(f"residue shift on comparator {SHIFT_BIT}'s path: {shift * 1e3:+.2f} mV for comparator {SHIFT_BIT}, "
-          f"{reference_shift * 1e3:+.2f} mV for the reference beside it")
+    print(f"comparator {SHIFT_BIT} changes over {shift * 1e3:+.2f} mV from the bench's input on its path; "
+          f"every test's input moves by that times its path's swing over {transition(SHIFT_BIT) * 1e3:.0f} mV")
 
     # One conversion a test. The other comparator of the pair reads the other way, so a swap of
     # the two buses changes both readings.

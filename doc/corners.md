@@ -50,4 +50,21 @@ Every row held. One run failed: at ss_cold_high the switch bench found no operat
 | sf_cold | 0.698 | -78.0, +80.5 | 0.319 |
 | fs_cold | 0.600 | -98.0, +101.6 | 0.245 |
 
-The comparator_noise row (1.0 mV) held everywhere, but at ff_hot_low (fast, 1.08 V, 110 C) the estimate reads 0.936 mV, above the 0.8 mV budget and closer to the row than at any locked corner, because the noise grows with temperature and the low supply leaves the shortest integration. The decision row held at both skewed corners. The trim bench and the DAC bench were not run at the crossed corners, nor the converter's benches, so the step at fast and hot that design review case 29 estimates is still unmeasured.
+The comparator_noise row (1.0 mV) held everywhere, but at ff_hot_low (fast, 1.08 V, 110 C) the estimate reads 0.936 mV, above the 0.8 mV budget and closer to the row than at any locked corner, because the noise grows with temperature and the low supply leaves the shortest integration. The decision row held at both skewed corners. The trim bench and the converter's benches were not run at the crossed corners, so the step at fast and hot that design review case 29 estimates is still unmeasured.
+
+## DAC and delay cell
+
+`dac` (schematic DAC, drivers and delay cell, extracted comparators fired in turn) at every crossed corner, one run each.
+
+| Corner | VREF dip (mV) | Termination (Cu) | Delay margin, worst bit | Delay cell time (ns) | VREF decoupling (pF) | Delay cell reset (ns) |
+|---|---|---|---|---|---|---|
+| ff_hot_low | 1.42 | +0.48 | 1.20 | 0.459 | 504 | 0.255 |
+| ss_cold_high | 1.60 | +0.21 | 1.40 | 0.897 | 483 | 0.245 |
+| sf_cold | 1.55 | +0.32 | 1.40 | 0.667 | 486 | 0.320 |
+| sf_hot | 1.57 | +0.32 | 1.32 | 0.620 | 476 | 0.316 |
+| fs_cold | 1.46 | +0.32 | 1.29 | 0.672 | 504 | 0.339 |
+| fs_hot | 1.48 | +0.32 | 1.26 | 0.616 | 496 | 0.335 |
+| ss_bcs | 1.41 | +0.47 | 1.39 | 0.863 | 472 | 0.411 |
+| ff_wcs | 1.63 | +0.20 | 1.48 | 0.540 | 521 | 0.168 |
+
+The delay margin (at least 1.3) missed at three crossings: 1.20 at ff_hot_low, 1.26 at fs_hot and 1.29 at fs_cold, each at the upper bits. The delay cell's output still comes after the DAC has settled to 0.1 LSB there, so the converter keeps working, but without the margin the budget asks for. At ff_hot_low the DAC settles in 0.38 ns for bit 7, nearly as slowly as at typ (0.41 ns), because the heat and the low supply weaken the drivers, while the delay cell, timed by rppd and MIM at their low (bcs) values, shortens to 0.46 ns. At the fs corners the drivers' slow PMOS stretches the settling by 17 % over typ, while the delay cell's PMOS-timed path, whose delay is mostly the rppd and MIM, grows by 2 %. A run with a 20 % larger MIM in the NMOS-timed path raised the margin at ff_hot_low only to 1.28 and took the delay cell time at slow_hot from 0.856 to 0.931 ns, and at slow_cold the delay cell already takes 0.952 ns of its 1 ns, so the delay cell needs a path that tracks the drivers' PMOS rather than a longer delay. The miss is listed in signoff/pending (delay_margin_crossed). The termination misses at every crossing as at the locked corners (signoff/pending).

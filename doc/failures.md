@@ -155,3 +155,7 @@ The clean-clone CI run read reference_skew at -2079 ps at slow_cold (`levels`). 
 ## Converter tolerances
 
 A 3-conversion core run at typ (extracted comparators) took 138 s of CPU with ngspice's default tolerances, 118 s with abstol=1e-9, vntol=1e-5 and KLU, and 102 s with chgtol=1e-13 as well, all three reading the same codes. The trim bench at typ with chgtol=1e-13 in the threshold searches took half the CPU, but its thresholds moved by up to 0.56 mV at small codes and 1.9 mV at code +127 against the default, where two searches with the default agree within 0.14 mV. chgtol stays at its default in both, and only the current and voltage tolerances and KLU changed. With those the trim bench at typ read the same thresholds as before at 26 of its 29 codes and 0.19 mV (one step of its search) apart at the other three, in 523 s of CPU against 738 s. A maximum step of 0.2 ns instead of 0.1 ns read 5 and 6 LSB low, so the step stays at 0.1 ns.
+
+## Delay margin at the crossed corners
+
+The DAC bench at the crossed corners read the delay margin at 1.20 at ff_hot_low, 1.26 at fs_hot and 1.29 at fs_cold, below the 1.3 of the budget, where every locked corner held it (doc/corners.md). The delay cell's PMOS-timed path is mostly rppd and MIM, so it grows by 2 % at the fs corners where the drivers' slow PMOS stretches the settling by 17 %, and it shortens with bcs passives at ff_hot_low where the hot drivers at 1.08 V settle nearly as slowly as at typ. A 20 % larger MIM in the NMOS-timed path raised ff_hot_low only to 1.28 and cost 75 ps at slow_hot, and slow_cold already uses 0.952 of its 1 ns, so the fix is a delay path that follows the drivers' PMOS. Not fixed yet, listed in signoff/pending.
