@@ -15,15 +15,17 @@ RUNS = [[7, 6, 5, 3], [4, 2, 1, 0]]
 WARM_UP = 1
 CODES_PER_INSTANCE = 4
 
-# Residue room left between the comparator under test and the nearest decision above it
-GUARD_V = 2.5e-3
+# Residue room left between the comparator under test and the nearest decision above it. The
+# small codes step more than the average step that sets the reach, so 3 mV keeps 1 mV clear.
+GUARD_V = 3.0e-3
 UPPER_MARGIN_V = 1.0e-3
 
-# In the core a comparator's residue sits off the bench's ideal one in proportion to the DAC's
+# In the core a comparator's residue sits off the bench's ideal one, more so the longer the DAC's
 # swing on its path, and the tests that lie half a step from a threshold need that shift. It is
-# read once, on comparator 6's path, the longest swing below the MSB: a coarse grid, then a fine
-# one inside the coarse step where the reading changed over.
-SHIFT_BIT = 6
+# read on the paths of comparators 4 and 6, on a coarse grid and then a fine one inside the coarse
+# step where the reading changed over, and taken as zero for comparator 7, whose path has no swing.
+# Other paths take it by linear interpolation in their swing.
+SHIFT_BITS = (4, 6)
 SHIFT_COARSE_V = [(-12.0 + 2.0 * step) * 1e-3 for step in range(8)]
 SHIFT_FINE_POINTS = 6
 
@@ -52,42 +54,42 @@ def opposite(test, thresholds, step):
     return trimwalk.Test(max(options)[2], test.first, test.second)
 
 
-def readings_on_path(corner, base, centre, offsets, name):
-    """Comparator SHIFT_BIT's and the reference's readings at centre + each offset, after one warm-up conversion."""
-    conversions = [converter.Conversion(centre + offset, refsel=SHIFT_BIT) for offset in [offsets[0], *offsets]]
+def readings_on_path(corner, bit, base, centre, offsets, name):
+    """Comparator bit's and the reference's readings at centre + each offset, after one warm-up conversion."""
+    conversions = [converter.Conversion(centre + offset, refsel=bit) for offset in [offsets[0], *offsets]]
     folder = corner.folder / name
     if converter.run(corner, folder, converter.deck(corner, conversions, dict.fromkeys(trims.NAMES, base), name)) != 0:
         raise SystemExit(f"ngspice failed in {folder}")
     results, _ = converter.results(corner, folder, len(conversions))
-    readings = [result.bits[7 - SHIFT_BIT] for result in results[1:]]
+    readings = [result.bits[7 - bit] for result in results[1:]]
     references = [result.dref for result in results[1:]]
-    print(f"comparator {SHIFT_BIT} on its path, {offsets[0] * 1e3:+.2f} to {offsets[-1] * 1e3:+.2f} mV: "
-          f"D{SHIFT_BIT} {''.join(map(str, readings))}, DREF {''.join(map(str, references))}")
+    print(f"comparator {bit} on its path, {offsets[0] * 1e3:+.2f} to {offsets[-1] * 1e3:+.2f} mV: "
+          f"D{bit} {''.join(map(str, readings))}, DREF {''.join(map(str, references))}")
     return readings, references
 
 
-def path_shift(corner, base, threshold):
-    """Offset from the bench's input at which comparator SHIFT_BIT changes over in the core, in volts."""
-    centre = transition(SHIFT_BIT) + threshold
+def path_shift(corner, bit, base, threshold):
+    """Offset from the bench's input at which comparator bit changes over in the core, in volts."""
+    centre = transition(bit) + threshold
     try:
-        readings, _ = readings_on_path(corner, base, centre, SHIFT_COARSE_V, "path_coarse")
+        readings, _ = readings_on_path(corner, bit, base, centre, SHIFT_COARSE_V, f"path{bit}_coarse")
         coarse = trimwalk.input_crossing(SHIFT_COARSE_V, readings)
         step = SHIFT_COARSE_V[1] - SHIFT_COARSE_V[0]
         low = coarse - step / 2
         fine = [low + step * (point + 1) / (SHIFT_FINE_POINTS + 1) for point in range(SHIFT_FINE_POINTS)]
         grid = [low, *fine, low + step]
-        readings, _ = readings_on_path(corner, base, centre, fine, "path_fine")
+        readings, _ = readings_on_path(corner, bit, base, centre, fine, f"path{bit}_fine")
         return trimwalk.input_crossing(grid, [0, *readings, 1])
     except ValueError as error:
-        raise SystemExit(f"comparator {SHIFT_BIT} on its path: {error}") from None
+        raise SystemExit(f"comparator {bit} on its path: {error}") from None
 
 
 def main():
     corner = converter.Corner.from_signoff()
     pair, found = trims.straddle(corner)
     base = trims.search(corner, (pair, found))["r"]
-    pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
-    shift_run = pool.submit(path_shift, corner, base, found[pair.index(base)])
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=len(SHIFT_BITS))
+    shift_runs = [pool.submit(path_shift, corner, bit, base, found[pair.index(base)]) for bit in SHIFT_BITS]
     folder = corner.folder / "trim_thresholds"
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -121,10 +123,12 @@ def main():
     for code in codes:
         print(f"threshold at code {code:+4d}: {thresholds[code] * 1e3:+8.3f} mV")
 
-    shift = shift_run.result()
+    shifts = {bit: run.result() for bit, run in zip(SHIFT_BITS, shift_runs)}
     pool.shutdown()
-    print(f"comparator {SHIFT_BIT} changes over {shift * 1e3:+.2f} mV from the bench's input on its path; "
-          f"every test's input moves by that times its path's swing over {transition(SHIFT_BIT) * 1e3:.0f} mV")
+    swings = [0.0] + [transition(bit) for bit in SHIFT_BITS]
+    moves = [0.0] + [shifts[bit] for bit in SHIFT_BITS]
+    for bit in SHIFT_BITS:
+        print(f"comparator {bit} changes over {shifts[bit] * 1e3:+.2f} mV from the bench's input on its path")
 
     # One conversion a test. The other comparator of the pair reads the other way, so a swap of
     # the two buses changes both readings.
@@ -145,7 +149,7 @@ def main():
                     raise SystemExit(f"comparator {bit}: code {test.code:+d} lies on the wrong side of its residue "
                                      f"in the comparator's own search, so this test cannot judge the core")
                 codes_now = {str(bit): test.code, "r": reference.code}
-                moved = volts + shift * transition(bit) / transition(SHIFT_BIT)
+                moved = volts + trimwalk.interpolate(swings, moves, transition(bit))
                 conversions.append(converter.Conversion(moved, refsel=bit, trims=codes_now))
                 judged.append((bit, test, reference, residue))
         warm = [converter.Conversion(conversions[0].differential, refsel=conversions[0].refsel) for _ in range(WARM_UP)]

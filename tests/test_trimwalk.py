@@ -60,3 +60,20 @@ def test_input_crossing_refuses_other_readings(readings):
 def test_input_crossing_needs_rising_inputs():
     with pytest.raises(ValueError):
         trimwalk.input_crossing([0.0, 1.0, 0.5], [0, 1, 1])
+
+
+def test_interpolate_inside_and_beyond():
+    xs, ys = [0.0, 0.1, 0.4], [0.0, -0.5e-3, -1.9e-3]
+    assert trimwalk.interpolate(xs, ys, 0.0) == pytest.approx(0.0)
+    assert trimwalk.interpolate(xs, ys, 0.05) == pytest.approx(-0.25e-3)
+    assert trimwalk.interpolate(xs, ys, 0.2) == pytest.approx(-0.5e-3 - 1.4e-3 / 3)
+    assert trimwalk.interpolate(xs, ys, 0.4) == pytest.approx(-1.9e-3)
+    assert trimwalk.interpolate(xs, ys, 0.7) == pytest.approx(-3.3e-3)
+    assert trimwalk.interpolate(xs, ys, -0.1) == pytest.approx(0.5e-3)
+
+
+def test_interpolate_refuses_points_out_of_order():
+    with pytest.raises(ValueError):
+        trimwalk.interpolate([0.0, 0.4, 0.1], [0.0, 1.0, 2.0], 0.2)
+    with pytest.raises(ValueError):
+        trimwalk.interpolate([0.0], [0.0], 0.0)

@@ -110,3 +110,12 @@ def input_crossing(inputs, readings):
     if len(steps) != 1 or readings[0] != 0:
         raise ValueError(f"the readings do not step once from 0 to 1: {readings}")
     return (inputs[steps[0] - 1] + inputs[steps[0]]) / 2
+
+
+def interpolate(xs, ys, x):
+    """Linear interpolation in rising xs, extended along the last segment beyond either end."""
+    if len(xs) < 2 or len(xs) != len(ys) or any(right <= left for left, right in zip(xs, xs[1:])):
+        raise ValueError("interpolation needs two or more rising points")
+    segment = min(max(sum(1 for point in xs if point <= x) - 1, 0), len(xs) - 2)
+    left, right = xs[segment], xs[segment + 1]
+    return ys[segment] + (ys[segment + 1] - ys[segment]) * (x - left) / (right - left)
