@@ -101,7 +101,7 @@ The plan was reviewed twice by reading it against the specification, before any 
      - Every core run gave all nine comparators one common trim code, so the upper trim lines stayed low in every transistor run. A reversed bus, two swapped buses or lines tied low passed levels, sine and zeroing at every corner.
      - serious
      - A short core run walks codes through each comparator's trim bus.
-     - ``trimwalk`` at typ (row trimwalk_wrong_moves). Each comparator in turn sees a residue placed between the thresholds of two codes from the comparator's own search, and the reference beside it reads the other way. Every line tied low, a reversed magnitude or whole bus, an inverted sign and a bus swapped with another comparator's change at least one reading. A line tied high is caught only where the plan happens to cover it.
+     - ``trimwalk`` at typ (row trimwalk_wrong_moves). Each comparator in turn sees a residue placed between the thresholds of two codes from the comparator's own search, and the reference beside it reads the other way. The residue in the core sits off the bench's ideal one by up to about 2 mV on the long-swing paths, so the bench reads that shift on the paths of comparators 4 and 6 first and moves every input by it. Every line tied low, a reversed magnitude or whole bus, an inverted sign and a bus swapped with another comparator's change at least one reading. A line tied high is caught only where the plan happens to cover it.
    * - 19
      - The zeroing rows counted crossings only, so an inverted TRIMR sign line or a reversed TRIMR bus would still cross once and the loop would run to the end of the code.
      - serious
@@ -111,7 +111,7 @@ The plan was reviewed twice by reading it against the specification, before any 
      - The reference's clock lagged its bit's clock by 104 to 211 ps at slow_cold against +/-30 ps, because the reference's trigger carried nine pass-gate junctions, a bleeder and an and2 while each bit's trigger carried one pass gate.
      - moderate
      - Every comparator clock, the reference's included, passes one a22oi and one nand4 input into the same wire. A bit's trigger drives the same pins as in the reference's gates, and the unused pins of a bit's gates sit where the reference's unselected slots sit.
-     - ``levels`` at every corner measures clkr against the selected clk<k> in every conversion (row reference_skew).
+     - ``levels`` at every corner measures clkr against the selected clk<k> in every judged conversion (row reference_skew). The first conversion from the supply ramp does not finish at slow_cold, so it is left out with the other warm-up conversion, as its code is.
    * - 21
      - No leaf schematic carried wire loads. With 2 fF on each integration node, 1 fF on each latch node and 5 fF on each output, the first comparator decided in 1.36 ns at slow_cold against the locked 1.3 ns and its trim reached only +/-49 mV.
      - serious

@@ -24,7 +24,7 @@ COARSE_V = 0.65e-3
 RAW_SPAN_V = 0.08
 UNDECIDED_WINDOW_V = 0.02
 CODE_RUNS = 30
-OPTIONS = ".option method=gear reltol=1e-4 abstol=1e-9 vntol=1e-5 klu"
+OPTIONS = ".option method=gear reltol=1e-4"
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
 
