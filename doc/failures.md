@@ -159,3 +159,7 @@ A 3-conversion core run at typ (extracted comparators) took 138 s of CPU with ng
 ## Delay margin at the crossed corners
 
 The DAC bench at the crossed corners read the delay margin at 1.20 at ff_hot_low, 1.26 at fs_hot and 1.29 at fs_cold, below the 1.3 of the budget, where every locked corner held it (doc/corners.md). The delay cell's PMOS-timed path is mostly rppd and MIM, so it grows by 2 % at the fs corners where the drivers' slow PMOS stretches the settling by 17 %, and it shortens with bcs passives at ff_hot_low where the hot drivers at 1.08 V settle nearly as slowly as at typ. A 20 % larger MIM in the NMOS-timed path raised ff_hot_low only to 1.28 and cost 75 ps at slow_hot, and slow_cold already uses 0.952 of its 1 ns, so the fix is a delay path that follows the drivers' PMOS. Not fixed yet, listed in signoff/pending.
+
+## Trim walk read three comparators on the wrong side
+
+The clean-clone CI run counted 3 wrong decisions in the trim walk at typ (`trimwalk`). They were comparators 6, 5 and 4 at code +1, each with its residue half a step (0.56 mV) below that code's threshold and each reading 1, while comparators 7, 2 and 1 read the same test right. In the core a comparator's residue sits off the bench's ideal one by an amount that grows with the DAC's swing on its path: a core run on comparator 6's path put its change-over 1.86 mV below the bench's input, and on comparator 4's path 0.71 mV below. The bench now reads both shifts on a coarse and then a fine grid of inputs, beside its threshold searches, and moves every test's input by the shift interpolated in its path's swing. The guard below the next comparator's decision went from 2.5 to 3 mV, because the small codes step more than the average step that sets the reach, and one test had come within 0.98 mV of comparator 2's decision. The rerun at typ read all 44 tests right.
