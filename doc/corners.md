@@ -32,25 +32,25 @@ Every row held. One run failed: at ss_cold_high the switch bench found no operat
 
 ## Comparator
 
-`noise` on the extracted comparator at every crossed corner, and `decision` on the extracted comparator at the two corners where the NMOS and PMOS are skewed apart at the low supply and -20 C. The locked corners' figures are in the README.
+`noise` on the extracted comparator (1.8/0.3 um input pair) at every crossed corner, and `decision` on it at the two corners where the NMOS and PMOS are skewed apart at the low supply and -20 C. The locked corners' figures are in the README.
 
 | Corner | Noise, estimate from .noise (mV) | Fired input capacitance (fF) |
 |---|---|---|
-| ff_hot_low | 0.936 | 9.93 |
-| ss_cold_high | 0.459 | 8.74 |
-| sf_cold | 0.475 | 8.99 |
-| sf_hot | 0.777 | 9.12 |
-| fs_cold | 0.520 | 9.47 |
-| fs_hot | 0.858 | 9.66 |
-| ss_bcs | 0.466 | 8.77 |
-| ff_wcs | 0.536 | 9.47 |
+| ff_hot_low | 0.969 | 7.46 |
+| ss_cold_high | 0.490 | 6.68 |
+| sf_cold | 0.513 | 6.87 |
+| sf_hot | 0.816 | 6.91 |
+| fs_cold | 0.555 | 7.20 |
+| fs_hot | 0.900 | 7.27 |
+| ss_bcs | 0.495 | 6.71 |
+| ff_wcs | 0.576 | 7.23 |
 
 | Corner | Decision, worst of codes -127, 0 and +127 (ns) | Thresholds at codes -127 and +127 (mV) | Near-tie margin to the driver's switching point (V) |
 |---|---|---|---|
-| sf_cold | 0.698 | -78.0, +80.5 | 0.319 |
-| fs_cold | 0.600 | -98.0, +101.6 | 0.245 |
+| sf_cold | 0.821 | -80.5, +82.9 | 0.332 |
+| fs_cold | 0.678 | -102.1, +105.8 | 0.342 |
 
-The comparator_noise row (1.0 mV) held everywhere, but at ff_hot_low (fast, 1.08 V, 110 C) the estimate reads 0.936 mV, above the 0.8 mV budget and closer to the row than at any locked corner, because the noise grows with temperature and the low supply leaves the shortest integration. The decision row held at both skewed corners. The trim bench and the converter's benches were not run at the crossed corners, so the step at fast and hot that design review case 29 estimates is still unmeasured.
+The comparator_noise row (1.0 mV) held everywhere, but three crossed corners miss the 0.8 mV budget: 0.969 mV at ff_hot_low (fast, 1.08 V, 110 C), 0.900 mV at fs_hot and 0.816 mV at sf_hot, where no locked corner goes above 0.778 mV. The noise grows with temperature, and the low supply leaves the shortest integration. The narrower pair that the DAC's gain asked for (doc/failures.md) raised the noise from the 0.936 mV that the 2.4/0.3 um pair read at ff_hot_low. The budget miss is listed in signoff/pending (noise_budget_crossed). The decision row held at both skewed corners. The trim bench and the converter's benches were not run at the crossed corners, so the step at fast and hot that design review case 29 estimates is still unmeasured.
 
 ## DAC and delay cell
 
