@@ -82,7 +82,7 @@ make test
 | `make crossed` | each block's shortest bench at the crossed corners of corners/crossed.toml, one run at a time |
 | `make test` | the measurement code's tests |
 
-A command bench starts its converter runs `DIVSAR_PROCESSES` at a time (all of them when it is not set). CI sets it to 1 and runs signoff on every core.
+A command bench starts its converter runs `DIVSAR_PROCESSES` at a time (all of them when it is not set). CI sets it to 2 and runs signoff with half as many benches at once as there are cores, so no more simulations run than there are cores.
 
 ## Layout of the repository
 
