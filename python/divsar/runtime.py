@@ -23,8 +23,10 @@ def collect(spec_folder):
     if not spec_folder.is_dir():
         raise SystemExit(f"no run folder {spec_folder}")
     totals = collections.defaultdict(lambda: [0.0, 0.0, 0])
-    for log in sorted(spec_folder.glob("*/*/*.log")):
-        bench, corner = log.parent.parent.name, corner_of(log.parent.name)
+    # converter benches keep each run's log in a folder of its own below the corner's
+    for log in sorted(spec_folder.glob("*/*/**/*.log")):
+        bench, corner = log.relative_to(spec_folder).parts[:2]
+        corner = corner_of(corner)
         for match in ELAPSED.finditer(log.read_text(errors="replace")):
             seconds = float(match.group(1))
             entry = totals[(bench, corner)]

@@ -18,45 +18,52 @@ Eight StrongARM comparators, one per bit, fire in turn on the residue of a split
 
 ## Results
 
-The comparator figures below come from its extracted netlist (Magic, capacitance only), the others from schematics. This session's clean-clone CI run of the present design was stopped before signoff/divsar.toml finished, so each figure names the run that made it, and the figures that no run of the present design has produced yet say so.
+The figures below come from one clean-clone run of `.ci/run` on an 8-core machine, on commit 10f122f, with an empty HOME. signoff/comparator.toml ended SIGNOFF PASS and signoff/divsar.toml SIGNOFF OPEN, which means that every row that failed stands in signoff/pending. The comparator figures come from its extracted netlist (Magic, capacitance only), and every bench of signoff/divsar.toml simulates the nine comparators extracted and the other blocks as schematics with estimated wire loads. signoff prints "on the schematic" beside rows whose benches also hold kit standard cells, which it takes from their schematics.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
-| decision_time | at most 1.3 ns | 1.095 ns at slow_cold, worst of codes -127, 0 and +127 at 1 mV; 0.955 ns slow_hot, 0.657 ns typ, 0.466 ns fast_cold | extracted, `signoff run signoff/comparator.toml` in a clean clone (SIGNOFF PASS) |
-| decision_time_stretch | at most 0.9 ns (printed) | 1.095 ns at slow_cold | as above |
-| comparator_noise (estimate from .noise) | at most 1.0 mV | 0.778 mV at slow_hot; 0.625 typ, 0.495 slow_cold, 0.576 fast_cold | extracted, noise bench of the stopped clean-clone CI run |
-| offset_sigma_trimmed | at most 1.5 mV, 30 samples | 0.35 mV over 2 samples at typ and 2 at slow_hot; 30 samples not run on the present design | extracted, `signoff sim ... offsets --samples 2` |
-| offset_sigma_raw | printed | 2.7 mV over the same 2 samples at typ | as above |
-| levels_typical, levels_corners | 0.5 LSB at typ, 1 LSB at every corner | 0 LSB on all 68 levels at typ, every conversion finished, the reference agreed with its bit in every conversion, reference skew +0.8 ps; the slow and fast corners not run on the present design | levels, typ, extracted comparators, `signoff sim` (4 runs of about 19 CPU-minutes each) |
-| power | at most 500 uW | not measured on the present design | sine, typ |
+| decision_time | at most 1.3 ns | 1.099 ns at slow_cold, worst of codes -127, 0 and +127 at 1 mV either side of each code's threshold; 0.960 slow_hot, 0.661 typ, 0.468 fast_cold | extracted, `decision`; signoff/comparator.toml read 1.095 ns at slow_cold |
+| decision_time_stretch | at most 0.9 ns (printed) | 1.099 ns at slow_cold | as above |
+| comparator_noise (estimate from .noise) | at most 1.0 mV | 0.778 mV at slow_hot; 0.625 typ, 0.495 slow_cold, 0.576 fast_cold | extracted, `noise` |
+| offset_sigma_trimmed | at most 1.5 mV | 0.39 mV over 30 samples at typ | extracted, `offsets` |
+| offset_sigma_raw | printed | 9.9 mV over the same 30 samples | as above |
+| levels_typical | at most 0.5 LSB at typ | 0 LSB on all 68 levels | `levels`, typ |
+| levels_corners | at most 1 LSB at every corner | 0 LSB at typ, slow_cold and slow_hot; 1 LSB at fast_cold, where codes 226, 230, 234 and 238 read one code high | `levels`, four corners |
+| power | at most 500 uW | 439 uW at typ (274 uW from VDD, 165 uW from VREF), analog core alone | `sine`, typ |
+| sine_sndr (printed) | | 48.1 dB, 32-sample coherent sine | `sine`, typ |
 | model rows, logic and flow | | not built yet, listed in signoff/pending | |
 
-The near-tie loser stays at least 0.24 V clear of the driver's switching point at every corner (row near_tie_loser, decision bench, extracted, same run). The fired input capacitance is 6.7 to 7.2 fF and 3.3 fF in reset (noise bench, extracted).
+The project's own rows held as well: every levels conversion finished and the reference agreed with its bit in every one, both values of D0 and D1 were read, and the reference's clock stayed within 1.8 ps of its bit's clock at every corner. Zeroing from the supply ramp at typ and slow_cold crossed once, with no code on the wrong side, on the code of the comparator's own search, with the bit chain idle and the reference deciding in every zeroing conversion. The trim walk at typ read all 44 of its tests right. The near-tie loser stays at least 0.25 V clear of the driver's switching point at every corner, and the delay margin is at least 1.34 at the locked corners.
 
-The trim bench on the extracted comparator (`signoff sim ... trim`, each corner) reached 69.5 mV at slow_cold against 70, stepped at most 2.0 mV at typ, 1.26 at slow_cold and 1.90 at slow_hot, and stepped the wrong way at the 63/64 carries of both signs at every corner (-0.3 and -2.0 mV at typ, -0.9 and -2.4 mV at fast_cold), because bit 6, made lighter to suit the schematic, is too light once drawn. These three rows stand in signoff/pending. The zeroing run at typ on the present design met every zeroing row: one crossing, no code on the wrong side, the crossing on the code of the comparator's own search, the bit chain idle and the reference deciding in every zeroing conversion.
+These rows missed and stand in signoff/pending with their reasons and earlier attempts:
 
-The comparator is drawn (layout/comparator.tcl, doc/layout.md) and every bench of signoff/divsar.toml simulates its extracted netlist, capacitance only. signoff/comparator.toml signs the drawn comparator off on its own, with DRC, LVS, extraction and the decision time at the four corners. The other blocks are simulated as schematics with estimated wire loads. signoff prints "on the schematic" beside rows whose benches also hold kit standard cells, which it takes from their schematics, even where the comparator in that bench is the extracted one.
+| Row | Limit | Figure |
+|---|---|---|
+| trim_range | at least 70 mV | 69.5 mV at slow_cold (109 typ, 105.5 slow_hot, 121.1 fast_cold) |
+| trim_step | at most 2 mV | 2.45 mV at fast_cold, at the -64/-63 carry (2.0 typ, 1.26 slow_cold, 1.90 slow_hot) |
+| trim_monotonic | no wrong-way step | 2 at every corner, the 63/64 carries of both signs |
+| comparator_input_capacitance | at most 3 fF | 6.7 to 7.2 fF fired, 3.3 fF in reset |
+| dac_termination | within +/-0.1 Cu | +0.21 to +0.46 Cu, worst at fast_cold |
 
-The block budgets of the architecture stand as rows of signoff/divsar.toml, and the ones missed are listed with their figures in signoff/pending. The crossed corners are in doc/corners.md, the review cases and their runs in doc/design_review.rst, and the design failures in doc/failures.md.
+The trim steps the wrong way at the 63/64 carries because bit 6, made lighter to suit the schematic, is too light once drawn. The N side's carry is worse than the P side's (-2.0 against -0.3 mV at typ), and the cause was not found. In the extraction each of the P side's trim nets carries about 5 fF more wiring capacitance than its N-side twin. The crossed corners are in doc/corners.md, where the delay margin and the noise budget miss at some crossings (both listed in signoff/pending), the review cases and their runs in doc/design_review.rst, and the design failures in doc/failures.md.
 
 ## CPU time
 
-CI is over its budget of 200 CPU-minutes. No clean-clone run of the present design finished in this session, so the table below adds up single-bench runs of this session on 8 cores, each one thread; the figures are ngspice's CPU or elapsed time with at most eight simulations on the machine. CI prints the real total (`CPU of this configuration`) and a table of simulation time by bench and corner from the ngspice logs (python/divsar/runtime.py), which leaves out the decision and noise decks because their control sections print no elapsed time.
+CI is over its budget of 200 CPU-minutes. The run above took 71 minutes of wall time and 459 CPU-minutes (user time of everything it started, from bash's `times`), 10 of them for signoff/comparator.toml. It ran signoff with as many benches at once as cores, each converter bench with two simulations, so up to 16 simulations shared 8 cores. The table below comes from python/divsar/runtime.py on that run's folder. CI printed only the benches whose ngspice logs lie directly in a corner's folder, and runtime.py now also reads the logs kept in each converter run's own folder. Its figures are ngspice's elapsed times, so with the cores shared 1.5 times over they add up to 645 minutes against the 459 of CPU. CI now runs half as many benches as cores, so no more simulations run than there are cores.
 
-| Bench | Corners or samples | CPU minutes, one | Longest single run | Source |
+| Bench | Corners or samples | ngspice runs | Elapsed minutes | Longest run, minutes |
 |---|---|---|---|---|
-| levels | 4 | about 75 to 100 a corner (4 runs of 19 conversions, and a retry where ngspice stops) | 25 min (a run retried with a 50 ps step) | levels, typ, extracted comparator |
-| sine | 1 | about 35 (34 conversions), estimated from the levels runs | 35 min | not run on the present design |
-| trimwalk | 1 | 34 | about 11 min | trimwalk, typ, schematic comparator of the first cut |
-| zeroing | 2 | 8.5 each | 8.5 min | zeroing, typ and slow_cold, schematic comparator of the first cut |
-| trim | 4 | about 19 a corner | 2 to 3 min | trim, slow_cold, extracted, with codes of both signs on one instance |
-| offsets | 30 samples | 1.65 a sample, 50 in all | 0.3 min | offsets, typ, extracted |
-| decision | 4, and 4 more in signoff/comparator.toml | 3.4 a corner | 3.4 min | decision, slow_cold, extracted; comparator.toml took 13.5 CPU-minutes for its four corners |
-| dac | 4 | about 6 a corner (wall time) | 6 min | dac, typ, slow_cold and fast_cold, extracted comparators fired |
-| switch, ron | 4 each | 2 to 3.3, and under 0.1 | 3.3 min | switch and ron at typ and slow_cold |
-| noise | 4 | under 0.2 | | noise, extracted |
+| levels | typ, slow_cold, slow_hot, fast_cold | 11, 11, 11, 14 | 78, 79, 76, 110 | 25 (fast_cold, rerun with a 50 ps step after "timestep too small") |
+| trimwalk | typ | 24 | 89 | 18 |
+| offsets | 30 samples at typ | 219 | 65 | 0.4 |
+| trim | four | 12 each | 12 to 14 each | 1.4 |
+| sine | typ | 8 | 35 | 34 |
+| zeroing | typ, slow_cold | 8 each | 13, 12 | 12 |
+| dac | four | 1 each | 6 to 8 each | 7.6 |
+| switch, ron | four each | 1 each | 2 to 2.2, and under 0.1 | 2.2 |
+| decision, noise | four each | | not in the logs | |
 
-That adds up to about 600 CPU-minutes, three times the budget, and a machine with two cores could not finish it within CI's 120 minutes. A converter run costs about 60 s of CPU per conversion with the extracted comparators, against 12 s for the first circuit, and the levels runs alone take about 350 CPU-minutes at the four corners. doc/failures.md lists what was tried against it. The trim bench's carries, the short on-resistance deck for the planted switch fault, the searches with four decisions a run and the coarser steps of the decision bench cut the other benches' share.
+The levels runs take about half of the CPU: 64 levels at four corners on the transistor core are at least 256 conversions, and one conversion costs about 30 s of CPU at typ and 40 s at slow_cold with the extracted comparators (`signoff sim ... levels`, 4 runs of 19 conversions in 37 and 53 CPU-minutes). Those alone come to about 130 to 170 CPU-minutes, so the budget cannot be met while the specification's 64 levels run on the transistor core at every corner in CI, and the budget stands in signoff/pending (ci_cpu). doc/failures.md lists what was tried. The converter decks now use abstol=1e-9, vntol=1e-5 and KLU, which took a quarter off a conversion and read the same codes. A looser chgtol halved the threshold searches but moved their thresholds by up to 1.9 mV, and a 0.2 ns step read wrong codes, so neither was kept.
 
 `make mc SEED=7` took 12 minutes of CPU and 6.5 minutes of wall time with the first cut's schematic comparator; it was not rerun on the extracted comparator.
 
