@@ -154,7 +154,7 @@ The clean-clone CI run read reference_skew at -2079 ps at slow_cold (`levels`). 
 
 ## Converter tolerances
 
-A 3-conversion core run at typ (extracted comparators) took 138 s of CPU with ngspice's default tolerances, 118 s with abstol=1e-9, vntol=1e-5 and KLU, and 102 s with chgtol=1e-13 as well, all three reading the same codes. The trim bench at typ with chgtol=1e-13 in the threshold searches took half the CPU, but its thresholds moved by up to 0.56 mV at small codes and 1.9 mV at code +127 against the default, where two searches with the default agree within 0.14 mV. chgtol stays at its default in both, and only the current and voltage tolerances and KLU changed. With those the trim bench at typ read the same thresholds as before at 26 of its 29 codes and 0.19 mV (one step of its search) apart at the other three, in 523 s of CPU against 738 s, but a threshold search of the trim walk then stopped with "timestep too small" at 10 ns, so the threshold searches keep their gear integration at reltol=1e-4 with ngspice's other defaults, and only the converter decks took the new tolerances. A levels run with them read 0 LSB on all 68 levels at typ and at slow_cold, in 37 and 53 CPU-minutes. A maximum step of 0.2 ns instead of 0.1 ns read 5 and 6 LSB low, so the step stays at 0.1 ns.
+A 3-conversion core run at typ (extracted comparators) took 138 s of CPU with ngspice's default tolerances, 118 s with abstol=1e-9, vntol=1e-5 and KLU, and 102 s with chgtol=1e-13 as well, all three reading the same codes. The trim bench at typ with chgtol=1e-13 in the threshold searches took half the CPU, but its thresholds moved by up to 0.56 mV at small codes and 1.9 mV at code +127 against the default, where two searches with the default agree within 0.14 mV. chgtol stays at its default in both, and only the current and voltage tolerances and KLU changed. With those the trim bench at typ read the same thresholds as before at 26 of its 29 codes and 0.19 mV (one step of its search) apart at the other three, in 523 s of CPU against 738 s, but a threshold search of the trim walk then stopped with "timestep too small" at 10 ns, so the threshold searches keep their gear integration at reltol=1e-4 with ngspice's other defaults, and only the converter decks took the new tolerances. A levels run with chgtol=1e-13 as well read 0 LSB on all 68 levels at typ in 37 CPU-minutes, and one with the tolerances kept read 0 LSB on all 68 at slow_cold in 53 CPU-minutes. A maximum step of 0.2 ns instead of 0.1 ns read 5 and 6 LSB low, so the step stays at 0.1 ns.
 
 ## Delay margin at the crossed corners
 
