@@ -49,7 +49,7 @@ The trim steps the wrong way at the 63/64 carries because bit 6, made lighter to
 
 ## CPU time
 
-CI is over its budget of 200 CPU-minutes. The run above took 71 minutes of wall time and 459 CPU-minutes (user time of everything it started, from bash's `times`), 10 of them for signoff/comparator.toml. It ran signoff with as many benches at once as cores, each converter bench with two simulations, so up to 16 simulations shared 8 cores. The table below comes from python/divsar/runtime.py on that run's folder. CI printed only the benches whose ngspice logs lie directly in a corner's folder, and runtime.py now also reads the logs kept in each converter run's own folder. Its figures are ngspice's elapsed times, so with the cores shared 1.5 times over they add up to 645 minutes against the 459 of CPU. CI now runs half as many benches as cores, so no more simulations run than there are cores.
+CI is over its budget of 200 CPU-minutes. The run above took 71 minutes of wall time and 459 CPU-minutes (user time of everything it started, from bash's `times`), 10 of them for signoff/comparator.toml. It ran signoff with as many benches at once as cores, each converter bench with two simulations, so up to 16 simulations could share the 8 cores, and 12 were seen running at once. The table below comes from python/divsar/runtime.py on that run's folder. CI printed only the benches whose ngspice logs lie directly in a corner's folder, and runtime.py now also reads the logs kept in each converter run's own folder. Its figures are ngspice's elapsed times, so with the cores shared about 1.5 times over they add up to 645 minutes against the 459 of CPU. CI now runs half as many benches as cores, so no more simulations run than there are cores.
 
 | Bench | Corners or samples | ngspice runs | Elapsed minutes | Longest run, minutes |
 |---|---|---|---|---|
