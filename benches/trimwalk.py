@@ -55,7 +55,7 @@ def opposite(test, thresholds, step):
 
 
 def readings_on_path(corner, bit, base, centre, offsets, name):
-    """Comparator bit's and the reference's readings at centre + each offset, after one warm-up conversion."""
+    """Comparator bit's readings at centre + each offset, after one warm-up conversion; the reference's are printed beside them."""
     conversions = [converter.Conversion(centre + offset, refsel=bit) for offset in [offsets[0], *offsets]]
     folder = corner.folder / name
     if converter.run(corner, folder, converter.deck(corner, conversions, dict.fromkeys(trims.NAMES, base), name)) != 0:
@@ -65,20 +65,20 @@ def readings_on_path(corner, bit, base, centre, offsets, name):
     references = [result.dref for result in results[1:]]
     print(f"comparator {bit} on its path, {offsets[0] * 1e3:+.2f} to {offsets[-1] * 1e3:+.2f} mV: "
           f"D{bit} {''.join(map(str, readings))}, DREF {''.join(map(str, references))}")
-    return readings, references
+    return readings
 
 
 def path_shift(corner, bit, base, threshold):
     """Offset from the bench's input at which comparator bit changes over in the core, in volts."""
     centre = transition(bit) + threshold
     try:
-        readings, _ = readings_on_path(corner, bit, base, centre, SHIFT_COARSE_V, f"path{bit}_coarse")
+        readings = readings_on_path(corner, bit, base, centre, SHIFT_COARSE_V, f"path{bit}_coarse")
         coarse = trimwalk.input_crossing(SHIFT_COARSE_V, readings)
         step = SHIFT_COARSE_V[1] - SHIFT_COARSE_V[0]
         low = coarse - step / 2
         fine = [low + step * (point + 1) / (SHIFT_FINE_POINTS + 1) for point in range(SHIFT_FINE_POINTS)]
         grid = [low, *fine, low + step]
-        readings, _ = readings_on_path(corner, bit, base, centre, fine, f"path{bit}_fine")
+        readings = readings_on_path(corner, bit, base, centre, fine, f"path{bit}_fine")
         return trimwalk.input_crossing(grid, [0, *readings, 1])
     except ValueError as error:
         raise SystemExit(f"comparator {bit} on its path: {error}") from None
