@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist layout pex typ corners mc test signoff clean crossed
+.PHONY: all netlist layout extracted pex typ corners mc test signoff clean crossed
 
 all: netlist
 
@@ -41,7 +41,15 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl </dev/null >build/layout/magic.log 2>&1
 	@test -s build/layout/comparator.gds || { echo "magic wrote no GDS (see build/layout/magic.log)"; exit 1; }
 
-pex: netlist layout
+# Magic writes each trim finger as a device of its own, and the benches simulate the netlist with
+# parallel fingers merged, which takes about a quarter off a core run and reads the same codes
+EXTRACTED := build/extracted/comparator_merged.spice
+
+extracted: netlist layout
+	signoff extract signoff/comparator.toml comparator -D extracted= --out build/signoff/extract
+	$(PYTHON) python/divsar/merge.py build/extracted/comparator.spice $(EXTRACTED)
+
+pex: extracted
 	@mkdir -p $(RUNS) && rm -f $(RUNS)/pex.*.log
 	signoff run signoff/comparator.toml --only drc,lvs,pex
 	signoff sim $(CONFIG) decision --corner typ 2>&1 | tee $(RUNS)/pex.decision.log
@@ -49,20 +57,20 @@ pex: netlist layout
 	signoff sim $(CONFIG) offsets --corner typ --samples 2 --seed $(SEED) 2>&1 | tee $(RUNS)/pex.offsets.log
 	@$(call VERDICT,$(RUNS)/pex.decision.log $(RUNS)/pex.noise.log $(RUNS)/pex.offsets.log)
 
-typ: netlist
+typ: extracted
 	@mkdir -p $(RUNS) && rm -f $(RUNS)/typ.*.log
 	signoff sim $(CONFIG) levels --corner typ 2>&1 | tee $(RUNS)/typ.levels.log
 	signoff sim $(CONFIG) sine --corner typ 2>&1 | tee $(RUNS)/typ.sine.log
 	@$(call VERDICT,$(RUNS)/typ.levels.log $(RUNS)/typ.sine.log)
 
-corners: netlist
+corners: extracted
 	@mkdir -p $(RUNS) && rm -f $(RUNS)/corners.*.log
 	for corner in slow_cold slow_hot fast_cold; do \
 	  signoff sim $(CONFIG) levels --corner $$corner 2>&1 | tee $(RUNS)/corners.$$corner.log; done
 	@$(call VERDICT,$(RUNS)/corners.slow_cold.log $(RUNS)/corners.slow_hot.log $(RUNS)/corners.fast_cold.log)
 
 # the reference and eight more comparators; signoff draws at least two samples
-mc: netlist
+mc: extracted
 	DIVSAR_COMPARATORS=9 signoff sim $(CONFIG) offsets --corner typ --samples 2 --seed $(SEED); \
 	status=$$?; \
 	for log in build/signoff/divsar.sim.offsets/spec/offsets/*/command.log; do \
@@ -73,7 +81,7 @@ mc: netlist
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: extracted
 	signoff run $(CONFIG)
 
 clean:
@@ -82,7 +90,7 @@ clean:
 # each block's shortest bench at the crossed corners, one run at a time; not part of CI
 CROSSED := ff_hot_low ss_cold_high sf_cold sf_hot fs_cold fs_hot ss_bcs ff_wcs
 CROSSED_BENCHES ?= ron switch dac decision noise
-crossed: netlist
+crossed: extracted
 	@mkdir -p build/crossed
 	@status=0; for corner in $(CROSSED); do for bench in $(CROSSED_BENCHES); do \
 	  signoff sim corners/crossed.toml $$bench --corner $$corner >build/crossed/$$bench.$$corner.log 2>&1 || status=1; \

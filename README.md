@@ -76,12 +76,13 @@ python3 -m pip install numpy scipy pytest
 make test
 ```
 
-`make test` is the test command. `signoff run signoff/divsar.toml` and `signoff run signoff/comparator.toml` then judge every row of the specification, after `make netlist layout`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every row not met yet and every part not built yet, each with its reason.
+`make test` is the test command. `signoff run signoff/divsar.toml` and `signoff run signoff/comparator.toml` then judge every row of the specification, after `make netlist layout extracted`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every row not met yet and every part not built yet, each with its reason.
 
 | Target | What it does |
 |---|---|
 | `make netlist` | netlists the xschem leaf cells into build/xschem |
 | `make layout` | draws the comparator with Magic into build/layout/comparator.gds |
+| `make extracted` | extracts the comparator with `signoff extract` and merges its parallel fingers into build/extracted/comparator_merged.spice, the netlist that every bench simulates (doc/layout.md) |
 | `make typ` | the whole converter at typical, 64 DC levels and the 32-sample sine; it runs both benches and fails only on a row that missed or went unmeasured and is not in signoff/pending |
 | `make corners` | the 64 levels at the slow and fast corners, judged in the same way |
 | `make mc SEED=7` | each comparator's offset before and after trim, the reference's before and after zeroing, for two mismatch draws from that seed (signoff draws at least two) |
