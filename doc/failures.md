@@ -140,6 +140,8 @@ One of the four typ levels runs stopped with "timestep too small" at 35 ns ("tro
 
 A levels run of 19 conversions took 224 s of CPU with the first circuit. With the seven-bit comparator it took about 300 s for 8 conversions (schematic comparator, typ), and with the extracted comparator 1,100 s for 19 conversions. In a run of the same 8 conversions the first circuit's comparator took 293 s and the new one 318 s, so the comparator is not the main cause, and neither KLU (8 % faster), a 0.25 ns step (13 %), one capacitor per DAC half instead of one per half-unit (no change) nor a reltol of 3e-3 (22 %) bought much. Gear integration was 1.5 times slower than trapezoidal. The cause was not found in the time available, and the CPU total of CI is over its budget (signoff/pending).
 
+Part of the cause was the extraction. Magic writes every finger as a transistor of its own, so the extracted comparator held 154 PSP instances against the schematic's 89 devices, 62 of them trim fingers, and a PSP instance costs the same in each Newton iteration whatever its size. The benches now simulate the extracted netlist with parallel fingers merged (doc/layout.md). A four-conversion core run at typ took 147 s of CPU against 198 s and read the same codes, and the levels bench at typ read 0 LSB on all 68 levels in 43.6 CPU-minutes and 22.7 minutes of wall time with two simulations at a time, its four converter runs taking 601 to 706 s each while the machine carried about six other simulations. The whole core still holds about 1,600 PSP instances against the 1,000 planned, so the CPU total of CI stays over its budget.
+
 ## Input pair too wide for the DAC's gain
 
 With the 2.4/0.3 um pair the extracted comparator decided in 0.94 ns at slow_cold, but each comparator put about 3 fF on each top plate in reset and 9 fF fired. The DAC bench read the termination at +0.47 Cu at typ with the comparators fired (+0.25 Cu with the schematic comparators in reset, +0.04 Cu with the first circuit's comparator), and a typ levels run read code 254 as 255 (`levels`, trapezoidal step of 50 ps). The pair is now 1.8/0.3 um, with the layout's pair fingers narrowed to 0.9 um, which gives 6.7 fF fired at slow_hot and 1.10 ns at slow_cold (extracted). A 1.4/0.3 um pair had read 1.42 ns at slow_cold on the schematic with its estimated loads, so the pair cannot shrink much further without another way to the decision time.
