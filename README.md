@@ -45,7 +45,7 @@ These rows missed and stand in signoff/pending with their reasons and earlier at
 | comparator_input_capacitance | at most 3 fF | 6.7 to 7.2 fF fired, 3.3 fF in reset |
 | dac_termination | within +/-0.1 Cu | +0.21 to +0.46 Cu, worst at fast_cold |
 
-The trim steps the wrong way at the 63/64 carries because bit 6, made lighter to suit the schematic, is too light once drawn. The N side's carry is worse than the P side's (-2.0 against -0.3 mV at typ), and the cause was not found. In the extraction each of the P side's trim nets carries about 5 fF more wiring capacitance than its N-side twin. The crossed corners are in doc/corners.md, where the delay margin and the noise budget miss at some crossings (both listed in signoff/pending), the review cases and their runs in doc/design_review.rst, and the design failures in doc/failures.md.
+The trim steps the wrong way at the 63/64 carries because bit 6, made lighter to suit the schematic, is too light once drawn. The N side's carry is worse than the P side's (-2.0 against -0.3 mV at typ), because the N side's bit 6 weighs 1.25 mV less than the P side's while its bits 0 to 5 weigh 0.45 mV more. Its cause was not found. In the extraction each of the P side's trim nets carries about 5 fF more wiring capacitance than its N-side twin, and SP6 carries 2.33 fF to CLK where SN6 carries 0.015 fF. The crossed corners are in doc/corners.md, where the delay margin and the noise budget miss at some crossings (both listed in signoff/pending), the review cases and their runs in doc/design_review.rst, and the design failures in doc/failures.md.
 
 ## CPU time
 
