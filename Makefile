@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist layout pex typ corners mc test signoff clean crossed
+.PHONY: all netlist layout pex typ corners mc cal test signoff clean crossed
 
 all: netlist
 
@@ -67,6 +67,18 @@ mc: netlist
 	status=$$?; \
 	for log in build/signoff/divsar.sim.offsets/spec/offsets/*/command.log; do \
 	  echo "== $$(basename $$(dirname $$log))"; grep -E '^(reference|comparator)' $$log | grep -v ' = '; \
+	done; \
+	exit $$status
+
+# background calibration of the model at typ: each comparator's trim against conversions and the
+# figures before and after, for two mismatch draws (signoff draws at least two)
+cal: netlist layout
+	@mkdir -p $(RUNS)
+	signoff sim $(CONFIG) model --corner typ --samples 2 --seed $(SEED) >$(RUNS)/cal.log 2>&1; \
+	status=$$?; \
+	cat $(RUNS)/cal.log; \
+	for log in build/signoff/divsar.sim.model/spec/model/*/command.log; do \
+	  echo "== $$(basename $$(dirname $$log))"; sed -n '/^calibration logic/,$$p' $$log; \
 	done; \
 	exit $$status
 

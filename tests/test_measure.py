@@ -116,6 +116,32 @@ def test_wide_code_shows_positive_dnl_and_inl_step():
     assert abs(inl[100]) < 0.1
 
 
+def test_unclipped_sine_is_refused():
+    codes = quantise(ideal_sine(amplitude=0.8 * 10 ** (-1 / 20), cycles=32767, samples=65536))
+    with pytest.raises(MeasurementError, match="overload"):
+        measure.dnl_inl_from_sine(codes)
+
+
+def test_one_sided_overload_is_refused():
+    codes = quantise(ideal_sine(amplitude=0.82, cycles=32767, samples=65536) - 0.05)
+    assert codes.min() == 0 and codes.max() < 255
+    with pytest.raises(MeasurementError):
+        measure.dnl_inl_from_sine(codes)
+
+
+def test_overloading_record_measures_a_half_lsb_code():
+    lsb = 2 * measure.VREF / 256
+    volts = ideal_sine(amplitude=0.84, cycles=21101, samples=42300, phase=0.1) + 0.3 * lsb
+    # the transition into code 150 moved up by half an LSB: code 149 is wide, code 150 narrow
+    codes = quantise(volts)
+    codes = np.where((volts >= (150 - 128) * lsb) & (volts < (150.5 - 128) * lsb), 149, codes)
+    dnl, inl = measure.dnl_inl_from_sine(codes)
+    assert dnl[149 - 1] == pytest.approx(0.5, abs=0.1)
+    assert dnl[150 - 1] == pytest.approx(-0.5, abs=0.1)
+    assert inl[150 - 1] == pytest.approx(0.5, abs=0.1)
+    assert np.abs(np.delete(dnl, [148, 149])).max() < 0.1
+
+
 def test_short_histogram_fails():
     with pytest.raises(MeasurementError):
         measure.dnl_inl_from_sine(np.arange(256))

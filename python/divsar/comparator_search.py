@@ -1,5 +1,6 @@
 """Threshold and trim-code search over comparator instances in one transistor deck."""
 
+import math
 import os
 import random
 import re
@@ -48,8 +49,15 @@ def settle(undecided, width, where):
 
 
 def trim_levels(code, vdd):
-    """Levels of the trim lines, sign first, for a sign-and-magnitude code."""
-    return [vdd * bit for bit in trimcode.bits(code)]
+    """Levels of the trim lines, sign first, for a sign-and-magnitude code.
+
+    A code of -0.0 holds the sign line high with the magnitude at 0, so an instance that also runs
+    negative codes reads code 0 without its sign line switching between cycles.
+    """
+    lines = trimcode.bits(int(code))
+    if code == 0 and math.copysign(1.0, code) < 0:
+        lines[0] = 1
+    return [vdd * bit for bit in lines]
 
 
 def _pwl(values):

@@ -62,6 +62,11 @@ def dnl_inl_from_sine(codes, bits=BITS):
     if codes.min() < 0 or codes.max() >= 2 ** bits:
         raise MeasurementError("a code lies outside the converter's range")
     counts = np.bincount(codes.astype(int), minlength=2 ** bits).astype(float)
+
+    # Without hits in both end codes the sine's peaks are unknown, and the arcsine law would put
+    # them at the last codes it reached
+    if counts[0] == 0 or counts[-1] == 0:
+        raise MeasurementError("the record does not overload both end codes, so a histogram cannot measure it")
     cumulative = np.cumsum(counts) / counts.sum()
 
     # Transition levels of a sine follow the inverse of its arcsine distribution

@@ -1,0 +1,345 @@
+"""Real-number model of the converter with its calibration, from block runs of this sample's comparators."""
+
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+
+from divsar import measure, model  # noqa: E402
+from divsar.comparator_search import STANDARD_CELLS, Bench, SimulationError  # noqa: E402
+from divsar.converter import Corner  # noqa: E402
+
+# Each comparator is searched at code 0 and at one code of its own, two cycles a code and run (the
+# search must bracket each threshold in its first run), so the nine together give the
+# trim's curve once and every comparator's offset. The reference takes code 16.
+SECOND_CODES = [-127, -64, -63, -32, 32, 63, 64, 127, 16]
+OFFSET_SPAN_V = 0.08
+STEP_MV = (0.3, 1.9)
+RESOLUTION_V = 0.2e-3
+TIMED_NS = 1.8
+FIT_OVERDRIVE_V = (0.03e-3, 20e-3)
+
+FIRST_FIRE_NS = 0.2
+WIRE_F = 10e-15
+SAMPLE_RATE_HZ = 40e6
+VREF_SOURCE_OHM = 2.0
+SWITCH_LEVELS = [-0.4, -0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3, 0.4]
+KICK_INPUT_V = 0.05
+DIP_CHARGE_C = 1e-12
+DIP_TIMES_NS = [0.25, 0.5, 1.0, 1.5, 2.0]
+DELAY_UNITS = [64, 32, 16, 8, 4, 2, 1]
+
+CALIBRATION_CONVERSIONS = 40000
+DC_INPUT_V = 0.1
+
+
+class TimedBench(Bench):
+    """The search bench with each decision's time read from VALID, for the regeneration fit."""
+
+    def deck(self, trials):
+        text = super().deck(trials)
+        cycles = len(trials[0])
+        measures = []
+        for index in range(self.count):
+            for cycle in range(cycles):
+                edge = 1.2 + cycle * 4.2
+                measures.append(f".meas tran v_{index}_{cycle} integ v(valid{index}) from={edge:.4f}n to={edge + TIMED_NS:.4f}n")
+        self.cycles = cycles
+        return text.replace("\n.option method=gear", "\n" + "\n".join(measures) + "\n.option method=gear", 1)
+
+    def decide(self, trials):
+        decisions = super().decide(trials)
+        log = (self.folder / f"{self.name}_{self.runs}.log").read_text()
+        values = dict(re.findall(r"(?m)^(v_\d+_\d+)\s*=\s*(\S+)", log))
+        for index, schedule in enumerate(trials):
+            for cycle, (code, volts) in enumerate(schedule):
+                integral = float(values.get(f"v_{index}_{cycle}", "nan"))
+                self.timings.append((index, code, volts, TIMED_NS - integral / self.vdd * 1e9))
+        return decisions
+
+
+def comparator_runs(corner):
+    """Thresholds of the nine comparators at code 0 and their second codes, and the regeneration fit."""
+    folder = corner.folder / "thresholds"
+    folder.mkdir(exist_ok=True)
+    bench = TimedBench(model.COMPARATORS, header=corner.header, netlist=corner.netlist, folder=folder,
+                       vdd=corner.vdd, vcm=corner.vcm, name="thresholds", slots=4)
+    bench.timings = []
+    codes = [[-0.0 if second < 0 else 0.0, float(second)] for second in SECOND_CODES]
+
+    # Windows from the offset spread and the trim's reach at every corner; a threshold found at a
+    # window's edge lay outside it, and fails the bench
+    windows = []
+    for second in SECOND_CODES:
+        reach = sorted((second * STEP_MV[0] * 1e-3, second * STEP_MV[1] * 1e-3))
+        windows.append([[-OFFSET_SPAN_V, OFFSET_SPAN_V], [reach[0] - OFFSET_SPAN_V, reach[1] + OFFSET_SPAN_V]])
+    found = bench.thresholds(codes, windows=windows, resolution=RESOLUTION_V)
+    for instance, pair in enumerate(found):
+        for (low, high), threshold in zip(windows[instance], pair):
+            if min(threshold - low, high - threshold) < 2 * RESOLUTION_V:
+                raise SimulationError(f"comparator {instance}: threshold {threshold * 1e3:.1f} mV at the edge of its window")
+
+    offsets = [zero for zero, _ in found]
+    curve = {0: 0.0}
+    for (zero, other), second in zip(found, SECOND_CODES):
+        curve[second] = other - zero
+    thresholds = {comparator: {code: offsets[comparator] + shift for code, shift in curve.items()}
+                  for comparator in range(model.COMPARATORS)}
+
+    # t = t(1 mV) + tau ln(1 mV / overdrive), over the decisions that finished in the timed window
+    overdrive, times = [], []
+    for index, code, volts, time_ns in bench.timings:
+        zero, other = found[index]
+        margin = abs(volts - (zero if code == 0 else other))
+        if FIT_OVERDRIVE_V[0] < margin < FIT_OVERDRIVE_V[1] and math.isfinite(time_ns) and time_ns < TIMED_NS - 0.1:
+            overdrive.append(margin)
+            times.append(time_ns)
+    if len(times) < 20:
+        raise SimulationError(f"only {len(times)} decisions to fit the regeneration with")
+    slope, intercept = np.polyfit(np.log(1e-3 / np.array(overdrive)), np.array(times), 1)
+    if slope <= 0:
+        raise SimulationError(f"decision time does not grow as the overdrive falls (slope {slope:.3g} ns)")
+    return thresholds, float(intercept), float(slope), bench.runs
+
+
+def ngspice(deck, path):
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=path.parent)
+    text = done.stdout + done.stderr
+    path.with_suffix(".log").write_text(text)
+    errors = re.findall(r"(?mi)^(error.*|.*timestep too small.*|.*simulation\(s\) aborted.*)$", text)
+    if done.returncode or errors:
+        raise SimulationError(f"{path.name}: {errors[0] if errors else f'exit code {done.returncode}'}")
+    return text
+
+
+def noise_run(corner):
+    """Input-referred noise (an estimate from .noise) and input capacitance fired and in reset."""
+    body = (ROOT / "benches" / "noise.sp").read_text().split("\n", 1)[1]
+    deck = "\n".join(["comparator noise for the model", f".include {corner.header}", f".include {corner.netlist}",
+                      f".include {STANDARD_CELLS}", body])
+    text = ngspice(deck, corner.folder / "noise.sp")
+    return measure.read_figures(text, ["input_noise_mv", "input_cgg_ff", "input_cgg_reset_ff"])
+
+
+def blocks_deck(corner):
+    vdd, vcm = corner.vdd, corner.vcm
+    lines = ["sampling switch, unit capacitor, delay cells, VREF decoupling and kickback for the model",
+             f".include {corner.header}", f".include {corner.netlist}", f".include {STANDARD_CELLS}",
+             ".option method=gear reltol=1e-4 rshunt=1e9",
+             ".subckt clock_buffer VDD CLK TRK TRKB", "xdrive clockb CLK VDD 0 sg13g2_inv_2",
+             "xtrack TRK clockb VDD 0 sg13g2_inv_4", "xtrackb TRKB TRK VDD 0 sg13g2_inv_4", ".ends",
+             ".subckt dac_side TOP"] + [f"xc{n} TOP 0 cap_cmim w=32.6e-6 l=32.6e-6 m=1" for n in range(4)] + [".ends",
+             f"vsupply vdd_source 0 {vdd}", "rsupply vdd_source vdd 1",
+             f"vreference vref_source 0 {corner.vref}", f"rreference vref_source vref {VREF_SOURCE_OHM}"]
+
+    # unit half-capacitor and the kickback load, by charge
+    lines += ["vramp ramp_source 0 pwl(0 0 1n 0 2n 0.1)", "rramp_unit ramp_source unit 50", "rramp_side ramp_source side 50",
+              "vunit unit unit_plate 0", "xunit unit_plate 0 cap_cmim w=4.03e-6 l=4.03e-6 m=1",
+              "vside side side_plate 0", "xside side_plate dac_side",
+              ".meas tran unit_charge integ i(vunit) from=0.5n to=20n",
+              ".meas tran side_charge integ i(vside) from=0.5n to=20n"]
+
+    # sampling switch: a DC level a period, held value read 3 ns into the hold
+    levels = [vcm + level for level in SWITCH_LEVELS]
+    points = [f"0 {levels[0]}"]
+    for n in range(1, len(levels)):
+        start = 15 + n * 25
+        points.append(f"{start}n {levels[n - 1]} {start + 0.1}n {levels[n]}")
+    lines += [f"vclock clock_source 0 pulse(0 {vdd} 20n 100p 100p 6.15n 25n)", "rclock clock_source clock 50",
+              "xbuffer vdd clock trk trkb clock_buffer",
+              f"vlevel level_source 0 pwl({' '.join(points)})", "rlevel level_source level 50",
+              "xswitch vdd 0 trk trkb level held bootstrap_switch", "xheld held dac_side"]
+    for n in range(len(levels)):
+        lines.append(f".meas tran held{n} find v(held) at={20 + n * 25 + 6.25 + 3:.2f}n")
+
+    # switches off, capacitance on the top plate by charge
+    lines += ["vlow low 0 0", "xbuffer_open vdd low trk_open trkb_open clock_buffer",
+              f"vopen_in open_in 0 {vcm}",
+              f"vopen_out open_source 0 pwl(0 {vcm - 0.05} 100n {vcm - 0.05} 110n {vcm + 0.05})",
+              "ropen open_source open_out 50", "xopen vdd 0 trk_open trkb_open open_in open_out bootstrap_switch",
+              ".meas tran switch_charge integ i(vopen_out) from=90n to=130n",
+              "xzero_drive zerob_open low vdd 0 sg13g2_inv_1", "xzerob_drive zero_open zerob_open vdd 0 sg13g2_inv_1",
+              f"vzero_a zero_a 0 pwl(0 {vcm - 0.05} 100n {vcm - 0.05} 110n {vcm + 0.05})",
+              f"vzero_b zero_b 0 {vcm}",
+              "xzero_open vdd 0 zero_open zerob_open zero_a zero_b zero_switch",
+              ".meas tran zero_charge integ i(vzero_a) from=90n to=130n"]
+
+    # delay cells, each fed by a kit inverter and loading the next comparator's clock input
+    lines += [f"vfire fire_source 0 pulse({vdd} 0 3n 100p 100p 10n 40n)", "rfire fire_source fire_bar 50"]
+    for units in DELAY_UNITS:
+        lines += [f"xdrive{units} fire{units} fire_bar vdd 0 sg13g2_inv_2",
+                  f"xdelay{units} vdd vref 0 fire{units} fired{units} delay_cell units={units}",
+                  f"xload{units} load{units} fired{units} vdd 0 sg13g2_inv_4",
+                  f".meas tran delay{units} trig v(fire{units}) val={vdd / 2} rise=1 targ v(fired{units}) val={vdd / 2} rise=1"]
+
+    # VREF decoupling, a charge drawn in 0.25 ns
+    current = DIP_CHARGE_C / 0.25e-9
+    lines += [f"vdip dip_source 0 {corner.vref}", f"rdip dip_source dip {VREF_SOURCE_OHM}", "xdecap dip 0 vref_decap",
+              f"idraw dip 0 pulse(0 {current} 2n 50p 50p 0.2n 1u)"]
+    for n, after in enumerate(DIP_TIMES_NS):
+        lines.append(f".meas tran dip{n} find v(dip) at={2 + after}n")
+
+    # kickback: comparators on a DAC side's capacitance, fed through 10 kohm, fired once
+    lines.append(f"vkick kick_clock_source 0 pulse(0 {vdd} 5n 100p 100p 5n 1u)")
+    lines.append("rkick kick_clock_source kick_clock 50")
+    for n, sign in enumerate((1, -1)):
+        lines += [f"vkickp{n} kickp{n}_source 0 {vcm + sign * KICK_INPUT_V / 2}", f"rkickp{n} kickp{n}_source kickp{n} 10k",
+                  f"vkickn{n} kickn{n}_source 0 {vcm - sign * KICK_INPUT_V / 2}", f"rkickn{n} kickn{n}_source kickn{n} 10k",
+                  f"xkickp{n} kickp{n} dac_side", f"xkickn{n} kickn{n} dac_side",
+                  f"xkick{n} vdd 0 kick_clock kickp{n} kickn{n} koutp{n} koutn{n} koutpb{n} koutnb{n} kvalid{n} 0 0 0 0 0 0 0 0 comparator"]
+        for output, cell in (("koutp", "inv_2"), ("koutn", "inv_2"), ("koutpb", "inv_2"), ("koutnb", "inv_2"), ("kvalid", "inv_1")):
+            lines.append(f"xkload_{output}{n} kload_{output}{n} {output}{n} vdd 0 sg13g2_{cell}")
+        lines += [f".meas tran kick_before{n} find v(kickp{n},kickn{n}) at=4.9n",
+                  f".meas tran kick_after{n} find v(kickp{n},kickn{n}) at=8n",
+                  f".meas tran kick_outp{n} find v(koutp{n}) at=8n"]
+    lines += [".tran 20p 250n", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def block_run(corner):
+    names = (["unit_charge", "side_charge", "switch_charge", "zero_charge"] + [f"held{n}" for n in range(len(SWITCH_LEVELS))]
+             + [f"delay{units}" for units in DELAY_UNITS] + [f"dip{n}" for n in range(len(DIP_TIMES_NS))]
+             + [f"kick_{part}{n}" for part in ("before", "after", "outp") for n in range(2)])
+    return measure.read_figures(ngspice(blocks_deck(corner), corner.folder / "blocks.sp"), names)
+
+
+def core_parameters(corner, thresholds, decision_ns, regeneration_ns, noise, blocks, seed):
+    unit_f = 2 * -blocks["unit_charge"] / 0.1
+    side_f = -blocks["side_charge"] / 0.1
+    reset_f = noise["input_cgg_reset_ff"] * 1e-15
+    fired_f = noise["input_cgg_ff"] * 1e-15 - reset_f
+    parasitic_f = model.COMPARATORS * reset_f - blocks["switch_charge"] / 0.1 - blocks["zero_charge"] / 0.1 + WIRE_F
+    total_f = (2 ** (model.BITS - 1) - 1) * unit_f + parasitic_f
+
+    # held error of each side, combined into the differential error at each differential level
+    error = {level: blocks[f"held{n}"] - (corner.vcm + level) for n, level in enumerate(SWITCH_LEVELS)}
+    table = sorted((2 * level, error[level] - error[-level]) for level in SWITCH_LEVELS)
+
+    # kickback of a decision of 1 and of 0, moved onto the core's plates by their capacitance
+    kicks = {}
+    for n in range(2):
+        decided_one = blocks[f"kick_outp{n}"] > corner.vdd / 2
+        kicks[decided_one] = (blocks[f"kick_after{n}"] - blocks[f"kick_before{n}"]) * side_f / total_f
+    if len(kicks) != 2:
+        raise SimulationError("both kickback comparators decided alike")
+
+    # VREF dip left when the next comparator fires, a delay cell after the step, per coulomb drawn
+    dips = [corner.vref - blocks[f"dip{n}"] for n in range(len(DIP_TIMES_NS))]
+    delays = [0.0] + [blocks[f"delay{units}"] * 1e9 for units in reversed(DELAY_UNITS)]
+    dip_v = float(np.interp(delays[model.BITS - 1], DIP_TIMES_NS, dips))
+
+    # Average VREF current: every half-unit that switched to VREF in a conversion is recharged once
+    drop_v = VREF_SOURCE_OHM * SAMPLE_RATE_HZ * (2 ** (model.BITS - 1) - 1) * unit_f * corner.vref
+    return model.CoreParameters(
+        thresholds=thresholds, noise_v=noise["input_noise_mv"] * 1e-3, decision_1mv_ns=decision_ns,
+        regeneration_ns=regeneration_ns, first_fire_ns=FIRST_FIRE_NS, delay_ns=delays, unit_f=unit_f,
+        parasitic_f=parasitic_f, fired_f=fired_f, vref_v=corner.vref, vref_drop_v=drop_v,
+        vref_dip_v_per_c=dip_v / DIP_CHARGE_C, kick_one_v=kicks[True], kick_zero_v=kicks[False],
+        switch_table=table, seed=seed)
+
+
+def calibration_source():
+    """The project's calibration logic where it exists, else the folder DIVSAR_CAL names, else the stand-in."""
+    if (ROOT / "rtl" / "divsar_cal.sv").is_file():
+        return model.calibration_sources(ROOT / "rtl")
+    if os.environ.get("DIVSAR_CAL"):
+        return model.calibration_sources(os.environ["DIVSAR_CAL"])
+    return None
+
+
+def main():
+    corner = Corner.from_signoff()
+    seed = int(os.environ.get("SIGNOFF_SEED", "1"))
+    try:
+        thresholds, decision_ns, regeneration_ns, runs = comparator_runs(corner)
+        noise = noise_run(corner)
+        blocks = block_run(corner)
+        parameters = core_parameters(corner, thresholds, decision_ns, regeneration_ns, noise, blocks, seed)
+    except (SimulationError, measure.MeasurementError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    print(f"block runs: {runs} threshold runs, one .noise run, one block run")
+    for line in parameters.lines():
+        print(f"parameter {line}")
+
+    folder = corner.folder / "model"
+    try:
+        calibration = calibration_source()
+    except model.ModelError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    names = ", ".join(str(path) for path in calibration) if calibration else "stand-in model/divsar_cal_standin.sv"
+    print(f"calibration logic: {names}")
+    amplitude = model.calibration_amplitude()
+    overload = model.overload_count()
+    try:
+        image = model.compile_bench(folder, calibration)
+
+        # before calibration: every trim at code 0, no zeroing
+        inputs = np.concatenate([model.sine(model.RECORD, amplitude), model.sine(overload, 1.05 * model.FULL_SCALE_V, cycles=model.overload_cycles(overload), record=overload)])
+        raw = model.simulate(image, parameters, inputs, folder, "before", raw=True)
+        before = measure.coherent_spectrum(raw["d"][:model.RECORD], model.CYCLES, model.RECORD)
+        dnl_before, inl_before = model.linearity(raw["d"][model.RECORD:])
+        _, offset_before = model.sine_fit(raw["d"][:model.RECORD])
+
+        # background calibration from reset on the -1 dBFS sine, then the overloading record
+        inputs = np.concatenate([model.sine(CALIBRATION_CONVERSIONS, amplitude), model.sine(overload, 1.05 * model.FULL_SCALE_V, cycles=model.overload_cycles(overload), record=overload)])
+        run = model.simulate(image, parameters, inputs, folder, "calibration")
+        codes = model.trim_codes(run)
+        offsets = model.offsets_against_reference(parameters, codes[:CALIBRATION_CONVERSIONS])
+        converged = model.convergence(offsets)
+        record = run["d"][CALIBRATION_CONVERSIONS - model.RECORD:CALIBRATION_CONVERSIONS]
+        after = measure.coherent_spectrum(record, model.CYCLES, model.RECORD)
+        dnl_after, inl_after = model.linearity(run["d"][CALIBRATION_CONVERSIONS:])
+        _, offset_after = model.sine_fit(record)
+        zeroed = model.PREAMBLE + model.ZEROING
+        reference = [parameters.threshold(model.REFERENCE, codes[index, model.REFERENCE]) for index in (0, zeroed)]
+
+        # DC input from reset
+        dc = model.simulate(image, parameters, np.full(CALIBRATION_CONVERSIONS, DC_INPUT_V), folder, "dc")
+        dc_offsets = model.offsets_against_reference(parameters, model.trim_codes(dc))
+        try:
+            dc_converged = model.convergence(dc_offsets)
+        except measure.MeasurementError:
+            print(f"dc input: still moving at the end of {CALIBRATION_CONVERSIONS} conversions, printed as that count")
+            dc_converged = CALIBRATION_CONVERSIONS
+    except (model.ModelError, measure.MeasurementError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    # trims against conversions
+    print("conversion " + " ".join(f"{name:>5}" for name in ["ref"] + [f"c{k}" for k in range(model.BITS - 1, -1, -1)]))
+    for index in list(range(0, CALIBRATION_CONVERSIONS, 2000)) + [CALIBRATION_CONVERSIONS - 1]:
+        row = [codes[index, model.REFERENCE]] + [codes[index, k] for k in range(model.BITS - 1, -1, -1)]
+        print(f"{index:10d} " + " ".join(f"{code:+5d}" for code in row))
+    final = offsets[-model.TAIL:].mean(axis=0) * 1e3
+    print("offset against the reference after calibration, mV: " + " ".join(f"{value:+.2f}" for value in final))
+    print(f"raw offsets against the reference, mV: "
+          + " ".join(f"{(thresholds[k][0] - thresholds[model.REFERENCE][0]) * 1e3:+.2f}" for k in range(model.BITS)))
+
+    figures = {
+        "sndr_db": after["sndr_db"], "dnl_min_lsb": dnl_after, "inl_max_lsb": inl_after,
+        "convergence_conversions": converged, "sndr_before_db": before["sndr_db"],
+        "dnl_before_min_lsb": dnl_before, "inl_before_max_lsb": inl_before,
+        "dc_convergence_conversions": dc_converged,
+        "reference_raw_mv": reference[0] * 1e3, "reference_zeroed_mv": reference[1] * 1e3,
+        "converter_offset_before_lsb": offset_before, "converter_offset_after_lsb": offset_after,
+        "decision_1mv_ns": decision_ns, "regeneration_ns": regeneration_ns,
+        "noise_mv": noise["input_noise_mv"], "dac_gain": 2 ** (model.BITS - 1) * parameters.unit_f
+        / ((2 ** (model.BITS - 1) - 1) * parameters.unit_f + parameters.parasitic_f),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
