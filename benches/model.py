@@ -187,7 +187,17 @@ def blocks_deck(corner):
     for n, after in enumerate(DIP_TIMES_NS):
         lines.append(f".meas tran dip{n} find v(dip) at={2 + after}n")
 
-    # kickback: comparators on a DAC side's capacitance, fed through 10 kohm, fired once
+    lines += [".tran 20p 250n", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def kick_deck(corner):
+    """Two comparators on a DAC side's capacitance each, fed through 10 kohm, fired once either way."""
+    vdd, vcm = corner.vdd, corner.vcm
+    lines = ["comparator kickback for the model", f".include {corner.header}", f".include {corner.netlist}",
+             f".include {STANDARD_CELLS}", ".option method=gear reltol=1e-4",
+             ".subckt dac_side TOP"] + [f"xc{n} TOP 0 cap_cmim w=32.6e-6 l=32.6e-6 m=1" for n in range(4)] + [".ends",
+             f"vsupply vdd_source 0 {vdd}", "rsupply vdd_source vdd 1"]
     lines.append(f"vkick kick_clock_source 0 pulse(0 {vdd} 5n 100p 100p 5n 1u)")
     lines.append("rkick kick_clock_source kick_clock 50")
     for n, sign in enumerate((1, -1)):
@@ -200,7 +210,7 @@ def blocks_deck(corner):
         lines += [f".meas tran kick_before{n} find v(kickp{n},kickn{n}) at=4.9n",
                   f".meas tran kick_after{n} find v(kickp{n},kickn{n}) at=8n",
                   f".meas tran kick_outp{n} find v(koutp{n}) at=8n"]
-    lines += [".tran 20p 250n", ".end"]
+    lines += [".tran 20p 9n", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -208,7 +218,10 @@ def block_run(corner):
     names = (["unit_charge", "side_charge", "switch_charge", "zero_charge"] + [f"held{n}" for n in range(len(SWITCH_LEVELS))]
              + [f"delay{units}" for units in DELAY_UNITS] + [f"dip{n}" for n in range(len(DIP_TIMES_NS))]
              + [f"kick_{part}{n}" for part in ("before", "after", "outp") for n in range(2)])
-    return measure.read_figures(ngspice(blocks_deck(corner), corner.folder / "blocks.sp"), names)
+    kicks = [f"kick_{part}{n}" for part in ("before", "after", "outp") for n in range(2)]
+    figures = measure.read_figures(ngspice(blocks_deck(corner), corner.folder / "blocks.sp"), names[:-len(kicks)])
+    figures.update(measure.read_figures(ngspice(kick_deck(corner), corner.folder / "kick.sp"), kicks))
+    return figures
 
 
 def core_parameters(corner, thresholds, decision_ns, regeneration_ns, noise, blocks, seed):
