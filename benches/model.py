@@ -207,8 +207,8 @@ def kick_deck(corner):
                   f"xkick{n} vdd 0 kick_clock kickp{n} kickn{n} koutp{n} koutn{n} koutpb{n} koutnb{n} kvalid{n} 0 0 0 0 0 0 0 0 comparator"]
         for output, cell in (("koutp", "inv_2"), ("koutn", "inv_2"), ("koutpb", "inv_2"), ("koutnb", "inv_2"), ("kvalid", "inv_1")):
             lines.append(f"xkload_{output}{n} kload_{output}{n} {output}{n} vdd 0 sg13g2_{cell}")
-        lines += [f".meas tran kick_before{n} find v(kickp{n},kickn{n}) at=4.9n",
-                  f".meas tran kick_after{n} find v(kickp{n},kickn{n}) at=8n",
+        lines += [f".meas tran kick_before{n} find par('v(kickp{n})-v(kickn{n})') at=4.9n",
+                  f".meas tran kick_after{n} find par('v(kickp{n})-v(kickn{n})') at=8n",
                   f".meas tran kick_outp{n} find v(koutp{n}) at=8n"]
     lines += [".tran 20p 9n", ".end"]
     return "\n".join(lines) + "\n"
