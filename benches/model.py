@@ -1,9 +1,11 @@
 """Real-number model of the converter with its calibration, from block runs of this sample's comparators."""
 
+import hashlib
 import math
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 
@@ -12,18 +14,22 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from divsar import measure, model  # noqa: E402
-from divsar.comparator_search import STANDARD_CELLS, Bench, SimulationError  # noqa: E402
+from divsar import bisection, measure, model  # noqa: E402
+from divsar.comparator_search import STANDARD_CELLS, SimulationError  # noqa: E402
 from divsar.converter import Corner  # noqa: E402
 
-# Each comparator is searched at code 0 and at one code of its own, two cycles a code and run (the
-# search must bracket each threshold in its first run), so the nine together give the
-# trim's curve once and every comparator's offset. The reference takes code 16.
-SECOND_CODES = [-127, -64, -63, -32, 32, 63, 64, 127, 16]
-OFFSET_SPAN_V = 0.08
-STEP_MV = (0.3, 1.9)
+# Thresholds are bisected to a 0.2 mV bracket, so each lies within 0.1 mV. Every comparator is
+# searched at code 0 within 5 sigma of the raw offset. Four bit comparators then go on to a second
+# code, which gives the trim curve that the model shares among all nine: codes -32 and +32 first,
+# with the step anywhere in the range of every corner, then -127 and +127 from the slope found at 32.
+OFFSET_WINDOW_V = 0.05
 RESOLUTION_V = 0.2e-3
-TIMED_NS = 1.8
+STEP_MV = (0.4, 1.9)
+NEAR_CODE = 32
+FAR_CODE = 127
+FAR_SLOPE = (0.6, 1.2)
+MARGIN_V = 1e-3
+CURVE_COMPARATORS = {NEAR_CODE: 0, -NEAR_CODE: 1, FAR_CODE: 2, -FAR_CODE: 3}
 FIT_OVERDRIVE_V = (0.03e-3, 20e-3)
 
 FIRST_FIRE_NS = 0.2
@@ -35,70 +41,70 @@ KICK_INPUT_V = 0.05
 DIP_CHARGE_C = 1e-12
 DIP_TIMES_NS = [0.25, 0.5, 1.0, 1.5, 2.0]
 DELAY_UNITS = [64, 32, 16, 8, 4, 2, 1]
+SETTLED_NS = 10
+TRACK_START_NS = 2
 
 CALIBRATION_CONVERSIONS = 40000
 DC_INPUT_V = 0.1
 
 
-class TimedBench(Bench):
-    """The search bench with each decision's time read from VALID, for the regeneration fit."""
+def seeded_header(corner, comparator):
+    """The corner's header with a seed of this comparator's own, so each one-comparator deck draws its own mismatch."""
+    text = corner.header.read_text()
+    seed = re.findall(r"(?m)^\.option seed=(\d+)", text)
+    if len(seed) != 1:
+        raise SimulationError(f"{corner.header} sets no single mismatch seed")
+    path = corner.folder / "thresholds" / f"header_{comparator}.spice"
+    path.write_text(re.sub(r"(?m)^\.option seed=\d+", f".option seed={int(seed[0]) * 16 + comparator + 1}", text))
+    return path
 
-    def deck(self, trials):
-        text = super().deck(trials)
-        cycles = len(trials[0])
-        measures = []
-        for index in range(self.count):
-            for cycle in range(cycles):
-                edge = 1.2 + cycle * 4.2
-                measures.append(f".meas tran v_{index}_{cycle} integ v(valid{index}) from={edge:.4f}n to={edge + TIMED_NS:.4f}n")
-        self.cycles = cycles
-        return text.replace("\n.option method=gear", "\n" + "\n".join(measures) + "\n.option method=gear", 1)
 
-    def decide(self, trials):
-        decisions = super().decide(trials)
-        log = (self.folder / f"{self.name}_{self.runs}.log").read_text()
-        values = dict(re.findall(r"(?m)^(v_\d+_\d+)\s*=\s*(\S+)", log))
-        for index, schedule in enumerate(trials):
-            for cycle, (code, volts) in enumerate(schedule):
-                integral = float(values.get(f"v_{index}_{cycle}", "nan"))
-                self.timings.append((index, code, volts, TIMED_NS - integral / self.vdd * 1e9))
-        return decisions
+def search_comparator(corner, comparator, code=None, shift=None):
+    """Threshold of one comparator at code 0 and, where given, its shift to a second code, in volts."""
+    folder = corner.folder / "thresholds"
+    first = -0.0 if code is not None and code < 0 else 0.0
+    search = bisection.Search(seeded_header(corner, comparator), corner.netlist, folder, corner.vdd, corner.vcm,
+                              name=f"comparator_{comparator}")
+    window = (-OFFSET_WINDOW_V, OFFSET_WINDOW_V)
+    found, timings = search.run([(first, code)], [(window, shift)], RESOLUTION_V)
+    return found[0], timings
+
+
+def wide(code):
+    """Shift window of a code with the step anywhere in its range at every corner."""
+    reach = sorted((code * STEP_MV[0] * 1e-3, code * STEP_MV[1] * 1e-3))
+    return reach[0] - MARGIN_V, reach[1] + MARGIN_V
 
 
 def comparator_runs(corner):
-    """Thresholds of the nine comparators at code 0 and their second codes, and the regeneration fit."""
-    folder = corner.folder / "thresholds"
-    folder.mkdir(exist_ok=True)
-    bench = TimedBench(model.COMPARATORS, header=corner.header, netlist=corner.netlist, folder=folder,
-                       vdd=corner.vdd, vcm=corner.vcm, name="thresholds", slots=4)
-    bench.timings = []
-    codes = [[-0.0 if second < 0 else 0.0, float(second)] for second in SECOND_CODES]
-
-    # Windows from the offset spread and the trim's reach at every corner; a threshold found at a
-    # window's edge lay outside it, and fails the bench
-    windows = []
-    for second in SECOND_CODES:
-        reach = sorted((second * STEP_MV[0] * 1e-3, second * STEP_MV[1] * 1e-3))
-        windows.append([[-OFFSET_SPAN_V, OFFSET_SPAN_V], [reach[0] - OFFSET_SPAN_V, reach[1] + OFFSET_SPAN_V]])
-    found = bench.thresholds(codes, windows=windows, resolution=RESOLUTION_V)
-    for instance, pair in enumerate(found):
-        for (low, high), threshold in zip(windows[instance], pair):
-            if min(threshold - low, high - threshold) < 2 * RESOLUTION_V:
-                raise SimulationError(f"comparator {instance}: threshold {threshold * 1e3:.1f} mV at the edge of its window")
-
-    offsets = [zero for zero, _ in found]
-    curve = {0: 0.0}
-    for (zero, other), second in zip(found, SECOND_CODES):
-        curve[second] = other - zero
+    """Every comparator's threshold at code 0, the shared trim curve, and the regeneration fit."""
+    (corner.folder / "thresholds").mkdir(exist_ok=True)
+    offsets, curve, timings = {}, {0: 0.0}, []
+    for code in (NEAR_CODE, -NEAR_CODE, FAR_CODE, -FAR_CODE):
+        comparator = CURVE_COMPARATORS[code]
+        if abs(code) == NEAR_CODE:
+            shift = wide(code)
+        else:
+            scaled = sorted(curve[NEAR_CODE if code > 0 else -NEAR_CODE] * FAR_CODE / NEAR_CODE * slope for slope in FAR_SLOPE)
+            shift = (scaled[0] - MARGIN_V, scaled[1] + MARGIN_V)
+        try:
+            (zero, other), found = search_comparator(corner, comparator, code, shift)
+        except bisection.WindowMiss:
+            (zero, other), found = search_comparator(corner, comparator, code, wide(code))
+        offsets[comparator] = zero
+        curve[code] = other - zero
+        timings += found
+    for comparator in range(model.COMPARATORS):
+        if comparator not in offsets:
+            (offsets[comparator],), found = search_comparator(corner, comparator)
+            timings += found
     thresholds = {comparator: {code: offsets[comparator] + shift for code, shift in curve.items()}
                   for comparator in range(model.COMPARATORS)}
 
-    # t = t(1 mV) + tau ln(1 mV / overdrive), over the decisions that finished in the timed window
+    # t = t(1 mV) + tau ln(1 mV / overdrive), over the decisions that finished before the sampling instant
     overdrive, times = [], []
-    for index, code, volts, time_ns in bench.timings:
-        zero, other = found[index]
-        margin = abs(volts - (zero if code == 0 else other))
-        if FIT_OVERDRIVE_V[0] < margin < FIT_OVERDRIVE_V[1] and math.isfinite(time_ns) and time_ns < TIMED_NS - 0.1:
+    for margin, time_ns in timings:
+        if FIT_OVERDRIVE_V[0] < margin < FIT_OVERDRIVE_V[1] and math.isfinite(time_ns) and time_ns < bisection.SAMPLE_NS - 0.1:
             overdrive.append(margin)
             times.append(time_ns)
     if len(times) < 20:
@@ -106,7 +112,7 @@ def comparator_runs(corner):
     slope, intercept = np.polyfit(np.log(1e-3 / np.array(overdrive)), np.array(times), 1)
     if slope <= 0:
         raise SimulationError(f"decision time does not grow as the overdrive falls (slope {slope:.3g} ns)")
-    return thresholds, float(intercept), float(slope), bench.runs
+    return thresholds, float(intercept), float(slope), model.COMPARATORS
 
 
 def ngspice(deck, path):
@@ -130,6 +136,7 @@ def noise_run(corner):
 
 
 def blocks_deck(corner):
+    """Every block side by side in one short transient, each with its own sources."""
     vdd, vcm = corner.vdd, corner.vcm
     lines = ["sampling switch, unit capacitor, delay cells, VREF decoupling and kickback for the model",
              f".include {corner.header}", f".include {corner.netlist}", f".include {STANDARD_CELLS}",
@@ -144,33 +151,29 @@ def blocks_deck(corner):
     lines += ["vramp ramp_source 0 pwl(0 0 1n 0 2n 0.1)", "rramp_unit ramp_source unit 50", "rramp_side ramp_source side 50",
               "vunit unit unit_plate 0", "xunit unit_plate 0 cap_cmim w=4.03e-6 l=4.03e-6 m=1",
               "vside side side_plate 0", "xside side_plate dac_side",
-              ".meas tran unit_charge integ i(vunit) from=0.5n to=20n",
-              ".meas tran side_charge integ i(vside) from=0.5n to=20n"]
+              f".meas tran unit_charge integ i(vunit) from=0.5n to={SETTLED_NS}n",
+              f".meas tran side_charge integ i(vside) from=0.5n to={SETTLED_NS}n"]
 
-    # sampling switch: a DC level a period, held value read 3 ns into the hold
-    levels = [vcm + level for level in SWITCH_LEVELS]
-    points = [f"0 {levels[0]}"]
-    for n in range(1, len(levels)):
-        start = 15 + n * 25
-        points.append(f"{start}n {levels[n - 1]} {start + 0.1}n {levels[n]}")
-    lines += [f"vclock clock_source 0 pulse(0 {vdd} 20n 100p 100p 6.15n 25n)", "rclock clock_source clock 50",
-              "xbuffer vdd clock trk trkb clock_buffer",
-              f"vlevel level_source 0 pwl({' '.join(points)})", "rlevel level_source level 50",
-              "xswitch vdd 0 trk trkb level held bootstrap_switch", "xheld held dac_side"]
-    for n in range(len(levels)):
-        lines.append(f".meas tran held{n} find v(held) at={20 + n * 25 + 6.25 + 3:.2f}n")
+    # Sampling switches, one a level, each on a DAC side that starts at the common mode, as the
+    # plates stand after a conversion. The held value is read 3 ns into the hold.
+    lines += [f"vclock clock_source 0 pulse(0 {vdd} {TRACK_START_NS}n 100p 100p 6.15n 25n)", "rclock clock_source clock 50"]
+    for n, level in enumerate(SWITCH_LEVELS):
+        lines += [f"xbuffer{n} vdd clock trk{n} trkb{n} clock_buffer",
+                  f"vlevel{n} level_source{n} 0 {vcm + level}", f"rlevel{n} level_source{n} level{n} 50",
+                  f"xswitch{n} vdd 0 trk{n} trkb{n} level{n} held{n} bootstrap_switch", f"xheld{n} held{n} dac_side",
+                  f".ic v(held{n})={vcm}",
+                  f".meas tran held{n} find v(held{n}) at={TRACK_START_NS + 6.25 + 3:.2f}n"]
 
     # switches off, capacitance on the top plate by charge
+    ramp = f"pwl(0 {vcm - 0.05} 1n {vcm - 0.05} 2n {vcm + 0.05})"
     lines += ["vlow low 0 0", "xbuffer_open vdd low trk_open trkb_open clock_buffer",
-              f"vopen_in open_in 0 {vcm}",
-              f"vopen_out open_source 0 pwl(0 {vcm - 0.05} 100n {vcm - 0.05} 110n {vcm + 0.05})",
+              f"vopen_in open_in 0 {vcm}", f"vopen_out open_source 0 {ramp}",
               "ropen open_source open_out 50", "xopen vdd 0 trk_open trkb_open open_in open_out bootstrap_switch",
-              ".meas tran switch_charge integ i(vopen_out) from=90n to=130n",
+              f".meas tran switch_charge integ i(vopen_out) from=0.5n to={SETTLED_NS}n",
               "xzero_drive zerob_open low vdd 0 sg13g2_inv_1", "xzerob_drive zero_open zerob_open vdd 0 sg13g2_inv_1",
-              f"vzero_a zero_a 0 pwl(0 {vcm - 0.05} 100n {vcm - 0.05} 110n {vcm + 0.05})",
-              f"vzero_b zero_b 0 {vcm}",
+              f"vzero_a zero_a 0 {ramp}", f"vzero_b zero_b 0 {vcm}",
               "xzero_open vdd 0 zero_open zerob_open zero_a zero_b zero_switch",
-              ".meas tran zero_charge integ i(vzero_a) from=90n to=130n"]
+              f".meas tran zero_charge integ i(vzero_a) from=0.5n to={SETTLED_NS}n"]
 
     # delay cells, each fed by a kit inverter and loading the next comparator's clock input
     lines += [f"vfire fire_source 0 pulse({vdd} 0 3n 100p 100p 10n 40n)", "rfire fire_source fire_bar 50"]
@@ -187,7 +190,7 @@ def blocks_deck(corner):
     for n, after in enumerate(DIP_TIMES_NS):
         lines.append(f".meas tran dip{n} find v(dip) at={2 + after}n")
 
-    lines += [".tran 20p 250n", ".end"]
+    lines += [f".tran 20p {TRACK_START_NS + 6.25 + 3.5:.2f}n", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -268,6 +271,11 @@ def calibration_source():
     return None
 
 
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
     corner = Corner.from_signoff()
     seed = int(os.environ.get("SIGNOFF_SEED", "1"))
@@ -279,7 +287,9 @@ def main():
     except (SimulationError, measure.MeasurementError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    print(f"block runs: {runs} threshold runs, one .noise run, one block run")
+    block_cpu = child_cpu()
+    print(f"block runs: {runs} one-comparator threshold runs, one .noise run, the block and kickback decks, "
+          f"{block_cpu:.1f} s of CPU")
     for line in parameters.lines():
         print(f"parameter {line}")
 
@@ -289,7 +299,10 @@ def main():
     except model.ModelError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    names = ", ".join(str(path) for path in calibration) if calibration else "stand-in model/divsar_cal_standin.sv"
+    if calibration:
+        names = ", ".join(f"{path} (md5 {hashlib.md5(path.read_bytes()).hexdigest()})" for path in calibration)
+    else:
+        names = "stand-in model/divsar_cal_standin.sv"
     print(f"calibration logic: {names}")
     amplitude = model.calibration_amplitude()
     overload = model.overload_count()
@@ -349,6 +362,8 @@ def main():
         "noise_mv": noise["input_noise_mv"], "dac_gain": 2 ** (model.BITS - 1) * parameters.unit_f
         / ((2 ** (model.BITS - 1) - 1) * parameters.unit_f + parameters.parasitic_f),
     }
+    model_cpu = child_cpu() - block_cpu
+    print(f"CPU: block runs {block_cpu:.1f} s, model runs {model_cpu:.1f} s")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0

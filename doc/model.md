@@ -4,9 +4,9 @@ The core is modelled in SystemVerilog (model/divsar_core_model.sv) with the port
 
 | Effect | Model | Source at the corner |
 |---|---|---|
-| Threshold against trim code | linear interpolation between measured codes, offset included | threshold search of the sample's nine extracted comparators at code 0 and one more code each |
+| Threshold against trim code | each comparator's own offset plus a trim curve shared by all nine, linear between codes -127, -32, 0, +32 and +127 | bisection of the sample's nine extracted comparators at code 0, and of four of them at one more code each |
 | Noise | Gaussian, one draw a decision | .noise of the extracted comparator (an estimate, as for the noise row) |
-| Decision time | t(1 mV) + tau ln(1 mV / overdrive), a tie never resolves | fitted to the decision times of the threshold search |
+| Decision time | t(1 mV) + tau ln(1 mV / overdrive), a tie never resolves | fitted to the decision times of the bisections |
 | Bit timing | MSB fires 0.2 ns after CLK falls, each later comparator a decision and a delay cell after the one above | delay cells in the block run |
 | DAC | steps of VREF 2^(k-1) Cu / (127 Cu + Cp) | unit capacitor by charge; Cp from nine comparators in reset, both switches off and 10 fF of wire |
 | Fired comparators | residue divided by the plates' larger capacitance | fired and reset input capacitance from the .noise run |
