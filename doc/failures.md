@@ -163,3 +163,7 @@ The DAC bench at the crossed corners read the delay margin at 1.20 at ff_hot_low
 ## Trim walk read three comparators on the wrong side
 
 The clean-clone CI run counted 3 wrong decisions in the trim walk at typ (`trimwalk`). They were comparators 6, 5 and 4 at code +1, each with its residue half a step (0.56 mV) below that code's threshold and each reading 1, while comparators 7, 2 and 1 read the same test right. In the core a comparator's residue sits off the bench's ideal one by an amount that grows with the DAC's swing on its path: a core run on comparator 6's path put its change-over 1.86 mV below the bench's input, and on comparator 4's path 0.71 mV below. The bench now reads both shifts on a coarse and then a fine grid of inputs, beside its threshold searches, and moves every test's input by the shift interpolated in its path's swing. The guard below the next comparator's decision went from 2.5 to 3 mV, because the small codes step more than the average step that sets the reach, and one test had come within 0.98 mV of comparator 2's decision. The rerun at typ read all 44 tests right.
+
+## Model convergence past 20,000 conversions at typ
+
+`model_convergence` read 29,410 and 29,195 conversions (model, typ, two samples, block runs on the extracted comparator, calibration logic from rtl/divsar_cal.sv). Every comparator reached its final code within about 6,000 conversions, but the bit trims keep moving by one or two codes afterwards, driven by the comparators' noise near the reference's threshold. The model's trim curve steps 1.18 mV a code between codes 0 and 32 at typ, so a two-code excursion (2.4 mV) leaves the 2.3 mV band, and the last such excursion sets the figure. The fix is not chosen yet. A finer trim near code 0 or a counter that steps only after two disagreements in a row would keep the excursions inside the band.

@@ -13,6 +13,45 @@ The core is modelled in SystemVerilog (model/divsar_core_model.sv) with the port
 | Kickback | residue step after a decision of 1 or 0 | a comparator fired on a DAC side's capacitance |
 | VREF | drop across 2 ohm at the average current; dip left a delay cell after each step | decoupling cell with a drawn charge |
 
-A decision that has not finished when CLK rises leaves its bit and every later bit at 0, and DONE (or REFDONE) low. The model runs in Icarus (`iverilog -g2012`), because the calibration logic's reset test runs there too and the model's delays are real numbers in nanoseconds. A conversion costs about 0.5 ms of CPU, so the three runs of a sample (about 170,000 conversions) take about a minute and a half.
+A decision that has not finished when CLK rises leaves its bit and every later bit at 0, and DONE (or REFDONE) low. The model runs in Icarus (`iverilog -g2012`), because the calibration logic's reset test runs there too and the model's delays are real numbers in nanoseconds. The three model runs of a sample (about 100,000 conversions) took 72 and 81 s of CPU at typ.
+
+## Block runs
+
+Every threshold is bisected inside one transient. The testbench holds each comparator's differential input on an integrator (a bench capacitor charged by a behavioural current, part of the source, not of the IP), and a gated current moves it down after a 1 and up after a 0, each step half the one before. Nine decisions take a window of +/-50 mV (five times the 9.9 mV raw offset sigma of the offsets bench) to a 0.2 mV bracket, so a threshold lies within 0.1 mV of the bracket's centre. The bracket is read back from the input and the decision at each sampling instant, so a short or undecided step costs resolution but never gives a wrong threshold. A bracket wider than 0.4 mV fails the bench, and so does a threshold at the edge of its window, except at codes -127 and +127, which then rerun once in the wide window.
+
+Each comparator runs in a deck of its own, with a seed of its own derived from the sample's (16 x seed + comparator + 1), so the nine draw different mismatch. We tried all nine in one deck first: 20 decisions of nine comparators ran more than 5 CPU-minutes before we stopped it, against 20 s for one comparator, because nine latches regenerate at slightly different times and every instance then takes the union of their timesteps.
+
+Comparators 0 to 3 go on to a second code after a 2.2 ns longer reset phase, in which their trim lines change. Comparators 0 and 1 take codes +32 and -32, in a window that allows 0.4 to 1.9 mV per code. Comparators 2 and 3 then take +127 and -127, in a window of 0.6 to 1.2 times the slope found at 32. The model takes from every comparator its own offset at code 0, and shares among all nine the shift of the curve against code 0 at -127, -32, +32 and +127, linear in between. It therefore misses the wrong-way steps at the 63/64 carries (trim_monotonic), which the trim bench on transistors reports.
+
+The clock has a 3.4 ns period, 1.9 ns high, and decisions are read 1.85 ns after its rising edge. The decks keep the threshold searches' tolerances (gear, reltol 1e-4). In a trial at typ, reltol 1e-3 halved the CPU time but moved the threshold at code -127 by 0.6 mV, and a 300 ps step limit moved it by 0.6 mV as well, so a curve point at the far codes carries about that much numerical uncertainty.
+
+The block deck runs its parts side by side in 12 ns: one sampling switch per level, each on a DAC side whose plate starts at the common mode as after a conversion, the switches off for their capacitance, the unit capacitor, the delay cells and the VREF decoupling. The kickback has a 9 ns deck of its own.
 
 benches/model.py runs the block runs, writes the parameter file, and runs the model three times: with every trim at code 0 and no zeroing (before calibration), from reset with the calibration logic on the -1 dBFS sine of 2047 cycles in 4096 samples for 40,000 conversions, and from reset on a DC input. DNL and INL come from the histogram of an overloading sine (1.05 of full scale, about 100 hits per mid-scale code) that follows the calibration run, because a histogram of the -1 dBFS sine cannot see the end codes. The calibration logic is rtl/divsar_cal.sv where it exists, else model/divsar_cal_standin.sv, a small stand-in with the same ports.
+
+## Results
+
+The figures below come from the model with its block runs on the extracted comparator, `signoff sim signoff/divsar.toml model --corner CORNER --samples 2` (seeds 1 and 2), with the calibration logic of rtl/divsar_cal.sv. Convergence is counted from reset, preamble and zeroing included.
+
+| Figure | typ, sample 1 | typ, sample 2 |
+|---|---|---|
+| sndr_db | 47.69 | 47.68 |
+| dnl_min_lsb | -0.223 | -0.236 |
+| inl_max_lsb | 0.241 | 0.244 |
+| convergence_conversions | 29,410 | 29,195 |
+| sndr_before_db | 39.12 | 42.44 |
+| dnl_before_min_lsb | -1.00 | -1.00 |
+| inl_before_max_lsb | 2.33 | 1.92 |
+| dc_convergence_conversions | 9,183 | 17,008 |
+| reference_raw_mv | -0.10 | +6.48 |
+| reference_zeroed_mv | -1.29 | -0.47 |
+| converter_offset_before_lsb | -0.367 | -0.230 |
+| converter_offset_after_lsb | +0.057 | -0.110 |
+| decision_1mv_ns | 0.780 | 0.785 |
+| regeneration_ns | 0.0338 | 0.0346 |
+| noise_mv | 0.625 | 0.628 |
+| dac_gain | 1.0184 | 1.0184 |
+| CPU of the block runs, s | 164 | 155 |
+| CPU of the model runs, s | 72 | 81 |
+
+SNDR, DNL and INL meet their rows at typ, and the convergence misses its 20,000 conversions (doc/failures.md). The two samples ran side by side, which inflates the CPU figures a little. The slow_hot and fast_cold corners and the five samples that CI draws have not been run.
