@@ -326,7 +326,12 @@ def main():
         after = measure.coherent_spectrum(record, model.CYCLES, model.RECORD)
         dnl_after, inl_after = model.linearity(run["d"][CALIBRATION_CONVERSIONS:])
         _, offset_after = model.sine_fit(record)
-        zeroed = model.PREAMBLE + model.ZEROING
+
+        # the reference as the zeroing burst left it, whatever the logic's preamble
+        bursts = np.flatnonzero(run["zero"][:CALIBRATION_CONVERSIONS])
+        if bursts.size == 0:
+            raise model.ModelError("the calibration logic ran no zeroing conversion")
+        zeroed = int(bursts[-1]) + 1
         reference = [parameters.threshold(model.REFERENCE, codes[index, model.REFERENCE]) for index in (0, zeroed)]
 
         # DC input from reset
