@@ -3,7 +3,7 @@
 The core is modelled in SystemVerilog (model/divsar_core_model.sv) with the ports of divsar_core. At each falling CLK edge it samples the differential input through the sampling switch's measured held error, then walks the bit chain MSB first. Comparator k decides whether the residue lies above its threshold at its present trim code, with a seeded Gaussian noise term, and each decision subtracts or adds the bit's DAC step. The reference fires beside the bit that REFSEL selects, or beside the MSB slot on a shorted input while ZERO is high.
 
 | Effect | Model | Source at the corner |
-|---|---|---|
+|---|---|---| ---|---|
 | Threshold against trim code | each comparator's own offset plus a trim curve shared by all nine, linear between codes -127, -32, 0, +32 and +127 | bisection of the sample's nine extracted comparators at code 0, and of four of them at one more code each |
 | Noise | Gaussian, one draw a decision | .noise of the extracted comparator (an estimate, as for the noise row) |
 | Decision time | t(1 mV) + tau ln(1 mV / overdrive), a tie never resolves | fitted to the decision times of the bisections |
@@ -13,7 +13,7 @@ The core is modelled in SystemVerilog (model/divsar_core_model.sv) with the port
 | Kickback | residue step after a decision of 1 or 0 | a comparator fired on a DAC side's capacitance |
 | VREF | drop across 2 ohm at the average current; dip left a delay cell after each step | decoupling cell with a drawn charge |
 
-A decision that has not finished when CLK rises leaves its bit and every later bit at 0, and DONE (or REFDONE) low. The model runs in Icarus (`iverilog -g2012`), because the calibration logic's reset test runs there too and the model's delays are real numbers in nanoseconds. The three model runs of a sample (about 100,000 conversions) took 72 and 81 s of CPU at typ.
+A decision that has not finished when CLK rises leaves its bit and every later bit at 0, and DONE (or REFDONE) low. The model runs in Icarus (`iverilog -g2012`), because the calibration logic's reset test runs there too and the model's delays are real numbers in nanoseconds. The three model runs of a sample (about 110,000 conversions) took 72 and 81 s of CPU at typ.
 
 ## Block runs
 
@@ -33,25 +33,25 @@ benches/model.py runs the block runs, writes the parameter file, and runs the mo
 
 The figures below come from the model with its block runs on the extracted comparator, `signoff sim signoff/divsar.toml model --corner CORNER --samples 2` (seeds 1 and 2), with the calibration logic of rtl/divsar_cal.sv. Convergence is counted from reset, preamble and zeroing included.
 
-| Figure | typ, sample 1 | typ, sample 2 |
-|---|---|---|
-| sndr_db | 47.69 | 47.68 |
-| dnl_min_lsb | -0.223 | -0.236 |
-| inl_max_lsb | 0.241 | 0.244 |
-| convergence_conversions | 29,410 | 29,195 |
-| sndr_before_db | 39.12 | 42.44 |
-| dnl_before_min_lsb | -1.00 | -1.00 |
-| inl_before_max_lsb | 2.33 | 1.92 |
-| dc_convergence_conversions | 9,183 | 17,008 |
-| reference_raw_mv | -0.10 | +6.48 |
-| reference_zeroed_mv | -1.29 | -0.47 |
-| converter_offset_before_lsb | -0.367 | -0.230 |
-| converter_offset_after_lsb | +0.057 | -0.110 |
-| decision_1mv_ns | 0.780 | 0.785 |
-| regeneration_ns | 0.0338 | 0.0346 |
-| noise_mv | 0.625 | 0.628 |
-| dac_gain | 1.0184 | 1.0184 |
-| CPU of the block runs, s | 164 | 155 |
-| CPU of the model runs, s | 72 | 81 |
+| Figure | typ, sample 1 | typ, sample 2 | slow_cold, sample 1 | slow_cold, sample 2 |
+|---|---|---| ---|---|
+| sndr_db | 47.69 | 47.68 | 48.12 | 48.03 |
+| dnl_min_lsb | -0.223 | -0.236 | -0.233 | -0.163 |
+| inl_max_lsb | 0.241 | 0.244 | 0.197 | 0.150 |
+| convergence_conversions | 29,410 | 29,195 | 14,404 | 6,878 |
+| sndr_before_db | 39.12 | 42.44 | 39.50 | 43.06 |
+| dnl_before_min_lsb | -1.00 | -1.00 | -1.00 | -1.00 |
+| inl_before_max_lsb | 2.33 | 1.92 | 2.22 | 1.84 |
+| dc_convergence_conversions | 9,183 | 17,008 | 2,651 | 14 |
+| reference_raw_mv | -0.10 | +6.48 | +0.10 | +5.96 |
+| reference_zeroed_mv | -1.29 | -0.47 | -0.64 | -0.47 |
+| converter_offset_before_lsb | -0.367 | -0.230 | -0.286 | -0.159 |
+| converter_offset_after_lsb | +0.057 | -0.110 | +0.015 | -0.114 |
+| decision_1mv_ns | 0.780 | 0.785 | 1.262 | 1.282 |
+| regeneration_ns | 0.0338 | 0.0346 | 0.0780 | 0.0772 |
+| noise_mv | 0.625 | 0.628 | 0.486 | 0.497 |
+| dac_gain | 1.0184 | 1.0184 | 1.0174 | 1.0174 |
+| CPU of the block runs, s | 164 | 155 | 164 | 157 |
+| CPU of the model runs, s | 72 | 81 | 93 | 95 |
 
-SNDR, DNL and INL meet their rows at typ, and the convergence misses its 20,000 conversions (doc/failures.md). The two samples ran side by side, which inflates the CPU figures a little. The slow_hot and fast_cold corners and the five samples that CI draws have not been run.
+SNDR, DNL and INL meet their rows at both corners. The convergence meets its 20,000 conversions at slow_cold and misses it at typ (doc/failures.md), where the trim curve steps 1.18 mV a code near code 0 against 0.73 mV at slow_cold. The reference after zeroing was read 516 conversions from reset in these runs, and the bench now reads it where the logic's zeroing burst ends. The two samples ran side by side, which inflates the CPU figures a little. The slow_hot and fast_cold corners and the five samples that CI draws have not been run.
