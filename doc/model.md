@@ -3,7 +3,7 @@
 The core is modelled in SystemVerilog (model/divsar_core_model.sv) with the ports of divsar_core. At each falling CLK edge it samples the differential input through the sampling switch's measured held error, then walks the bit chain MSB first. Comparator k decides whether the residue lies above its threshold at its present trim code, with a seeded Gaussian noise term, and each decision subtracts or adds the bit's DAC step. The reference fires beside the bit that REFSEL selects, or beside the MSB slot on a shorted input while ZERO is high.
 
 | Effect | Model | Source at the corner |
-|---|---|---| ---|---|
+|---|---|---|---|---|
 | Threshold against trim code | each comparator's own offset plus a trim curve shared by all nine, linear between codes -127, -32, 0, +32 and +127 | bisection of the sample's nine extracted comparators at code 0, and of four of them at one more code each |
 | Noise | Gaussian, one draw a decision | .noise of the extracted comparator (an estimate, as for the noise row) |
 | Decision time | t(1 mV) + tau ln(1 mV / overdrive), a tie never resolves | fitted to the decision times of the bisections |
@@ -34,7 +34,7 @@ benches/model.py runs the block runs, writes the parameter file, and runs the mo
 The figures below come from the model with its block runs on the extracted comparator, `signoff sim signoff/divsar.toml model --corner CORNER --samples 2` (seeds 1 and 2), with the calibration logic of rtl/divsar_cal.sv. Convergence is counted from reset, preamble and zeroing included.
 
 | Figure | typ, sample 1 | typ, sample 2 | slow_cold, sample 1 | slow_cold, sample 2 |
-|---|---|---| ---|---|
+|---|---|---|---|---|
 | sndr_db | 47.69 | 47.68 | 48.12 | 48.03 |
 | dnl_min_lsb | -0.223 | -0.236 | -0.233 | -0.163 |
 | inl_max_lsb | 0.241 | 0.244 | 0.197 | 0.150 |
