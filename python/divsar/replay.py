@@ -20,14 +20,24 @@ ZEROING = 512
 TAIL = 10000
 
 
+def lfsr_next(state):
+    """Next state of the 15-bit LFSR (x^15 + x^14 + 1)."""
+    feedback = ((state >> 14) ^ (state >> 13)) & 1
+    return ((state << 1) | feedback) & 0x7FFF
+
+
+def lfsr_select(state):
+    """Comparator k = 7 - min(ctz(s), 7) that the reference fires beside."""
+    trailing = (state & -state).bit_length() - 1 if state else BITS
+    return BITS - 1 - min(trailing, BITS - 1)
+
+
 def lfsr_schedule(count, state=1):
-    """Comparator selected in each conversion, k = 7 - min(ctz(s), 7) of a 15-bit LFSR (x^15 + x^14 + 1)."""
+    """Comparator selected in each conversion."""
     selected = np.empty(count, dtype=np.int64)
     for index in range(count):
-        trailing = (state & -state).bit_length() - 1
-        selected[index] = BITS - 1 - min(trailing, BITS - 1)
-        feedback = ((state >> 14) ^ (state >> 13)) & 1
-        state = ((state << 1) | feedback) & 0x7FFF
+        selected[index] = lfsr_select(state)
+        state = lfsr_next(state)
     return selected
 
 

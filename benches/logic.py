@@ -1,0 +1,378 @@
+"""divsar logic: divsar_cal in Icarus around the core model, checked clock by clock and case by case."""
+
+import os
+import pathlib
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+
+from divsar import replay  # noqa: E402
+from divsar.cal_model import BITS, COARSE, LIMIT, PREAMBLE, ZEROING, CalModel, Inputs  # noqa: E402
+
+RTL = ["rtl/divsar_clock_gate.sv", "rtl/divsar_trim_counter.sv", "rtl/divsar_cal.sv"]
+CORE = "tests/cases/logic_core_standin.sv"
+PARAMETERS = "tests/cases/logic_core_standin.txt"
+SATURATING = "tests/cases/logic_core_saturate.txt"
+TESTBENCH = "benches/logic_tb.sv"
+SCENARIOS = {"normal": PARAMETERS, "saturate": SATURATING, "undecided": PARAMETERS,
+             "cal_en_low": PARAMETERS, "request": PARAMETERS, "reset_burst": PARAMETERS, "reset": PARAMETERS}
+RECORD = 4096
+TOLERANCE_CODES = 3
+DRIFT_MV = 10.0
+PERIOD = 2 ** 15 - 1
+FIELDS = ["edge", "rst_n", "cal_en", "zero_req", "d", "dref", "done", "refdone", "refsel", "zero", "trim",
+          "code", "valid", "locked"]
+
+
+class Trace:
+    """One line a CLK rising edge: the inputs sampled on it and the outputs that follow it."""
+
+    def __init__(self, path):
+        rows = [line.split() for line in path.read_text().splitlines()]
+        if not rows or any(len(row) != len(FIELDS) for row in rows):
+            raise SystemExit(f"{path}: empty or unparsed trace")
+        columns = dict(zip(FIELDS, zip(*rows)))
+        self.rows = rows
+        for name in FIELDS:
+            if name == "trim":
+                continue
+            base = 16 if name in ("d", "refsel", "code") else 10
+            setattr(self, name, np.array([int(value, base) for value in columns[name]]))
+        self.trims = np.array([decode_trims(value) for value in columns["trim"]])
+        self.length = len(rows)
+
+    def inputs(self, index):
+        return Inputs(self.rst_n[index], self.cal_en[index], self.zero_req[index], self.d[index],
+                      self.dref[index], self.done[index], self.refdone[index])
+
+    def outputs(self, index):
+        return (self.refsel[index], self.zero[index], list(self.trims[index]), self.code[index],
+                self.valid[index], self.locked[index])
+
+
+def decode_trims(text):
+    value = int(text, 16)
+    codes = []
+    for index in range(BITS + 1):
+        field = value >> (8 * index) & 0xFF
+        codes.append(-(field & 0x7F) if field & 0x80 else field & 0x7F)
+    return codes
+
+
+def read_parameters(path):
+    values = {}
+    for line in (ROOT / path).read_text().splitlines():
+        words = line.split()
+        if words and words[0] != "#":
+            values[words[0]] = [float(word) for word in words[1:]]
+    return values["step_mv"][0], np.array(values["offset_mv"])
+
+
+def simulate(folder, scenario):
+    trace = folder / f"{scenario}.trace"
+    log = folder / f"{scenario}.log"
+    command = ["vvp", "-n", str(folder / "logic_tb.vvp"), f"+scenario={scenario}",
+               f"+core_params={ROOT / SCENARIOS[scenario]}"]
+    if scenario != "reset":
+        command.append(f"+trace={trace}")
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or f"scenario {scenario} ended" not in result.stdout:
+        raise SystemExit(f"vvp failed in scenario {scenario} (see {log})")
+    return result.stdout
+
+
+class Checks:
+    def __init__(self):
+        self.results = []
+
+    def add(self, name, passed, detail=""):
+        self.results.append((name, bool(passed)))
+        print(f"check {name}: {'pass' if passed else 'FAIL'}{'  (' + detail + ')' if detail else ''}")
+
+    @property
+    def failures(self):
+        return sum(1 for _, passed in self.results if not passed)
+
+
+def model_mismatches(trace):
+    model = CalModel()
+    mismatches = []
+    adds = []
+    for index in range(trace.length):
+        before = model.burst_end and model.requested
+        model.edge(trace.inputs(index))
+        if before and trace.rst_n[index]:
+            adds.append(index)
+        if model.outputs() != trace.outputs(index):
+            mismatches.append(index)
+    return mismatches, adds
+
+
+def release_line(trace):
+    resets = np.flatnonzero(trace.rst_n == 0)
+    return resets[-1]
+
+
+def runs(values):
+    """Lengths and values of the runs of equal values."""
+    edges = np.flatnonzero(np.diff(values)) + 1
+    starts = np.concatenate(([0], edges))
+    lengths = np.diff(np.concatenate((starts, [len(values)])))
+    return list(zip(values[starts], lengths, starts))
+
+
+def background(trace):
+    """Lines that started a background conversion: the next line's VALID is high."""
+    return np.flatnonzero(trace.valid[1:] == 1)
+
+
+def selected(trace, lines):
+    return np.array([int(trace.refsel[line]).bit_length() - 1 for line in lines])
+
+
+def step_sizes(codes):
+    """Steps of one counter and whether it had reversed direction before each."""
+    moves = np.diff(codes)
+    moves = moves[moves != 0]
+    reversed_before = np.zeros(len(moves), dtype=bool)
+    for index in range(2, len(moves)):
+        reversed_before[index] = reversed_before[index - 1] or np.sign(moves[index - 1]) != np.sign(moves[index - 2])
+    return moves, reversed_before
+
+
+def would_step(trace, line):
+    """Bit comparator that the conversion started on this line would step, before the skip rule."""
+    if trace.valid[line + 1] != 1 or not trace.cal_en[line + 2]:
+        return None
+    bit = int(trace.refsel[line]).bit_length() - 1
+    decision = trace.d[line + 1] >> bit & 1
+    return bit if decision != trace.dref[line + 1] else None
+
+
+def expected_codes(step, offsets, drift=0.0):
+    return np.round(-(offsets + drift) / step).astype(int)
+
+
+def check_schedule(checks, trace):
+    lines = background(trace)
+    chosen = selected(trace, lines)
+    checks.add("schedule_matches_replay", np.array_equal(chosen, replay.lfsr_schedule(len(chosen))),
+               f"{len(chosen)} background conversions")
+
+    period = chosen[:PERIOD]
+    shares = np.bincount(period, minlength=BITS) / len(period)
+    ideal = np.array([2.0 ** -7] + [2.0 ** (k - 8) for k in range(1, BITS)])
+    error = np.abs(shares / ideal - 1).max()
+    checks.add("schedule_shares", len(period) == PERIOD and error < 0.05,
+               f"over {len(period)} conversions, worst share {error * 100:.1f} % off 2^(k-8)")
+
+    # a schedule locked to the record shows each comparator only a few of its samples
+    worst = 1.0
+    for bit in range(BITS):
+        phases = lines[chosen == bit] % RECORD
+        coverage = 1 - np.exp(-len(phases) / RECORD)
+        worst = min(worst, len(np.unique(phases)) / (RECORD * coverage))
+    checks.add("schedule_never_locks_4096", worst > 0.8,
+               f"fewest record samples seen {worst:.2f} of a random schedule's")
+
+
+def check_sequence(checks, trace, start, name):
+    pieces = runs(trace.zero[start:])
+    ordered = [(int(value), int(length)) for value, length, _ in pieces[:2]]
+    low = start + np.argmax(trace.valid[start:] == 0)
+    first_valid = low + np.argmax(trace.valid[low:] == 1)
+    checks.add(name, ordered == [(0, PREAMBLE), (1, ZEROING)] and first_valid == start + PREAMBLE + ZEROING + 1,
+               f"ZERO low {ordered[0][1]}, then high {ordered[1][1] if len(ordered) > 1 else 0} conversions, "
+               f"VALID first high {first_valid - start} edges on")
+
+
+def check_normal(checks, trace, step, offsets):
+    start = release_line(trace)
+    check_sequence(checks, trace, start, "preamble_then_burst")
+    live = trace.rst_n == 1
+    checks.add("code_register", np.array_equal(trace.code[live], trace.d[live]), "CODE is D of the edge before")
+    check_schedule(checks, trace)
+
+    burst_end = start + PREAMBLE + ZEROING + 2
+    reference = trace.trims[burst_end, BITS]
+    target = expected_codes(step, offsets)[BITS]
+    checks.add("reference_zeroed", abs(reference - target) <= 2, f"code {reference:+d} against {target:+d}")
+
+    coarse_ok = True
+    detail = []
+    for counter in range(BITS + 1):
+        moves, reversed_before = step_sizes(trace.trims[start:, counter])
+        coarse = np.abs(moves[~reversed_before])
+        fine = np.abs(moves[reversed_before])
+        clamped = np.abs(trace.trims[start:, counter]).max() == LIMIT
+        if not (len(coarse) and len(fine) and np.all(fine == 1) and (clamped or np.all(coarse == COARSE))):
+            coarse_ok = False
+            detail.append(f"counter {counter}: coarse {sorted(set(coarse.tolist()))}, fine {sorted(set(fine.tolist()))}")
+    checks.add("coarse_then_fine", coarse_ok, "; ".join(detail) or f"{COARSE} codes until the first reversal, then 1")
+
+    wrong = 0
+    for line in range(start + 2, trace.length):
+        changed = np.flatnonzero(trace.trims[line, :BITS] != trace.trims[line - 1, :BITS])
+        for bit in changed:
+            sampled = line - 1
+            right = (trace.refsel[line - 2] == 1 << bit and (trace.d[sampled] >> bit & 1) != trace.dref[sampled]
+                     and np.sign(trace.trims[line, bit] - trace.trims[line - 1, bit]) == (1 if trace.d[sampled] >> bit & 1 else -1))
+            wrong += not right
+    checks.add("steps_selected_and_toward_reference", wrong == 0, f"{wrong} wrong bit steps")
+
+    rise = np.argmax(trace.locked == 1)
+    checks.add("locked", trace.locked[-1] == 1 and np.all(trace.locked[rise:] == 1),
+               f"LOCKED high from conversion {rise - start}" if trace.locked[-1] else "LOCKED never rose")
+
+    final = trace.trims[-1]
+    off = np.abs(final - expected_codes(step, offsets)).max()
+    checks.add("final_codes", off <= TOLERANCE_CODES, f"worst {off} codes from -offset/step")
+
+
+def burst_ends(trace):
+    """Lines that started the first background conversion after a burst; the add shows two lines on."""
+    return np.flatnonzero((trace.zero[:-1] == 1) & (trace.zero[1:] == 0)) + 1
+
+
+def check_saturate(checks, trace, step, offsets):
+    top = trace.trims[:, 6]
+    bottom = trace.trims[:, 7]
+    checks.add("saturation_top", top.max() == LIMIT and np.sum(top == LIMIT) > 1000,
+               f"counter 6 at +{LIMIT} for {np.sum(top == LIMIT)} conversions")
+    checks.add("saturation_bottom", bottom.min() == -LIMIT and np.sum(bottom == -LIMIT) > 1000,
+               f"counter 7 at -{LIMIT} for {np.sum(bottom == -LIMIT)} conversions")
+    ends = burst_ends(trace)[1:]
+    results = []
+    for end in ends:
+        before, after = trace.trims[end + 1], trace.trims[end + 2]
+        start = trace.trims[end - PREAMBLE - ZEROING - 1, BITS]
+        delta = before[BITS] - start
+        results.append((delta, before[6], after[6], before[7], after[7]))
+    top_clamped = any(d > 0 and b == LIMIT and a == LIMIT for d, b, a, _, _ in results)
+    bottom_clamped = any(d < 0 and b == -LIMIT and a == -LIMIT for d, _, _, b, a in results)
+    checks.add("burst_add_saturates", len(results) == 2 and top_clamped and bottom_clamped,
+               ", ".join(f"net change {d:+d}: counter 6 {b6:+d} to {a6:+d}, counter 7 {b7:+d} to {a7:+d}"
+                         for d, b6, a6, b7, a7 in results))
+
+
+def check_undecided(checks, trace):
+    start = release_line(trace)
+    skipped = {"done": [0, 0], "refdone": [0, 0]}
+    for line in range(start, trace.length - 3):
+        sampled = line + 1
+        if trace.zero[line]:
+            if not trace.refdone[sampled]:
+                skipped["refdone"][0] += 1
+                skipped["refdone"][1] += trace.trims[line + 2, BITS] != trace.trims[line + 1, BITS]
+            continue
+        bit = would_step(trace, line)
+        if bit is None:
+            continue
+        for name in ("done", "refdone"):
+            if not getattr(trace, name)[sampled]:
+                skipped[name][0] += 1
+                skipped[name][1] += trace.trims[line + 2, bit] != trace.trims[line + 1, bit]
+    for name, (cases, steps) in skipped.items():
+        checks.add(f"skip_without_{name}", cases > 0 and steps == 0,
+                   f"{cases} disagreements with {name.upper()} low, {steps} stepped")
+
+
+def check_cal_en_low(checks, trace, step, offsets):
+    start = release_line(trace)
+    raised = np.argmax(trace.cal_en == 1)
+    held = trace.trims[:raised + 2, :BITS]
+    checks.add("cal_en_low_bits_hold", np.all(held == 0) and np.all(trace.locked[:raised + 2] == 0),
+               f"bit codes and LOCKED over {raised - start} conversions with CAL_EN low")
+    reference = trace.trims[raised, BITS]
+    target = expected_codes(step, offsets)[BITS]
+    checks.add("cal_en_low_reference_zeroed", abs(reference - target) <= 2,
+               f"code {reference:+d} against {target:+d}")
+    off = np.abs(trace.trims[-1] - expected_codes(step, offsets)).max()
+    checks.add("cal_en_raised_calibrates", off <= TOLERANCE_CODES and trace.locked[-1] == 1,
+               f"worst {off} codes from -offset/step, LOCKED {trace.locked[-1]}")
+
+
+def check_request(checks, trace, step, offsets, adds):
+    requests = np.flatnonzero(trace.zero_req == 1)
+    pieces = [(int(value), int(length)) for value, length, _ in runs(trace.zero[release_line(trace):])]
+    bursts = [length for value, length in pieces if value == 1]
+    first = requests[0]
+    check_sequence(checks, trace, first, "request_preamble_then_burst")
+    checks.add("request_during_burst_ignored", len(requests) == 2 and bursts == [ZEROING, ZEROING],
+               f"{len(requests)} requests, bursts of {bursts} conversions")
+
+    end = burst_ends(trace)[-1]
+    held = trace.trims[first - 1:end + 2, :BITS]
+    before, after = trace.trims[end + 1], trace.trims[end + 2]
+    delta = before[BITS] - trace.trims[first - 1, BITS]
+    added = np.clip(before[:BITS] + delta, -LIMIT, LIMIT)
+    checks.add("request_keeps_bit_trims", np.all(held == held[0]), "bit codes through the request's burst")
+    checks.add("request_adds_net_change", delta != 0 and np.array_equal(after[:BITS], added) and adds == [end + 2],
+               f"reference moved {delta:+d} codes, every bit counter followed on the first add")
+    # thresholds against the reference's own, right after the add
+    relative = after[BITS] + np.round((offsets[BITS] - offsets[:BITS]) / step).astype(int)
+    off = np.abs(after[:BITS] - relative).max()
+    missed = np.abs(before[:BITS] - relative).max()
+    checks.add("request_bits_follow_reference", off <= TOLERANCE_CODES,
+               f"worst {off} codes from the reference's threshold right after the add, {missed} without it")
+    off = np.abs(trace.trims[-1] - expected_codes(step, offsets, DRIFT_MV)).max()
+    checks.add("request_final_codes", off <= TOLERANCE_CODES, f"worst {off} codes")
+
+
+def check_reset_burst(checks, trace, adds):
+    start = release_line(trace)
+    requests = np.flatnonzero(trace.zero_req == 1)
+    in_burst = trace.zero[start - 2] == 1 and requests[0] < start
+    cleared = np.all(trace.trims[start] == 0) and trace.locked[start] == 0
+    check_sequence(checks, trace, start, "reset_in_burst_restarts")
+    end = burst_ends(trace)[-1]
+    checks.add("reset_in_burst_clears", in_burst and cleared and not adds and np.all(trace.trims[end + 2, :BITS] == 0),
+               "counters at zero after the reset, no add at the end of the next burst")
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = [str(ROOT / name) for name in RTL + [CORE, TESTBENCH]]
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "logic_tb.vvp")] + sources,
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise SystemExit(f"iverilog failed:\n{compiled.stdout}{compiled.stderr}")
+
+    # two simulations at a time
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        outputs = dict(zip(SCENARIOS, pool.map(lambda name: simulate(folder, name), SCENARIOS)))
+
+    checks = Checks()
+    step_mv, offsets_mv = read_parameters(PARAMETERS)
+    step_sat, offsets_sat = read_parameters(SATURATING)
+    traces = {name: Trace(folder / f"{name}.trace") for name in SCENARIOS if name != "reset"}
+    adds = {}
+    for name, trace in traces.items():
+        mismatches, adds[name] = model_mismatches(trace)
+        checks.add(f"model_agreement_{name}", not mismatches,
+                   f"{len(mismatches)} of {trace.length} edges differ"
+                   + (f", first at edge {trace.edge[mismatches[0]]}" if mismatches else ""))
+
+    check_normal(checks, traces["normal"], step_mv, offsets_mv)
+    check_saturate(checks, traces["saturate"], step_sat, offsets_sat)
+    check_undecided(checks, traces["undecided"])
+    check_cal_en_low(checks, traces["cal_en_low"], step_mv, offsets_mv)
+    check_request(checks, traces["request"], step_mv, offsets_mv, adds["request"])
+    check_reset_burst(checks, traces["reset_burst"], adds["reset_burst"])
+
+    unknowns = [line.split()[1] for line in outputs["reset"].splitlines() if line.startswith("reset_unknowns ")]
+    if len(unknowns) != 1:
+        raise SystemExit("the reset test printed no count of unknown outputs")
+    print(f"failures = {checks.failures}")
+    print(f"reset_unknowns = {int(unknowns[0])}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,198 @@
+// Testbench of divsar_cal around the core model; writes one trace line per CLK rising edge
+
+`timescale 1ns / 1ps
+
+module logic_tb;
+
+  localparam int BITS = 8;
+  localparam int TRIM_BITS = 7;
+  localparam real PERIOD = 25.0;
+  localparam real TRACK = 6.25;
+  localparam int RECORD = 4096;
+  localparam int CYCLES = 2047;
+  localparam real AMPLITUDE = 0.8 * 0.891250938;
+  localparam real PI = 3.14159265358979;
+
+  logic clk = 1'b0;
+  logic clock_on = 1'b0;
+  logic rst_n, cal_en, zero_req;
+  logic mask_done = 1'b0, mask_refdone = 1'b0;
+  logic [63:0] vin_bits = $realtobits(0.0);
+
+  logic [BITS-1:0] d, refsel, code;
+  logic dref, done, refdone, zero, valid, locked;
+  logic [(BITS+1)*(TRIM_BITS+1)-1:0] trim;
+  logic done_seen, refdone_seen;
+
+  // undecided conversions, as the logic sees them
+  assign done_seen = done & ~mask_done;
+  assign refdone_seen = refdone & ~mask_refdone;
+
+  divsar_core_model #(.BITS(BITS), .TRIM_BITS(TRIM_BITS)) core (
+      .clk, .zero, .refsel, .trim, .vin_bits, .d, .dref, .done, .refdone);
+
+  divsar_cal #(.BITS(BITS), .TRIM_BITS(TRIM_BITS)) dut (
+      .clk, .rst_n, .cal_en, .zero_req, .d, .dref, .done(done_seen), .refdone(refdone_seen),
+      .refsel, .zero, .trim, .code, .valid, .locked);
+
+  // clock, high is track
+  always begin
+    wait (clock_on);
+    clk = 1'b1;
+    #(TRACK);
+    clk = 1'b0;
+    #(PERIOD - TRACK);
+  end
+
+  // near-Nyquist sine, 2047 cycles in 4096 samples
+  integer sample = 0;
+  always @(posedge clk) begin
+    vin_bits <= $realtobits(AMPLITUDE * $sin(2.0 * PI * CYCLES * (sample % RECORD) / RECORD + 0.1));
+    sample <= sample + 1;
+  end
+
+  // trace: inputs as sampled on the edge, outputs once they have settled
+  integer trace = 0;
+  integer edges = 0;
+  logic edge_rst_n, edge_cal_en, edge_zero_req, edge_dref, edge_done, edge_refdone;
+  logic [BITS-1:0] edge_d;
+
+  always @(posedge clk) begin
+    edges = edges + 1;
+    edge_rst_n = rst_n;
+    edge_cal_en = cal_en;
+    edge_zero_req = zero_req;
+    edge_d = d;
+    edge_dref = dref;
+    edge_done = done_seen;
+    edge_refdone = refdone_seen;
+  end
+
+  always @(negedge clk)
+    if (trace != 0)
+      $fdisplay(trace, "%0d %b %b %b %h %b %b %b %h %b %h %h %b %b", edges, edge_rst_n, edge_cal_en,
+                edge_zero_req, edge_d, edge_dref, edge_done, edge_refdone, refsel, zero, trim, code,
+                valid, locked);
+
+  // controls change between edges
+  task automatic conversions(input int count);
+    repeat (count) @(negedge clk);
+    #3;
+  endtask
+
+  task automatic request();
+    zero_req = 1'b1;
+    conversions(1);
+    zero_req = 1'b0;
+  endtask
+
+  task automatic start(input logic enable);
+    rst_n = 1'b0;
+    cal_en = enable;
+    zero_req = 1'b0;
+    clock_on = 1'b1;
+    conversions(3);
+    rst_n = 1'b1;
+  endtask
+
+  // every output bit that is x or z
+  function automatic int unknowns();
+    int count = 0;
+    logic [(BITS+1)*(TRIM_BITS+1)+2*BITS+2:0] outputs;
+    outputs = {refsel, zero, trim, code, valid, locked};
+    foreach (outputs[i]) count += $isunknown(outputs[i]);
+    return count;
+  endfunction
+
+  // the reference drifts with every comparator, as a common threshold shift
+  task automatic drift(input real millivolts);
+    core.drift_v = core.drift_v + millivolts * 1e-3;
+  endtask
+
+  initial begin
+    string scenario, path;
+    int total;
+    if (!$value$plusargs("scenario=%s", scenario)) $fatal(1, "no +scenario");
+    if ($value$plusargs("trace=%s", path)) begin
+      trace = $fopen(path, "w");
+      if (trace == 0) $fatal(1, "cannot write %s", path);
+    end
+
+    if (scenario == "reset") begin
+      rst_n = 1'b0;
+      cal_en = 1'b1;
+      zero_req = 1'b0;
+      #1;
+      total = unknowns();
+      $display("unknown outputs in reset before the first clock: %0d", total);
+      clock_on = 1'b1;
+      repeat (3) begin
+        @(negedge clk);
+        total += unknowns();
+      end
+      #3;
+      rst_n = 1'b1;
+      repeat (3) begin
+        @(negedge clk);
+        total += unknowns();
+      end
+      $display("reset_unknowns %0d", total);
+    end else if (scenario == "normal") begin
+      start(1'b1);
+      conversions(40000);
+    end else if (scenario == "saturate") begin
+      start(1'b1);
+      conversions(12000);
+      drift(-10.0);
+      conversions(500);
+      request();
+      conversions(8000);
+      drift(20.0);
+      conversions(500);
+      request();
+      conversions(3000);
+    end else if (scenario == "undecided") begin
+      start(1'b1);
+      fork
+        forever begin
+          mask_done = $urandom % 3 == 0;
+          mask_refdone = $urandom % 5 == 0;
+          conversions(1);
+        end
+        conversions(20000);
+      join_any
+    end else if (scenario == "cal_en_low") begin
+      start(1'b0);
+      conversions(3000);
+      cal_en = 1'b1;
+      conversions(25000);
+    end else if (scenario == "request") begin
+      start(1'b1);
+      conversions(20000);
+      drift(10.0);
+      conversions(1000);
+      request();
+      conversions(200);
+      request();
+      conversions(15000);
+    end else if (scenario == "reset_burst") begin
+      start(1'b1);
+      conversions(6000);
+      request();
+      conversions(200);
+      rst_n = 1'b0;
+      conversions(2);
+      rst_n = 1'b1;
+        conversions(15000);
+    end else $fatal(1, "unknown scenario %s", scenario);
+
+    if (trace != 0) begin
+      total = trace;
+      trace = 0;
+      $fclose(total);
+    end
+    $display("scenario %s ended after %0d edges", scenario, edges);
+    $finish;
+  end
+
+endmodule
