@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist layout pex typ corners mc test signoff clean crossed
+.PHONY: all netlist layout pex typ corners mc test signoff clean crossed logic flow
 
 all: netlist
 
@@ -69,6 +69,17 @@ mc: netlist
 	  echo "== $$(basename $$(dirname $$log))"; grep -E '^(reference|comparator)' $$log | grep -v ' = '; \
 	done; \
 	exit $$status
+
+# calibration logic: its Icarus bench, and the stock OpenROAD flow with the routed netlist's power
+logic:
+	@mkdir -p $(RUNS) && rm -f $(RUNS)/logic.log
+	signoff sim $(CONFIG) logic --corner typ 2>&1 | tee $(RUNS)/logic.log
+	@$(call VERDICT,$(RUNS)/logic.log)
+
+flow:
+	@mkdir -p $(RUNS) && rm -f $(RUNS)/flow.log
+	signoff sim $(CONFIG) flow --corner typ 2>&1 | tee $(RUNS)/flow.log
+	@$(call VERDICT,$(RUNS)/flow.log)
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,24 @@
+# divsar_cal through the stock OpenROAD flow, run by benches/flow.py
+FLOW_SOURCE := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+PROJECT := $(abspath $(FLOW_SOURCE)/..)
+
+export DESIGN_NAME = divsar_cal
+export DESIGN_NICKNAME = divsar_cal
+export PLATFORM = ihp-sg13g2
+
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(PROJECT)/rtl/divsar_trim_counter.sv $(PROJECT)/rtl/divsar_cal.sv $(FLOW_SOURCE)/divsar_clock_gate.v
+export SDC_FILE = $(FLOW_SOURCE)/divsar_cal.sdc
+
+# both Liberty corners in every step, so hold is repaired at the fast one
+export CORNERS = slow fast
+export HOLD_SLACK_MARGIN = 0.1
+
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.6
+
+# fanout of 8 binds the clock tree too
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -1,0 +1,11 @@
+// divsar_clock_gate mapped onto the kit's integrated clock gate for the flow
+
+module divsar_clock_gate (
+    input  clk,
+    input  enable,
+    output gated_clk
+);
+
+  sg13g2_lgcp_1 gate (.CLK(clk), .GATE(enable), .GCLK(gated_clk));
+
+endmodule
