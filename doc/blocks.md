@@ -74,3 +74,45 @@ Pins VDD VSS ZERO ZEROB A B. Transmission gate between the two top plates, on wh
 ## vref_decap
 
 Pins VREF VSS. At least 200 pF.
+
+## divsar_cal
+
+The calibration logic is synthesizable SystemVerilog in rtl/divsar_cal.sv, with one trim counter a comparator (rtl/divsar_trim_counter.sv) and a latch-based clock gate (rtl/divsar_clock_gate.sv, mapped onto sg13g2_lgcp_1 in the flow). Its parameters are BITS = 8, TRIM_BITS = 7 and COARSE = 8 codes. Every flip-flop has the asynchronous reset rst_n, so every output is known as soon as reset is asserted.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | the converter's CLK; D, DREF, DONE and REFDONE are sampled on its rising edge |
+| rst_n | in | asynchronous reset, active low |
+| cal_en | in | enables the background steps of the bit counters |
+| zero_req | in | a rising edge starts a zeroing burst |
+| d[7:0], dref, done, refdone | in | the core's latched decisions |
+| refsel[7:0] | out | one-hot, the bit comparator that the reference fires beside |
+| zero | out | registered, high for a zeroing conversion |
+| trim[71:0] | out | comparator k at [8k +: 8], the reference at k = 8, sign then magnitude, codes −127 ... +127 |
+| code[7:0], valid | out | registered, D of the conversion whose track phase started one clock before; VALID is low in the preamble and in zeroing |
+| locked | out | registered, high once every counter, the reference's included, has reversed direction twice since reset |
+
+### Schedule
+
+A 15-bit LFSR (x^15 + x^14 + 1, seed 1) advances once after every background conversion and holds through the preamble and the zeroing burst. REFSEL selects comparator k = 7 − min(ctz(s), 7), so comparator 7 is chosen in half the background conversions and comparator k in about 2^(k−8) of them. The sequence is the one python/divsar/replay.py replays, and the logic bench checks that the two agree.
+
+### Steps
+
+The decisions of a conversion are captured on the rising edge that ends it, and the step is taken on the next edge, so a trim changes two edges after the conversion that asked for it. This keeps the core's late inputs away from the clock gates. When the selected comparator and the reference disagree, the selected counter moves toward the reference: a comparator that decided 1 where the reference decided 0 sits too low, so its code rises. A counter moves by COARSE codes (8 codes, about 4.4 mV at 0.55 mV a code) until it first reverses direction, and by one code from then on. Counters saturate at ±127. A step is skipped when DONE or REFDONE was low, and no bit counter steps while CAL_EN is low. Only the stepping counter is clocked.
+
+### Zeroing
+
+After reset the logic runs four ordinary conversions with VALID low and then 512 zeroing conversions with ZERO high. In each zeroing conversion the reference's counter steps on DREF (DREF = 1 means its threshold is too low, so its code rises), whatever CAL_EN is. REFSEL is held through the burst. The bit counters start at zero after reset.
+
+A rising edge on ZERO_REQ during background conversions starts the same sequence with the bit trims kept. Two clocks after the last zeroing conversion, the reference counter's net change over the burst is added to every bit counter, with saturation, and the first background conversion after the burst takes no step of its own. The two background conversions before the add use the bit trims from before the burst.
+
+| State | ZERO_REQ rising edge | Reset |
+|---|---|---|
+| background conversions | starts a preamble and a burst, bit trims kept and moved by the reference's net change at its end | counters cleared, preamble and burst from the start |
+| preamble or zeroing burst | ignored, because the burst in progress zeroes the reference anyway | counters cleared, preamble and burst from the start, no add at its end |
+
+### Verification
+
+The logic bench (benches/logic.py, `make logic`) compiles the RTL with a behavioral stand-in of divsar_core_model (tests/cases/logic_core_standin.sv, offsets and step from tests/cases/logic_core_standin.txt) in Icarus and runs seven cases: normal operation, two comparators past the trim's reach, undecided conversions, a reset with CAL_EN low, requested bursts with a common 10 mV threshold shift, a reset in the middle of a burst, and the reset test. Every edge of every case is compared with a clock-by-clock model (python/divsar/cal_model.py), and each case has its own checks. The bench prints `failures` and `reset_unknowns`, the count of output bits that are x or z in reset and on the three edges after it.
+
+The flow bench (benches/flow.py, `make flow`) takes the logic through the stock OpenROAD flow for sg13g2_stdcell at 40 MHz with the slow and fast Liberty corners and a 5 % derate (flow/config.mk, flow/divsar_cal.sdc). It then runs the routed netlist in Icarus with the kit's cell models from conversion 1000 to 5000 after reset, and flow/report.tcl reads that VCD with the routed parasitics at the typical Liberty corner for the power figure.
