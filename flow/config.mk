@@ -14,11 +14,17 @@ export SDC_FILE = $(FLOW_SOURCE)/divsar_cal.sdc
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
-export CORE_UTILIZATION = 35
-export PLACE_DENSITY = 0.6
+export CORE_UTILIZATION = 25
+export PLACE_DENSITY = 0.5
 
-# fanout of 8 binds the clock tree too
+# Fanout of 8 binds the clock tree too. Small buffers only, because the tree drives a few dozen
+# sinks and buf_8 and buf_16 leaves took most of its power.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+export CTS_BUF_LIST = sg13g2_buf_2 sg13g2_buf_4
 
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# tracks on the cells' grid, so routing takes a third of the time
+export MAKE_TRACKS = $(FLOW_SOURCE)/tracks.tcl
+export FASTROUTE_TCL = $(FLOW_SOURCE)/fastroute.tcl

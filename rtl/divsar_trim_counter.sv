@@ -27,9 +27,11 @@ module divsar_trim_counter #(
   // clocked only when it steps or takes an add, because the counters are most of the flip-flops
   divsar_clock_gate gate (.clk, .enable(step | add), .gated_clk);
 
-  // saturating sum
+  // Saturating sum. The operand is zero unless the counter moves, so an idle counter's adder does
+  // not follow UP, which changes with CODE in every conversion.
   always_comb begin
     if (add) operand = WIDTH'(delta);
+    else if (!step) operand = '0;
     else if (reversals != 0) operand = up ? WIDTH'(1) : -WIDTH'(1);
     else operand = up ? COARSE_STEP : -COARSE_STEP;
     sum = WIDTH'(code) + operand;
