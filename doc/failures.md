@@ -163,3 +163,7 @@ The DAC bench at the crossed corners read the delay margin at 1.20 at ff_hot_low
 ## Trim walk read three comparators on the wrong side
 
 The clean-clone CI run counted 3 wrong decisions in the trim walk at typ (`trimwalk`). They were comparators 6, 5 and 4 at code +1, each with its residue half a step (0.56 mV) below that code's threshold and each reading 1, while comparators 7, 2 and 1 read the same test right. In the core a comparator's residue sits off the bench's ideal one by an amount that grows with the DAC's swing on its path: a core run on comparator 6's path put its change-over 1.86 mV below the bench's input, and on comparator 4's path 0.71 mV below. The bench now reads both shifts on a coarse and then a fine grid of inputs, beside its threshold searches, and moves every test's input by the shift interpolated in its path's swing. The guard below the next comparator's decision went from 2.5 to 3 mV, because the small codes step more than the average step that sets the reach, and one test had come within 0.98 mV of comparator 2's decision. The rerun at typ read all 44 tests right.
+
+## Calibration logic over its power budget
+
+The routed divsar_cal draws 207 uW at 40 MHz (`flow`, routed netlist, typical Liberty with the routed parasitics, activity from a gate-level run of conversions 1000 to 5000 after reset) against the 60 uW budget. The first route drew 363 uW, because the clock tree was built from buf_8 and buf_16 cells and every idle counter's adder followed CODE. Small clock buffers and an operand held at zero in idle counters brought it to 207 uW. What is left is mostly flip-flops that the specification clocks in every conversion: the 15-bit LFSR takes 49 uW and the CODE register 37 uW, because a kit flip-flop draws about 2.1 uW at 40 MHz with its data still and up to 5 uW with its data toggling. The clock tree takes 61 uW, the capture flip-flops 17 uW and the gates 33 uW. The 60 uW cannot hold with a 15-bit LFSR and an 8-bit CODE register clocked at 40 MHz on these cells. The fix is open. It could be an LFSR that advances four states every fourth conversion and decodes the three states in between, fewer capture flip-flops, and a clock tree that the flow builds for the few sinks that are clocked in every conversion.
