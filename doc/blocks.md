@@ -116,3 +116,14 @@ A rising edge on ZERO_REQ during background conversions starts the same sequence
 The logic bench (benches/logic.py, `make logic`) compiles the RTL with a behavioral stand-in of divsar_core_model (tests/cases/logic_core_standin.sv, offsets and step from tests/cases/logic_core_standin.txt) in Icarus and runs seven cases: normal operation, two comparators past the trim's reach, undecided conversions, a reset with CAL_EN low, requested bursts with a common 10 mV threshold shift, a reset in the middle of a burst, and the reset test. Every edge of every case is compared with a clock-by-clock model (python/divsar/cal_model.py), and each case has its own checks. The bench prints `failures` and `reset_unknowns`, the count of output bits that are x or z in reset and on the three edges after it.
 
 The flow bench (benches/flow.py, `make flow`) takes the logic through the stock OpenROAD flow for sg13g2_stdcell at 40 MHz with the slow and fast Liberty corners and a 5 % derate (flow/config.mk, flow/divsar_cal.sdc). It then runs the routed netlist in Icarus with the kit's cell models from conversion 1000 to 5000 after reset, and flow/report.tcl reads that VCD with the routed parasitics at the typical Liberty corner for the power figure.
+
+| Figure | Value | Bench, run |
+|---|---|---|
+| failed checks | 0 | logic, RTL around the stand-in core |
+| output bits unknown in and after reset | 0 | logic, RTL in Icarus |
+| routing violations | 0 | flow, routed |
+| worst setup slack | 0.985 ns (fast), 1.227 ns (slow) | flow, routed, 5 % derate |
+| worst hold slack | 0.115 ns (fast), 0.356 ns (slow) | flow, routed, 5 % derate |
+| power at 40 MHz | 207 uW against the 60 uW budget | flow, routed netlist, typical Liberty |
+
+The power figure misses its budget. doc/failures.md gives the breakdown and signoff/pending lists it.
