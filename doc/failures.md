@@ -169,3 +169,7 @@ The clean-clone CI run counted 3 wrong decisions in the trim walk at typ (`trimw
 ## Model convergence past 20,000 conversions at typ
 
 `model_convergence` read 29,410 and 29,195 conversions (model, typ, two samples, block runs on the extracted comparator, calibration logic from rtl/divsar_cal.sv). Every comparator reached its final code within about 6,000 conversions, but the bit trims keep moving by one or two codes afterwards, driven by the comparators' noise near the reference's threshold. The model's trim curve steps 1.18 mV a code between codes 0 and 32 at typ, so a two-code excursion (2.4 mV) leaves the 2.3 mV band, and the last such excursion sets the figure. The fix is not chosen yet. A finer trim near code 0 or a counter that steps only after two disagreements in a row would keep the excursions inside the band.
+
+## Calibration logic over its power budget
+
+The routed divsar_cal draws 207 uW at 40 MHz (`flow`, routed netlist, typical Liberty with the routed parasitics, activity from a gate-level run of conversions 1000 to 5000 after reset) against the 60 uW budget. The first route drew 363 uW, because the clock tree was built from buf_8 and buf_16 cells and every idle counter's adder followed CODE. Small clock buffers and an operand held at zero in idle counters brought it to 207 uW. What is left is mostly flip-flops that the specification clocks in every conversion: the 15-bit LFSR takes 49 uW and the CODE register 37 uW, because a kit flip-flop draws about 2.1 uW at 40 MHz with its data still and up to 5 uW with its data toggling. The clock tree takes 61 uW, the capture flip-flops 17 uW and the gates 33 uW. The 60 uW cannot hold with a 15-bit LFSR and an 8-bit CODE register clocked at 40 MHz on these cells. The fix is open. It could be an LFSR that advances four states every fourth conversion and decodes the three states in between, fewer capture flip-flops, and a clock tree that the flow builds for the few sinks that are clocked in every conversion.
