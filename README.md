@@ -71,7 +71,7 @@ The levels runs take about half of the CPU: 64 levels at four corners on the tra
 
 ## Running it
 
-The machine needs ngspice, xschem, Magic, KLayout and netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 and the sign-off command `signoff`, which is a tool this project requires and does not contain.
+The machine needs ngspice, xschem, Magic, KLayout and netgen, Icarus Verilog, Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 and the sign-off command `signoff`, which is a tool this project requires and does not contain.
 
 ```
 python3 -m pip install numpy scipy pytest
@@ -90,10 +90,13 @@ make test
 | `make mc SEED=7` | each comparator's offset before and after trim, the reference's before and after zeroing, for two mismatch draws from that seed (signoff draws at least two) |
 | `make pex` | draws the comparator, runs DRC, LVS and extraction, and reruns decision, noise and offsets on the extracted netlist at typ |
 | `make crossed` | each block's shortest bench at the crossed corners of corners/crossed.toml, one run at a time |
+| `make cal` | the model's background calibration at typ for two mismatch draws: each comparator's trim against conversions and the figures before and after (doc/model.md) |
+| `make logic` | the calibration logic's self-checking bench and reset test in Icarus |
+| `make flow` | the calibration logic through the stock OpenROAD flow, with its slack, routing violations and power |
 | `make test` | the measurement code's tests |
 
 A command bench starts its converter runs `DIVSAR_PROCESSES` at a time (all of them when it is not set). CI sets it to 2 and runs signoff with half as many benches at once as there are cores, so no more simulations run than there are cores.
 
 ## Layout of the repository
 
-Leaf cells are xschem schematics in xschem/, the level above is spice/divsar_core.spice, the comparator's layout script is in layout/, benches are in benches/, the Python measurements and searches in python/divsar/, tests in tests/ (planted faults in tests/faults/), the crossed corners in corners/, and signoff/ holds the configurations, the locked limits and the pending list. doc/ holds the block ports, the layout notes, the crossed corners, the design review table and the design failures.
+Leaf cells are xschem schematics in xschem/, the level above is spice/divsar_core.spice, the calibration logic is in rtl/, the core's real-number model in model/, the flow script in flow/, the comparator's layout script is in layout/, benches are in benches/, the Python measurements and searches in python/divsar/, tests in tests/ (planted faults in tests/faults/), the crossed corners in corners/, and signoff/ holds the configurations, the locked limits and the pending list. doc/ holds the block ports, the layout notes, the crossed corners, the design review table and the design failures.
