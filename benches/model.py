@@ -331,7 +331,12 @@ def main():
         bursts = np.flatnonzero(run["zero"][:CALIBRATION_CONVERSIONS])
         if bursts.size == 0:
             raise model.ModelError("the calibration logic ran no zeroing conversion")
-        zeroed = int(bursts[-1]) + 1
+        # The last zeroing step lands a conversion or two after the burst, because steps are taken an
+        # edge after their decision, and the reference's counter then holds, so its code is read at
+        # the end of the calibration record.
+        zeroed = CALIBRATION_CONVERSIONS - 1
+        if bursts[-1] >= zeroed - 2:
+            raise model.ModelError("the zeroing burst did not end before the calibration record")
         reference = [parameters.threshold(model.REFERENCE, codes[index, model.REFERENCE]) for index in (0, zeroed)]
 
         # DC input from reset
