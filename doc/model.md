@@ -3,7 +3,7 @@
 The core is modelled in SystemVerilog (model/divsar_core_model.sv) with the ports of divsar_core. At each falling CLK edge it samples the differential input through the sampling switch's measured held error, then walks the bit chain MSB first. Comparator k decides whether the residue lies above its threshold at its present trim code, with a seeded Gaussian noise term, and each decision subtracts or adds the bit's DAC step. The reference fires beside the bit that REFSEL selects, or beside the MSB slot on a shorted input while ZERO is high.
 
 | Effect | Model | Source at the corner |
-|---|---|---|---|---|
+|---|---|---|
 | Threshold against trim code | each comparator's own offset plus a trim curve shared by all nine, linear between codes -127, -32, 0, +32 and +127 | bisection of the sample's nine extracted comparators at code 0, and of four of them at one more code each |
 | Noise | Gaussian, one draw a decision | .noise of the extracted comparator (an estimate, as for the noise row) |
 | Decision time | t(1 mV) + tau ln(1 mV / overdrive), a tie never resolves | fitted to the decision times of the bisections |
@@ -54,4 +54,4 @@ The figures below come from the model with its block runs on the extracted compa
 | CPU of the block runs, s | 164 | 155 | 164 | 157 |
 | CPU of the model runs, s | 72 | 81 | 93 | 95 |
 
-SNDR, DNL and INL meet their rows at both corners. The convergence meets its 20,000 conversions at slow_cold and misses it at typ (doc/failures.md), where the trim curve steps 1.18 mV a code near code 0 against 0.73 mV at slow_cold. The reference after zeroing was read 516 conversions from reset in these runs, and the bench now reads it where the logic's zeroing burst ends. The two samples ran side by side, which inflates the CPU figures a little. The slow_hot and fast_cold corners and the five samples that CI draws have not been run.
+SNDR, DNL and INL meet their rows at both corners. The convergence meets its 20,000 conversions at slow_cold and misses it at typ (doc/failures.md), where the trim curve steps 1.18 mV a code near code 0 against 0.73 mV at slow_cold. The reference after zeroing was read 516 conversions from reset in these runs, which can fall before the burst's last step lands, and the bench now reads it at the end of the calibration record, where the reference's counter holds. The two samples ran side by side, which inflates the CPU figures a little. The slow_hot and fast_cold corners and the five samples that CI draws have not been run.
