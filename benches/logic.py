@@ -15,9 +15,9 @@ from divsar import replay  # noqa: E402
 from divsar.cal_model import BITS, COARSE, LIMIT, PREAMBLE, ZEROING, CalModel, Inputs  # noqa: E402
 
 RTL = ["rtl/divsar_clock_gate.sv", "rtl/divsar_trim_counter.sv", "rtl/divsar_cal.sv"]
-CORE = "tests/cases/logic_core_standin.sv"
-PARAMETERS = "tests/cases/logic_core_standin.txt"
-SATURATING = "tests/cases/logic_core_saturate.txt"
+CORE = "model/divsar_core_model.sv"
+PARAMETERS = "tests/cases/logic_core.par"
+SATURATING = "tests/cases/logic_core_saturate.par"
 TESTBENCH = "benches/logic_tb.sv"
 SCENARIOS = {"normal": PARAMETERS, "saturate": SATURATING, "undecided": PARAMETERS,
              "cal_en_low": PARAMETERS, "request": PARAMETERS, "reset_burst": PARAMETERS, "reset": PARAMETERS}
@@ -34,6 +34,11 @@ class Trace:
 
     def __init__(self, path):
         rows = [line.split() for line in path.read_text().splitlines()]
+
+        # The model's latches are unknown until its first conversion, which falls in reset, so the
+        # edges before it are dropped. An unknown anywhere else stops the parse below.
+        while rows and rows[0][1] == "0" and "x" in "".join(rows[0][4:8]):
+            rows.pop(0)
         if not rows or any(len(row) != len(FIELDS) for row in rows):
             raise SystemExit(f"{path}: empty or unparsed trace")
         columns = dict(zip(FIELDS, zip(*rows)))
@@ -65,19 +70,28 @@ def decode_trims(text):
 
 
 def read_parameters(path):
-    values = {}
+    """Trim step and each comparator's threshold at code 0, in mV, from the model's linear threshold table."""
+    points = {}
     for line in (ROOT / path).read_text().splitlines():
         words = line.split()
-        if words and words[0] != "#":
-            values[words[0]] = [float(word) for word in words[1:]]
-    return values["step_mv"][0], np.array(values["offset_mv"])
+        if len(words) != 4:
+            raise SystemExit(f"{path}: unparsed line {line!r}")
+        if words[0] == "threshold":
+            points.setdefault(int(words[1]), {})[int(words[2])] = float(words[3]) * 1e3
+    if sorted(points) != list(range(BITS + 1)) or any(sorted(codes) != [-LIMIT, LIMIT] for codes in points.values()):
+        raise SystemExit(f"{path}: every comparator needs its thresholds at codes -{LIMIT} and +{LIMIT}, and no others")
+    steps = np.array([(codes[LIMIT] - codes[-LIMIT]) / (2 * LIMIT) for codes in points.values()])
+    if np.ptp(steps) > 1e-9:
+        raise SystemExit(f"{path}: the comparators' trim steps differ")
+    offsets = np.array([(points[comparator][LIMIT] + points[comparator][-LIMIT]) / 2 for comparator in range(BITS + 1)])
+    return steps[0], offsets
 
 
 def simulate(folder, scenario):
     trace = folder / f"{scenario}.trace"
     log = folder / f"{scenario}.log"
     command = ["vvp", "-n", str(folder / "logic_tb.vvp"), f"+scenario={scenario}",
-               f"+core_params={ROOT / SCENARIOS[scenario]}"]
+               f"+divsar_core_parameters={ROOT / SCENARIOS[scenario]}"]
     if scenario != "reset":
         command.append(f"+trace={trace}")
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)

@@ -104,9 +104,10 @@ module logic_tb;
     return count;
   endfunction
 
-  // the reference drifts with every comparator, as a common threshold shift
+  // the reference drifts with every comparator, as a common shift of the model's threshold table
   task automatic drift(input real millivolts);
-    core.drift_v = core.drift_v + millivolts * 1e-3;
+    for (int index = 0; index < $size(core.threshold); index++)
+      core.threshold[index] = core.threshold[index] + millivolts * 1e-3;
   endtask
 
   initial begin
