@@ -63,7 +63,7 @@ CI is over its budget of 200 CPU-minutes. The run above took 71 minutes of wall 
 | switch, ron | four each | 1 each | 2 to 2.2, and under 0.1 | 2.2 |
 | decision, noise | four each | | not in the logs | |
 
-The logic and flow benches were not part of that run. Run alone, the logic bench took 51 s of CPU (seven Icarus runs, two at a time, 29 s of wall time), and the flow bench took 15.6 CPU-minutes on one thread, 12 of them in detailed routing.
+The logic and flow benches were not part of that run. Run alone around the real-number core model, the logic bench took 72 to 79 s of CPU (seven Icarus runs, two at a time, 41 to 45 s of wall time), and the flow bench took 15.6 CPU-minutes on one thread, 12 of them in detailed routing.
 
 The levels runs take about half of the CPU: 64 levels at four corners on the transistor core are at least 256 conversions, and one conversion costs about 40 s of CPU with the extracted comparators (`signoff sim ... levels` at slow_cold, 4 runs of 19 conversions in 53 CPU-minutes). Those alone come to about 170 CPU-minutes, so the budget cannot be met while the specification's 64 levels run on the transistor core at every corner in CI, and the budget stands in signoff/pending (ci_cpu). doc/failures.md lists what was tried. The converter decks now use abstol=1e-9, vntol=1e-5 and KLU, which took 14 % off a conversion and read the same codes. A looser chgtol halved the threshold searches but moved their thresholds by up to 1.9 mV, and a 0.2 ns step read wrong codes, so neither was kept.
 

@@ -173,3 +173,7 @@ The clean-clone CI run counted 3 wrong decisions in the trim walk at typ (`trimw
 ## Calibration logic over its power budget
 
 The routed divsar_cal draws 207 uW at 40 MHz (`flow`, routed netlist, typical Liberty with the routed parasitics, activity from a gate-level run of conversions 1000 to 5000 after reset) against the 60 uW budget. The first route drew 363 uW, because the clock tree was built from buf_8 and buf_16 cells and every idle counter's adder followed CODE. Small clock buffers and an operand held at zero in idle counters brought it to 207 uW. What is left is mostly flip-flops that the specification clocks in every conversion: the 15-bit LFSR takes 49 uW and the CODE register 37 uW, because a kit flip-flop draws about 2.1 uW at 40 MHz with its data still and up to 5 uW with its data toggling. The clock tree takes 61 uW, the capture flip-flops 17 uW and the gates 33 uW. The 60 uW cannot hold with a 15-bit LFSR and an 8-bit CODE register clocked at 40 MHz on these cells. The fix is open. It could be an LFSR that advances four states every fourth conversion and decodes the three states in between, fewer capture flip-flops, and a clock tree that the flow builds for the few sinks that are clocked in every conversion.
+
+## LOCKED late around the core model
+
+With the real-number core model in place of the behavioral stand-in, the logic bench failed cal_en_raised_calibrates (`logic`, RTL around the core model, parameter files tests/cases/logic_core.par). Every code had reached its target within one code, but LOCKED was still low 25,000 conversions after CAL_EN rose. LOCKED waits for every counter to reverse twice, and the last one is usually comparator 0, which the schedule picks in one background conversion of 128. Once its threshold sits within a code of the reference's, only the 0.3 mV of noise makes the two disagree, so its second reversal comes late and at a time that depends on the noise draw. In the normal case it came 34,317 conversions after reset, where the stand-in's draw had it at 1,551. Eight other seeds of the cal_en_low case locked 12,915 to 23,457 conversions after CAL_EN rose, or not at all within 25,000, and two of them ended 4 codes from the target against the bench's 3. The fix is not chosen yet. LOCKED could count reversals in proportion to how often the schedule picks a comparator, or the lock could be judged against the model's convergence rather than a fixed count of reversals.
