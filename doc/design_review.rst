@@ -189,3 +189,80 @@ The plan as changed by the cases above (seven-bit trim, new output stage, gated 
      - moderate
      - The extracted comparator decides in 1.10 ns at slow_cold, and the levels runs count every conversion whose LSB had not decided when CLK rose.
      - ``levels`` at slow_cold and slow_hot (row levels_all_decided).
+
+The calibration logic as built (doc/blocks.md, divsar_cal) was reviewed by reading it and the plan's calibration section against the specification, with the measured trim steps, noise, convergence and power, and with a Python replay of the loop (ideal SAR, 14 mV rms raw offsets, 0.78 mV of noise, the measured steps and the compressive trim curve, the two-edge step latency, the LFSR from seed 1 and the -1 dBFS sine). The replay's median convergence at typ was 27,900 conversions against the model's 29,300. Found sound: the LFSR's period of 32,767 is coprime with the 4,096-sample record, the step directions of the bits and the reference agree, the two-edge latency matters only when one comparator is chosen twice in a row, the 63/64 wrong-way step cannot trap the loop, and saturation, a reset during a burst, CAL_EN low while the reference zeroes and a request during a burst behave as the table says. Comparators 1 and 0 are each chosen in 1/128 of the background conversions, not 1/256, which is harmless.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 34
+     - The convergence figure follows the record length. The +/-2.3 mV band is under 1.5 codes at typ (1.0 to 1.6 mV a code) and at fast_cold, so the normal one- or two-code dither leaves it late in any record: the replay's median at typ was 11,800, 26,400 and 66,200 conversions for records of 20,500, 40,500 and 80,500. With a 4.0 mV band the median stayed at 6,800 to 7,000 whatever the record.
+     - serious
+     - Open. A band tied to the corner's largest step per code (about 2.5 codes), or convergence defined by the linearity rows holding from then on, and a figure that does not move when the record is doubled.
+     - Open: the model bench with records of N and 2N conversions at every corner. Row model_convergence misses at typ, slow_hot and fast_cold (signoff/pending).
+   * - 35
+     - COARSE = 8 codes was sized for 0.55 mV a code, but the trim steps 1.0 to 1.8 mV a code at typ and fast_cold, so the coarse step is 8 to 14 mV against the plan's 4.6 mV. The replay's median at typ with a 4.0 mV band was 4,810 with 8 codes and 3,550 with 4.
+     - moderate
+     - Open. COARSE of about 4.6 mV over the typical step (4 codes).
+     - Open: replay at the three corners with COARSE of 3, 4 and 8, then the logic bench at the chosen value.
+   * - 36
+     - The analog core's 439 uW and the routed logic's 207 uW make 646 uW against the 500 uW row. The CODE register samples the same D on the same edge as the capture flip-flops.
+     - serious
+     - Open. CODE from the capture flip-flops, a schedule with less activity that still converges, or a cut in the analog core, and the logic counted in the power row.
+     - Open: ``sine`` at typ with the routed logic's power added (row power; power_logic in signoff/pending).
+   * - 37
+     - The add at the end of a requested burst moves every bit by the reference's change in codes, though the drift is in mV: bits at 1.6 mV a code against a reference at 1.0 move 32 mV for a 20 mV drift, and a reference far out on the compressive curve gives the wrong count of codes. The add removes only about a third of the spread on such dies, and the spread takes up to 250 us to recover.
+     - serious
+     - Open. Drop the add and zero every bit comparator in the burst on its own decision, since the shorted plates give every comparator the same zero residue.
+     - Open: model with each comparator's mV per code scaled by 1.1, then a requested burst, and the largest threshold difference at the first background conversion.
+   * - 38
+     - With a DC input, which is the droop monitor's normal case, the background loop does not run, and the add moves every bit by the same codes. A 10 % change of mV per code leaves bits at codes +25 and -25 5.8 mV (0.93 LSB) apart, before and after the burst.
+     - serious
+     - Open. As case 37, and the datasheet gives the worst drift per degree of a bit comparator, not only the reference's.
+     - Open: model with a DC input after a converged sine run, mV per code scaled by 1.1, one requested burst, DNL and INL from the thresholds.
+   * - 39
+     - The second background conversion after a burst compares the old bit trims with the new reference, and its step lands one edge after the add, so the move is counted twice in roughly 2 to 4 % of bursts (one code, or eight in coarse mode).
+     - moderate
+     - Open. Skip the steps of the conversions evaluated before the add lands, or drop the add (case 37).
+     - Open: logic bench with a forced disagreement in that conversion.
+   * - 40
+     - A ZERO_REQ edge in the two clocks between the last zeroing conversion and the add sees background operation and starts a new preamble, so the add is lost or the last step is counted twice.
+     - moderate
+     - Open. A state for the pending add, in which a request waits or is ignored.
+     - Open: logic bench with ZERO_REQ edges 1, 2 and 3 clocks after the last zeroing conversion.
+   * - 41
+     - rst_n is released at every flip-flop without a synchronizer. A release inside the recovery window with skew between the LFSR's flip-flops can leave the state at zero, which then selects comparator 0 in every conversion for good.
+     - serious
+     - Open. Reset asserted asynchronously and released through two flip-flops, and an LFSR that loads 1 from the zero state.
+     - Open: Icarus bench releasing reset to the LFSR flip-flops one edge apart; recovery and removal in the flow's timing.
+   * - 42
+     - ZERO_REQ comes from the controller's own clock domain and has no synchronizer, and a pulse shorter than a CLK period can be missed.
+     - moderate
+     - Open. Two-flip-flop synchronizer before the edge detector and a stated minimum pulse of two periods.
+     - Open: logic bench with 5 ns and 60 ns pulses at random phase.
+   * - 43
+     - VALID is low only in the preamble and zeroing, so a conversion whose LSB had not decided puts a partly resolved CODE out with VALID high.
+     - moderate
+     - Open. VALID from the captured DONE as well.
+     - Open: logic bench with DONE forced low in one background conversion.
+   * - 44
+     - In a zeroing conversion every trimmed comparator sees a residue of 1 to 2 mV, so the bit chain is at its slowest, and the reference's step waits on DONE; with REFSEL held at comparator 0 the reference fires only after the whole chain.
+     - moderate
+     - Not a fault of the design as built. While ZERO is high the core keeps the bit chain idle and fires the reference from the MSB's slot whatever REFSEL holds (doc/blocks.md, Core clocking), and the logic gates a zeroing step on REFDONE alone (rtl/divsar_cal.sv), so DONE is low in every zeroing conversion and is not waited on.
+     - ``zeroing`` at typ and slow_cold (rows zeroing_bit_chain_idle and zeroing_reference_decides); the model's zeroing burst.
+   * - 45
+     - At 0.4 mV a code at slow_cold, code 127 reaches only 34 to 36 mV by the reviewer's estimate, which does not cover a 70 mV comparator.
+     - moderate
+     - The trim bench measured 69.5 mV at code +127 and -127 at slow_cold (row trim_range), not 35 mV: the smallest steps near code 0 at slow_cold are 0.4 mV, but the average is 0.55 mV. The 0.5 mV shortfall is listed in signoff/pending.
+     - ``trim`` at slow_cold (row trim_range).
+   * - 46
+     - The preamble and zeroing take 516 conversions (12.9 us) after every request, while the reference reaches zero in at most 16 coarse and 8 fine steps.
+     - moderate
+     - Open. A burst-length parameter.
+     - Open: replay comparing the reference's code after 64 and after 512 zeroing conversions, then the logic bench at the short setting.
