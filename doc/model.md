@@ -31,27 +31,22 @@ benches/model.py runs the block runs, writes the parameter file, and runs the mo
 
 ## Results
 
-The figures below come from the model with its block runs on the extracted comparator, `signoff sim signoff/divsar.toml model --corner CORNER --samples 2` (seeds 1 and 2), with the calibration logic of rtl/divsar_cal.sv. Convergence is counted from reset, preamble and zeroing included.
+The figures below come from the model with its block runs on the extracted comparator, `signoff sim signoff/divsar.toml model --corner CORNER --samples 5` at each corner (the five fixed seeds that CI draws), with the calibration logic of rtl/divsar_cal.sv. The twenty samples ran with the machine loaded about three times over. Each cell gives the lowest and highest of the five samples. Convergence is counted from reset, preamble and zeroing included.
 
-| Figure | typ, sample 1 | typ, sample 2 | slow_cold, sample 1 | slow_cold, sample 2 |
+| Figure | typ | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| sndr_db | 47.69 | 47.68 | 48.12 | 48.03 |
-| dnl_min_lsb | -0.223 | -0.236 | -0.233 | -0.163 |
-| inl_max_lsb | 0.241 | 0.244 | 0.197 | 0.150 |
-| convergence_conversions | 29,410 | 29,195 | 14,404 | 6,878 |
-| sndr_before_db | 39.12 | 42.44 | 39.50 | 43.06 |
+| sndr_db | 46.93 to 48.03 | 47.97 to 48.23 | 47.30 to 47.65 | 47.44 to 47.95 |
+| dnl_min_lsb | -0.376 to -0.213 | -0.265 to -0.133 | -0.311 to -0.189 | -0.266 to -0.185 |
+| inl_max_lsb | 0.215 to 0.448 | 0.126 to 0.283 | 0.187 to 0.226 | 0.238 to 0.292 |
+| convergence_conversions | 8,256 to 33,564 | 6,211 to 18,499 | 8,447 to 33,311 | 6,019 to 34,486 |
+| sndr_before_db | 34.26 to 42.24 | 34.71 to 41.78 | 33.93 to 42.20 | 34.22 to 42.37 |
 | dnl_before_min_lsb | -1.00 | -1.00 | -1.00 | -1.00 |
-| inl_before_max_lsb | 2.33 | 1.92 | 2.22 | 1.84 |
-| dc_convergence_conversions | 9,183 | 17,008 | 2,651 | 14 |
-| reference_raw_mv | -0.10 | +6.48 | +0.10 | +5.96 |
-| reference_zeroed_mv | -1.29 | -0.47 | -0.64 | -0.47 |
-| converter_offset_before_lsb | -0.367 | -0.230 | -0.286 | -0.159 |
-| converter_offset_after_lsb | +0.057 | -0.110 | +0.015 | -0.114 |
-| decision_1mv_ns | 0.780 | 0.785 | 1.262 | 1.282 |
-| regeneration_ns | 0.0338 | 0.0346 | 0.0780 | 0.0772 |
-| noise_mv | 0.625 | 0.628 | 0.486 | 0.497 |
-| dac_gain | 1.0184 | 1.0184 | 1.0174 | 1.0174 |
-| CPU of the block runs, s | 164 | 155 | 164 | 157 |
-| CPU of the model runs, s | 72 | 81 | 93 | 95 |
+| inl_before_max_lsb | 1.66 to 5.16 | 1.77 to 4.86 | 1.54 to 5.47 | 1.65 to 5.15 |
+| dc_convergence_conversions | 527 to 30,349 | 526 to 17,032 | 596 to 40,000 | 521 to 40,000 |
+| converter_offset_before_lsb | -0.891 to +0.712 | -0.843 to +0.797 | -0.979 to +0.650 | -0.838 to +0.745 |
+| converter_offset_after_lsb | -0.221 to +0.267 | -0.065 to +0.170 | -0.357 to +0.214 | -0.237 to +0.264 |
+| noise_mv | 0.623 to 0.637 | 0.493 to 0.504 | 0.771 to 0.780 | 0.574 to 0.585 |
+| decision_1mv_ns | 0.783 to 0.795 | 1.273 to 1.296 | 1.167 to 1.178 | 0.558 to 0.566 |
+| CPU a sample, s | 198 to 206 | 195 to 201 | 171 to 175 | 179 to 184 |
 
-SNDR, DNL and INL meet their rows at both corners. The convergence meets its 20,000 conversions at slow_cold and misses it at typ (doc/failures.md), where the trim curve steps 1.18 mV a code near code 0 against 0.73 mV at slow_cold. The reference after zeroing was read 516 conversions from reset in these runs, which can fall before the burst's last step lands, and the bench now reads it at the end of the calibration record, where the reference's counter holds. The two samples ran side by side, which inflates the CPU figures a little. The slow_hot and fast_cold corners and the five samples that CI draws have not been run.
+SNDR, DNL and INL meet their rows at every corner, and the stretch SNDR of 47 dB misses in one typ sample (46.93 dB). The convergence meets its 20,000 conversions at slow_cold only, in 3 of 5 samples at typ, 3 at slow_hot and 3 at fast_cold, where the trim steps 1.2 to 1.4 mV a code near code 0 against 0.73 mV at slow_cold (doc/failures.md, design review cases 34 and 35). A DC convergence of 40,000 is the length of the run: some comparator was still moving at its end, which is printed and not bounded. About half of a sample's CPU is the block runs and half the three model runs. The reference's zeroed threshold was read at conversion 516 in some of these samples, before the fix that reads it where its counter holds, so it is not tabulated here.
