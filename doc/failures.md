@@ -170,9 +170,11 @@ The clean-clone CI run counted 3 wrong decisions in the trim walk at typ (`trimw
 
 `model_convergence` read 29,410 and 29,195 conversions (model, typ, two samples, block runs on the extracted comparator, calibration logic from rtl/divsar_cal.sv). Every comparator reached its final code within about 6,000 conversions, but the bit trims keep moving by one or two codes afterwards, driven by the comparators' noise near the reference's threshold. The model's trim curve steps 1.18 mV a code between codes 0 and 32 at typ, so a two-code excursion (2.4 mV) leaves the 2.3 mV band, and the last such excursion sets the figure. The fix is not chosen yet. A finer trim near code 0 or a counter that steps only after two disagreements in a row would keep the excursions inside the band.
 
+With five samples at every corner the figure met 20,000 conversions in every sample at slow_cold (18,499 at worst) and missed in two of five at typ, slow_hot and fast_cold (33,564, 33,311 and 34,486 at worst), which follows the step near code 0: 0.73 mV at slow_cold against 1.2 to 1.4 mV at the others (doc/model.md). The design review of the logic (case 34) then showed with a replay of the loop that the figure grows with the record itself, 11,800, 26,400 and 66,200 conversions at typ for records of 20,500, 40,500 and 80,500, while a 4.0 mV band gives 6,800 to 7,000 for all three. A quick replay with a fine-phase counter that steps only after K net disagreements, at 1.18 mV a code, 40 samples and a 40,000-conversion record, put 35 % of the samples past 20,000 with K = 1, 22 % with K = 2 and 15 % with K = 4, because the rarely chosen comparators then take several times longer to walk their last codes. Neither the band, the coarse step (case 35) nor such a counter has been changed in the design or the model yet.
+
 ## Calibration logic over its power budget
 
-The routed divsar_cal draws 207 uW at 40 MHz (`flow`, routed netlist, typical Liberty with the routed parasitics, activity from a gate-level run of conversions 1000 to 5000 after reset) against the 60 uW budget. The first route drew 363 uW, because the clock tree was built from buf_8 and buf_16 cells and every idle counter's adder followed CODE. Small clock buffers and an operand held at zero in idle counters brought it to 207 uW. What is left is mostly flip-flops that the specification clocks in every conversion: the 15-bit LFSR takes 49 uW and the CODE register 37 uW, because a kit flip-flop draws about 2.1 uW at 40 MHz with its data still and up to 5 uW with its data toggling. The clock tree takes 61 uW, the capture flip-flops 17 uW and the gates 33 uW. The 60 uW cannot hold with a 15-bit LFSR and an 8-bit CODE register clocked at 40 MHz on these cells. The fix is open. It could be an LFSR that advances four states every fourth conversion and decodes the three states in between, fewer capture flip-flops, and a clock tree that the flow builds for the few sinks that are clocked in every conversion.
+The routed divsar_cal draws 207 uW at 40 MHz (`flow`, routed netlist, typical Liberty with the routed parasitics, activity from a gate-level run of conversions 1000 to 5000 after reset) against the 60 uW budget. The first route drew 363 uW, because the clock tree was built from buf_8 and buf_16 cells and every idle counter's adder followed CODE. Small clock buffers and an operand held at zero in idle counters brought it to 207 uW. What is left is mostly flip-flops that the design clocks in every conversion: the 15-bit LFSR takes 49 uW and the CODE register 37 uW, because a kit flip-flop draws about 2.1 uW at 40 MHz with its data still and up to 5 uW with its data toggling. The clock tree takes 61 uW, the capture flip-flops 17 uW and the gates 33 uW. The 60 uW cannot hold with a 15-bit LFSR and an 8-bit CODE register clocked at 40 MHz on these cells. The fix is open. It could be an LFSR that advances four states every fourth conversion and decodes the three states in between, fewer capture flip-flops, and a clock tree that the flow builds for the few sinks that are clocked in every conversion.
 
 ## LOCKED late around the core model
 
