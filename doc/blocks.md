@@ -98,7 +98,7 @@ A 15-bit LFSR (x^15 + x^14 + 1, seed 1) advances once after every background con
 
 ### Steps
 
-The decisions of a conversion are captured on the rising edge that ends it, and the step is taken on the next edge, so a trim changes two edges after the conversion that asked for it. This keeps the core's late inputs away from the clock gates. When the selected comparator and the reference disagree, the selected counter moves toward the reference: a comparator that decided 1 where the reference decided 0 sits too low, so its code rises. A counter moves by COARSE codes (8 codes, about 4.4 mV at the 0.55 mV a code of slow_cold, but 8 to 14 mV at typ and fast_cold, which design review case 35 leaves open) until it first reverses direction, and by one code from then on. Counters saturate at ±127. A step is skipped when DONE or REFDONE was low, and no bit counter steps while CAL_EN is low. Only the stepping counter is clocked.
+The decisions of a conversion are captured on the rising edge that ends it, and the step is taken on the next edge, so a trim changes two edges after the conversion that asked for it. This keeps the core's late inputs away from the clock gates. When the selected comparator and the reference disagree, the selected counter moves toward the reference: a comparator that decided 1 where the reference decided 0 sits too low, so its code rises. A counter moves by COARSE codes (8 codes, about 4.4 mV at the 0.55 mV a code of slow_cold, but 8 to 14 mV at typ and fast_cold, which design review case 35 leaves open) until it first reverses direction, and by one code from then on. Counters saturate at ±127. A background step is skipped when DONE or REFDONE was low, a zeroing step when REFDONE was low (DONE stays low in zeroing), and no bit counter steps while CAL_EN is low. Only the stepping counter is clocked.
 
 ### Zeroing
 
