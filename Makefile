@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist layout extracted pex typ corners mc cal test signoff clean crossed logic flow
+.PHONY: all netlist layout extracted pex typ corners mc cal test signoff clean crossed logic flow datasheet
 
 all: netlist
 
@@ -103,6 +103,10 @@ flow:
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# plots and result table of doc/datasheet.md from the last `signoff run signoff/divsar.toml`
+datasheet:
+	$(PYTHON) python/divsar/datasheet.py build/signoff/divsar doc/datasheet
 
 signoff: extracted
 	signoff run $(CONFIG)

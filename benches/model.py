@@ -262,15 +262,6 @@ def core_parameters(corner, thresholds, decision_ns, regeneration_ns, noise, blo
         switch_table=table, seed=seed)
 
 
-def calibration_source():
-    """The project's calibration logic where it exists, else the folder DIVSAR_CAL names, else the stand-in."""
-    if (ROOT / "rtl" / "divsar_cal.sv").is_file():
-        return model.calibration_sources(ROOT / "rtl")
-    if os.environ.get("DIVSAR_CAL"):
-        return model.calibration_sources(os.environ["DIVSAR_CAL"])
-    return None
-
-
 def child_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -295,14 +286,11 @@ def main():
 
     folder = corner.folder / "model"
     try:
-        calibration = calibration_source()
+        calibration = model.calibration_sources(ROOT / "rtl")
     except model.ModelError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    if calibration:
-        names = ", ".join(f"{path} (md5 {hashlib.md5(path.read_bytes()).hexdigest()})" for path in calibration)
-    else:
-        names = "stand-in model/divsar_cal_standin.sv"
+    names = ", ".join(f"{path} (md5 {hashlib.md5(path.read_bytes()).hexdigest()})" for path in calibration)
     print(f"calibration logic: {names}")
     amplitude = model.calibration_amplitude()
     overload = model.overload_count()

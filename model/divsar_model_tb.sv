@@ -1,10 +1,6 @@
 `timescale 1ns / 1ps
 
 // Model bench: the core model and the calibration logic from reset, one input value a conversion
-`ifndef CAL_MODULE
-`define CAL_MODULE divsar_cal
-`endif
-
 module divsar_model_tb;
     localparam int BITS = 8;
     localparam int TRIM_BITS = 7;
@@ -21,7 +17,7 @@ module divsar_model_tb;
     divsar_core_model #(.BITS(BITS), .TRIM_BITS(TRIM_BITS)) core (
         .clk, .zero(core_zero), .refsel(core_refsel), .trim(core_trim), .vin_bits, .d, .dref, .done, .refdone);
 
-    `CAL_MODULE #(.BITS(BITS), .TRIM_BITS(TRIM_BITS)) cal (
+    divsar_cal #(.BITS(BITS), .TRIM_BITS(TRIM_BITS)) cal (
         .clk, .rst_n, .cal_en(1'b1), .zero_req(1'b0), .d, .dref, .done, .refdone,
         .refsel, .zero, .trim, .code, .valid, .locked);
 

@@ -100,7 +100,7 @@ def test_parameters_refuse_a_value_that_is_not_a_number():
 
 @needs_icarus
 def test_ideal_core_converts_like_an_ideal_converter(tmp_path):
-    image = model.compile_bench(tmp_path)
+    image = model.compile_bench(tmp_path, model.calibration_sources(model.ROOT / "rtl"))
     volts = np.linspace(-0.81, 0.81, 300) + 0.1 * model.LSB_V
     record = model.simulate(image, model.ideal(), volts, tmp_path, "ramp", raw=True)
     assert np.array_equal(record["d"], ideal_codes(volts))
@@ -109,7 +109,7 @@ def test_ideal_core_converts_like_an_ideal_converter(tmp_path):
 
 @needs_icarus
 def test_offset_moves_the_code_of_its_own_bit(tmp_path):
-    image = model.compile_bench(tmp_path)
+    image = model.compile_bench(tmp_path, model.calibration_sources(model.ROOT / "rtl"))
     # the MSB comparator 10 mV high: inputs just above zero read below mid-scale
     thresholds = {c: {-127: -0.127, 127: 0.127} for c in range(model.COMPARATORS)}
     thresholds[7] = {-127: -0.117, 127: 0.137}
@@ -120,7 +120,7 @@ def test_offset_moves_the_code_of_its_own_bit(tmp_path):
 
 @needs_icarus
 def test_slow_decision_leaves_its_bit_and_later_bits_at_zero(tmp_path):
-    image = model.compile_bench(tmp_path)
+    image = model.compile_bench(tmp_path, model.calibration_sources(model.ROOT / "rtl"))
     # a decision of 5 ns at 1 mV: the chain runs out of time after a few bits and DONE stays low
     parameters = model.ideal(decision_1mv_ns=5.0)
     record = model.simulate(image, parameters, np.array([0.79, -0.3]), tmp_path, "slow", raw=True)
@@ -129,14 +129,14 @@ def test_slow_decision_leaves_its_bit_and_later_bits_at_zero(tmp_path):
 
 
 @needs_icarus
-def test_standin_calibration_pulls_comparators_onto_the_reference(tmp_path):
-    image = model.compile_bench(tmp_path)
+def test_calibration_pulls_comparators_onto_the_reference(tmp_path):
+    image = model.compile_bench(tmp_path, model.calibration_sources(model.ROOT / "rtl"))
     offsets = [0.020, -0.015, 0.008, -0.004, 0.012, -0.009, 0.003, 0.006, 0.011]
     thresholds = {c: {-127: offsets[c] - 0.127, 127: offsets[c] + 0.127} for c in range(model.COMPARATORS)}
     parameters = model.ideal(thresholds=thresholds, noise_v=0.5e-3)
     record = model.simulate(image, parameters, model.sine(12000, model.calibration_amplitude()), tmp_path, "cal")
     codes = model.trim_codes(record)
-    assert codes[model.PREAMBLE + model.ZEROING, model.REFERENCE] == pytest.approx(-11, abs=2)
+    assert codes[model.PREAMBLE + model.ZEROING + 3, model.REFERENCE] == pytest.approx(-11, abs=2)
     remaining = model.offsets_against_reference(parameters, codes)[-1000:].mean(axis=0)
     assert np.abs(remaining).max() < 2.3e-3
     assert not record["valid"][: model.PREAMBLE + model.ZEROING].any()

@@ -13,7 +13,6 @@ from divsar.measure import MeasurementError
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 SOURCES = [ROOT / "model" / "divsar_core_model.sv", ROOT / "model" / "divsar_model_tb.sv"]
-STANDIN = ROOT / "model" / "divsar_cal_standin.sv"
 BITS = 8
 COMPARATORS = BITS + 1
 REFERENCE = BITS
@@ -123,16 +122,15 @@ def overload_cycles(count):
 
 # Simulation
 
-def compile_bench(folder, calibration=None):
-    """Compile the core, the bench and the calibration logic's sources (the stand-in where none are given)."""
+def compile_bench(folder, calibration):
+    """Compile the core, the bench and the calibration logic's sources."""
     if not shutil.which("iverilog"):
         raise ModelError("iverilog is not installed")
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    logic = [pathlib.Path(path) for path in calibration] if calibration else [STANDIN]
-    module = "divsar_cal" if calibration else "divsar_cal_standin"
+    logic = [pathlib.Path(path) for path in calibration]
     image = folder / "divsar_model.vvp"
-    done = subprocess.run(["iverilog", "-g2012", f"-DCAL_MODULE={module}", "-o", str(image),
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(image),
                            *map(str, SOURCES), *map(str, logic)], capture_output=True, text=True)
     if done.returncode:
         raise ModelError(f"iverilog failed: {done.stderr.strip()[:2000]}")

@@ -27,7 +27,7 @@ The clock has a 3.4 ns period, 1.9 ns high, and decisions are read 1.85 ns after
 
 The block deck runs its parts side by side in 12 ns: one sampling switch per level, each on a DAC side whose plate starts at the common mode as after a conversion, the switches off for their capacitance, the unit capacitor, the delay cells and the VREF decoupling. The kickback has a 9 ns deck of its own.
 
-benches/model.py runs the block runs, writes the parameter file, and runs the model three times: with every trim at code 0 and no zeroing (before calibration), from reset with the calibration logic on the -1 dBFS sine of 2047 cycles in 4096 samples for 40,000 conversions, and from reset on a DC input. DNL and INL come from the histogram of an overloading sine (1.05 of full scale, about 100 hits per mid-scale code) that follows the calibration run, because a histogram of the -1 dBFS sine cannot see the end codes. The calibration logic is rtl/divsar_cal.sv where it exists, else model/divsar_cal_standin.sv, a small stand-in with the same ports.
+benches/model.py runs the block runs, writes the parameter file, and runs the model three times: with every trim at code 0 and no zeroing (before calibration), from reset with the calibration logic on the -1 dBFS sine of 2047 cycles in 4096 samples for 40,000 conversions, and from reset on a DC input. DNL and INL come from the histogram of an overloading sine (1.05 of full scale, about 100 hits per mid-scale code) that follows the calibration run, because a histogram of the -1 dBFS sine cannot see the end codes. The calibration logic is rtl/divsar_cal.sv, and the bench prints the md5 of each of its files.
 
 ## Results
 
