@@ -83,12 +83,11 @@ mc: extracted
 cal: extracted
 	@mkdir -p $(RUNS)
 	signoff sim $(CONFIG) model --corner typ --samples 2 --seed $(SEED) >$(RUNS)/cal.log 2>&1; \
-	status=$$?; \
 	cat $(RUNS)/cal.log; \
 	for log in build/signoff/divsar.sim.model/spec/model/*/command.log; do \
 	  echo "== $$(basename $$(dirname $$log))"; sed -n '/^calibration logic/,$$p' $$log; \
-	done; \
-	exit $$status
+	done
+	@$(call VERDICT,$(RUNS)/cal.log)
 
 # calibration logic: its Icarus bench, and the stock OpenROAD flow with the routed netlist's power
 logic:
