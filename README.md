@@ -18,54 +18,58 @@ Eight StrongARM comparators, one per bit, fire in turn on the residue of a split
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` on an 8-core machine, on commit 10f122f, with an empty HOME. signoff/comparator.toml ended SIGNOFF PASS and signoff/divsar.toml SIGNOFF OPEN, which means that every row that failed stands in signoff/pending. The comparator figures come from its extracted netlist (Magic, capacitance only), and every bench of signoff/divsar.toml simulates the nine comparators extracted and the other blocks as schematics with estimated wire loads. signoff prints "on the schematic" beside rows whose benches also hold kit standard cells, which it takes from their schematics.
+The figures below come from one clean-clone run of `.ci/run` on an 8-core machine, on commit 12bde55, with an empty HOME. signoff/comparator.toml ended SIGNOFF PASS and signoff/divsar.toml SIGNOFF OPEN, which means that every row that failed stands in signoff/pending, and both planted faults of signoff/divsar.toml and the layout fault of signoff/comparator.toml were caught. The comparator figures come from its extracted netlist (Magic, capacitance only, with its parallel fingers merged as doc/layout.md explains), and every transistor bench of signoff/divsar.toml simulates the nine comparators extracted and the other blocks as schematics with estimated wire loads. The model's figures come from the real-number model with its own block runs on the extracted comparator, and the logic's from its RTL and its routed netlist. signoff prints "on the schematic" beside rows whose benches also hold kit standard cells or other schematic blocks.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
-| decision_time | at most 1.3 ns | 1.099 ns at slow_cold, worst of codes -127, 0 and +127 at 1 mV either side of each code's threshold; 0.960 slow_hot, 0.661 typ, 0.468 fast_cold | extracted, `decision`; signoff/comparator.toml read 1.095 ns at slow_cold |
-| decision_time_stretch | at most 0.9 ns (printed) | 1.099 ns at slow_cold | as above |
+| decision_time | at most 1.3 ns | 1.096 ns at slow_cold, worst of codes -127, 0 and +127 at 1 mV either side of each code's threshold; 0.959 slow_hot, 0.664 typ, 0.469 fast_cold | extracted, `decision` |
+| decision_time_stretch | at most 0.9 ns (printed) | 1.096 ns at slow_cold | as above |
 | comparator_noise (estimate from .noise) | at most 1.0 mV | 0.778 mV at slow_hot; 0.625 typ, 0.495 slow_cold, 0.576 fast_cold | extracted, `noise` |
-| offset_sigma_trimmed | at most 1.5 mV | 0.39 mV over 30 samples at typ | extracted, `offsets` |
-| offset_sigma_raw | printed | 9.9 mV over the same 30 samples | as above |
-| levels_typical | at most 0.5 LSB at typ | 0 LSB on all 68 levels | `levels`, typ |
-| levels_corners | at most 1 LSB at every corner | 0 LSB at typ, slow_cold and slow_hot; 1 LSB at fast_cold, where codes 226, 230, 234 and 238 read one code high | `levels`, four corners |
-| power | at most 500 uW | 439 uW at typ (274 uW from VDD, 165 uW from VREF), analog core alone | `sine`, typ |
-| sine_sndr (printed) | | 48.1 dB, 32-sample coherent sine | `sine`, typ |
-| model rows, logic and flow | | not built yet, listed in signoff/pending | |
+| offset_sigma_trimmed | at most 1.5 mV | 0.33 mV over 30 samples at typ | extracted, `offsets` |
+| offset_sigma_raw | printed | 8.1 mV over the same 30 samples | as above |
+| levels_typical | at most 0.5 LSB at typ | 0 LSB on all 68 levels | transistors, `levels`, typ |
+| levels_corners | at most 1 LSB at every corner | 0 LSB on all 68 levels at all four corners | transistors, `levels` |
+| power | at most 500 uW | 439 uW at typ (274 uW from VDD, 165 uW from VREF), analog core alone; the routed logic draws 207 uW more (`flow`), which the row does not count yet | transistors, `sine`, typ |
+| sine_sndr (printed) | | 48.2 dB, 32-sample coherent sine | transistors, `sine`, typ |
+| model_sndr | at least 45 dB | 46.93 dB at worst (typ); 47.97 slow_cold, 47.30 slow_hot, 47.44 fast_cold | model, five samples a corner |
+| model_dnl, model_inl | above -0.9 LSB, within 1 LSB | -0.38 LSB and 0.45 LSB at worst | model |
+| model_convergence | at most 20,000 conversions | 18,499 at worst at slow_cold; missed at the other corners (below) | model |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0, one listed miss (below) | RTL around the model in Icarus, `logic` |
+| flow rows | no violation or negative slack | 0 routing violations, setup slack 0.985 ns, hold slack 0.115 ns (worst of slow and fast, 5 % derate) | routed logic, `flow` |
 
-The project's own rows held as well: every levels conversion finished and the reference agreed with its bit in every one, both values of D0 and D1 were read, and the reference's clock stayed within 1.8 ps of its bit's clock at every corner. Zeroing from the supply ramp at typ and slow_cold crossed once, with no code on the wrong side, on the code of the comparator's own search, with the bit chain idle and the reference deciding in every zeroing conversion. The trim walk at typ read all 44 of its tests right. The near-tie loser stays at least 0.25 V clear of the driver's switching point at every corner, and the delay margin is at least 1.34 at the locked corners.
+The project's own rows held as well: every levels conversion finished and the reference agreed with its bit in every one, both values of D0 and D1 were read, and the reference's clock stayed within 1.9 ps of its bit's clock at every corner. Zeroing from the supply ramp at typ and slow_cold crossed once, with no code on the wrong side, on the code of the comparator's own search, with the bit chain idle and the reference deciding in every zeroing conversion. The trim walk at typ read all 44 of its tests right. The near-tie loser stays clear of the driver's switching point at every corner. The logic bench's check that LOCKED rises within 25,000 conversions of CAL_EN fails around the model and stands as a listed miss (logic_locked_late in signoff/pending).
 
 These rows missed and stand in signoff/pending with their reasons and earlier attempts:
 
 | Row | Limit | Figure |
 |---|---|---|
-| trim_range | at least 70 mV | 69.5 mV at slow_cold (109 typ, 105.5 slow_hot, 121.1 fast_cold) |
-| trim_step | at most 2 mV | 2.45 mV at fast_cold, at the -64/-63 carry (2.0 typ, 1.26 slow_cold, 1.90 slow_hot) |
-| trim_monotonic | no wrong-way step | 2 at every corner, the 63/64 carries of both signs |
+| model_convergence | at most 20,000 conversions | 18,499 at worst at slow_cold; missed at the other corners (below)_MISS |
+| trim_range | at least 70 mV | 69.7 mV at slow_cold (109.0 typ, 105.5 slow_hot, 121.5 fast_cold) |
+| trim_step | at most 2 mV | 2.63 mV at fast_cold and 2.19 mV at typ, the wrong-way steps at the -64/-63 carry (1.45 slow_cold, 1.90 slow_hot) |
+| trim_monotonic | no wrong-way step | 2 at every corner, the 63/64 carries of both signs (-2.19 and -0.48 mV at typ, -2.63 and -0.54 mV at fast_cold) |
 | comparator_input_capacitance | at most 3 fF | 6.7 to 7.2 fF fired, 3.3 fF in reset |
 | dac_termination | within +/-0.1 Cu | +0.21 to +0.46 Cu, worst at fast_cold |
 
-The trim steps the wrong way at the 63/64 carries because bit 6, made lighter to suit the schematic, is too light once drawn. The N side's carry is worse than the P side's (-2.0 against -0.3 mV at typ), because the N side's bit 6 weighs 1.25 mV less than the P side's while its bits 0 to 5 weigh 0.45 mV more. Its cause was not found. In the extraction each of the P side's trim nets carries about 5 fF more wiring capacitance than its N-side twin, and SP6 carries 2.33 fF to CLK where SN6 carries 0.015 fF. The crossed corners are in doc/corners.md, where the delay margin and the noise budget miss at some crossings (both listed in signoff/pending), the review cases and their runs in doc/design_review.rst, and the design failures in doc/failures.md.
+The trim steps the wrong way at the 63/64 carries because bit 6, made lighter to suit the schematic, is too light once drawn. The N side's carry is worse than the P side's (-2.2 against -0.5 mV at typ in this run, -2.0 against -0.3 in the previous one on Magic's own netlist), because the N side's bit 6 weighs 1.25 mV less than the P side's while its bits 0 to 5 weigh 0.45 mV more. Its cause was not found. In the extraction each of the P side's trim nets carries about 5 fF more wiring capacitance than its N-side twin, and SP6 carries 2.33 fF to CLK where SN6 carries 0.015 fF. The crossed corners are in doc/corners.md, where the delay margin and the noise budget miss at some crossings (both listed in signoff/pending), the review cases and their runs in doc/design_review.rst, and the design failures in doc/failures.md.
 
 ## CPU time
 
-CI is over its budget of 200 CPU-minutes. The run above took 71 minutes of wall time and 459 CPU-minutes (user time of everything it started, from bash's `times`), 10 of them for signoff/comparator.toml. It ran signoff with as many benches at once as cores, each converter bench with two simulations, so up to 16 simulations could share the 8 cores, and 12 were seen running at once. The table below comes from python/divsar/runtime.py on that run's folder. CI printed only the benches whose ngspice logs lie directly in a corner's folder, and runtime.py now also reads the logs kept in each converter run's own folder. Its figures are ngspice's elapsed times, so with the cores shared about 1.5 times over they add up to 645 minutes against the 459 of CPU. CI now runs half as many benches as cores, so no more simulations run than there are cores.
+CI is over its budget of 200 CPU-minutes. The run above took 104 minutes of wall time and 507 CPU-minutes (user time of everything it started, from bash's `times`), 12 of them for signoff/comparator.toml. signoff ran four benches at once on the 8 cores, each converter bench with two simulations. The table below comes from python/divsar/runtime.py on that run's folder and gives ngspice's elapsed times, which add up to more than the CPU time where simulations shared cores.
 
 | Bench | Corners or samples | ngspice runs | Elapsed minutes | Longest run, minutes |
 |---|---|---|---|---|
-| levels | typ, slow_cold, slow_hot, fast_cold | 11, 11, 11, 14 | 78, 79, 76, 110 | 25 (fast_cold, rerun with a 50 ps step after "timestep too small") |
-| trimwalk | typ | 24 | 89 | 18 |
-| offsets | 30 samples at typ | 219 | 65 | 0.4 |
-| trim | four | 12 each | 12 to 14 each | 1.4 |
-| sine | typ | 8 | 35 | 34 |
-| zeroing | typ, slow_cold | 8 each | 13, 12 | 12 |
-| dac | four | 1 each | 6 to 8 each | 7.6 |
-| switch, ron | four each | 1 each | 2 to 2.2, and under 0.1 | 2.2 |
+| levels | typ, slow_cold, slow_hot, fast_cold | 11, 11, 11, 14 | 51, 51, 50, 77 | 16 (fast_cold, rerun with a 50 ps step after "timestep too small") |
+| trimwalk | typ | 24 | 64 | 15 |
+| offsets | 30 samples at typ | 223 | 33 | 0.2 |
+| model | five samples at each of four corners | 55 a corner | 9 to 11 a corner (ngspice only) | 0.3 |
+| sine | typ | 8 | 21 | 21 |
+| trim | four | 12 each | 7 to 9 each | 0.9 |
+| zeroing | typ, slow_cold | 8 each | 9, 9 | 8 |
+| dac | four | 1 each | 4.5 to 4.9 each | 4.9 |
+| switch, ron | four each | 1 each | 1.6 to 1.8, and under 0.1 | 1.8 |
 | decision, noise | four each | | not in the logs | |
 
-The logic and flow benches were not part of that run. Run alone around the real-number core model, the logic bench took 72 to 79 s of CPU (seven Icarus runs, two at a time, 41 to 45 s of wall time), and the flow bench took 15.6 CPU-minutes on one thread, 12 of them in detailed routing.
-
-The levels runs take about half of the CPU: 64 levels at four corners on the transistor core are at least 256 conversions, and one conversion costs about 40 s of CPU with the extracted comparators (`signoff sim ... levels` at slow_cold, 4 runs of 19 conversions in 53 CPU-minutes). Those alone come to about 170 CPU-minutes, so the budget cannot be met while the specification's 64 levels run on the transistor core at every corner in CI, and the budget stands in signoff/pending (ci_cpu). doc/failures.md lists what was tried. The converter decks now use abstol=1e-9, vntol=1e-5 and KLU, which took 14 % off a conversion and read the same codes. A looser chgtol halved the threshold searches but moved their thresholds by up to 1.9 mV, and a 0.2 ns step read wrong codes, so neither was kept.
+The whole run's ngspice time adds up to 462 minutes in runtime.py's table, the model's Icarus runs and block-run CPU not counted there. The model bench took 171 to 206 s of CPU a sample in runs of its own (about half block runs, half the three model runs), so its twenty samples cost about 63 CPU-minutes. The flow bench took 15.6 CPU-minutes and the logic bench about 1.5. The levels runs take the largest share: 64 levels at four corners are at least 256 conversions of the transistor core. With the extracted comparator's fingers merged (doc/layout.md) a conversion costs about 32 s of CPU at typ, and a corner's levels about 44 CPU-minutes with the trim search, so those alone come to about 175 CPU-minutes, and the budget cannot be met while the specification's 64 levels run on the transistor core at every corner in CI (ci_cpu in signoff/pending, doc/failures.md). The converter decks use abstol=1e-9, vntol=1e-5 and KLU, which took 14 % off a conversion and read the same codes. A looser chgtol halved the threshold searches but moved their thresholds by up to 1.9 mV, and a 0.2 ns step read wrong codes, so neither was kept.
 
 `make mc SEED=7` took 12.5 minutes of CPU and 6.6 minutes of wall time on the merged extracted comparator, with `DIVSAR_PROCESSES=1` while other simulations shared the machine. Its two samples read 0.17 mV sigma after trim and printed every comparator's offset before and after trim, and the reference's before and after zeroing (+2.2 to -0.7 mV and -34.3 to +0.1 mV).
 

@@ -72,7 +72,7 @@ The decision and noise benches were run on this extracted netlist, one corner at
 
 Magic writes every finger as a transistor of its own, so the extracted comparator holds 154 PSP instances where the schematic has 89 devices, and 62 of them are trim fingers. Every PSP instance costs the same in each Newton iteration, which made the whole core about a third slower than with the schematic comparator. `make extracted` therefore runs `signoff extract` and then python/divsar/merge.py, which writes build/extracted/comparator_merged.spice with each group of parallel, equal transistors as one instance with m. Both signoff configurations name that file as the comparator's `extracted` netlist, so signoff matches it against the schematic and simulates it, while its LVS still reads the drawn layout.
 
-The kit's MOS subcircuit computes all four diffusion values from w when `as` is 0, and Magic writes 0 for a finger whose shared diffusion it counted on a neighbour, so merge.py adds those defaults before it sums a group and divides the totals by m. On 14 trim fingers of SP6 the merged device gave the same gate capacitance (10.716 fF with the bit on, 3.002 fF off) and the same junction current to five digits in an AC run at typ. The whole comparator's operating point and AC input currents at typ agreed within 2e-5. In the decision bench at typ the thresholds at codes -127 and +127 came out 0.22 and 0.15 mV further from zero than with Magic's netlist and the slowest decision 3 ps slower (0.664 against 0.661 ns), and the noise bench read the same 0.625 mV. A four-conversion core run at typ read the same codes with both netlists in 147 s of CPU against 198 s, among them 37 on a level that a first merge without those defaults read as 36.
+The kit's MOS subcircuit computes all four diffusion values from w when `as` is 0, and Magic writes 0 for a finger whose shared diffusion it counted on a neighbour, so merge.py adds those defaults before it sums a group and divides the totals by m. On 14 trim fingers of SP6 the merged device gave the same gate capacitance (10.716 fF with the bit on, 3.002 fF off) and the same junction current to five digits in an AC run at typ. The whole comparator's operating point and AC input currents at typ agreed within 2e-5. In the decision bench at typ the thresholds at codes -127 and +127 came out 0.22 and 0.15 mV further from zero than with Magic's netlist and the slowest decision 3 ps slower (0.664 against 0.661 ns), and the noise bench read the same 0.625 mV. A four-conversion core run at typ read the same codes with both netlists in 147 s of CPU against 198 s, among them 37 on a level that a first merge without those defaults read as 36. The trim bench of the clean-clone CI run of 12bde55 read the wrong-way step at the -64/-63 carry at -2.19 mV at typ and -2.63 mV at fast_cold, against -2.0 and -2.4 mV on Magic's netlist, so the threshold searches at large codes move by about 0.2 mV with the netlist's form, a little more than two searches of one netlist differ (0.14 mV, doc/failures.md).
 
 | Corner | Decision at codes -127 / 0 / +127 | Threshold at codes -127 / 0 / +127 | Trim reach | Near-tie loser margin |
 |---|---|---|---|---|
