@@ -6,7 +6,6 @@ import os
 import pathlib
 import re
 import resource
-import subprocess
 import sys
 
 import numpy as np
@@ -115,23 +114,12 @@ def comparator_runs(corner):
     return thresholds, float(intercept), float(slope), model.COMPARATORS
 
 
-def ngspice(deck, path):
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=path.parent)
-    text = done.stdout + done.stderr
-    path.with_suffix(".log").write_text(text)
-    errors = re.findall(r"(?mi)^(error.*|.*timestep too small.*|.*simulation\(s\) aborted.*)$", text)
-    if done.returncode or errors:
-        raise SimulationError(f"{path.name}: {errors[0] if errors else f'exit code {done.returncode}'}")
-    return text
-
-
 def noise_run(corner):
     """Input-referred noise (an estimate from .noise) and input capacitance fired and in reset."""
     body = (ROOT / "benches" / "noise.sp").read_text().split("\n", 1)[1]
     deck = "\n".join(["comparator noise for the model", f".include {corner.header}", f".include {corner.netlist}",
                       f".include {STANDARD_CELLS}", body])
-    text = ngspice(deck, corner.folder / "noise.sp")
+    text = bisection.ngspice(deck, corner.folder / "noise.sp")
     return measure.read_figures(text, ["input_noise_mv", "input_cgg_ff", "input_cgg_reset_ff"])
 
 
@@ -222,8 +210,8 @@ def block_run(corner):
              + [f"delay{units}" for units in DELAY_UNITS] + [f"dip{n}" for n in range(len(DIP_TIMES_NS))]
              + [f"kick_{part}{n}" for part in ("before", "after", "outp") for n in range(2)])
     kicks = [f"kick_{part}{n}" for part in ("before", "after", "outp") for n in range(2)]
-    figures = measure.read_figures(ngspice(blocks_deck(corner), corner.folder / "blocks.sp"), names[:-len(kicks)])
-    figures.update(measure.read_figures(ngspice(kick_deck(corner), corner.folder / "kick.sp"), kicks))
+    figures = measure.read_figures(bisection.ngspice(blocks_deck(corner), corner.folder / "blocks.sp"), names[:-len(kicks)])
+    figures.update(measure.read_figures(bisection.ngspice(kick_deck(corner), corner.folder / "kick.sp"), kicks))
     return figures
 
 

@@ -30,6 +30,18 @@ def cycles_for(width_v, resolution_v):
     return max(1, math.ceil(math.log2(width_v / resolution_v)))
 
 
+def ngspice(deck, path):
+    """Run a deck written to path in its folder; its log goes beside it, and an error or a stop raises."""
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=path.parent)
+    text = done.stdout + done.stderr
+    path.with_suffix(".log").write_text(text)
+    errors = re.findall(r"(?mi)^(error.*|.*timestep too small.*|.*simulation\(s\) aborted.*)$", text)
+    if done.returncode or errors:
+        raise SimulationError(f"{path.name}: {errors[0] if errors else f'exit code {done.returncode}'}")
+    return text
+
+
 class WindowMiss(SimulationError):
     pass
 
@@ -171,15 +183,8 @@ class Search:
         schedule = Schedule(first, second)
         codes = [(code, code) if second_code is None else (code, second_code) for code, second_code in codes]
         windows = [(window, shift or (0.0, 0.0)) for window, shift in windows]
-        path = self.folder / f"{self.name}.sp"
-        path.write_text(self.deck(codes, windows, schedule))
-        done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=self.folder)
-        text = done.stdout + done.stderr
-        path.with_suffix(".log").write_text(text)
-        errors = re.findall(r"(?mi)^(error.*|.*timestep too small.*|.*simulation\(s\) aborted.*)$", text)
-        if done.returncode or errors:
-            raise SimulationError(f"{path.name}: {errors[0] if errors else f'exit code {done.returncode}'}")
-        values = dict(re.findall(r"(?m)^([apnv]_\d+_\d+)\s*=\s*(\S+)", done.stdout))
+        text = ngspice(self.deck(codes, windows, schedule), self.folder / f"{self.name}.sp")
+        values = dict(re.findall(r"(?m)^([apnv]_\d+_\d+)\s*=\s*(\S+)", text))
 
         found, timings = [], []
         for index, ((window, shift), code_pair) in enumerate(zip(windows, codes)):
