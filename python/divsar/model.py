@@ -24,6 +24,7 @@ CYCLES = 2047
 AMPLITUDE_DBFS = -1.0
 PREAMBLE = 4
 ZEROING = 512
+CALIBRATION_CONVERSIONS = 40000
 BAND_V = 2.3e-3
 TAIL = 5000
 COLUMNS = ["d", "dref", "done", "refdone", "zero", "refsel", "code", "valid", "locked"] + [f"trim{c}" for c in range(COMPARATORS)]
