@@ -40,17 +40,18 @@ module flow_tb;
     sample <= sample + 1;
   end
 
-  // the window opens after the zeroing burst, while the counters still step
+  // window in normal operation, once calibration has settled
   initial begin
     string path;
     int settle, window;
     if (!$value$plusargs("vcd=%s", path)) $fatal(1, "no +vcd");
-    if (!$value$plusargs("settle=%d", settle)) settle = 1000;
-    if (!$value$plusargs("window=%d", window)) window = 4000;
+    if (!$value$plusargs("settle=%d", settle)) $fatal(1, "no +settle");
+    if (!$value$plusargs("window=%d", window)) $fatal(1, "no +window");
     repeat (3) @(negedge clk);
     #3 rst_n = 1'b1;
     repeat (settle) @(negedge clk);
     if (!valid) $fatal(1, "still in the zeroing sequence after %0d conversions", settle);
+    $display("conversion %0d, trim %h, locked %b", settle, trim, locked);
     $dumpfile(path);
     $dumpvars(0, dut);
     repeat (window) @(negedge clk);

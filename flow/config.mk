@@ -7,7 +7,8 @@ export DESIGN_NICKNAME = divsar_cal
 export PLATFORM = ihp-sg13g2
 
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES = $(PROJECT)/rtl/divsar_trim_counter.sv $(PROJECT)/rtl/divsar_cal.sv $(FLOW_SOURCE)/divsar_clock_gate.v
+# every RTL file but the behavioral clock gate, which the kit's gate replaces
+export VERILOG_FILES = $(filter-out %/divsar_clock_gate.sv,$(wildcard $(PROJECT)/rtl/*.sv)) $(FLOW_SOURCE)/divsar_clock_gate.v
 export SDC_FILE = $(FLOW_SOURCE)/divsar_cal.sdc
 
 # both Liberty corners in every step, so hold is repaired at the fast one

@@ -1,0 +1,39 @@
+import pathlib
+
+import pytest
+
+from divsar import flow
+
+REPORT = pathlib.Path(__file__).resolve().parent / "cases" / "flow_report.txt"
+
+
+def test_report_gives_slacks_and_total_power():
+    slacks, power_uw = flow.parse_report(REPORT.read_text())
+    assert sorted(slacks) == [("fast", "hold"), ("fast", "setup"), ("slow", "hold"), ("slow", "setup")]
+    assert all(isinstance(value, float) for value in slacks.values())
+    assert power_uw > 0
+
+
+def test_report_without_power_is_an_error():
+    text = "\n".join(line for line in REPORT.read_text().splitlines() if not line.startswith("Total"))
+    with pytest.raises(flow.FlowError):
+        flow.parse_report(text)
+
+
+def test_report_missing_a_corner_is_an_error():
+    text = "\n".join(line for line in REPORT.read_text().splitlines() if not line.startswith("corner fast hold"))
+    with pytest.raises(flow.FlowError):
+        flow.parse_report(text)
+
+
+def test_route_violations():
+    assert flow.route_violations('{"detailedroute__route__drc_errors": 0}') == 0
+    with pytest.raises(flow.FlowError):
+        flow.route_violations('{"detailedroute__route__wirelength": 1200}')
+
+
+def test_result_takes_the_worse_corner():
+    slacks = {("slow", "setup"): 1.2, ("fast", "setup"): 0.9, ("slow", "hold"): 0.3, ("fast", "hold"): 0.1}
+    result = flow.Result(0, slacks, 180.0)
+    assert result.setup_slack_ns() == 0.9
+    assert result.hold_slack_ns() == 0.1
