@@ -51,7 +51,7 @@ The plan was reviewed twice by reading it against the specification, before any 
      - 72 or more flip-flops clocked at 40 MHz cost 75 to 104 uW against 30 uW in the power table.
      - moderate
      - Only the selected counter is clocked, logic budget 60 uW from the routed netlist.
-     - Open: flow power at 40 MHz.
+     - Open: the routed logic draws 216 uW at 40 MHz (``flow``, activity of the core model in normal operation).
    * - 9
      - A gate at VIN + VDD sits 2.2 V above the grounded bulk, so no LV device staying within 1.45 V on every terminal pair is impossible.
      - moderate
@@ -140,8 +140,8 @@ The plan was reviewed twice by reading it against the specification, before any 
    * - 26
      - The power row measured the analog core alone, and the logic's 60 uW would leave 13 uW of reserve.
      - serious
-     - The analog core is held at 430 uW at typ. The logic's share from its routed netlist in normal operation is not built yet.
-     - ``sine`` at typ (row power). The logic's share is open with the logic.
+     - The analog core is held at 430 uW at typ. The sine bench adds the routed logic's power in normal operation, clock tree included.
+     - ``sine`` at typ (row power): 439.18 uW core and 216.00 uW logic, 655.18 uW, missed (signoff/pending).
    * - 27
      - The CI run took 94 minutes and 483 CPU-minutes under load, and the sine bench ran past its limit.
      - serious
@@ -215,7 +215,7 @@ The calibration logic as built (doc/blocks.md, divsar_cal) was reviewed by readi
      - The analog core's 439 uW and the routed logic's 207 uW make 646 uW against the 500 uW row. The CODE register samples the same D on the same edge as the capture flip-flops.
      - serious
      - Open. CODE from the capture flip-flops, a schedule with less activity that still converges, or a cut in the analog core, and the logic counted in the power row.
-     - Open: ``sine`` at typ with the routed logic's power added (row power; power_logic in signoff/pending).
+     - ``sine`` at typ with the routed logic's power added: 655.18 uW, missed (row power in signoff/pending).
    * - 37
      - The add at the end of a requested burst moves every bit by the reference's change in codes, though the drift is in mV: bits at 1.6 mV a code against a reference at 1.0 move 32 mV for a 20 mV drift, and a reference far out on the compressive curve gives the wrong count of codes. The add removes only about a third of the spread on such dies, and the spread takes up to 250 us to recover.
      - serious

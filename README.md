@@ -29,7 +29,7 @@ The figures below come from one clean-clone run of `.ci/run` on an 8-core machin
 | offset_sigma_raw | printed | 8.1 mV over the same 30 samples | as above |
 | levels_typical | at most 0.5 LSB at typ | 0 LSB on all 68 levels | transistors, `levels`, typ |
 | levels_corners | at most 1 LSB at every corner | 0 LSB on all 68 levels at all four corners | transistors, `levels` |
-| power | at most 500 uW | 439 uW at typ (274 uW from VDD, 165 uW from VREF), analog core alone; the routed logic draws 207 uW more (`flow`), which the row does not count yet | transistors, `sine`, typ |
+| power | at most 500 uW | 655 uW at typ, missed: 439 uW analog core (274 uW from VDD, 165 uW from VREF) and 216 uW routed logic (below) | transistors and routed logic, `sine`, typ |
 | sine_sndr (printed) | | 48.2 dB, 32-sample coherent sine | transistors, `sine`, typ |
 | model_sndr | at least 45 dB | 46.93 dB at worst (typ); 47.97 slow_cold, 47.30 slow_hot, 47.44 fast_cold | model, five samples a corner |
 | model_dnl, model_inl | above -0.9 LSB, within 1 LSB | -0.38 LSB and 0.45 LSB at worst | model |
@@ -49,6 +49,11 @@ These rows missed and stand in signoff/pending with their reasons and earlier at
 | trim_monotonic | no wrong-way step | 2 at every corner, the 63/64 carries of both signs (-2.19 and -0.48 mV at typ, -2.63 and -0.54 mV at fast_cold) |
 | comparator_input_capacitance | at most 3 fF | 6.7 to 7.2 fF fired, 3.3 fF in reset |
 | dac_termination | within +/-0.1 Cu | +0.21 to +0.46 Cu, worst at fast_cold |
+| power | at most 500 uW | 655 uW at typ: 439 uW analog core, 216 uW routed logic |
+
+The power row counts the whole IP. The sine bench measures the analog core's power from VDD and VREF over its 32 conversions on transistors, and in parallel takes the calibration logic through the OpenROAD flow to its routed netlist, runs that netlist in Icarus around the core model in normal operation (conversions 20,000 to 24,000 after reset, calibration settled, near-Nyquist sine) and reads the routed netlist's power report at typical Liberty, clock tree included. It prints core_power_uw, logic_power_uw and their sum power_uw. A run of `signoff sim signoff/divsar.toml sine --corner typ` after the CI run above read 439.18 + 216.00 = 655.18 uW, so the row misses by 155 uW, nearly all of it the logic's excess over its 60 uW budget (doc/failures.md, signoff/pending). That run took 16.5 minutes of wall time and 28.8 CPU-minutes, about 14 of them for the flow.
+
+signoff/divsar.toml also plants tests/faults/switch_discharge_narrow.patch, which has not run in CI yet. It draws the sampling switch's gate discharge device 0.3 um wide instead of 3 um, so the switch turns off slowly and the held sample errs by up to 19 mV depending on the input. In a patched copy, `signoff sim signoff/divsar.toml model --corner typ` read model_sndr at 39.0 to 41.4 dB over its five samples against the 45 dB row (46.9 to 48.0 dB unpatched) and model_inl at 1.73 to 2.29 LSB, in 15.3 CPU-minutes. The fault reruns the model bench, which costs about 3 CPU-minutes a sample, so about 61 CPU-minutes if all four corners run.
 
 The trim steps the wrong way at the 63/64 carries because bit 6, made lighter to suit the schematic, is too light once drawn. The N side's carry is worse than the P side's (-2.2 against -0.5 mV at typ in this run, -2.0 against -0.3 in the previous one on Magic's own netlist), because the N side's bit 6 weighs 1.25 mV less than the P side's while its bits 0 to 5 weigh 0.45 mV more. Its cause was not found. In the extraction each of the P side's trim nets carries about 5 fF more wiring capacitance than its N-side twin, and SP6 carries 2.33 fF to CLK where SN6 carries 0.015 fF. The crossed corners are in doc/corners.md, where the delay margin and the noise budget miss at some crossings (both listed in signoff/pending), the review cases and their runs in doc/design_review.rst, and the design failures in doc/failures.md.
 

@@ -181,3 +181,7 @@ The activity now comes from the real-number core model in normal operation, conv
 ## LOCKED late around the core model
 
 With the real-number core model in place of the behavioral stand-in, the logic bench failed cal_en_raised_calibrates (`logic`, RTL around the core model, parameter files tests/cases/logic_core.par). Every code had reached its target within one code, but LOCKED was still low 25,000 conversions after CAL_EN rose. LOCKED waits for every counter to reverse twice, and the last one is usually comparator 0, which the schedule picks in one background conversion of 128. Once its threshold sits within a code of the reference's, only the 0.3 mV of noise makes the two disagree, so its second reversal comes late and at a time that depends on the noise draw. In the normal case it came 34,317 conversions after reset, where the stand-in's draw had it at 1,551. Eight other seeds of the cal_en_low case locked 12,915 to 23,457 conversions after CAL_EN rose, or not at all within 25,000, and two of them ended 4 codes from the target against the bench's 3. The fix is not chosen yet. LOCKED could count reversals in proportion to how often the schedule picks a comparator, or the lock could be judged against the model's convergence rather than a fixed count of reversals.
+
+## Whole IP over the power row
+
+With the calibration logic counted, the power row read 655.18 uW at typ against 500 uW (`sine`, transistor core with extracted comparators, and the routed logic in the same bench). The analog core drew 439.18 uW, 9 uW over the 430 uW it is held at, and the routed logic 216.00 uW against its 60 uW budget, so the logic's excess is nearly all of the miss. The cause is the logic's flip-flops and clock tree that run in every conversion (Calibration logic over its power budget, above). Not fixed yet, listed in signoff/pending.
