@@ -52,7 +52,7 @@ The figures come from one clean-clone CI run of commit 12bde55 (`.ci/run`, signo
 | DNL, calibrated | above -0.9 LSB | -0.38 LSB at worst | model |
 | INL, calibrated | within 1 LSB | 0.45 LSB at worst | model |
 | Convergence | within 20,000 conversions | met at slow_cold only, about 34,000 at worst at the other corners | model |
-| Power at typ | at most 500 uW | 439 uW for the analog core; the routed logic adds 207 uW | transistors, `sine`; routed logic, `flow` |
+| Power at typ | at most 500 uW | 655 uW: 439 uW analog core and 216 uW routed logic | transistors and routed logic, `sine` at typ, a run of its own |
 
 The convergence and the power miss. Both stand in signoff/pending with their reasons and in doc/failures.md.
 
