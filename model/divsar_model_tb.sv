@@ -9,6 +9,7 @@ module divsar_model_tb;
     logic clk = 1'b0;
     logic rst_n = 1'b0;
     logic raw = 1'b0;
+    logic zero_req = 1'b0;
     logic [63:0] vin_bits = $realtobits(0.0);
     logic [BITS-1:0] d, refsel, code, core_refsel;
     logic dref, done, refdone, zero, valid, locked, core_zero;
@@ -18,7 +19,7 @@ module divsar_model_tb;
         .clk, .zero(core_zero), .refsel(core_refsel), .trim(core_trim), .vin_bits, .d, .dref, .done, .refdone);
 
     divsar_cal #(.BITS(BITS), .TRIM_BITS(TRIM_BITS)) cal (
-        .clk, .rst_n, .cal_en(1'b1), .zero_req(1'b0), .d, .dref, .done, .refdone,
+        .clk, .rst_n, .cal_en(1'b1), .zero_req, .d, .dref, .done, .refdone,
         .refsel, .zero, .trim, .code, .valid, .locked);
 
     // raw runs keep every trim at code 0 and never zero
@@ -35,13 +36,20 @@ module divsar_model_tb;
     always @(negedge clk) trim_held = core_trim;
 
     initial begin
-        string stimulus_path, record_path;
-        int stimulus, record, count, conversion;
+        string stimulus_path, record_path, step_path;
+        int stimulus, record, count, conversion, step, request;
         real vin;
 
         if (!$value$plusargs("stimulus=%s", stimulus_path) || !$value$plusargs("record=%s", record_path))
             $fatal(1, "divsar_model_tb: +stimulus= and +record= are needed");
         raw = $test$plusargs("raw");
+
+        // optional parameter step and ZERO_REQ pulse, each before the conversion it names
+        if (!$value$plusargs("step=%d", step)) step = -1;
+        if (step >= 0 && !$value$plusargs("step_parameters=%s", step_path))
+            $fatal(1, "divsar_model_tb: +step= needs +step_parameters=");
+        if (!$value$plusargs("request=%d", request)) request = -1;
+
         stimulus = $fopen(stimulus_path, "r");
         record = $fopen(record_path, "w");
         if (stimulus == 0 || record == 0) $fatal(1, "divsar_model_tb: cannot open %0s or %0s", stimulus_path, record_path);
@@ -55,6 +63,8 @@ module divsar_model_tb;
             count = $fscanf(stimulus, "%f\n", vin);
             if (count != 1) $fatal(1, "divsar_model_tb: unreadable input of conversion %0d", conversion);
             vin_bits = $realtobits(vin);
+            if (conversion == step) core.read_parameters(step_path);
+            zero_req = request >= 0 && conversion >= request && conversion < request + 2;
             @(posedge clk);
             if ((^{d, dref, done, refdone, core_zero, core_refsel, trim_held}) === 1'bx)
                 $fatal(1, "divsar_model_tb: unknown core input or output in conversion %0d: %b %b %b %b %b %b %h", conversion, d, dref, done, refdone, core_zero, core_refsel, trim_held);

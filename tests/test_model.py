@@ -140,3 +140,47 @@ def test_calibration_pulls_comparators_onto_the_reference(tmp_path):
     remaining = model.offsets_against_reference(parameters, codes)[-1000:].mean(axis=0)
     assert np.abs(remaining).max() < 2.3e-3
     assert not record["valid"][: model.PREAMBLE + model.ZEROING].any()
+
+
+# Fixed trims
+
+def test_settled_codes_round_the_tail_mean():
+    codes = np.zeros((6000, 2), dtype=int)
+    codes[:1000, 0] = 40
+    codes[1000:, 0] = np.tile([3, 4], 2500)
+    codes[:, 1] = -7
+    codes[-2000:, 1] = -8
+    assert model.settled_codes(codes) == [4, -7]
+    with pytest.raises(MeasurementError):
+        model.settled_codes(codes[:100])
+
+
+@needs_icarus
+def test_static_core_holds_its_trims(tmp_path):
+    image = model.compile_static(tmp_path)
+    volts = np.linspace(-0.81, 0.81, 200) + 0.1 * model.LSB_V
+    slots = np.arange(volts.size) % model.BITS
+    record = model.simulate_static(image, model.ideal(), [0] * model.COMPARATORS, volts, slots, tmp_path, "ramp")
+    assert np.array_equal(record["d"], ideal_codes(volts))
+    assert record["done"].all() and record["refdone"].all()
+
+    # the MSB comparator 10 codes (10 mV) high: inputs just above zero read below mid-scale
+    trims = [0] * 7 + [10, 0]
+    record = model.simulate_static(image, model.ideal(), trims, [0.005, 0.015, -0.005], [7, 7, 7], tmp_path, "trim")
+    assert list(record["d"] >> 7) == [0, 1, 0]
+    assert list(record["dref"]) == [1, 1, 0]
+
+
+@needs_icarus
+def test_parameter_step_and_zero_request(tmp_path):
+    image = model.compile_bench(tmp_path, model.calibration_sources(model.ROOT / "rtl"))
+    # the reference 10 mV high from conversion 2000, zeroed again by the burst requested at 2500
+    shifted = {c: {-127: -0.127, 127: 0.127} for c in range(model.COMPARATORS)}
+    shifted[model.REFERENCE] = {-127: -0.117, 127: 0.137}
+    record = model.simulate(image, model.ideal(), model.sine(4000, model.calibration_amplitude()), tmp_path, "step",
+                            step=(2000, model.ideal(thresholds=shifted)), request=2500)
+    codes = model.trim_codes(record)
+    assert codes[1999, model.REFERENCE] == pytest.approx(0, abs=1)
+    assert codes[2499, model.REFERENCE] == codes[1999, model.REFERENCE]
+    assert codes[-1, model.REFERENCE] == pytest.approx(-10, abs=1)
+    assert record["zero"][2500:2500 + model.PREAMBLE + model.ZEROING + 4].sum() == model.ZEROING

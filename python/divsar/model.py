@@ -13,6 +13,7 @@ from divsar.measure import MeasurementError
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 SOURCES = [ROOT / "model" / "divsar_core_model.sv", ROOT / "model" / "divsar_model_tb.sv"]
+STATIC_SOURCES = [ROOT / "model" / "divsar_core_model.sv", ROOT / "model" / "divsar_static_tb.sv"]
 BITS = 8
 COMPARATORS = BITS + 1
 REFERENCE = BITS
@@ -123,23 +124,27 @@ def overload_cycles(count):
 
 # Simulation
 
-def compile_bench(folder, calibration):
+def compile_bench(folder, calibration, sources=SOURCES, name="divsar_model"):
     """Compile the core, the bench and the calibration logic's sources."""
     if not shutil.which("iverilog"):
         raise ModelError("iverilog is not installed")
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     logic = [pathlib.Path(path) for path in calibration]
-    image = folder / "divsar_model.vvp"
+    image = folder / f"{name}.vvp"
     done = subprocess.run(["iverilog", "-g2012", "-o", str(image),
-                           *map(str, SOURCES), *map(str, logic)], capture_output=True, text=True)
+                           *map(str, sources), *map(str, logic)], capture_output=True, text=True)
     if done.returncode:
         raise ModelError(f"iverilog failed: {done.stderr.strip()[:2000]}")
     return image
 
 
-def simulate(image, parameters, inputs, folder, name, raw=False):
-    """Convert inputs[n] in conversion n from reset; returns the record as a dict of integer columns."""
+def simulate(image, parameters, inputs, folder, name, raw=False, step=None, request=None):
+    """Convert inputs[n] in conversion n from reset; returns the record as a dict of integer columns.
+
+    step = (conversion, parameters) loads new parameters into the core before that conversion, and
+    request pulses ZERO_REQ for two conversions from the one it names.
+    """
     folder = pathlib.Path(folder).resolve()
     parameter_path = folder / f"{name}.par"
     stimulus_path = folder / f"{name}.vin"
@@ -149,6 +154,12 @@ def simulate(image, parameters, inputs, folder, name, raw=False):
     record_path.unlink(missing_ok=True)
     arguments = ["vvp", "-n", str(image), f"+divsar_core_parameters={parameter_path}",
                  f"+stimulus={stimulus_path}", f"+record={record_path}"] + (["+raw"] if raw else [])
+    if step is not None:
+        step_path = folder / f"{name}_step.par"
+        step[1].write(step_path)
+        arguments += [f"+step={int(step[0])}", f"+step_parameters={step_path}"]
+    if request is not None:
+        arguments.append(f"+request={int(request)}")
     done = subprocess.run(arguments, capture_output=True, text=True, cwd=folder)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode or "FATAL" in done.stdout + done.stderr or not record_path.exists():
@@ -159,6 +170,33 @@ def simulate(image, parameters, inputs, folder, name, raw=False):
     return {column: table[:, index] for index, column in enumerate(COLUMNS)}
 
 
+def compile_static(folder):
+    """Compile the core with the fixed-trim bench, without the calibration logic."""
+    return compile_bench(folder, [], STATIC_SOURCES, "divsar_static")
+
+
+def simulate_static(image, parameters, trims, inputs, slots, folder, name):
+    """Convert inputs[n] with the reference beside bit slots[n], every trim held at trims[comparator]."""
+    folder = pathlib.Path(folder).resolve()
+    paths = {part: folder / f"{name}.{part}" for part in ("par", "trims", "vin", "out")}
+    if len(trims) != COMPARATORS or len(inputs) != len(slots):
+        raise ModelError(f"{len(trims)} trim codes and {len(slots)} slots for {len(inputs)} inputs")
+    parameters.write(paths["par"])
+    paths["trims"].write_text("".join(f"{int(code)}\n" for code in trims))
+    paths["vin"].write_text("".join(f"{volts:.9e} {int(slot)}\n" for volts, slot in zip(inputs, slots)))
+    paths["out"].unlink(missing_ok=True)
+    arguments = ["vvp", "-n", str(image), f"+divsar_core_parameters={paths['par']}", f"+trims={paths['trims']}",
+                 f"+stimulus={paths['vin']}", f"+record={paths['out']}"]
+    done = subprocess.run(arguments, capture_output=True, text=True, cwd=folder)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode or "FATAL" in done.stdout + done.stderr or not paths["out"].exists():
+        raise ModelError(f"model run {name} failed: {(done.stdout + done.stderr).strip()[-2000:]}")
+    table = np.loadtxt(paths["out"], dtype=np.int64, ndmin=2)
+    if table.shape != (len(inputs), 4):
+        raise ModelError(f"model run {name} recorded {table.shape[0]} of {len(inputs)} conversions")
+    return {column: table[:, index] for index, column in enumerate(["d", "dref", "done", "refdone"])}
+
+
 def trim_codes(record):
     """Signed trim codes in effect, shape (conversions, comparators)."""
     fields = np.stack([record[f"trim{c}"] for c in range(COMPARATORS)], axis=1)
@@ -166,6 +204,14 @@ def trim_codes(record):
 
 
 # Figures
+
+def settled_codes(codes, tail=TAIL):
+    """Each comparator's trim code as the rounded mean over the last `tail` conversions."""
+    codes = np.asarray(codes)
+    if codes.ndim != 2 or codes.shape[0] < tail:
+        raise MeasurementError(f"a record of {codes.shape[0]} conversions is too short for a tail of {tail}")
+    return [int(code) for code in np.round(codes[-tail:].mean(axis=0))]
+
 
 def offsets_against_reference(parameters, codes):
     """Each bit comparator's threshold less the reference's, in volts, per conversion."""
