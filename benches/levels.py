@@ -72,7 +72,7 @@ def main():
     try:
         parameters, settled = model_trims(corner)
     except (SimulationError, measure.MeasurementError, model.ModelError) as error:
-        print(f"levels: the model's trim search failed: {error}", file=sys.stderr)
+        print(f"levels: the model's calibration failed: {error}", file=sys.stderr)
         return 1
     codes = trim_names(settled)
     print("trim codes from the model's calibration at this corner, the rounded mean over the last "

@@ -31,7 +31,7 @@ The plan was reviewed twice by reading it against the specification, before any 
      - The reference's own offset (about 13 mV rms) becomes the converter's offset, so a full-scale sine clips and the end codes are lost.
      - serious
      - The reference has its own counter, zeroed after reset with the top plates shorted by the zero switch. The model's sine is at -1 dBFS.
-     - ``zeroing`` run at typ (rows zeroing_single_crossing, zeroing_reference_decides). Model printout of the converter offset open.
+     - ``zeroing`` run at typ (rows zeroing_single_crossing, zeroing_reference_decides). ``model`` prints the converter offset before and after calibration in every sample, and at typ before and after a -20 to 110 C step and after the requested burst (doc/model.md). The burst ends anywhere in a four-code cycle of the reference's counter (doc/failures.md), listed in signoff/pending.
    * - 5
      - A power-of-two selection schedule locks onto a coherent test sine, and one comparator stays 4.5 mV off for 30,000 conversions.
      - serious
@@ -76,7 +76,7 @@ The plan was reviewed twice by reading it against the specification, before any 
      - The reference trimmed after a cold reset is off by about 10 mV at 110 C, because mV per code grows with temperature, and every bit comparator follows it.
      - serious
      - Short zeroing bursts repeated at long intervals, bit trims kept.
-     - Open: logic and the model's temperature-step case.
+     - ``model`` at typ: -20 C parameters until converged, 110 C parameters without reset, then ZERO_REQ, with the converter offset and each comparator's offset against the reference printed at each stage. Repeated bursts are open.
    * - 14
      - A decision bench at trim code 0 passes while a comparator trimmed near code 63 carries about 70 % more capacitance on one integration node and decides late.
      - moderate

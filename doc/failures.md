@@ -179,3 +179,11 @@ The routed divsar_cal draws 207 uW at 40 MHz (`flow`, routed netlist, typical Li
 ## LOCKED late around the core model
 
 With the real-number core model in place of the behavioral stand-in, the logic bench failed cal_en_raised_calibrates (`logic`, RTL around the core model, parameter files tests/cases/logic_core.par). Every code had reached its target within one code, but LOCKED was still low 25,000 conversions after CAL_EN rose. LOCKED waits for every counter to reverse twice, and the last one is usually comparator 0, which the schedule picks in one background conversion of 128. Once its threshold sits within a code of the reference's, only the 0.3 mV of noise makes the two disagree, so its second reversal comes late and at a time that depends on the noise draw. In the normal case it came 34,317 conversions after reset, where the stand-in's draw had it at 1,551. Eight other seeds of the cal_en_low case locked 12,915 to 23,457 conversions after CAL_EN rose, or not at all within 25,000, and two of them ended 4 codes from the target against the bench's 3. The fix is not chosen yet. LOCKED could count reversals in proportion to how often the schedule picks a comparator, or the lock could be judged against the model's convergence rather than a fixed count of reversals.
+
+## Model DAC steps 2 % large
+
+The first levels run with the model beside the transistors read model_diff_lsb = 2 (`levels`, typ, three levels and one extra): the transistors read codes 2, 126, 254 and 3 exactly, and the model read 4, 126, 252 and 5. The model's unit capacitance came out negative (-50.06 fF), because the block deck charges the unit and the DAC side through a series source, whose current is positive into the plate, and the formula took the sign of the switches' driving sources. With the parasitic (+65.4 fF) added to a negative array, the model's DAC gain was 1.018 instead of 0.998, its VREF drop a 0.41 mV rise, and its kickback 2 % large. The unit and the DAC side now take the charge's own sign, and the parameters refuse any capacitance that is not positive. The model then read all 68 levels on their codes at typ with the model's trims. The model results at the four corners in doc/model.md were made before this fix.
+
+## Reference zeroing ends anywhere in a four-code cycle
+
+The model's temperature step (`model`, typ, sample 1, block runs on the extracted comparator at -20 C and 110 C) left the reference 2.34 mV above zero after the requested burst, on code -1, the same code that it had held at -20 C. Its code in the burst did not settle but cycled -1, -2, -3, -4, -3, -2, -1 with a period of six conversions, and the reset bursts of the calibration runs cycled the same way, between 0 and -4. The crossing lies between codes -2 and -3. A zeroing step is taken two edges after the decision that calls for it (doc/blocks.md), so in a burst, where the reference decides in every conversion, each crossing is passed by two codes before the decisions that see it take effect. The burst then ends wherever the cycle stands, up to two codes (about 2.4 mV at typ) from the crossing, and the converter offset follows. The fix belongs in the calibration logic and is not made yet: a zeroing step on every second zeroing conversion only, so that each step works from a decision taken at the code before it, would leave the reference dithering between the two codes either side of its crossing, at the cost of a walk twice as long.

@@ -27,7 +27,27 @@ The clock has a 3.4 ns period, 1.9 ns high, and decisions are read 1.85 ns after
 
 The block deck runs its parts side by side in 12 ns: one sampling switch per level, each on a DAC side whose plate starts at the common mode as after a conversion, the switches off for their capacitance, the unit capacitor, the delay cells and the VREF decoupling. The kickback has a 9 ns deck of its own.
 
-benches/model.py runs the block runs, writes the parameter file, and runs the model three times: with every trim at code 0 and no zeroing (before calibration), from reset with the calibration logic on the -1 dBFS sine of 2047 cycles in 4096 samples for 40,000 conversions, and from reset on a DC input. DNL and INL come from the histogram of an overloading sine (1.05 of full scale, about 100 hits per mid-scale code) that follows the calibration run, because a histogram of the -1 dBFS sine cannot see the end codes. The calibration logic is rtl/divsar_cal.sv, and the bench prints the md5 of each of its files.
+The block runs and the equations that turn them into the model's parameters are in python/divsar/model_blocks.py, which the model bench and the levels bench share. benches/model.py runs the block runs, writes the parameter file, and runs the model three times: with every trim at code 0 and no zeroing (before calibration), from reset with the calibration logic on the -1 dBFS sine of 2047 cycles in 4096 samples for 40,000 conversions, and from reset on a DC input. DNL and INL come from the histogram of an overloading sine (1.05 of full scale, about 100 hits per mid-scale code) that follows the calibration run, because a histogram of the -1 dBFS sine cannot see the end codes. The calibration logic is rtl/divsar_cal.sv, and the bench prints the md5 of each of its files.
+
+## Trim codes of the levels
+
+The levels bench (benches/levels.py) runs its transistor levels with the trim codes that the model's own calibration finds at the same corner. It first runs the model's block runs for the nominal die, without mismatch, and then the model from reset with rtl/divsar_cal.sv on the -1 dBFS sine for 40,000 conversions, as the model bench does. Each comparator's code is the rounded mean of its trim over the last 5,000 conversions. The reference's counter holds after its zeroing burst, so its mean is its held code, while a bit comparator dithers by a code or so around the reference and the mean takes the middle of its dither. The bench prints each comparator's range and mean over that tail and the nine codes it uses. This costs about 105 s of CPU at typ (87 s of block runs and 18 s in Icarus), where the transistor threshold search that it replaced took a few CPU-minutes.
+
+At typ the bench then runs the core model alone (model/divsar_static_tb.sv) with those nine codes held and no calibration logic, on the same 72 conversions as the transistor runs, with the reference beside the same bit in each. The model's noise is set to zero in this run, because devices are silent in an ngspice transient. Each level's line gives the model's code beside the transistors', and model_diff_lsb is the largest difference over the 64 levels. The four extra levels are printed but not counted. A model that cannot run fails the bench, so the figure is never missing or zero by default.
+
+## Temperature step
+
+At typ the model bench runs one more calibration per sample across a temperature step without reset. The block runs are repeated on the same die at -20 C and 110 C, with the corner's header and its .temp changed, so the mismatch seed and the draws stay the same. Every parameter that comes from a block run moves with temperature: the thresholds and trim curve, noise, decision time, switch error, DAC capacitances, delay cells, VREF dip and kickback. VDD, VREF and the VREF source resistance are held. The model converges at -20 C for 40,000 conversions, loads the 110 C parameters (the bench calls the core model's read_parameters), runs 4,096 more conversions, and then pulses ZERO_REQ for two conversions. The bench prints the converter offset in LSB from a sine fit over 4,096 conversions before the step, right after it, and after the requested burst, and each comparator's offset against the reference at each stage. The two extra sets of block runs and the 54,000-conversion run cost about 270 s of CPU a sample, which is why the step runs at the typical corner's process and supply only.
+
+| Figure | Meaning |
+|---|---|
+| temperature_offset_before_lsb | converter offset over the last 4,096 conversions at -20 C |
+| temperature_offset_stepped_lsb | the first 4,096 conversions at 110 C, before the burst |
+| temperature_offset_burst_lsb | 4,096 conversions from 8 after the burst's last zeroing conversion |
+| temperature_spread_stepped_mv | largest bit comparator offset against the reference at the step |
+| temperature_spread_burst_mv | the same, 8 conversions after the burst |
+
+These figures are printed and gate nothing.
 
 ## Results
 
