@@ -39,6 +39,8 @@ The figures below come from one clean-clone run of `.ci/run` on an 8-core machin
 
 The project's own rows held as well: every levels conversion finished and the reference agreed with its bit in every one, both values of D0 and D1 were read, and the reference's clock stayed within 1.9 ps of its bit's clock at every corner. Zeroing from the supply ramp at typ and slow_cold crossed once, with no code on the wrong side, on the code of the comparator's own search, with the bit chain idle and the reference deciding in every zeroing conversion. The trim walk at typ read all 44 of its tests right. The near-tie loser stays clear of the driver's switching point at every corner. The logic bench's check that LOCKED rises within 25,000 conversions of CAL_EN fails around the model and stands as a listed miss (logic_locked_late in signoff/pending).
 
+The levels run on the transistor core with the trim codes that the model's own calibration finds at the same corner. The levels bench runs the model's block runs for the nominal die, calibrates the model from reset with rtl/divsar_cal.sv for 40,000 conversions, and takes each comparator's rounded mean code over the last 5,000 (doc/model.md). At typ it also runs the model with those codes held on the same levels, and model_agreement takes the largest difference between the model's code and the transistors'. In a run of its own at typ (`signoff sim signoff/divsar.toml levels --corner typ`, not part of the CI run above) the model's calibration gave code 0 to all nine comparators, the transistors read all 68 levels on their codes, and the model read the same code as the transistors on every level (model_diff_lsb = 0). The bench took 43.6 CPU-minutes, 1.7 of them for the model.
+
 These rows missed and stand in signoff/pending with their reasons and earlier attempts:
 
 | Row | Limit | Figure |
@@ -69,7 +71,7 @@ CI is over its budget of 200 CPU-minutes. The run above took 104 minutes of wall
 | switch, ron | four each | 1 each | 1.6 to 1.8, and under 0.1 | 1.8 |
 | decision, noise | four each | | not in the logs | |
 
-The whole run's ngspice time adds up to 462 minutes in runtime.py's table, the model's Icarus runs and block-run CPU not counted there. The model bench took 171 to 206 s of CPU a sample in runs of its own (about half block runs, half the three model runs), so its twenty samples cost about 63 CPU-minutes. The flow bench took 15.6 CPU-minutes and the logic bench about 1.5. The levels runs take the largest share: 64 levels at four corners are at least 256 conversions of the transistor core. With the extracted comparator's fingers merged (doc/layout.md) a conversion costs about 32 s of CPU at typ, and a corner's levels about 44 CPU-minutes with the trim search, so those alone come to about 175 CPU-minutes, and the budget cannot be met while the specification's 64 levels run on the transistor core at every corner in CI (ci_cpu in signoff/pending, doc/failures.md). The converter decks use abstol=1e-9, vntol=1e-5 and KLU, which took 14 % off a conversion and read the same codes. A looser chgtol halved the threshold searches but moved their thresholds by up to 1.9 mV, and a 0.2 ns step read wrong codes, so neither was kept.
+The whole run's ngspice time adds up to 462 minutes in runtime.py's table, the model's Icarus runs and block-run CPU not counted there. The model bench took 171 to 206 s of CPU a sample in runs of its own (about half block runs, half the three model runs), so its twenty samples cost about 63 CPU-minutes. The flow bench took 15.6 CPU-minutes and the logic bench about 1.5. The levels runs take the largest share: 64 levels at four corners are at least 256 conversions of the transistor core. With the extracted comparator's fingers merged (doc/layout.md) a conversion costs about 32 s of CPU at typ, and a corner's levels about 44 CPU-minutes with the model's block runs and calibration that give their trim codes, so those alone come to about 175 CPU-minutes, and the budget cannot be met while the specification's 64 levels run on the transistor core at every corner in CI (ci_cpu in signoff/pending, doc/failures.md). The converter decks use abstol=1e-9, vntol=1e-5 and KLU, which took 14 % off a conversion and read the same codes. A looser chgtol halved the threshold searches but moved their thresholds by up to 1.9 mV, and a 0.2 ns step read wrong codes, so neither was kept.
 
 `make mc SEED=7` took 12.5 minutes of CPU and 6.6 minutes of wall time on the merged extracted comparator, with `DIVSAR_PROCESSES=1` while other simulations shared the machine. Its two samples read 0.17 mV sigma after trim and printed every comparator's offset before and after trim, and the reference's before and after zeroing (+2.2 to -0.7 mV and -34.3 to +0.1 mV).
 
