@@ -182,7 +182,7 @@ With the real-number core model in place of the behavioral stand-in, the logic b
 
 ## Model DAC steps 2 % large
 
-The first levels run with the model beside the transistors read model_diff_lsb = 2 (`levels`, typ, three levels and one extra): the transistors read codes 2, 126, 254 and 3 exactly, and the model read 4, 126, 252 and 5. The model's unit capacitance came out negative (-50.06 fF), because the block deck charges the unit and the DAC side through a series source, whose current is positive into the plate, and the formula took the sign of the switches' driving sources. With the parasitic (+65.4 fF) added to a negative array, the model's DAC gain was 1.018 instead of 0.998, its VREF drop a 0.41 mV rise, and its kickback 2 % large. The unit and the DAC side now take the charge's own sign, and the parameters refuse any capacitance that is not positive. The model then read all 68 levels on their codes at typ with the model's trims. The model results at the four corners in doc/model.md were made before this fix.
+The first levels run with the model beside the transistors read model_diff_lsb = 2 (`levels`, typ, three levels and one extra): the transistors read codes 2, 126, 254 and 3 exactly, and the model read 4, 126, 252 and 5. The model's unit capacitance came out negative (-50.06 fF), because the block deck charges the unit and the DAC side through a series source, whose current is positive into the plate, and the formula took the sign of the switches' driving sources. With the parasitic (+65.4 fF) added to a negative array, the model's DAC gain was 1.018 instead of 0.998, its VREF drop a 0.41 mV rise, and its kickback 2 % large. The unit and the DAC side now take the charge's own sign, and the parameters refuse any capacitance that is not positive. The model then read all 68 levels on their codes at typ with the model's trims. The model bench was then rerun at the four corners with five samples each (doc/model.md). SNDR, DNL and INL still meet their rows, and the convergence now misses in all five samples at fast_cold, where it missed in two before.
 
 ## Reference zeroing ends anywhere in a four-code cycle
 

@@ -35,6 +35,8 @@ The levels bench (benches/levels.py) runs its transistor levels with the trim co
 
 At typ the bench then runs the core model alone (model/divsar_static_tb.sv) with those nine codes held and no calibration logic, on the same 72 conversions as the transistor runs, with the reference beside the same bit in each. The model's noise is set to zero in this run, because devices are silent in an ngspice transient. Each level's line gives the model's code beside the transistors', and model_diff_lsb is the largest difference over the 64 levels. The four extra levels are printed but not counted. A model that cannot run fails the bench, so the figure is never missing or zero by default.
 
+At typ (`signoff sim signoff/divsar.toml levels --corner typ`, block runs on the extracted comparator) the model's calibration gave code 0 to all nine comparators, with the bit comparators dithering between -1 and +1 over the tail. The transistors read all 68 levels on their codes with those trims, and the model read the same code on every level, so model_diff_lsb = 0. Because every level sits at a code centre, half an LSB from either transition, this shows agreement within half an LSB on each level and nothing finer. The bench took 43.6 CPU-minutes, 1.7 of them for the model.
+
 ## Temperature step
 
 At typ the model bench runs one more calibration per sample across a temperature step without reset. The block runs are repeated on the same die at -20 C and 110 C, with the corner's header and its .temp changed, so the mismatch seed and the draws stay the same. Every parameter that comes from a block run moves with temperature: the thresholds and trim curve, noise, decision time, switch error, DAC capacitances, delay cells, VREF dip and kickback. VDD, VREF and the VREF source resistance are held. The model converges at -20 C for 40,000 conversions, loads the 110 C parameters (the bench calls the core model's read_parameters), runs 4,096 more conversions, and then pulses ZERO_REQ for two conversions. The bench prints the converter offset in LSB from a sine fit over 4,096 conversions before the step, right after it, and after the requested burst, and each comparator's offset against the reference at each stage. The two extra sets of block runs and the 54,000-conversion run cost about 270 s of CPU a sample, which is why the step runs at the typical corner's process and supply only.
@@ -51,22 +53,36 @@ These figures are printed and gate nothing.
 
 ## Results
 
-The figures below come from the model with its block runs on the extracted comparator, `signoff sim signoff/divsar.toml model --corner CORNER --samples 5` at each corner (the five fixed seeds that CI draws), with the calibration logic of rtl/divsar_cal.sv. The twenty samples ran with the machine loaded about three times over. Each cell gives the lowest and highest of the five samples. Convergence is counted from reset, preamble and zeroing included.
+The figures below come from the model with its block runs on the extracted comparator, `signoff sim signoff/divsar.toml model --corner CORNER --samples 5` at each corner (the five fixed seeds that CI draws), with the calibration logic of rtl/divsar_cal.sv, after the fix of the unit capacitance's sign (doc/failures.md). Each cell gives the lowest and highest of the five samples. Convergence is counted from reset, preamble and zeroing included.
 
 | Figure | typ | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| sndr_db | 46.93 to 48.03 | 47.97 to 48.23 | 47.30 to 47.65 | 47.44 to 47.95 |
-| dnl_min_lsb | -0.376 to -0.213 | -0.265 to -0.133 | -0.311 to -0.189 | -0.266 to -0.185 |
-| inl_max_lsb | 0.215 to 0.448 | 0.126 to 0.283 | 0.187 to 0.226 | 0.238 to 0.292 |
-| convergence_conversions | 8,256 to 33,564 | 6,211 to 18,499 | 8,447 to 33,311 | 6,019 to 34,486 |
-| sndr_before_db | 34.26 to 42.24 | 34.71 to 41.78 | 33.93 to 42.20 | 34.22 to 42.37 |
+| sndr_db | 47.34 to 48.11 | 48.03 to 48.50 | 47.56 to 47.91 | 48.03 to 48.26 |
+| dnl_min_lsb | -0.309 to -0.234 | -0.240 to -0.144 | -0.280 to -0.209 | -0.289 to -0.231 |
+| inl_max_lsb | 0.293 to 0.376 | 0.168 to 0.255 | 0.253 to 0.387 | 0.267 to 0.493 |
+| convergence_conversions | 6,112 to 26,692 | 8,568 to 20,590 | 8,444 to 34,012 | 22,719 to 34,556 |
+| sndr_before_db | 34.19 to 42.38 | 34.61 to 41.89 | 33.86 to 42.34 | 34.26 to 42.54 |
 | dnl_before_min_lsb | -1.00 | -1.00 | -1.00 | -1.00 |
-| inl_before_max_lsb | 1.66 to 5.16 | 1.77 to 4.86 | 1.54 to 5.47 | 1.65 to 5.15 |
-| dc_convergence_conversions | 527 to 30,349 | 526 to 17,032 | 596 to 40,000 | 521 to 40,000 |
-| converter_offset_before_lsb | -0.891 to +0.712 | -0.843 to +0.797 | -0.979 to +0.650 | -0.838 to +0.745 |
-| converter_offset_after_lsb | -0.221 to +0.267 | -0.065 to +0.170 | -0.357 to +0.214 | -0.237 to +0.264 |
+| inl_before_max_lsb | 1.69 to 5.33 | 1.81 to 4.97 | 1.57 to 5.64 | 1.70 to 5.33 |
+| dc_convergence_conversions | 626 to 33,561 | 581 to 33,561 | 6,116 to 40,000 | 596 to 40,000 |
+| converter_offset_before_lsb | -0.940 to +0.764 | -0.886 to +0.798 | -1.020 to +0.679 | -0.904 to +0.796 |
+| converter_offset_after_lsb | -0.243 to +0.184 | -0.086 to +0.134 | -0.371 to +0.202 | -0.237 to +0.116 |
+| reference_zeroed_mv | -1.49 to +1.59 | -1.10 to +0.53 | -1.17 to +2.01 | -0.23 to +1.89 |
 | noise_mv | 0.623 to 0.637 | 0.493 to 0.504 | 0.771 to 0.780 | 0.574 to 0.585 |
 | decision_1mv_ns | 0.783 to 0.795 | 1.273 to 1.296 | 1.167 to 1.178 | 0.558 to 0.566 |
-| CPU a sample, s | 198 to 206 | 195 to 201 | 171 to 175 | 179 to 184 |
+| dac_gain | 0.9976 | 0.9985 | 0.9985 | 0.9965 |
+| CPU a sample, s | 339 to 433 with the temperature step | 140 to 168 | 138 to 166 | 187 to 200 |
 
-SNDR, DNL and INL meet their rows at every corner, and the stretch SNDR of 47 dB misses in one typ sample (46.93 dB). The convergence meets its 20,000 conversions at slow_cold only, in 3 of 5 samples at typ, 3 at slow_hot and 3 at fast_cold, where the trim steps 1.2 to 1.4 mV a code near code 0 against 0.73 mV at slow_cold (doc/failures.md, design review cases 34 and 35). A DC convergence of 40,000 is the length of the run: some comparator was still moving at its end, which is printed and not bounded. About half of a sample's CPU is the block runs and half the three model runs. The reference's zeroed threshold was read at conversion 516 in some of these samples, before the fix that reads it where its counter holds, so it is not tabulated here.
+SNDR, DNL and INL meet their rows at every corner, and so does the stretch SNDR of 47 dB. The convergence misses its 20,000 conversions in 2 of 5 samples at typ, 1 at slow_cold (20,590), 2 at slow_hot and all 5 at fast_cold, where the trim steps 1.2 to 1.4 mV a code near code 0 against 0.73 mV at slow_cold (doc/failures.md, design review cases 34 and 35). Before the fix the model's DAC steps were 2 % large, and the same seeds read 3 of 5 samples within 20,000 at fast_cold and all 5 at slow_cold. A DC convergence of 40,000 is the length of the run: some comparator was still moving at its end, which is printed and not bounded. The reference's zeroed threshold is wherever the burst left its counter in a four-code cycle (doc/failures.md).
+
+At typ the temperature step read the following over the same five samples. Every sample had converged at -20 C, after 6,847 to 12,355 conversions.
+
+| Figure | typ, five samples |
+|---|---|
+| temperature_offset_before_lsb | -0.233 to +0.242 |
+| temperature_offset_stepped_lsb | -0.517 to +0.498 |
+| temperature_offset_burst_lsb | -0.297 to +0.521 |
+| temperature_spread_stepped_mv | 2.89 to 9.52 |
+| temperature_spread_burst_mv | 0.95 to 2.74 |
+
+The reference moved by -1.84 to +1.93 mV across the step, and the bit comparators by up to 9.5 mV against it, because each raw offset drifts on its own and mV per code grows with temperature. ZERO_REQ came 4,096 conversions after the step, and the background loop had pulled the bits back toward the reference by then. In four of the five samples the requested burst ended on the code that the reference had held before the step, so its add was zero, and the converter offset after the burst (-0.30 to +0.42 LSB) came from the background loop alone. In the fifth the burst ended four codes lower, 3.24 mV below zero where the step had left it 2.71 mV above, and the converter offset went from -0.52 to +0.52 LSB. Both follow from the four-code cycle of the reference's counter in a burst (doc/failures.md), so the step does not yet show the drift being removed.
