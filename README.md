@@ -45,7 +45,7 @@ These rows missed and stand in signoff/pending with their reasons and earlier at
 
 | Row | Limit | Figure |
 |---|---|---|
-| model_convergence | at most 20,000 conversions | 18,499 at worst at slow_cold; missed at the other corners (below)_MISS |
+| model_convergence | at most 20,000 conversions | 18,499 at worst at slow_cold; missed at the other corners (below). A rerun after the model's DAC sign fix missed at every corner, 20,590 at worst at slow_cold (doc/model.md) |
 | trim_range | at least 70 mV | 69.7 mV at slow_cold (109.0 typ, 105.5 slow_hot, 121.5 fast_cold) |
 | trim_step | at most 2 mV | 2.63 mV at fast_cold and 2.19 mV at typ, the wrong-way steps at the -64/-63 carry (1.45 slow_cold, 1.90 slow_hot) |
 | trim_monotonic | no wrong-way step | 2 at every corner, the 63/64 carries of both signs (-2.19 and -0.48 mV at typ, -2.63 and -0.54 mV at fast_cold) |
