@@ -185,3 +185,11 @@ With the real-number core model in place of the behavioral stand-in, the logic b
 ## Whole IP over the power row
 
 With the calibration logic counted, the power row read 655.18 uW at typ against 500 uW (`sine`, transistor core with extracted comparators, and the routed logic in the same bench). The analog core drew 439.18 uW, 9 uW over the 430 uW it is held at, and the routed logic 216.00 uW against its 60 uW budget, so the logic's excess is nearly all of the miss. The cause is the logic's flip-flops and clock tree that run in every conversion (Calibration logic over its power budget, above). Not fixed yet, listed in signoff/pending.
+
+## Model DAC steps 2 % large
+
+The first levels run with the model beside the transistors read model_diff_lsb = 2 (`levels`, typ, three levels and one extra): the transistors read codes 2, 126, 254 and 3 exactly, and the model read 4, 126, 252 and 5. The model's unit capacitance came out negative (-50.06 fF), because the block deck charges the unit and the DAC side through a series source, whose current is positive into the plate, and the formula took the sign of the switches' driving sources. With the parasitic (+65.4 fF) added to a negative array, the model's DAC gain was 1.018 instead of 0.998, its VREF drop a 0.41 mV rise, and its kickback 2 % large. The unit and the DAC side now take the charge's own sign, and the parameters refuse any capacitance that is not positive. The model then read all 68 levels on their codes at typ with the model's trims. The model bench was then rerun at the four corners with five samples each (doc/model.md). SNDR, DNL and INL still meet their rows, and the convergence now misses in all five samples at fast_cold, where it missed in two before.
+
+## Reference zeroing ends anywhere in a four-code cycle
+
+The model's temperature step (`model`, typ, sample 1, block runs on the extracted comparator at -20 C and 110 C) left the reference 2.34 mV above zero after the requested burst, on code -1, the same code that it had held at -20 C. Its code in the burst did not settle but cycled -1, -2, -3, -4, -3, -2, -1 with a period of six conversions, and the reset bursts of the calibration runs cycled the same way, between 0 and -4. The crossing lies between codes -2 and -3. A zeroing step is taken two edges after the decision that calls for it (doc/blocks.md), so in a burst, where the reference decides in every conversion, each crossing is passed by two codes before the decisions that see it take effect. The burst then ends wherever the cycle stands, up to two codes (about 2.4 mV at typ) from the crossing, and the converter offset follows. The fix belongs in the calibration logic and is not made yet: a zeroing step on every second zeroing conversion only, so that each step works from a decision taken at the code before it, would leave the reference dithering between the two codes either side of its crossing, at the cost of a walk twice as long.
