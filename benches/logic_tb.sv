@@ -16,23 +16,26 @@ module logic_tb;
   logic clk = 1'b0;
   logic clock_on = 1'b0;
   logic rst_n, cal_en, zero_req;
-  logic mask_done = 1'b0, mask_refdone = 1'b0;
+  logic mask_done = 1'b0, mask_refdone = 1'b0, force_disagree = 1'b0;
   logic [63:0] vin_bits = $realtobits(0.0);
 
   logic [BITS-1:0] d, refsel, code;
   logic dref, done, refdone, zero, valid, locked;
   logic [(BITS+1)*(TRIM_BITS+1)-1:0] trim;
-  logic done_seen, refdone_seen;
+  logic done_seen, refdone_seen, dref_seen;
+  logic [BITS-1:0] refsel_fired;
 
-  // undecided conversions, as the logic sees them
+  // undecided conversions and forced disagreements, as the logic sees them
+  always @(negedge clk) refsel_fired <= refsel;
   assign done_seen = done & ~mask_done;
   assign refdone_seen = refdone & ~mask_refdone;
+  assign dref_seen = force_disagree ? ~|(d & refsel_fired) : dref;
 
   divsar_core_model #(.BITS(BITS), .TRIM_BITS(TRIM_BITS)) core (
       .clk, .zero, .refsel, .trim, .vin_bits, .d, .dref, .done, .refdone);
 
   divsar_cal #(.BITS(BITS), .TRIM_BITS(TRIM_BITS)) dut (
-      .clk, .rst_n, .cal_en, .zero_req, .d, .dref, .done(done_seen), .refdone(refdone_seen),
+      .clk, .rst_n, .cal_en, .zero_req, .d, .dref(dref_seen), .done(done_seen), .refdone(refdone_seen),
       .refsel, .zero, .trim, .code, .valid, .locked);
 
   // clock, high is track
@@ -63,7 +66,7 @@ module logic_tb;
     edge_cal_en = cal_en;
     edge_zero_req = zero_req;
     edge_d = d;
-    edge_dref = dref;
+    edge_dref = dref_seen;
     edge_done = done_seen;
     edge_refdone = refdone_seen;
   end
@@ -93,6 +96,22 @@ module logic_tb;
     clock_on = 1'b1;
     conversions(3);
     rst_n = 1'b1;
+  endtask
+
+  // a ZERO_REQ pulse of the given width that starts at a random point of the CLK period
+  task automatic pulse(input real width);
+    @(negedge clk);
+    #(($urandom % 25000) / 1000.0);
+    $display("pulse %0.1f ns after edge %0d", width, edges);
+    zero_req = 1'b1;
+    #(width);
+    zero_req = 1'b0;
+  endtask
+
+  // the edge that starts the last zeroing conversion of the burst in progress, plus offset
+  task automatic after_burst(input int offset);
+    @(posedge zero);
+    repeat (dut.ZEROING - 1 + offset) @(posedge clk);
   endtask
 
   // every output bit that is x or z
@@ -173,18 +192,82 @@ module logic_tb;
       drift(10.0);
       conversions(1000);
       request();
-      conversions(200);
+      conversions(30);
       request();
       conversions(15000);
     end else if (scenario == "reset_burst") begin
       start(1'b1);
       conversions(6000);
       request();
-      conversions(200);
+      conversions(30);
       rst_n = 1'b0;
       conversions(2);
       rst_n = 1'b1;
-        conversions(15000);
+      conversions(15000);
+    end else if (scenario == "reset_release") begin
+      // reset released at random points of the CLK period
+      start(1'b1);
+      repeat (6) begin
+        conversions(200 + $urandom % 50);
+        rst_n = 1'b0;
+        #(30.0 + ($urandom % 50000) / 1000.0);
+        rst_n = 1'b1;
+        $display("reset released after edge %0d", edges);
+      end
+      conversions(300);
+    end else if (scenario == "lfsr_zero") begin
+      // the LFSR word cleared, as a reset release that reached its flip-flops apart could leave it
+      start(1'b1);
+      conversions(1000);
+      force dut.word = '0;
+      conversions(1);
+      $display("lfsr forced to zero before edge %0d", edges + 1);
+      release dut.word;
+      conversions(40000);
+    end else if (scenario == "zero_req_pulses") begin
+      start(1'b1);
+      conversions(1000);
+      repeat (20) begin
+        pulse(60.0);
+        conversions(150);
+        pulse(5.0);
+        conversions(150);
+      end
+    end else if (scenario == "add_pending") begin
+      // ZERO_REQ rising from one clock before to three clocks after the last zeroing conversion
+      start(1'b1);
+      conversions(12000);
+      for (int offset = -1; offset <= 3; offset++) begin
+        drift(offset % 2 ? 3.0 : -3.0);
+        conversions(100);
+        request();
+        after_burst(offset);
+        #10;
+        $display("request %0d clocks after the last zeroing conversion, edge %0d", offset, edges);
+        zero_req = 1'b1;
+        #75;
+        zero_req = 1'b0;
+        conversions(400);
+      end
+    end else if (scenario == "stale_step") begin
+      // disagreements forced in the two conversions evaluated before the add, then DONE low once
+      start(1'b1);
+      conversions(12000);
+      repeat (3) begin
+        drift(4.0);
+        conversions(100);
+        request();
+        after_burst(1);
+        #10 force_disagree = 1'b1;
+        repeat (2) @(posedge clk);
+        #10 force_disagree = 1'b0;
+        conversions(400);
+      end
+      mask_done = 1'b1;
+      conversions(1);
+      mask_done = 1'b0;
+      $display("done forced low for edge %0d", edges);
+      conversions(400);
     end else $fatal(1, "unknown scenario %s", scenario);
 
     if (trace != 0) begin

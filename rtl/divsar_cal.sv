@@ -8,9 +8,9 @@
 module divsar_cal #(
     parameter int BITS = 8,
     parameter int TRIM_BITS = 7,
-    parameter int COARSE = 8,
+    parameter int COARSE = 3,
     parameter int PREAMBLE = 4,
-    parameter int ZEROING = 512,
+    parameter int ZEROING = 64,
     parameter logic [14:0] SEED = 15'h0001
 ) (
     input  logic clk,
@@ -30,7 +30,9 @@ module divsar_cal #(
 );
 
   localparam int FIELD = TRIM_BITS + 1;
-  localparam int COUNT_BITS = $clog2(ZEROING);
+  localparam int LONGEST = ZEROING > PREAMBLE ? ZEROING : PREAMBLE;
+  localparam int COUNT_BITS = LONGEST > 2 ? $clog2(LONGEST) : 1;
+  localparam int SETTLE = 2;
 
   // comparator k = BITS-1 - min(ctz(state), BITS-1), one-hot
   function automatic logic [BITS-1:0] select(input logic [BITS-1:0] state);
@@ -41,81 +43,139 @@ module divsar_cal #(
     return onehot;
   endfunction
 
-  // sequencer state, for the conversion in progress
-  logic run, requested;
-  logic [COUNT_BITS-1:0] count;
+  // reset synchronizer
+  logic [1:0] reset_sync;
+  logic reset_n;
 
-  // capture of the conversion that just ended
-  logic captured_zero, captured_dref, captured_decided, burst_end, zero_req_last;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) reset_sync <= 2'b00;
+    else reset_sync <= {reset_sync[0], 1'b1};
 
-  logic [14:0] lfsr;
-  logic [BITS:0] settled;
-  logic request;
-  logic sequencer_clk, lfsr_clk, start_clk;
+  assign reset_n = reset_sync[1];
 
-  // request edge
-  assign request = run & zero_req & ~zero_req_last;
+  // ZERO_REQ synchronizer and edge
+  logic [1:0] zero_req_sync;
+  logic zero_req_last, request;
 
-  // sequence: preamble, zeroing, background
-  divsar_clock_gate sequencer_gate (.clk, .enable(~run | request), .gated_clk(sequencer_clk));
-
-  always_ff @(posedge sequencer_clk or negedge rst_n)
-    if (!rst_n) begin
-      run <= 1'b0;
-      zero <= 1'b0;
-      requested <= 1'b0;
-      count <= '0;
-    end else if (run) begin
-      run <= 1'b0;
-      requested <= 1'b1;
-    end else if (!zero) begin
-      if (count == COUNT_BITS'(PREAMBLE - 1)) begin
-        zero <= 1'b1;
-        count <= '0;
-      end else count <= count + 1'b1;
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      zero_req_sync <= 2'b00;
+      zero_req_last <= 1'b0;
     end else begin
-      if (count == COUNT_BITS'(ZEROING - 1)) begin
-        zero <= 1'b0;
-        run <= 1'b1;
-        count <= '0;
-      end else count <= count + 1'b1;
+      zero_req_sync <= {zero_req_sync[0], zero_req};
+      zero_req_last <= zero_req_sync[1];
     end
 
-  // schedule, held outside background conversions
+  // sequencer state, for the conversion in progress
+  logic run, settle, requested, burst_end;
+  logic [COUNT_BITS-1:0] count;
+  logic add, reference_window;
+  logic sequencer_clk;
+
+  // only background conversions take a request
+  assign request = run & ~settle & zero_req_sync[1] & ~zero_req_last;
+
+  // the add lands on the edge that ends the last settle conversion
+  assign add = settle & count == COUNT_BITS'(SETTLE - 1);
+
+  // the captured conversion was a zeroing one
+  assign reference_window = zero & count != '0 | settle & count == '0;
+
+  // Sequence: preamble, zeroing, settle, background. In background the gate stays shut except
+  // on a request and on the one edge that clears burst_end.
+  divsar_clock_gate sequencer_gate (.clk, .enable(~run | settle | request | burst_end), .gated_clk(sequencer_clk));
+
+  always_ff @(posedge sequencer_clk or negedge reset_n)
+    if (!reset_n) begin
+      run <= 1'b0;
+      settle <= 1'b0;
+      zero <= 1'b0;
+      requested <= 1'b0;
+      burst_end <= 1'b0;
+      count <= '0;
+    end else begin
+      burst_end <= settle;
+      if (request) begin
+        run <= 1'b0;
+        requested <= 1'b1;
+      end else if (settle) begin
+        if (add) begin
+          settle <= 1'b0;
+          count <= '0;
+        end else count <= count + 1'b1;
+      end else if (!run && !zero) begin
+        if (count == COUNT_BITS'(PREAMBLE - 1)) begin
+          zero <= 1'b1;
+          count <= '0;
+        end else count <= count + 1'b1;
+      end else if (zero) begin
+        if (count == COUNT_BITS'(ZEROING - 1)) begin
+          zero <= 1'b0;
+          run <= 1'b1;
+          settle <= 1'b1;
+          count <= '0;
+        end else count <= count + 1'b1;
+      end
+    end
+
+  // Schedule. The LFSR word advances four states at a time, after every fourth ordinary
+  // conversion, and the three states in between are decoded from it by the phase, so only two
+  // flip-flops are clocked in every conversion. lfsr holds the low bits of the present state.
+  logic [14:0] word;
+  logic [1:0] phase;
+  logic [3:0] feedback;
+  logic [BITS:0] lfsr;
+  logic lfsr_clk, word_clk, stuck;
+
+  assign feedback = {word[14:11] ^ word[13:10]};
+  assign stuck = word == '0;
+
+  assign lfsr = phase == 2'b00 ? word[BITS:0]
+              : phase == 2'b01 ? {word[BITS-1:0], feedback[3]}
+              : phase == 2'b11 ? {word[BITS-2:0], feedback[3:2]}
+              : {word[BITS-3:0], feedback[3:1]};
+
   divsar_clock_gate lfsr_gate (.clk, .enable(run), .gated_clk(lfsr_clk));
 
-  always_ff @(posedge lfsr_clk or negedge rst_n)
-    if (!rst_n) lfsr <= SEED;
-    else lfsr <= {lfsr[13:0], lfsr[14] ^ lfsr[13]};
+  // phase counts 00, 01, 11, 10
+  always_ff @(posedge lfsr_clk or negedge reset_n)
+    if (!reset_n) phase <= 2'b00;
+    else phase <= {phase[0], ~phase[1]};
+
+  divsar_clock_gate word_gate (.clk(lfsr_clk), .enable(phase == 2'b10 | stuck), .gated_clk(word_clk));
+
+  // A word found at zero would select comparator 0 for good, so it loads the seed again.
+  always_ff @(posedge word_clk or negedge reset_n)
+    if (!reset_n) word <= SEED;
+    else if (stuck) word <= SEED;
+    else word <= {word[10:0], feedback};
 
   assign refsel = select(lfsr[BITS-1:0]);
 
   // capture and code register
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  logic captured_dref, captured_decided;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
       code <= '0;
       valid <= 1'b0;
-      captured_zero <= 1'b0;
       captured_dref <= 1'b0;
       captured_decided <= 1'b0;
-      burst_end <= 1'b0;
-      zero_req_last <= 1'b0;
-      locked <= 1'b0;
     end else begin
       code <= d;
-      valid <= run;
-      captured_zero <= zero;
+      valid <= run & done;
       captured_dref <= dref;
       captured_decided <= zero ? refdone : done & refdone;
-      burst_end <= captured_zero & run;
-      zero_req_last <= zero_req;
-      locked <= &settled;
     end
 
-  // Steps work from the capture. The LFSR advanced once after a background conversion, so the
-  // captured conversion's state is the present one shifted back by a bit. The first background
-  // conversion after a burst takes no step, because that clock adds the reference's net change.
-  logic [BITS-1:0] captured_select, bit_step;
+  // Steps work from the capture. The LFSR advanced once after an ordinary conversion, so the
+  // captured conversion's state is the present one shifted back by a bit. The settle conversions
+  // take no step, because they were evaluated with the bit trims from before the add. The bit
+  // counters' own gates sit behind one shared gate that opens only when one of them moves.
+  logic [BITS-1:0] captured_select;
+  logic [BITS:0] settled;
+  logic bits_clk, start_clk;
+  logic [BITS-1:0] bit_step;
   logic signed [TRIM_BITS:0] reference_code, reference_start;
   logic signed [TRIM_BITS+1:0] delta;
 
@@ -124,27 +184,32 @@ module divsar_cal #(
   assign delta = (TRIM_BITS+2)'(reference_code) - (TRIM_BITS+2)'(reference_start);
 
   // bit comparators' counters
+  divsar_clock_gate bits_gate (.clk, .enable(|bit_step | add & requested), .gated_clk(bits_clk));
+
   for (genvar k = 0; k < BITS; k++) begin : bits
     logic signed [TRIM_BITS:0] unused_code;
     divsar_trim_counter #(.TRIM_BITS(TRIM_BITS), .COARSE(COARSE)) counter (
-        .clk, .rst_n,
+        .clk(bits_clk), .rst_n(reset_n),
         .step(bit_step[k]), .up(code[k]),
-        .add(burst_end & requested), .delta,
+        .add(add & requested), .delta,
         .code(unused_code), .trim(trim[k*FIELD +: FIELD]), .settled(settled[k]));
   end
 
-  // reference's counter, stepped only in zeroing conversions
+  // reference's counter, stepped only in zeroing conversions, clocked from the sequencer's gate
   divsar_trim_counter #(.TRIM_BITS(TRIM_BITS), .COARSE(COARSE)) reference (
-      .clk, .rst_n,
-      .step(captured_zero & captured_decided), .up(captured_dref),
+      .clk(sequencer_clk), .rst_n(reset_n),
+      .step(reference_window & captured_decided), .up(captured_dref),
       .add(1'b0), .delta('0),
       .code(reference_code), .trim(trim[BITS*FIELD +: FIELD]), .settled(settled[BITS]));
 
   // reference code at the end of the last burst
-  divsar_clock_gate start_gate (.clk, .enable(burst_end), .gated_clk(start_clk));
+  divsar_clock_gate start_gate (.clk(sequencer_clk), .enable(add), .gated_clk(start_clk));
 
-  always_ff @(posedge start_clk or negedge rst_n)
-    if (!rst_n) reference_start <= '0;
+  always_ff @(posedge start_clk or negedge reset_n)
+    if (!reset_n) reference_start <= '0;
     else reference_start <= reference_code;
+
+  // every counter's reversal flags are flip-flops, and they only ever rise after reset
+  assign locked = &settled;
 
 endmodule

@@ -2,7 +2,7 @@
 
 module divsar_trim_counter #(
     parameter int TRIM_BITS = 7,
-    parameter int COARSE = 8
+    parameter int COARSE = 3
 ) (
     input  logic clk,
     input  logic rst_n,

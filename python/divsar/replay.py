@@ -16,7 +16,7 @@ NOISE_V = 0.8e-3
 COARSE_V = 4.6e-3
 BAND_V = 2.3e-3
 PREAMBLE = 4
-ZEROING = 512
+ZEROING = 64
 TAIL = 10000
 
 
@@ -48,7 +48,7 @@ def sine(count):
     return np.resize(record, count)
 
 
-def replay(step_v, code_max, samples, conversions, seed=1, noise_v=NOISE_V):
+def replay(step_v, code_max, samples, conversions, seed=1, noise_v=NOISE_V, coarse=None):
     """Trim code history of every bit comparator, shape (conversions, samples, BITS), and the raw offsets.
 
     The reference is zeroed, so its threshold is 0. A comparator's threshold is its raw offset
@@ -56,7 +56,8 @@ def replay(step_v, code_max, samples, conversions, seed=1, noise_v=NOISE_V):
     """
     generator = np.random.default_rng(seed)
     offsets = np.clip(generator.normal(0, OFFSET_SIGMA_V, (samples, BITS)), -OFFSET_LIMIT_V, OFFSET_LIMIT_V)
-    coarse = max(1, int(round(COARSE_V / step_v)))
+    if coarse is None:
+        coarse = max(1, int(round(COARSE_V / step_v)))
     codes = np.zeros((samples, BITS), dtype=np.int64)
     last_move = np.zeros((samples, BITS), dtype=np.int64)
     reversed_once = np.zeros((samples, BITS), dtype=bool)
@@ -86,6 +87,34 @@ def replay(step_v, code_max, samples, conversions, seed=1, noise_v=NOISE_V):
     return history, offsets
 
 
+def zeroing(step_v, offsets_v, conversions, coarse, seed=1, noise_v=NOISE_V, code_max=127):
+    """Reference code after each zeroing conversion, shape (conversions, len(offsets_v)).
+
+    With the plates shorted the reference decides on its own offset and its noise, and a 1 means
+    its threshold sits too low, so its code rises. A step lands two edges after its conversion, as
+    in the logic, so conversion n sees the steps of conversions up to n - 2.
+    """
+    generator = np.random.default_rng(seed)
+    offsets = np.asarray(offsets_v, dtype=float)
+    codes = np.zeros(len(offsets), dtype=np.int64)
+    last_move = np.zeros(len(offsets), dtype=np.int64)
+    reversed_once = np.zeros(len(offsets), dtype=bool)
+    pending = [np.zeros(len(offsets), dtype=np.int64), np.zeros(len(offsets), dtype=np.int64)]
+    history = np.empty((conversions, len(offsets)), dtype=np.int16)
+
+    for index in range(conversions):
+        move = pending.pop(0)
+        reversed_once |= (last_move != 0) & (move != last_move)
+        size = np.where(reversed_once, 1, coarse)
+        codes = np.clip(codes + move * size, -code_max, code_max)
+        last_move = move
+        history[index] = codes
+
+        decision = 0 > offsets + codes * step_v + generator.normal(0, noise_v, len(offsets))
+        pending.append(np.where(decision, 1, -1))
+    return history
+
+
 def convergence(history, offsets, step_v, tail=TAIL, band_v=BAND_V):
     """Per sample, the first conversion after which every comparator stays within the band of its final mean."""
     residual = offsets[None] + history * step_v
@@ -109,15 +138,38 @@ def main():
     parser.add_argument("--conversions", type=int, default=40000)
     parser.add_argument("--limit", type=int, default=20000)
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--coarse", type=int, nargs="+", help="coarse steps in codes, in place of about 4.6 mV")
+    parser.add_argument("--band-mv", type=float, default=BAND_V * 1e3)
+    parser.add_argument("--zeroing", type=int, nargs="+", help="replay zeroing bursts and print the code after each length")
+    parser.add_argument("--offset-mv", type=float, default=35.0, help="largest raw reference offset in the zeroing replay")
     arguments = parser.parse_args()
     for step_mv, bits in zip(arguments.steps_mv, arguments.bits):
         step = step_mv * 1e-3
-        history, offsets = replay(step, 2 ** bits - 1, arguments.samples, arguments.conversions, arguments.seed)
-        converged = convergence(history, offsets, step)
-        result = summary(converged, 5, arguments.limit)
-        print(f"{bits} bits, {step_mv:.2f} mV step, coarse {max(1, round(COARSE_V / step))} codes: "
-              f"median {result['median']:.0f}, 90 % {result['p90']:.0f}, max {result['max']} conversions; "
-              f"{result['sets_over_limit'] * 100:.0f} % of {result['sets']} five-sample sets pass {arguments.limit}")
+        for coarse in arguments.coarse or [max(1, round(COARSE_V / step))]:
+            if arguments.zeroing:
+                print_zeroing(step, coarse, arguments)
+                continue
+            history, offsets = replay(step, 2 ** bits - 1, arguments.samples, arguments.conversions, arguments.seed,
+                                      coarse=coarse)
+            converged = convergence(history, offsets, step, band_v=arguments.band_mv * 1e-3)
+            result = summary(converged, 5, arguments.limit)
+            print(f"{bits} bits, {step_mv:.2f} mV step, coarse {coarse} codes, band {arguments.band_mv:.1f} mV: "
+                  f"median {result['median']:.0f}, 90 % {result['p90']:.0f}, max {result['max']} conversions; "
+                  f"{result['sets_over_limit'] * 100:.0f} % of {result['sets']} five-sample sets pass {arguments.limit}")
+
+
+def print_zeroing(step, coarse, arguments):
+    """Reference threshold after each burst length, for offsets spread evenly up to the largest."""
+    offsets = np.linspace(-arguments.offset_mv, arguments.offset_mv, arguments.samples) * 1e-3
+    history = zeroing(step, offsets, max(arguments.zeroing), coarse, arguments.seed)
+    final = np.abs(offsets + history[-1] * step) * 1e3
+    for length in arguments.zeroing:
+        residual = np.abs(offsets + history[length - 1] * step) * 1e3
+        codes = np.abs(history[length - 1].astype(int) - history[-1])
+        print(f"{step * 1e3:.2f} mV step, coarse {coarse} codes, {len(offsets)} offsets up to {arguments.offset_mv:.0f} mV: "
+              f"after {length} conversions worst threshold {residual.max():.2f} mV (mean {residual.mean():.2f}), "
+              f"{codes.max()} codes at most from the code after {max(arguments.zeroing)}; "
+              f"worst after {max(arguments.zeroing)} is {final.max():.2f} mV")
 
 
 if __name__ == "__main__":
