@@ -40,3 +40,23 @@ def test_reference_walks_up_on_dref():
         model.edge(idle(dref=1))
     assert model.counters[BITS].code > 0
     assert all(counter.code == 0 for counter in model.counters[:BITS])
+
+
+def test_reset_waits_for_the_synchronizer():
+    model = CalModel()
+    model.edge(idle(rst_n=0))
+    model.edge(idle())
+    model.edge(idle())
+    assert model.count == 0
+    model.edge(idle())
+    assert model.count == 1
+
+
+def test_request_in_settle_is_ignored():
+    model = CalModel()
+    for _ in range(PREAMBLE + ZEROING):
+        model.edge(idle())
+    # the synchronized edge reaches the detector in the first settle conversion
+    for _ in range(6):
+        model.edge(idle(zero_req=1))
+    assert model.run and not model.settle and not model.zero

@@ -29,3 +29,11 @@ def test_convergence_counts_the_preamble():
     history[:40, 0, 3] = 10
     converged = replay.convergence(history, offsets, 1e-3, tail=50)
     assert converged[0] == 40 + replay.PREAMBLE + replay.ZEROING
+
+
+def test_zeroing_reaches_the_limit_cycle_within_64():
+    offsets = np.linspace(-35e-3, 35e-3, 15)
+    history = replay.zeroing(0.55e-3, offsets, 512, coarse=3, seed=2)
+    residual = np.abs(offsets + history[63] * 0.55e-3)
+    assert residual.max() < 3e-3
+    assert np.abs(history[63].astype(int) - history[-1]).max() <= 4
