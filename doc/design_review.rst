@@ -209,13 +209,13 @@ The calibration logic as built (doc/blocks.md, divsar_cal) was reviewed by readi
    * - 35
      - COARSE = 8 codes was sized for 0.55 mV a code, but the trim steps 1.0 to 1.8 mV a code at typ and fast_cold, so the coarse step is 8 to 14 mV against the plan's 4.6 mV. The replay's median at typ with a 4.0 mV band was 4,810 with 8 codes and 3,550 with 4.
      - moderate
-     - Open. COARSE of about 4.6 mV over the typical step (4 codes).
-     - Open: replay at the three corners with COARSE of 3, 4 and 8, then the logic bench at the chosen value.
+     - COARSE = 3 codes (3.5 mV at typ, 2.2 mV at slow_cold, 4.2 mV at fast_cold). A replay at the three corners' steps near code 0 with 3, 4 and 8 codes gave the lowest median with 3 at every corner (doc/blocks.md, divsar_cal).
+     - ``python3 -m divsar.replay`` with ``--coarse 3 4 8`` at 1.18, 0.73 and 1.40 mV, then the logic bench at 3 codes (check coarse_then_fine, a listed miss because counter 2 never takes a fine step in the normal case; doc/failures.md).
    * - 36
      - The analog core's 439 uW and the routed logic's 207 uW make 646 uW against the 500 uW row. The CODE register samples the same D on the same edge as the capture flip-flops.
      - serious
-     - Open. CODE from the capture flip-flops, a schedule with less activity that still converges, or a cut in the analog core, and the logic counted in the power row.
-     - Open: ``sine`` at typ with the routed logic's power added (row power; power_logic in signoff/pending).
+     - Logic part: no flip-flop duplicates CODE, which is itself the capture of D. The LFSR word advances four states every fourth conversion behind a two-bit phase counter, the bit counters' gates sit behind one shared gate, the reference's counter, its start register and burst_end share the sequencer's gate, and the LOCKED and captured-ZERO flip-flops are gone. The analog core's cut and counting the logic in the power row stay open.
+     - ``flow`` (routed netlist, typical Liberty): 178 uW against 207 uW before and the 60 uW budget (power_logic in signoff/pending). The ``sine`` row with the logic's power added is open.
    * - 37
      - The add at the end of a requested burst moves every bit by the reference's change in codes, though the drift is in mV: bits at 1.6 mV a code against a reference at 1.0 move 32 mV for a 20 mV drift, and a reference far out on the compressive curve gives the wrong count of codes. The add removes only about a third of the spread on such dies, and the spread takes up to 250 us to recover.
      - serious
@@ -229,28 +229,28 @@ The calibration logic as built (doc/blocks.md, divsar_cal) was reviewed by readi
    * - 39
      - The second background conversion after a burst compares the old bit trims with the new reference, and its step lands one edge after the add, so the move is counted twice in roughly 2 to 4 % of bursts (one code, or eight in coarse mode).
      - moderate
-     - Open. Skip the steps of the conversions evaluated before the add lands, or drop the add (case 37).
-     - Open: logic bench with a forced disagreement in that conversion.
+     - The two conversions after the burst form a settle state, whose steps are dropped, because both were evaluated with the bit trims from before the add.
+     - Logic bench, disagreements forced in both settle conversions of three requested bursts (check stale_step_skipped).
    * - 40
      - A ZERO_REQ edge in the two clocks between the last zeroing conversion and the add sees background operation and starts a new preamble, so the add is lost or the last step is counted twice.
      - moderate
-     - Open. A state for the pending add, in which a request waits or is ignored.
-     - Open: logic bench with ZERO_REQ edges 1, 2 and 3 clocks after the last zeroing conversion.
+     - The settle state holds the pending add, and requests are taken in background operation only, so one in the settle state is ignored as one in the burst is.
+     - Logic bench, ZERO_REQ rising 1 clock before to 3 clocks after the last zeroing conversion (checks add_pending_add_once and add_pending_no_double_step).
    * - 41
      - rst_n is released at every flip-flop without a synchronizer. A release inside the recovery window with skew between the LFSR's flip-flops can leave the state at zero, which then selects comparator 0 in every conversion for good.
      - serious
-     - Open. Reset asserted asynchronously and released through two flip-flops, and an LFSR that loads 1 from the zero state.
-     - Open: Icarus bench releasing reset to the LFSR flip-flops one edge apart; recovery and removal in the flow's timing.
+     - Reset asserted asynchronously and released through a two-flip-flop synchronizer that resets every other flip-flop, and an LFSR word that loads its seed when found at zero.
+     - Logic bench, resets released at random phases and the LFSR word forced to zero (checks reset_release_synchronized, reset_clears_at_once, lfsr_zero_recovers); ``flow`` for the release's timing.
    * - 42
      - ZERO_REQ comes from the controller's own clock domain and has no synchronizer, and a pulse shorter than a CLK period can be missed.
      - moderate
-     - Open. Two-flip-flop synchronizer before the edge detector and a stated minimum pulse of two periods.
-     - Open: logic bench with 5 ns and 60 ns pulses at random phase.
+     - Two-flip-flop synchronizer before the edge detector, and a minimum pulse of two CLK periods (doc/blocks.md).
+     - Logic bench, 20 pulses of 60 ns and 20 of 5 ns at random phases (check zero_req_60ns_one_burst; 6 of the 5 ns pulses started a burst, with no bar on them).
    * - 43
      - VALID is low only in the preamble and zeroing, so a conversion whose LSB had not decided puts a partly resolved CODE out with VALID high.
      - moderate
-     - Open. VALID from the captured DONE as well.
-     - Open: logic bench with DONE forced low in one background conversion.
+     - VALID is the captured DONE of an ordinary conversion.
+     - Logic bench, DONE forced low in one background conversion (check valid_low_without_done) and the undecided case (check valid_follows_done).
    * - 44
      - In a zeroing conversion every trimmed comparator sees a residue of 1 to 2 mV, so the bit chain is at its slowest, and the reference's step waits on DONE; with REFSEL held at comparator 0 the reference fires only after the whole chain.
      - moderate
@@ -264,5 +264,5 @@ The calibration logic as built (doc/blocks.md, divsar_cal) was reviewed by readi
    * - 46
      - The preamble and zeroing take 516 conversions (12.9 us) after every request, while the reference reaches zero in at most 16 coarse and 8 fine steps.
      - moderate
-     - Open. A burst-length parameter.
-     - Open: replay comparing the reference's code after 64 and after 512 zeroing conversions, then the logic bench at the short setting.
+     - ZEROING is a parameter with a default of 64. A replay of the reference at six steps and offsets up to 35 mV left its threshold no further from zero after 64 conversions than after 512 (doc/blocks.md, divsar_cal).
+     - ``python3 -m divsar.replay --zeroing 16 32 64 512``, then the logic bench at 64 (every case).

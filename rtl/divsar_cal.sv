@@ -120,12 +120,12 @@ module divsar_cal #(
 
   // Schedule. The LFSR word advances four states at a time, after every fourth ordinary
   // conversion, and the three states in between are decoded from it by the phase, so only two
-  // flip-flops are clocked in every conversion. lfsr holds the low bits of the present state.
+  // of its flip-flops are clocked in every conversion. lfsr holds the low bits of the present state.
   logic [14:0] word;
   logic [1:0] phase;
   logic [3:0] feedback;
   logic [BITS:0] lfsr;
-  logic lfsr_clk, word_clk, stuck;
+  logic word_clk, stuck;
 
   assign feedback = {word[14:11] ^ word[13:10]};
   assign stuck = word == '0;
@@ -135,14 +135,12 @@ module divsar_cal #(
               : phase == 2'b11 ? {word[BITS-2:0], feedback[3:2]}
               : {word[BITS-3:0], feedback[3:1]};
 
-  divsar_clock_gate lfsr_gate (.clk, .enable(run), .gated_clk(lfsr_clk));
-
   // phase counts 00, 01, 11, 10
-  always_ff @(posedge lfsr_clk or negedge reset_n)
+  always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) phase <= 2'b00;
-    else phase <= {phase[0], ~phase[1]};
+    else if (run) phase <= {phase[0], ~phase[1]};
 
-  divsar_clock_gate word_gate (.clk(lfsr_clk), .enable(phase == 2'b10 | stuck), .gated_clk(word_clk));
+  divsar_clock_gate word_gate (.clk, .enable(run & (phase == 2'b10 | stuck)), .gated_clk(word_clk));
 
   // A word found at zero would select comparator 0 for good, so it loads the seed again.
   always_ff @(posedge word_clk or negedge reset_n)

@@ -176,6 +176,12 @@ With five samples at every corner the figure met 20,000 conversions in every sam
 
 The routed divsar_cal draws 207 uW at 40 MHz (`flow`, routed netlist, typical Liberty with the routed parasitics, activity from a gate-level run of conversions 1000 to 5000 after reset) against the 60 uW budget. The first route drew 363 uW, because the clock tree was built from buf_8 and buf_16 cells and every idle counter's adder followed CODE. Small clock buffers and an operand held at zero in idle counters brought it to 207 uW. What is left is mostly flip-flops that the design clocks in every conversion: the 15-bit LFSR takes 49 uW and the CODE register 37 uW, because a kit flip-flop draws about 2.1 uW at 40 MHz with its data still and up to 5 uW with its data toggling. The clock tree takes 61 uW, the capture flip-flops 17 uW and the gates 33 uW. The 60 uW cannot hold with a 15-bit LFSR and an 8-bit CODE register clocked at 40 MHz on these cells. The fix is open. It could be an LFSR that advances four states every fourth conversion and decodes the three states in between, fewer capture flip-flops, and a clock tree that the flow builds for the few sinks that are clocked in every conversion.
 
+A per-instance report_power of that routed design (flow/report.tcl with `report_power -instances`) showed no flip-flop that duplicates CODE: CODE is itself the capture of D, and the other capture flip-flops hold DREF, DONE and REFDONE. The LFSR word now advances four states every fourth ordinary conversion behind a two-bit phase counter, the eight bit counters' gates sit behind one shared gate, the reference's counter and burst_end are clocked through the sequencer's gate, and the LOCKED and captured-ZERO flip-flops are gone, while the two synchronizers added five flip-flops on the free-running clock. This brought the routed logic to 178 uW (`flow`, same window and Liberty). In the same report CODE takes 37 uW, the logic between the LFSR word and REFSEL and the steps 35 uW (the phase multiplexers now toggle where the LFSR's outputs did), the clock tree 29 uW, the 13 delay buffers (3 before) with which the flow balances the latency of the gated branches against the free-running one 19 uW, the word and phase flip-flops 19 uW and the synchronizers 11 uW. An intermediate route with the phase counter behind its own gate drew 180 uW. The budget cannot hold with an 8-bit CODE register clocked at 40 MHz on these cells together with a clock tree, so the row stays open.
+
 ## LOCKED late around the core model
 
 With the real-number core model in place of the behavioral stand-in, the logic bench failed cal_en_raised_calibrates (`logic`, RTL around the core model, parameter files tests/cases/logic_core.par). Every code had reached its target within one code, but LOCKED was still low 25,000 conversions after CAL_EN rose. LOCKED waits for every counter to reverse twice, and the last one is usually comparator 0, which the schedule picks in one background conversion of 128. Once its threshold sits within a code of the reference's, only the 0.3 mV of noise makes the two disagree, so its second reversal comes late and at a time that depends on the noise draw. In the normal case it came 34,317 conversions after reset, where the stand-in's draw had it at 1,551. Eight other seeds of the cal_en_low case locked 12,915 to 23,457 conversions after CAL_EN rose, or not at all within 25,000, and two of them ended 4 codes from the target against the bench's 3. The fix is not chosen yet. LOCKED could count reversals in proportion to how often the schedule picks a comparator, or the lock could be judged against the model's convergence rather than a fixed count of reversals.
+
+## LOCKED never rose with the finer coarse step
+
+With COARSE at 3 codes the logic bench failed locked and coarse_then_fine in the normal case (`logic`, RTL around the core model, tests/cases/logic_core.par). Counter 2 reversed once, with a coarse step from −18 to −15, which is its target code, at conversion 10,563, and then never disagreed with the reference again in the remaining 29,000 conversions. Comparator 2 is picked in one background conversion of 64, its threshold then sits within a fraction of a code of the reference's, and the 0.3 mV of noise gave no disagreement, so the counter took no fine step and never reversed a second time, and LOCKED waits for that second reversal. With COARSE at 4 codes counter 7 walked onto its target (+92) in coarse steps without reversing at all, and request_bits_follow_reference read 4 codes against 3. At 3 codes every final code was within 3 codes of its target, the bench's tolerance (counter 7 at +88 against +91). The fix is not chosen yet, and both checks stand as listed misses. It is the same weakness as LOCKED late around the core model above, now seen in the normal case: LOCKED could be judged by a count of steps or conversions after the first reversal, in proportion to how often the schedule picks a comparator.

@@ -49,4 +49,4 @@ The figures below come from the model with its block runs on the extracted compa
 | decision_1mv_ns | 0.783 to 0.795 | 1.273 to 1.296 | 1.167 to 1.178 | 0.558 to 0.566 |
 | CPU a sample, s | 198 to 206 | 195 to 201 | 171 to 175 | 179 to 184 |
 
-SNDR, DNL and INL meet their rows at every corner, and the stretch SNDR of 47 dB misses in one typ sample (46.93 dB). The convergence meets its 20,000 conversions at slow_cold only, in 3 of 5 samples at typ, 3 at slow_hot and 3 at fast_cold, where the trim steps 1.2 to 1.4 mV a code near code 0 against 0.73 mV at slow_cold (doc/failures.md, design review cases 34 and 35). A DC convergence of 40,000 is the length of the run: some comparator was still moving at its end, which is printed and not bounded. About half of a sample's CPU is the block runs and half the three model runs. The reference's zeroed threshold was read at conversion 516 in some of these samples, before the fix that reads it where its counter holds, so it is not tabulated here.
+SNDR, DNL and INL meet their rows at every corner, and the stretch SNDR of 47 dB misses in one typ sample (46.93 dB). The convergence meets its 20,000 conversions at slow_cold only, in 3 of 5 samples at typ, 3 at slow_hot and 3 at fast_cold, where the trim steps 1.2 to 1.4 mV a code near code 0 against 0.73 mV at slow_cold (doc/failures.md, design review cases 34 and 35). A DC convergence of 40,000 is the length of the run: some comparator was still moving at its end, which is printed and not bounded. About half of a sample's CPU is the block runs and half the three model runs. The reference's zeroed threshold was read at conversion 516 in some of these samples, before the fix that reads it where its counter holds, so it is not tabulated here. These runs used the calibration logic with a coarse step of 8 codes and a burst of 512 zeroing conversions; the model has not been rerun with the present 3 codes and 64 conversions.
