@@ -101,7 +101,7 @@ The calibration logic is synthesizable SystemVerilog in rtl/divsar_cal.sv, with 
 | valid | out | registered, high for an ordinary conversion whose LSB decided; low in the preamble, in zeroing and when DONE was low |
 | locked | out | high once every counter, the reference's included, has reversed direction twice since reset; decoded from the counters' own flip-flops |
 
-The ports are those of the interface. Only the meaning of VALID changed: it now also follows DONE.
+The ports are those of the interface. VALID now also follows DONE, and LOCKED is decoded from the counters' reversal flip-flops instead of a register of its own, so it rises one edge earlier.
 
 ### Reset and ZERO_REQ
 
