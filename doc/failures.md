@@ -178,6 +178,8 @@ The routed divsar_cal draws 207 uW at 40 MHz (`flow`, routed netlist, typical Li
 
 The activity now comes from the real-number core model in normal operation, conversions 20,000 to 24,000 with calibration settled, in place of the stand-in's conversions 1000 to 5000. The same routed netlist then draws 216 uW (`flow`): flip-flops 107, clock tree 69 and gates 39 uW. On that netlist the stand-in's window reads 207 uW and the core model's conversions 1000 to 5000 read 210 uW, so the window adds 6 uW and the core 3 uW. In the settled window the D and CODE bits change 30,759 times in 4,000 conversions against 28,081 in the early one, while the counters step 5 times against 38, so the rise is in the data path and the clock tree is unchanged.
 
+A per-instance report_power of that routed design (flow/report.tcl with `report_power -instances`) showed no flip-flop that duplicates CODE: CODE is itself the capture of D, and the other capture flip-flops hold DREF, DONE and REFDONE. The LFSR word now advances four states every fourth ordinary conversion behind a two-bit phase counter, the eight bit counters' gates sit behind one shared gate, the reference's counter and burst_end are clocked through the sequencer's gate, and the LOCKED and captured-ZERO flip-flops are gone, while the two synchronizers added five flip-flops on the free-running clock. This brought the routed logic to 178 uW (`flow`, same window and Liberty). In the same report CODE takes 37 uW, the logic between the LFSR word and REFSEL and the steps 35 uW (the phase multiplexers now toggle where the LFSR's outputs did), the clock tree 29 uW, the 13 delay buffers (3 before) with which the flow balances the latency of the gated branches against the free-running one 19 uW, the word and phase flip-flops 19 uW and the synchronizers 11 uW. An intermediate route with the phase counter behind its own gate drew 180 uW. The budget cannot hold with an 8-bit CODE register clocked at 40 MHz on these cells together with a clock tree, so the row stays open.
+
 ## LOCKED late around the core model
 
 With the real-number core model in place of the behavioral stand-in, the logic bench failed cal_en_raised_calibrates (`logic`, RTL around the core model, parameter files tests/cases/logic_core.par). Every code had reached its target within one code, but LOCKED was still low 25,000 conversions after CAL_EN rose. LOCKED waits for every counter to reverse twice, and the last one is usually comparator 0, which the schedule picks in one background conversion of 128. Once its threshold sits within a code of the reference's, only the 0.3 mV of noise makes the two disagree, so its second reversal comes late and at a time that depends on the noise draw. In the normal case it came 34,317 conversions after reset, where the stand-in's draw had it at 1,551. Eight other seeds of the cal_en_low case locked 12,915 to 23,457 conversions after CAL_EN rose, or not at all within 25,000, and two of them ended 4 codes from the target against the bench's 3. The fix is not chosen yet. LOCKED could count reversals in proportion to how often the schedule picks a comparator, or the lock could be judged against the model's convergence rather than a fixed count of reversals.
@@ -193,3 +195,7 @@ The first levels run with the model beside the transistors read model_diff_lsb =
 ## Reference zeroing ends anywhere in a four-code cycle
 
 The model's temperature step (`model`, typ, sample 1, block runs on the extracted comparator at -20 C and 110 C) left the reference 2.34 mV above zero after the requested burst, on code -1, the same code that it had held at -20 C. Its code in the burst did not settle but cycled -1, -2, -3, -4, -3, -2, -1 with a period of six conversions, and the reset bursts of the calibration runs cycled the same way, between 0 and -4. The crossing lies between codes -2 and -3. A zeroing step is taken two edges after the decision that calls for it (doc/blocks.md), so in a burst, where the reference decides in every conversion, each crossing is passed by two codes before the decisions that see it take effect. The burst then ends wherever the cycle stands, up to two codes (about 2.4 mV at typ) from the crossing, and the converter offset follows. The fix belongs in the calibration logic and is not made yet: a zeroing step on every second zeroing conversion only, so that each step works from a decision taken at the code before it, would leave the reference dithering between the two codes either side of its crossing, at the cost of a walk twice as long.
+
+## LOCKED never rose with the finer coarse step
+
+With COARSE at 3 codes the logic bench failed locked and coarse_then_fine in the normal case (`logic`, RTL around the core model, tests/cases/logic_core.par). Counter 2 reversed once, with a coarse step from −18 to −15, which is its target code, at conversion 10,563, and then never disagreed with the reference again in the remaining 29,000 conversions. Comparator 2 is picked in one background conversion of 64, its threshold then sits within a fraction of a code of the reference's, and the 0.3 mV of noise gave no disagreement, so the counter took no fine step and never reversed a second time, and LOCKED waits for that second reversal. With COARSE at 4 codes counter 7 walked onto its target (+92) in coarse steps without reversing at all, and request_bits_follow_reference read 4 codes against 3. At 3 codes every final code was within 3 codes of its target, the bench's tolerance (counter 7 at +88 against +91). The fix is not chosen yet, and both checks stand as listed misses. It is the same weakness as LOCKED late around the core model above, now seen in the normal case: LOCKED could be judged by a count of steps or conversions after the first reversal, in proportion to how often the schedule picks a comparator.
