@@ -3,6 +3,7 @@
 import dataclasses
 import os
 import pathlib
+import re
 import shutil
 import subprocess
 
@@ -23,11 +24,20 @@ FULL_SCALE_V = 0.8
 RECORD = 4096
 CYCLES = 2047
 AMPLITUDE_DBFS = -1.0
-PREAMBLE = 4
-ZEROING = 512
 CALIBRATION_CONVERSIONS = 40000
 BAND_V = 2.3e-3
 TAIL = 5000
+def rtl_parameter(name, source=ROOT / "rtl" / "divsar_cal.sv"):
+    """Default of an integer parameter of the calibration logic."""
+    found = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", pathlib.Path(source).read_text())
+    if found is None:
+        raise RuntimeError(f"{source} gives no parameter {name}")
+    return int(found.group(1))
+
+
+PREAMBLE = rtl_parameter("PREAMBLE")
+ZEROING = rtl_parameter("ZEROING")
+
 COLUMNS = ["d", "dref", "done", "refdone", "zero", "refsel", "code", "valid", "locked"] + [f"trim{c}" for c in range(COMPARATORS)]
 
 
