@@ -258,6 +258,14 @@ def check_normal(checks, trace, step, offsets):
     target = expected_codes(step, offsets)[BITS]
     checks.add("reference_zeroed", abs(reference - target) <= 2, f"code {reference:+d} against {target:+d}")
 
+    # A step lands two edges after its conversion, so a step on the very next edge would come from a
+    # decision taken at the old code; without the skip the code cycles over four codes.
+    burst = trace.trims[burst_end - ZEROING:burst_end + 1, BITS]
+    moves = np.diff(burst) != 0
+    back_to_back = int(np.sum(moves[1:] & moves[:-1]))
+    checks.add("reference_no_stale_step", back_to_back == 0 and moves.any(),
+               f"{back_to_back} steps on the edge after a step, {int(moves.sum())} steps in the burst")
+
     coarse_ok = True
     detail = []
     for counter in range(BITS + 1):

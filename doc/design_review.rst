@@ -264,5 +264,5 @@ The calibration logic as built (doc/blocks.md, divsar_cal) was reviewed by readi
    * - 46
      - The preamble and zeroing take 516 conversions (12.9 us) after every request, while the reference reaches zero in at most 16 coarse and 8 fine steps.
      - moderate
-     - ZEROING is a parameter with a default of 64. A replay of the reference at six steps and offsets up to 35 mV left its threshold no further from zero after 64 conversions than after 512 (doc/blocks.md, divsar_cal).
+     - ZEROING is a parameter with a default of 128. A replay of the reference at seven steps and offsets up to 35 mV, with the stale step skipped as in the logic, left its threshold no further from zero after 128 conversions than after 512, and 64 were just enough at the smallest step (doc/blocks.md, divsar_cal).
      - ``python3 -m divsar.replay --zeroing 16 32 64 512``, then the logic bench at 64 (every case).

@@ -10,7 +10,7 @@ module divsar_cal #(
     parameter int TRIM_BITS = 7,
     parameter int COARSE = 3,
     parameter int PREAMBLE = 4,
-    parameter int ZEROING = 64,
+    parameter int ZEROING = 128,
     parameter logic [14:0] SEED = 15'h0001
 ) (
     input  logic clk,
@@ -193,10 +193,20 @@ module divsar_cal #(
         .code(unused_code), .trim(trim[k*FIELD +: FIELD]), .settled(settled[k]));
   end
 
-  // reference's counter, stepped only in zeroing conversions, clocked from the sequencer's gate
+  // Reference's counter, stepped only in zeroing conversions, clocked from the sequencer's gate.
+  // A step lands two edges after its conversion, so the conversion after a stepped one was
+  // decided at the old code and takes no step; without the skip the counter cycles over four codes.
+  logic reference_step, reference_stepped;
+
+  assign reference_step = reference_window & captured_decided & ~reference_stepped;
+
+  always_ff @(posedge sequencer_clk or negedge reset_n)
+    if (!reset_n) reference_stepped <= 1'b0;
+    else reference_stepped <= reference_step;
+
   divsar_trim_counter #(.TRIM_BITS(TRIM_BITS), .COARSE(COARSE)) reference (
       .clk(sequencer_clk), .rst_n(reset_n),
-      .step(reference_window & captured_decided), .up(captured_dref),
+      .step(reference_step), .up(captured_dref),
       .add(1'b0), .delta('0),
       .code(reference_code), .trim(trim[BITS*FIELD +: FIELD]), .settled(settled[BITS]));
 

@@ -2,14 +2,15 @@
 
 from dataclasses import dataclass, field
 
+from divsar.model import rtl_parameter
 from divsar.replay import lfsr_next, lfsr_select
 
 BITS = 8
 TRIM_BITS = 7
 LIMIT = 2 ** TRIM_BITS - 1
-COARSE = 3
-PREAMBLE = 4
-ZEROING = 64
+COARSE = rtl_parameter("COARSE")
+PREAMBLE = rtl_parameter("PREAMBLE")
+ZEROING = rtl_parameter("ZEROING")
 SETTLE = 2
 SEED = 1
 
@@ -63,6 +64,7 @@ class CalModel:
     captured_decided: bool = False
     burst_end: bool = False
     reference_start: int = 0
+    reference_stepped: bool = False
     counters: list = field(default_factory=lambda: [Counter() for _ in range(BITS + 1)])
 
     def outputs(self):
@@ -90,8 +92,10 @@ class CalModel:
             if decision != self.captured_dref:
                 self.counters[selected].step(decision)
         reference_window = self.zero and self.count != 0 or self.settle and self.count == 0
-        if reference_window and self.captured_decided:
+        reference_step = reference_window and self.captured_decided and not self.reference_stepped
+        if reference_step:
             self.counters[BITS].step(self.captured_dref)
+        self.reference_stepped = reference_step
         if add:
             if self.requested:
                 for counter in self.counters[:BITS]:

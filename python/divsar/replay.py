@@ -16,7 +16,7 @@ NOISE_V = 0.8e-3
 COARSE_V = 4.6e-3
 BAND_V = 2.3e-3
 PREAMBLE = 4
-ZEROING = 64
+ZEROING = 128
 TAIL = 10000
 
 
@@ -87,12 +87,13 @@ def replay(step_v, code_max, samples, conversions, seed=1, noise_v=NOISE_V, coar
     return history, offsets
 
 
-def zeroing(step_v, offsets_v, conversions, coarse, seed=1, noise_v=NOISE_V, code_max=127):
+def zeroing(step_v, offsets_v, conversions, coarse, seed=1, noise_v=NOISE_V, code_max=127, skip_stale=True):
     """Reference code after each zeroing conversion, shape (conversions, len(offsets_v)).
 
     With the plates shorted the reference decides on its own offset and its noise, and a 1 means
     its threshold sits too low, so its code rises. A step lands two edges after its conversion, as
-    in the logic, so conversion n sees the steps of conversions up to n - 2.
+    in the logic, so conversion n sees the steps of conversions up to n - 2. With skip_stale the
+    step of a conversion that ran before the previous step landed is dropped, as the logic does.
     """
     generator = np.random.default_rng(seed)
     offsets = np.asarray(offsets_v, dtype=float)
@@ -102,12 +103,16 @@ def zeroing(step_v, offsets_v, conversions, coarse, seed=1, noise_v=NOISE_V, cod
     pending = [np.zeros(len(offsets), dtype=np.int64), np.zeros(len(offsets), dtype=np.int64)]
     history = np.empty((conversions, len(offsets)), dtype=np.int16)
 
+    stepped = np.zeros(len(offsets), dtype=bool)
     for index in range(conversions):
         move = pending.pop(0)
-        reversed_once |= (last_move != 0) & (move != last_move)
+        if skip_stale:
+            move = np.where(stepped, 0, move)
+        reversed_once |= (last_move != 0) & (move != 0) & (move != last_move)
         size = np.where(reversed_once, 1, coarse)
         codes = np.clip(codes + move * size, -code_max, code_max)
-        last_move = move
+        last_move = np.where(move != 0, move, last_move)
+        stepped = move != 0
         history[index] = codes
 
         decision = 0 > offsets + codes * step_v + generator.normal(0, noise_v, len(offsets))

@@ -84,7 +84,7 @@ The calibration logic is synthesizable SystemVerilog in rtl/divsar_cal.sv, with 
 | BITS, TRIM_BITS | 8, 7 | converter bits and trim magnitude bits |
 | COARSE | 3 codes | step of a counter until it first reverses direction |
 | PREAMBLE | 4 | ordinary conversions with VALID low before every zeroing burst |
-| ZEROING | 64 | zeroing conversions in a burst |
+| ZEROING | 128 | zeroing conversions in a burst |
 | SEED | 1 | LFSR state after reset, and the state it reloads if it is ever found at zero |
 
 | Port | Direction | Function |
@@ -146,18 +146,21 @@ After reset the logic runs PREAMBLE ordinary conversions with VALID low and then
 
 A rising edge on ZERO_REQ in background operation starts the same sequence with the bit trims kept. On the edge that ends the second settle conversion, the reference counter's net change over the burst is added to every bit counter, with saturation.
 
-ZEROING defaults to 64. A replay of the reference alone (`python3 -m divsar.replay ... --zeroing 16 32 64 512 --samples 141`, with the step landing two edges after its conversion as in the logic, 0.8 mV of noise and 141 raw offsets spread evenly over ±35 mV) gave the worst zeroed threshold below, with a coarse step of 3 codes. The steps of 0.55, 0.86 and 0.96 mV are the trim's average steps from code −127 to +127 at slow_cold, typ and fast_cold, so they stand for a reference far out on the compressive curve.
+A step lands two edges after the conversion that asked for it, and in a burst the reference decides in every conversion, so the conversion after a stepped one was decided at the old code. Its step is skipped. Without the skip the counter passed every crossing by two codes and cycled over about four codes (−1, −2, −3, −4 and back in a model run at typ), and the burst ended wherever the cycle stood. With it the counter dithers over the codes either side of its crossing, at the cost of a walk that takes two conversions a step.
 
-| Step | after 32 | after 64 | after 512 |
-|---|---|---|---|
-| 0.55 mV | 1.70 mV | 1.70 mV | 2.20 mV |
-| 0.73 mV | 2.80 mV | 2.06 mV | 2.26 mV |
-| 0.86 mV | 2.86 mV | 2.68 mV | 2.54 mV |
-| 0.96 mV | 3.20 mV | 2.70 mV | 3.10 mV |
-| 1.18 mV | 3.68 mV | 3.02 mV | 2.78 mV |
-| 1.40 mV | 4.20 mV | 4.10 mV | 3.90 mV |
+ZEROING defaults to 128. A replay of the reference alone (`python3 -m divsar.replay --steps-mv 0.4 0.55 0.73 0.86 0.96 1.18 1.40 --bits 7 7 7 7 7 7 7 --coarse 3 --zeroing 32 64 128 512 --samples 141` from python/, with the two-edge latency and the skip as in the logic, 0.8 mV of noise and 141 raw offsets spread evenly over ±35 mV) gave the worst zeroed threshold below. The steps of 0.55, 0.86 and 0.96 mV are the trim's average steps from code −127 to +127 at slow_cold, typ and fast_cold, and 0.4 mV is its smallest step near code 0 at slow_cold.
 
-After 64 conversions every offset had reached the limit cycle that it keeps until 512, and the code held after 64 was at most 4 codes from the one after 512 at every step. The limit cycle of about four codes comes from the two-edge latency of the step, so a longer burst does not shrink it. At 16 conversions a 35 mV offset at 0.55 mV a code was still up to 24 codes out. The preamble and burst therefore take 68 conversions (1.7 us) after each request, against 516 before.
+| Step | after 32 | after 64 | after 128 | after 512 |
+|---|---|---|---|---|
+| 0.40 mV | 17.00 mV | 1.30 mV | 1.20 mV | 1.20 mV |
+| 0.55 mV | 10.25 mV | 1.65 mV | 1.25 mV | 1.55 mV |
+| 0.73 mV | 2.85 mV | 1.93 mV | 1.81 mV | 1.89 mV |
+| 0.86 mV | 2.06 mV | 2.10 mV | 1.68 mV | 1.66 mV |
+| 0.96 mV | 2.92 mV | 1.78 mV | 2.34 mV | 2.20 mV |
+| 1.18 mV | 2.56 mV | 2.16 mV | 2.82 mV | 2.16 mV |
+| 1.40 mV | 2.70 mV | 2.20 mV | 3.10 mV | 2.80 mV |
+
+Past the walk the figure is the noise's dither and does not shrink with a longer burst. At 0.4 mV a code a 35 mV offset needs about 30 coarse steps, 60 conversions with the skip, so 64 conversions leave no room for the larger reference offsets of the mismatch run (−34.3 mV in two samples at typ), and the burst is 128. The preamble and burst take 134 conversions (3.4 us) after each request, with the two settle conversions, against 516 before.
 
 ### Verification
 

@@ -194,7 +194,7 @@ The first levels run with the model beside the transistors read model_diff_lsb =
 
 ## Reference zeroing ends anywhere in a four-code cycle
 
-The model's temperature step (`model`, typ, sample 1, block runs on the extracted comparator at -20 C and 110 C) left the reference 2.34 mV above zero after the requested burst, on code -1, the same code that it had held at -20 C. Its code in the burst did not settle but cycled -1, -2, -3, -4, -3, -2, -1 with a period of six conversions, and the reset bursts of the calibration runs cycled the same way, between 0 and -4. The crossing lies between codes -2 and -3. A zeroing step is taken two edges after the decision that calls for it (doc/blocks.md), so in a burst, where the reference decides in every conversion, each crossing is passed by two codes before the decisions that see it take effect. The burst then ends wherever the cycle stands, up to two codes (about 2.4 mV at typ) from the crossing, and the converter offset follows. The fix belongs in the calibration logic and is not made yet: a zeroing step on every second zeroing conversion only, so that each step works from a decision taken at the code before it, would leave the reference dithering between the two codes either side of its crossing, at the cost of a walk twice as long.
+The model's temperature step (`model`, typ, sample 1, block runs on the extracted comparator at -20 C and 110 C) left the reference 2.34 mV above zero after the requested burst, on code -1, the same code that it had held at -20 C. Its code in the burst did not settle but cycled -1, -2, -3, -4, -3, -2, -1 with a period of six conversions, and the reset bursts of the calibration runs cycled the same way, between 0 and -4. The crossing lies between codes -2 and -3. A zeroing step is taken two edges after the decision that calls for it (doc/blocks.md), so in a burst, where the reference decides in every conversion, each crossing is passed by two codes before the decisions that see it take effect. The burst then ends wherever the cycle stands, up to two codes (about 2.4 mV at typ) from the crossing, and the converter offset follows. The logic now skips the step of a zeroing conversion that followed a stepped one, since that conversion was decided at the old code, and the burst is 128 conversions long so that the slower walk still reaches a 35 mV offset at slow_cold's smallest step (doc/blocks.md). The logic bench's reference_no_stale_step check found 126 steps on the edge after a step in a burst of the logic without the skip and none with it (`logic`, RTL around the core model).
 
 ## LOCKED never rose with the finer coarse step
 

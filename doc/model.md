@@ -87,4 +87,4 @@ At typ the temperature step read the following over the same five samples. Every
 
 The reference moved by -1.84 to +1.93 mV across the step, and the bit comparators by up to 9.5 mV against it, because each raw offset drifts on its own and mV per code grows with temperature. ZERO_REQ came 4,096 conversions after the step, and the background loop had pulled the bits back toward the reference by then. In four of the five samples the requested burst ended on the code that the reference had held before the step, so its add was zero, and the converter offset after the burst (-0.30 to +0.42 LSB) came from the background loop alone. In the fifth the burst ended four codes lower, 3.24 mV below zero where the step had left it 2.71 mV above, and the converter offset went from -0.52 to +0.52 LSB. Both follow from the four-code cycle of the reference's counter in a burst (doc/failures.md), so the step does not yet show the drift being removed.
 
-These runs used the calibration logic with a coarse step of 8 codes and a burst of 512 zeroing conversions. The logic now steps 3 codes coarse and zeroes for 64 conversions (doc/blocks.md), and the clean-clone CI run gives the model's figures with it (README).
+These runs used the calibration logic with a coarse step of 8 codes and a burst of 512 zeroing conversions. The logic now steps 3 codes coarse, zeroes for 128 conversions and skips the stale zeroing step (doc/blocks.md), and the clean-clone CI run gives the model's figures with it (README).
