@@ -172,6 +172,8 @@ The clean-clone CI run counted 3 wrong decisions in the trim walk at typ (`trimw
 
 With five samples at every corner the figure met 20,000 conversions in every sample at slow_cold (18,499 at worst) and missed in two of five at typ, slow_hot and fast_cold (33,564, 33,311 and 34,486 at worst), which follows the step near code 0: 0.73 mV at slow_cold against 1.2 to 1.4 mV at the others (doc/model.md). The design review of the logic (case 34) then showed with a replay of the loop that the figure grows with the record itself, 11,800, 26,400 and 66,200 conversions at typ for records of 20,500, 40,500 and 80,500, while a 4.0 mV band gives 6,800 to 7,000 for all three. A quick replay with a fine-phase counter that steps only after K net disagreements, at 1.18 mV a code, 40 samples and a 40,000-conversion record, put 35 % of the samples past 20,000 with K = 1, 22 % with K = 2 and 15 % with K = 4, because the rarely chosen comparators then take several times longer to walk their last codes. Neither the band, the coarse step (case 35) nor such a counter has been changed in the design or the model yet.
 
+A replay with a fine-phase filter, in which a counter steps only after K net disagreements in one direction, was run with a coarse step of 4 codes, 40 samples and records of 20,500, 40,500 and 80,500 conversions (the loop of python/divsar/replay.py with the filter added in a scratch script, not kept). At 1.4 mV a code, the step near code 0 at typ and fast_cold, the share of samples past 20,000 conversions in the longest record was 100 % with K = 1, 100 % with K = 2 and 70 % with K = 4, and at 0.73 mV a code (slow_cold) 40 %, 15 % and 8 %. The filter narrows the dither but does not stop the figure from growing with the record, because the ±2.3 mV band is 1.6 codes at 1.4 mV a code, so no filter was put into the logic. A band of 2 or 3 codes did not stop the growth either (82 % and 5 % of samples past 20,000 in the longest record at 1.4 mV a code). The row stays pending (design review case 34).
+
 ## Calibration logic over its power budget
 
 The routed divsar_cal draws 207 uW at 40 MHz (`flow`, routed netlist, typical Liberty with the routed parasitics, activity from a gate-level run of conversions 1000 to 5000 after reset) against the 60 uW budget. The first route drew 363 uW, because the clock tree was built from buf_8 and buf_16 cells and every idle counter's adder followed CODE. Small clock buffers and an operand held at zero in idle counters brought it to 207 uW. What is left is mostly flip-flops that the design clocks in every conversion: the 15-bit LFSR takes 49 uW and the CODE register 37 uW, because a kit flip-flop draws about 2.1 uW at 40 MHz with its data still and up to 5 uW with its data toggling. The clock tree takes 61 uW, the capture flip-flops 17 uW and the gates 33 uW. The 60 uW cannot hold with a 15-bit LFSR and an 8-bit CODE register clocked at 40 MHz on these cells. The fix is open. It could be an LFSR that advances four states every fourth conversion and decodes the three states in between, fewer capture flip-flops, and a clock tree that the flow builds for the few sinks that are clocked in every conversion.
@@ -199,3 +201,11 @@ The model's temperature step (`model`, typ, sample 1, block runs on the extracte
 ## LOCKED never rose with the finer coarse step
 
 With COARSE at 3 codes the logic bench failed locked and coarse_then_fine in the normal case (`logic`, RTL around the core model, tests/cases/logic_core.par). Counter 2 reversed once, with a coarse step from −18 to −15, which is its target code, at conversion 10,563, and then never disagreed with the reference again in the remaining 29,000 conversions. Comparator 2 is picked in one background conversion of 64, its threshold then sits within a fraction of a code of the reference's, and the 0.3 mV of noise gave no disagreement, so the counter took no fine step and never reversed a second time, and LOCKED waits for that second reversal. With COARSE at 4 codes counter 7 walked onto its target (+92) in coarse steps without reversing at all, and request_bits_follow_reference read 4 codes against 3. At 3 codes every final code was within 3 codes of its target, the bench's tolerance (counter 7 at +88 against +91). The fix is not chosen yet, and both checks stand as listed misses. It is the same weakness as LOCKED late around the core model above, now seen in the normal case: LOCKED could be judged by a count of steps or conversions after the first reversal, in proportion to how often the schedule picks a comparator.
+
+## A longer maximum step does not save CPU
+
+A 4-conversion core run at typ (extracted comparators) with a maximum step of 0.3 ns instead of the 0.1 ns that `.tran 0.1n` sets accepted 840 time points against 1,329, but it needed 6,355 Newton iterations against 6,378, with 257 rejected steps against 189, so its CPU time was the same (128 s against 128 s), and it read one bit of its first conversion differently. About 90 % of a run's time is the devices' evaluation, once an iteration, so the iteration count sets the CPU, and longer steps take more iterations each. A run with a 25 ps maximum step took 235 s. The step stays at 0.1 ns (ci_cpu in signoff/pending).
+
+## Power by block
+
+A 4-conversion core run at typ, on a scratch copy of spice/divsar_core.spice in which each group of blocks had its own VDD branch (not kept), read over conversions 2 and 3: DAC drivers 145 uW from VDD against their 50 uW budget, clocking gates 45 uW, comparators 40 uW, delay cells 23 uW, sampling and zeroing switches 18 uW, output latches 2 uW, and 167 uW from VREF, 441 uW in all (the sine bench read 439 uW). A driver's output stage is 3.2 um of PMOS and 0.8 um of NMOS a unit, sized for the DAC settling that the delay margin row holds at 1.35 at its lowest locked corner, and two of a bit's four drivers switch and return in every conversion, so about 2 pF of driver gates is charged from VDD in each conversion. The drivers were not resized, because the delay margin leaves no room for a slower settle, so the analog core stays about 10 uW over its 430 uW.
