@@ -288,6 +288,13 @@ def check_normal(checks, trace, step, offsets):
             wrong += not right
     checks.add("steps_selected_and_toward_reference", wrong == 0, f"{wrong} wrong bit steps")
 
+    # a comparator chosen twice in a row was decided the second time before its first step landed
+    bit_moves = np.diff(trace.trims[start:, :BITS], axis=0) != 0
+    repeats = int(np.sum(bit_moves[1:] & bit_moves[:-1]))
+    twice = int(np.sum(trace.refsel[start + 1:] == trace.refsel[start:-1]))
+    checks.add("background_no_stale_step", repeats == 0 and bit_moves.any(),
+               f"{repeats} bit steps on the edge after a step of the same counter, {twice} edges with the same selection twice")
+
     rise = np.argmax(trace.locked == 1)
     checks.add("locked", trace.locked[-1] == 1 and np.all(trace.locked[rise:] == 1),
                f"LOCKED high from conversion {rise - start}" if trace.locked[-1] else "LOCKED never rose")

@@ -174,11 +174,25 @@ module divsar_cal #(
   logic [BITS:0] settled;
   logic bits_clk, start_clk;
   logic [BITS-1:0] bit_step;
+  logic [BITS-1:0] last_step;
   logic signed [TRIM_BITS:0] reference_code, reference_start;
   logic signed [TRIM_BITS+1:0] delta;
 
   assign captured_select = select(lfsr[BITS:1]);
-  assign bit_step = {BITS{valid & ~burst_end & cal_en & captured_decided}} & captured_select & (code ^ {BITS{captured_dref}});
+  assign bit_step = {BITS{valid & ~burst_end & cal_en & captured_decided}} & captured_select & (code ^ {BITS{captured_dref}})
+                  & ~last_step;
+
+  // A comparator chosen twice in a row was decided the second time at its old code, because the
+  // first step had not landed yet, so that second step is skipped. The register is clocked only
+  // on a step and on the edge after it.
+  logic last_step_clk;
+
+  divsar_clock_gate last_step_gate (.clk, .enable(|bit_step | |last_step), .gated_clk(last_step_clk));
+
+  always_ff @(posedge last_step_clk or negedge reset_n)
+    if (!reset_n) last_step <= '0;
+    else last_step <= bit_step;
+
   assign delta = (TRIM_BITS+2)'(reference_code) - (TRIM_BITS+2)'(reference_start);
 
   // bit comparators' counters

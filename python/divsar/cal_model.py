@@ -65,6 +65,7 @@ class CalModel:
     burst_end: bool = False
     reference_start: int = 0
     reference_stepped: bool = False
+    last_step: int = -1
     counters: list = field(default_factory=lambda: [Counter() for _ in range(BITS + 1)])
 
     def outputs(self):
@@ -86,11 +87,14 @@ class CalModel:
         # steps from the capture of the conversion before
         add = self.settle and self.count == SETTLE - 1
         delta = self.counters[BITS].code - self.reference_start
+        stepped = -1
         if self.valid and not self.burst_end and inputs.cal_en and self.captured_decided:
             selected = lfsr_select(self.lfsr >> 1)
             decision = bool(self.code >> selected & 1)
-            if decision != self.captured_dref:
+            if decision != self.captured_dref and selected != self.last_step:
                 self.counters[selected].step(decision)
+                stepped = selected
+        self.last_step = stepped
         reference_window = self.zero and self.count != 0 or self.settle and self.count == 0
         reference_step = reference_window and self.captured_decided and not self.reference_stepped
         if reference_step:

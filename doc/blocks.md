@@ -118,7 +118,7 @@ ZERO_REQ comes from the controller's clock domain. It passes a two-flip-flop syn
 | settle | 2 | low | DONE | none; the add lands on the edge that ends this state | ignored | back to the preamble, counters cleared |
 | background | until a request | low | DONE | the selected bit counter | preamble and burst, bit trims kept | back to the preamble, counters cleared |
 
-Requests are ignored from the preamble to the end of the settle state because the burst in progress zeroes the reference anyway. The settle state holds the pending add: its two conversions run as ordinary conversions and advance the schedule, but they were evaluated with the bit trims from before the add, so their steps are dropped. A request then waits for background operation, so it can neither start a preamble before the add nor let a step be counted on top of it.
+Requests are ignored from the preamble to the end of the settle state because the burst in progress zeroes the reference anyway. The settle state holds the pending add: its two conversions run as ordinary conversions and advance the schedule, but they were evaluated with the bit trims from before the add, so their steps are dropped. A request that comes in these states is dropped, not held, so ZERO_REQ must still be high, or rise again, once background operation has begun. Nothing is lost by that, because the burst in progress has just zeroed the reference, and a request can then neither start a preamble before the add nor let a step be counted on top of it.
 
 ### Schedule
 
@@ -128,7 +128,7 @@ To save power the 15-bit word advances four states at once after every fourth or
 
 ### Steps
 
-The decisions of a conversion are captured on the rising edge that ends it, and the step is taken on the next edge, so a trim changes two edges after the conversion that asked for it. This keeps the core's late inputs away from the clock gates. CODE is itself the capture of D, and no other flip-flop samples D. When the selected comparator and the reference disagree, the selected counter moves toward the reference: a comparator that decided 1 where the reference decided 0 sits too low, so its code rises. A counter moves by COARSE codes until it first reverses direction, and by one code from then on. Counters saturate at ±127. A background step is skipped when DONE or REFDONE was low, a zeroing step when REFDONE was low (DONE stays low in zeroing), and no bit counter steps while CAL_EN is low.
+The decisions of a conversion are captured on the rising edge that ends it, and the step is taken on the next edge, so a trim changes two edges after the conversion that asked for it. This keeps the core's late inputs away from the clock gates. CODE is itself the capture of D, and no other flip-flop samples D. When the selected comparator and the reference disagree, the selected counter moves toward the reference: a comparator that decided 1 where the reference decided 0 sits too low, so its code rises. A counter moves by COARSE codes until it first reverses direction, and by one code from then on. Counters saturate at ±127. A background step is skipped when DONE or REFDONE was low, a zeroing step when REFDONE was low (DONE stays low in zeroing), and no bit counter steps while CAL_EN is low. When the schedule chooses the same comparator in two conversions in a row, the second was decided before the first step landed, so its step is skipped, as the zeroing burst skips the reference's (Zeroing, below). A register of the last step, behind a gate that opens only on a step and on the edge after it, holds this.
 
 The coarse step is 3 codes, which is 3.5 mV at the 1.18 mV a code that the model's trim curve gives near code 0 at typ, 2.2 mV at slow_cold (0.73 mV a code) and 4.2 mV at fast_cold (1.40 mV a code). We replayed the loop (python/divsar/replay.py, 50 seeded samples of eight bit comparators, offsets of 10 mV rms clipped at 70 mV, 0.8 mV of comparator noise, the -1 dBFS near-Nyquist sine, 40,000 conversions, a linear trim at the step near code 0, steps landing at once) with coarse steps of 3, 4 and 8 codes. The table gives the median convergence in conversions with a ±4.0 mV band (seed 1).
 
