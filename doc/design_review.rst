@@ -265,4 +265,56 @@ The calibration logic as built (doc/blocks.md, divsar_cal) was reviewed by readi
      - The preamble and zeroing take 516 conversions (12.9 us) after every request, while the reference reaches zero in at most 16 coarse and 8 fine steps.
      - moderate
      - ZEROING is a parameter with a default of 128. A replay of the reference at seven steps and offsets up to 35 mV, with the stale step skipped as in the logic, left its threshold no further from zero after 128 conversions than after 512, and 64 were just enough at the smallest step (doc/blocks.md, divsar_cal).
-     - ``python3 -m divsar.replay --zeroing 16 32 64 512``, then the logic bench at 64 (every case).
+     - ``python3 -m divsar.replay --zeroing 32 64 128 512``, then the logic bench at 128 (every case, and reference_no_stale_step).
+
+The revised calibration logic, the levels' trims from the model, the power accounting and the model's planted fault were reviewed by reading the specification and the changed plan alone, with the reviewer's own Python replays of the loop, the zeroing burst and the LFSR. Found sound: the zeroing burst's skip of the stale step and its length of 128 conversions, the LFSR's period and shares and the decoding of its in-between states, the reset synchronizer, the ZERO_REQ synchronizer and its two-period minimum, the settle state and the add edge by edge, the skips on DONE and REFDONE, saturation, and the levels' trims from the model's own calibration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 47
+     - With the ±2.3 mV band of the convergence definition the loop's median is 24,904 conversions at typ and 30,847 at fast_cold in the plan's own replay, and 39 and 43 of 50 dies pass 20,000 in the reviewer's. COARSE was chosen on a ±4.0 mV band.
+     - serious
+     - Open. A fine-phase filter that steps only after 8 net disagreements brought the reviewer's medians to 7,924 at 1.18 mV a code and 10,837 at 1.40 mV, with 2 of 50 dies past 20,000 at typ. A replay without the step latency put 12 % of samples at 1.18 mV a code and 26 % at 1.40 mV past 20,000 in a 40,500-conversion record with the same filter, and 84 % and 62 % in an 80,500-conversion record (doc/failures.md), so the figure still grows with the record, and the filter was not built.
+     - Open: row model_convergence, five samples at every corner (signoff/pending).
+   * - 48
+     - A comparator chosen in two conversions in a row takes a second step decided at its old code, because the first lands two edges after its conversion. Comparator 7 follows its own selection in half of its conversions, and the late excursions of comparator 0 grew from 1.36 to 2.16 mV at typ in the reviewer's replay.
+     - moderate
+     - The second step is skipped (doc/blocks.md, Steps), from a register of the last step behind a gate that opens only on a step and on the edge after it.
+     - ``logic``, check background_no_stale_step: 0 steps on the edge after a step of the same counter with the skip, 7 without it (normal case, 10,246 edges with the same selection twice).
+   * - 49
+     - A requested burst ends wherever the reference's dither stands, and the add copies that into every bit counter. Twenty repeated bursts with no drift shifted the converter by 1.30 mV rms and 4.72 mV (0.76 LSB) at worst at 1.18 mV a code in the reviewer's replay.
+     - moderate
+     - Open. The reference's code averaged over the burst's last conversions before the add, or the add dropped as cases 37 and 38 ask.
+     - Open: a replay of repeated bursts with no drift at every step, and a logic bench check.
+   * - 50
+     - model_diff_lsb compares codes at code centres, so it reads 0 or at least 1 LSB. Transitions 0.45 LSB off on either side read 0, and transitions at +0.49 and +0.51 LSB read 1.
+     - moderate
+     - Open. A sub-LSB measure, such as each level at several offsets across ±0.5 LSB or transition levels found by bisection, at the cost of more transistor conversions at typ.
+     - Open: row model_agreement reads the code difference (0 LSB at typ in a run of the levels bench).
+   * - 51
+     - With the logic at 178 uW the row of 500 uW holds only with the analog core at 322 uW, which the plan does not give.
+     - serious
+     - The sine bench prints the core's VDD and VREF power, the routed logic's power with the way it was obtained, and their sum. The row misses and stands in signoff/pending with the power by block (doc/failures.md).
+     - ``sine`` at typ (row power).
+   * - 52
+     - The state table said a request in the preamble, zeroing and settle states is ignored, and the prose said it waits for background operation.
+     - minor
+     - It is dropped, and doc/blocks.md now says so. The logic bench's add_pending case shows requests 1 and 0 clocks before the end of zeroing ignored and those 1 to 3 clocks after it starting a burst.
+     - ``logic`` (add_pending notes and checks).
+   * - 53
+     - The flow reports removal of rst_n at the synchronizer, where rst_n is asynchronous by design, and not the recovery and removal of the synchronized reset at its destinations, some of them behind clock gates.
+     - minor
+     - Open. rst_n into the synchronizer as a false path, and recovery and removal at every destination.
+     - Open: ``flow`` at the slow and fast corners.
+   * - 54
+     - The add moves every bit counter by the reference's change in codes, which is exact only for a linear trim. A bit at code 80 with about 0.7 mV a code moves 3.5 mV where the reference moved 6 mV.
+     - minor
+     - Open, with cases 37 and 38.
+     - Open.
