@@ -130,7 +130,7 @@ To save power the 15-bit word advances four states at once after every fourth or
 
 The decisions of a conversion are captured on the rising edge that ends it, and the step is taken on the next edge, so a trim changes two edges after the conversion that asked for it. This keeps the core's late inputs away from the clock gates. CODE is itself the capture of D, and no other flip-flop samples D. When the selected comparator and the reference disagree, the selected counter moves toward the reference: a comparator that decided 1 where the reference decided 0 sits too low, so its code rises. A counter moves by COARSE codes until it first reverses direction, and by one code from then on. Counters saturate at ±127. A background step is skipped when DONE or REFDONE was low, a zeroing step when REFDONE was low (DONE stays low in zeroing), and no bit counter steps while CAL_EN is low. When the schedule chooses the same comparator in two conversions in a row, the second was decided before the first step landed, so its step is skipped, as the zeroing burst skips the reference's (Zeroing, below). A register of the last step, behind a gate that opens only on a step and on the edge after it, holds this.
 
-The coarse step is 3 codes, which is 3.5 mV at the 1.18 mV a code that the model's trim curve gives near code 0 at typ, 2.2 mV at slow_cold (0.73 mV a code) and 4.2 mV at fast_cold (1.40 mV a code). We replayed the loop (python/divsar/replay.py, 50 seeded samples of eight bit comparators, offsets of 10 mV rms clipped at 70 mV, 0.8 mV of comparator noise, the -1 dBFS near-Nyquist sine, 40,000 conversions, a linear trim at the step near code 0, steps landing at once) with coarse steps of 3, 4 and 8 codes. The table gives the median convergence in conversions with a ±4.0 mV band (seed 1).
+The coarse step is 3 codes, which is 3.5 mV at the 1.18 mV a code that the model's trim curve gives near code 0 at typ, 2.2 mV at slow_cold (0.73 mV a code) and 4.2 mV at fast_cold (1.40 mV a code). We replayed the loop (python/divsar/replay.py, 50 seeded samples of eight bit comparators, offsets of 10 mV rms clipped at 70 mV, 0.8 mV of comparator noise, the -1 dBFS near-Nyquist sine, 40,000 conversions, a linear trim at the step near code 0, steps landing at once, which leaves out the two-edge latency and its skips) with coarse steps of 3, 4 and 8 codes. The table gives the median convergence in conversions with a ±4.0 mV band (seed 1).
 
 | Coarse step | typ, 1.18 mV | slow_cold, 0.73 mV | fast_cold, 1.40 mV |
 |---|---|---|---|
@@ -138,7 +138,7 @@ The coarse step is 3 codes, which is 3.5 mV at the 1.18 mV a code that the model
 | 4 codes | 3,306 | 2,178 | 10,569 |
 | 8 codes | 8,036 | 8,406 | 8,300 |
 
-With seed 2 the typ medians were 2,179, 3,908 and 7,836. With the ±2.3 mV band of the convergence row the typ and fast_cold medians (24,904 and 30,847) do not depend on the coarse step, because the one-code dither near code 0 leaves the band late in any record (design review case 34), and at slow_cold they were 6,470, 10,764 and 14,470 for 3, 4 and 8 codes. Three codes is the best at every corner, so COARSE is 3. The command was `python3 -m divsar.replay --steps-mv 1.18 0.73 1.40 --bits 7 7 7 --coarse 3 4 8 --samples 50 --conversions 40000 --band-mv 4.0` from python/.
+With seed 2 the typ medians were 2,179, 3,908 and 7,836. With the ±2.3 mV band of the convergence row the typ and fast_cold medians (24,904 and 30,847) do not depend on the coarse step, because the one-code dither near code 0 leaves the band late in any record (design review case 34), and at slow_cold they were 6,470, 10,764 and 14,470 for 3, 4 and 8 codes. Three codes is the best at typ and fast_cold on either band and at slow_cold on the ±2.3 mV band, and within 0.3 % of four codes at slow_cold on the ±4.0 mV band, so COARSE is 3. The command was `python3 -m divsar.replay --steps-mv 1.18 0.73 1.40 --bits 7 7 7 --coarse 3 4 8 --samples 50 --conversions 40000 --band-mv 4.0` from python/.
 
 ### Zeroing
 
