@@ -3,6 +3,7 @@
 import hashlib
 import os
 import pathlib
+import re
 import resource
 import sys
 
@@ -18,12 +19,22 @@ from divsar.converter import Corner  # noqa: E402
 CALIBRATION_CONVERSIONS = model.CALIBRATION_CONVERSIONS
 DC_INPUT_V = 0.1
 
-# Temperature step, at the typical corner's process and supply only, because its two extra sets of
-# block runs nearly double a sample's CPU
+# Temperature step, at the typical corner's process and supply and in the first sample of a run
+# only (its mismatch seed ends in 1, as signoff numbers its samples), because its two extra sets of
+# block runs more than double a sample's CPU, and a planted fault reruns every sample
 STEP_CORNERS = ["typ"]
+STEP_SAMPLE = 1
 COLD_C = -20
 HOT_C = 110
 ADD_SETTLE = 8
+
+
+def sample_number(corner):
+    """The sample's number within its run, from the mismatch seed in the corner's header."""
+    seeds = re.findall(r"(?m)^\.option seed=(\d+)", corner.header.read_text())
+    if len(seeds) != 1:
+        raise SystemExit(f"{corner.header} sets no single mismatch seed")
+    return int(seeds[0]) % 10000
 
 
 def child_cpu():
@@ -154,7 +165,7 @@ def main():
     model_cpu = child_cpu() - block_cpu
 
     step_figures = {}
-    if corner.name in STEP_CORNERS:
+    if corner.name in STEP_CORNERS and sample_number(corner) == STEP_SAMPLE:
         try:
             step_figures = temperature_step(corner, seed, image, folder)
         except (SimulationError, model.ModelError, measure.MeasurementError) as error:

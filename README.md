@@ -18,7 +18,7 @@ Eight StrongARM comparators, one per bit, fire in turn on the residue of a split
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` on an 8-core machine, on commit 12bde55, with an empty HOME. signoff/comparator.toml ended SIGNOFF PASS and signoff/divsar.toml SIGNOFF OPEN, which means that every row that failed stands in signoff/pending, and both planted faults of signoff/divsar.toml and the layout fault of signoff/comparator.toml were caught. The comparator figures come from its extracted netlist (Magic, capacitance only, with its parallel fingers merged as doc/layout.md explains), and every transistor bench of signoff/divsar.toml simulates the nine comparators extracted and the other blocks as schematics with estimated wire loads. The model's figures come from the real-number model with its own block runs on the extracted comparator, and the logic's from its RTL and its routed netlist. signoff prints "on the schematic" beside rows whose benches also hold kit standard cells or other schematic blocks.
+The figures below come from one clean-clone run of `.ci/run` on an 8-core machine, on commit 0b18979, with an empty HOME. signoff/comparator.toml ended SIGNOFF PASS. signoff/divsar.toml ended with an error, because the flow bench's detailed routing outlasted the bench's 30-minute limit with every core busy, so flow_violations, flow_setup_slack and flow_hold_slack gave no value in that run. The limit is now 90 minutes, and the same flow, run inside the sine bench of that CI run, routed with no violation, 1.136 ns of setup slack and 0.096 ns of hold slack. Apart from the flow rows, every row that failed stands in signoff/pending. The comparator figures come from its extracted netlist (Magic, capacitance only, with its parallel fingers merged as doc/layout.md explains), and every transistor bench of signoff/divsar.toml simulates the nine comparators extracted and the other blocks as schematics with estimated wire loads. The model's figures come from the real-number model with its own block runs on the extracted comparator, and the logic's from its RTL and its routed netlist. signoff prints "on the schematic" beside rows whose benches also hold kit standard cells or other schematic blocks.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
@@ -28,36 +28,37 @@ The figures below come from one clean-clone run of `.ci/run` on an 8-core machin
 | offset_sigma_trimmed | at most 1.5 mV | 0.33 mV over 30 samples at typ | extracted, `offsets` |
 | offset_sigma_raw | printed | 8.1 mV over the same 30 samples | as above |
 | levels_typical | at most 0.5 LSB at typ | 0 LSB on all 68 levels | transistors, `levels`, typ |
-| levels_corners | at most 1 LSB at every corner | 0 LSB on all 68 levels at all four corners | transistors, `levels` |
-| power | at most 500 uW | 655 uW at typ, missed: 439 uW analog core (274 uW from VDD, 165 uW from VREF) and 216 uW routed logic (below) | transistors and routed logic, `sine`, typ |
+| levels_corners | at most 1 LSB at every corner | 0 LSB on all 68 levels at typ, slow_cold and slow_hot, and 1 LSB on three levels at fast_cold (codes 194, 218 and 242 read one high, all in the one run that ngspice retried with a 50 ps step after "timestep too small"), with trim codes from the model's calibration | transistors, `levels` |
+| model_agreement | at most 0.5 LSB at typ | 0 LSB: the model's code equals the transistors' on all 64 levels | model and transistors, `levels`, typ |
+| power | at most 500 uW | 630 uW at typ, missed: 439 uW analog core (274 uW from VDD, 165 uW from VREF) and 191 uW routed logic (below) | transistors and routed logic, `sine`, typ |
 | sine_sndr (printed) | | 48.2 dB, 32-sample coherent sine | transistors, `sine`, typ |
-| model_sndr | at least 45 dB | 46.93 dB at worst (typ); 47.97 slow_cold, 47.30 slow_hot, 47.44 fast_cold | model, five samples a corner |
-| model_dnl, model_inl | above -0.9 LSB, within 1 LSB | -0.38 LSB and 0.45 LSB at worst | model |
-| model_convergence | at most 20,000 conversions | 18,499 at worst at slow_cold; missed at the other corners (below) | model |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0, one listed miss (below) | RTL around the model in Icarus, `logic` |
-| flow rows | no violation or negative slack | 0 routing violations, setup slack 0.985 ns, hold slack 0.115 ns (worst of slow and fast, 5 % derate) | routed logic, `flow` |
+| model_sndr | at least 45 dB | 46.43 dB at worst (slow_hot); 47.59 typ, 48.15 slow_cold, 47.50 fast_cold | model, five samples a corner |
+| model_dnl, model_inl | above -0.9 LSB, within 1 LSB | -0.41 LSB and 0.42 LSB at worst (slow_hot) | model |
+| model_convergence | at most 20,000 conversions | 8,595 at worst at slow_cold; missed at the other corners (below) | model |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0, three listed misses (below) | RTL around the model in Icarus, `logic` |
+| flow rows | no violation or negative slack | no value in the CI run (time-out, above); 0 routing violations, setup slack 1.136 ns, hold slack 0.096 ns in a run of the flow bench of its own on the same RTL | routed logic, `flow` |
 
-The project's own rows held as well: every levels conversion finished and the reference agreed with its bit in every one, both values of D0 and D1 were read, and the reference's clock stayed within 1.9 ps of its bit's clock at every corner. Zeroing from the supply ramp at typ and slow_cold crossed once, with no code on the wrong side, on the code of the comparator's own search, with the bit chain idle and the reference deciding in every zeroing conversion. The trim walk at typ read all 44 of its tests right. The near-tie loser stays clear of the driver's switching point at every corner. The logic bench's check that LOCKED rises within 25,000 conversions of CAL_EN fails around the model and stands as a listed miss (logic_locked_late in signoff/pending).
+The project's own rows held as well: every levels conversion finished and the reference agreed with its bit in every one, both values of D0 and D1 were read, and the reference's clock stayed within 2.0 ps of its bit's clock at every corner. Zeroing from the supply ramp at typ and slow_cold crossed once, with no code on the wrong side, on the code of the comparator's own search, with the bit chain idle and the reference deciding in every zeroing conversion. The trim walk at typ read all 44 of its tests right. The near-tie loser stays clear of the driver's switching point at every corner. Three checks of the logic bench fail around the model and stand as listed misses (logic_locked_late in signoff/pending): LOCKED waits for every counter's second reversal, and with a coarse step of 3 codes a counter can reverse once onto its target and not disagree with the reference again within the bench's record.
 
-The levels run on the transistor core with the trim codes that the model's own calibration finds at the same corner. The levels bench runs the model's block runs for the nominal die, calibrates the model from reset with rtl/divsar_cal.sv for 40,000 conversions, and takes each comparator's rounded mean code over the last 5,000 (doc/model.md). At typ it also runs the model with those codes held on the same levels, and model_agreement takes the largest difference between the model's code and the transistors'. In a run of its own at typ (`signoff sim signoff/divsar.toml levels --corner typ`, not part of the CI run above) the model's calibration gave code 0 to all nine comparators, the transistors read all 68 levels on their codes, and the model read the same code as the transistors on every level (model_diff_lsb = 0). The bench took 43.6 CPU-minutes, 1.7 of them for the model.
+The levels run on the transistor core with the trim codes that the model's own calibration finds at the same corner. The levels bench runs the model's block runs for the nominal die, calibrates the model from reset with rtl/divsar_cal.sv for 40,000 conversions, and takes each comparator's rounded mean code over the last 5,000 (doc/model.md). At typ it also runs the model with those codes held on the same levels, and model_agreement takes the largest difference between the model's code and the transistors'. Since the levels sit at code centres, this figure reads 0 or at least 1 LSB (design review case 50).
 
 These rows missed and stand in signoff/pending with their reasons and earlier attempts:
 
 | Row | Limit | Figure |
 |---|---|---|
-| model_convergence | at most 20,000 conversions | 18,499 at worst at slow_cold; missed at the other corners (below). A rerun after the model's DAC sign fix missed at every corner, 20,590 at worst at slow_cold (doc/model.md) |
+| model_convergence | at most 20,000 conversions | 32,984 at typ, 33,139 at slow_hot and 34,954 at fast_cold at worst, 13 of 20 samples over; 8,595 at worst at slow_cold (doc/model.md) |
 | trim_range | at least 70 mV | 69.7 mV at slow_cold (109.0 typ, 105.5 slow_hot, 121.5 fast_cold) |
 | trim_step | at most 2 mV | 2.63 mV at fast_cold and 2.19 mV at typ, the wrong-way steps at the -64/-63 carry (1.45 slow_cold, 1.90 slow_hot) |
 | trim_monotonic | no wrong-way step | 2 at every corner, the 63/64 carries of both signs (-2.19 and -0.48 mV at typ, -2.63 and -0.54 mV at fast_cold) |
 | comparator_input_capacitance | at most 3 fF | 6.7 to 7.2 fF fired, 3.3 fF in reset |
 | dac_termination | within +/-0.1 Cu | +0.21 to +0.46 Cu, worst at fast_cold |
-| power | at most 500 uW | 655 uW at typ: 439 uW analog core, 216 uW routed logic |
+| power | at most 500 uW | 630 uW at typ: 439 uW analog core, 191 uW routed logic |
 
-The power row counts the whole IP. The sine bench measures the analog core's power from VDD and VREF over its 32 conversions on transistors, and in parallel takes the calibration logic through the OpenROAD flow to its routed netlist, runs that netlist in Icarus around the core model in normal operation (conversions 20,000 to 24,000 after reset, calibration settled, near-Nyquist sine) and reads the routed netlist's power report at typical Liberty, clock tree included. It prints core_power_uw, logic_power_uw and their sum power_uw. A run of `signoff sim signoff/divsar.toml sine --corner typ` after the CI run above read 439.18 + 216.00 = 655.18 uW, so the row misses by 155 uW, nearly all of it the logic's excess over its 60 uW budget (doc/failures.md, signoff/pending). That run took 16.5 minutes of wall time and 28.8 CPU-minutes, about 14 of them for the flow.
+The power row counts the whole IP. The sine bench measures the analog core's power from VDD and VREF over its 32 conversions on transistors, and in parallel takes the calibration logic through the OpenROAD flow to its routed netlist, runs that netlist in Icarus around the core model in normal operation (conversions 20,000 to 24,000 after reset, calibration settled, near-Nyquist sine) and reads the routed netlist's power report at typical Liberty, clock tree included. It prints core_power_uw, logic_power_uw and their sum power_uw. The row misses by 130 uW: the logic is 131 uW over its 60 uW budget, and the analog core 9 uW over its 430 uW, where the DAC drivers alone draw 145 uW from VDD against their 50 uW (doc/failures.md, Power by block).
 
-signoff/divsar.toml also plants tests/faults/switch_discharge_narrow.patch, which has not run in CI yet. It draws the sampling switch's gate discharge device 0.3 um wide instead of 3 um, so the switch turns off slowly and the held sample errs by up to 19 mV depending on the input. In a patched copy, `signoff sim signoff/divsar.toml model --corner typ` read model_sndr at 39.0 to 41.4 dB over its five samples against the 45 dB row (46.9 to 48.0 dB unpatched) and model_inl at 1.73 to 2.29 LSB, in 15.3 CPU-minutes. The fault reruns the model bench, which costs about 3 CPU-minutes a sample, so about 61 CPU-minutes if all four corners run.
+signoff/divsar.toml plants three faults: the sampling switch's gate left unboosted (row switch_ron), the bit counters' skip on an undecided reference dropped (logic_bench), and the sampling switch's gate discharge device drawn 0.3 um wide instead of 3 um (model_sndr), so that the switch turns off slowly and the held sample errs by up to 19 mV depending on the input. FAULTS_LINE
 
-The trim steps the wrong way at the 63/64 carries because bit 6, made lighter to suit the schematic, is too light once drawn. The N side's carry is worse than the P side's (-2.2 against -0.5 mV at typ in this run, -2.0 against -0.3 in the previous one on Magic's own netlist), because the N side's bit 6 weighs 1.25 mV less than the P side's while its bits 0 to 5 weigh 0.45 mV more. Its cause was not found. In the extraction each of the P side's trim nets carries about 5 fF more wiring capacitance than its N-side twin, and SP6 carries 2.33 fF to CLK where SN6 carries 0.015 fF. The crossed corners are in doc/corners.md, where the delay margin and the noise budget miss at some crossings (both listed in signoff/pending), the review cases and their runs in doc/design_review.rst, and the design failures in doc/failures.md.
+The trim steps the wrong way at the 63/64 carries because bit 6, made lighter to suit the schematic, is too light once drawn. The N side's carry is worse than the P side's (-2.2 against -0.5 mV at typ), because the N side's bit 6 weighs 1.25 mV less than the P side's while its bits 0 to 5 weigh 0.45 mV more. Its cause was not found. In the extraction each of the P side's trim nets carries about 5 fF more wiring capacitance than its N-side twin, and SP6 carries 2.33 fF to CLK where SN6 carries 0.015 fF. The crossed corners are in doc/corners.md, where the delay margin and the noise budget miss at some crossings (both listed in signoff/pending), the review cases and their runs in doc/design_review.rst, and the design failures in doc/failures.md.
 
 ## CPU time
 

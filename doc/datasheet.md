@@ -12,11 +12,11 @@ Each bit has its own StrongARM comparator, so no comparator is reset inside a co
 | VREF | reference | 0.8 V | DAC reference, decoupled inside the IP (about 490 pF) |
 | VINP, VINN | input | 0.6 V ± 0.4 V each | differential input, sampled on the falling edge of CLK |
 | CLK | input | 40 MHz, 25 % high | high is track |
-| RST_N | input | logic | asynchronous reset of the calibration logic, active low |
+| RST_N | input | logic | reset of the calibration logic, active low, asserted at once and released through a two-flip-flop synchronizer |
 | CAL_EN | input | logic | enables the background trim steps of the bit comparators |
-| ZERO_REQ | input | logic, rising edge | starts a zeroing burst with the bit trims kept |
-| CODE[7:0], VALID | output | registered | result of the conversion whose track phase began one clock earlier; VALID is low during the preamble and zeroing |
-| LOCKED | output | registered | every trim counter has reversed direction twice since reset |
+| ZERO_REQ | input | logic, rising edge, high for at least two CLK periods | starts a zeroing burst with the bit trims kept, in background operation only |
+| CODE[7:0], VALID | output | registered | result of the conversion whose track phase began one clock earlier; VALID is low during the preamble and zeroing and for a conversion whose LSB had not decided |
+| LOCKED | output | decoded from registers | every trim counter has reversed direction twice since reset |
 
 ## Operation
 
@@ -24,7 +24,7 @@ CLK high is the track phase (6.25 ns). The bootstrapped NMOS switches connect th
 
 ## Calibration
 
-In each conversion the logic picks one bit comparator from a 15-bit LFSR, so that comparator 7 is picked in half of the conversions and comparator k in about 2^(k-8) of them, and the reference fires beside it on the same residue. When the two disagree, the picked comparator's counter moves toward the reference, by 3 codes until it first reverses direction and by one code after that. A step is skipped when the LSB or the reference had not decided, and VALID is low for a conversion whose LSB had not decided. The trim is a sign-and-magnitude code of −127 to +127 on varactors at the comparator's integration nodes.
+In each conversion the logic picks one bit comparator from a 15-bit LFSR, so that comparator 7 is picked in half of the conversions and comparator k in about 2^(k-8) of them, and the reference fires beside it on the same residue. When the two disagree, the picked comparator's counter moves toward the reference, by 3 codes until it first reverses direction and by one code after that. A step is skipped when the LSB or the reference had not decided, or when the same comparator stepped in the conversion before, whose step had not landed when the second decision was taken, and VALID is low for a conversion whose LSB had not decided. The trim is a sign-and-magnitude code of −127 to +127 on varactors at the comparator's integration nodes.
 
 After reset the logic runs four ordinary conversions with VALID low, so that the plates hold the input's common mode, and then 128 zeroing conversions with ZERO high. The sampling switches stay open, the zero switch shorts the top plates, the bit chain stays idle, and the reference's counter walks its trim onto the shorted input. A ZERO_REQ pulse of at least two CLK periods repeats the burst with the bit trims kept and adds the reference counter's net change to every bit counter two conversions after its end. ZERO_REQ and the release of rst_n each pass a two-flip-flop synchronizer. The burst is never started on a timer, because the monitor must not go blind at a time it did not choose. The system picks the interval from the drift below.
 
@@ -39,20 +39,21 @@ After reset the logic runs four ordinary conversions with VALID low, so that the
 **Trim range.** A bit comparator differs from the reference by about 10 mV rms. The trim reaches ±70 mV at slow_cold, where a code is worth least, which is about 7 sigma. The mV per code follows I_D/g_m of the input pair and roughly doubles from slow_cold to fast_cold, so the trim has 127 codes a sign to keep its step near 2 mV at the most sensitive corner.
 
 ## Results
-The figures come from one clean-clone CI run of commit 12bde55 (`.ci/run`, signoff/divsar.toml), and doc/datasheet/results.md lists every row of that run at every corner, written by `make datasheet` from the run's spec/values.csv. Comparator figures come from its extracted netlist, converter figures from transistor runs of the whole core with the nine comparators extracted and the other blocks as schematics, and the calibration figures from the real-number model, whose parameters come from block runs of the extracted comparator at the same corner.
+The figures come from one clean-clone CI run of commit 0b18979 (`.ci/run`, signoff/divsar.toml), and doc/datasheet/results.md lists every row of that run at every corner, written by `make datasheet` from the run's spec/values.csv. Comparator figures come from its extracted netlist, converter figures from transistor runs of the whole core with the nine comparators extracted and the other blocks as schematics, and the calibration figures from the real-number model, whose parameters come from block runs of the extracted comparator at the same corner.
 
 | Figure | Specification | Result | Source |
 |---|---|---|---|
 | Static levels, typical | within 0.5 LSB | 0 LSB on all 68 levels | transistors, `levels` |
-| Static levels, every corner | within 1 LSB | 0 LSB at all four corners | transistors, `levels` |
+| Static levels, every corner | within 1 LSB | 0 LSB at typ, slow_cold and slow_hot, 1 LSB on three levels at fast_cold | transistors, `levels`, trim codes from the model's calibration |
+| Model against transistors, typical | within 0.5 LSB | the same code on all 64 levels | model and transistors, `levels` |
 | Decision at 1 mV | at most 1.3 ns | 1.096 ns at slow_cold, 0.664 at typ | extracted, `decision` |
 | Comparator noise | at most 1.0 mV rms | 0.78 mV at slow_hot | extracted, `noise` (estimate from .noise) |
 | Offset after trim | at most 1.5 mV sigma | 0.33 mV (8.1 mV before trim) | extracted, `offsets`, 30 samples at typ |
-| SNDR near Nyquist, calibrated | at least 45 dB | 46.9 dB at worst | model, five samples a corner |
-| DNL, calibrated | above -0.9 LSB | -0.38 LSB at worst | model |
-| INL, calibrated | within 1 LSB | 0.45 LSB at worst | model |
-| Convergence | within 20,000 conversions | met at slow_cold only, about 34,000 at worst at the other corners | model |
-| Power at typ | at most 500 uW | 655 uW: 439 uW analog core and 216 uW routed logic | transistors and routed logic, `sine` at typ, a run of its own |
+| SNDR near Nyquist, calibrated | at least 45 dB | 46.4 dB at worst (slow_hot) | model, five samples a corner |
+| DNL, calibrated | above -0.9 LSB | -0.41 LSB at worst | model |
+| INL, calibrated | within 1 LSB | 0.42 LSB at worst | model |
+| Convergence | within 20,000 conversions | met at slow_cold only (8,595 at worst), about 33,000 to 35,000 at worst at the other corners | model |
+| Power at typ | at most 500 uW | 630 uW: 439 uW analog core and 191 uW routed logic | transistors and routed logic, `sine` at typ |
 
 The convergence and the power miss. Both stand in signoff/pending with their reasons and in doc/failures.md.
 

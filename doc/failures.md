@@ -209,3 +209,7 @@ A 4-conversion core run at typ (extracted comparators) with a maximum step of 0.
 ## Power by block
 
 A 4-conversion core run at typ, on a scratch copy of spice/divsar_core.spice in which each group of blocks had its own VDD branch (not kept), read over conversions 2 and 3: DAC drivers 145 uW from VDD against their 50 uW budget, clocking gates 45 uW, comparators 40 uW, delay cells 23 uW, sampling and zeroing switches 18 uW, output latches 2 uW, and 167 uW from VREF, 441 uW in all (the sine bench read 439 uW). A driver's output stage is 3.2 um of PMOS and 0.8 um of NMOS a unit, sized for the DAC settling that the delay margin row holds at 1.35 at its lowest locked corner, and two of a bit's four drivers switch and return in every conversion, so about 2 pF of driver gates is charged from VDD in each conversion. The drivers were not resized, because the delay margin leaves no room for a slower settle, so the analog core stays about 10 uW over its 430 uW.
+
+## Flow bench past its run limit in CI
+
+The clean-clone CI run of 0b18979 stopped the flow bench after its 30 minutes, in detailed routing, so the three flow rows gave no value and signoff/divsar.toml ended with an error. The same flow inside the sine bench of that run finished, with detailed routing taking 21 minutes of CPU and 23.5 of wall time against 12 minutes in a run of the flow bench of its own, because every core was busy in CI (one simulation a bench, eight benches at once). The flow bench may now run 90 minutes. The flow's CPU itself is not cut (flow_cpu in signoff/pending).

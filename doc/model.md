@@ -39,7 +39,7 @@ At typ (`signoff sim signoff/divsar.toml levels --corner typ`, block runs on the
 
 ## Temperature step
 
-At typ the model bench runs one more calibration per sample across a temperature step without reset. The block runs are repeated on the same die at -20 C and 110 C, with the corner's header and its .temp changed, so the mismatch seed and the draws stay the same. Every parameter that comes from a block run moves with temperature: the thresholds and trim curve, noise, decision time, switch error, DAC capacitances, delay cells, VREF dip and kickback. VDD, VREF and the VREF source resistance are held. The model converges at -20 C for 40,000 conversions, loads the 110 C parameters (the bench calls the core model's read_parameters), runs 4,096 more conversions, and then pulses ZERO_REQ for two conversions. The bench prints the converter offset in LSB from a sine fit over 4,096 conversions before the step, right after it, and after the requested burst, and each comparator's offset against the reference at each stage. The two extra sets of block runs and the 54,000-conversion run cost about 270 s of CPU a sample, which is why the step runs at the typical corner's process and supply only.
+At typ the model bench runs one more calibration across a temperature step without reset, in the first sample of a run (the sample whose mismatch seed ends in 1). The block runs are repeated on the same die at -20 C and 110 C, with the corner's header and its .temp changed, so the mismatch seed and the draws stay the same. Every parameter that comes from a block run moves with temperature: the thresholds and trim curve, noise, decision time, switch error, DAC capacitances, delay cells, VREF dip and kickback. VDD, VREF and the VREF source resistance are held. The model converges at -20 C for 40,000 conversions, loads the 110 C parameters (the bench calls the core model's read_parameters), runs 4,096 more conversions, and then pulses ZERO_REQ for two conversions. The bench prints the converter offset in LSB from a sine fit over 4,096 conversions before the step, right after it, and after the requested burst, and each comparator's offset against the reference at each stage. The two extra sets of block runs and the 54,000-conversion run cost about 270 s of CPU, which is why the step runs at the typical corner's process and supply and in one sample only. The planted model fault reruns every sample of the bench, so a step in all five would cost it about 20 CPU-minutes more.
 
 | Figure | Meaning |
 |---|---|
@@ -53,38 +53,36 @@ These figures are printed and gate nothing.
 
 ## Results
 
-The figures below come from the model with its block runs on the extracted comparator, `signoff sim signoff/divsar.toml model --corner CORNER --samples 5` at each corner (the five fixed seeds that CI draws), with the calibration logic of rtl/divsar_cal.sv, after the fix of the unit capacitance's sign (doc/failures.md). Each cell gives the lowest and highest of the five samples. Convergence is counted from reset, preamble and zeroing included.
+The figures below come from the clean-clone CI run of commit 0b18979 (`.ci/run`, the model bench at each corner with the five fixed seeds that CI draws), with the block runs on the extracted comparator and the calibration logic of rtl/divsar_cal.sv as it stands: a coarse step of 3 codes, a burst of 128 zeroing conversions, and the skips of stale zeroing and background steps (doc/blocks.md). Each cell gives the lowest and highest of the five samples. Convergence is counted from reset, preamble and zeroing included.
 
 | Figure | typ | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
-| sndr_db | 47.34 to 48.11 | 48.03 to 48.50 | 47.56 to 47.91 | 48.03 to 48.26 |
-| dnl_min_lsb | -0.309 to -0.234 | -0.240 to -0.144 | -0.280 to -0.209 | -0.289 to -0.231 |
-| inl_max_lsb | 0.293 to 0.376 | 0.168 to 0.255 | 0.253 to 0.387 | 0.267 to 0.493 |
-| convergence_conversions | 6,112 to 26,692 | 8,568 to 20,590 | 8,444 to 34,012 | 22,719 to 34,556 |
+| sndr_db | 47.59 to 48.15 | 48.15 to 48.38 | 46.43 to 47.91 | 47.50 to 48.19 |
+| dnl_min_lsb | -0.293 to -0.221 | -0.271 to -0.121 | -0.409 to -0.184 | -0.328 to -0.193 |
+| inl_max_lsb | 0.232 to 0.341 | 0.155 to 0.250 | 0.199 to 0.421 | 0.271 to 0.387 |
+| convergence_conversions | 11,913 to 32,984 | 2,114 to 8,595 | 8,595 to 33,139 | 21,293 to 34,954 |
 | sndr_before_db | 34.19 to 42.38 | 34.61 to 41.89 | 33.86 to 42.34 | 34.26 to 42.54 |
 | dnl_before_min_lsb | -1.00 | -1.00 | -1.00 | -1.00 |
 | inl_before_max_lsb | 1.69 to 5.33 | 1.81 to 4.97 | 1.57 to 5.64 | 1.70 to 5.33 |
-| dc_convergence_conversions | 626 to 33,561 | 581 to 33,561 | 6,116 to 40,000 | 596 to 40,000 |
+| dc_convergence_conversions | 232 to 40,000 | 134 to 643 | 40,000 | 5,848 to 40,000 |
 | converter_offset_before_lsb | -0.940 to +0.764 | -0.886 to +0.798 | -1.020 to +0.679 | -0.904 to +0.796 |
-| converter_offset_after_lsb | -0.243 to +0.184 | -0.086 to +0.134 | -0.371 to +0.202 | -0.237 to +0.116 |
-| reference_zeroed_mv | -1.49 to +1.59 | -1.10 to +0.53 | -1.17 to +2.01 | -0.23 to +1.89 |
+| converter_offset_after_lsb | -0.114 to +0.209 | -0.089 to +0.083 | -0.129 to +0.019 | -0.335 to +0.107 |
+| reference_zeroed_mv | -0.65 to +0.38 | -0.39 to +0.82 | -0.08 to +1.16 | -0.32 to +2.25 |
 | noise_mv | 0.623 to 0.637 | 0.493 to 0.504 | 0.771 to 0.780 | 0.574 to 0.585 |
 | decision_1mv_ns | 0.783 to 0.795 | 1.273 to 1.296 | 1.167 to 1.178 | 0.558 to 0.566 |
 | dac_gain | 0.9976 | 0.9985 | 0.9985 | 0.9965 |
-| CPU a sample, s | 339 to 433 with the temperature step | 140 to 168 | 138 to 166 | 187 to 200 |
+| CPU a sample, s | 378 to 407 with the temperature step | 154 to 186 | 154 to 168 | 154 to 200 |
 
-SNDR, DNL and INL meet their rows at every corner, and so does the stretch SNDR of 47 dB. The convergence misses its 20,000 conversions in 2 of 5 samples at typ, 1 at slow_cold (20,590), 2 at slow_hot and all 5 at fast_cold, where the trim steps 1.2 to 1.4 mV a code near code 0 against 0.73 mV at slow_cold (doc/failures.md, design review cases 34 and 35). Before the fix the model's DAC steps were 2 % large, and the same seeds read 3 of 5 samples within 20,000 at fast_cold and all 5 at slow_cold. A DC convergence of 40,000 is the length of the run: some comparator was still moving at its end, which is printed and not bounded. The reference's zeroed threshold is wherever the burst left its counter in a four-code cycle (doc/failures.md).
+SNDR, DNL and INL meet their rows at every corner, and the stretch SNDR of 47 dB misses in one slow_hot sample (46.43 dB). The convergence meets its 20,000 conversions in every sample at slow_cold and misses in 4 of 5 at typ, 4 at slow_hot and all 5 at fast_cold, where the trim steps 1.2 to 1.4 mV a code near code 0 against 0.73 mV at slow_cold (design review cases 34 and 47, doc/failures.md). A DC convergence of 40,000 is the length of the run: some comparator was still moving at its end, which is printed and not bounded. The reference's zeroed threshold now lies within 1.2 mV of zero in every sample but one at fast_cold (2.25 mV), where the burst used to end anywhere in a four-code cycle.
 
-At typ the temperature step read the following over the same five samples. Every sample had converged at -20 C, after 6,847 to 12,355 conversions.
+At typ the temperature step read the following over the same five samples, in the CI run, which ran it in every sample before it was cut to the first. Every sample had converged at -20 C, after 6,207 to 19,901 conversions.
 
 | Figure | typ, five samples |
 |---|---|
-| temperature_offset_before_lsb | -0.233 to +0.242 |
-| temperature_offset_stepped_lsb | -0.517 to +0.498 |
-| temperature_offset_burst_lsb | -0.297 to +0.521 |
-| temperature_spread_stepped_mv | 2.89 to 9.52 |
-| temperature_spread_burst_mv | 0.95 to 2.74 |
+| temperature_offset_before_lsb | -0.322 to +0.164 |
+| temperature_offset_stepped_lsb | -0.691 to +0.176 |
+| temperature_offset_burst_lsb | -0.301 to +0.086 |
+| temperature_spread_stepped_mv | 2.69 to 9.52 |
+| temperature_spread_burst_mv | 1.15 to 3.10 |
 
-The reference moved by -1.84 to +1.93 mV across the step, and the bit comparators by up to 9.5 mV against it, because each raw offset drifts on its own and mV per code grows with temperature. ZERO_REQ came 4,096 conversions after the step, and the background loop had pulled the bits back toward the reference by then. In four of the five samples the requested burst ended on the code that the reference had held before the step, so its add was zero, and the converter offset after the burst (-0.30 to +0.42 LSB) came from the background loop alone. In the fifth the burst ended four codes lower, 3.24 mV below zero where the step had left it 2.71 mV above, and the converter offset went from -0.52 to +0.52 LSB. Both follow from the four-code cycle of the reference's counter in a burst (doc/failures.md), so the step does not yet show the drift being removed.
-
-These runs used the calibration logic with a coarse step of 8 codes and a burst of 512 zeroing conversions. The logic now steps 3 codes coarse, zeroes for 128 conversions and skips the stale zeroing step (doc/blocks.md), and the clean-clone CI run gives the model's figures with it (README).
+The bit comparators moved by up to 9.5 mV against the reference across the step, because each raw offset drifts on its own and mV per code grows with temperature. ZERO_REQ came 4,096 conversions after the step, and the background loop had pulled the bits back toward the reference by then. After the requested burst the converter offset lay within -0.30 to +0.09 LSB and no bit comparator sat more than 3.1 mV from the reference. Repeated bursts are not run.

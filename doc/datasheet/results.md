@@ -3,31 +3,29 @@
 | Row | Limit | typ | slow_cold | slow_hot | fast_cold | Unit |
 |---|---|---|---|---|---|---|
 | levels_typical | at most 0.5 | 0 |  |  |  | LSB |
-| levels_corners | at most 1 | 0 | 0 | 0 | 0 | LSB |
-| power | at most 500 | 439.2 |  |  |  | uW |
+| levels_corners | at most 1 | 0 | 0 | 0 | 1 | LSB |
+| model_agreement | at most 0.5 | 0 |  |  |  | LSB |
+| power | at most 500 | 630.2 |  |  |  | uW |
 | decision_time | at most 1.3 | 0.664 | 1.096 | 0.9589 | 0.4693 | ns |
 | decision_time_stretch | at most 0.9 (stretch) | 0.664 | 1.096 | 0.9589 | 0.4693 | ns |
 | comparator_noise | at most 1 | 0.6248 | 0.4952 | 0.7782 | 0.5762 | mV |
 | offset_sigma_trimmed | at most 1.5 | 0.3266 |  |  |  | mV |
 | offset_sigma_raw | printed (stretch) | 8.124 |  |  |  | mV |
-| model_sndr | at least 45 | 48.03 | 48.23 | 47.65 | 47.95 | dB |
-| model_sndr_stretch | at least 47 (stretch) | 48.03 | 48.23 | 47.65 | 47.95 | dB |
-| model_dnl | at least -0.9 | -0.3763 | -0.2652 | -0.3109 | -0.2663 | LSB |
-| model_inl | at most 1 | 0.4484 | 0.2831 | 0.226 | 0.2922 | LSB |
-| model_convergence | at most 20000 | 3.356e+04 | 1.85e+04 | 3.331e+04 | 3.449e+04 | conversions |
-| model_sndr_before | printed (stretch) | 42.24 | 41.78 | 42.2 | 42.37 | dB |
+| model_sndr | at least 45 | 48.15 | 48.38 | 47.91 | 48.19 | dB |
+| model_sndr_stretch | at least 47 (stretch) | 48.15 | 48.38 | 47.91 | 48.19 | dB |
+| model_dnl | at least -0.9 | -0.2925 | -0.271 | -0.4093 | -0.3282 | LSB |
+| model_inl | at most 1 | 0.3409 | 0.25 | 0.4209 | 0.3865 | LSB |
+| model_convergence | at most 20000 | 3.298e+04 | 8595 | 3.314e+04 | 3.495e+04 | conversions |
+| model_sndr_before | printed (stretch) | 42.38 | 41.89 | 42.34 | 42.54 | dB |
 | model_dnl_before | printed (stretch) | -1 | -1 | -1 | -1 | LSB |
-| model_inl_before | printed (stretch) | 5.161 | 4.864 | 5.469 | 5.152 | LSB |
-| model_dc_convergence | printed (stretch) | 3.035e+04 | 1.703e+04 | 4e+04 | 4e+04 | conversions |
+| model_inl_before | printed (stretch) | 5.331 | 4.966 | 5.638 | 5.332 | LSB |
+| model_dc_convergence | printed (stretch) | 4e+04 | 643 | 4e+04 | 4e+04 | conversions |
 | logic_bench | at most 0 | 0 |  |  |  | failures |
 | logic_reset | at most 0 | 0 |  |  |  | outputs |
-| flow_violations | at most 0 | 0 |  |  |  | violations |
-| flow_setup_slack | at least 0 | 0.985 |  |  |  | ns |
-| flow_hold_slack | at least 0 | 0.115 |  |  |  | ns |
 | levels_all_decided | at most 0 | 0 | 0 | 0 | 0 | conversions |
 | levels_reference_agrees | at most 0 | 0 | 0 | 0 | 0 | conversions |
 | levels_lsb_both_values | at most 0 | 0 | 0 | 0 | 0 | values |
-| reference_skew | at most 30, at least -30 | 1 | 1.9 | 1.8 | 0.4 | ps |
+| reference_skew | at most 30, at least -30 | 0.8 | 1.5 | 2 | 0.4 | ps |
 | zeroing_single_crossing | at most 1, at least 1 | 1 | 1 |  |  | crossings |
 | zeroing_wrong_side | at most 0 | 0 | 0 |  |  | codes |
 | zeroing_crossing_code | at most 1, at least -1 | 0 | 0 |  |  | codes |
