@@ -18,7 +18,7 @@ Eight StrongARM comparators, one per bit, fire in turn on the residue of a split
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` on an 8-core machine, on commit 0b18979, with an empty HOME. signoff/comparator.toml ended SIGNOFF PASS. signoff/divsar.toml ended with an error, because the flow bench's detailed routing outlasted the bench's 30-minute limit with every core busy, so flow_violations, flow_setup_slack and flow_hold_slack gave no value in that run. The limit is now 90 minutes, and the same flow, run inside the sine bench of that CI run, routed with no violation, 1.136 ns of setup slack and 0.096 ns of hold slack. Apart from the flow rows, every row that failed stands in signoff/pending. The comparator figures come from its extracted netlist (Magic, capacitance only, with its parallel fingers merged as doc/layout.md explains), and every transistor bench of signoff/divsar.toml simulates the nine comparators extracted and the other blocks as schematics with estimated wire loads. The model's figures come from the real-number model with its own block runs on the extracted comparator, and the logic's from its RTL and its routed netlist. signoff prints "on the schematic" beside rows whose benches also hold kit standard cells or other schematic blocks.
+The figures below come from one clean-clone run of `.ci/run` on an 8-core machine, on commit 0b18979, with an empty HOME. signoff/comparator.toml ended SIGNOFF PASS. signoff/divsar.toml ended SIGNOFF FAIL, because the flow bench's detailed routing outlasted the bench's 30-minute limit with every core busy, so flow_violations, flow_setup_slack and flow_hold_slack gave no value in that run. The limit is now 90 minutes, and the same flow, run inside the sine bench of that CI run, routed with no violation, 1.136 ns of setup slack and 0.096 ns of hold slack. Apart from the flow rows, every row that failed stands in signoff/pending. The comparator figures come from its extracted netlist (Magic, capacitance only, with its parallel fingers merged as doc/layout.md explains), and every transistor bench of signoff/divsar.toml simulates the nine comparators extracted and the other blocks as schematics with estimated wire loads. The model's figures come from the real-number model with its own block runs on the extracted comparator, and the logic's from its RTL and its routed netlist. signoff prints "on the schematic" beside rows whose benches also hold kit standard cells or other schematic blocks.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
@@ -56,30 +56,29 @@ These rows missed and stand in signoff/pending with their reasons and earlier at
 
 The power row counts the whole IP. The sine bench measures the analog core's power from VDD and VREF over its 32 conversions on transistors, and in parallel takes the calibration logic through the OpenROAD flow to its routed netlist, runs that netlist in Icarus around the core model in normal operation (conversions 20,000 to 24,000 after reset, calibration settled, near-Nyquist sine) and reads the routed netlist's power report at typical Liberty, clock tree included. It prints core_power_uw, logic_power_uw and their sum power_uw. The row misses by 130 uW: the logic is 131 uW over its 60 uW budget, and the analog core 9 uW over its 430 uW, where the DAC drivers alone draw 145 uW from VDD against their 50 uW (doc/failures.md, Power by block).
 
-signoff/divsar.toml plants three faults: the sampling switch's gate left unboosted (row switch_ron), the bit counters' skip on an undecided reference dropped (logic_bench), and the sampling switch's gate discharge device drawn 0.3 um wide instead of 3 um (model_sndr), so that the switch turns off slowly and the held sample errs by up to 19 mV depending on the input. FAULTS_LINE
+signoff/divsar.toml plants three faults: the sampling switch's gate left unboosted (row switch_ron), the bit counters' skip on an undecided reference dropped (logic_bench), and the sampling switch's gate discharge device drawn 0.3 um wide instead of 3 um (model_sndr), so that the switch turns off slowly and the held sample errs by up to 19 mV depending on the input. The CI run above caught all three (faults 3 of 3, 48 minutes of wall time, most of it the model fault, which reruns the model bench's twenty samples two at a time), and the layout fault of signoff/comparator.toml as well.
 
 The trim steps the wrong way at the 63/64 carries because bit 6, made lighter to suit the schematic, is too light once drawn. The N side's carry is worse than the P side's (-2.2 against -0.5 mV at typ), because the N side's bit 6 weighs 1.25 mV less than the P side's while its bits 0 to 5 weigh 0.45 mV more. Its cause was not found. In the extraction each of the P side's trim nets carries about 5 fF more wiring capacitance than its N-side twin, and SP6 carries 2.33 fF to CLK where SN6 carries 0.015 fF. The crossed corners are in doc/corners.md, where the delay margin and the noise budget miss at some crossings (both listed in signoff/pending), the review cases and their runs in doc/design_review.rst, and the design failures in doc/failures.md.
 
 ## CPU time
 
-CI is over its budget of 200 CPU-minutes. The run above took 104 minutes of wall time and 507 CPU-minutes (user time of everything it started, from bash's `times`), 12 of them for signoff/comparator.toml. signoff ran four benches at once on the 8 cores, each converter bench with two simulations. The table below comes from python/divsar/runtime.py on that run's folder and gives ngspice's elapsed times, which add up to more than the CPU time where simulations shared cores.
+CI is over its budget of 200 CPU-minutes. The run above took 133 minutes of wall time and 576 CPU-minutes (user time of `.ci/run` from bash's `time`), 9 of them for signoff/comparator.toml, and signoff/divsar.toml's planted faults took 48 of the 133 minutes. signoff ran eight benches at once on the 8 cores, each with one simulation at a time. The table below comes from python/divsar/runtime.py on that run's folder and gives ngspice's elapsed times, which add up to more than the CPU time where simulations shared cores.
 
 | Bench | Corners or samples | ngspice runs | Elapsed minutes | Longest run, minutes |
 |---|---|---|---|---|
-| levels | typ, slow_cold, slow_hot, fast_cold | 11, 11, 11, 14 | 51, 51, 50, 77 | 16 (fast_cold, rerun with a 50 ps step after "timestep too small") |
-| trimwalk | typ | 24 | 64 | 15 |
-| offsets | 30 samples at typ | 223 | 33 | 0.2 |
-| model | five samples at each of four corners | 55 a corner | 9 to 11 a corner (ngspice only) | 0.3 |
-| sine | typ | 8 | 21 | 21 |
-| trim | four | 12 each | 7 to 9 each | 0.9 |
-| zeroing | typ, slow_cold | 8 each | 9, 9 | 8 |
-| dac | four | 1 each | 4.5 to 4.9 each | 4.9 |
-| switch, ron | four each | 1 each | 1.6 to 1.8, and under 0.1 | 1.8 |
-| decision, noise | four each | | not in the logs | |
+| levels | typ, slow_cold, slow_hot, fast_cold | 15, 15, 16, 16 | 45, 45, 54, 59 | 15 (slow_hot) |
+| trimwalk | typ | 24 | 64 | 14 |
+| offsets | 30 samples at typ | 223 | 36 | 0.2 |
+| model | five samples at each of four corners | 55 to 165 a corner | 26 at typ with the temperature step, 7 to 9 at the others (ngspice only) | 0.3 |
+| sine | typ | 8 | 22 | 21 |
+| trim | four | 12 each | 8 to 9 each | 1.0 |
+| zeroing | typ, slow_cold | 8 each | 7, 7 | 7 |
+| dac | four | 1 each | 4.2 to 4.6 each | 4.6 |
+| switch, ron | four each | 1 each | 1.5 to 1.7, and under 0.1 | 1.7 |
 
-The whole run's ngspice time adds up to 462 minutes in runtime.py's table, the model's Icarus runs and block-run CPU not counted there. The model bench took 171 to 206 s of CPU a sample in runs of its own (about half block runs, half the three model runs), so its twenty samples cost about 63 CPU-minutes. The flow bench took 15.6 CPU-minutes and the logic bench about 1.5. The levels runs take the largest share: 64 levels at four corners are at least 256 conversions of the transistor core. With the extracted comparator's fingers merged (doc/layout.md) a conversion costs about 32 s of CPU at typ, and a corner's levels about 44 CPU-minutes with the model's block runs and calibration that give their trim codes, so those alone come to about 175 CPU-minutes, and the budget cannot be met while the specification's 64 levels run on the transistor core at every corner in CI (ci_cpu in signoff/pending, doc/failures.md). The converter decks use abstol=1e-9, vntol=1e-5 and KLU, which took 14 % off a conversion and read the same codes. A looser chgtol halved the threshold searches but moved their thresholds by up to 1.9 mV, and a 0.2 ns step read wrong codes, so neither was kept.
+The whole run's ngspice time adds up to 451 minutes in runtime.py's table, the model's Icarus runs, the flow and the planted faults not counted there. The flow bench took 15.6 CPU-minutes in a run of its own, and the sine bench routes the same logic again beside its ngspice run. The model bench takes about 3 CPU-minutes a sample and its first typ sample about 4.5 more with the temperature step, and the planted model fault reruns all twenty samples. The levels runs take the largest share: 64 levels at four corners are at least 256 conversions of the transistor core. With the extracted comparator's fingers merged (doc/layout.md) a conversion costs about 32 s of CPU at typ, and a corner's levels about 44 CPU-minutes with the model's block runs and calibration that give their trim codes, so those alone come to about 175 CPU-minutes, and the budget cannot be met while the specification's 64 levels run on the transistor core at every corner in CI (ci_cpu in signoff/pending, doc/failures.md). The converter decks use abstol=1e-9, vntol=1e-5 and KLU, which took 14 % off a conversion and read the same codes. A looser chgtol halved the threshold searches but moved their thresholds by up to 1.9 mV, a 0.2 ns step read wrong codes, and a 0.3 ns maximum step took as many Newton iterations as the 0.1 ns one, so none of them was kept.
 
-`make mc SEED=7` took 12.5 minutes of CPU and 6.6 minutes of wall time on the merged extracted comparator, with `DIVSAR_PROCESSES=1` while other simulations shared the machine. Its two samples read 0.17 mV sigma after trim and printed every comparator's offset before and after trim, and the reference's before and after zeroing (+2.2 to -0.7 mV and -34.3 to +0.1 mV).
+`make mc SEED=7` took 12.5 minutes of CPU and 6.6 minutes of wall time on the merged extracted comparator, with `DIVSAR_PROCESSES=1` while other simulations shared the machine. Its two samples read 0.17 mV sigma after trim and printed every comparator's offset before and after trim, and the reference's before and after zeroing (+2.2 to -0.7 mV and -34.3 to +0.1 mV). From a clean clone with an empty HOME, `make netlist layout pex` took 5.3 CPU-minutes and `make netlist layout cal` 11.5, and both ended with every row met or pending.
 
 ## Running it
 
