@@ -215,7 +215,7 @@ The calibration logic as built (doc/blocks.md, divsar_cal) was reviewed by readi
      - The analog core's 439 uW and the routed logic's 207 uW make 646 uW against the 500 uW row. The CODE register samples the same D on the same edge as the capture flip-flops.
      - serious
      - Logic part: no flip-flop duplicates CODE, which is itself the capture of D. The LFSR word advances four states every fourth conversion behind a two-bit phase counter, the bit counters' gates sit behind one shared gate, the reference's counter, its start register and burst_end share the sequencer's gate, and the LOCKED and captured-ZERO flip-flops are gone. The logic is counted in the power row by the ``sine`` bench, and the analog core's cut stays open.
-     - ``flow`` (routed netlist, typical Liberty): 178 uW against 207 uW before and the 60 uW budget. ``sine`` at typ with the routed logic's power added read 655.18 uW with the logic before this revision, missed (row power in signoff/pending).
+     - ``flow`` (routed netlist, typical Liberty): 178 uW on the early activity window against 207 uW before and the 60 uW budget. ``sine`` at typ in the clean-clone CI run of 0b18979 read 630.18 uW, 439.18 uW analog core and 191.00 uW routed logic on the settled activity window, missed (row power in signoff/pending).
    * - 37
      - The add at the end of a requested burst moves every bit by the reference's change in codes, though the drift is in mV: bits at 1.6 mV a code against a reference at 1.0 move 32 mV for a 20 mV drift, and a reference far out on the compressive curve gives the wrong count of codes. The add removes only about a third of the spread on such dies, and the spread takes up to 250 us to recover.
      - serious
