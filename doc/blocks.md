@@ -185,8 +185,8 @@ The flow bench (benches/flow.py, `make flow`) takes the logic through the stock 
 | output bits unknown in and after reset | 0 | logic, RTL in Icarus |
 | planted fault tests/faults/logic_skip_dropped.patch | caught, 2 failures (model_agreement_undecided, skip_without_refdone) | logic, RTL with the patch, in a copy |
 | routing violations | 0 | flow, routed |
-| worst setup slack | 1.136 ns (fast), the worst of the slow and fast corners | flow bench and the sine bench's flow in the CI run of 0b18979, routed, 5 % derate |
-| worst hold slack | 0.096 ns (fast), the worst of the slow and fast corners | as above |
+| worst setup slack | 1.136 ns, the worst of the slow and fast corners | flow bench and the sine bench's flow in the CI run of 0b18979, routed, 5 % derate |
+| worst hold slack | 0.096 ns, the worst of the slow and fast corners | as above |
 | removal of rst_n at the synchronizer | 0.18 ns (fast), 0.48 ns (slow) | flow's routed design before the skip register, OpenSTA |
 | power at 40 MHz | 191 uW against the 60 uW budget, with the core model's activity of conversions 20,000 to 24,000 (178 uW on an earlier window before the skip register, 207 uW before this revision) | sine bench's flow in the CI run of 0b18979, routed netlist, typical Liberty |
 
