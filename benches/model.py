@@ -3,7 +3,6 @@
 import hashlib
 import os
 import pathlib
-import re
 import resource
 import sys
 
@@ -31,10 +30,7 @@ ADD_SETTLE = 8
 
 def sample_number(corner):
     """The sample's number within its run, from the mismatch seed in the corner's header."""
-    seeds = re.findall(r"(?m)^\.option seed=(\d+)", corner.header.read_text())
-    if len(seeds) != 1:
-        raise SystemExit(f"{corner.header} sets no single mismatch seed")
-    return int(seeds[0]) % 10000
+    return model_blocks.header_seed(corner) % 10000
 
 
 def child_cpu():

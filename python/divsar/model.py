@@ -27,6 +27,8 @@ AMPLITUDE_DBFS = -1.0
 CALIBRATION_CONVERSIONS = 40000
 BAND_V = 2.3e-3
 TAIL = 5000
+
+
 def rtl_parameter(name, source=ROOT / "rtl" / "divsar_cal.sv"):
     """Default of an integer parameter of the calibration logic."""
     found = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", pathlib.Path(source).read_text())

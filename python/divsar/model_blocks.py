@@ -40,14 +40,19 @@ TRACK_START_NS = 2
 
 
 
-def seeded_header(corner, comparator):
-    """The corner's header with a seed of this comparator's own, so each one-comparator deck draws its own mismatch."""
-    text = corner.header.read_text()
-    seed = re.findall(r"(?m)^\.option seed=(\d+)", text)
+def header_seed(corner):
+    """The sample's mismatch seed, from the corner's header."""
+    seed = re.findall(r"(?m)^\.option seed=(\d+)", corner.header.read_text())
     if len(seed) != 1:
         raise SimulationError(f"{corner.header} sets no single mismatch seed")
+    return int(seed[0])
+
+
+def seeded_header(corner, comparator):
+    """The corner's header with a seed of this comparator's own, so each one-comparator deck draws its own mismatch."""
+    seed = header_seed(corner)
     path = corner.folder / "thresholds" / f"header_{comparator}.spice"
-    path.write_text(re.sub(r"(?m)^\.option seed=\d+", f".option seed={int(seed[0]) * 16 + comparator + 1}", text))
+    path.write_text(re.sub(r"(?m)^\.option seed=\d+", f".option seed={seed * 16 + comparator + 1}", corner.header.read_text()))
     return path
 
 

@@ -4,6 +4,8 @@ import argparse
 
 import numpy as np
 
+from divsar.model import rtl_parameter
+
 BITS = 8
 LSB_V = 6.25e-3
 FULL_SCALE_V = 0.8
@@ -15,8 +17,8 @@ OFFSET_LIMIT_V = 70e-3
 NOISE_V = 0.8e-3
 COARSE_V = 4.6e-3
 BAND_V = 2.3e-3
-PREAMBLE = 4
-ZEROING = 128
+PREAMBLE = rtl_parameter("PREAMBLE")
+ZEROING = rtl_parameter("ZEROING")
 TAIL = 10000
 
 
