@@ -39,7 +39,7 @@ At typ (`signoff sim signoff/divsar.toml levels --corner typ`, block runs on the
 
 ## Temperature step
 
-At typ the model bench runs one more calibration across a temperature step without reset, in the first sample of a run (the sample whose mismatch seed ends in 1). The block runs are repeated on the same die at -20 C and 110 C, with the corner's header and its .temp changed, so the mismatch seed and the draws stay the same. Every parameter that comes from a block run moves with temperature: the thresholds and trim curve, noise, decision time, switch error, DAC capacitances, delay cells, VREF dip and kickback. VDD, VREF and the VREF source resistance are held. The model converges at -20 C for 40,000 conversions, loads the 110 C parameters (the bench calls the core model's read_parameters), runs 4,096 more conversions, and then pulses ZERO_REQ for two conversions. The bench prints the converter offset in LSB from a sine fit over 4,096 conversions before the step, right after it, and after the requested burst, and each comparator's offset against the reference at each stage. The two extra sets of block runs and the 54,000-conversion run cost about 270 s of CPU, which is why the step runs at the typical corner's process and supply and in one sample only. The planted model fault reruns every sample of the bench, so a step in all five would cost it about 20 CPU-minutes more.
+At typ the model bench runs one more calibration across a temperature step without reset, in the first sample of a run (the sample whose mismatch seed ends in 1). The block runs are repeated on the same die at -20 C and 110 C, with the corner's header and its .temp changed, so the mismatch seed and the draws stay the same. Every parameter that comes from a block run moves with temperature: the thresholds and trim curve, noise, decision time, switch error, DAC capacitances, delay cells, VREF dip and kickback. VDD, VREF and the VREF source resistance are held. The model converges at -20 C for 40,000 conversions, loads the 110 C parameters (the bench calls the core model's read_parameters), runs 4,096 more conversions, and then pulses ZERO_REQ for two conversions. The bench prints the converter offset in LSB from a sine fit over 4,096 conversions before the step, right after it, and after the requested burst, and each comparator's offset against the reference at each stage. The two extra sets of block runs and the 54,000-conversion run cost about 270 s of CPU, which is why the step runs at the typical corner's process and supply and in one sample only. A step in all five samples would cost about 20 CPU-minutes more at every run.
 
 | Figure | Meaning |
 |---|---|
