@@ -108,10 +108,9 @@ def simulate(folder, scenario):
 # Checks that fail on the present design. They still run and print, and signoff/pending gives
 # their reason, but they do not count as failures.
 LISTED_MISSES = {
-    "cal_en_raised_calibrates": "LOCKED waits for comparator 0's second reversal, which comes late in the bench's 25,000 conversions",
-    "coarse_then_fine": "counter 2 reverses once onto its target code with a coarse step of 3 codes and never disagrees "
-                        "with the reference again, so it takes no fine step in the normal case",
-    "locked": "LOCKED waits for counter 2's second reversal, which does not come within 40,000 conversions",
+    "coarse_then_fine": "counter 7 walks up in coarse steps to +93, reverses with a coarse step onto +90 (target +91) at "
+                        "conversion 14,402 and never disagrees with the reference again in the 25,600 conversions left, "
+                        "so it takes no fine step in the normal case",
 }
 
 
@@ -298,10 +297,41 @@ def check_normal(checks, trace, step, offsets):
     rise = np.argmax(trace.locked == 1)
     checks.add("locked", trace.locked[-1] == 1 and np.all(trace.locked[rise:] == 1),
                f"LOCKED high from conversion {rise - start}" if trace.locked[-1] else "LOCKED never rose")
+    check_lock_timing(checks, trace, start, step, offsets, "locked_after_calibration", "after reset")
 
     final = trace.trims[-1]
     off = np.abs(final - expected_codes(step, offsets)).max()
     checks.add("final_codes", off <= TOLERANCE_CODES, f"worst {off} codes from -offset/step")
+
+
+def first_reversal(codes):
+    """Line of a counter's first step against the direction of the step before, or None."""
+    lines = np.flatnonzero(np.diff(codes) != 0) + 1
+    signs = np.sign(np.diff(codes)[lines - 1])
+    turns = np.flatnonzero(signs[1:] != signs[:-1])
+    return int(lines[turns[0] + 1]) if len(turns) else None
+
+
+def settled_from(codes, targets, limit):
+    """First line from which every column stays within limit codes of its target."""
+    outside = np.flatnonzero((np.abs(codes - targets) > limit).any(axis=1))
+    return int(outside[-1]) + 1 if len(outside) else 0
+
+
+def check_lock_timing(checks, trace, origin, step, offsets, name, counted):
+    """When LOCKED rose against the counters' reversals and the codes' convergence, in conversions from origin."""
+    targets = expected_codes(step, offsets)[:BITS]
+    codes = trace.trims[origin:, :BITS]
+    reversals = [first_reversal(trace.trims[:, counter]) for counter in range(BITS + 1)]
+    reversed_all = None if None in reversals else max(reversals) - origin
+    rise = int(np.argmax(trace.locked[origin:] == 1)) if trace.locked[origin:].any() else None
+    within_one = settled_from(codes, targets, 1)
+    within_tolerance = settled_from(codes, targets, TOLERANCE_CODES)
+    print(f"note {name}: {counted}, every counter had reversed at conversion {reversed_all}, LOCKED rose at {rise}; "
+          f"every bit code within {TOLERANCE_CODES} codes of -offset/step from conversion {within_tolerance} on, "
+          f"within 1 code from {within_one}")
+    checks.add(name, rise is not None and rise >= within_tolerance,
+               f"LOCKED at {rise}, every bit code within {TOLERANCE_CODES} codes from {within_tolerance}")
 
 
 def burst_ends(trace):
@@ -371,6 +401,7 @@ def check_cal_en_low(checks, trace, step, offsets):
     off = np.abs(trace.trims[-1] - expected_codes(step, offsets)).max()
     checks.add("cal_en_raised_calibrates", off <= TOLERANCE_CODES and trace.locked[-1] == 1,
                f"worst {off} codes from -offset/step, LOCKED {trace.locked[-1]}")
+    check_lock_timing(checks, trace, raised, step, offsets, "cal_en_locked_after_calibration", "after CAL_EN rose")
 
 
 def check_request(checks, trace, step, offsets, adds):

@@ -11,6 +11,7 @@ module divsar_cal #(
     parameter int COARSE = 3,
     parameter int PREAMBLE = 4,
     parameter int ZEROING = 128,
+    parameter int LOCK_TICKS = 32,
     parameter logic [14:0] SEED = 15'h0001
 ) (
     input  logic clk,
@@ -171,7 +172,7 @@ module divsar_cal #(
   // take no step, because they were evaluated with the bit trims from before the add. The bit
   // counters' own gates sit behind one shared gate that opens only when one of them moves.
   logic [BITS-1:0] captured_select;
-  logic [BITS:0] settled;
+  logic [BITS:0] reversed;
   logic bits_clk, start_clk;
   logic [BITS-1:0] bit_step;
   logic [BITS-1:0] last_step;
@@ -204,7 +205,7 @@ module divsar_cal #(
         .clk(bits_clk), .rst_n(reset_n),
         .step(bit_step[k]), .up(code[k]),
         .add(add & requested), .delta,
-        .code(unused_code), .trim(trim[k*FIELD +: FIELD]), .settled(settled[k]));
+        .code(unused_code), .trim(trim[k*FIELD +: FIELD]), .reversed(reversed[k]));
   end
 
   // Reference's counter, stepped only in zeroing conversions, clocked from the sequencer's gate.
@@ -222,7 +223,7 @@ module divsar_cal #(
       .clk(sequencer_clk), .rst_n(reset_n),
       .step(reference_step), .up(captured_dref),
       .add(1'b0), .delta('0),
-      .code(reference_code), .trim(trim[BITS*FIELD +: FIELD]), .settled(settled[BITS]));
+      .code(reference_code), .trim(trim[BITS*FIELD +: FIELD]), .reversed(reversed[BITS]));
 
   // reference code at the end of the last burst
   divsar_clock_gate start_gate (.clk(sequencer_clk), .enable(add), .gated_clk(start_clk));
@@ -231,7 +232,21 @@ module divsar_cal #(
     if (!reset_n) reference_start <= '0;
     else reference_start <= reference_code;
 
-  // every counter's reversal flags are flip-flops, and they only ever rise after reset
-  assign locked = &settled;
+  // Lock timer. It runs from the last counter's first reversal, which leaves every counter within
+  // about a coarse step of its crossing, for LOCK_TICKS ticks. A tick is a word whose low bits are
+  // zero, about once in 2^(BITS-1) background conversions, the rate at which comparator 0 is picked.
+  localparam int TIMER_BITS = $clog2(LOCK_TICKS) + 1;
+
+  logic [TIMER_BITS-1:0] timer;
+  logic timer_clk;
+
+  divsar_clock_gate timer_gate (.clk(word_clk), .enable(&reversed & ~|word[BITS-4:0] & ~locked), .gated_clk(timer_clk));
+
+  always_ff @(posedge timer_clk or negedge reset_n)
+    if (!reset_n) timer <= '0;
+    else timer <= timer + 1'b1;
+
+  // a flip-flop's output, so LOCKED cannot glitch on the timer's carries
+  assign locked = timer[TIMER_BITS-1];
 
 endmodule

@@ -1,4 +1,4 @@
-from divsar.cal_model import BITS, COARSE, LIMIT, PREAMBLE, ZEROING, CalModel, Counter, Inputs
+from divsar.cal_model import BITS, COARSE, LIMIT, LOCK_TICKS, PREAMBLE, ZEROING, CalModel, Counter, Inputs
 
 
 def idle(rst_n=1, zero_req=0, dref=0):
@@ -12,7 +12,7 @@ def test_counter_coarse_until_reversal():
     counter.step(False)
     counter.step(False)
     assert counter.code == 2 * COARSE - COARSE - 1
-    assert counter.reversals == 1
+    assert counter.reversed
 
 
 def test_counter_saturates():
@@ -60,3 +60,30 @@ def test_request_in_settle_is_ignored():
     for _ in range(6):
         model.edge(idle(zero_req=1))
     assert model.run and not model.settle and not model.zero
+
+
+def run_background(model, edges):
+    locked = []
+    for _ in range(edges):
+        model.edge(idle())
+        locked.append(model.outputs()[-1])
+    return locked
+
+
+def test_locked_after_every_reversal_and_the_timer():
+    model = CalModel()
+    run_background(model, PREAMBLE + ZEROING + 10)
+    for counter in model.counters:
+        counter.reversed = True
+    locked = run_background(model, 2 ** 14)
+    rise = locked.index(1)
+    assert model.timer == LOCK_TICKS and all(locked[rise:])
+    assert rise > 2 ** (BITS - 1) * LOCK_TICKS // 4
+
+
+def test_unlocked_while_a_counter_has_not_reversed():
+    model = CalModel()
+    run_background(model, PREAMBLE + ZEROING + 10)
+    for counter in model.counters[1:]:
+        counter.reversed = True
+    assert not any(run_background(model, 2 ** 14))

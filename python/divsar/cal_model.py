@@ -11,6 +11,7 @@ LIMIT = 2 ** TRIM_BITS - 1
 COARSE = rtl_parameter("COARSE")
 PREAMBLE = rtl_parameter("PREAMBLE")
 ZEROING = rtl_parameter("ZEROING")
+LOCK_TICKS = rtl_parameter("LOCK_TICKS")
 SETTLE = 2
 SEED = 1
 
@@ -20,13 +21,13 @@ class Counter:
     code: int = 0
     moved: bool = False
     last_up: bool = False
-    reversals: int = 0
+    reversed: bool = False
 
     def step(self, up):
-        size = 1 if self.reversals else COARSE
+        size = 1 if self.reversed else COARSE
         self.add(size if up else -size)
         if self.moved and up != self.last_up:
-            self.reversals = min(self.reversals + 1, 2)
+            self.reversed = True
         self.moved = True
         self.last_up = up
 
@@ -58,6 +59,9 @@ class CalModel:
     requested: bool = False
     count: int = 0
     lfsr: int = SEED
+    word: int = SEED
+    phase: int = 0
+    timer: int = 0
     code: int = 0
     valid: bool = False
     captured_dref: bool = False
@@ -69,7 +73,7 @@ class CalModel:
     counters: list = field(default_factory=lambda: [Counter() for _ in range(BITS + 1)])
 
     def outputs(self):
-        locked = all(counter.reversals == 2 for counter in self.counters)
+        locked = self.timer >= LOCK_TICKS
         return (1 << lfsr_select(self.lfsr), int(self.zero), [counter.code for counter in self.counters],
                 self.code, int(self.valid), int(locked))
 
@@ -83,6 +87,12 @@ class CalModel:
         self.reset_sync = (True, self.reset_sync[0])
         if held:
             return
+
+        # lock timer, on the word's clock
+        tick = (self.run and self.phase == 3 and all(counter.reversed for counter in self.counters)
+                and self.word % 2 ** (BITS - 3) == 0 and self.timer < LOCK_TICKS)
+        if tick:
+            self.timer += 1
 
         # steps from the capture of the conversion before
         add = self.settle and self.count == SETTLE - 1
@@ -119,6 +129,9 @@ class CalModel:
         # schedule and sequence
         if self.run:
             self.lfsr = lfsr_next(self.lfsr)
+            self.phase = (self.phase + 1) % 4
+            if self.phase == 0:
+                self.word = self.lfsr
         if request:
             self.run = False
             self.requested = True

@@ -50,11 +50,13 @@ def sine(count):
     return np.resize(record, count)
 
 
-def replay(step_v, code_max, samples, conversions, seed=1, noise_v=NOISE_V, coarse=None):
+def replay(step_v, code_max, samples, conversions, seed=1, noise_v=NOISE_V, coarse=None, as_logic=False):
     """Trim code history of every bit comparator, shape (conversions, samples, BITS), and the raw offsets.
 
     The reference is zeroed, so its threshold is 0. A comparator's threshold is its raw offset
     plus its code times the step; when it disagrees with the reference its code moves toward it.
+    With as_logic the step that reverses is still a coarse one, as the logic takes it; without,
+    it is already fine, as in the runs that chose COARSE.
     """
     generator = np.random.default_rng(seed)
     offsets = np.clip(generator.normal(0, OFFSET_SIGMA_V, (samples, BITS)), -OFFSET_LIMIT_V, OFFSET_LIMIT_V)
@@ -79,8 +81,9 @@ def replay(step_v, code_max, samples, conversions, seed=1, noise_v=NOISE_V, coar
 
                 # a comparator that read 1 where the reference read 0 sits too low, so its code rises
                 move = np.where(decision, 1, -1) * disagree
+                before = reversed_once[:, bit].copy()
                 reversed_once[:, bit] |= disagree & (last_move[:, bit] != 0) & (move != last_move[:, bit])
-                size = np.where(reversed_once[:, bit], 1, coarse)
+                size = np.where(before if as_logic else reversed_once[:, bit], 1, coarse)
                 codes[:, bit] = np.clip(codes[:, bit] + move * size, -code_max, code_max)
                 last_move[:, bit] = np.where(disagree, move, last_move[:, bit])
             if bit:
@@ -131,6 +134,68 @@ def convergence(history, offsets, step_v, tail=TAIL, band_v=BAND_V):
     return last.max(axis=1) + PREAMBLE + ZEROING
 
 
+def first_reversals(history):
+    """Per sample and comparator, the conversion whose step first reversed direction, or -1."""
+    moves = np.sign(np.diff(history.astype(np.int64), axis=0, prepend=0))
+    first = np.full(history.shape[1:], -1)
+    for sample, bit in np.ndindex(*history.shape[1:]):
+        lines = np.flatnonzero(moves[:, sample, bit])
+        signs = moves[lines, sample, bit]
+        turns = np.flatnonzero(signs[1:] != signs[:-1])
+        if len(turns):
+            first[sample, bit] = lines[turns[0] + 1]
+    return first
+
+
+def lock_ticks(conversions, state=1):
+    """Background conversions after which the logic's lock timer may tick.
+
+    The LFSR word advances four states after every fourth conversion, and a word whose low
+    BITS - 3 bits are zero ticks the timer on that clock.
+    """
+    ticks = np.zeros(conversions, dtype=bool)
+    word = state
+    for index in range(conversions):
+        if index % 4 == 0:
+            word = state
+        ticks[index] = index % 4 == 3 and word % 2 ** (BITS - 3) == 0
+        state = lfsr_next(state)
+    return ticks
+
+
+def locked_at(history, ticks_needed):
+    """Per sample, the conversion after which LOCKED is high, or -1: every comparator has reversed,
+    then the timer has ticked ticks_needed times."""
+    first = first_reversals(history)
+    ticks = np.cumsum(lock_ticks(history.shape[0]))
+    locked = np.full(history.shape[1], -1)
+    for sample in range(history.shape[1]):
+        if (first[sample] < 0).any():
+            continue
+        ready = first[sample].max()
+        later = np.flatnonzero(ticks >= ticks[ready] + ticks_needed)
+        if len(later):
+            locked[sample] = later[0]
+    return locked
+
+
+def print_lock(history, offsets, step_v, ticks_needed, band_v):
+    """LOCKED against the counters' reversals and the thresholds' convergence."""
+    ready = first_reversals(history).max(axis=1)
+    locked = locked_at(history, ticks_needed)
+    done = locked >= 0
+    residual = np.abs(offsets[None] + history * step_v).max(axis=2)
+    at_lock = np.array([residual[line, sample] for sample, line in enumerate(locked) if line >= 0]) * 1e3
+    after = np.array([residual[line:, sample].max() for sample, line in enumerate(locked) if line >= 0]) * 1e3
+    converged = convergence(history, offsets, step_v, band_v=band_v) - PREAMBLE - ZEROING
+    early = int(np.sum(done & (locked < converged)))
+    print(f"  every counter reversed: median {np.median(ready):.0f}, max {ready.max()} conversions; "
+          f"LOCKED after {ticks_needed} ticks in {done.sum()} of {len(locked)} samples: median {np.median(locked[done]):.0f}, "
+          f"max {locked[done].max()}; worst threshold {at_lock.max():.2f} mV at LOCKED's rise "
+          f"(median {np.median(at_lock):.2f}), {after.max():.2f} mV after; "
+          f"{early} samples locked before the {band_v * 1e3:.1f} mV band held")
+
+
 def summary(converged, group, limit):
     sets = converged[: len(converged) // group * group].reshape(-1, group).max(axis=1)
     return {"median": float(np.median(converged)), "p90": float(np.percentile(converged, 90)),
@@ -149,6 +214,7 @@ def main():
     parser.add_argument("--band-mv", type=float, default=BAND_V * 1e3)
     parser.add_argument("--zeroing", type=int, nargs="+", help="replay zeroing bursts and print the code after each length")
     parser.add_argument("--offset-mv", type=float, default=35.0, help="largest raw reference offset in the zeroing replay")
+    parser.add_argument("--lock-ticks", type=int, nargs="+", help="replay as the logic steps and print when LOCKED rises")
     arguments = parser.parse_args()
     for step_mv, bits in zip(arguments.steps_mv, arguments.bits):
         step = step_mv * 1e-3
@@ -157,12 +223,14 @@ def main():
                 print_zeroing(step, coarse, arguments)
                 continue
             history, offsets = replay(step, 2 ** bits - 1, arguments.samples, arguments.conversions, arguments.seed,
-                                      coarse=coarse)
+                                      coarse=coarse, as_logic=arguments.lock_ticks is not None)
             converged = convergence(history, offsets, step, band_v=arguments.band_mv * 1e-3)
             result = summary(converged, 5, arguments.limit)
             print(f"{bits} bits, {step_mv:.2f} mV step, coarse {coarse} codes, band {arguments.band_mv:.1f} mV: "
                   f"median {result['median']:.0f}, 90 % {result['p90']:.0f}, max {result['max']} conversions; "
                   f"{result['sets_over_limit'] * 100:.0f} % of {result['sets']} five-sample sets pass {arguments.limit}")
+            for ticks in arguments.lock_ticks or []:
+                print_lock(history, offsets, step, ticks, arguments.band_mv * 1e-3)
 
 
 def print_zeroing(step, coarse, arguments):

@@ -86,6 +86,7 @@ The calibration logic is synthesizable SystemVerilog in rtl/divsar_cal.sv, with 
 | PREAMBLE | 4 | ordinary conversions with VALID low before every zeroing burst |
 | ZEROING | 128 | zeroing conversions in a burst |
 | SEED | 1 | LFSR state after reset, and the state it reloads if it is ever found at zero |
+| LOCK_TICKS | 32 | ticks of the lock timer between the last counter's first reversal and LOCKED, a power of two |
 
 | Port | Direction | Function |
 |---|---|---|
@@ -99,9 +100,9 @@ The calibration logic is synthesizable SystemVerilog in rtl/divsar_cal.sv, with 
 | trim[71:0] | out | comparator k at [8k +: 8], the reference at k = 8, sign then magnitude, codes −127 ... +127 |
 | code[7:0] | out | registered, D of the conversion whose track phase started one clock before |
 | valid | out | registered, high for an ordinary conversion whose LSB decided; low in the preamble, in zeroing and when DONE was low |
-| locked | out | high once every counter, the reference's included, has reversed direction twice since reset; decoded from the counters' own flip-flops |
+| locked | out | high once every counter, the reference's included, has reversed direction since reset and the lock timer has then ticked LOCK_TICKS times (Lock, below); the timer's top flip-flop |
 
-The ports are those of the interface. VALID now also follows DONE, and LOCKED is decoded from the counters' reversal flip-flops instead of a register of its own, so it rises one edge earlier.
+The ports are those of the interface. VALID also follows DONE.
 
 ### Reset and ZERO_REQ
 
@@ -140,6 +141,22 @@ The coarse step is 3 codes, which is 3.5 mV at the 1.18 mV a code that the model
 
 With seed 2 the typ medians were 2,179, 3,908 and 7,836. With the ±2.3 mV band of the convergence row the typ and fast_cold medians (24,904 and 30,847) do not depend on the coarse step, because the one-code dither near code 0 leaves the band late in any record (design review case 34), and at slow_cold they were 6,470, 10,764 and 14,470 for 3, 4 and 8 codes. Three codes is the best at typ and fast_cold on either band and at slow_cold on the ±2.3 mV band, and within 0.3 % of four codes at slow_cold on the ±4.0 mV band, so COARSE is 3. The command was `python3 -m divsar.replay --steps-mv 1.18 0.73 1.40 --bits 7 7 7 --coarse 3 4 8 --samples 50 --conversions 40000 --band-mv 4.0` from python/.
 
+### Lock
+
+LOCKED tells the system that the bit trims are calibrated. A counter's first reversal is the first sign that it has found its crossing, because it has then disagreed with the reference from both sides. It leaves the counter within about a coarse step (3 codes) of the crossing, and the counter takes fine steps from then on. So LOCKED waits until every counter, the reference's included, has reversed once, and then gives the fine steps time to close the last codes. A lock timer counts LOCK_TICKS ticks from that point, and LOCKED is its top bit. A tick is an LFSR word whose five low bits are zero. That happens about once in 128 background conversions, the rate at which comparator 0 is picked, so 32 ticks take about 4,100 background conversions. One timer serves all comparators because the schedule picks comparator k in proportion to the range of residues it decides on, so a given threshold error brings every comparator about as many disagreements per conversion.
+
+The timer has its own gate on the word's clock, so it is clocked at most once every fourth conversion and only until LOCKED rises. The counters keep one reversal flip-flop each, which also selects the fine step. LOCKED stays high through requested bursts and falls only with reset. With CAL_EN low no bit counter reverses, so LOCKED stays low, and a comparator held at ±127 keeps it low as well, since its offset is beyond the trim.
+
+An earlier rule asked for two reversals of every counter. A counter whose threshold sits within a code of the reference's may never disagree with it again, so LOCKED could stay low for good with every code on target (doc/failures.md). We replayed the loop with the logic's coarse reversal step and the timer (`python3 -m divsar.replay --steps-mv 0.73 1.18 1.40 --bits 7 7 7 --coarse 3 --samples 50 --conversions 40000 --band-mv 4.0 --lock-ticks 16 32 64` from python/, seed 1, 0.8 mV of noise, steps landing at once). The table gives conversions after the burst and the worst threshold of any bit comparator against the zeroed reference, for 32 ticks.
+
+| Step | every counter reversed, median / max | LOCKED, median / max | worst threshold at LOCKED | worst threshold after LOCKED |
+|---|---|---|---|---|
+| 0.73 mV (slow_cold) | 16,381 / 28,736 | 20,951 / 32,839 | 2.23 mV | 2.38 mV |
+| 1.18 mV (typ) | 14,401 / 24,641 | 18,763 / 30,011 | 2.62 mV | 2.96 mV |
+| 1.40 mV (fast_cold) | 12,354 / 26,689 | 16,895 / 31,283 | 2.56 mV | 3.26 mV |
+
+Every one of the 150 samples locked, and none before its thresholds had stayed within the ±4.0 mV band. With 16 ticks the worst threshold at the rise was 3.73 mV and three samples locked before the ±4.0 mV band held, and 64 ticks gave no better worst case (3.22 mV) for 4,400 to 5,500 conversions more, so the timer counts 32. Against the ±2.3 mV band of the convergence row, 4, 33 and 44 of the 50 samples locked before it held, because at typ and fast_cold that band is under two codes and leaves the one-code dither late in any record (design review case 34). Most of the wait is the first reversal itself, which a counter that walks to within a fraction of a code past its crossing makes only when the noise or the input brings a disagreement.
+
 ### Zeroing
 
 After reset the logic runs PREAMBLE ordinary conversions with VALID low and then ZEROING zeroing conversions with ZERO high. In each zeroing conversion the reference's counter steps on DREF (DREF = 1 means its threshold is too low, so its code rises), whatever CAL_EN is. REFSEL is held through the burst. The bit counters start at zero after reset. The reference's counter and the sequencer share one clock gate, which stays shut in background operation.
@@ -176,12 +193,15 @@ The model reads tests/cases/logic_core.par, or tests/cases/logic_core_saturate.p
 | add_pending_add_once, add_pending_no_double_step | every requested burst adds exactly once, by the net change alone, whatever the request's timing |
 | stale_step_skipped | a disagreement forced in both settle conversions leaves the bit codes moved by the add alone |
 | valid_low_without_done, valid_follows_done | VALID is low for the conversion whose DONE was forced low, and follows DONE in the undecided case |
+| locked, cal_en_raised_calibrates | LOCKED rises and stays high in the normal case, and within 25,000 conversions of CAL_EN rising |
+| locked_after_calibration, cal_en_locked_after_calibration | LOCKED rises only once every bit code stays within 3 codes of −offset/step; the bench prints when every counter had reversed, when LOCKED rose and when the codes came within 3 codes and within 1 code |
 
 The flow bench (benches/flow.py, `make flow`) takes the logic through the stock OpenROAD flow for sg13g2_stdcell at 40 MHz with the slow and fast Liberty corners and a 5 % derate (flow/config.mk, flow/divsar_cal.sdc). It then runs the routed netlist in Icarus with the kit's cell models around the real-number core model, with the logic bench's parameters (tests/cases/logic_core.par) and its near-Nyquist sine, and flow/report.tcl reads the VCD of conversions 20,000 to 24,000 after reset with the routed parasitics at the typical Liberty corner for the power figure. The window lies in normal operation with calibration settled: in the logic bench's normal run every trim stays within a code of its final value from about conversion 20,000 on, and the counters step 5 times in the window. The steps live in python/divsar/flow.py, which the sine bench calls too for the logic's share of the power row. The gate-level run of 24,000 conversions takes 12 s of CPU.
 
 | Figure | Value | Bench, run |
 |---|---|---|
-| failed checks | 0, with 3 listed misses (locked, coarse_then_fine, cal_en_raised_calibrates) | logic, RTL around the core model |
+| failed checks | 0, with 1 listed miss (coarse_then_fine) | logic, RTL around the core model |
+| LOCKED's rise | conversion 20,406 after reset (every counter reversed at 15,715, every bit code within 3 codes from 10,304 on), and 18,709 after CAL_EN rose (14,100 and 13,492) | logic, RTL around the core model |
 | output bits unknown in and after reset | 0 | logic, RTL in Icarus |
 | planted fault tests/faults/logic_skip_dropped.patch | caught, 2 failures (model_agreement_undecided, skip_without_refdone) | logic, RTL with the patch, in a copy |
 | routing violations | 0 | flow, routed |
@@ -190,4 +210,4 @@ The flow bench (benches/flow.py, `make flow`) takes the logic through the stock 
 | removal of rst_n at the synchronizer | 0.18 ns (fast), 0.48 ns (slow) | flow's routed design before the skip register, OpenSTA |
 | power at 40 MHz | 191 uW against the 60 uW budget, with the core model's activity of conversions 20,000 to 24,000 (178 uW on an earlier window before the skip register, 207 uW before this revision) | sine bench's flow in the CI run of 0b18979, routed netlist, typical Liberty |
 
-The power figure misses its budget, and three checks of the logic bench stand as listed misses. doc/failures.md gives the causes and signoff/pending lists both.
+The power figure misses its budget, and one check of the logic bench (coarse_then_fine) stands as a listed miss. doc/failures.md gives the causes and signoff/pending lists both.

@@ -16,7 +16,7 @@ Each bit has its own StrongARM comparator, so no comparator is reset inside a co
 | CAL_EN | input | logic | enables the background trim steps of the bit comparators |
 | ZERO_REQ | input | logic, rising edge, high for at least two CLK periods | starts a zeroing burst with the bit trims kept, in background operation only |
 | CODE[7:0], VALID | output | registered | result of the conversion whose track phase began one clock earlier; VALID is low during the preamble and zeroing and for a conversion whose LSB had not decided |
-| LOCKED | output | decoded from registers | every trim counter has reversed direction twice since reset |
+| LOCKED | output | registered | every trim counter has reversed direction since reset, and about 4,100 background conversions have passed since the last one did |
 
 ## Operation
 
