@@ -23,7 +23,7 @@ TESTBENCH = "benches/logic_tb.sv"
 SCENARIOS = {"normal": PARAMETERS, "saturate": SATURATING, "undecided": PARAMETERS,
              "cal_en_low": PARAMETERS, "request": PARAMETERS, "reset_burst": PARAMETERS, "reset": PARAMETERS,
              "reset_release": PARAMETERS, "lfsr_zero": PARAMETERS, "zero_req_pulses": PARAMETERS,
-             "add_pending": PARAMETERS, "stale_step": PARAMETERS}
+             "add_pending": PARAMETERS, "stale_step": PARAMETERS, "repeated_bursts": PARAMETERS}
 RECORD = 4096
 TOLERANCE_CODES = 3
 DRIFT_MV = 10.0
@@ -107,11 +107,7 @@ def simulate(folder, scenario):
 
 # Checks that fail on the present design. They still run and print, and signoff/pending gives
 # their reason, but they do not count as failures.
-LISTED_MISSES = {
-    "coarse_then_fine": "counter 7 walks up in coarse steps to +93, reverses with a coarse step onto +90 (target +91) at "
-                        "conversion 14,402 and never disagrees with the reference again in the 25,600 conversions left, "
-                        "so it takes no fine step in the normal case",
-}
+LISTED_MISSES = {}
 
 
 class Checks:
@@ -327,9 +323,9 @@ def check_lock_timing(checks, trace, origin, step, offsets, name, counted):
     rise = int(np.argmax(trace.locked[origin:] == 1)) if trace.locked[origin:].any() else None
     within_one = settled_from(codes, targets, 1)
     within_tolerance = settled_from(codes, targets, TOLERANCE_CODES)
+    closest = f"within 1 code from {within_one}" if within_one < len(codes) else "not all within 1 code at the end"
     print(f"note {name}: {counted}, every counter had reversed at conversion {reversed_all}, LOCKED rose at {rise}; "
-          f"every bit code within {TOLERANCE_CODES} codes of -offset/step from conversion {within_tolerance} on, "
-          f"within 1 code from {within_one}")
+          f"every bit code within {TOLERANCE_CODES} codes of -offset/step from conversion {within_tolerance} on, {closest}")
     checks.add(name, rise is not None and rise >= within_tolerance,
                f"LOCKED at {rise}, every bit code within {TOLERANCE_CODES} codes from {within_tolerance}")
 
@@ -547,6 +543,17 @@ def check_stale_step(checks, trace, output, adds):
                "VALID low for the one conversion with DONE low, high either side")
 
 
+def check_repeated_bursts(checks, trace, step, offsets):
+    # the reference's code once the burst has ended, against its crossing
+    ends = burst_ends(trace)
+    codes = trace.trims[ends + 1, BITS]
+    crossing = -offsets[BITS] / step
+    worst = np.abs(codes - crossing).max()
+    checks.add("repeated_bursts_hold", len(ends) == 21 and worst < 1,
+               f"reference after the reset burst and {len(ends) - 1} requested bursts with no drift on codes "
+               f"{', '.join(f'{code:+d}' for code in codes)}, its crossing at {crossing:+.2f}")
+
+
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     folder.mkdir(parents=True, exist_ok=True)
@@ -587,6 +594,7 @@ def main():
     check_zero_req_pulses(checks, traces["zero_req_pulses"], outputs["zero_req_pulses"])
     check_add_pending(checks, traces["add_pending"], outputs["add_pending"], adds["add_pending"])
     check_stale_step(checks, traces["stale_step"], outputs["stale_step"], adds["stale_step"])
+    check_repeated_bursts(checks, traces["repeated_bursts"], step_mv, offsets_mv)
 
     unknowns = [line.split()[1] for line in outputs["reset"].splitlines() if line.startswith("reset_unknowns ")]
     if len(unknowns) != 1:

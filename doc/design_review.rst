@@ -291,8 +291,8 @@ The revised calibration logic, the levels' trims from the model, the power accou
    * - 49
      - A requested burst ends wherever the reference's dither stands, and the add copies that into every bit counter. Twenty repeated bursts with no drift shifted the converter by 1.30 mV rms and 4.72 mV (0.76 LSB) at worst at 1.18 mV a code in the reviewer's replay.
      - moderate
-     - Open. The reference's code averaged over the burst's last conversions before the add, or the add dropped as cases 37 and 38 ask.
-     - Open: a replay of repeated bursts with no drift at every step, and a logic bench check.
+     - The reference is set to the rounded mean of the codes it held in the burst's last 32 zeroing conversions, on the edge where its last step used to land, and the add copies the change of that mean (doc/blocks.md, Zeroing).
+     - Replay of 20 bursts with no drift at seven steps from 0.40 to 1.40 mV (``divsar.replay --bursts 20 --average 0 16 32 64``): 0.59 mV rms and 1.18 mV at worst at 1.18 mV a code against 1.33 and 4.72 mV with the last code, 1.92 mV at worst over every step. ``logic``, check repeated_bursts_hold: 21 bursts end on codes −23 and −24 with the crossing at −23.64, and the logic without the mean ended two on −22 and failed it.
    * - 50
      - model_diff_lsb compares codes at code centres, so it reads 0 or at least 1 LSB. Transitions 0.45 LSB off on either side read 0, and transitions at +0.49 and +0.51 LSB read 1.
      - moderate

@@ -1,9 +1,10 @@
 // Background calibration of the divsar comparators. After reset, and on each ZERO_REQ pulse, a
 // few ordinary conversions are followed by a burst of zeroing conversions, in which the reference's
-// trim counter walks to its zero crossing. In ordinary conversions a 15-bit LFSR picks the bit
-// comparator that the reference fires beside, and when the two disagree that comparator's trim
-// counter steps toward the reference. Decisions are captured on CLK's rising edge and the step
-// they call for is taken one clock later, so every step works from registers.
+// trim counter walks to its zero crossing and ends on the mean of its last codes. In ordinary
+// conversions a 15-bit LFSR picks the bit comparator that the reference fires beside, and when the
+// two disagree that comparator's trim counter steps toward the reference. Decisions are captured
+// on CLK's rising edge and the step they call for is taken one clock later, so every step works
+// from registers.
 
 module divsar_cal #(
     parameter int BITS = 8,
@@ -11,6 +12,7 @@ module divsar_cal #(
     parameter int COARSE = 3,
     parameter int PREAMBLE = 4,
     parameter int ZEROING = 128,
+    parameter int AVERAGE = 32,
     parameter int LOCK_TICKS = 32,
     parameter logic [14:0] SEED = 15'h0001
 ) (
@@ -70,7 +72,7 @@ module divsar_cal #(
   // sequencer state, for the conversion in progress
   logic run, settle, requested, burst_end;
   logic [COUNT_BITS-1:0] count;
-  logic add, reference_window;
+  logic add, load, reference_window;
   logic sequencer_clk;
 
   // only background conversions take a request
@@ -79,8 +81,9 @@ module divsar_cal #(
   // the add lands on the edge that ends the last settle conversion
   assign add = settle & count == COUNT_BITS'(SETTLE - 1);
 
-  // the captured conversion was a zeroing one
-  assign reference_window = zero & count != '0 | settle & count == '0;
+  // The captured conversion was a zeroing one, but not the last two. A step taken on the last
+  // zeroing edge would stand for one settle conversion only before the mean replaces it.
+  assign reference_window = zero & count != '0 & count != COUNT_BITS'(ZEROING - 1);
 
   // Sequence: preamble, zeroing, settle, background. In background the gate stays shut except
   // on a request and on the one edge that clears burst_end.
@@ -208,6 +211,26 @@ module divsar_cal #(
         .code(unused_code), .trim(trim[k*FIELD +: FIELD]), .reversed(reversed[k]));
   end
 
+  // Burst's end. The code dithers about its crossing, so the reference is set to the rounded mean
+  // of the codes it held in the last AVERAGE zeroing conversions, on the edge after the burst.
+  localparam int SUM_BITS = TRIM_BITS + 1 + $clog2(AVERAGE);
+
+  logic signed [SUM_BITS-1:0] sum, rounded;
+  logic signed [TRIM_BITS+1:0] to_mean;
+  logic sum_clk;
+
+  assign load = settle & count == '0;
+
+  divsar_clock_gate sum_gate (.clk(sequencer_clk), .enable(zero & count >= COUNT_BITS'(ZEROING - AVERAGE)), .gated_clk(sum_clk));
+
+  always_ff @(posedge sum_clk or negedge reset_n)
+    if (!reset_n) sum <= '0;
+    else if (count == COUNT_BITS'(ZEROING - AVERAGE)) sum <= SUM_BITS'(reference_code);
+    else sum <= sum + SUM_BITS'(reference_code);
+
+  assign rounded = (sum + SUM_BITS'(AVERAGE / 2)) >>> $clog2(AVERAGE);
+  assign to_mean = (TRIM_BITS+2)'(rounded) - (TRIM_BITS+2)'(reference_code);
+
   // Reference's counter, stepped only in zeroing conversions, clocked from the sequencer's gate.
   // A step lands two edges after its conversion, so the conversion after a stepped one was
   // decided at the old code and takes no step; without the skip the counter cycles over four codes.
@@ -222,7 +245,7 @@ module divsar_cal #(
   divsar_trim_counter #(.TRIM_BITS(TRIM_BITS), .COARSE(COARSE)) reference (
       .clk(sequencer_clk), .rst_n(reset_n),
       .step(reference_step), .up(captured_dref),
-      .add(1'b0), .delta('0),
+      .add(load), .delta(to_mean),
       .code(reference_code), .trim(trim[BITS*FIELD +: FIELD]), .reversed(reversed[BITS]));
 
   // reference code at the end of the last burst

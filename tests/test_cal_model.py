@@ -1,4 +1,6 @@
-from divsar.cal_model import BITS, COARSE, LIMIT, LOCK_TICKS, PREAMBLE, ZEROING, CalModel, Counter, Inputs
+import numpy as np
+
+from divsar.cal_model import AVERAGE, BITS, COARSE, LIMIT, LOCK_TICKS, PREAMBLE, ZEROING, CalModel, Counter, Inputs
 
 
 def idle(rst_n=1, zero_req=0, dref=0):
@@ -87,3 +89,21 @@ def test_unlocked_while_a_counter_has_not_reversed():
     for counter in model.counters[1:]:
         counter.reversed = True
     assert not any(run_background(model, 2 ** 14))
+
+
+def test_burst_ends_on_the_mean_of_its_last_codes():
+    model = CalModel()
+    held = []
+    edges = 0
+    while True:
+        reference = model.counters[BITS]
+        if model.zero and model.count >= ZEROING - AVERAGE:
+            held.append(reference.code)
+        loading = model.settle and model.count == 0
+        # DREF in runs of five, so the code wanders through the window
+        model.edge(idle(dref=edges // 5 % 2))
+        edges += 1
+        if loading:
+            break
+    assert len(held) == AVERAGE and len(set(held)) > 2
+    assert model.counters[BITS].code == int(np.floor(np.mean(held) + 0.5))

@@ -56,3 +56,12 @@ def test_locked_waits_for_the_last_reversal():
     locked = replay.locked_at(history, 4)[0]
     ticks = np.cumsum(replay.lock_ticks(20000))
     assert locked > 5000 and ticks[locked] == ticks[5000] + 4 and ticks[locked - 1] < ticks[locked]
+
+
+def test_burst_mean_steadier_than_the_last_code():
+    offsets = np.linspace(-20e-3, 20e-3, 15)
+    spread = {}
+    for average in (0, 32):
+        ends = replay.bursts(1.18e-3, offsets, 10, coarse=3, average=average, seed=2)
+        spread[average] = np.ptp(ends, axis=0).mean()
+    assert spread[32] < spread[0]

@@ -12,6 +12,7 @@ COARSE = rtl_parameter("COARSE")
 PREAMBLE = rtl_parameter("PREAMBLE")
 ZEROING = rtl_parameter("ZEROING")
 LOCK_TICKS = rtl_parameter("LOCK_TICKS")
+AVERAGE = rtl_parameter("AVERAGE")
 SETTLE = 2
 SEED = 1
 
@@ -68,6 +69,7 @@ class CalModel:
     captured_decided: bool = False
     burst_end: bool = False
     reference_start: int = 0
+    reference_sum: int = 0
     reference_stepped: bool = False
     last_step: int = -1
     counters: list = field(default_factory=lambda: [Counter() for _ in range(BITS + 1)])
@@ -105,11 +107,16 @@ class CalModel:
                 self.counters[selected].step(decision)
                 stepped = selected
         self.last_step = stepped
-        reference_window = self.zero and self.count != 0 or self.settle and self.count == 0
+        reference = self.counters[BITS]
+        if self.zero and self.count >= ZEROING - AVERAGE:
+            self.reference_sum = reference.code + (self.reference_sum if self.count > ZEROING - AVERAGE else 0)
+        reference_window = self.zero and self.count not in (0, ZEROING - 1)
         reference_step = reference_window and self.captured_decided and not self.reference_stepped
         if reference_step:
-            self.counters[BITS].step(self.captured_dref)
+            reference.step(self.captured_dref)
         self.reference_stepped = reference_step
+        if self.settle and self.count == 0:
+            reference.add((self.reference_sum + AVERAGE // 2) // AVERAGE - reference.code)
         if add:
             if self.requested:
                 for counter in self.counters[:BITS]:

@@ -125,6 +125,46 @@ def zeroing(step_v, offsets_v, conversions, coarse, seed=1, noise_v=NOISE_V, cod
     return history
 
 
+def bursts(step_v, offsets_v, count, coarse, average=0, seed=1, noise_v=NOISE_V, code_max=127):
+    """Reference code after each of count zeroing bursts in a row, shape (count, len(offsets_v)).
+
+    Each burst starts where the one before ended, and steps land and are skipped as in zeroing(),
+    with the reversing step still a coarse one, as the logic takes it. With average 0 a burst ends
+    where its steps left the code. Otherwise the last two decisions take no step and the code is set
+    to the rounded mean of the codes held in the burst's last `average` conversions, as in the logic.
+    """
+    generator = np.random.default_rng(seed)
+    offsets = np.asarray(offsets_v, dtype=float)
+    none = np.zeros(len(offsets), dtype=np.int64)
+    codes = none.copy()
+    last_move = none.copy()
+    reversed_once = np.zeros(len(offsets), dtype=bool)
+    ends = np.empty((count, len(offsets)), dtype=np.int64)
+    held = np.empty((ZEROING, len(offsets)), dtype=np.int64)
+    for burst in range(count):
+        pending = [none, none]
+        stepped = np.zeros(len(offsets), dtype=bool)
+        for index in range(ZEROING + 2):
+            move = np.where(stepped, 0, pending.pop(0))
+            if average and index >= ZEROING:
+                move = none
+            size = np.where(reversed_once, 1, coarse)
+            reversed_once |= (last_move != 0) & (move != 0) & (move != last_move)
+            codes = np.clip(codes + move * size, -code_max, code_max)
+            last_move = np.where(move != 0, move, last_move)
+            stepped = move != 0
+            if index < ZEROING:
+                held[index] = codes
+                decision = 0 > offsets + codes * step_v + generator.normal(0, noise_v, len(offsets))
+                pending.append(np.where(decision, 1, -1))
+            else:
+                pending.append(none)
+        if average:
+            codes = np.floor(held[-average:].mean(axis=0) + 0.5).astype(np.int64)
+        ends[burst] = codes
+    return ends
+
+
 def convergence(history, offsets, step_v, tail=TAIL, band_v=BAND_V):
     """Per sample, the first conversion after which every comparator stays within the band of its final mean."""
     residual = offsets[None] + history * step_v
@@ -214,6 +254,9 @@ def main():
     parser.add_argument("--band-mv", type=float, default=BAND_V * 1e3)
     parser.add_argument("--zeroing", type=int, nargs="+", help="replay zeroing bursts and print the code after each length")
     parser.add_argument("--offset-mv", type=float, default=35.0, help="largest raw reference offset in the zeroing replay")
+    parser.add_argument("--bursts", type=int, help="replay this many zeroing bursts in a row and print the reference's spread")
+    parser.add_argument("--average", type=int, nargs="+", default=[0],
+                        help="conversions at a burst's end whose mean code ends it, 0 for the last code")
     parser.add_argument("--lock-ticks", type=int, nargs="+", help="replay as the logic steps and print when LOCKED rises")
     arguments = parser.parse_args()
     for step_mv, bits in zip(arguments.steps_mv, arguments.bits):
@@ -221,6 +264,9 @@ def main():
         for coarse in arguments.coarse or [max(1, round(COARSE_V / step))]:
             if arguments.zeroing:
                 print_zeroing(step, coarse, arguments)
+                continue
+            if arguments.bursts:
+                print_bursts(step, coarse, arguments)
                 continue
             history, offsets = replay(step, 2 ** bits - 1, arguments.samples, arguments.conversions, arguments.seed,
                                       coarse=coarse, as_logic=arguments.lock_ticks is not None)
@@ -231,6 +277,20 @@ def main():
                   f"{result['sets_over_limit'] * 100:.0f} % of {result['sets']} five-sample sets pass {arguments.limit}")
             for ticks in arguments.lock_ticks or []:
                 print_lock(history, offsets, step, ticks, arguments.band_mv * 1e-3)
+
+
+def print_bursts(step, coarse, arguments):
+    """Reference threshold after repeated bursts with no drift, and its shift from the first burst's end."""
+    offsets = np.linspace(-arguments.offset_mv, arguments.offset_mv, arguments.samples) * 1e-3
+    for average in arguments.average:
+        ends = bursts(step, offsets, arguments.bursts, coarse, average, arguments.seed)
+        residual = (offsets + ends * step) * 1e3
+        shift = residual[1:] - residual[0]
+        print(f"{step * 1e3:.2f} mV step, {arguments.bursts} bursts, "
+              f"{'last code' if average == 0 else f'mean of the last {average}'}: "
+              f"threshold {np.sqrt(np.mean(residual ** 2)):.2f} mV rms, {np.abs(residual).max():.2f} mV at worst; "
+              f"shift from the first burst {np.sqrt(np.mean(shift ** 2)):.2f} mV rms, {np.abs(shift).max():.2f} mV at worst, "
+              f"{np.abs(np.diff(ends, axis=0)).max()} codes at most between bursts")
 
 
 def print_zeroing(step, coarse, arguments):

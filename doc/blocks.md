@@ -86,6 +86,7 @@ The calibration logic is synthesizable SystemVerilog in rtl/divsar_cal.sv, with 
 | PREAMBLE | 4 | ordinary conversions with VALID low before every zeroing burst |
 | ZEROING | 128 | zeroing conversions in a burst |
 | SEED | 1 | LFSR state after reset, and the state it reloads if it is ever found at zero |
+| AVERAGE | 32 | zeroing conversions at the end of a burst whose mean code the reference is set to, a power of two |
 | LOCK_TICKS | 32 | ticks of the lock timer between the last counter's first reversal and LOCKED, a power of two |
 
 | Port | Direction | Function |
@@ -116,7 +117,7 @@ ZERO_REQ comes from the controller's clock domain. It passes a two-flip-flop syn
 |---|---|---|---|---|---|---|
 | preamble | PREAMBLE | low | low | none | ignored | back to the preamble, counters cleared |
 | zeroing | ZEROING | high | low | reference's counter | ignored | back to the preamble, counters cleared, no add |
-| settle | 2 | low | DONE | none; the add lands on the edge that ends this state | ignored | back to the preamble, counters cleared |
+| settle | 2 | low | DONE | none; the reference takes the burst's mean on the first edge, and the add lands on the edge that ends this state | ignored | back to the preamble, counters cleared |
 | background | until a request | low | DONE | the selected bit counter | preamble and burst, bit trims kept | back to the preamble, counters cleared |
 
 Requests are ignored from the preamble to the end of the settle state because the burst in progress zeroes the reference anyway. The settle state holds the pending add: its two conversions run as ordinary conversions and advance the schedule, but they were evaluated with the bit trims from before the add, so their steps are dropped. A request that comes in these states is dropped, not held, so ZERO_REQ must still be high, or rise again, once background operation has begun. Nothing is lost by that, because the burst in progress has just zeroed the reference, and a request can then neither start a preamble before the add nor let a step be counted on top of it.
@@ -163,6 +164,22 @@ After reset the logic runs PREAMBLE ordinary conversions with VALID low and then
 
 A rising edge on ZERO_REQ in background operation starts the same sequence with the bit trims kept. On the edge that ends the second settle conversion, the reference counter's net change over the burst is added to every bit counter, with saturation.
 
+The reference's code does not come to rest in a burst. It dithers about its crossing, a code or two either side with the noise, so a burst that ended wherever the dither stood would leave the reference up to two codes off, and the add would copy that into every bit counter. The logic therefore sums the codes that the reference holds in the last AVERAGE zeroing conversions and sets the reference to their rounded mean on the edge that ends the first settle conversion, in place of the last zeroing step. The step of the second-last decision, which would land one edge earlier, is dropped too, because it would stand for one settle conversion only. The add then moves the bit counters by the change of that mean from one burst to the next, and after reset the first burst ends on its mean as well. The 13-bit sum has its own gate on the sequencer's clock and is clocked only in the last 32 zeroing conversions.
+
+A replay of twenty bursts in a row with no drift (`python3 -m divsar.replay --steps-mv 0.4 0.55 0.73 0.86 0.96 1.18 1.40 --bits 7 7 7 7 7 7 7 --coarse 3 --samples 141 --bursts 20 --average 0 16 32 64` from python/, 141 reference offsets spread evenly over ±35 mV, 0.8 mV of noise, seed 1, the two-edge latency, the skip and the coarse reversing step as in the logic) gave the shift of the reference's threshold from the end of the first burst below, rms and worst over every burst and offset. The bit comparators follow that shift, so it is the converter's.
+
+| Step | last code | mean of 16 | mean of 32 | mean of 64 |
+|---|---|---|---|---|
+| 0.40 mV | 0.69 / 2.40 mV | 0.48 / 1.60 mV | 0.39 / 1.20 mV | 0.29 / 0.80 mV |
+| 0.55 mV | 0.84 / 2.20 mV | 0.54 / 2.20 mV | 0.43 / 1.65 mV | 0.35 / 1.10 mV |
+| 0.73 mV | 1.01 / 2.92 mV | 0.58 / 2.19 mV | 0.47 / 1.46 mV | 0.43 / 1.46 mV |
+| 0.86 mV | 1.09 / 3.44 mV | 0.64 / 1.72 mV | 0.50 / 1.72 mV | 0.42 / 0.86 mV |
+| 0.96 mV | 1.17 / 3.84 mV | 0.69 / 1.92 mV | 0.59 / 1.92 mV | 0.47 / 1.92 mV |
+| 1.18 mV | 1.33 / 4.72 mV | 0.75 / 2.36 mV | 0.59 / 1.18 mV | 0.52 / 1.18 mV |
+| 1.40 mV | 1.50 / 2.80 mV | 0.81 / 2.80 mV | 0.68 / 1.40 mV | 0.60 / 1.40 mV |
+
+The mean of 32 roughly halves the rms shift of the last code and keeps the worst within 1.92 mV (0.31 LSB). A mean of 64 gains less than 0.1 mV rms more, but its window would open after 64 conversions, about what the walk of a 35 mV offset takes at 0.4 mV a code, so AVERAGE is 32 and leaves 96 conversions for the walk.
+
 A step lands two edges after the conversion that asked for it, and in a burst the reference decides in every conversion, so the conversion after a stepped one was decided at the old code. Its step is skipped. Without the skip the counter passed every crossing by two codes and cycled over about four codes (−1, −2, −3, −4 and back in a model run at typ), and the burst ended wherever the cycle stood. With it the counter dithers over the codes either side of its crossing, at the cost of a walk that takes two conversions a step.
 
 ZEROING defaults to 128. A replay of the reference alone (`python3 -m divsar.replay --steps-mv 0.4 0.55 0.73 0.86 0.96 1.18 1.40 --bits 7 7 7 7 7 7 7 --coarse 3 --zeroing 32 64 128 512 --samples 141` from python/, with the two-edge latency and the skip as in the logic, 0.8 mV of noise and 141 raw offsets spread evenly over ±35 mV) gave the worst zeroed threshold below. The steps of 0.55, 0.86 and 0.96 mV are the trim's average steps from code −127 to +127 at slow_cold, typ and fast_cold, and 0.4 mV is its smallest step near code 0 at slow_cold.
@@ -181,7 +198,7 @@ Past the walk the figure is the noise's dither and does not shrink with a longer
 
 ### Verification
 
-The logic bench (benches/logic.py, `make logic`) compiles the RTL with the real-number core model (model/divsar_core_model.sv) in Icarus at the default parameters and runs twelve cases: normal operation, two comparators past the trim's reach, undecided conversions, a reset with CAL_EN low, requested bursts with a common 10 mV threshold shift, a reset in the middle of a burst, resets released at random phases, the LFSR word forced to zero, ZERO_REQ pulses of 60 ns and 5 ns at random phases, requests from one clock before to three clocks after the last zeroing conversion, disagreements forced in the settle conversions with DONE forced low once, and the reset test. Every edge of every case is compared with a clock-by-clock model (python/divsar/cal_model.py), up to the forced edge in the LFSR case, and each case has its own checks. The bench prints `failures` and `reset_unknowns`, the count of output bits that are x or z in reset and on the three edges after it.
+The logic bench (benches/logic.py, `make logic`) compiles the RTL with the real-number core model (model/divsar_core_model.sv) in Icarus at the default parameters and runs thirteen cases: normal operation, two comparators past the trim's reach, undecided conversions, a reset with CAL_EN low, requested bursts with a common 10 mV threshold shift, a reset in the middle of a burst, resets released at random phases, the LFSR word forced to zero, ZERO_REQ pulses of 60 ns and 5 ns at random phases, requests from one clock before to three clocks after the last zeroing conversion, disagreements forced in the settle conversions with DONE forced low once, twenty requested bursts with no drift, and the reset test. Every edge of every case is compared with a clock-by-clock model (python/divsar/cal_model.py), up to the forced edge in the LFSR case, and each case has its own checks. The bench prints `failures` and `reset_unknowns`, the count of output bits that are x or z in reset and on the three edges after it.
 
 The model reads tests/cases/logic_core.par, or tests/cases/logic_core_saturate.par in the saturation case. Both are generated by tests/cases/logic_core_parameters.py, because the model's parameter format has no comment lines. Each comparator's threshold is its raw offset plus 0.55 mV a code, linear from code −127 to +127, and the offsets are −35, 22, 8, −17, 41, −6, 28, −50 and 13 mV for comparators 0 to 7 and the reference (−90 and +90 mV for comparators 6 and 7 in the saturation case). The core makes 0.3 mV of seeded noise a decision. Without it a coherent sine gives each comparator only 4096 residues, and a counter within a code of the reference can wait thousands of conversions for a disagreement. The DAC, the sampling switch and VREF are ideal, there is no kickback, and the whole bit chain decides within 11 ns, so every conversion finishes unless a case masks DONE or REFDONE. Threshold shifts are added to the model's threshold table through a hierarchical reference, and a forced disagreement sets the DREF that the logic sees opposite to the selected comparator's decision. The model's latches are unknown until its first conversion, which falls in reset, so the bench drops the trace's edges before it.
 
@@ -193,6 +210,7 @@ The model reads tests/cases/logic_core.par, or tests/cases/logic_core_saturate.p
 | add_pending_add_once, add_pending_no_double_step | every requested burst adds exactly once, by the net change alone, whatever the request's timing |
 | stale_step_skipped | a disagreement forced in both settle conversions leaves the bit codes moved by the add alone |
 | valid_low_without_done, valid_follows_done | VALID is low for the conversion whose DONE was forced low, and follows DONE in the undecided case |
+| repeated_bursts_hold | after the reset burst and each of 20 requested bursts with no drift, the reference is on one of the two codes either side of its crossing |
 | locked, cal_en_raised_calibrates | LOCKED rises and stays high in the normal case, and within 25,000 conversions of CAL_EN rising |
 | locked_after_calibration, cal_en_locked_after_calibration | LOCKED rises only once every bit code stays within 3 codes of −offset/step; the bench prints when every counter had reversed, when LOCKED rose and when the codes came within 3 codes and within 1 code |
 
@@ -200,8 +218,9 @@ The flow bench (benches/flow.py, `make flow`) takes the logic through the stock 
 
 | Figure | Value | Bench, run |
 |---|---|---|
-| failed checks | 0, with 1 listed miss (coarse_then_fine) | logic, RTL around the core model |
-| LOCKED's rise | conversion 20,406 after reset (every counter reversed at 15,715, every bit code within 3 codes from 10,304 on), and 18,709 after CAL_EN rose (14,100 and 13,492) | logic, RTL around the core model |
+| failed checks | 0, and no listed miss | logic, RTL around the core model |
+| LOCKED's rise | conversion 27,050 after reset (every counter reversed at 21,440, every bit code within 3 codes from 11,698 on), and 24,049 after CAL_EN rose (18,439 and 12,502), 951 conversions before the end of that case | logic, RTL around the core model |
+| reference after 21 bursts with no drift | codes −23 and −24, crossing at −23.64; without the mean two bursts ended on −22 and repeated_bursts_hold failed | logic, RTL around the core model, and the RTL before the mean in a copy |
 | output bits unknown in and after reset | 0 | logic, RTL in Icarus |
 | planted fault tests/faults/logic_skip_dropped.patch | caught, 2 failures (model_agreement_undecided, skip_without_refdone) | logic, RTL with the patch, in a copy |
 | routing violations | 0 | flow, routed |
@@ -210,4 +229,4 @@ The flow bench (benches/flow.py, `make flow`) takes the logic through the stock 
 | removal of rst_n at the synchronizer | 0.18 ns (fast), 0.48 ns (slow) | flow's routed design before the skip register, OpenSTA |
 | power at 40 MHz | 191 uW against the 60 uW budget, with the core model's activity of conversions 20,000 to 24,000 (178 uW on an earlier window before the skip register, 207 uW before this revision) | sine bench's flow in the CI run of 0b18979, routed netlist, typical Liberty |
 
-The power figure misses its budget, and one check of the logic bench (coarse_then_fine) stands as a listed miss. doc/failures.md gives the causes and signoff/pending lists both.
+The power figure misses its budget, which doc/failures.md explains and signoff/pending lists.
