@@ -311,8 +311,8 @@ The revised calibration logic, the levels' trims from the model, the power accou
    * - 53
      - The flow reports removal of rst_n at the synchronizer, where rst_n is asynchronous by design, and not the recovery and removal of the synchronized reset at its destinations, some of them behind clock gates.
      - minor
-     - Open. rst_n into the synchronizer as a false path, and recovery and removal at every destination.
-     - Open: ``flow`` at the slow and fast corners.
+     - rst_n is a false path in flow/divsar_cal.sdc, and flow/report.tcl reports the worst recovery and removal of the synchronized reset over every flip-flop behind the synchronizer, each against its own gated or free-running clock, with the number of reset pins checked. The flow bench prints them, with rows of their own at 0 ns.
+     - ``flow`` at the slow and fast corners (rows flow_reset_recovery, flow_reset_removal): recovery 21.947 ns (slow) and 23.613 ns (fast), removal 0.280 ns (fast, at word[14] behind the word's gate) and 0.777 ns (slow), at 178 of 180 reset pins.
    * - 54
      - The add moves every bit counter by the reference's change in codes, which is exact only for a linear trim. A bit at code 80 with about 0.7 mV a code moves 3.5 mV where the reference moved 6 mV.
      - minor

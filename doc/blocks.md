@@ -107,7 +107,7 @@ The ports are those of the interface. VALID also follows DONE.
 
 ### Reset and ZERO_REQ
 
-rst_n clears a two-flip-flop synchronizer at once, and the synchronizer's output is the asynchronous reset of every other flip-flop. So every output is known as soon as rst_n falls, and the logic leaves reset on the second CLK edge after rst_n rises, with all its flip-flops on the same edge. The flow times that release as recovery and removal against CLK.
+rst_n clears a two-flip-flop synchronizer at once, and the synchronizer's output is the asynchronous reset of every other flip-flop. So every output is known as soon as rst_n falls, and the logic leaves reset on the second CLK edge after rst_n rises, with all its flip-flops on the same edge. rst_n itself is a false path in flow/divsar_cal.sdc, because the synchronizer takes its release. The flow times the synchronized reset instead, as recovery and removal at every other flip-flop, each against its own clock, which for most of them comes through one or two clock gates.
 
 ZERO_REQ comes from the controller's clock domain. It passes a two-flip-flop synchronizer and then the edge detector, so a request takes effect on the third CLK edge after the rising edge of ZERO_REQ. A pulse must be high for at least two CLK periods (50 ns at 40 MS/s). A shorter pulse is taken only if a CLK edge happens to sample it.
 
@@ -214,7 +214,7 @@ The model reads tests/cases/logic_core.par, or tests/cases/logic_core_saturate.p
 | locked, cal_en_raised_calibrates | LOCKED rises and stays high in the normal case, and within 25,000 conversions of CAL_EN rising |
 | locked_after_calibration, cal_en_locked_after_calibration | LOCKED rises only once every bit code stays within 3 codes of −offset/step; the bench prints when every counter had reversed, when LOCKED rose and when the codes came within 3 codes and within 1 code |
 
-The flow bench (benches/flow.py, `make flow`) takes the logic through the stock OpenROAD flow for sg13g2_stdcell at 40 MHz with the slow and fast Liberty corners and a 5 % derate (flow/config.mk, flow/divsar_cal.sdc). It then runs the routed netlist in Icarus with the kit's cell models around the real-number core model, with the logic bench's parameters (tests/cases/logic_core.par) and its near-Nyquist sine, and flow/report.tcl reads the VCD of conversions 20,000 to 24,000 after reset with the routed parasitics at the typical Liberty corner for the power figure. The window lies in normal operation with calibration settled: in the logic bench's normal run every trim stays within a code of its final value from about conversion 20,000 on, and the counters step 5 times in the window. The steps live in python/divsar/flow.py, which the sine bench calls too for the logic's share of the power row. The gate-level run of 24,000 conversions takes 12 s of CPU.
+The flow bench (benches/flow.py, `make flow`) takes the logic through the stock OpenROAD flow for sg13g2_stdcell at 40 MHz with the slow and fast Liberty corners and a 5 % derate (flow/config.mk, flow/divsar_cal.sdc). It then runs the routed netlist in Icarus with the kit's cell models around the real-number core model, with the logic bench's parameters (tests/cases/logic_core.par) and its near-Nyquist sine, and flow/report.tcl reads the VCD of conversions 20,000 to 24,000 after reset with the routed parasitics at the typical Liberty corner for the power figure. The window lies in normal operation past the coarse walk: in the logic bench's normal run every bit code stays within 3 codes of its target from conversion 11,698 on, and the counters step 6 times in the window. flow/report.tcl also prints the worst recovery and removal slack of the synchronized reset at both corners, with the number of reset pins checked, and the flow bench gives them as reset_recovery_slack_ns and reset_removal_slack_ns, with rows of their own at 0 ns. The steps live in python/divsar/flow.py, which the sine bench calls too for the logic's share of the power row. The gate-level run of 24,000 conversions takes 12 s of CPU.
 
 | Figure | Value | Bench, run |
 |---|---|---|
@@ -223,10 +223,12 @@ The flow bench (benches/flow.py, `make flow`) takes the logic through the stock 
 | reference after 21 bursts with no drift | codes −23 and −24, crossing at −23.64; without the mean two bursts ended on −22 and repeated_bursts_hold failed | logic, RTL around the core model, and the RTL before the mean in a copy |
 | output bits unknown in and after reset | 0 | logic, RTL in Icarus |
 | planted fault tests/faults/logic_skip_dropped.patch | caught, 2 failures (model_agreement_undecided, skip_without_refdone) | logic, RTL with the patch, in a copy |
-| routing violations | 0 | flow, routed |
-| worst setup slack | 1.136 ns, the worst of the slow and fast corners | flow bench and the sine bench's flow in the CI run of 0b18979, routed, 5 % derate |
-| worst hold slack | 0.096 ns, the worst of the slow and fast corners | as above |
-| removal of rst_n at the synchronizer | 0.18 ns (fast), 0.48 ns (slow) | flow's routed design before the skip register, OpenSTA |
-| power at 40 MHz | 191 uW against the 60 uW budget, with the core model's activity of conversions 20,000 to 24,000 (178 uW on an earlier window before the skip register, 207 uW before this revision) | sine bench's flow in the CI run of 0b18979, routed netlist, typical Liberty |
+| flip-flops, clock gates | 180 and 16 after synthesis (170 and 14 before the lock timer and the burst's sum) | flow, synthesis report |
+| routing violations | 0 | flow bench on this RTL, a run of its own outside CI |
+| worst setup slack | 1.140 ns (fast), 1.586 ns (slow) | as above, routed, 5 % derate (1.136 ns in the CI run of 0b18979) |
+| worst hold slack | 0.090 ns (fast), 0.290 ns (slow) | as above (0.096 ns in the CI run of 0b18979) |
+| recovery of the synchronized reset | 21.947 ns (slow), 23.613 ns (fast), worst at a bit counter's code flip-flop, 178 of 180 reset pins checked | as above; the two left are the synchronizer's own, whose rst_n is a false path |
+| removal of the synchronized reset | 0.280 ns (fast), 0.777 ns (slow), worst at the LFSR word (word[14]), behind the word's gate | as above |
+| power at 40 MHz | 193 uW against the 60 uW budget, with the core model's activity of conversions 20,000 to 24,000 (191 uW in the CI run of 0b18979 before the lock timer and the burst's sum, 178 uW on an earlier window before the skip register, 207 uW before that revision) | flow bench on this RTL, routed netlist, typical Liberty |
 
 The power figure misses its budget, which doc/failures.md explains and signoff/pending lists.
