@@ -146,7 +146,7 @@ With seed 2 the typ medians were 2,179, 3,908 and 7,836. With the ±2.3 mV band 
 
 LOCKED tells the system that the bit trims are calibrated. A counter's first reversal is the first sign that it has found its crossing, because it has then disagreed with the reference from both sides. It leaves the counter within about a coarse step (3 codes) of the crossing, and the counter takes fine steps from then on. So LOCKED waits until every counter, the reference's included, has reversed once, and then gives the fine steps time to close the last codes. A lock timer counts LOCK_TICKS ticks from that point, and LOCKED is its top bit. A tick is an LFSR word whose five low bits are zero. That happens about once in 128 background conversions, the rate at which comparator 0 is picked, so 32 ticks take about 4,100 background conversions. One timer serves all comparators because the schedule picks comparator k in proportion to the range of residues it decides on, so a given threshold error brings every comparator about as many disagreements per conversion.
 
-The timer has its own gate on the word's clock, so it is clocked at most once every fourth conversion and only until LOCKED rises. The counters keep one reversal flip-flop each, which also selects the fine step. LOCKED stays high through requested bursts and falls only with reset. With CAL_EN low no bit counter reverses, so LOCKED stays low, and a comparator held at ±127 keeps it low as well, since its offset is beyond the trim.
+The timer has its own gate on the word's clock, so its six flip-flops are clocked only on a tick, and no more once LOCKED has risen. The counters keep one reversal flip-flop each, which also selects the fine step. LOCKED stays high through requested bursts and falls only with reset. With CAL_EN low no bit counter reverses, so LOCKED stays low, and a comparator held at ±127 keeps it low as well, since its offset is beyond the trim.
 
 An earlier rule asked for two reversals of every counter. A counter whose threshold sits within a code of the reference's may never disagree with it again, so LOCKED could stay low for good with every code on target (doc/failures.md). We replayed the loop with the logic's coarse reversal step and the timer (`python3 -m divsar.replay --steps-mv 0.73 1.18 1.40 --bits 7 7 7 --coarse 3 --samples 50 --conversions 40000 --band-mv 4.0 --lock-ticks 16 32 64` from python/, seed 1, 0.8 mV of noise, steps landing at once). The table gives conversions after the burst and the worst threshold of any bit comparator against the zeroed reference, for 32 ticks.
 
@@ -220,6 +220,7 @@ The flow bench (benches/flow.py, `make flow`) takes the logic through the stock 
 |---|---|---|
 | failed checks | 0, and no listed miss | logic, RTL around the core model |
 | LOCKED's rise | conversion 27,050 after reset (every counter reversed at 21,440, every bit code within 3 codes from 11,698 on), and 24,049 after CAL_EN rose (18,439 and 12,502), 951 conversions before the end of that case | logic, RTL around the core model |
+| LOCKED in the model | conversion 17,030 and 11,606 in two samples, with every bit comparator then within 1.32 and 1.48 mV of the reference and within 2.50 mV afterwards; convergence on the ±2.3 mV band at 32,984 and 28,761 | model bench at typ, 2 samples, extracted comparator, a run of its own on this RTL |
 | reference after 21 bursts with no drift | codes −23 and −24, crossing at −23.64; without the mean two bursts ended on −22 and repeated_bursts_hold failed | logic, RTL around the core model, and the RTL before the mean in a copy |
 | output bits unknown in and after reset | 0 | logic, RTL in Icarus |
 | planted fault tests/faults/logic_skip_dropped.patch | caught, 2 failures (model_agreement_undecided, skip_without_refdone) | logic, RTL with the patch, in a copy |
