@@ -174,6 +174,8 @@ With five samples at every corner the figure met 20,000 conversions in every sam
 
 A replay with a fine-phase filter, in which a counter steps only after K net disagreements in one direction, was run with a coarse step of 4 codes, 40 samples and records of 20,500, 40,500 and 80,500 conversions (the loop of python/divsar/replay.py with the filter added in a scratch script, not kept). At 1.4 mV a code, the step near code 0 at typ and fast_cold, the share of samples past 20,000 conversions in the longest record was 100 % with K = 1, 100 % with K = 2 and 70 % with K = 4, and at 0.73 mV a code (slow_cold) 40 %, 15 % and 8 %. The filter narrows the dither but does not stop the figure from growing with the record, because the ±2.3 mV band is 1.6 codes at 1.4 mV a code, so no filter was put into the logic. A band of 2 or 3 codes did not stop the growth either (82 % and 5 % of samples past 20,000 in the longest record at 1.4 mV a code). The row stays pending (design review case 34).
 
+The replay was repeated with the present coarse step of 3 codes and the filter in the fine phase only, with the reversing step still a coarse one as the logic takes it (scratch script on python/divsar/replay.py, not kept). With K = 2 at 1.4 mV a code, 25 % of 40 samples were past 20,000 conversions in a 40,000-conversion record and 55 % of 20 samples in an 80,000-conversion one. At 1.18 mV a code 15 % of 40 samples were past 20,000, and at 0.73 mV none. Without the filter (K = 1) 80 % of 20 samples were past 20,000 at 1.4 mV a code. After the first 5,000 conversions a counter still visits three or four codes, and the last visit to the code two steps from its mean sets the figure. The filter halves that but does not stop the growth with the record, so it was not put into the logic.
+
 ## Calibration logic over its power budget
 
 The routed divsar_cal draws 207 uW at 40 MHz (`flow`, routed netlist, typical Liberty with the routed parasitics, activity from a gate-level run of conversions 1000 to 5000 after reset) against the 60 uW budget. The first route drew 363 uW, because the clock tree was built from buf_8 and buf_16 cells and every idle counter's adder followed CODE. Small clock buffers and an operand held at zero in idle counters brought it to 207 uW. What is left is mostly flip-flops that the design clocks in every conversion: the 15-bit LFSR takes 49 uW and the CODE register 37 uW, because a kit flip-flop draws about 2.1 uW at 40 MHz with its data still and up to 5 uW with its data toggling. The clock tree takes 61 uW, the capture flip-flops 17 uW and the gates 33 uW. The 60 uW cannot hold with a 15-bit LFSR and an 8-bit CODE register clocked at 40 MHz on these cells. The fix is open. It could be an LFSR that advances four states every fourth conversion and decodes the three states in between, fewer capture flip-flops, and a clock tree that the flow builds for the few sinks that are clocked in every conversion.
@@ -217,3 +219,7 @@ A 4-conversion core run at typ, on a scratch copy of spice/divsar_core.spice in 
 ## Flow bench past its run limit in CI
 
 The clean-clone CI run of 0b18979 stopped the flow bench after its 30 minutes, in detailed routing, so the three flow rows gave no value and signoff/divsar.toml ended with an error. The same flow inside the sine bench of that run finished, with detailed routing taking 21 minutes of CPU and 23.5 of wall time against 12 minutes in a run of the flow bench of its own, because every core was busy in CI (one simulation a bench, eight benches at once). The flow bench may now run 90 minutes. The flow's CPU itself is not cut (flow_cpu in signoff/pending).
+
+## CI past its 120 minutes
+
+The CI run of the landing after 0b18979 did not finish within its 7,200 s. Its spec check took 4,838 s and passed or listed every row, and the planted faults came next, where the switch discharge fault reran the model bench's twenty samples two at a time (48 minutes in the run before). That fault now fails a row of its own, model_sndr_fast_cold, which holds model_sndr's 45 dB on the first two samples at fast_cold, the corner where it reads 37.2 dB. A detailed routing of the flow with 50 % utilization in place of 25 % took 983 s against 1,035 s, so the utilization was kept.
