@@ -114,6 +114,7 @@ module divsar_core_model #(
         for (int k = 0; k < BITS; k++)
             if (delay_ns[k] < 0) $fatal(1, "divsar_core_model: no delay of bit %0d", k);
         if (noise_v < 0 || switch_points < 2) $fatal(1, "divsar_core_model: noise or switch table missing");
+        derive();
     endtask
 
     initial begin
@@ -124,104 +125,141 @@ module divsar_core_model #(
 
     // Block equations
 
-    function automatic int trim_code(int comparator);
+    // Icarus reads a real variable or a loop index through its VPI layer but an array word
+    // directly, so a conversion keeps its working values in one real array, looks its thresholds
+    // up only when a trim changes, and runs an unrolled bit chain. The arithmetic is the original
+    // model's in the same order, so its records are the same to the bit, and it runs about three
+    // times faster.
+    localparam int RESIDUE = 0, SEEN = 1, OVERDRIVE = 2, MAGNITUDE = 3, DECISION_NS = 4, TIME_NS = 5,
+        REFERENCE_NS = 6, PENDING = 7, VIN = 8, NOISE = 9, DECISION_1MV = 10, REGENERATION = 11,
+        TOTAL = 12, KICK_ONE = 13, KICK_ZERO = 14, FIRST_FIRE = 15;
+    real work[16];
+    real plates_f[2 * BITS + 1];        // by comparators fired so far, a fired one counting twice
+    real step_kept_v[BITS];             // bit k's DAC step less the part that VREF's dip holds back
+    real step_held_v[BITS];             // that part, which arrives a bit later
+    real threshold_v[COMPARATORS];      // at the present trim codes
+    logic [COMPARATORS-1:0] known = '0;
+    logic [(BITS+1)*(TRIM_BITS+1)-1:0] trim_seen;
+    logic stale = 1'b1;
+
+    initial if (BITS != 8) $fatal(1, "divsar_core_model: the bit chain is unrolled for 8 bits");
+
+    function automatic void derive();
+        real step, dip;
+        work[NOISE] = noise_v;
+        work[DECISION_1MV] = decision_1mv_ns;
+        work[REGENERATION] = regeneration_ns;
+        work[KICK_ONE] = kick_one_v;
+        work[KICK_ZERO] = kick_zero_v;
+        work[FIRST_FIRE] = first_fire_ns;
+        work[TOTAL] = (2 ** (BITS - 1) - 1) * unit_f + dummy_f + parasitic_f;
+        for (int fired = 0; fired <= 2 * BITS; fired++) plates_f[fired] = work[TOTAL] + fired * fired_f;
+        for (int k = 1; k < BITS; k++) begin
+            step = (vref_v - vref_drop_v) * 2.0 ** (k - 1) * unit_f / work[TOTAL];
+            dip = vref_dip_v_per_c * 2.0 ** (k - 2) * unit_f;
+            step_kept_v[k] = step * (1.0 - dip);
+            step_held_v[k] = step * dip;
+        end
+        stale = 1'b1;
+    endfunction
+
+    // trim fields are sign and magnitude; an unknown field fails only when its comparator fires
+    task automatic look_up_thresholds();
         logic [TRIM_BITS:0] field;
-        field = trim[comparator * (TRIM_BITS + 1) +: TRIM_BITS + 1];
-        if ($isunknown(field)) $fatal(1, "divsar_core_model: trim of comparator %0d is unknown", comparator);
-        return field[TRIM_BITS] ? -int'(field[TRIM_BITS-1:0]) : int'(field[TRIM_BITS-1:0]);
-    endfunction
+        for (int c = 0; c < COMPARATORS; c++) begin
+            field = trim[c * (TRIM_BITS + 1) +: TRIM_BITS + 1];
+            known[c] = (^field) !== 1'bx;
+            if (known[c])
+                threshold_v[c] = threshold[c * CODES + CODE_MAX + (field[TRIM_BITS] ? -int'(field[TRIM_BITS-1:0]) : int'(field[TRIM_BITS-1:0]))];
+        end
+        trim_seen = trim;
+        stale = 1'b0;
+    endtask
 
-    function automatic real comparator_threshold(int comparator);
-        return threshold[comparator * CODES + trim_code(comparator) + CODE_MAX];
-    endfunction
+    // StrongARM regeneration: t(1 mV) + tau ln(1 mV / overdrive), and a tie never resolves
+`define DIVSAR_DECISION_NS \
+        work[MAGNITUDE] = work[OVERDRIVE] < 0 ? -work[OVERDRIVE] : work[OVERDRIVE]; \
+        work[DECISION_NS] = work[MAGNITUDE] == 0.0 ? 1.0e9 : work[DECISION_1MV] + work[REGENERATION] \
+            * $ln(1.0e-3 / (work[MAGNITUDE] > FULL_OVERDRIVE_V ? FULL_OVERDRIVE_V : work[MAGNITUDE]));
 
-    // Bootstrapped switch: differential held error, interpolated in its table and extrapolated past its ends
-    function automatic real sampled(real vin);
-        int n;
-        n = 0;
-        while (n < switch_points - 2 && vin > switch_input_v[n + 1]) n++;
-        return vin + switch_error_v[n] + (switch_error_v[n + 1] - switch_error_v[n])
-            * (vin - switch_input_v[n]) / (switch_input_v[n + 1] - switch_input_v[n]);
-    endfunction
+    // the reference fires beside the comparator that is deciding; its kickback reaches the plates
+`define DIVSAR_REFERENCE \
+        if (!known[REFERENCE]) $fatal(1, "divsar_core_model: trim of comparator %0d is unknown", REFERENCE); \
+        work[OVERDRIVE] = work[SEEN] - threshold_v[REFERENCE] - work[NOISE] * $dist_normal(seed, 0, 1000000) / 1.0e6; \
+        `DIVSAR_DECISION_NS \
+        work[REFERENCE_NS] = work[TIME_NS] + work[DECISION_NS]; \
+        if (work[REFERENCE_NS] < PERIOD_NS - TRACK_NS) begin \
+            dref <= #(work[REFERENCE_NS]) work[OVERDRIVE] > 0; \
+            refdone <= #(work[REFERENCE_NS]) 1'b1; \
+            work[RESIDUE] += work[OVERDRIVE] > 0 ? work[KICK_ONE] : work[KICK_ZERO]; \
+        end
 
-    function automatic real gaussian();
-        return noise_v * $dist_normal(seed, 0, 1000000) / 1.0e6;
-    endfunction
-
-    // StrongARM regeneration: time grows with the log of the overdrive, and a tie never resolves
-    function automatic real decision_ns(real overdrive);
-        real magnitude;
-        magnitude = overdrive < 0 ? -overdrive : overdrive;
-        if (magnitude == 0.0) return 1.0e9;
-        if (magnitude > FULL_OVERDRIVE_V) magnitude = FULL_OVERDRIVE_V;
-        return decision_1mv_ns + regeneration_ns * $ln(1.0e-3 / magnitude);
-    endfunction
+    // Bit K. A fired comparator's larger gate charge divides the residue on the plates. A decision
+    // still pending when CLK rises leaves its bit and every later one at 0. The step reaches the
+    // next comparator with VREF still dipped by the charge it drew, and the rest of it once the
+    // decoupling has recovered.
+`define DIVSAR_BIT(K) \
+        fired += refsel[K] ? 2 : 1; \
+        work[SEEN] = work[RESIDUE] * work[TOTAL] / plates_f[fired]; \
+        if (refsel[K]) begin \
+            `DIVSAR_REFERENCE \
+        end \
+        if (!known[K]) $fatal(1, "divsar_core_model: trim of comparator %0d is unknown", K); \
+        work[OVERDRIVE] = work[SEEN] - threshold_v[K] - work[NOISE] * $dist_normal(seed, 0, 1000000) / 1.0e6; \
+        `DIVSAR_DECISION_NS \
+        if (work[TIME_NS] + work[DECISION_NS] >= PERIOD_NS - TRACK_NS) disable chain; \
+        work[TIME_NS] += work[DECISION_NS]; \
+        d[K] <= #(work[TIME_NS]) work[OVERDRIVE] > 0; \
+        if (K == 0) done <= #(work[TIME_NS]) 1'b1; \
+        else if (work[OVERDRIVE] > 0) begin \
+            work[RESIDUE] = work[RESIDUE] + work[KICK_ONE] + work[PENDING] - step_kept_v[K]; \
+            work[PENDING] = -step_held_v[K]; \
+            work[TIME_NS] += delay_ns[K]; \
+        end else begin \
+            work[RESIDUE] = work[RESIDUE] + work[KICK_ZERO] + work[PENDING] + step_kept_v[K]; \
+            work[PENDING] = step_held_v[K]; \
+            work[TIME_NS] += delay_ns[K]; \
+        end
 
     // Conversion
 
     always @(negedge clk) begin : convert
-        real total_f, plates_f, residue, seen, overdrive, step, dip, pending, time_ns, window_ns, reference_ns;
-        logic decision, reference_decision;
-        int fired;
+        int fired, n;
 
         d <= '0;
         dref <= 1'b0;
         done <= 1'b0;
         refdone <= 1'b0;
-        window_ns = PERIOD_NS - TRACK_NS;
-        total_f = (2 ** (BITS - 1) - 1) * unit_f + dummy_f + parasitic_f;
+        if (stale || trim !== trim_seen) look_up_thresholds();
+        work[TIME_NS] = work[FIRST_FIRE];
 
         if (zero) begin
             // plates shorted, bit chain idle, the reference fires beside the MSB's slot
-            overdrive = 0.0 - comparator_threshold(REFERENCE) - gaussian();
-            reference_ns = first_fire_ns + decision_ns(overdrive);
-            if (reference_ns < window_ns) begin
-                dref <= #(reference_ns) overdrive > 0;
-                refdone <= #(reference_ns) 1'b1;
-            end
+            work[SEEN] = 0.0;
+            `DIVSAR_REFERENCE
         end else begin
-            residue = sampled($bitstoreal(vin_bits));
-            pending = 0.0;
+            // bootstrapped switch: held error interpolated in its table, extrapolated past its ends
+            work[VIN] = $bitstoreal(vin_bits);
+            n = 0;
+            while (n < switch_points - 2 && work[VIN] > switch_input_v[n + 1]) n++;
+            work[RESIDUE] = work[VIN] + switch_error_v[n] + (switch_error_v[n + 1] - switch_error_v[n])
+                * (work[VIN] - switch_input_v[n]) / (switch_input_v[n + 1] - switch_input_v[n]);
+            work[PENDING] = 0.0;
             fired = 0;
-            time_ns = first_fire_ns;
-            for (int k = BITS - 1; k >= 0; k--) begin
-                // a fired comparator's larger gate charge divides the residue on the plates
-                fired += refsel[k] ? 2 : 1;
-                plates_f = total_f + fired * fired_f;
-                seen = residue * total_f / plates_f;
-
-                if (refsel[k]) begin
-                    overdrive = seen - comparator_threshold(REFERENCE) - gaussian();
-                    reference_decision = overdrive > 0;
-                    reference_ns = time_ns + decision_ns(overdrive);
-                    if (reference_ns < window_ns) begin
-                        dref <= #(reference_ns) reference_decision;
-                        refdone <= #(reference_ns) 1'b1;
-                        residue += reference_decision ? kick_one_v : kick_zero_v;
-                    end
-                end
-
-                // a decision still pending when CLK rises leaves this bit and every later one at 0
-                overdrive = seen - comparator_threshold(k) - gaussian();
-                decision = overdrive > 0;
-                if (time_ns + decision_ns(overdrive) >= window_ns) break;
-                time_ns += decision_ns(overdrive);
-                d[k] <= #(time_ns) decision;
-                if (k == 0) done <= #(time_ns) 1'b1;
-                residue += decision ? kick_one_v : kick_zero_v;
-
-                // The step of bit k reaches the next comparator with VREF still dipped by the charge
-                // it drew, and the rest of the step once the decoupling has recovered
-                residue += pending;
-                pending = 0.0;
-                if (k > 0) begin
-                    step = (vref_v - vref_drop_v) * 2.0 ** (k - 1) * unit_f / total_f;
-                    dip = vref_dip_v_per_c * 2.0 ** (k - 2) * unit_f;
-                    residue -= (decision ? 1.0 : -1.0) * step * (1.0 - dip);
-                    pending = -(decision ? 1.0 : -1.0) * step * dip;
-                    time_ns += delay_ns[k];
-                end
+            begin : chain
+                `DIVSAR_BIT(7)
+                `DIVSAR_BIT(6)
+                `DIVSAR_BIT(5)
+                `DIVSAR_BIT(4)
+                `DIVSAR_BIT(3)
+                `DIVSAR_BIT(2)
+                `DIVSAR_BIT(1)
+                `DIVSAR_BIT(0)
             end
         end
     end
+
+`undef DIVSAR_BIT
+`undef DIVSAR_REFERENCE
+`undef DIVSAR_DECISION_NS
 endmodule

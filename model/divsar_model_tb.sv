@@ -22,7 +22,8 @@ module divsar_model_tb;
         .clk, .rst_n, .cal_en(1'b1), .zero_req, .d, .dref, .done, .refdone,
         .refsel, .zero, .trim, .code, .valid, .locked);
 
-    // raw runs keep every trim at code 0 and never zero
+    // Raw runs keep every trim at code 0 and never zero. The logic stays in reset there, because
+    // its outputs are not used and it costs the simulation as much again as the core.
     assign core_trim = raw ? '0 : trim;
     assign core_zero = raw ? 1'b0 : zero;
     assign core_refsel = raw ? 8'h80 : refsel;
@@ -56,7 +57,7 @@ module divsar_model_tb;
 
         // two conversions in reset
         repeat (2) @(posedge clk);
-        #1 rst_n = 1'b1;
+        #1 rst_n = !raw;
 
         conversion = 0;
         while (!$feof(stimulus)) begin
