@@ -1,9 +1,9 @@
 """Real-number model of the converter with its calibration, from block runs of this sample's comparators."""
 
+import concurrent.futures
 import hashlib
 import os
 import pathlib
-import resource
 import sys
 
 import numpy as np
@@ -11,7 +11,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from divsar import measure, model, model_blocks  # noqa: E402
+from divsar import measure, model, model_blocks, processes  # noqa: E402
 from divsar.comparator_search import SimulationError  # noqa: E402
 from divsar.converter import Corner  # noqa: E402
 
@@ -33,20 +33,25 @@ def sample_number(corner):
     return model_blocks.header_seed(corner) % 10000
 
 
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+BLOCK_KINDS = ("threshold", "noise", "blocks", "kick")
 
 
-def temperature_step(corner, seed, image, folder):
+def step_label(celsius):
+    return f"{celsius:+d} C "
+
+
+def step_blocks(corner, seed, celsius):
+    """The step's block runs on the same die at another temperature."""
+    return model_blocks.run(model_blocks.at_temperature(corner, celsius), seed, step_label(celsius))[0]
+
+
+def temperature_step(image, folder, cold, hot):
     """The die converged at -20 C, its parameters switched to 110 C without reset, then ZERO_REQ pulsed."""
-    cold, _ = model_blocks.run(model_blocks.at_temperature(corner, COLD_C), seed)
-    hot, _ = model_blocks.run(model_blocks.at_temperature(corner, HOT_C), seed)
     step = CALIBRATION_CONVERSIONS
     request = step + model.RECORD
     total = request + model.PREAMBLE + model.ZEROING + ADD_SETTLE + model.RECORD + model.TAIL
     run = model.simulate(image, cold, model.sine(total, model.calibration_amplitude()), folder, "temperature",
-                         step=(step, hot), request=request)
+                         step=(step, hot), request=request, kind="step model")
     codes = model.trim_codes(run)
 
     zeroing = np.flatnonzero(run["zero"][request:])
@@ -98,7 +103,7 @@ def main():
     except (SimulationError, measure.MeasurementError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    block_cpu = child_cpu()
+    block_cpu = sum(processes.cpu[kind] for kind in BLOCK_KINDS)
     print(f"block runs: {runs} one-comparator threshold runs, one .noise run, the block and kickback decks, "
           f"{block_cpu:.1f} s of CPU")
     for line in parameters.lines():
@@ -114,60 +119,73 @@ def main():
     print(f"calibration logic: {names}")
     amplitude = model.calibration_amplitude()
     overload = model.overload_count()
-    try:
-        image = model.compile_bench(folder, calibration)
+    overloading = model.sine(overload, 1.05 * model.FULL_SCALE_V, cycles=model.overload_cycles(overload), record=overload)
+    stepped = corner.name in STEP_CORNERS and sample_number(corner) == STEP_SAMPLE
 
-        # before calibration: every trim at code 0, no zeroing
-        inputs = np.concatenate([model.sine(model.RECORD, amplitude), model.sine(overload, 1.05 * model.FULL_SCALE_V, cycles=model.overload_cycles(overload), record=overload)])
-        raw = model.simulate(image, parameters, inputs, folder, "before", raw=True)
-        before = measure.coherent_spectrum(raw["d"][:model.RECORD], model.CYCLES, model.RECORD)
-        dnl_before, inl_before = model.linearity(raw["d"][model.RECORD:])
-        _, offset_before = model.sine_fit(raw["d"][:model.RECORD])
-
-        # background calibration from reset on the -1 dBFS sine, then the overloading record
-        inputs = np.concatenate([model.sine(CALIBRATION_CONVERSIONS, amplitude), model.sine(overload, 1.05 * model.FULL_SCALE_V, cycles=model.overload_cycles(overload), record=overload)])
-        run = model.simulate(image, parameters, inputs, folder, "calibration")
-        codes = model.trim_codes(run)
-        offsets = model.offsets_against_reference(parameters, codes[:CALIBRATION_CONVERSIONS])
-        converged = model.convergence(offsets)
-        record = run["d"][CALIBRATION_CONVERSIONS - model.RECORD:CALIBRATION_CONVERSIONS]
-        after = measure.coherent_spectrum(record, model.CYCLES, model.RECORD)
-        dnl_after, inl_after = model.linearity(run["d"][CALIBRATION_CONVERSIONS:])
-        _, offset_after = model.sine_fit(record)
-
-        # the reference as the zeroing burst left it, whatever the logic's preamble
-        bursts = np.flatnonzero(run["zero"][:CALIBRATION_CONVERSIONS])
-        if bursts.size == 0:
-            raise model.ModelError("the calibration logic ran no zeroing conversion")
-        # The last zeroing step lands a conversion or two after the burst, because steps are taken an
-        # edge after their decision, and the reference's counter then holds, so its code is read at
-        # the end of the calibration record.
-        zeroed = CALIBRATION_CONVERSIONS - 1
-        if bursts[-1] >= zeroed - 2:
-            raise model.ModelError("the zeroing burst did not end before the calibration record")
-        reference = [parameters.threshold(model.REFERENCE, codes[index, model.REFERENCE]) for index in (0, zeroed)]
-
-        # DC input from reset
-        dc = model.simulate(image, parameters, np.full(CALIBRATION_CONVERSIONS, DC_INPUT_V), folder, "dc")
-        dc_offsets = model.offsets_against_reference(parameters, model.trim_codes(dc))
+    # The three model runs and, in the step's sample, its block runs at both temperatures start at
+    # once, DIVSAR_PROCESSES simulators at a time.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=5) as pool:
         try:
-            dc_converged = model.convergence(dc_offsets)
-        except measure.MeasurementError:
-            print(f"dc input: still moving at the end of {CALIBRATION_CONVERSIONS} conversions, printed as that count")
-            dc_converged = CALIBRATION_CONVERSIONS
-    except (model.ModelError, measure.MeasurementError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
-    model_cpu = child_cpu() - block_cpu
+            image = model.compile_bench(folder, calibration)
+            # before calibration: every trim at code 0, no zeroing; then from reset on the -1 dBFS
+            # sine with the overloading record after it, and from reset on a DC input
+            raw_run = pool.submit(model.simulate, image, parameters, np.concatenate([model.sine(model.RECORD, amplitude), overloading]),
+                                  folder, "before", raw=True)
+            calibration_run = pool.submit(model.simulate, image, parameters,
+                                          np.concatenate([model.sine(CALIBRATION_CONVERSIONS, amplitude), overloading]),
+                                          folder, "calibration")
+            dc_run = pool.submit(model.simulate, image, parameters, np.full(CALIBRATION_CONVERSIONS, DC_INPUT_V), folder, "dc")
+            step_runs = [pool.submit(step_blocks, corner, seed, celsius) for celsius in (COLD_C, HOT_C)] if stepped else []
 
-    step_figures = {}
-    if corner.name in STEP_CORNERS and sample_number(corner) == STEP_SAMPLE:
-        try:
-            step_figures = temperature_step(corner, seed, image, folder)
-        except (SimulationError, model.ModelError, measure.MeasurementError) as error:
-            print(f"model: temperature step: {error}", file=sys.stderr)
+            raw = raw_run.result()
+            before = measure.coherent_spectrum(raw["d"][:model.RECORD], model.CYCLES, model.RECORD)
+            dnl_before, inl_before = model.linearity(raw["d"][model.RECORD:])
+            _, offset_before = model.sine_fit(raw["d"][:model.RECORD])
+
+            run = calibration_run.result()
+            codes = model.trim_codes(run)
+            offsets = model.offsets_against_reference(parameters, codes[:CALIBRATION_CONVERSIONS])
+            converged = model.convergence(offsets)
+            record = run["d"][CALIBRATION_CONVERSIONS - model.RECORD:CALIBRATION_CONVERSIONS]
+            after = measure.coherent_spectrum(record, model.CYCLES, model.RECORD)
+            dnl_after, inl_after = model.linearity(run["d"][CALIBRATION_CONVERSIONS:])
+            _, offset_after = model.sine_fit(record)
+
+            # the reference as the zeroing burst left it, whatever the logic's preamble
+            bursts = np.flatnonzero(run["zero"][:CALIBRATION_CONVERSIONS])
+            if bursts.size == 0:
+                raise model.ModelError("the calibration logic ran no zeroing conversion")
+            # The last zeroing step lands a conversion or two after the burst, because steps are taken an
+            # edge after their decision, and the reference's counter then holds, so its code is read at
+            # the end of the calibration record.
+            zeroed = CALIBRATION_CONVERSIONS - 1
+            if bursts[-1] >= zeroed - 2:
+                raise model.ModelError("the zeroing burst did not end before the calibration record")
+            reference = [parameters.threshold(model.REFERENCE, codes[index, model.REFERENCE]) for index in (0, zeroed)]
+
+            dc_offsets = model.offsets_against_reference(parameters, model.trim_codes(dc_run.result()))
+            try:
+                dc_converged = model.convergence(dc_offsets)
+            except measure.MeasurementError:
+                print(f"dc input: still moving at the end of {CALIBRATION_CONVERSIONS} conversions, printed as that count")
+                dc_converged = CALIBRATION_CONVERSIONS
+        except (model.ModelError, measure.MeasurementError) as error:
+            print(f"model: {error}", file=sys.stderr)
             return 1
-        print(f"CPU of the temperature step: {child_cpu() - block_cpu - model_cpu:.1f} s")
+
+        step_figures = {}
+        if stepped:
+            try:
+                cold, hot = (future.result() for future in step_runs)
+                step_figures = temperature_step(image, folder, cold, hot)
+            except (SimulationError, model.ModelError, measure.MeasurementError) as error:
+                print(f"model: temperature step: {error}", file=sys.stderr)
+                return 1
+            step_cpu = {celsius: processes.spent(step_label(celsius)) for celsius in (COLD_C, HOT_C)}
+            print(f"CPU of the temperature step: {sum(step_cpu.values()) + processes.cpu['step model']:.1f} s, block runs "
+                  + " and ".join(f"{seconds:.1f} s at {celsius} C" for celsius, seconds in step_cpu.items())
+                  + f", model run {processes.cpu['step model']:.1f} s")
+    model_cpu = processes.cpu["compile"] + processes.cpu["model"]
 
     # trims against conversions
     print("conversion " + " ".join(f"{name:>5}" for name in ["ref"] + [f"c{k}" for k in range(model.BITS - 1, -1, -1)]))
@@ -191,7 +209,10 @@ def main():
         / ((2 ** (model.BITS - 1) - 1) * parameters.unit_f + parameters.parasitic_f),
         **step_figures,
     }
-    print(f"CPU: block runs {block_cpu:.1f} s, model runs {model_cpu:.1f} s")
+    print(f"CPU: block runs {block_cpu:.1f} s, model runs {model_cpu:.1f} s, the bench's own Python {processes.own_cpu():.1f} s")
+    print("CPU by kind, s: " + ", ".join(f"{name} {processes.cpu[kind]:.1f} ({processes.runs[kind]} runs)" for kind, name in
+                                       (("threshold", "threshold decks"), ("noise", ".noise"), ("blocks", "block deck"),
+                                        ("kick", "kickback deck"), ("compile", "Icarus compile"), ("model", "model runs"))))
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0

@@ -1,3 +1,6 @@
+import dataclasses
+import hashlib
+import pathlib
 import shutil
 
 import numpy as np
@@ -7,6 +10,7 @@ from divsar import measure, model
 from divsar.measure import MeasurementError
 
 needs_icarus = pytest.mark.skipif(not shutil.which("iverilog"), reason="iverilog is not installed")
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 
 def ideal_codes(volts):
@@ -184,3 +188,32 @@ def test_parameter_step_and_zero_request(tmp_path):
     assert codes[2499, model.REFERENCE] == codes[1999, model.REFERENCE]
     assert codes[-1, model.REFERENCE] == pytest.approx(-10, abs=1)
     assert record["zero"][2500:2500 + model.PREAMBLE + model.ZEROING + 4].sum() == model.ZEROING
+
+
+def test_parameter_files_read_back_as_written(tmp_path):
+    die = model.read_parameters(CASES / "model_typ_die.par")
+    die.write(tmp_path / "again.par")
+    assert (tmp_path / "again.par").read_text() == (CASES / "model_typ_die.par").read_text()
+
+
+@needs_icarus
+def test_records_of_a_typ_die_are_those_of_the_reference_model(tmp_path):
+    """Digests of records that the core model gave before it was rewritten for speed, on a die from a
+    typ sample's block runs: a raw overloading record, and a calibration with a parameter step and a
+    zeroing request. A change of the core's arithmetic, even of its order, changes them."""
+    image = model.compile_bench(tmp_path, model.calibration_sources(model.ROOT / "rtl"))
+    die = model.read_parameters(CASES / "model_typ_die.par")
+
+    def digest(record, columns):
+        return hashlib.md5(np.stack([record[column] for column in columns]).astype(np.int64).tobytes()).hexdigest()
+
+    overload = 600
+    inputs = model.sine(overload, 1.05 * model.FULL_SCALE_V, cycles=model.overload_cycles(overload), record=overload)
+    raw = model.simulate(image, die, inputs, tmp_path, "raw", raw=True)
+    assert digest(raw, ["d", "dref", "done", "refdone"]) == "5f2db6c92744e251228b146f441ee8dc"
+    assert not raw["valid"].any() and not raw["code"].any()
+
+    quiet = dataclasses.replace(die, noise_v=0.0)
+    run = model.simulate(image, die, model.sine(3000, model.calibration_amplitude()), tmp_path, "calibration",
+                         step=(1500, quiet), request=2000)
+    assert digest(run, model.COLUMNS) == "96cde8c944d2c12b8a5929d67d7aab77"

@@ -38,3 +38,56 @@ def test_dac_capacitances_are_positive_and_the_gain_below_one():
 def test_a_unit_charge_of_the_wrong_sign_is_refused():
     with pytest.raises(SimulationError):
         parameters(block_figures(unit_charge=-2.5e-15))
+
+
+# Threshold searches
+
+def fake_searches(monkeypatch, miss=lambda code, shift: False):
+    """search_comparator replaced by a die whose comparator c sits at c mV and steps 1.2 mV a code."""
+    calls = []
+
+    def search(corner, comparator, code=None, shift=None, kind="threshold"):
+        calls.append((comparator, code, shift, kind))
+        zero = comparator * 1e-3
+        if code is None:
+            return (zero,), [(1e-3 * (comparator + 1), 0.8)] * 3
+        if miss(code, shift):
+            raise model_blocks.bisection.WindowMiss(f"code {code} outside {shift}")
+        step = 1.2e-3 * code if abs(code) == model_blocks.NEAR_CODE else 1.0e-3 * code
+        return (zero, zero + step), [(1e-3 * (comparator + 1), 0.8 + 0.04 * comparator)] * 3
+
+    monkeypatch.setattr(model_blocks, "search_comparator", search)
+    monkeypatch.setattr(model_blocks.np, "polyfit", lambda x, y, degree: (0.04, 0.8))
+    return calls
+
+
+def test_far_windows_follow_the_near_slope_of_their_sign(tmp_path, monkeypatch):
+    calls = fake_searches(monkeypatch)
+    corner = SimpleNamespace(folder=tmp_path)
+    thresholds, _, _, count = model_blocks.comparator_runs(corner, "+110 C ")
+    assert count == model.COMPARATORS
+    assert sorted(call[0] for call in calls) == list(range(model.COMPARATORS))
+    assert {call[3] for call in calls} == {"+110 C threshold"}
+    shifts = {call[1]: call[2] for call in calls if call[1] is not None}
+    near = 1.2e-3 * model_blocks.NEAR_CODE * model_blocks.FAR_CODE / model_blocks.NEAR_CODE
+    assert shifts[model_blocks.FAR_CODE] == pytest.approx((0.6 * near - 1e-3, 1.2 * near + 1e-3))
+    assert shifts[-model_blocks.FAR_CODE] == pytest.approx((-1.2 * near - 1e-3, -0.6 * near + 1e-3))
+    for comparator in range(model.COMPARATORS):
+        assert thresholds[comparator][0] == pytest.approx(comparator * 1e-3)
+        assert thresholds[comparator][127] - thresholds[comparator][0] == pytest.approx(0.127)
+        assert thresholds[comparator][-32] - thresholds[comparator][0] == pytest.approx(-1.2e-3 * 32)
+
+
+def test_a_far_code_outside_its_window_runs_again_in_the_wide_one(tmp_path, monkeypatch):
+    calls = fake_searches(monkeypatch, miss=lambda code, shift: code == model_blocks.FAR_CODE
+                          and shift != model_blocks.wide(model_blocks.FAR_CODE))
+    thresholds, _, _, _ = model_blocks.comparator_runs(SimpleNamespace(folder=tmp_path))
+    far = [call[2] for call in calls if call[1] == model_blocks.FAR_CODE]
+    assert len(far) == 2 and far[1] == model_blocks.wide(model_blocks.FAR_CODE)
+    assert thresholds[0][127] == pytest.approx(0.127)
+
+
+def test_a_near_code_outside_its_window_fails(tmp_path, monkeypatch):
+    fake_searches(monkeypatch, miss=lambda code, shift: code == -model_blocks.NEAR_CODE)
+    with pytest.raises(model_blocks.bisection.WindowMiss):
+        model_blocks.comparator_runs(SimpleNamespace(folder=tmp_path))

@@ -2,10 +2,9 @@
 
 import math
 import re
-import subprocess
 from pathlib import Path
 
-from divsar import trimcode
+from divsar import processes, trimcode
 from divsar.comparator_search import STANDARD_CELLS, SimulationError, trim_levels
 
 # Clock of the search, in ns. The trim code stays put within a phase, so the reset phase only
@@ -30,15 +29,13 @@ def cycles_for(width_v, resolution_v):
     return max(1, math.ceil(math.log2(width_v / resolution_v)))
 
 
-def ngspice(deck, path):
+def ngspice(deck, path, kind="threshold"):
     """Run a deck written to path in its folder; its log goes beside it, and an error or a stop raises."""
     path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=path.parent)
-    text = done.stdout + done.stderr
-    path.with_suffix(".log").write_text(text)
+    code, text = processes.run(["ngspice", "-b", str(path)], path.with_suffix(".log"), kind, cwd=path.parent)
     errors = re.findall(r"(?mi)^(error.*|.*timestep too small.*|.*simulation\(s\) aborted.*)$", text)
-    if done.returncode or errors:
-        raise SimulationError(f"{path.name}: {errors[0] if errors else f'exit code {done.returncode}'}")
+    if code or errors:
+        raise SimulationError(f"{path.name}: {errors[0] if errors else f'exit code {code}'}")
     return text
 
 
@@ -118,13 +115,14 @@ def bracket(inputs, decisions, low, high):
 class Search:
     """Comparator instances with their own inputs and loads, bisected at a first and a second code each."""
 
-    def __init__(self, header, netlist, folder, vdd, vcm, name="bisection"):
+    def __init__(self, header, netlist, folder, vdd, vcm, name="bisection", kind="threshold"):
         self.header = Path(header)
         self.netlist = Path(netlist)
         self.folder = Path(folder)
         self.vdd = float(vdd)
         self.vcm = float(vcm)
         self.name = name
+        self.kind = kind
 
     def deck(self, codes, windows, schedule):
         """codes[i] = (first, second) code; windows[i] = ((low, high) of the first, (low, high) of the second shift)."""
@@ -183,7 +181,7 @@ class Search:
         schedule = Schedule(first, second)
         codes = [(code, code) if second_code is None else (code, second_code) for code, second_code in codes]
         windows = [(window, shift or (0.0, 0.0)) for window, shift in windows]
-        text = ngspice(self.deck(codes, windows, schedule), self.folder / f"{self.name}.sp")
+        text = ngspice(self.deck(codes, windows, schedule), self.folder / f"{self.name}.sp", self.kind)
         values = dict(re.findall(r"(?m)^([apnv]_\d+_\d+)\s*=\s*(\S+)", text))
 
         found, timings = [], []
@@ -197,7 +195,7 @@ class Search:
                     high_n = float(values[f"n_{index}_{cycle}"])
                     valid = float(values[f"v_{index}_{cycle}"])
                 except (KeyError, ValueError):
-                    raise SimulationError(f"{path.name}: no decision of instance {index} in cycle {cycle}") from None
+                    raise SimulationError(f"{self.name}.sp: no decision of instance {index} in cycle {cycle}") from None
                 undecided = max(high_p, high_n) < self.vdd / 2 or min(high_p, high_n) > self.vdd / 2
                 inputs.append(volts)
                 decisions.append(None if undecided else high_p > high_n)

@@ -1,15 +1,13 @@
 """Runs of the real-number core model in Icarus, and the calibration figures read from them."""
 
 import dataclasses
-import os
 import pathlib
 import re
 import shutil
-import subprocess
 
 import numpy as np
 
-from divsar import measure
+from divsar import measure, processes
 from divsar.measure import MeasurementError
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -99,6 +97,36 @@ class CoreParameters:
         return np.interp(codes, [code for code, _ in points], [volts for _, volts in points])
 
 
+# keys of the parameter file that hold one scalar field of CoreParameters
+SCALARS = {"noise": "noise_v", "decision": "decision_1mv_ns", "regeneration": "regeneration_ns",
+           "first_fire": "first_fire_ns", "unit": "unit_f", "dummy": "dummy_f", "parasitic": "parasitic_f",
+           "fired": "fired_f", "vref": "vref_v", "vref_drop": "vref_drop_v", "vref_dip": "vref_dip_v_per_c",
+           "kick_one": "kick_one_v", "kick_zero": "kick_zero_v"}
+
+
+def read_parameters(path):
+    """CoreParameters from a parameter file that CoreParameters.write wrote."""
+    thresholds, delays, switch, values = {}, {}, {}, {}
+    for line in pathlib.Path(path).read_text().splitlines():
+        key, index, column, value = line.split()
+        index, column, value = int(index), int(column), float(value)
+        if key == "threshold":
+            thresholds.setdefault(index, {})[column] = value
+        elif key == "delay":
+            delays[index] = value
+        elif key in ("switch_input", "switch_error"):
+            switch.setdefault(index, {})[key] = value
+        elif key == "seed":
+            values["seed"] = column
+        elif key in SCALARS:
+            values[SCALARS[key]] = value
+        else:
+            raise ModelError(f"{path}: unknown parameter {key}")
+    return CoreParameters(thresholds=thresholds, delay_ns=[delays[bit] for bit in range(BITS)],
+                          switch_table=[(switch[n]["switch_input"], switch[n]["switch_error"]) for n in sorted(switch)],
+                          **values)
+
+
 def ideal(**changes):
     """An ideal core: no offsets, noise, parasitics or kickback, a trim of 1 mV per code."""
     values = dict(thresholds={c: {-CODE_MAX: -0.127, CODE_MAX: 0.127} for c in range(COMPARATORS)},
@@ -144,18 +172,19 @@ def compile_bench(folder, calibration, sources=SOURCES, name="divsar_model"):
     folder.mkdir(parents=True, exist_ok=True)
     logic = [pathlib.Path(path) for path in calibration]
     image = folder / f"{name}.vvp"
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(image),
-                           *map(str, sources), *map(str, logic)], capture_output=True, text=True)
-    if done.returncode:
-        raise ModelError(f"iverilog failed: {done.stderr.strip()[:2000]}")
+    code, text = processes.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources), *map(str, logic)],
+                               folder / f"{name}.iverilog.log", "compile")
+    if code:
+        raise ModelError(f"iverilog failed: {text.strip()[:2000]}")
     return image
 
 
-def simulate(image, parameters, inputs, folder, name, raw=False, step=None, request=None):
+def simulate(image, parameters, inputs, folder, name, raw=False, step=None, request=None, kind="model"):
     """Convert inputs[n] in conversion n from reset; returns the record as a dict of integer columns.
 
     step = (conversion, parameters) loads new parameters into the core before that conversion, and
-    request pulses ZERO_REQ for two conversions from the one it names.
+    request pulses ZERO_REQ for two conversions from the one it names. The run's CPU is counted
+    under kind in processes.cpu.
     """
     folder = pathlib.Path(folder).resolve()
     parameter_path = folder / f"{name}.par"
@@ -172,10 +201,9 @@ def simulate(image, parameters, inputs, folder, name, raw=False, step=None, requ
         arguments += [f"+step={int(step[0])}", f"+step_parameters={step_path}"]
     if request is not None:
         arguments.append(f"+request={int(request)}")
-    done = subprocess.run(arguments, capture_output=True, text=True, cwd=folder)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode or "FATAL" in done.stdout + done.stderr or not record_path.exists():
-        raise ModelError(f"model run {name} failed: {(done.stdout + done.stderr).strip()[-2000:]}")
+    code, text = processes.run(arguments, folder / f"{name}.log", kind, cwd=folder)
+    if code or "FATAL" in text or not record_path.exists():
+        raise ModelError(f"model run {name} failed: {text.strip()[-2000:]}")
     table = np.loadtxt(record_path, dtype=np.int64, ndmin=2)
     if table.shape != (len(inputs), len(COLUMNS)):
         raise ModelError(f"model run {name} recorded {table.shape[0]} of {len(inputs)} conversions")
@@ -199,10 +227,9 @@ def simulate_static(image, parameters, trims, inputs, slots, folder, name):
     paths["out"].unlink(missing_ok=True)
     arguments = ["vvp", "-n", str(image), f"+divsar_core_parameters={paths['par']}", f"+trims={paths['trims']}",
                  f"+stimulus={paths['vin']}", f"+record={paths['out']}"]
-    done = subprocess.run(arguments, capture_output=True, text=True, cwd=folder)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode or "FATAL" in done.stdout + done.stderr or not paths["out"].exists():
-        raise ModelError(f"model run {name} failed: {(done.stdout + done.stderr).strip()[-2000:]}")
+    code, text = processes.run(arguments, folder / f"{name}.log", "model", cwd=folder)
+    if code or "FATAL" in text or not paths["out"].exists():
+        raise ModelError(f"model run {name} failed: {text.strip()[-2000:]}")
     table = np.loadtxt(paths["out"], dtype=np.int64, ndmin=2)
     if table.shape != (len(inputs), 4):
         raise ModelError(f"model run {name} recorded {table.shape[0]} of {len(inputs)} conversions")

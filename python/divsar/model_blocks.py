@@ -1,5 +1,6 @@
 """Block runs of one die at one corner, and the core model's parameters taken from them."""
 
+import concurrent.futures
 import dataclasses
 import math
 import pathlib
@@ -7,7 +8,7 @@ import re
 
 import numpy as np
 
-from divsar import bisection, measure, model
+from divsar import bisection, measure, model, processes
 from divsar.comparator_search import STANDARD_CELLS, SimulationError
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -56,12 +57,12 @@ def seeded_header(corner, comparator):
     return path
 
 
-def search_comparator(corner, comparator, code=None, shift=None):
+def search_comparator(corner, comparator, code=None, shift=None, kind="threshold"):
     """Threshold of one comparator at code 0 and, where given, its shift to a second code, in volts."""
     folder = corner.folder / "thresholds"
     first = -0.0 if code is not None and code < 0 else 0.0
     search = bisection.Search(seeded_header(corner, comparator), corner.netlist, folder, corner.vdd, corner.vcm,
-                              name=f"comparator_{comparator}")
+                              name=f"comparator_{comparator}", kind=kind)
     window = (-OFFSET_WINDOW_V, OFFSET_WINDOW_V)
     found, timings = search.run([(first, code)], [(window, shift)], RESOLUTION_V)
     return found[0], timings
@@ -73,28 +74,46 @@ def wide(code):
     return reach[0] - MARGIN_V, reach[1] + MARGIN_V
 
 
-def comparator_runs(corner):
-    """Every comparator's threshold at code 0, the shared trim curve, and the regeneration fit."""
+def comparator_runs(corner, label=""):
+    """Every comparator's threshold at code 0, the shared trim curve, and the regeneration fit.
+
+    The nine decks run at once, as DIVSAR_PROCESSES allows, except that a far code's deck waits
+    for the near code of its sign, which sets its window.
+    """
     (corner.folder / "thresholds").mkdir(exist_ok=True)
-    offsets, curve, timings = {}, {0: 0.0}, []
-    for code in (NEAR_CODE, -NEAR_CODE, FAR_CODE, -FAR_CODE):
+    kind = f"{label}threshold"
+
+    def curve_point(code, near=None):
         comparator = CURVE_COMPARATORS[code]
-        if abs(code) == NEAR_CODE:
+        if near is None:
             shift = wide(code)
         else:
-            scaled = sorted(curve[NEAR_CODE if code > 0 else -NEAR_CODE] * FAR_CODE / NEAR_CODE * slope for slope in FAR_SLOPE)
+            zero, other = near.result()[0]
+            scaled = sorted((other - zero) * FAR_CODE / NEAR_CODE * slope for slope in FAR_SLOPE)
             shift = (scaled[0] - MARGIN_V, scaled[1] + MARGIN_V)
         try:
-            (zero, other), found = search_comparator(corner, comparator, code, shift)
+            return search_comparator(corner, comparator, code, shift, kind)
         except bisection.WindowMiss:
-            (zero, other), found = search_comparator(corner, comparator, code, wide(code))
-        offsets[comparator] = zero
+            if near is None:
+                raise
+            return search_comparator(corner, comparator, code, wide(code), kind)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=model.COMPARATORS) as pool:
+        curve_runs = {code: pool.submit(curve_point, code) for code in (NEAR_CODE, -NEAR_CODE)}
+        for code in (FAR_CODE, -FAR_CODE):
+            curve_runs[code] = pool.submit(curve_point, code, curve_runs[NEAR_CODE if code > 0 else -NEAR_CODE])
+        other_runs = {comparator: pool.submit(search_comparator, corner, comparator, kind=kind)
+                      for comparator in range(model.COMPARATORS) if comparator not in CURVE_COMPARATORS.values()}
+
+    offsets, curve, timings = {}, {0: 0.0}, []
+    for code in (NEAR_CODE, -NEAR_CODE, FAR_CODE, -FAR_CODE):
+        (zero, other), found = curve_runs[code].result()
+        offsets[CURVE_COMPARATORS[code]] = zero
         curve[code] = other - zero
         timings += found
-    for comparator in range(model.COMPARATORS):
-        if comparator not in offsets:
-            (offsets[comparator],), found = search_comparator(corner, comparator)
-            timings += found
+    for comparator, future in sorted(other_runs.items()):
+        (offsets[comparator],), found = future.result()
+        timings += found
     thresholds = {comparator: {code: offsets[comparator] + shift for code, shift in curve.items()}
                   for comparator in range(model.COMPARATORS)}
 
@@ -112,12 +131,12 @@ def comparator_runs(corner):
     return thresholds, float(intercept), float(slope), model.COMPARATORS
 
 
-def noise_run(corner):
+def noise_run(corner, label=""):
     """Input-referred noise (an estimate from .noise) and input capacitance fired and in reset."""
     body = (ROOT / "benches" / "noise.sp").read_text().split("\n", 1)[1]
     deck = "\n".join(["comparator noise for the model", f".include {corner.header}", f".include {corner.netlist}",
                       f".include {STANDARD_CELLS}", body])
-    text = bisection.ngspice(deck, corner.folder / "noise.sp")
+    text = bisection.ngspice(deck, corner.folder / "noise.sp", f"{label}noise")
     return measure.read_figures(text, ["input_noise_mv", "input_cgg_ff", "input_cgg_reset_ff"])
 
 
@@ -203,14 +222,16 @@ def kick_deck(corner):
     return "\n".join(lines) + "\n"
 
 
-def block_run(corner):
+def block_run(corner, label=""):
+    """Figures of the block deck and the kickback deck, which run side by side."""
     names = (["unit_charge", "side_charge", "switch_charge", "zero_charge"] + [f"held{n}" for n in range(len(SWITCH_LEVELS))]
-             + [f"delay{units}" for units in DELAY_UNITS] + [f"dip{n}" for n in range(len(DIP_TIMES_NS))]
-             + [f"kick_{part}{n}" for part in ("before", "after", "outp") for n in range(2)])
+             + [f"delay{units}" for units in DELAY_UNITS] + [f"dip{n}" for n in range(len(DIP_TIMES_NS))])
     kicks = [f"kick_{part}{n}" for part in ("before", "after", "outp") for n in range(2)]
-    figures = measure.read_figures(bisection.ngspice(blocks_deck(corner), corner.folder / "blocks.sp"), names[:-len(kicks)])
-    figures.update(measure.read_figures(bisection.ngspice(kick_deck(corner), corner.folder / "kick.sp"), kicks))
-    return figures
+    decks = [(blocks_deck(corner), "blocks", names), (kick_deck(corner), "kick", kicks)]
+    found = processes.parallel(
+        lambda job: measure.read_figures(bisection.ngspice(job[0], corner.folder / f"{job[1]}.sp", f"{label}{job[1]}"), job[2]),
+        decks)
+    return {**found[0], **found[1]}
 
 
 def core_parameters(corner, thresholds, decision_ns, regeneration_ns, noise, blocks, seed):
@@ -253,11 +274,17 @@ def core_parameters(corner, thresholds, decision_ns, regeneration_ns, noise, blo
         switch_table=table, seed=seed)
 
 
-def run(corner, seed):
-    """Every block run at this corner, and the core parameters with the comparators' regeneration fit."""
-    thresholds, decision_ns, regeneration_ns, runs = comparator_runs(corner)
-    noise = noise_run(corner)
-    blocks = block_run(corner)
+def run(corner, seed, label=""):
+    """Every block run at this corner, and the core parameters with the comparators' regeneration fit.
+
+    The threshold searches, the .noise run and the block and kickback decks run at once, as
+    DIVSAR_PROCESSES allows. Each kind's CPU goes to processes.cpu under label and its name.
+    """
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        noise = pool.submit(noise_run, corner, label)
+        blocks = pool.submit(block_run, corner, label)
+        thresholds, decision_ns, regeneration_ns, runs = comparator_runs(corner, label)
+        noise, blocks = noise.result(), blocks.result()
     return core_parameters(corner, thresholds, decision_ns, regeneration_ns, noise, blocks, seed), runs
 
 
