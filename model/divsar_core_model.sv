@@ -178,7 +178,7 @@ module divsar_core_model #(
 
     // StrongARM regeneration: t(1 mV) + tau ln(1 mV / overdrive), and a tie never resolves
 `define DIVSAR_DECISION_NS \
-        work[MAGNITUDE] = work[OVERDRIVE] < 0 ? -work[OVERDRIVE] : work[OVERDRIVE]; \
+        work[MAGNITUDE] = work[OVERDRIVE] < 0.0 ? -work[OVERDRIVE] : work[OVERDRIVE]; \
         work[DECISION_NS] = work[MAGNITUDE] == 0.0 ? 1.0e9 : work[DECISION_1MV] + work[REGENERATION] \
             * $ln(1.0e-3 / (work[MAGNITUDE] > FULL_OVERDRIVE_V ? FULL_OVERDRIVE_V : work[MAGNITUDE]));
 
@@ -189,9 +189,9 @@ module divsar_core_model #(
         `DIVSAR_DECISION_NS \
         work[REFERENCE_NS] = work[TIME_NS] + work[DECISION_NS]; \
         if (work[REFERENCE_NS] < PERIOD_NS - TRACK_NS) begin \
-            dref <= #(work[REFERENCE_NS]) work[OVERDRIVE] > 0; \
+            dref <= #(work[REFERENCE_NS]) work[OVERDRIVE] > 0.0; \
             refdone <= #(work[REFERENCE_NS]) 1'b1; \
-            work[RESIDUE] += work[OVERDRIVE] > 0 ? work[KICK_ONE] : work[KICK_ZERO]; \
+            work[RESIDUE] += work[OVERDRIVE] > 0.0 ? work[KICK_ONE] : work[KICK_ZERO]; \
         end
 
     // Bit K. A fired comparator's larger gate charge divides the residue on the plates. A decision
@@ -209,9 +209,9 @@ module divsar_core_model #(
         `DIVSAR_DECISION_NS \
         if (work[TIME_NS] + work[DECISION_NS] >= PERIOD_NS - TRACK_NS) disable chain; \
         work[TIME_NS] += work[DECISION_NS]; \
-        d[K] <= #(work[TIME_NS]) work[OVERDRIVE] > 0; \
+        d[K] <= #(work[TIME_NS]) work[OVERDRIVE] > 0.0; \
         if (K == 0) done <= #(work[TIME_NS]) 1'b1; \
-        else if (work[OVERDRIVE] > 0) begin \
+        else if (work[OVERDRIVE] > 0.0) begin \
             work[RESIDUE] = work[RESIDUE] + work[KICK_ONE] + work[PENDING] - step_kept_v[K]; \
             work[PENDING] = -step_held_v[K]; \
             work[TIME_NS] += delay_ns[K]; \
