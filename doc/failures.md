@@ -213,3 +213,19 @@ A 4-conversion core run at typ, on a scratch copy of spice/divsar_core.spice in 
 ## Flow bench past its run limit in CI
 
 The clean-clone CI run of 0b18979 stopped the flow bench after its 30 minutes, in detailed routing, so the three flow rows gave no value and signoff/divsar.toml ended with an error. The same flow inside the sine bench of that run finished, with detailed routing taking 21 minutes of CPU and 23.5 of wall time against 12 minutes in a run of the flow bench of its own, because every core was busy in CI (one simulation a bench, eight benches at once). The flow bench may now run 90 minutes. The flow's CPU itself is not cut (flow_cpu in signoff/pending).
+
+## Comparators sharing a threshold deck
+
+Two comparators in one bisection deck took 9.9 s of CPU against 4.7 s for one, and three took 15.7 s against 4.4 s (model bench decks at typ sample 2, nine decisions each, extracted comparator). Every instance takes the union of the instances' timesteps, and the devices' evaluation in each Newton iteration is about 90 % of a run, so a shared deck saves only the 0.5 s of parsing. Each comparator keeps a deck of its own, and the bench runs the decks DIVSAR_PROCESSES at a time.
+
+## Model runs spent their time outside the arithmetic
+
+The three model runs of a typ sample (168,544 conversions) took 56 to 69 s of CPU. Under callgrind a conversion took 1.39 million instructions, about 1.0 million of them in the core model, and most of those went to Icarus reading real variables and loop indices through its VPI layer, to function calls, which fork a thread, and to $dist_normal. The core now keeps its working values in one real array, looks its thresholds up only when a trim changes and runs an unrolled bit chain, and a raw run holds the calibration logic in reset. A conversion now takes 0.75 million instructions, or 0.44 million in a raw run, and the records are the same to the bit (tests/test_model.py). The logic's REFSEL decode, a function in a continuous assignment, takes about 0.22 million of them, because it forks a thread in every conversion.
+
+## Threshold decks at reltol 1e-4 read short decision times
+
+At typ sample 2 the nine threshold decks read t(1 mV) = 0.783 ns and tau = 0.0377 ns with gear at reltol 1e-4, as the bench runs them, against 0.820 and 0.0530 ns with gear at 1e-5 and 0.825 and 0.0546 ns with trapezoidal integration at 1e-5. The offsets at code 0 moved by up to 0.2 mV and the curve points by up to 0.4 mV. Trapezoidal integration at 1e-4 read 0.793 and 0.0431 ns in 18 % less CPU (47 s against 57 s), and a 0.4 mV bracket instead of 0.2 mV took 13 of the 115 decisions away and moved tau by 0.8 %. Each of these moves tau by more than it varied between the two typ samples (0.03772 and 0.03773 ns), so the decks keep gear at reltol 1e-4 and the 0.2 mV bracket, and tau carries about 30 % of numerical error. Not fixed (model_cpu in signoff/pending).
+
+## Block deck split in two
+
+The block deck split into one deck for the sampling switches and one for the delay cells and the VREF decoupling took 31 % less time in device evaluation, but the delay cells read delays up to 7 % apart from the whole deck's (64 units: 0.625 ns against 0.589 ns, typ sample 2). In the whole deck they share the 1 ohm supply with the switches' clock buffers, so their delay depends on the other blocks beside them. The deck stays whole, and which of the two delays is right is not settled.

@@ -13,17 +13,19 @@ The core is modelled in SystemVerilog (model/divsar_core_model.sv) with the port
 | Kickback | residue step after a decision of 1 or 0 | a comparator fired on a DAC side's capacitance |
 | VREF | drop across 2 ohm at the average current; dip left a delay cell after each step | decoupling cell with a drawn charge |
 
-A decision that has not finished when CLK rises leaves its bit and every later bit at 0, and DONE (or REFDONE) low. The model runs in Icarus (`iverilog -g2012`), because the calibration logic's reset test runs there too and the model's delays are real numbers in nanoseconds. The three model runs of a sample (about 110,000 conversions) took 72 and 81 s of CPU at typ.
+A decision that has not finished when CLK rises leaves its bit and every later bit at 0, and DONE (or REFDONE) low. The model runs in Icarus (`iverilog -g2012`), because the calibration logic's reset test runs there too and the model's delays are real numbers in nanoseconds.
+
+Icarus reads a real variable or a loop index through its VPI layer but an array word directly, and every function call forks a thread. The conversion in divsar_core_model.sv therefore keeps its working values in one real array, looks its thresholds up only when a trim changes, and runs an unrolled chain of eight bits (the module stops at start-up if BITS is not 8). It does the arithmetic of the earlier, plainer model in the same order, and tests/test_model.py holds the records of a typ die (tests/cases/model_typ_die.par) to digests of that model's records. This took a conversion with the calibration logic from 1.39 to 0.75 million instructions. A raw run (every trim at code 0, no zeroing) holds the calibration logic in reset, because none of its outputs is used there, so CODE and VALID read 0 in that record.
 
 ## Block runs
 
 Every threshold is bisected inside one transient. The testbench holds each comparator's differential input on an integrator (a bench capacitor charged by a behavioural current, part of the source, not of the IP), and a gated current moves it down after a 1 and up after a 0, each step half the one before. Nine decisions take a window of +/-50 mV (five times the 9.9 mV raw offset sigma of the offsets bench) to a 0.2 mV bracket, so a threshold lies within 0.1 mV of the bracket's centre. The bracket is read back from the input and the decision at each sampling instant, so a short or undecided step costs resolution but never gives a wrong threshold. A bracket wider than 0.4 mV fails the bench, and so does a threshold at the edge of its window, except at codes -127 and +127, which then rerun once in the wide window.
 
-Each comparator runs in a deck of its own, with a seed of its own derived from the sample's (16 x seed + comparator + 1), so the nine draw different mismatch. We tried all nine in one deck first: 20 decisions of nine comparators ran more than 5 CPU-minutes before we stopped it, against 20 s for one comparator, because nine latches regenerate at slightly different times and every instance then takes the union of their timesteps.
+Each comparator runs in a deck of its own, with a seed of its own derived from the sample's (16 x seed + comparator + 1), so the nine draw different mismatch. We tried all nine in one deck first: 20 decisions of nine comparators ran more than 5 CPU-minutes before we stopped it, against 20 s for one comparator, because nine latches regenerate at slightly different times and every instance then takes the union of their timesteps. Two comparators in one deck later took 2.1 times the CPU of one, and three took 3.6 times (doc/failures.md). The nine decks, the .noise run and the block and kickback decks run at once instead, DIVSAR_PROCESSES at a time, and the decks at -127 and +127 start when the deck of the same sign at 32 has ended.
 
 Comparators 0 to 3 go on to a second code after a 2.2 ns longer reset phase, in which their trim lines change. Comparators 0 and 1 take codes +32 and -32, in a window that allows 0.4 to 1.9 mV per code. Comparators 2 and 3 then take +127 and -127, in a window of 0.6 to 1.2 times the slope found at 32. The model takes from every comparator its own offset at code 0, and shares among all nine the shift of the curve against code 0 at -127, -32, +32 and +127, linear in between. It therefore misses the wrong-way steps at the 63/64 carries (trim_monotonic), which the trim bench on transistors reports.
 
-The clock has a 3.4 ns period, 1.9 ns high, and decisions are read 1.85 ns after its rising edge. The decks keep the threshold searches' tolerances (gear, reltol 1e-4). In a trial at typ, reltol 1e-3 halved the CPU time but moved the threshold at code -127 by 0.6 mV, and a 300 ps step limit moved it by 0.6 mV as well, so a curve point at the far codes carries about that much numerical uncertainty.
+The clock has a 3.4 ns period, 1.9 ns high, and decisions are read 1.85 ns after its rising edge. The decks keep the threshold searches' tolerances (gear, reltol 1e-4). In a trial at typ, reltol 1e-3 halved the CPU time but moved the threshold at code -127 by 0.6 mV, and a 300 ps step limit moved it by 0.6 mV as well, so a curve point at the far codes carries about that much numerical uncertainty. The decision times carry more. At typ sample 2 the same decks at reltol 1e-5 read t(1 mV) = 0.820 ns and tau = 0.053 ns, against 0.783 and 0.038 ns at 1e-4, and the offsets at code 0 moved by up to 0.2 mV (doc/failures.md).
 
 The block deck runs its parts side by side in 12 ns: one sampling switch per level, each on a DAC side whose plate starts at the common mode as after a conversion, the switches off for their capacitance, the unit capacitor, the delay cells and the VREF decoupling. The kickback has a 9 ns deck of its own.
 
@@ -31,7 +33,7 @@ The block runs and the equations that turn them into the model's parameters are 
 
 ## Trim codes of the levels
 
-The levels bench (benches/levels.py) runs its transistor levels with the trim codes that the model's own calibration finds at the same corner. It first runs the model's block runs for the nominal die, without mismatch, and then the model from reset with rtl/divsar_cal.sv on the -1 dBFS sine for 40,000 conversions, as the model bench does. Each comparator's code is the rounded mean of its trim over the last 5,000 conversions. The reference's counter holds after its zeroing burst, so its mean is its held code, while a bit comparator dithers by a code or so around the reference and the mean takes the middle of its dither. The bench prints each comparator's range and mean over that tail and the nine codes it uses. This costs about 105 s of CPU at typ (87 s of block runs and 18 s in Icarus), where the transistor threshold search that it replaced took a few CPU-minutes.
+The levels bench (benches/levels.py) runs its transistor levels with the trim codes that the model's own calibration finds at the same corner. It first runs the model's block runs for the nominal die, without mismatch, and then the model from reset with rtl/divsar_cal.sv on the -1 dBFS sine for 40,000 conversions, as the model bench does. Each comparator's code is the rounded mean of its trim over the last 5,000 conversions. The reference's counter holds after its zeroing burst, so its mean is its held code, while a bit comparator dithers by a code or so around the reference and the mean takes the middle of its dither. The bench prints each comparator's range and mean over that tail and the nine codes it uses. This cost about 105 s of CPU at typ (87 s of block runs and 18 s in Icarus), where the transistor threshold search that it replaced took a few CPU-minutes. Its calibration run in Icarus now takes about 9 s (the bench's model part alone, on a typ sample's die).
 
 At typ the bench then runs the core model alone (model/divsar_static_tb.sv) with those nine codes held and no calibration logic, on the same 72 conversions as the transistor runs, with the reference beside the same bit in each. The model's noise is set to zero in this run, because devices are silent in an ngspice transient. Each level's line gives the model's code beside the transistors', and model_diff_lsb is the largest difference over the 64 levels. The four extra levels are printed but not counted. A model that cannot run fails the bench, so the figure is never missing or zero by default.
 
@@ -39,7 +41,7 @@ At typ (`signoff sim signoff/divsar.toml levels --corner typ`, block runs on the
 
 ## Temperature step
 
-At typ the model bench runs one more calibration across a temperature step without reset, in the first sample of a run (the sample whose mismatch seed ends in 1). The block runs are repeated on the same die at -20 C and 110 C, with the corner's header and its .temp changed, so the mismatch seed and the draws stay the same. Every parameter that comes from a block run moves with temperature: the thresholds and trim curve, noise, decision time, switch error, DAC capacitances, delay cells, VREF dip and kickback. VDD, VREF and the VREF source resistance are held. The model converges at -20 C for 40,000 conversions, loads the 110 C parameters (the bench calls the core model's read_parameters), runs 4,096 more conversions, and then pulses ZERO_REQ for two conversions. The bench prints the converter offset in LSB from a sine fit over 4,096 conversions before the step, right after it, and after the requested burst, and each comparator's offset against the reference at each stage. The two extra sets of block runs and the 54,000-conversion run cost about 270 s of CPU, which is why the step runs at the typical corner's process and supply and in one sample only. The planted model fault reruns every sample of the bench, so a step in all five would cost it about 20 CPU-minutes more.
+At typ the model bench runs one more calibration across a temperature step without reset, in the first sample of a run (the sample whose mismatch seed ends in 1). The block runs are repeated on the same die at -20 C and 110 C, with the corner's header and its .temp changed, so the mismatch seed and the draws stay the same. Every parameter that comes from a block run moves with temperature: the thresholds and trim curve, noise, decision time, switch error, DAC capacitances, delay cells, VREF dip and kickback. VDD, VREF and the VREF source resistance are held. The model converges at -20 C for 40,000 conversions, loads the 110 C parameters (the bench calls the core model's read_parameters), runs 4,096 more conversions, and then pulses ZERO_REQ for two conversions. The bench prints the converter offset in LSB from a sine fit over 4,096 conversions before the step, right after it, and after the requested burst, and each comparator's offset against the reference at each stage. The two extra sets of block runs and the 54,000-conversion run cost 148 to 171 s of CPU in the runs of the next section, which is why the step runs at the typical corner's process and supply and in one sample only. The planted model fault reruns every sample of the bench, so a step in all five would cost it about 11 CPU-minutes more.
 
 | Figure | Meaning |
 |---|---|
@@ -50,6 +52,22 @@ At typ the model bench runs one more calibration across a temperature step witho
 | temperature_spread_burst_mv | the same, 8 conversions after the burst |
 
 These figures are printed and gate nothing.
+
+## CPU
+
+The bench starts its simulators from threads, DIVSAR_PROCESSES at a time (any number when it is not set, as for the converter runs). The nine threshold decks, the .noise run and the block and kickback decks run together, and then the three model runs, beside the temperature step's block runs at -20 C and 110 C in the step's sample. The bench prints each kind's CPU, taken from every simulator's own rusage, and that of its own Python.
+
+The table compares the bench at commit 8251d44 with the present one on typ and slow_cold, two samples each (`signoff sim signoff/divsar.toml model --corner typ --samples 2`, block runs on the extracted comparator). The earlier bench ran twice at each corner and the present one twice at typ and once at slow_cold, on a machine shared with other simulations, and one run of each at each corner ran side by side with one simulator each. Every parameter and figure that the bench prints was the same to the last digit in all of them.
+
+| CPU of a sample, s | commit 8251d44 | now |
+|---|---|---|
+| threshold decks, .noise run, block and kickback decks | 74 to 97 | 68 to 111 |
+| three model runs in Icarus | 55 to 77 | 26 to 31 |
+| the bench's own Python | not printed | 1.2 to 1.8 |
+| a sample without the temperature step | 133 to 174 | 95 to 143 |
+| the temperature step, typ sample 1 | 163 to 169 | 148 to 171 |
+
+The block runs are the same decks in both, so their spread is the machine's load. A model run now takes 0.75 million instructions a conversion with the calibration logic and 0.44 million in a raw run, against 1.39 and 1.44 million before (callgrind, 3,000 conversions of the die in tests/cases/model_typ_die.par). With the block runs at their mean over the fourteen samples (84 s), a sample without the step comes to about 148 s before and 114 s now, a quarter less and not half, and the nine threshold decks are about 60 % of it. A deck of several comparators costs more than their decks apart, and trapezoidal integration or a 0.4 mV bracket would take 18 % or 11 % off the decks but move the decision-time fit by more than it varied between the two typ samples (doc/failures.md). Two typ samples with two simulators at a time took 3.2 minutes of wall time against 5.4.
 
 ## Results
 
