@@ -106,7 +106,7 @@ make test
 | `make flow` | the calibration logic through the stock OpenROAD flow, with its slack, routing violations and power |
 | `make test` | the measurement code's tests |
 
-A command bench starts its converter runs `DIVSAR_PROCESSES` at a time (all of them when it is not set). CI sets it to 2 and runs signoff with half as many benches at once as there are cores, so no more simulations run than there are cores.
+A command bench starts its converter runs `DIVSAR_PROCESSES` at a time (all of them when it is not set), and the model and levels benches start their block runs and model runs the same way. CI sets it to 1 and runs signoff with as many benches at once as there are cores, so no more simulations run than there are cores.
 
 ## Layout of the repository
 
