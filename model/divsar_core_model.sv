@@ -127,9 +127,9 @@ module divsar_core_model #(
 
     // Icarus reads a real variable or a loop index through its VPI layer but an array word
     // directly, so a conversion keeps its working values in one real array, looks its thresholds
-    // up only when a trim changes, and runs an unrolled bit chain. The arithmetic is the original
-    // model's in the same order, so its records are the same to the bit, and it runs about three
-    // times faster.
+    // up only when a trim changes, and runs an unrolled bit chain. It does the arithmetic of the
+    // earlier model, which called a function for each step, in the same order, so the records are
+    // the same to the bit (tests/test_model.py), and it runs about three times faster.
     localparam int RESIDUE = 0, SEEN = 1, OVERDRIVE = 2, MAGNITUDE = 3, DECISION_NS = 4, TIME_NS = 5,
         REFERENCE_NS = 6, PENDING = 7, VIN = 8, NOISE = 9, DECISION_1MV = 10, REGENERATION = 11,
         TOTAL = 12, KICK_ONE = 13, KICK_ZERO = 14, FIRST_FIRE = 15;
