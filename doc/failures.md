@@ -217,3 +217,7 @@ A 4-conversion core run at typ, on a scratch copy of spice/divsar_core.spice in 
 ## Flow bench past its run limit in CI
 
 The clean-clone CI run of 0b18979 stopped the flow bench after its 30 minutes, in detailed routing, so the three flow rows gave no value and signoff/divsar.toml ended with an error. The same flow inside the sine bench of that run finished, with detailed routing taking 21 minutes of CPU and 23.5 of wall time against 12 minutes in a run of the flow bench of its own, because every core was busy in CI (one simulation a bench, eight benches at once). The flow bench may now run 90 minutes. The flow's CPU itself is not cut (flow_cpu in signoff/pending).
+
+## A tie that kept the last code moved the reference off its crossing
+
+The first rule for a window whose mean lies exactly between two codes kept the code of the last zeroing conversion. The logic bench then failed repeated_bursts_hold (`logic`, RTL around the core model, run of its own): one of the 21 bursts ended on −22, 1.64 codes from the crossing at −23.64. That window had spanned three codes with its mean at −23.5, and the last code, −22, lay outside the two codes of the tie. The tie now goes to whichever of the two codes is on the side of the last one, so that burst ends on −23, and the check passes.
