@@ -27,7 +27,8 @@ SCENARIOS = {"normal": PARAMETERS, "saturate": SATURATING, "undecided": PARAMETE
              "cal_en_low": PARAMETERS, "request": PARAMETERS, "reset_burst": PARAMETERS, "reset": PARAMETERS,
              "reset_release": PARAMETERS, "lfsr_zero": PARAMETERS, "zero_req_pulses": PARAMETERS,
              "add_pending": PARAMETERS, "stale_step": PARAMETERS, "repeated_bursts": PARAMETERS,
-             "cal_en_dropped": PARAMETERS, "cal_en_bursts": PARAMETERS, "request_storm": PARAMETERS, "tie": PARAMETERS}
+             "cal_en_dropped": PARAMETERS, "cal_en_bursts": PARAMETERS, "request_storm": PARAMETERS, "tie": PARAMETERS,
+             "large_move": PARAMETERS}
 RECORD = 4096
 TOLERANCE_CODES = 3
 DRIFT_MV = 10.0
@@ -111,7 +112,12 @@ def simulate(folder, scenario):
 
 # Checks that fail on the present design. They still run and print, and signoff/pending gives
 # their reason, but they do not count as failures.
-LISTED_MISSES = {}
+LISTED_MISSES = {
+    "burst_absorbs_60_codes": "once reversed, the reference takes one code every two conversions, so a requested burst "
+                              "absorbs about 47 codes before its window opens (signoff/pending, review_burst_walk)",
+}
+# common threshold shifts of the large_move case before each requested burst, in mV
+LARGE_MOVES_MV = [22.0, -33.0]
 
 
 class Checks:
@@ -585,6 +591,20 @@ def check_burst_means(checks, traces):
                f"{wrong} of {bursts} bursts in every case not set to the rounded mean of their last {AVERAGE} codes")
 
 
+def check_large_move(checks, trace, step, offsets):
+    ends = burst_ends(trace)[1:]
+    drift = np.cumsum(LARGE_MOVES_MV)
+    if len(ends) != len(drift):
+        raise SystemExit("the large_move case did not end two requested bursts")
+    for end, shift, total in zip(ends, LARGE_MOVES_MV, drift):
+        moved = reference_before(trace, end) - trace.trims[end + 1, BITS]
+        crossing = -(offsets[BITS] + total) / step
+        code = trace.trims[end + 1, BITS]
+        checks.add(f"burst_absorbs_{abs(round(shift / step, -1)):.0f}_codes", abs(code - crossing) < 1,
+                   f"threshold shift of {shift:+.0f} mV, reference moved {-moved:+d} codes to {code:+d}, "
+                   f"its crossing at {crossing:+.2f}")
+
+
 def check_tie(checks, trace):
     results = []
     for end in burst_ends(trace)[1:]:
@@ -719,6 +739,7 @@ def main():
     check_cal_en_bursts(checks, traces["cal_en_bursts"])
     check_request_storm(checks, traces["request_storm"], adds["request_storm"])
     check_tie(checks, traces["tie"])
+    check_large_move(checks, traces["large_move"], step_mv, offsets_mv)
     check_burst_means(checks, traces)
     check_pinned(checks, folder)
     check_elaboration(checks, folder)

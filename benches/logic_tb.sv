@@ -313,6 +313,18 @@ module logic_tb;
         zero_req = 1'b0;
         conversions(600);
       end
+    end else if (scenario == "large_move") begin
+      // reference moves of about 40 and 60 codes between requested bursts
+      start(1'b1);
+      conversions(12000);
+      drift(22.0);
+      conversions(100);
+      request();
+      conversions(400);
+      drift(-33.0);
+      conversions(100);
+      request();
+      conversions(400);
     end else if (scenario == "tie") begin
       // requested bursts whose reference alternates between two codes, at each phase of the pattern
       start(1'b1);

@@ -366,8 +366,8 @@ The revised calibration logic, the levels' trims from the model, the power accou
    * - 64
      - A requested burst absorbs a reference move of fewer codes than the plan says, and past that the window holds the walk and the set is off.
      - minor
-     - Open. Once reversed, the reference takes one code every two conversions, so a requested burst absorbs about 47 codes before its window opens at conversion 96 (26 mV at 0.55 mV a code), fewer than the reviewer's 96. Derived from the RTL's step rule, not run. Coarse steps again at the start of a requested burst or a window opened after the walk has reversed would lift it.
-     - Open (review_burst_walk in signoff/pending); no bench moves the reference by more than 27 codes between bursts.
+     - Open. Once reversed, the reference takes one code every two conversions, so a requested burst absorbs about 47 codes before its window opens at conversion 96 (26 mV at 0.55 mV a code), fewer than the reviewer's 96. Coarse steps again at the start of a requested burst or a window opened after the walk has reversed would lift it.
+     - ``logic`` (large_move case): a +22 mV shift moved the reference 41 codes onto its crossing (burst_absorbs_40_codes passes), and a −33 mV shift moved it 55 codes to −9 against a crossing at −3.64 (burst_absorbs_60_codes, a listed miss). Open (review_burst_walk in signoff/pending).
    * - 65
      - The add assumes the bits tracked the reference since the last burst, which is false with CAL_EN low, so untrimmed bits are shifted by the reference's change.
      - minor

@@ -170,7 +170,7 @@ Rounding half up would bias a two-code dither by half a code, because the skip m
 
 Elaboration stops when AVERAGE is not a power of two, when the sum cannot hold AVERAGE codes of ±(2^TRIM_BITS − 1) plus the rounding, or when ZEROING is shorter than the window plus the reference's coarse walk across the trim, two conversions a step (88 conversions at 7 bits and COARSE = 3). An 8-bit trim therefore needs a burst of 256.
 
-Once the reference has reversed, in the first burst after reset, it takes fine steps of one code every two conversions in every later burst. A requested burst therefore absorbs a move of about 47 codes before the window opens at conversion 96 (26 mV at 0.55 mV a code). No bench checks a larger move yet, and signoff/pending lists it.
+Once the reference has reversed, in the first burst after reset, it takes fine steps of one code every two conversions in every later burst. A requested burst therefore absorbs a move of about 47 codes before the window opens at conversion 96 (26 mV at 0.55 mV a code). In the logic bench a move of 41 codes ends on the crossing, and a move of 60 codes ends on −9 against a crossing at −3.64, so the larger move is a listed miss and stands in signoff/pending.
 
 A replay of twenty bursts in a row with no drift (`python3 -m divsar.replay --steps-mv 0.4 0.55 0.73 0.86 0.96 1.18 1.40 --bits 7 7 7 7 7 7 7 --coarse 3 --samples 141 --bursts 20 --average 0 16 32 64` from python/, 141 reference offsets spread evenly over ±35 mV, 0.8 mV of noise, seed 1, the two-edge latency, the skip and the coarse reversing step as in the logic) gave the shift of the reference's threshold from the end of the first burst below, rms and worst over every burst and offset. The bit comparators follow that shift, so it is the converter's.
 
@@ -204,7 +204,7 @@ Past the walk the figure is the noise's dither and does not shrink with a longer
 
 ### Verification
 
-The logic bench (benches/logic.py, `make logic`) compiles the RTL with the real-number core model (model/divsar_core_model.sv) in Icarus at the default parameters and runs seventeen cases: normal operation, two comparators past the trim's reach, undecided conversions, a reset with CAL_EN low, requested bursts with a common 10 mV threshold shift, a reset in the middle of a burst, resets released at random phases, the LFSR word forced to zero, ZERO_REQ pulses of 60 ns and 5 ns at random phases, requests from one clock before to three clocks after the last zeroing conversion, disagreements forced in the settle conversions with DONE forced low once, twenty requested bursts with no drift, CAL_EN dropped after every counter has reversed and again after LOCKED, two requested bursts with CAL_EN low, ZERO_REQ edges in every other conversion of two requested bursts and their settle conversions, four requested bursts whose DREF is forced to 1, 1, 0, 0 so the reference ties between two codes, and the reset test. A second testbench (benches/logic_pinned_tb.sv) pins the reference at either end of the trim with DREF fixed at trim widths of 6, 7 and 8 bits, and the bench also elaborates divsar_cal alone with a burst of 16, a window of 24 and an 8-bit trim at a burst of 128, each of which must stop. Every edge of every case is compared with a clock-by-clock model (python/divsar/cal_model.py), up to the forced edge in the LFSR case, and each case has its own checks. The bench prints `failures` and `reset_unknowns`, the count of output bits that are x or z in reset and on the three edges after it.
+The logic bench (benches/logic.py, `make logic`) compiles the RTL with the real-number core model (model/divsar_core_model.sv) in Icarus at the default parameters and runs eighteen cases: normal operation, two comparators past the trim's reach, undecided conversions, a reset with CAL_EN low, requested bursts with a common 10 mV threshold shift, a reset in the middle of a burst, resets released at random phases, the LFSR word forced to zero, ZERO_REQ pulses of 60 ns and 5 ns at random phases, requests from one clock before to three clocks after the last zeroing conversion, disagreements forced in the settle conversions with DONE forced low once, twenty requested bursts with no drift, CAL_EN dropped after every counter has reversed and again after LOCKED, two requested bursts with CAL_EN low, ZERO_REQ edges in every other conversion of two requested bursts and their settle conversions, four requested bursts whose DREF is forced to 1, 1, 0, 0 so the reference ties between two codes, threshold shifts of +22 and −33 mV (about 40 and 60 codes) before two requested bursts, and the reset test. A second testbench (benches/logic_pinned_tb.sv) pins the reference at either end of the trim with DREF fixed at trim widths of 6, 7 and 8 bits, and the bench also elaborates divsar_cal alone with a burst of 16, a window of 24 and an 8-bit trim at a burst of 128, each of which must stop. Every edge of every case is compared with a clock-by-clock model (python/divsar/cal_model.py), up to the forced edge in the LFSR case, and each case has its own checks. The bench prints `failures` and `reset_unknowns`, the count of output bits that are x or z in reset and on the three edges after it.
 
 The model reads tests/cases/logic_core.par, or tests/cases/logic_core_saturate.par in the saturation case. Both are generated by tests/cases/logic_core_parameters.py, because the model's parameter format has no comment lines. Each comparator's threshold is its raw offset plus 0.55 mV a code, linear from code −127 to +127, and the offsets are −35, 22, 8, −17, 41, −6, 28, −50 and 13 mV for comparators 0 to 7 and the reference (−90 and +90 mV for comparators 6 and 7 in the saturation case). The core makes 0.3 mV of seeded noise a decision. Without it a coherent sine gives each comparator only 4096 residues, and a counter within a code of the reference can wait thousands of conversions for a disagreement. The DAC, the sampling switch and VREF are ideal, there is no kickback, and the whole bit chain decides within 11 ns, so every conversion finishes unless a case masks DONE or REFDONE. Threshold shifts are added to the model's threshold table through a hierarchical reference, and a forced disagreement sets the DREF that the logic sees opposite to the selected comparator's decision. The model's latches are unknown until its first conversion, which falls in reset, so the bench drops the trace's edges before it.
 
@@ -220,6 +220,7 @@ The model reads tests/cases/logic_core.par, or tests/cases/logic_core_saturate.p
 | cal_en_low_no_add | with CAL_EN low from reset, two requested bursts move the reference and leave every bit code at 0 |
 | request_storm_keeps_add | with a ZERO_REQ edge in every conversion of a burst and its settle conversions, every burst is 128 long and adds once, by the net change alone |
 | tie_follows_last_code, burst_sets_window_mean | a tie goes to the side of the last zeroing code, and every burst of every case ends on the mean of its last 32 codes as the trace gives them |
+| burst_absorbs_40_codes, burst_absorbs_60_codes | a requested burst ends within a code of the reference's new crossing after a move of about 40 codes, and of 60 codes (a listed miss) |
 | burst_mean_at_trim_ends, elaboration_checks_burst | a reference pinned at ±63, ±127 and ±255 ends its burst there, and parameters that would break the mean stop elaboration |
 | repeated_bursts_hold | after the reset burst and each of 20 requested bursts with no drift, the reference is on one of the two codes either side of its crossing |
 | locked, cal_en_raised_calibrates | LOCKED rises and stays high in the normal case, and within 25,000 conversions of CAL_EN rising |
@@ -229,7 +230,7 @@ The flow bench (benches/flow.py, `make flow`) takes the logic through the stock 
 
 | Figure | Value | Bench, run |
 |---|---|---|
-| failed checks | 0, and no listed miss | logic, RTL around the core model |
+| failed checks | 0, and one listed miss (burst_absorbs_60_codes) | logic, RTL around the core model |
 | LOCKED's rise | conversion 27,050 after reset (every counter reversed at 21,440, every bit code within 3 codes from 11,698 on), and 24,049 after CAL_EN rose (18,439 and 12,502), 951 conversions before the end of that case | logic, RTL around the core model |
 | LOCKED in the model | conversion 17,030 and 11,606 in two samples, with every bit comparator then within 1.32 and 1.48 mV of the reference and within 2.50 mV afterwards; convergence on the ±2.3 mV band at 32,984 and 28,761 | model bench at typ, 2 samples, extracted comparator, a run of its own on this RTL |
 | reference after 21 bursts with no drift | codes −23 and −24, crossing at −23.64; without the mean two bursts ended on −22 and repeated_bursts_hold failed | logic, RTL around the core model, and the RTL before the mean in a copy |
