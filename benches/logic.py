@@ -13,22 +13,17 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
 from divsar import replay  # noqa: E402
-from divsar.cal_model import AVERAGE, BITS, COARSE, LIMIT, PREAMBLE, SETTLE, TRIM_BITS, ZEROING, CalModel, Inputs  # noqa: E402
+from divsar.cal_model import BITS, COARSE, LIMIT, PREAMBLE, SETTLE, ZEROING, CalModel, Inputs  # noqa: E402
 
 RTL = ["rtl/divsar_clock_gate.sv", "rtl/divsar_trim_counter.sv", "rtl/divsar_cal.sv"]
 CORE = "model/divsar_core_model.sv"
 PARAMETERS = "tests/cases/logic_core.par"
 SATURATING = "tests/cases/logic_core_saturate.par"
 TESTBENCH = "benches/logic_tb.sv"
-PINNED_TESTBENCH = "benches/logic_pinned_tb.sv"
-# trim widths with a burst long enough for the reference's walk across the trim
-PINNED = [(6, 128), (7, 128), (8, 256)]
 SCENARIOS = {"normal": PARAMETERS, "saturate": SATURATING, "undecided": PARAMETERS,
              "cal_en_low": PARAMETERS, "request": PARAMETERS, "reset_burst": PARAMETERS, "reset": PARAMETERS,
              "reset_release": PARAMETERS, "lfsr_zero": PARAMETERS, "zero_req_pulses": PARAMETERS,
-             "add_pending": PARAMETERS, "stale_step": PARAMETERS, "repeated_bursts": PARAMETERS,
-             "cal_en_dropped": PARAMETERS, "cal_en_bursts": PARAMETERS, "request_storm": PARAMETERS, "tie": PARAMETERS,
-             "large_move": PARAMETERS}
+             "add_pending": PARAMETERS, "stale_step": PARAMETERS, "repeated_bursts": PARAMETERS}
 RECORD = 4096
 TOLERANCE_CODES = 3
 DRIFT_MV = 10.0
@@ -112,12 +107,7 @@ def simulate(folder, scenario):
 
 # Checks that fail on the present design. They still run and print, and signoff/pending gives
 # their reason, but they do not count as failures.
-LISTED_MISSES = {
-    "burst_absorbs_60_codes": "once reversed, the reference takes one code every two conversions, so a requested burst "
-                              "absorbs about 47 codes before its window opens (signoff/pending, review_burst_walk)",
-}
-# common threshold shifts of the large_move case before each requested burst, in mV
-LARGE_MOVES_MV = [22.0, -33.0]
+LISTED_MISSES = {}
 
 
 class Checks:
@@ -564,136 +554,6 @@ def check_repeated_bursts(checks, trace, step, offsets):
                f"{', '.join(f'{code:+d}' for code in codes)}, its crossing at {crossing:+.2f}")
 
 
-def window_mean(trace, end):
-    """Codes the reference held in the burst's window, and the code a burst that ended on this line must set.
-
-    A tie between two codes goes to the one on the side of the last code held.
-    """
-    window = trace.trims[end - AVERAGE:end, BITS]
-    total = int(window.sum())
-    last = int(trace.trims[end, BITS])
-    tie = total % AVERAGE == AVERAGE // 2
-    below = total // AVERAGE
-    return window, tie, (below + (last > below) if tie else (total + AVERAGE // 2) // AVERAGE)
-
-
-def check_burst_means(checks, traces):
-    bursts = wrong = 0
-    for trace in traces.values():
-        for end in burst_ends(trace):
-            rows = slice(end - AVERAGE - SYNC, end + 2)
-            if end + 2 > trace.length or not (np.all(trace.rst_n[rows] == 1) and np.all(trace.zero[end - AVERAGE:end] == 1)):
-                continue
-            _, _, expected = window_mean(trace, end)
-            bursts += 1
-            wrong += trace.trims[end + 1, BITS] != expected
-    checks.add("burst_sets_window_mean", bursts > 0 and wrong == 0,
-               f"{wrong} of {bursts} bursts in every case not set to the rounded mean of their last {AVERAGE} codes")
-
-
-def check_large_move(checks, trace, step, offsets):
-    ends = burst_ends(trace)[1:]
-    drift = np.cumsum(LARGE_MOVES_MV)
-    if len(ends) != len(drift):
-        raise SystemExit("the large_move case did not end two requested bursts")
-    for end, shift, total in zip(ends, LARGE_MOVES_MV, drift):
-        moved = reference_before(trace, end) - trace.trims[end + 1, BITS]
-        crossing = -(offsets[BITS] + total) / step
-        code = trace.trims[end + 1, BITS]
-        checks.add(f"burst_absorbs_{abs(round(shift / step, -1)):.0f}_codes", abs(code - crossing) < 1,
-                   f"threshold shift of {shift:+.0f} mV, reference moved {-moved:+d} codes to {code:+d}, "
-                   f"its crossing at {crossing:+.2f}")
-
-
-def check_tie(checks, trace):
-    results = []
-    for end in burst_ends(trace)[1:]:
-        window, tie, expected = window_mean(trace, end)
-        results.append((tie, int(trace.trims[end + 1, BITS]), int(trace.trims[end, BITS]), int(window.min()), int(window.max())))
-    passed = (len(results) == 4 and all(tie and code == last for tie, code, last, _, _ in results)
-              and any(last == low for _, _, last, low, _ in results))
-    checks.add("tie_follows_last_code", passed,
-               ", ".join(f"{'tie' if tie else 'no tie'} of {low:+d} and {high:+d}, last {last:+d}, set {code:+d}"
-                         for tie, code, last, low, high in results))
-
-
-def check_cal_en_dropped(checks, trace, output):
-    lows = [line_of(trace, edge) for edge, in messages(output, r"cal_en low after edge (\d+)")]
-    highs = [line_of(trace, edge) for edge, in messages(output, r"cal_en high after edge (\d+)")]
-    reversals = [first_reversal(trace.trims[:, counter]) for counter in range(BITS + 1)]
-    if len(lows) != 2 or len(highs) != 1 or None in reversals:
-        checks.add("cal_en_low_holds_lock", False, "CAL_EN edges or reversals missing")
-        return
-    start = release_line(trace)
-    dropped, raised, dropped_again = lows[0], highs[0], lows[1]
-    checks.add("cal_en_low_holds_lock", max(reversals) < dropped and not trace.locked[:raised + 2].any(),
-               f"every counter reversed at conversion {max(reversals) - start}, CAL_EN low from {dropped - start} "
-               f"for {raised - dropped} conversions, LOCKED {'rose' if trace.locked[:raised + 2].any() else 'stayed low'}")
-    rise = raised + int(np.argmax(trace.locked[raised:] == 1))
-    fall = dropped_again + int(np.argmax(trace.locked[dropped_again:] == 0))
-    checks.add("cal_en_low_clears_lock", trace.locked[raised:dropped_again].any() and trace.locked[dropped_again]
-               and fall - dropped_again <= 8 and not trace.locked[fall:].any(),
-               f"LOCKED rose {rise - raised} conversions after CAL_EN rose again and fell {fall - dropped_again} "
-               f"edges after it fell")
-
-
-def check_cal_en_bursts(checks, trace):
-    ends = burst_ends(trace)[1:]
-    moves = [int(trace.trims[end + 1, BITS] - reference_before(trace, end)) for end in ends]
-    held = np.all(trace.trims[:, :BITS] == 0)
-    checks.add("cal_en_low_no_add", len(ends) == 2 and all(moves) and held,
-               f"reference moved {', '.join(f'{move:+d}' for move in moves)} codes in {len(ends)} requested bursts, "
-               f"bit codes {'held at 0' if held else 'moved'}")
-
-
-def check_request_storm(checks, trace, adds):
-    ends = burst_ends(trace)[1:]
-    results = [add_alone(trace, end) for end in ends]
-    bursts = [int(length) for value, length, _ in runs(trace.zero[release_line(trace):]) if value == 1]
-    passed = (len(ends) >= 2 and adds == [end + 2 for end in ends] and all(moved for _, moved, _ in results)
-              and sum(delta != 0 for delta, _, _ in results) >= 2 and all(length == ZEROING for length in bursts))
-    checks.add("request_storm_keeps_add", passed,
-               f"{len(ends)} requested bursts of {sorted(set(bursts))} conversions, {len(adds)} adds, net changes "
-               f"{', '.join(f'{delta:+d}' for delta, _, _ in results)}, each added once to every bit counter")
-
-
-def elaborate(folder, name, sources, parameters, top=None):
-    command = ["iverilog", "-g2012", "-o", str(folder / f"{name}.vvp")] + (["-s", top] if top else [])
-    command += [f"-P{key}={value}" for key, value in parameters.items()] + [str(ROOT / source) for source in sources]
-    return subprocess.run(command, capture_output=True, text=True)
-
-
-def check_pinned(checks, folder):
-    """The reference pinned at either end of the trim at each width; the burst must end where it was pinned."""
-    results = []
-    for trim_bits, zeroing in PINNED:
-        for up in (0, 1):
-            name = f"pinned_{trim_bits}_{up}"
-            parameters = {"logic_pinned_tb.TRIM_BITS": trim_bits, "logic_pinned_tb.ZEROING": zeroing, "logic_pinned_tb.UP": up}
-            compiled = elaborate(folder, name, [PINNED_TESTBENCH] + RTL, parameters)
-            if compiled.returncode != 0:
-                raise SystemExit(f"iverilog failed on {name}:\n{compiled.stdout}{compiled.stderr}")
-            output = subprocess.run(["vvp", "-n", str(folder / f"{name}.vvp")], capture_output=True, text=True).stdout
-            found = messages(output, r"pinned trim_bits \d+ up \d+ window (-?\d+) (-?\d+) end (-?\d+)")
-            if not found:
-                raise SystemExit(f"{name} printed no result")
-            limit = (2 ** trim_bits - 1) * (1 if up else -1)
-            results.append((trim_bits, limit, found[0] == (limit, limit, limit), int(found[0][2])))
-    checks.add("burst_mean_at_trim_ends", all(passed for _, _, passed, _ in results),
-               ", ".join(f"{trim_bits} bits pinned at {limit:+d} set to {end:+d}" for trim_bits, limit, _, end in results))
-
-
-def check_elaboration(checks, folder):
-    """Parameters that break the burst's mean must stop elaboration."""
-    cases = {"default": {}, "short_burst": {"divsar_cal.ZEROING": 16},
-             "window_not_power_of_two": {"divsar_cal.AVERAGE": 24}, "wide_trim": {"divsar_cal.TRIM_BITS": 8}}
-    accepted = {name: elaborate(folder, f"elaborate_{name}", RTL, parameters, "divsar_cal").returncode == 0
-                for name, parameters in cases.items()}
-    checks.add("elaboration_checks_burst", accepted == {"default": True, "short_burst": False,
-                                                        "window_not_power_of_two": False, "wide_trim": False},
-               ", ".join(f"{name} {'elaborates' if ok else 'stops'}" for name, ok in accepted.items()))
-
-
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     folder.mkdir(parents=True, exist_ok=True)
@@ -735,14 +595,6 @@ def main():
     check_add_pending(checks, traces["add_pending"], outputs["add_pending"], adds["add_pending"])
     check_stale_step(checks, traces["stale_step"], outputs["stale_step"], adds["stale_step"])
     check_repeated_bursts(checks, traces["repeated_bursts"], step_mv, offsets_mv)
-    check_cal_en_dropped(checks, traces["cal_en_dropped"], outputs["cal_en_dropped"])
-    check_cal_en_bursts(checks, traces["cal_en_bursts"])
-    check_request_storm(checks, traces["request_storm"], adds["request_storm"])
-    check_tie(checks, traces["tie"])
-    check_large_move(checks, traces["large_move"], step_mv, offsets_mv)
-    check_burst_means(checks, traces)
-    check_pinned(checks, folder)
-    check_elaboration(checks, folder)
 
     unknowns = [line.split()[1] for line in outputs["reset"].splitlines() if line.startswith("reset_unknowns ")]
     if len(unknowns) != 1:

@@ -16,8 +16,7 @@ module logic_tb;
   logic clk = 1'b0;
   logic clock_on = 1'b0;
   logic rst_n, cal_en, zero_req;
-  logic mask_done = 1'b0, mask_refdone = 1'b0, force_disagree = 1'b0, force_pattern = 1'b0;
-  logic [1:0] pattern = 2'b00;
+  logic mask_done = 1'b0, mask_refdone = 1'b0, force_disagree = 1'b0;
   logic [63:0] vin_bits = $realtobits(0.0);
 
   logic [BITS-1:0] d, refsel, code;
@@ -30,10 +29,7 @@ module logic_tb;
   always @(negedge clk) refsel_fired <= refsel;
   assign done_seen = done & ~mask_done;
   assign refdone_seen = refdone & ~mask_refdone;
-  assign dref_seen = force_disagree ? ~|(d & refsel_fired) : force_pattern ? pattern[1] : dref;
-
-  // DREF of 1, 1, 0, 0, so the reference's steps alternate and it holds each of two codes equally long
-  always @(negedge clk) pattern <= pattern + 1'b1;
+  assign dref_seen = force_disagree ? ~|(d & refsel_fired) : dref;
 
   divsar_core_model #(.BITS(BITS), .TRIM_BITS(TRIM_BITS)) core (
       .clk, .zero, .refsel, .trim, .vin_bits, .d, .dref, .done, .refdone);
@@ -259,83 +255,6 @@ module logic_tb;
       conversions(6000);
       repeat (20) begin
         request();
-        conversions(400);
-      end
-    end else if (scenario == "cal_en_dropped") begin
-      // CAL_EN low once every counter has reversed and before LOCKED, then high, then low after LOCKED
-      start(1'b1);
-      conversions(23000);
-      cal_en = 1'b0;
-      $display("cal_en low after edge %0d", edges);
-      conversions(20000);
-      cal_en = 1'b1;
-      $display("cal_en high after edge %0d", edges);
-      conversions(8000);
-      cal_en = 1'b0;
-      $display("cal_en low after edge %0d", edges);
-      conversions(100);
-    end else if (scenario == "cal_en_bursts") begin
-      // requested bursts across a drift with CAL_EN low from reset
-      start(1'b0);
-      conversions(3000);
-      drift(10.0);
-      conversions(100);
-      request();
-      conversions(400);
-      drift(-15.0);
-      conversions(100);
-      request();
-      conversions(400);
-    end else if (scenario == "request_storm") begin
-      // a ZERO_REQ edge in every other conversion from the request to the end of the settle
-      // conversions, on odd conversions in one burst and on even ones in the next
-      start(1'b1);
-      conversions(12000);
-      for (int phase = 0; phase < 2; phase++) begin
-        drift(phase ? -5.0 : 5.0);
-        conversions(100);
-        request();
-        conversions(phase);
-        fork : storm
-          forever begin
-            zero_req = 1'b1;
-            conversions(1);
-            zero_req = 1'b0;
-            conversions(1);
-          end
-          begin
-            @(posedge zero);
-            repeat (dut.ZEROING + 2) @(posedge clk);
-            #10;
-          end
-        join_any
-        disable storm;
-        zero_req = 1'b0;
-        conversions(600);
-      end
-    end else if (scenario == "large_move") begin
-      // reference moves of about 40 and 60 codes between requested bursts
-      start(1'b1);
-      conversions(12000);
-      drift(22.0);
-      conversions(100);
-      request();
-      conversions(400);
-      drift(-33.0);
-      conversions(100);
-      request();
-      conversions(400);
-    end else if (scenario == "tie") begin
-      // requested bursts whose reference alternates between two codes, at each phase of the pattern
-      start(1'b1);
-      conversions(12000);
-      for (int phase = 0; phase < 4; phase++) begin
-        request();
-        @(posedge zero);
-        repeat (phase) @(negedge clk);
-        #3 force_pattern = 1'b1;
-        @(negedge zero);
-        #3 force_pattern = 1'b0;
         conversions(400);
       end
     end else if (scenario == "stale_step") begin

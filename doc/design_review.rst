@@ -318,63 +318,3 @@ The revised calibration logic, the levels' trims from the model, the power accou
      - minor
      - Open, with cases 37 and 38.
      - Open.
-   * - 55
-     - With 175 codes of trim the burst's 13-bit sum of 32 codes wraps, a reference held at −150 sets it to +106, and the add drives every bit counter into saturation.
-     - serious
-     - The trim is 7-bit sign and magnitude (±127 codes), so 32 codes and the rounding reach 4,080 and the 13-bit sum holds them. Its width is TRIM_BITS + 1 + log2(AVERAGE), and elaboration now stops when it cannot hold AVERAGE codes at either end of the trim. No change of width.
-     - ``logic`` (burst_mean_at_trim_ends: the reference pinned at ±63, ±127 and ±255 with 6, 7 and 8 bits ends its burst there; elaboration_checks_burst). A copy with the sum one bit narrower set +127 to −1 and −127 to +1.
-   * - 56
-     - The ±2.3 mV band leaves no room for the noise's dither at the steps the plan expects. From reset, 20,000 conversions are exceeded by most draws at 1.7 and 2.0 mV a code.
-     - serious
-     - Open. The fix is a finer trim step at the most sensitive corner or a band set from each corner's converged spread, both outside the logic. The present RTL's coarse step of 3 codes does not change the picture.
-     - Replay with the logic's coarse step (``python3 -m divsar.replay --steps-mv 0.55 1.15 1.7 2.0 --bits 7 7 7 7 --coarse 3 --samples 100 --conversions 20000 --band-mv 2.3 --seed 1`` from python/): median 6,339, 7,528, 15,543 and 16,580 conversions at 0.55, 1.15, 1.7 and 2.0 mV, and at 2.0 mV at least a tenth of the samples still outside the band at the end of the 20,000-conversion record. Open with review_convergence_band and review_fast_convergence.
-   * - 57
-     - mV per code is given at 0.6 V common mode but measured only between slow_cold and fast_cold, and it grows with temperature, so a fast hot corner may reach 3.0 mV a code.
-     - moderate
-     - Open. It needs the trim bench at 0.6 V common mode at a fast hot corner, which was not run here.
-     - Open (review_trim_hot in signoff/pending).
-   * - 58
-     - With a coarse step of about 4.6 mV a counter can be 8 codes off after its first reversal at 0.55 mV a code, and LOCKED rises while a comparator is still up to 3.39 mV from its mean.
-     - moderate
-     - None needed. The RTL's coarse step is COARSE = 3 codes at any mV per code, so after the first reversal a counter is within about 3 codes, and the timer stays at 32 ticks.
-     - Replay as the logic steps (``python3 -m divsar.replay --steps-mv 0.55 --bits 7 --coarse 3 --samples 200 --conversions 40000 --band-mv 2.3 --lock-ticks 32 64 --seed 1`` from python/): with 32 ticks, 197 of 200 samples locked within 40,000 conversions, the worst threshold 1.98 mV at the rise and 2.25 mV after, and none locked before the ±2.3 mV band held. 64 ticks gave 1.75 mV for about 6,000 conversions more.
-   * - 59
-     - The lock timer counts LFSR ticks in every background conversion, so with every counter reversed and CAL_EN lowered LOCKED still rises.
-     - moderate
-     - It held for the RTL. CAL_EN low now clears the timer on the next word clock, so LOCKED falls within four background conversions and the timer starts again once CAL_EN is high. No flip-flop is added, and the timer stays on its gated clock.
-     - ``logic`` (cal_en_low_holds_lock, cal_en_low_clears_lock: CAL_EN low from conversion 23,000, after every counter reversed at 21,440, for 20,000 conversions with LOCKED low; LOCKED rose again 5,330 conversions after CAL_EN rose and fell 2 edges after it dropped). Both checks fail on the earlier RTL.
-   * - 60
-     - A ZERO_REQ in the settle conversions between the set and the add restarts the sequence and loses the add, leaving the bits 17 codes off.
-     - moderate
-     - None needed. A request is taken only in background operation, so one in the preamble, the burst or the settle conversions is dropped (case 52) and the add always lands.
-     - ``logic`` (request_storm_keeps_add: a ZERO_REQ edge in every other conversion of two requested bursts and their settle conversions, on odd conversions in one and even ones in the other; four bursts of 128, each added once by its net change of −10, 0, +9 and +1 codes).
-   * - 61
-     - A background step decided in a settle conversion overshoots its bit by a code, or on the add's edge loses the add.
-     - moderate
-     - None needed. VALID is low through the preamble and the burst, and the settle conversions take no step because burst_end masks them.
-     - ``logic`` (stale_step_skipped, which forces a disagreement in both settle conversions of three bursts and finds the bits moved by the net change alone, and add_pending_no_double_step).
-   * - 62
-     - If the sum clears only in reset, a second burst adds its window to the first's total.
-     - moderate
-     - None needed. The first edge of the window loads the code instead of adding it.
-     - ``logic`` (burst_sets_window_mean: all 93 bursts of every case, the reset burst and up to 20 requested ones in a row, end on the mean of their own 32 codes as read from the trace; repeated_bursts_hold).
-   * - 63
-     - A noiseless two-code alternation always rounds up, a bias of half a step.
-     - minor
-     - It held for the RTL, because the skip makes such a dither hold each code equally long. A tie (sum mod 32 = 16) now goes to the code on the side of the one held in the last zeroing conversion, with no flip-flop added. Keeping the last code itself was tried first and failed repeated_bursts_hold (doc/failures.md). The model run at a fast hot corner was not made.
-     - ``logic`` (tie_follows_last_code: four requested bursts with DREF forced to 1, 1, 0, 0, each a tie, ending on −22, −23, −24 and −25 with the last code; the earlier RTL set −22 after a last code of −23 and −23 after −24; burst_sets_window_mean, which the earlier RTL failed in 5 of 93 bursts).
-   * - 64
-     - A requested burst absorbs a reference move of fewer codes than the plan says, and past that the window holds the walk and the set is off.
-     - minor
-     - Open. Once reversed, the reference takes one code every two conversions, so a requested burst absorbs about 47 codes before its window opens at conversion 96 (26 mV at 0.55 mV a code), fewer than the reviewer's 96. Coarse steps again at the start of a requested burst or a window opened after the walk has reversed would lift it.
-     - ``logic`` (large_move case): a +22 mV shift moved the reference 41 codes onto its crossing (burst_absorbs_40_codes passes), and a −33 mV shift moved it 55 codes to −9 against a crossing at −3.64 (burst_absorbs_60_codes, a listed miss). Open (review_burst_walk in signoff/pending).
-   * - 65
-     - The add assumes the bits tracked the reference since the last burst, which is false with CAL_EN low, so untrimmed bits are shifted by the reference's change.
-     - minor
-     - It held for the RTL. The add now needs CAL_EN high on its edge, so the bit trims never move with CAL_EN low. With CAL_EN low only between two bursts the add is kept, because converged trims held still need the common drift that it corrects. No flip-flop is added.
-     - ``logic`` (cal_en_low_no_add: with CAL_EN low from reset, two requested bursts moved the reference by −19 and +27 codes and every bit code stayed 0). It fails on the earlier RTL.
-   * - 66
-     - Nothing ties the burst length to the window, so a 16-conversion burst with a window of 32 sets a reference at −20 to −10.
-     - minor
-     - The shift was already log2(AVERAGE). Elaboration now stops when AVERAGE is not a power of two or ZEROING is shorter than the window plus the reference's coarse walk across the trim (88 conversions at 7 bits).
-     - ``logic`` (elaboration_checks_burst: the defaults elaborate, and a burst of 16, a window of 24 and an 8-bit trim with a burst of 128 stop; the pinned testbench elaborates 6 and 7 bits at 128 and 8 bits at 256).

@@ -36,15 +36,6 @@ module divsar_cal #(
   localparam int LONGEST = ZEROING > PREAMBLE ? ZEROING : PREAMBLE;
   localparam int COUNT_BITS = LONGEST > 2 ? $clog2(LONGEST) : 1;
   localparam int SETTLE = 2;
-  localparam int SHIFT = $clog2(AVERAGE);
-  localparam int SUM_BITS = TRIM_BITS + 1 + SHIFT;
-  localparam int WALK = 2 * ((2 ** TRIM_BITS - 1 + COARSE - 1) / COARSE) + 2;
-
-  // The reference must reach either end of the trim in coarse steps, one every other conversion,
-  // before the window opens, and the window's sum of codes at either end must not wrap.
-  if (2 ** SHIFT != AVERAGE) $error("AVERAGE must be a power of two");
-  if (ZEROING < WALK + AVERAGE) $error("ZEROING must cover the reference's walk across the trim and the window");
-  if (AVERAGE * (2 ** TRIM_BITS - 1) + AVERAGE / 2 >= 2 ** (SUM_BITS - 1)) $error("the burst's sum is too narrow");
 
   // comparator k = BITS-1 - min(ctz(state), BITS-1), one-hot
   function automatic logic [BITS-1:0] select(input logic [BITS-1:0] state);
@@ -186,7 +177,6 @@ module divsar_cal #(
   logic [BITS-1:0] captured_select;
   logic [BITS:0] reversed;
   logic bits_clk, start_clk;
-  logic bits_add;
   logic [BITS-1:0] bit_step;
   logic [BITS-1:0] last_step;
   logic signed [TRIM_BITS:0] reference_code, reference_start;
@@ -209,26 +199,25 @@ module divsar_cal #(
 
   assign delta = (TRIM_BITS+2)'(reference_code) - (TRIM_BITS+2)'(reference_start);
 
-  // With CAL_EN low the bit trims never move, the add included.
-  assign bits_add = add & requested & cal_en;
-
   // bit comparators' counters
-  divsar_clock_gate bits_gate (.clk, .enable(|bit_step | bits_add), .gated_clk(bits_clk));
+  divsar_clock_gate bits_gate (.clk, .enable(|bit_step | add & requested), .gated_clk(bits_clk));
 
   for (genvar k = 0; k < BITS; k++) begin : bits
     logic signed [TRIM_BITS:0] unused_code;
     divsar_trim_counter #(.TRIM_BITS(TRIM_BITS), .COARSE(COARSE)) counter (
         .clk(bits_clk), .rst_n(reset_n),
         .step(bit_step[k]), .up(code[k]),
-        .add(bits_add), .delta,
+        .add(add & requested), .delta,
         .code(unused_code), .trim(trim[k*FIELD +: FIELD]), .reversed(reversed[k]));
   end
 
   // Burst's end. The code dithers about its crossing, so the reference is set to the rounded mean
   // of the codes it held in the last AVERAGE zeroing conversions, on the edge after the burst.
+  localparam int SUM_BITS = TRIM_BITS + 1 + $clog2(AVERAGE);
+
   logic signed [SUM_BITS-1:0] sum, rounded;
   logic signed [TRIM_BITS+1:0] to_mean;
-  logic sum_clk, tie, below;
+  logic sum_clk;
 
   assign load = settle & count == '0;
 
@@ -239,12 +228,8 @@ module divsar_cal #(
     else if (count == COUNT_BITS'(ZEROING - AVERAGE)) sum <= SUM_BITS'(reference_code);
     else sum <= sum + SUM_BITS'(reference_code);
 
-  // A mean exactly halfway between two codes rounds toward the code of the last zeroing
-  // conversion, because rounding every tie up would bias a two-code dither by half a code.
-  assign rounded = (sum + SUM_BITS'(AVERAGE / 2)) >>> SHIFT;
-  assign tie = sum[SHIFT-1:0] == SHIFT'(AVERAGE / 2);
-  assign below = tie & reference_code < rounded;
-  assign to_mean = (TRIM_BITS+2)'(rounded) - (TRIM_BITS+2)'(reference_code) - (TRIM_BITS+2)'(below);
+  assign rounded = (sum + SUM_BITS'(AVERAGE / 2)) >>> $clog2(AVERAGE);
+  assign to_mean = (TRIM_BITS+2)'(rounded) - (TRIM_BITS+2)'(reference_code);
 
   // Reference's counter, stepped only in zeroing conversions, clocked from the sequencer's gate.
   // A step lands two edges after its conversion, so the conversion after a stepped one was
@@ -273,19 +258,15 @@ module divsar_cal #(
   // Lock timer. It runs from the last counter's first reversal, which leaves every counter within
   // about a coarse step of its crossing, for LOCK_TICKS ticks. A tick is a word whose low bits are
   // zero, about once in 2^(BITS-1) background conversions, the rate at which comparator 0 is picked.
-  // CAL_EN low clears the timer on the next word clock, because the bit trims no longer track.
   localparam int TIMER_BITS = $clog2(LOCK_TICKS) + 1;
 
   logic [TIMER_BITS-1:0] timer;
-  logic timer_clk, tick;
+  logic timer_clk;
 
-  assign tick = &reversed & ~|word[BITS-4:0] & ~locked;
-
-  divsar_clock_gate timer_gate (.clk(word_clk), .enable(cal_en ? tick : |timer), .gated_clk(timer_clk));
+  divsar_clock_gate timer_gate (.clk(word_clk), .enable(&reversed & ~|word[BITS-4:0] & ~locked), .gated_clk(timer_clk));
 
   always_ff @(posedge timer_clk or negedge reset_n)
     if (!reset_n) timer <= '0;
-    else if (!cal_en) timer <= '0;
     else timer <= timer + 1'b1;
 
   // a flip-flop's output, so LOCKED cannot glitch on the timer's carries

@@ -91,12 +91,9 @@ class CalModel:
             return
 
         # lock timer, on the word's clock
-        word_clock = self.run and self.phase == 3
-        tick = (word_clock and all(counter.reversed for counter in self.counters)
+        tick = (self.run and self.phase == 3 and all(counter.reversed for counter in self.counters)
                 and self.word % 2 ** (BITS - 3) == 0 and self.timer < LOCK_TICKS)
-        if word_clock and not inputs.cal_en:
-            self.timer = 0
-        elif tick:
+        if tick:
             self.timer += 1
 
         # steps from the capture of the conversion before
@@ -118,14 +115,10 @@ class CalModel:
         if reference_step:
             reference.step(self.captured_dref)
         self.reference_stepped = reference_step
-        # a tie rounds toward the last zeroing code
         if self.settle and self.count == 0:
-            mean = (self.reference_sum + AVERAGE // 2) // AVERAGE
-            if self.reference_sum % AVERAGE == AVERAGE // 2 and reference.code < mean:
-                mean -= 1
-            reference.add(mean - reference.code)
+            reference.add((self.reference_sum + AVERAGE // 2) // AVERAGE - reference.code)
         if add:
-            if self.requested and inputs.cal_en:
+            if self.requested:
                 for counter in self.counters[:BITS]:
                     counter.add(delta)
             self.reference_start = self.counters[BITS].code

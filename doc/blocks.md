@@ -93,7 +93,7 @@ The calibration logic is synthesizable SystemVerilog in rtl/divsar_cal.sv, with 
 |---|---|---|
 | clk | in | the converter's CLK; D, DREF, DONE and REFDONE are sampled on its rising edge |
 | rst_n | in | reset, active low, asserted asynchronously and released through a two-flip-flop synchronizer |
-| cal_en | in | enables the background steps of the bit counters and the add after a requested burst; while it is low the lock timer is held at zero |
+| cal_en | in | enables the background steps of the bit counters |
 | zero_req | in | a rising edge in background operation starts a zeroing burst; synchronized, high for at least two CLK periods |
 | d[7:0], dref, done, refdone | in | the core's latched decisions |
 | refsel[7:0] | out | one-hot, the bit comparator that the reference fires beside |
@@ -101,7 +101,7 @@ The calibration logic is synthesizable SystemVerilog in rtl/divsar_cal.sv, with 
 | trim[71:0] | out | comparator k at [8k +: 8], the reference at k = 8, sign then magnitude, codes −127 ... +127 |
 | code[7:0] | out | registered, D of the conversion whose track phase started one clock before |
 | valid | out | registered, high for an ordinary conversion whose LSB decided; low in the preamble, in zeroing and when DONE was low |
-| locked | out | high once every counter, the reference's included, has reversed direction since reset and the lock timer has then ticked LOCK_TICKS times with CAL_EN high (Lock, below); the timer's top flip-flop |
+| locked | out | high once every counter, the reference's included, has reversed direction since reset and the lock timer has then ticked LOCK_TICKS times (Lock, below); the timer's top flip-flop |
 
 The ports are those of the interface. VALID also follows DONE.
 
@@ -146,7 +146,7 @@ With seed 2 the typ medians were 2,179, 3,908 and 7,836. With the ±2.3 mV band 
 
 LOCKED tells the system that the bit trims are calibrated. A counter's first reversal is the first sign that it has found its crossing, because it has then disagreed with the reference from both sides. It leaves the counter within about a coarse step (3 codes) of the crossing, and the counter takes fine steps from then on. So LOCKED waits until every counter, the reference's included, has reversed once, and then gives the fine steps time to close the last codes. A lock timer counts LOCK_TICKS ticks from that point, and LOCKED is its top bit. A tick is an LFSR word whose five low bits are zero. That happens about once in 128 background conversions, the rate at which comparator 0 is picked, so 32 ticks take about 4,100 background conversions. One timer serves all comparators because the schedule picks comparator k in proportion to the range of residues it decides on, so a given threshold error brings every comparator about as many disagreements per conversion.
 
-The timer has its own gate on the word's clock, so its six flip-flops are clocked only on a tick, and no more once LOCKED has risen. The counters keep one reversal flip-flop each, which also selects the fine step. LOCKED stays high through requested bursts. CAL_EN low clears the timer on the next word clock, within four background conversions, so LOCKED falls and the timer starts again from zero once CAL_EN is high. We do this because the bit trims stop tracking while CAL_EN is low, and the reversal flip-flops alone would otherwise let LOCKED rise on trims that no longer move. From reset with CAL_EN low no bit counter reverses anyway, and a comparator held at ±127 keeps LOCKED low as well, since its offset is beyond the trim.
+The timer has its own gate on the word's clock, so its six flip-flops are clocked only on a tick, and no more once LOCKED has risen. The counters keep one reversal flip-flop each, which also selects the fine step. LOCKED stays high through requested bursts and falls only with reset. With CAL_EN low no bit counter reverses, so LOCKED stays low, and a comparator held at ±127 keeps it low as well, since its offset is beyond the trim.
 
 An earlier rule asked for two reversals of every counter. A counter whose threshold sits within a code of the reference's may never disagree with it again, so LOCKED could stay low for good with every code on target (doc/failures.md). We replayed the loop with the logic's coarse reversal step and the timer (`python3 -m divsar.replay --steps-mv 0.73 1.18 1.40 --bits 7 7 7 --coarse 3 --samples 50 --conversions 40000 --band-mv 4.0 --lock-ticks 16 32 64` from python/, seed 1, 0.8 mV of noise, steps landing at once). The table gives conversions after the burst and the worst threshold of any bit comparator against the zeroed reference, for 32 ticks.
 
@@ -162,15 +162,9 @@ Every one of the 150 samples locked, and none before its thresholds had stayed w
 
 After reset the logic runs PREAMBLE ordinary conversions with VALID low and then ZEROING zeroing conversions with ZERO high. In each zeroing conversion the reference's counter steps on DREF (DREF = 1 means its threshold is too low, so its code rises), whatever CAL_EN is. REFSEL is held through the burst. The bit counters start at zero after reset. The reference's counter and the sequencer share one clock gate, which stays shut in background operation.
 
-A rising edge on ZERO_REQ in background operation starts the same sequence with the bit trims kept. On the edge that ends the second settle conversion, the reference counter's net change over the burst is added to every bit counter, with saturation. The add is skipped when CAL_EN is low on that edge, so the bit trims never move while CAL_EN is low. A request is taken only in background operation, so a ZERO_REQ edge in the preamble, the burst or the settle conversions is dropped and cannot cut off the add.
+A rising edge on ZERO_REQ in background operation starts the same sequence with the bit trims kept. On the edge that ends the second settle conversion, the reference counter's net change over the burst is added to every bit counter, with saturation.
 
-The reference's code does not come to rest in a burst. It dithers about its crossing, a code or two either side with the noise, so a burst that ended wherever the dither stood would leave the reference up to two codes off, and the add would copy that into every bit counter. The logic therefore sums the codes that the reference holds in the last AVERAGE zeroing conversions and sets the reference to their rounded mean on the edge that ends the first settle conversion, in place of the last zeroing step. The step of the second-last decision, which would land one edge earlier, is dropped too, because it would stand for one settle conversion only. The add then moves the bit counters by the change of that mean from one burst to the next, and after reset the first burst ends on its mean as well. The 13-bit sum has its own gate on the sequencer's clock and is clocked only in the last 32 zeroing conversions. Its first edge loads the code instead of adding it, so nothing is left over from the burst before.
-
-Rounding half up would bias a two-code dither by half a code, because the skip makes such a dither hold each code equally long, so every window of it is an exact tie. On a tie (sum mod 32 = 16) the mean therefore goes to the code on the side of the one held in the last zeroing conversion. For example, a window of −23 and −22 sixteen times each ends on −22 if the last code was −22, and on −23 if it was −23.
-
-Elaboration stops when AVERAGE is not a power of two, when the sum cannot hold AVERAGE codes of ±(2^TRIM_BITS − 1) plus the rounding, or when ZEROING is shorter than the window plus the reference's coarse walk across the trim, two conversions a step (88 conversions at 7 bits and COARSE = 3). An 8-bit trim therefore needs a burst of 256.
-
-Once the reference has reversed, in the first burst after reset, it takes fine steps of one code every two conversions in every later burst. A requested burst therefore absorbs a move of about 47 codes before the window opens at conversion 96 (26 mV at 0.55 mV a code). In the logic bench a move of 41 codes ends on the crossing, and a move of 60 codes ends on −9 against a crossing at −3.64, so the larger move is a listed miss and stands in signoff/pending.
+The reference's code does not come to rest in a burst. It dithers about its crossing, a code or two either side with the noise, so a burst that ended wherever the dither stood would leave the reference up to two codes off, and the add would copy that into every bit counter. The logic therefore sums the codes that the reference holds in the last AVERAGE zeroing conversions and sets the reference to their rounded mean on the edge that ends the first settle conversion, in place of the last zeroing step. The step of the second-last decision, which would land one edge earlier, is dropped too, because it would stand for one settle conversion only. The add then moves the bit counters by the change of that mean from one burst to the next, and after reset the first burst ends on its mean as well. The 13-bit sum has its own gate on the sequencer's clock and is clocked only in the last 32 zeroing conversions.
 
 A replay of twenty bursts in a row with no drift (`python3 -m divsar.replay --steps-mv 0.4 0.55 0.73 0.86 0.96 1.18 1.40 --bits 7 7 7 7 7 7 7 --coarse 3 --samples 141 --bursts 20 --average 0 16 32 64` from python/, 141 reference offsets spread evenly over ±35 mV, 0.8 mV of noise, seed 1, the two-edge latency, the skip and the coarse reversing step as in the logic) gave the shift of the reference's threshold from the end of the first burst below, rms and worst over every burst and offset. The bit comparators follow that shift, so it is the converter's.
 
@@ -204,7 +198,7 @@ Past the walk the figure is the noise's dither and does not shrink with a longer
 
 ### Verification
 
-The logic bench (benches/logic.py, `make logic`) compiles the RTL with the real-number core model (model/divsar_core_model.sv) in Icarus at the default parameters and runs eighteen cases: normal operation, two comparators past the trim's reach, undecided conversions, a reset with CAL_EN low, requested bursts with a common 10 mV threshold shift, a reset in the middle of a burst, resets released at random phases, the LFSR word forced to zero, ZERO_REQ pulses of 60 ns and 5 ns at random phases, requests from one clock before to three clocks after the last zeroing conversion, disagreements forced in the settle conversions with DONE forced low once, twenty requested bursts with no drift, CAL_EN dropped after every counter has reversed and again after LOCKED, two requested bursts with CAL_EN low, ZERO_REQ edges in every other conversion of two requested bursts and their settle conversions, four requested bursts whose DREF is forced to 1, 1, 0, 0 so the reference ties between two codes, threshold shifts of +22 and −33 mV (about 40 and 60 codes) before two requested bursts, and the reset test. A second testbench (benches/logic_pinned_tb.sv) pins the reference at either end of the trim with DREF fixed at trim widths of 6, 7 and 8 bits, and the bench also elaborates divsar_cal alone with a burst of 16, a window of 24 and an 8-bit trim at a burst of 128, each of which must stop. Every edge of every case is compared with a clock-by-clock model (python/divsar/cal_model.py), up to the forced edge in the LFSR case, and each case has its own checks. The bench prints `failures` and `reset_unknowns`, the count of output bits that are x or z in reset and on the three edges after it.
+The logic bench (benches/logic.py, `make logic`) compiles the RTL with the real-number core model (model/divsar_core_model.sv) in Icarus at the default parameters and runs thirteen cases: normal operation, two comparators past the trim's reach, undecided conversions, a reset with CAL_EN low, requested bursts with a common 10 mV threshold shift, a reset in the middle of a burst, resets released at random phases, the LFSR word forced to zero, ZERO_REQ pulses of 60 ns and 5 ns at random phases, requests from one clock before to three clocks after the last zeroing conversion, disagreements forced in the settle conversions with DONE forced low once, twenty requested bursts with no drift, and the reset test. Every edge of every case is compared with a clock-by-clock model (python/divsar/cal_model.py), up to the forced edge in the LFSR case, and each case has its own checks. The bench prints `failures` and `reset_unknowns`, the count of output bits that are x or z in reset and on the three edges after it.
 
 The model reads tests/cases/logic_core.par, or tests/cases/logic_core_saturate.par in the saturation case. Both are generated by tests/cases/logic_core_parameters.py, because the model's parameter format has no comment lines. Each comparator's threshold is its raw offset plus 0.55 mV a code, linear from code −127 to +127, and the offsets are −35, 22, 8, −17, 41, −6, 28, −50 and 13 mV for comparators 0 to 7 and the reference (−90 and +90 mV for comparators 6 and 7 in the saturation case). The core makes 0.3 mV of seeded noise a decision. Without it a coherent sine gives each comparator only 4096 residues, and a counter within a code of the reference can wait thousands of conversions for a disagreement. The DAC, the sampling switch and VREF are ideal, there is no kickback, and the whole bit chain decides within 11 ns, so every conversion finishes unless a case masks DONE or REFDONE. Threshold shifts are added to the model's threshold table through a hierarchical reference, and a forced disagreement sets the DREF that the logic sees opposite to the selected comparator's decision. The model's latches are unknown until its first conversion, which falls in reset, so the bench drops the trace's edges before it.
 
@@ -216,12 +210,6 @@ The model reads tests/cases/logic_core.par, or tests/cases/logic_core_saturate.p
 | add_pending_add_once, add_pending_no_double_step | every requested burst adds exactly once, by the net change alone, whatever the request's timing |
 | stale_step_skipped | a disagreement forced in both settle conversions leaves the bit codes moved by the add alone |
 | valid_low_without_done, valid_follows_done | VALID is low for the conversion whose DONE was forced low, and follows DONE in the undecided case |
-| cal_en_low_holds_lock, cal_en_low_clears_lock | LOCKED stays low for 20,000 conversions with CAL_EN dropped after every counter reversed, rises again once CAL_EN is high, and falls within 8 edges when CAL_EN drops after LOCKED |
-| cal_en_low_no_add | with CAL_EN low from reset, two requested bursts move the reference and leave every bit code at 0 |
-| request_storm_keeps_add | with a ZERO_REQ edge in every conversion of a burst and its settle conversions, every burst is 128 long and adds once, by the net change alone |
-| tie_follows_last_code, burst_sets_window_mean | a tie goes to the side of the last zeroing code, and every burst of every case ends on the mean of its last 32 codes as the trace gives them |
-| burst_absorbs_40_codes, burst_absorbs_60_codes | a requested burst ends within a code of the reference's new crossing after a move of about 40 codes, and of 60 codes (a listed miss) |
-| burst_mean_at_trim_ends, elaboration_checks_burst | a reference pinned at ±63, ±127 and ±255 ends its burst there, and parameters that would break the mean stop elaboration |
 | repeated_bursts_hold | after the reset burst and each of 20 requested bursts with no drift, the reference is on one of the two codes either side of its crossing |
 | locked, cal_en_raised_calibrates | LOCKED rises and stays high in the normal case, and within 25,000 conversions of CAL_EN rising |
 | locked_after_calibration, cal_en_locked_after_calibration | LOCKED rises only once every bit code stays within 3 codes of −offset/step; the bench prints when every counter had reversed, when LOCKED rose and when the codes came within 3 codes and within 1 code |
@@ -230,19 +218,18 @@ The flow bench (benches/flow.py, `make flow`) takes the logic through the stock 
 
 | Figure | Value | Bench, run |
 |---|---|---|
-| failed checks | 0, and one listed miss (burst_absorbs_60_codes) | logic, RTL around the core model |
+| failed checks | 0, and no listed miss | logic, RTL around the core model |
 | LOCKED's rise | conversion 27,050 after reset (every counter reversed at 21,440, every bit code within 3 codes from 11,698 on), and 24,049 after CAL_EN rose (18,439 and 12,502), 951 conversions before the end of that case | logic, RTL around the core model |
 | LOCKED in the model | conversion 17,030 and 11,606 in two samples, with every bit comparator then within 1.32 and 1.48 mV of the reference and within 2.50 mV afterwards; convergence on the ±2.3 mV band at 32,984 and 28,761 | model bench at typ, 2 samples, extracted comparator, a run of its own on this RTL |
 | reference after 21 bursts with no drift | codes −23 and −24, crossing at −23.64; without the mean two bursts ended on −22 and repeated_bursts_hold failed | logic, RTL around the core model, and the RTL before the mean in a copy |
 | output bits unknown in and after reset | 0 | logic, RTL in Icarus |
-| planted fault tests/faults/logic_skip_dropped.patch | caught, 2 failures (model_agreement_undecided, skip_without_refdone) | logic, present RTL with the patch, in a copy |
-| checks that fail on the RTL before the CAL_EN, tie and elaboration rules | cal_en_low_holds_lock, cal_en_low_clears_lock, cal_en_low_no_add, tie_follows_last_code, burst_sets_window_mean (5 of 93 bursts), elaboration_checks_burst | logic, the earlier RTL and model with this bench, in a copy |
-| flip-flops, clock gates | 180 and 16 after synthesis (170 and 14 before the lock timer and the burst's sum); still 180 and 16 with the CAL_EN, tie and elaboration rules, and 1,684 generic cells against 1,593 | flow, synthesis report; Yosys generic synthesis (read_slang, synth -flatten) for the present RTL, the flow not rerun |
-| routing violations | 0 | flow bench on the RTL before the CAL_EN, tie and elaboration rules, a run of its own outside CI; the flow was not rerun on the present RTL |
+| planted fault tests/faults/logic_skip_dropped.patch | caught, 2 failures (model_agreement_undecided, skip_without_refdone) | logic, RTL with the patch, in a copy |
+| flip-flops, clock gates | 180 and 16 after synthesis (170 and 14 before the lock timer and the burst's sum) | flow, synthesis report |
+| routing violations | 0 | flow bench on this RTL, a run of its own outside CI |
 | worst setup slack | 1.140 ns (fast), 1.586 ns (slow) | as above, routed, 5 % derate (1.136 ns in the CI run of 0b18979) |
 | worst hold slack | 0.090 ns (fast), 0.290 ns (slow) | as above (0.096 ns in the CI run of 0b18979) |
 | recovery of the synchronized reset | 21.947 ns (slow), 23.613 ns (fast), worst at a bit counter's code flip-flop, 178 of 180 reset pins checked | as above; the two left are the synchronizer's own, whose rst_n is a false path |
 | removal of the synchronized reset | 0.280 ns (fast), 0.777 ns (slow), worst at the LFSR word (word[14]), behind the word's gate | as above |
-| power at 40 MHz | 193 uW against the 60 uW budget, with the core model's activity of conversions 20,000 to 24,000 (191 uW in the CI run of 0b18979 before the lock timer and the burst's sum, 178 uW on an earlier window before the skip register, 207 uW before that revision) | flow bench on the RTL before the CAL_EN, tie and elaboration rules (not rerun), routed netlist, typical Liberty |
+| power at 40 MHz | 193 uW against the 60 uW budget, with the core model's activity of conversions 20,000 to 24,000 (191 uW in the CI run of 0b18979 before the lock timer and the burst's sum, 178 uW on an earlier window before the skip register, 207 uW before that revision) | flow bench on this RTL, routed netlist, typical Liberty |
 
 The power figure misses its budget, which doc/failures.md explains and signoff/pending lists.

@@ -239,7 +239,3 @@ At typ sample 2 the nine threshold decks read t(1 mV) = 0.783 ns and tau = 0.037
 ## Block deck split in two
 
 The block deck split into one deck for the sampling switches and one for the delay cells and the VREF decoupling took 31 % less time in device evaluation, but the delay cells read delays up to 7 % apart from the whole deck's (64 units: 0.625 ns against 0.589 ns, typ sample 2). In the whole deck they share the 1 ohm supply with the switches' clock buffers, so their delay depends on the other blocks beside them. The deck stays whole, and which of the two delays is right is not settled.
-
-## A tie that kept the last code moved the reference off its crossing
-
-The first rule for a window whose mean lies exactly between two codes kept the code of the last zeroing conversion. The logic bench then failed repeated_bursts_hold (`logic`, RTL around the core model, run of its own): one of the 21 bursts ended on −22, 1.64 codes from the crossing at −23.64. That window had spanned three codes with its mean at −23.5, and the last code, −22, lay outside the two codes of the tie. The tie now goes to whichever of the two codes is on the side of the last one, so that burst ends on −23, and the check passes.
