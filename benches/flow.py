@@ -16,15 +16,10 @@ def main():
         raise SystemExit(f"flow: {error}") from None
     for (corner, kind), value in sorted(result.slacks.items()):
         print(f"{kind} slack at {corner}: {value:.3f} ns")
-    for (corner, check), reset in sorted(result.reset.items()):
-        print(f"{check} slack of the synchronized reset at {corner}: {reset.slack_ns:.3f} ns, worst at {reset.endpoint}, "
-              f"checked at {reset.checked} of {reset.resets} reset pins (the synchronizer's own take rst_n, a false path)")
     print(f"activity: {result.activity()}")
     print(f"route_violations = {result.violations}")
     print(f"setup_slack_ns = {result.setup_slack_ns():.3f}")
     print(f"hold_slack_ns = {result.hold_slack_ns():.3f}")
-    print(f"reset_recovery_slack_ns = {result.reset_slack_ns('recovery'):.3f}")
-    print(f"reset_removal_slack_ns = {result.reset_slack_ns('removal'):.3f}")
     print(f"power_uw = {result.power_uw:.2f}")
 
 

@@ -249,14 +249,6 @@ module logic_tb;
         zero_req = 1'b0;
         conversions(400);
       end
-    end else if (scenario == "repeated_bursts") begin
-      // requests with no drift, so a burst's end moves only with the dither
-      start(1'b1);
-      conversions(6000);
-      repeat (20) begin
-        request();
-        conversions(400);
-      end
     end else if (scenario == "stale_step") begin
       // disagreements forced in the two conversions evaluated before the add, then DONE low once
       start(1'b1);

@@ -192,9 +192,6 @@ def main():
     for index in list(range(0, CALIBRATION_CONVERSIONS, 2000)) + [CALIBRATION_CONVERSIONS - 1]:
         row = [codes[index, model.REFERENCE]] + [codes[index, k] for k in range(model.BITS - 1, -1, -1)]
         print(f"{index:10d} " + " ".join(f"{code:+5d}" for code in row))
-    rises = np.flatnonzero(run["locked"][:CALIBRATION_CONVERSIONS])
-    print(f"LOCKED rose at conversion {rises[0]}, against convergence at {converged}" if rises.size
-          else f"LOCKED still low after {CALIBRATION_CONVERSIONS} conversions, against convergence at {converged}")
     final = offsets[-model.TAIL:].mean(axis=0) * 1e3
     print("offset against the reference after calibration, mV: " + " ".join(f"{value:+.2f}" for value in final))
     print(f"raw offsets against the reference, mV: "

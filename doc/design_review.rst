@@ -291,8 +291,8 @@ The revised calibration logic, the levels' trims from the model, the power accou
    * - 49
      - A requested burst ends wherever the reference's dither stands, and the add copies that into every bit counter. Twenty repeated bursts with no drift shifted the converter by 1.30 mV rms and 4.72 mV (0.76 LSB) at worst at 1.18 mV a code in the reviewer's replay.
      - moderate
-     - The reference is set to the rounded mean of the codes it held in the burst's last 32 zeroing conversions, on the edge where its last step used to land, and the add copies the change of that mean (doc/blocks.md, Zeroing).
-     - Replay of 20 bursts with no drift at seven steps from 0.40 to 1.40 mV (``divsar.replay --bursts 20 --average 0 16 32 64``): 0.59 mV rms and 1.18 mV at worst at 1.18 mV a code against 1.33 and 4.72 mV with the last code, 1.92 mV at worst over every step. ``logic``, check repeated_bursts_hold: 21 bursts end on codes −23 and −24 with the crossing at −23.64, and the logic without the mean ended two on −22 and failed it.
+     - Open. The reference's code averaged over the burst's last conversions before the add, or the add dropped as cases 37 and 38 ask.
+     - Open: a replay of repeated bursts with no drift at every step, and a logic bench check.
    * - 50
      - model_diff_lsb compares codes at code centres, so it reads 0 or at least 1 LSB. Transitions 0.45 LSB off on either side read 0, and transitions at +0.49 and +0.51 LSB read 1.
      - moderate
@@ -311,8 +311,8 @@ The revised calibration logic, the levels' trims from the model, the power accou
    * - 53
      - The flow reports removal of rst_n at the synchronizer, where rst_n is asynchronous by design, and not the recovery and removal of the synchronized reset at its destinations, some of them behind clock gates.
      - minor
-     - rst_n is a false path in flow/divsar_cal.sdc, and flow/report.tcl reports the worst recovery and removal of the synchronized reset over every flip-flop behind the synchronizer, each against its own gated or free-running clock, with the number of reset pins checked. The flow bench prints them, with rows of their own at 0 ns.
-     - ``flow`` at the slow and fast corners (rows flow_reset_recovery, flow_reset_removal): recovery 21.947 ns (slow) and 23.613 ns (fast), removal 0.280 ns (fast, at word[14] behind the word's gate) and 0.777 ns (slow), at 178 of 180 reset pins.
+     - Open. rst_n into the synchronizer as a false path, and recovery and removal at every destination.
+     - Open: ``flow`` at the slow and fast corners.
    * - 54
      - The add moves every bit counter by the reference's change in codes, which is exact only for a linear trim. A bit at code 80 with about 0.7 mV a code moves 3.5 mV where the reference moved 6 mV.
      - minor

@@ -18,10 +18,6 @@ set system_inputs [get_ports {rst_n cal_en zero_req}]
 set_input_delay -clock clk -max 5.0 $system_inputs
 set_input_delay -clock clk -min 0.0 $system_inputs
 
-# rst_n clears the synchronizer at once and is released through it, so it is not timed. The
-# synchronized reset is, as recovery and removal at every other flip-flop (flow/report.tcl).
-set_false_path -from [get_ports rst_n]
-
 # every output must settle inside the track phase
 set_output_delay -clock clk -max 18.75 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]

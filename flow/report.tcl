@@ -19,19 +19,6 @@ foreach corner {slow fast} {
   puts "corner $corner hold [format %.3f [sta::worst_slack -min -corner $corner]]"
 }
 
-# Recovery and removal of the synchronized reset. Every other flip-flop is one of its
-# destinations, many of them behind clock gates, and each is checked against its own clock.
-set resets [llength [get_pins -hierarchical */RESET_B]]
-foreach corner {slow fast} {
-  foreach {check delay} {recovery max removal min} {
-    set ends [find_timing_paths -path_group asynchronous -path_delay $delay -corner $corner \
-                -group_path_count 100000 -endpoint_path_count 1]
-    set worst [lindex $ends 0]
-    puts "corner $corner $check [format %.3f [get_property $worst slack]] [llength $ends] of $resets\
-          at [get_full_name [get_property $worst endpoint]]"
-  }
-}
-
 # power at typical with the activity of normal operation
 read_vcd -scope flow_tb/dut $::env(VCD)
 report_power -corner typ

@@ -1,10 +1,9 @@
 // Background calibration of the divsar comparators. After reset, and on each ZERO_REQ pulse, a
 // few ordinary conversions are followed by a burst of zeroing conversions, in which the reference's
-// trim counter walks to its zero crossing and ends on the mean of its last codes. In ordinary
-// conversions a 15-bit LFSR picks the bit comparator that the reference fires beside, and when the
-// two disagree that comparator's trim counter steps toward the reference. Decisions are captured
-// on CLK's rising edge and the step they call for is taken one clock later, so every step works
-// from registers.
+// trim counter walks to its zero crossing. In ordinary conversions a 15-bit LFSR picks the bit
+// comparator that the reference fires beside, and when the two disagree that comparator's trim
+// counter steps toward the reference. Decisions are captured on CLK's rising edge and the step
+// they call for is taken one clock later, so every step works from registers.
 
 module divsar_cal #(
     parameter int BITS = 8,
@@ -12,8 +11,6 @@ module divsar_cal #(
     parameter int COARSE = 3,
     parameter int PREAMBLE = 4,
     parameter int ZEROING = 128,
-    parameter int AVERAGE = 32,
-    parameter int LOCK_TICKS = 32,
     parameter logic [14:0] SEED = 15'h0001
 ) (
     input  logic clk,
@@ -72,7 +69,7 @@ module divsar_cal #(
   // sequencer state, for the conversion in progress
   logic run, settle, requested, burst_end;
   logic [COUNT_BITS-1:0] count;
-  logic add, load, reference_window;
+  logic add, reference_window;
   logic sequencer_clk;
 
   // only background conversions take a request
@@ -81,9 +78,8 @@ module divsar_cal #(
   // the add lands on the edge that ends the last settle conversion
   assign add = settle & count == COUNT_BITS'(SETTLE - 1);
 
-  // The captured conversion was a zeroing one, but not the last two. A step taken on the last
-  // zeroing edge would stand for one settle conversion only before the mean replaces it.
-  assign reference_window = zero & count != '0 & count != COUNT_BITS'(ZEROING - 1);
+  // the captured conversion was a zeroing one
+  assign reference_window = zero & count != '0 | settle & count == '0;
 
   // Sequence: preamble, zeroing, settle, background. In background the gate stays shut except
   // on a request and on the one edge that clears burst_end.
@@ -175,7 +171,7 @@ module divsar_cal #(
   // take no step, because they were evaluated with the bit trims from before the add. The bit
   // counters' own gates sit behind one shared gate that opens only when one of them moves.
   logic [BITS-1:0] captured_select;
-  logic [BITS:0] reversed;
+  logic [BITS:0] settled;
   logic bits_clk, start_clk;
   logic [BITS-1:0] bit_step;
   logic [BITS-1:0] last_step;
@@ -208,28 +204,8 @@ module divsar_cal #(
         .clk(bits_clk), .rst_n(reset_n),
         .step(bit_step[k]), .up(code[k]),
         .add(add & requested), .delta,
-        .code(unused_code), .trim(trim[k*FIELD +: FIELD]), .reversed(reversed[k]));
+        .code(unused_code), .trim(trim[k*FIELD +: FIELD]), .settled(settled[k]));
   end
-
-  // Burst's end. The code dithers about its crossing, so the reference is set to the rounded mean
-  // of the codes it held in the last AVERAGE zeroing conversions, on the edge after the burst.
-  localparam int SUM_BITS = TRIM_BITS + 1 + $clog2(AVERAGE);
-
-  logic signed [SUM_BITS-1:0] sum, rounded;
-  logic signed [TRIM_BITS+1:0] to_mean;
-  logic sum_clk;
-
-  assign load = settle & count == '0;
-
-  divsar_clock_gate sum_gate (.clk(sequencer_clk), .enable(zero & count >= COUNT_BITS'(ZEROING - AVERAGE)), .gated_clk(sum_clk));
-
-  always_ff @(posedge sum_clk or negedge reset_n)
-    if (!reset_n) sum <= '0;
-    else if (count == COUNT_BITS'(ZEROING - AVERAGE)) sum <= SUM_BITS'(reference_code);
-    else sum <= sum + SUM_BITS'(reference_code);
-
-  assign rounded = (sum + SUM_BITS'(AVERAGE / 2)) >>> $clog2(AVERAGE);
-  assign to_mean = (TRIM_BITS+2)'(rounded) - (TRIM_BITS+2)'(reference_code);
 
   // Reference's counter, stepped only in zeroing conversions, clocked from the sequencer's gate.
   // A step lands two edges after its conversion, so the conversion after a stepped one was
@@ -245,8 +221,8 @@ module divsar_cal #(
   divsar_trim_counter #(.TRIM_BITS(TRIM_BITS), .COARSE(COARSE)) reference (
       .clk(sequencer_clk), .rst_n(reset_n),
       .step(reference_step), .up(captured_dref),
-      .add(load), .delta(to_mean),
-      .code(reference_code), .trim(trim[BITS*FIELD +: FIELD]), .reversed(reversed[BITS]));
+      .add(1'b0), .delta('0),
+      .code(reference_code), .trim(trim[BITS*FIELD +: FIELD]), .settled(settled[BITS]));
 
   // reference code at the end of the last burst
   divsar_clock_gate start_gate (.clk(sequencer_clk), .enable(add), .gated_clk(start_clk));
@@ -255,21 +231,7 @@ module divsar_cal #(
     if (!reset_n) reference_start <= '0;
     else reference_start <= reference_code;
 
-  // Lock timer. It runs from the last counter's first reversal, which leaves every counter within
-  // about a coarse step of its crossing, for LOCK_TICKS ticks. A tick is a word whose low bits are
-  // zero, about once in 2^(BITS-1) background conversions, the rate at which comparator 0 is picked.
-  localparam int TIMER_BITS = $clog2(LOCK_TICKS) + 1;
-
-  logic [TIMER_BITS-1:0] timer;
-  logic timer_clk;
-
-  divsar_clock_gate timer_gate (.clk(word_clk), .enable(&reversed & ~|word[BITS-4:0] & ~locked), .gated_clk(timer_clk));
-
-  always_ff @(posedge timer_clk or negedge reset_n)
-    if (!reset_n) timer <= '0;
-    else timer <= timer + 1'b1;
-
-  // a flip-flop's output, so LOCKED cannot glitch on the timer's carries
-  assign locked = timer[TIMER_BITS-1];
+  // every counter's reversal flags are flip-flops, and they only ever rise after reset
+  assign locked = &settled;
 
 endmodule

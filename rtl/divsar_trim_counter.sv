@@ -12,7 +12,7 @@ module divsar_trim_counter #(
     input  logic signed [TRIM_BITS+1:0] delta,
     output logic signed [TRIM_BITS:0] code,
     output logic [TRIM_BITS:0] trim,
-    output logic reversed
+    output logic settled
 );
 
   localparam int WIDTH = TRIM_BITS + 3;
@@ -21,6 +21,7 @@ module divsar_trim_counter #(
 
   logic gated_clk;
   logic moved, last_up;
+  logic [1:0] reversals;
   logic signed [WIDTH-1:0] operand, sum, next_code;
 
   // clocked only when it steps or takes an add, because the counters are most of the flip-flops
@@ -31,7 +32,7 @@ module divsar_trim_counter #(
   always_comb begin
     if (add) operand = WIDTH'(delta);
     else if (!step) operand = '0;
-    else if (reversed) operand = up ? WIDTH'(1) : -WIDTH'(1);
+    else if (reversals != 0) operand = up ? WIDTH'(1) : -WIDTH'(1);
     else operand = up ? COARSE_STEP : -COARSE_STEP;
     sum = WIDTH'(code) + operand;
     if (sum > LIMIT) next_code = LIMIT;
@@ -44,13 +45,13 @@ module divsar_trim_counter #(
       code <= '0;
       moved <= 1'b0;
       last_up <= 1'b0;
-      reversed <= 1'b0;
+      reversals <= '0;
     end else begin
       code <= next_code[TRIM_BITS:0];
       if (step) begin
         moved <= 1'b1;
         last_up <= up;
-        if (moved && up != last_up) reversed <= 1'b1;
+        if (moved && up != last_up && reversals != 2'd2) reversals <= reversals + 2'd1;
       end
     end
 
@@ -60,5 +61,7 @@ module divsar_trim_counter #(
   assign magnitude = code[TRIM_BITS-1:0];
   assign negated = -magnitude;
   assign trim = {code[TRIM_BITS], code[TRIM_BITS] ? negated : magnitude};
+
+  assign settled = reversals == 2'd2;
 
 endmodule

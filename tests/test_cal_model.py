@@ -1,6 +1,4 @@
-import numpy as np
-
-from divsar.cal_model import AVERAGE, BITS, COARSE, LIMIT, LOCK_TICKS, PREAMBLE, ZEROING, CalModel, Counter, Inputs
+from divsar.cal_model import BITS, COARSE, LIMIT, PREAMBLE, ZEROING, CalModel, Counter, Inputs
 
 
 def idle(rst_n=1, zero_req=0, dref=0):
@@ -14,7 +12,7 @@ def test_counter_coarse_until_reversal():
     counter.step(False)
     counter.step(False)
     assert counter.code == 2 * COARSE - COARSE - 1
-    assert counter.reversed
+    assert counter.reversals == 1
 
 
 def test_counter_saturates():
@@ -62,48 +60,3 @@ def test_request_in_settle_is_ignored():
     for _ in range(6):
         model.edge(idle(zero_req=1))
     assert model.run and not model.settle and not model.zero
-
-
-def run_background(model, edges):
-    locked = []
-    for _ in range(edges):
-        model.edge(idle())
-        locked.append(model.outputs()[-1])
-    return locked
-
-
-def test_locked_after_every_reversal_and_the_timer():
-    model = CalModel()
-    run_background(model, PREAMBLE + ZEROING + 10)
-    for counter in model.counters:
-        counter.reversed = True
-    locked = run_background(model, 2 ** 14)
-    rise = locked.index(1)
-    assert model.timer == LOCK_TICKS and all(locked[rise:])
-    assert rise > 2 ** (BITS - 1) * LOCK_TICKS // 4
-
-
-def test_unlocked_while_a_counter_has_not_reversed():
-    model = CalModel()
-    run_background(model, PREAMBLE + ZEROING + 10)
-    for counter in model.counters[1:]:
-        counter.reversed = True
-    assert not any(run_background(model, 2 ** 14))
-
-
-def test_burst_ends_on_the_mean_of_its_last_codes():
-    model = CalModel()
-    held = []
-    edges = 0
-    while True:
-        reference = model.counters[BITS]
-        if model.zero and model.count >= ZEROING - AVERAGE:
-            held.append(reference.code)
-        loading = model.settle and model.count == 0
-        # DREF in runs of five, so the code wanders through the window
-        model.edge(idle(dref=edges // 5 % 2))
-        edges += 1
-        if loading:
-            break
-    assert len(held) == AVERAGE and len(set(held)) > 2
-    assert model.counters[BITS].code == int(np.floor(np.mean(held) + 0.5))

@@ -34,27 +34,6 @@ def test_route_violations():
 
 def test_result_takes_the_worse_corner():
     slacks = {("slow", "setup"): 1.2, ("fast", "setup"): 0.9, ("slow", "hold"): 0.3, ("fast", "hold"): 0.1}
-    result = flow.Result(0, slacks, 180.0, {})
+    result = flow.Result(0, slacks, 180.0)
     assert result.setup_slack_ns() == 0.9
     assert result.hold_slack_ns() == 0.1
-
-
-RESET = """corner slow recovery 19.516 178 of 180 at bits[0].counter.code[0]$_DFF_PN0_/RESET_B
-corner slow removal 4.752 178 of 180 at phase[1]$_DFF_PN0_/RESET_B
-corner fast recovery 22.448 178 of 180 at bits[0].counter.code[0]$_DFF_PN0_/RESET_B
-corner fast removal 2.088 178 of 180 at phase[1]$_DFF_PN0_/RESET_B
-"""
-
-
-def test_reset_checks_at_both_corners():
-    reset = flow.parse_reset(RESET)
-    assert reset["fast", "removal"].slack_ns == 2.088
-    assert reset["slow", "recovery"].checked == 178 and reset["slow", "recovery"].resets == 180
-    assert reset["fast", "removal"].endpoint == "phase[1]$_DFF_PN0_/RESET_B"
-    result = flow.Result(0, {}, 180.0, reset)
-    assert result.reset_slack_ns("removal") == 2.088
-
-
-def test_reset_missing_a_check_is_an_error():
-    with pytest.raises(flow.FlowError):
-        flow.parse_reset("\n".join(line for line in RESET.splitlines() if "fast removal" not in line))

@@ -37,31 +37,3 @@ def test_zeroing_reaches_the_limit_cycle_within_64():
     residual = np.abs(offsets + history[63] * 0.55e-3)
     assert residual.max() < 3e-3
     assert np.abs(history[63].astype(int) - history[-1]).max() <= 4
-
-
-def test_lock_ticks_once_a_word_period_per_zero_pattern():
-    # every nonzero state comes once a period, and four states make a word
-    ticks = replay.lock_ticks(4 * (2 ** 15 - 1))
-    assert ticks.sum() == 2 ** (15 - (replay.BITS - 3)) - 1
-
-
-def test_locked_waits_for_the_last_reversal():
-    history = np.zeros((20000, 1, replay.BITS), dtype=np.int16)
-    history[10:, 0, :] = 3
-    history[20:, 0, :] = 2
-    history[20:, 0, 5] = 3
-    history[30:, 0, 5] = 5
-    history[5000:, 0, 5] = 4
-    assert replay.first_reversals(history)[0].tolist() == [20] * 5 + [5000] + [20] * 2
-    locked = replay.locked_at(history, 4)[0]
-    ticks = np.cumsum(replay.lock_ticks(20000))
-    assert locked > 5000 and ticks[locked] == ticks[5000] + 4 and ticks[locked - 1] < ticks[locked]
-
-
-def test_burst_mean_steadier_than_the_last_code():
-    offsets = np.linspace(-20e-3, 20e-3, 15)
-    spread = {}
-    for average in (0, 32):
-        ends = replay.bursts(1.18e-3, offsets, 10, coarse=3, average=average, seed=2)
-        spread[average] = np.ptp(ends, axis=0).mean()
-    assert spread[32] < spread[0]

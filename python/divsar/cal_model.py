@@ -11,8 +11,6 @@ LIMIT = 2 ** TRIM_BITS - 1
 COARSE = rtl_parameter("COARSE")
 PREAMBLE = rtl_parameter("PREAMBLE")
 ZEROING = rtl_parameter("ZEROING")
-LOCK_TICKS = rtl_parameter("LOCK_TICKS")
-AVERAGE = rtl_parameter("AVERAGE")
 SETTLE = 2
 SEED = 1
 
@@ -22,13 +20,13 @@ class Counter:
     code: int = 0
     moved: bool = False
     last_up: bool = False
-    reversed: bool = False
+    reversals: int = 0
 
     def step(self, up):
-        size = 1 if self.reversed else COARSE
+        size = 1 if self.reversals else COARSE
         self.add(size if up else -size)
         if self.moved and up != self.last_up:
-            self.reversed = True
+            self.reversals = min(self.reversals + 1, 2)
         self.moved = True
         self.last_up = up
 
@@ -60,22 +58,18 @@ class CalModel:
     requested: bool = False
     count: int = 0
     lfsr: int = SEED
-    word: int = SEED
-    phase: int = 0
-    timer: int = 0
     code: int = 0
     valid: bool = False
     captured_dref: bool = False
     captured_decided: bool = False
     burst_end: bool = False
     reference_start: int = 0
-    reference_sum: int = 0
     reference_stepped: bool = False
     last_step: int = -1
     counters: list = field(default_factory=lambda: [Counter() for _ in range(BITS + 1)])
 
     def outputs(self):
-        locked = self.timer >= LOCK_TICKS
+        locked = all(counter.reversals == 2 for counter in self.counters)
         return (1 << lfsr_select(self.lfsr), int(self.zero), [counter.code for counter in self.counters],
                 self.code, int(self.valid), int(locked))
 
@@ -90,12 +84,6 @@ class CalModel:
         if held:
             return
 
-        # lock timer, on the word's clock
-        tick = (self.run and self.phase == 3 and all(counter.reversed for counter in self.counters)
-                and self.word % 2 ** (BITS - 3) == 0 and self.timer < LOCK_TICKS)
-        if tick:
-            self.timer += 1
-
         # steps from the capture of the conversion before
         add = self.settle and self.count == SETTLE - 1
         delta = self.counters[BITS].code - self.reference_start
@@ -107,16 +95,11 @@ class CalModel:
                 self.counters[selected].step(decision)
                 stepped = selected
         self.last_step = stepped
-        reference = self.counters[BITS]
-        if self.zero and self.count >= ZEROING - AVERAGE:
-            self.reference_sum = reference.code + (self.reference_sum if self.count > ZEROING - AVERAGE else 0)
-        reference_window = self.zero and self.count not in (0, ZEROING - 1)
+        reference_window = self.zero and self.count != 0 or self.settle and self.count == 0
         reference_step = reference_window and self.captured_decided and not self.reference_stepped
         if reference_step:
-            reference.step(self.captured_dref)
+            self.counters[BITS].step(self.captured_dref)
         self.reference_stepped = reference_step
-        if self.settle and self.count == 0:
-            reference.add((self.reference_sum + AVERAGE // 2) // AVERAGE - reference.code)
         if add:
             if self.requested:
                 for counter in self.counters[:BITS]:
@@ -136,9 +119,6 @@ class CalModel:
         # schedule and sequence
         if self.run:
             self.lfsr = lfsr_next(self.lfsr)
-            self.phase = (self.phase + 1) % 4
-            if self.phase == 0:
-                self.word = self.lfsr
         if request:
             self.run = False
             self.requested = True

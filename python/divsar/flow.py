@@ -15,9 +15,9 @@ CORE = ROOT / "model" / "divsar_core_model.sv"
 PARAMETERS = ROOT / "tests" / "cases" / "logic_core.par"
 TESTBENCH = ROOT / "benches" / "flow_tb.sv"
 
-# The window opens well after the coarse walk of the logic bench's normal run (every bit code within
-# 3 codes of its target from about conversion 12,000 with tests/cases/logic_core.par), so it holds
-# the stepping of normal operation and none of the zeroing burst's.
+# The window opens once every trim has stayed within a code of its final value in the logic bench's
+# normal run (from about conversion 20,000 with tests/cases/logic_core.par), so it holds the stepping
+# of normal operation and none of the zeroing burst's.
 SETTLE = 20000
 WINDOW = 4000
 
@@ -27,28 +27,16 @@ class FlowError(RuntimeError):
 
 
 @dataclasses.dataclass
-class Reset:
-    slack_ns: float
-    checked: int
-    resets: int
-    endpoint: str
-
-
-@dataclasses.dataclass
 class Result:
     violations: int
     slacks: dict
     power_uw: float
-    reset: dict
 
     def setup_slack_ns(self):
         return min(self.slacks["slow", "setup"], self.slacks["fast", "setup"])
 
     def hold_slack_ns(self):
         return min(self.slacks["slow", "hold"], self.slacks["fast", "hold"])
-
-    def reset_slack_ns(self, check):
-        return min(self.reset["slow", check].slack_ns, self.reset["fast", check].slack_ns)
 
     def activity(self):
         return (f"gate-level Icarus run of the routed netlist around the core model ({PARAMETERS.name}), "
@@ -78,16 +66,6 @@ def parse_report(text):
     if sorted(slacks) != [("fast", "hold"), ("fast", "setup"), ("slow", "hold"), ("slow", "setup")] or total is None:
         raise FlowError("unparsed slack or power in the report")
     return slacks, float(total.group(4)) * 1e6
-
-
-def parse_reset(text):
-    """Recovery and removal of the synchronized reset at the slow and fast corners."""
-    found = re.findall(r"^corner (\w+) (recovery|removal) (\S+) (\d+) of (\d+) at (\S+)$", text, re.M)
-    reset = {(corner, check): Reset(float(slack), int(checked), int(resets), endpoint)
-             for corner, check, slack, checked, resets, endpoint in found}
-    if sorted(reset) != [("fast", "recovery"), ("fast", "removal"), ("slow", "recovery"), ("slow", "removal")]:
-        raise FlowError("unparsed recovery or removal in the report")
-    return reset
 
 
 def flow(work):
@@ -122,7 +100,6 @@ def flow(work):
         env=environment)
     try:
         slacks, power_uw = parse_report(report.read_text())
-        reset = parse_reset(report.read_text())
     except FlowError as error:
         raise FlowError(f"{error} ({report})") from None
-    return Result(violations, slacks, power_uw, reset)
+    return Result(violations, slacks, power_uw)

@@ -50,13 +50,11 @@ def sine(count):
     return np.resize(record, count)
 
 
-def replay(step_v, code_max, samples, conversions, seed=1, noise_v=NOISE_V, coarse=None, as_logic=False):
+def replay(step_v, code_max, samples, conversions, seed=1, noise_v=NOISE_V, coarse=None):
     """Trim code history of every bit comparator, shape (conversions, samples, BITS), and the raw offsets.
 
     The reference is zeroed, so its threshold is 0. A comparator's threshold is its raw offset
     plus its code times the step; when it disagrees with the reference its code moves toward it.
-    With as_logic the step that reverses is still a coarse one, as the logic takes it; without,
-    it is already fine, as in the runs that chose COARSE.
     """
     generator = np.random.default_rng(seed)
     offsets = np.clip(generator.normal(0, OFFSET_SIGMA_V, (samples, BITS)), -OFFSET_LIMIT_V, OFFSET_LIMIT_V)
@@ -81,9 +79,8 @@ def replay(step_v, code_max, samples, conversions, seed=1, noise_v=NOISE_V, coar
 
                 # a comparator that read 1 where the reference read 0 sits too low, so its code rises
                 move = np.where(decision, 1, -1) * disagree
-                before = reversed_once[:, bit].copy()
                 reversed_once[:, bit] |= disagree & (last_move[:, bit] != 0) & (move != last_move[:, bit])
-                size = np.where(before if as_logic else reversed_once[:, bit], 1, coarse)
+                size = np.where(reversed_once[:, bit], 1, coarse)
                 codes[:, bit] = np.clip(codes[:, bit] + move * size, -code_max, code_max)
                 last_move[:, bit] = np.where(disagree, move, last_move[:, bit])
             if bit:
@@ -125,46 +122,6 @@ def zeroing(step_v, offsets_v, conversions, coarse, seed=1, noise_v=NOISE_V, cod
     return history
 
 
-def bursts(step_v, offsets_v, count, coarse, average=0, seed=1, noise_v=NOISE_V, code_max=127):
-    """Reference code after each of count zeroing bursts in a row, shape (count, len(offsets_v)).
-
-    Each burst starts where the one before ended, and steps land and are skipped as in zeroing(),
-    with the reversing step still a coarse one, as the logic takes it. With average 0 a burst ends
-    where its steps left the code. Otherwise the last two decisions take no step and the code is set
-    to the rounded mean of the codes held in the burst's last `average` conversions, as in the logic.
-    """
-    generator = np.random.default_rng(seed)
-    offsets = np.asarray(offsets_v, dtype=float)
-    none = np.zeros(len(offsets), dtype=np.int64)
-    codes = none.copy()
-    last_move = none.copy()
-    reversed_once = np.zeros(len(offsets), dtype=bool)
-    ends = np.empty((count, len(offsets)), dtype=np.int64)
-    held = np.empty((ZEROING, len(offsets)), dtype=np.int64)
-    for burst in range(count):
-        pending = [none, none]
-        stepped = np.zeros(len(offsets), dtype=bool)
-        for index in range(ZEROING + 2):
-            move = np.where(stepped, 0, pending.pop(0))
-            if average and index >= ZEROING:
-                move = none
-            size = np.where(reversed_once, 1, coarse)
-            reversed_once |= (last_move != 0) & (move != 0) & (move != last_move)
-            codes = np.clip(codes + move * size, -code_max, code_max)
-            last_move = np.where(move != 0, move, last_move)
-            stepped = move != 0
-            if index < ZEROING:
-                held[index] = codes
-                decision = 0 > offsets + codes * step_v + generator.normal(0, noise_v, len(offsets))
-                pending.append(np.where(decision, 1, -1))
-            else:
-                pending.append(none)
-        if average:
-            codes = np.floor(held[-average:].mean(axis=0) + 0.5).astype(np.int64)
-        ends[burst] = codes
-    return ends
-
-
 def convergence(history, offsets, step_v, tail=TAIL, band_v=BAND_V):
     """Per sample, the first conversion after which every comparator stays within the band of its final mean."""
     residual = offsets[None] + history * step_v
@@ -172,68 +129,6 @@ def convergence(history, offsets, step_v, tail=TAIL, band_v=BAND_V):
     outside = np.abs(residual - final[None]) > band_v
     last = np.where(outside.any(axis=0), outside.shape[0] - np.argmax(outside[::-1], axis=0), 0)
     return last.max(axis=1) + PREAMBLE + ZEROING
-
-
-def first_reversals(history):
-    """Per sample and comparator, the conversion whose step first reversed direction, or -1."""
-    moves = np.sign(np.diff(history.astype(np.int64), axis=0, prepend=0))
-    first = np.full(history.shape[1:], -1)
-    for sample, bit in np.ndindex(*history.shape[1:]):
-        lines = np.flatnonzero(moves[:, sample, bit])
-        signs = moves[lines, sample, bit]
-        turns = np.flatnonzero(signs[1:] != signs[:-1])
-        if len(turns):
-            first[sample, bit] = lines[turns[0] + 1]
-    return first
-
-
-def lock_ticks(conversions, state=1):
-    """Background conversions after which the logic's lock timer may tick.
-
-    The LFSR word advances four states after every fourth conversion, and a word whose low
-    BITS - 3 bits are zero ticks the timer on that clock.
-    """
-    ticks = np.zeros(conversions, dtype=bool)
-    word = state
-    for index in range(conversions):
-        if index % 4 == 0:
-            word = state
-        ticks[index] = index % 4 == 3 and word % 2 ** (BITS - 3) == 0
-        state = lfsr_next(state)
-    return ticks
-
-
-def locked_at(history, ticks_needed):
-    """Per sample, the conversion after which LOCKED is high, or -1: every comparator has reversed,
-    then the timer has ticked ticks_needed times."""
-    first = first_reversals(history)
-    ticks = np.cumsum(lock_ticks(history.shape[0]))
-    locked = np.full(history.shape[1], -1)
-    for sample in range(history.shape[1]):
-        if (first[sample] < 0).any():
-            continue
-        ready = first[sample].max()
-        later = np.flatnonzero(ticks >= ticks[ready] + ticks_needed)
-        if len(later):
-            locked[sample] = later[0]
-    return locked
-
-
-def print_lock(history, offsets, step_v, ticks_needed, band_v):
-    """LOCKED against the counters' reversals and the thresholds' convergence."""
-    ready = first_reversals(history).max(axis=1)
-    locked = locked_at(history, ticks_needed)
-    done = locked >= 0
-    residual = np.abs(offsets[None] + history * step_v).max(axis=2)
-    at_lock = np.array([residual[line, sample] for sample, line in enumerate(locked) if line >= 0]) * 1e3
-    after = np.array([residual[line:, sample].max() for sample, line in enumerate(locked) if line >= 0]) * 1e3
-    converged = convergence(history, offsets, step_v, band_v=band_v) - PREAMBLE - ZEROING
-    early = int(np.sum(done & (locked < converged)))
-    print(f"  every counter reversed: median {np.median(ready):.0f}, max {ready.max()} conversions; "
-          f"LOCKED after {ticks_needed} ticks in {done.sum()} of {len(locked)} samples: median {np.median(locked[done]):.0f}, "
-          f"max {locked[done].max()}; worst threshold {at_lock.max():.2f} mV at LOCKED's rise "
-          f"(median {np.median(at_lock):.2f}), {after.max():.2f} mV after; "
-          f"{early} samples locked before the {band_v * 1e3:.1f} mV band held")
 
 
 def summary(converged, group, limit):
@@ -254,10 +149,6 @@ def main():
     parser.add_argument("--band-mv", type=float, default=BAND_V * 1e3)
     parser.add_argument("--zeroing", type=int, nargs="+", help="replay zeroing bursts and print the code after each length")
     parser.add_argument("--offset-mv", type=float, default=35.0, help="largest raw reference offset in the zeroing replay")
-    parser.add_argument("--bursts", type=int, help="replay this many zeroing bursts in a row and print the reference's spread")
-    parser.add_argument("--average", type=int, nargs="+", default=[0],
-                        help="conversions at a burst's end whose mean code ends it, 0 for the last code")
-    parser.add_argument("--lock-ticks", type=int, nargs="+", help="replay as the logic steps and print when LOCKED rises")
     arguments = parser.parse_args()
     for step_mv, bits in zip(arguments.steps_mv, arguments.bits):
         step = step_mv * 1e-3
@@ -265,32 +156,13 @@ def main():
             if arguments.zeroing:
                 print_zeroing(step, coarse, arguments)
                 continue
-            if arguments.bursts:
-                print_bursts(step, coarse, arguments)
-                continue
             history, offsets = replay(step, 2 ** bits - 1, arguments.samples, arguments.conversions, arguments.seed,
-                                      coarse=coarse, as_logic=arguments.lock_ticks is not None)
+                                      coarse=coarse)
             converged = convergence(history, offsets, step, band_v=arguments.band_mv * 1e-3)
             result = summary(converged, 5, arguments.limit)
             print(f"{bits} bits, {step_mv:.2f} mV step, coarse {coarse} codes, band {arguments.band_mv:.1f} mV: "
                   f"median {result['median']:.0f}, 90 % {result['p90']:.0f}, max {result['max']} conversions; "
                   f"{result['sets_over_limit'] * 100:.0f} % of {result['sets']} five-sample sets pass {arguments.limit}")
-            for ticks in arguments.lock_ticks or []:
-                print_lock(history, offsets, step, ticks, arguments.band_mv * 1e-3)
-
-
-def print_bursts(step, coarse, arguments):
-    """Reference threshold after repeated bursts with no drift, and its shift from the first burst's end."""
-    offsets = np.linspace(-arguments.offset_mv, arguments.offset_mv, arguments.samples) * 1e-3
-    for average in arguments.average:
-        ends = bursts(step, offsets, arguments.bursts, coarse, average, arguments.seed)
-        residual = (offsets + ends * step) * 1e3
-        shift = residual[1:] - residual[0]
-        print(f"{step * 1e3:.2f} mV step, {arguments.bursts} bursts, "
-              f"{'last code' if average == 0 else f'mean of the last {average}'}: "
-              f"threshold {np.sqrt(np.mean(residual ** 2)):.2f} mV rms, {np.abs(residual).max():.2f} mV at worst; "
-              f"shift from the first burst {np.sqrt(np.mean(shift ** 2)):.2f} mV rms, {np.abs(shift).max():.2f} mV at worst, "
-              f"{np.abs(np.diff(ends, axis=0)).max()} codes at most between bursts")
 
 
 def print_zeroing(step, coarse, arguments):

@@ -38,7 +38,7 @@ The figures below come from one clean-clone run of `.ci/run` on an 8-core machin
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0, three listed misses (below) | RTL around the model in Icarus, `logic` |
 | flow rows | no violation or negative slack | no value in the CI run (time-out, above); 0 routing violations, setup slack 1.136 ns, hold slack 0.096 ns in a run of the flow bench of its own on the same RTL | routed logic, `flow` |
 
-The project's own rows held as well: every levels conversion finished and the reference agreed with its bit in every one, both values of D0 and D1 were read, and the reference's clock stayed within 2.0 ps of its bit's clock at every corner. Zeroing from the supply ramp at typ and slow_cold crossed once, with no code on the wrong side, on the code of the comparator's own search, with the bit chain idle and the reference deciding in every zeroing conversion. The trim walk at typ read all 44 of its tests right. The near-tie loser stays clear of the driver's switching point at every corner. In that run three checks of the logic bench stood as listed misses, because LOCKED waited for a second reversal of every counter. The logic has changed since: LOCKED rises once every counter has reversed and a lock timer has then run about 4,100 background conversions, and a zeroing burst ends with the reference on the rounded mean of its last 32 codes (doc/blocks.md, Lock and Zeroing). A run of the logic bench of its own on that RTL, outside CI, passed every check with no listed miss.
+The project's own rows held as well: every levels conversion finished and the reference agreed with its bit in every one, both values of D0 and D1 were read, and the reference's clock stayed within 2.0 ps of its bit's clock at every corner. Zeroing from the supply ramp at typ and slow_cold crossed once, with no code on the wrong side, on the code of the comparator's own search, with the bit chain idle and the reference deciding in every zeroing conversion. The trim walk at typ read all 44 of its tests right. The near-tie loser stays clear of the driver's switching point at every corner. Three checks of the logic bench fail around the model and stand as listed misses (logic_locked_late in signoff/pending): LOCKED waits for every counter's second reversal, and with a coarse step of 3 codes a counter can reverse once onto its target and not disagree with the reference again within the bench's record.
 
 The levels run on the transistor core with the trim codes that the model's own calibration finds at the same corner. The levels bench runs the model's block runs for the nominal die, calibrates the model from reset with rtl/divsar_cal.sv for 40,000 conversions, and takes each comparator's rounded mean code over the last 5,000 (doc/model.md). At typ it also runs the model with those codes held on the same levels, and model_agreement takes the largest difference between the model's code and the transistors'. Since the levels sit at code centres, this figure reads 0 or at least 1 LSB (design review case 50).
 

@@ -86,8 +86,6 @@ The calibration logic is synthesizable SystemVerilog in rtl/divsar_cal.sv, with 
 | PREAMBLE | 4 | ordinary conversions with VALID low before every zeroing burst |
 | ZEROING | 128 | zeroing conversions in a burst |
 | SEED | 1 | LFSR state after reset, and the state it reloads if it is ever found at zero |
-| AVERAGE | 32 | zeroing conversions at the end of a burst whose mean code the reference is set to, a power of two |
-| LOCK_TICKS | 32 | ticks of the lock timer between the last counter's first reversal and LOCKED, a power of two |
 
 | Port | Direction | Function |
 |---|---|---|
@@ -101,13 +99,13 @@ The calibration logic is synthesizable SystemVerilog in rtl/divsar_cal.sv, with 
 | trim[71:0] | out | comparator k at [8k +: 8], the reference at k = 8, sign then magnitude, codes −127 ... +127 |
 | code[7:0] | out | registered, D of the conversion whose track phase started one clock before |
 | valid | out | registered, high for an ordinary conversion whose LSB decided; low in the preamble, in zeroing and when DONE was low |
-| locked | out | high once every counter, the reference's included, has reversed direction since reset and the lock timer has then ticked LOCK_TICKS times (Lock, below); the timer's top flip-flop |
+| locked | out | high once every counter, the reference's included, has reversed direction twice since reset; decoded from the counters' own flip-flops |
 
-The ports are those of the interface. VALID also follows DONE.
+The ports are those of the interface. VALID now also follows DONE, and LOCKED is decoded from the counters' reversal flip-flops instead of a register of its own, so it rises one edge earlier.
 
 ### Reset and ZERO_REQ
 
-rst_n clears a two-flip-flop synchronizer at once, and the synchronizer's output is the asynchronous reset of every other flip-flop. So every output is known as soon as rst_n falls, and the logic leaves reset on the second CLK edge after rst_n rises, with all its flip-flops on the same edge. rst_n itself is a false path in flow/divsar_cal.sdc, because the synchronizer takes its release. The flow times the synchronized reset instead, as recovery and removal at every other flip-flop, each against its own clock, which for most of them comes through one or two clock gates.
+rst_n clears a two-flip-flop synchronizer at once, and the synchronizer's output is the asynchronous reset of every other flip-flop. So every output is known as soon as rst_n falls, and the logic leaves reset on the second CLK edge after rst_n rises, with all its flip-flops on the same edge. The flow times that release as recovery and removal against CLK.
 
 ZERO_REQ comes from the controller's clock domain. It passes a two-flip-flop synchronizer and then the edge detector, so a request takes effect on the third CLK edge after the rising edge of ZERO_REQ. A pulse must be high for at least two CLK periods (50 ns at 40 MS/s). A shorter pulse is taken only if a CLK edge happens to sample it.
 
@@ -117,7 +115,7 @@ ZERO_REQ comes from the controller's clock domain. It passes a two-flip-flop syn
 |---|---|---|---|---|---|---|
 | preamble | PREAMBLE | low | low | none | ignored | back to the preamble, counters cleared |
 | zeroing | ZEROING | high | low | reference's counter | ignored | back to the preamble, counters cleared, no add |
-| settle | 2 | low | DONE | none; the reference takes the burst's mean on the first edge, and the add lands on the edge that ends this state | ignored | back to the preamble, counters cleared |
+| settle | 2 | low | DONE | none; the add lands on the edge that ends this state | ignored | back to the preamble, counters cleared |
 | background | until a request | low | DONE | the selected bit counter | preamble and burst, bit trims kept | back to the preamble, counters cleared |
 
 Requests are ignored from the preamble to the end of the settle state because the burst in progress zeroes the reference anyway. The settle state holds the pending add: its two conversions run as ordinary conversions and advance the schedule, but they were evaluated with the bit trims from before the add, so their steps are dropped. A request that comes in these states is dropped, not held, so ZERO_REQ must still be high, or rise again, once background operation has begun. Nothing is lost by that, because the burst in progress has just zeroed the reference, and a request can then neither start a preamble before the add nor let a step be counted on top of it.
@@ -142,43 +140,11 @@ The coarse step is 3 codes, which is 3.5 mV at the 1.18 mV a code that the model
 
 With seed 2 the typ medians were 2,179, 3,908 and 7,836. With the ±2.3 mV band of the convergence row the typ and fast_cold medians (24,904 and 30,847) do not depend on the coarse step, because the one-code dither near code 0 leaves the band late in any record (design review case 34), and at slow_cold they were 6,470, 10,764 and 14,470 for 3, 4 and 8 codes. Three codes is the best at typ and fast_cold on either band and at slow_cold on the ±2.3 mV band, and within 0.3 % of four codes at slow_cold on the ±4.0 mV band, so COARSE is 3. The command was `python3 -m divsar.replay --steps-mv 1.18 0.73 1.40 --bits 7 7 7 --coarse 3 4 8 --samples 50 --conversions 40000 --band-mv 4.0` from python/.
 
-### Lock
-
-LOCKED tells the system that the bit trims are calibrated. A counter's first reversal is the first sign that it has found its crossing, because it has then disagreed with the reference from both sides. It leaves the counter within about a coarse step (3 codes) of the crossing, and the counter takes fine steps from then on. So LOCKED waits until every counter, the reference's included, has reversed once, and then gives the fine steps time to close the last codes. A lock timer counts LOCK_TICKS ticks from that point, and LOCKED is its top bit. A tick is an LFSR word whose five low bits are zero. That happens about once in 128 background conversions, the rate at which comparator 0 is picked, so 32 ticks take about 4,100 background conversions. One timer serves all comparators because the schedule picks comparator k in proportion to the range of residues it decides on, so a given threshold error brings every comparator about as many disagreements per conversion.
-
-The timer has its own gate on the word's clock, so its six flip-flops are clocked only on a tick, and no more once LOCKED has risen. The counters keep one reversal flip-flop each, which also selects the fine step. LOCKED stays high through requested bursts and falls only with reset. With CAL_EN low no bit counter reverses, so LOCKED stays low, and a comparator held at ±127 keeps it low as well, since its offset is beyond the trim.
-
-An earlier rule asked for two reversals of every counter. A counter whose threshold sits within a code of the reference's may never disagree with it again, so LOCKED could stay low for good with every code on target (doc/failures.md). We replayed the loop with the logic's coarse reversal step and the timer (`python3 -m divsar.replay --steps-mv 0.73 1.18 1.40 --bits 7 7 7 --coarse 3 --samples 50 --conversions 40000 --band-mv 4.0 --lock-ticks 16 32 64` from python/, seed 1, 0.8 mV of noise, steps landing at once). The table gives conversions after the burst and the worst threshold of any bit comparator against the zeroed reference, for 32 ticks.
-
-| Step | every counter reversed, median / max | LOCKED, median / max | worst threshold at LOCKED | worst threshold after LOCKED |
-|---|---|---|---|---|
-| 0.73 mV (slow_cold) | 16,381 / 28,736 | 20,951 / 32,839 | 2.23 mV | 2.38 mV |
-| 1.18 mV (typ) | 14,401 / 24,641 | 18,763 / 30,011 | 2.62 mV | 2.96 mV |
-| 1.40 mV (fast_cold) | 12,354 / 26,689 | 16,895 / 31,283 | 2.56 mV | 3.26 mV |
-
-Every one of the 150 samples locked, and none before its thresholds had stayed within the ±4.0 mV band. With 16 ticks the worst threshold at the rise was 3.73 mV and three samples locked before the ±4.0 mV band held, and 64 ticks gave no better worst case (3.22 mV) for 4,400 to 5,500 conversions more, so the timer counts 32. Against the ±2.3 mV band of the convergence row, 4, 33 and 44 of the 50 samples locked before it held, because at typ and fast_cold that band is under two codes and leaves the one-code dither late in any record (design review case 34). Most of the wait is the first reversal itself, which a counter that walks to within a fraction of a code past its crossing makes only when the noise or the input brings a disagreement.
-
 ### Zeroing
 
 After reset the logic runs PREAMBLE ordinary conversions with VALID low and then ZEROING zeroing conversions with ZERO high. In each zeroing conversion the reference's counter steps on DREF (DREF = 1 means its threshold is too low, so its code rises), whatever CAL_EN is. REFSEL is held through the burst. The bit counters start at zero after reset. The reference's counter and the sequencer share one clock gate, which stays shut in background operation.
 
 A rising edge on ZERO_REQ in background operation starts the same sequence with the bit trims kept. On the edge that ends the second settle conversion, the reference counter's net change over the burst is added to every bit counter, with saturation.
-
-The reference's code does not come to rest in a burst. It dithers about its crossing, a code or two either side with the noise, so a burst that ended wherever the dither stood would leave the reference up to two codes off, and the add would copy that into every bit counter. The logic therefore sums the codes that the reference holds in the last AVERAGE zeroing conversions and sets the reference to their rounded mean on the edge that ends the first settle conversion, in place of the last zeroing step. The step of the second-last decision, which would land one edge earlier, is dropped too, because it would stand for one settle conversion only. The add then moves the bit counters by the change of that mean from one burst to the next, and after reset the first burst ends on its mean as well. The 13-bit sum has its own gate on the sequencer's clock and is clocked only in the last 32 zeroing conversions.
-
-A replay of twenty bursts in a row with no drift (`python3 -m divsar.replay --steps-mv 0.4 0.55 0.73 0.86 0.96 1.18 1.40 --bits 7 7 7 7 7 7 7 --coarse 3 --samples 141 --bursts 20 --average 0 16 32 64` from python/, 141 reference offsets spread evenly over ±35 mV, 0.8 mV of noise, seed 1, the two-edge latency, the skip and the coarse reversing step as in the logic) gave the shift of the reference's threshold from the end of the first burst below, rms and worst over every burst and offset. The bit comparators follow that shift, so it is the converter's.
-
-| Step | last code | mean of 16 | mean of 32 | mean of 64 |
-|---|---|---|---|---|
-| 0.40 mV | 0.69 / 2.40 mV | 0.48 / 1.60 mV | 0.39 / 1.20 mV | 0.29 / 0.80 mV |
-| 0.55 mV | 0.84 / 2.20 mV | 0.54 / 2.20 mV | 0.43 / 1.65 mV | 0.35 / 1.10 mV |
-| 0.73 mV | 1.01 / 2.92 mV | 0.58 / 2.19 mV | 0.47 / 1.46 mV | 0.43 / 1.46 mV |
-| 0.86 mV | 1.09 / 3.44 mV | 0.64 / 1.72 mV | 0.50 / 1.72 mV | 0.42 / 0.86 mV |
-| 0.96 mV | 1.17 / 3.84 mV | 0.69 / 1.92 mV | 0.59 / 1.92 mV | 0.47 / 1.92 mV |
-| 1.18 mV | 1.33 / 4.72 mV | 0.75 / 2.36 mV | 0.59 / 1.18 mV | 0.52 / 1.18 mV |
-| 1.40 mV | 1.50 / 2.80 mV | 0.81 / 2.80 mV | 0.68 / 1.40 mV | 0.60 / 1.40 mV |
-
-The mean of 32 roughly halves the rms shift of the last code and keeps the worst within 1.92 mV (0.31 LSB). A mean of 64 gains less than 0.1 mV rms more, but its window would open after 64 conversions, about what the walk of a 35 mV offset takes at 0.4 mV a code, so AVERAGE is 32 and leaves 96 conversions for the walk.
 
 A step lands two edges after the conversion that asked for it, and in a burst the reference decides in every conversion, so the conversion after a stepped one was decided at the old code. Its step is skipped. Without the skip the counter passed every crossing by two codes and cycled over about four codes (−1, −2, −3, −4 and back in a model run at typ), and the burst ended wherever the cycle stood. With it the counter dithers over the codes either side of its crossing, at the cost of a walk that takes two conversions a step.
 
@@ -198,7 +164,7 @@ Past the walk the figure is the noise's dither and does not shrink with a longer
 
 ### Verification
 
-The logic bench (benches/logic.py, `make logic`) compiles the RTL with the real-number core model (model/divsar_core_model.sv) in Icarus at the default parameters and runs thirteen cases: normal operation, two comparators past the trim's reach, undecided conversions, a reset with CAL_EN low, requested bursts with a common 10 mV threshold shift, a reset in the middle of a burst, resets released at random phases, the LFSR word forced to zero, ZERO_REQ pulses of 60 ns and 5 ns at random phases, requests from one clock before to three clocks after the last zeroing conversion, disagreements forced in the settle conversions with DONE forced low once, twenty requested bursts with no drift, and the reset test. Every edge of every case is compared with a clock-by-clock model (python/divsar/cal_model.py), up to the forced edge in the LFSR case, and each case has its own checks. The bench prints `failures` and `reset_unknowns`, the count of output bits that are x or z in reset and on the three edges after it.
+The logic bench (benches/logic.py, `make logic`) compiles the RTL with the real-number core model (model/divsar_core_model.sv) in Icarus at the default parameters and runs twelve cases: normal operation, two comparators past the trim's reach, undecided conversions, a reset with CAL_EN low, requested bursts with a common 10 mV threshold shift, a reset in the middle of a burst, resets released at random phases, the LFSR word forced to zero, ZERO_REQ pulses of 60 ns and 5 ns at random phases, requests from one clock before to three clocks after the last zeroing conversion, disagreements forced in the settle conversions with DONE forced low once, and the reset test. Every edge of every case is compared with a clock-by-clock model (python/divsar/cal_model.py), up to the forced edge in the LFSR case, and each case has its own checks. The bench prints `failures` and `reset_unknowns`, the count of output bits that are x or z in reset and on the three edges after it.
 
 The model reads tests/cases/logic_core.par, or tests/cases/logic_core_saturate.par in the saturation case. Both are generated by tests/cases/logic_core_parameters.py, because the model's parameter format has no comment lines. Each comparator's threshold is its raw offset plus 0.55 mV a code, linear from code −127 to +127, and the offsets are −35, 22, 8, −17, 41, −6, 28, −50 and 13 mV for comparators 0 to 7 and the reference (−90 and +90 mV for comparators 6 and 7 in the saturation case). The core makes 0.3 mV of seeded noise a decision. Without it a coherent sine gives each comparator only 4096 residues, and a counter within a code of the reference can wait thousands of conversions for a disagreement. The DAC, the sampling switch and VREF are ideal, there is no kickback, and the whole bit chain decides within 11 ns, so every conversion finishes unless a case masks DONE or REFDONE. Threshold shifts are added to the model's threshold table through a hierarchical reference, and a forced disagreement sets the DREF that the logic sees opposite to the selected comparator's decision. The model's latches are unknown until its first conversion, which falls in reset, so the bench drops the trace's edges before it.
 
@@ -210,26 +176,18 @@ The model reads tests/cases/logic_core.par, or tests/cases/logic_core_saturate.p
 | add_pending_add_once, add_pending_no_double_step | every requested burst adds exactly once, by the net change alone, whatever the request's timing |
 | stale_step_skipped | a disagreement forced in both settle conversions leaves the bit codes moved by the add alone |
 | valid_low_without_done, valid_follows_done | VALID is low for the conversion whose DONE was forced low, and follows DONE in the undecided case |
-| repeated_bursts_hold | after the reset burst and each of 20 requested bursts with no drift, the reference is on one of the two codes either side of its crossing |
-| locked, cal_en_raised_calibrates | LOCKED rises and stays high in the normal case, and within 25,000 conversions of CAL_EN rising |
-| locked_after_calibration, cal_en_locked_after_calibration | LOCKED rises only once every bit code stays within 3 codes of −offset/step; the bench prints when every counter had reversed, when LOCKED rose and when the codes came within 3 codes and within 1 code |
 
-The flow bench (benches/flow.py, `make flow`) takes the logic through the stock OpenROAD flow for sg13g2_stdcell at 40 MHz with the slow and fast Liberty corners and a 5 % derate (flow/config.mk, flow/divsar_cal.sdc). It then runs the routed netlist in Icarus with the kit's cell models around the real-number core model, with the logic bench's parameters (tests/cases/logic_core.par) and its near-Nyquist sine, and flow/report.tcl reads the VCD of conversions 20,000 to 24,000 after reset with the routed parasitics at the typical Liberty corner for the power figure. The window lies in normal operation past the coarse walk: in the logic bench's normal run every bit code stays within 3 codes of its target from conversion 11,698 on, and the counters step 6 times in the window. flow/report.tcl also prints the worst recovery and removal slack of the synchronized reset at both corners, with the number of reset pins checked, and the flow bench gives them as reset_recovery_slack_ns and reset_removal_slack_ns, with rows of their own at 0 ns. The steps live in python/divsar/flow.py, which the sine bench calls too for the logic's share of the power row. The gate-level run of 24,000 conversions takes 12 s of CPU.
+The flow bench (benches/flow.py, `make flow`) takes the logic through the stock OpenROAD flow for sg13g2_stdcell at 40 MHz with the slow and fast Liberty corners and a 5 % derate (flow/config.mk, flow/divsar_cal.sdc). It then runs the routed netlist in Icarus with the kit's cell models around the real-number core model, with the logic bench's parameters (tests/cases/logic_core.par) and its near-Nyquist sine, and flow/report.tcl reads the VCD of conversions 20,000 to 24,000 after reset with the routed parasitics at the typical Liberty corner for the power figure. The window lies in normal operation with calibration settled: in the logic bench's normal run every trim stays within a code of its final value from about conversion 20,000 on, and the counters step 5 times in the window. The steps live in python/divsar/flow.py, which the sine bench calls too for the logic's share of the power row. The gate-level run of 24,000 conversions takes 12 s of CPU.
 
 | Figure | Value | Bench, run |
 |---|---|---|
-| failed checks | 0, and no listed miss | logic, RTL around the core model |
-| LOCKED's rise | conversion 27,050 after reset (every counter reversed at 21,440, every bit code within 3 codes from 11,698 on), and 24,049 after CAL_EN rose (18,439 and 12,502), 951 conversions before the end of that case | logic, RTL around the core model |
-| LOCKED in the model | conversion 17,030 and 11,606 in two samples, with every bit comparator then within 1.32 and 1.48 mV of the reference and within 2.50 mV afterwards; convergence on the ±2.3 mV band at 32,984 and 28,761 | model bench at typ, 2 samples, extracted comparator, a run of its own on this RTL |
-| reference after 21 bursts with no drift | codes −23 and −24, crossing at −23.64; without the mean two bursts ended on −22 and repeated_bursts_hold failed | logic, RTL around the core model, and the RTL before the mean in a copy |
+| failed checks | 0, with 3 listed misses (locked, coarse_then_fine, cal_en_raised_calibrates) | logic, RTL around the core model |
 | output bits unknown in and after reset | 0 | logic, RTL in Icarus |
 | planted fault tests/faults/logic_skip_dropped.patch | caught, 2 failures (model_agreement_undecided, skip_without_refdone) | logic, RTL with the patch, in a copy |
-| flip-flops, clock gates | 180 and 16 after synthesis (170 and 14 before the lock timer and the burst's sum) | flow, synthesis report |
-| routing violations | 0 | flow bench on this RTL, a run of its own outside CI |
-| worst setup slack | 1.140 ns (fast), 1.586 ns (slow) | as above, routed, 5 % derate (1.136 ns in the CI run of 0b18979) |
-| worst hold slack | 0.090 ns (fast), 0.290 ns (slow) | as above (0.096 ns in the CI run of 0b18979) |
-| recovery of the synchronized reset | 21.947 ns (slow), 23.613 ns (fast), worst at a bit counter's code flip-flop, 178 of 180 reset pins checked | as above; the two left are the synchronizer's own, whose rst_n is a false path |
-| removal of the synchronized reset | 0.280 ns (fast), 0.777 ns (slow), worst at the LFSR word (word[14]), behind the word's gate | as above |
-| power at 40 MHz | 193 uW against the 60 uW budget, with the core model's activity of conversions 20,000 to 24,000 (191 uW in the CI run of 0b18979 before the lock timer and the burst's sum, 178 uW on an earlier window before the skip register, 207 uW before that revision) | flow bench on this RTL, routed netlist, typical Liberty |
+| routing violations | 0 | flow, routed |
+| worst setup slack | 1.136 ns, the worst of the slow and fast corners | flow bench and the sine bench's flow in the CI run of 0b18979, routed, 5 % derate |
+| worst hold slack | 0.096 ns, the worst of the slow and fast corners | as above |
+| removal of rst_n at the synchronizer | 0.18 ns (fast), 0.48 ns (slow) | flow's routed design before the skip register, OpenSTA |
+| power at 40 MHz | 191 uW against the 60 uW budget, with the core model's activity of conversions 20,000 to 24,000 (178 uW on an earlier window before the skip register, 207 uW before this revision) | sine bench's flow in the CI run of 0b18979, routed netlist, typical Liberty |
 
-The power figure misses its budget, which doc/failures.md explains and signoff/pending lists.
+The power figure misses its budget, and three checks of the logic bench stand as listed misses. doc/failures.md gives the causes and signoff/pending lists both.

@@ -16,7 +16,7 @@ Each bit has its own StrongARM comparator, so no comparator is reset inside a co
 | CAL_EN | input | logic | enables the background trim steps of the bit comparators |
 | ZERO_REQ | input | logic, rising edge, high for at least two CLK periods | starts a zeroing burst with the bit trims kept, in background operation only |
 | CODE[7:0], VALID | output | registered | result of the conversion whose track phase began one clock earlier; VALID is low during the preamble and zeroing and for a conversion whose LSB had not decided |
-| LOCKED | output | registered | every trim counter has reversed direction since reset, and about 4,100 background conversions have passed since the last one did |
+| LOCKED | output | decoded from registers | every trim counter has reversed direction twice since reset |
 
 ## Operation
 
@@ -26,7 +26,7 @@ CLK high is the track phase (6.25 ns). The bootstrapped NMOS switches connect th
 
 In each conversion the logic picks one bit comparator from a 15-bit LFSR, so that comparator 7 is picked in half of the conversions and comparator k in about 2^(k-8) of them, and the reference fires beside it on the same residue. When the two disagree, the picked comparator's counter moves toward the reference, by 3 codes until it first reverses direction and by one code after that. A step is skipped when the LSB or the reference had not decided, or when the same comparator stepped in the conversion before, whose step had not landed when the second decision was taken, and VALID is low for a conversion whose LSB had not decided. The trim is a sign-and-magnitude code of −127 to +127 on varactors at the comparator's integration nodes.
 
-After reset the logic runs four ordinary conversions with VALID low, so that the plates hold the input's common mode, and then 128 zeroing conversions with ZERO high. The sampling switches stay open, the zero switch shorts the top plates, the bit chain stays idle, and the reference's counter walks its trim onto the shorted input. A burst ends with the reference set to the rounded mean of the codes it held in the burst's last 32 conversions, so that it does not stop wherever its dither stood. A ZERO_REQ pulse of at least two CLK periods repeats the burst with the bit trims kept and adds the reference counter's net change to every bit counter two conversions after its end. ZERO_REQ and the release of rst_n each pass a two-flip-flop synchronizer. The burst is never started on a timer, because the monitor must not go blind at a time it did not choose. The system picks the interval from the drift below.
+After reset the logic runs four ordinary conversions with VALID low, so that the plates hold the input's common mode, and then 128 zeroing conversions with ZERO high. The sampling switches stay open, the zero switch shorts the top plates, the bit chain stays idle, and the reference's counter walks its trim onto the shorted input. A ZERO_REQ pulse of at least two CLK periods repeats the burst with the bit trims kept and adds the reference counter's net change to every bit counter two conversions after its end. ZERO_REQ and the release of rst_n each pass a two-flip-flop synchronizer. The burst is never started on a timer, because the monitor must not go blind at a time it did not choose. The system picks the interval from the drift below.
 
 ## Design choices
 

@@ -186,7 +186,7 @@ A per-instance report_power of that routed design (flow/report.tcl with `report_
 
 ## LOCKED late around the core model
 
-With the real-number core model in place of the behavioral stand-in, the logic bench failed cal_en_raised_calibrates (`logic`, RTL around the core model, parameter files tests/cases/logic_core.par). Every code had reached its target within one code, but LOCKED was still low 25,000 conversions after CAL_EN rose. LOCKED waits for every counter to reverse twice, and the last one is usually comparator 0, which the schedule picks in one background conversion of 128. Once its threshold sits within a code of the reference's, only the 0.3 mV of noise makes the two disagree, so its second reversal comes late and at a time that depends on the noise draw. In the normal case it came 34,317 conversions after reset, where the stand-in's draw had it at 1,551. Eight other seeds of the cal_en_low case locked 12,915 to 23,457 conversions after CAL_EN rose, or not at all within 25,000, and two of them ended 4 codes from the target against the bench's 3. LOCKED now waits for one reversal of every counter and then for 32 ticks of a lock timer, about 4,100 background conversions (doc/blocks.md, Lock). In the same case it rose 18,709 conversions after CAL_EN rose, with every bit code within 3 codes of its target from 13,492 on, and cal_en_raised_calibrates passes (`logic`, RTL around the core model). With the burst's end on the reference's mean as well (Requested bursts ended where the dither stood, below) every path changed, and LOCKED rose 24,049 conversions after CAL_EN rose, 951 before the end of the case.
+With the real-number core model in place of the behavioral stand-in, the logic bench failed cal_en_raised_calibrates (`logic`, RTL around the core model, parameter files tests/cases/logic_core.par). Every code had reached its target within one code, but LOCKED was still low 25,000 conversions after CAL_EN rose. LOCKED waits for every counter to reverse twice, and the last one is usually comparator 0, which the schedule picks in one background conversion of 128. Once its threshold sits within a code of the reference's, only the 0.3 mV of noise makes the two disagree, so its second reversal comes late and at a time that depends on the noise draw. In the normal case it came 34,317 conversions after reset, where the stand-in's draw had it at 1,551. Eight other seeds of the cal_en_low case locked 12,915 to 23,457 conversions after CAL_EN rose, or not at all within 25,000, and two of them ended 4 codes from the target against the bench's 3. The fix is not chosen yet. LOCKED could count reversals in proportion to how often the schedule picks a comparator, or the lock could be judged against the model's convergence rather than a fixed count of reversals.
 
 ## Whole IP over the power row
 
@@ -202,11 +202,7 @@ The model's temperature step (`model`, typ, sample 1, block runs on the extracte
 
 ## LOCKED never rose with the finer coarse step
 
-With COARSE at 3 codes the logic bench failed locked and coarse_then_fine in the normal case (`logic`, RTL around the core model, tests/cases/logic_core.par). Counter 2 reversed once, with a coarse step from −18 to −15, which is its target code, at conversion 10,563, and then never disagreed with the reference again in the remaining 29,000 conversions. Comparator 2 is picked in one background conversion of 64, its threshold then sits within a fraction of a code of the reference's, and the 0.3 mV of noise gave no disagreement, so the counter took no fine step and never reversed a second time, and LOCKED waits for that second reversal. With COARSE at 4 codes counter 7 walked onto its target (+92) in coarse steps without reversing at all, and request_bits_follow_reference read 4 codes against 3. At 3 codes every final code was within 3 codes of its target, the bench's tolerance (counter 7 at +88 against +91). It is the same weakness as LOCKED late around the core model above, and the same lock rule fixed it: LOCKED rose at conversion 20,406 and locked passes. coarse_then_fine still fails and stands as a listed miss, because it asks every counter for a fine step. In the present run counter 2 reverses three times, but counter 7 walks up in coarse steps to +93, reverses with its coarse step onto +90 (target +91) at conversion 14,402 and never disagrees with the reference again. The bench's coherent sine brings comparator 7's input near its threshold only about once every 2,048 conversions (its steps came at conversions 8,255, 10,304, 12,353 and 14,402), and +90 leaves it 0.3 mV from the reference's threshold. Once the burst ended on the reference's mean (below), the reference sat on −23 instead of −24, every bit counter's path changed, counter 7 took fine steps and coarse_then_fine passed. The weakness is still there: a counter can reverse onto a code beside its target and then meet no disagreement in the coherent sine, so the check's outcome rests on the offsets and the noise draw.
-
-## Requested bursts ended where the dither stood
-
-With twenty requested bursts and no drift, the logic bench's repeated_bursts_hold check failed on the logic as it was (`logic`, RTL around the core model, run in a copy). Two of the 21 bursts left the reference on −22, 1.6 codes from its crossing at −23.64, and the add copied those two codes into every bit counter. The reference's code dithers over a code or two either side of its crossing in a burst, and the burst stopped wherever the dither stood. A replay of twenty bursts at 1.18 mV a code shifted the reference by 1.33 mV rms and 4.72 mV at worst. The logic now sets the reference to the rounded mean of the codes it held in the burst's last 32 zeroing conversions (doc/blocks.md, Zeroing). With it every burst ended on −23 or −24, and the replay's shift fell to 0.59 mV rms and 1.18 mV at worst.
+With COARSE at 3 codes the logic bench failed locked and coarse_then_fine in the normal case (`logic`, RTL around the core model, tests/cases/logic_core.par). Counter 2 reversed once, with a coarse step from −18 to −15, which is its target code, at conversion 10,563, and then never disagreed with the reference again in the remaining 29,000 conversions. Comparator 2 is picked in one background conversion of 64, its threshold then sits within a fraction of a code of the reference's, and the 0.3 mV of noise gave no disagreement, so the counter took no fine step and never reversed a second time, and LOCKED waits for that second reversal. With COARSE at 4 codes counter 7 walked onto its target (+92) in coarse steps without reversing at all, and request_bits_follow_reference read 4 codes against 3. At 3 codes every final code was within 3 codes of its target, the bench's tolerance (counter 7 at +88 against +91). The fix is not chosen yet, and both checks stand as listed misses. It is the same weakness as LOCKED late around the core model above, now seen in the normal case: LOCKED could be judged by a count of steps or conversions after the first reversal, in proportion to how often the schedule picks a comparator.
 
 ## A longer maximum step does not save CPU
 

@@ -29,7 +29,7 @@ The clock has a 3.4 ns period, 1.9 ns high, and decisions are read 1.85 ns after
 
 The block deck runs its parts side by side in 12 ns: one sampling switch per level, each on a DAC side whose plate starts at the common mode as after a conversion, the switches off for their capacitance, the unit capacitor, the delay cells and the VREF decoupling. The kickback has a 9 ns deck of its own.
 
-The block runs and the equations that turn them into the model's parameters are in python/divsar/model_blocks.py, which the model bench and the levels bench share. benches/model.py runs the block runs, writes the parameter file, and runs the model three times: with every trim at code 0 and no zeroing (before calibration), from reset with the calibration logic on the -1 dBFS sine of 2047 cycles in 4096 samples for 40,000 conversions, and from reset on a DC input. DNL and INL come from the histogram of an overloading sine (1.05 of full scale, about 100 hits per mid-scale code) that follows the calibration run, because a histogram of the -1 dBFS sine cannot see the end codes. The calibration logic is rtl/divsar_cal.sv, and the bench prints the md5 of each of its files and the conversion at which LOCKED rose, beside the convergence.
+The block runs and the equations that turn them into the model's parameters are in python/divsar/model_blocks.py, which the model bench and the levels bench share. benches/model.py runs the block runs, writes the parameter file, and runs the model three times: with every trim at code 0 and no zeroing (before calibration), from reset with the calibration logic on the -1 dBFS sine of 2047 cycles in 4096 samples for 40,000 conversions, and from reset on a DC input. DNL and INL come from the histogram of an overloading sine (1.05 of full scale, about 100 hits per mid-scale code) that follows the calibration run, because a histogram of the -1 dBFS sine cannot see the end codes. The calibration logic is rtl/divsar_cal.sv, and the bench prints the md5 of each of its files.
 
 ## Trim codes of the levels
 
@@ -104,5 +104,3 @@ At typ the temperature step read the following over the same five samples, in th
 | temperature_spread_burst_mv | 1.15 to 3.10 |
 
 The bit comparators moved by up to 9.5 mV against the reference across the step, because each raw offset drifts on its own and mV per code grows with temperature. ZERO_REQ came 4,096 conversions after the step, and the background loop had pulled the bits back toward the reference by then. After the requested burst the converter offset lay within -0.30 to +0.09 LSB and no bit comparator sat more than 3.1 mV from the reference. Repeated bursts are not run.
-
-These figures predate the lock timer and the burst's end on the reference's mean (doc/blocks.md). A run of the model bench of its own on the present logic, two samples at typ with the extracted comparator, converged at 32,984 and 28,761 conversions with the reference zeroed to +0.24 and +0.38 mV. LOCKED rose at conversion 17,030 and 11,606, when every bit comparator lay within 1.32 and 1.48 mV of the reference, and none went beyond 2.50 mV afterwards. In the first sample the temperature step's requested burst left the converter offset at +0.04 LSB and no bit comparator more than 1.46 mV from the reference.
