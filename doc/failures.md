@@ -235,3 +235,7 @@ At typ sample 2 the nine threshold decks read t(1 mV) = 0.783 ns and tau = 0.037
 ## Block deck split in two
 
 The block deck split into one deck for the sampling switches and one for the delay cells and the VREF decoupling took 31 % less time in device evaluation, but the delay cells read delays up to 7 % apart from the whole deck's (64 units: 0.625 ns against 0.589 ns, typ sample 2). In the whole deck they share the 1 ohm supply with the switches' clock buffers, so their delay depends on the other blocks beside them. The deck stays whole, and which of the two delays is right is not settled.
+
+## Burst-end mean moved the typical levels past half an LSB
+
+A logic in which every zeroing burst ends with the reference on the rounded mean of its last 32 codes (design review case 49), together with a lock timer for LOCKED and the answers to design review cases 55 to 66, passed its logic bench, but the clean-clone CI run of 9fa7707 then failed levels_typical, model_agreement and levels_reference_agrees at typ (`levels`, transistor core with extracted comparators, trims from the model's calibration). The nominal die's reference ended its burst on code -1 instead of code 0. Its threshold is -0.49 mV at code -1 and +0.68 mV at code 0, so the mean chose the nearer code, and the bit comparators followed it to codes -2 to 0. Eighteen levels from code 182 upwards then read one code high (1 LSB against 0.5), the model read 182 and 186 one code below the transistors (model_diff_lsb = 1), and the reference disagreed with its bit in 3 conversions. With the reference on code 0 the same levels read 0 LSB at typ, so the top of the range has less than about 0.5 mV of margin at typ, and the old logic's pass rested on where its dither stopped. That logic was taken out again (the reverts of the merges fe7d23a and 9fa7707 on main hold it). It can come back once the levels at typ hold with the reference on its nearer code, which asks for more margin at the top of the range (the static budget's gain terms at code 254) rather than for another burst end.
