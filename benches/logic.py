@@ -109,9 +109,9 @@ def simulate(folder, scenario):
 # their reason, but they do not count as failures.
 LISTED_MISSES = {
     "cal_en_raised_calibrates": "LOCKED waits for comparator 0's second reversal, which comes late in the bench's 25,000 conversions",
-    "coarse_then_fine": "counter 2 reverses once onto its target code with a coarse step of 3 codes and never disagrees "
-                        "with the reference again, so it takes no fine step in the normal case",
-    "locked": "LOCKED waits for counter 2's second reversal, which does not come within 40,000 conversions",
+    "coarse_then_fine": "counter 7 walks up in coarse steps of 3 codes to +93, reverses once onto +90 with a coarse step "
+                        "and never disagrees with the reference again, so it takes no fine step in the normal case",
+    "locked": "LOCKED waits for counter 7's second reversal, which does not come within 40,000 conversions",
 }
 
 
