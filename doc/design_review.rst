@@ -318,3 +318,20 @@ The revised calibration logic, the levels' trims from the model, the power accou
      - minor
      - Open, with cases 37 and 38.
      - Open.
+
+The datasheet was read against the sources and loads of the converter benches, and one finding follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 55
+     - The datasheet named no VREF source impedance; through 10 ohm, levels near both ends read one code off at typ.
+     - moderate
+     - Datasheet and README name at most 2 ohm.
+     - ``levels`` at typ through 10 ohm, once outside CI.

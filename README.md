@@ -27,7 +27,7 @@ The figures below come from one clean-clone run of `.ci/run` on an 8-core machin
 | comparator_noise (estimate from .noise) | at most 1.0 mV | 0.778 mV at slow_hot; 0.625 typ, 0.495 slow_cold, 0.576 fast_cold | extracted, `noise` |
 | offset_sigma_trimmed | at most 1.5 mV | 0.33 mV over 30 samples at typ | extracted, `offsets` |
 | offset_sigma_raw | printed | 8.1 mV over the same 30 samples | as above |
-| levels_typical | at most 0.5 LSB at typ | 0 LSB on all 68 levels | transistors, `levels`, typ |
+| levels_typical | at most 0.5 LSB at typ | 0 LSB on all 68 levels, VREF through 2 ohm | transistors, `levels`, typ |
 | levels_corners | at most 1 LSB at every corner | 0 LSB on all 68 levels at typ, slow_cold and slow_hot, and 1 LSB on three levels at fast_cold (codes 194, 218 and 242 read one high, all in the one run that ngspice retried with a 50 ps step after "timestep too small"), with trim codes from the model's calibration | transistors, `levels` |
 | model_agreement | at most 0.5 LSB at typ | 0 LSB: the model's code equals the transistors' on all 64 levels | model and transistors, `levels`, typ |
 | power | at most 500 uW | 630 uW at typ, missed: 439 uW analog core (274 uW from VDD, 165 uW from VREF) and 191 uW routed logic (below) | transistors and routed logic, `sine`, typ |

@@ -9,7 +9,7 @@ Each bit has its own StrongARM comparator, so no comparator is reset inside a co
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.2 V (1.08 to 1.32 V) | core and logic supply |
-| VREF | reference | 0.8 V | DAC reference, decoupled inside the IP (about 490 pF) |
+| VREF | reference | 0.8 V, from a source of at most 2 ohm | DAC reference, decoupled inside the IP (about 490 pF) |
 | VINP, VINN | input | 0.6 V ± 0.4 V each | differential input, sampled on the falling edge of CLK |
 | CLK | input | 40 MHz, 25 % high | high is track |
 | RST_N | input | logic | reset of the calibration logic, active low, asserted at once and released through a two-flip-flop synchronizer |
@@ -56,6 +56,8 @@ The figures come from one clean-clone CI run of commit 0b18979 (`.ci/run`, signo
 | Power at typ | at most 500 uW | 630 uW: 439 uW analog core and 191 uW routed logic | transistors and routed logic, `sine` at typ |
 
 The convergence and the power miss. Both stand in signoff/pending with their reasons and in doc/failures.md.
+
+The static levels ran with VREF through 2 ohm, and through 10 ohm levels near both ends of the span read one code off at typical (the levels bench at typ on transistors with the model's trims, run once outside CI on a copy of commit f1a543d whose VREF resistor was 10 ohm: codes 2 to 54 one low and 210 to 254 one high, 26 of the 68 levels), so a reference buffer and its wiring must stay within 2 ohm.
 
 ![Code error of the 64 levels and the 4 extra levels at each corner](datasheet/levels.png)
 
