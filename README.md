@@ -62,21 +62,21 @@ The trim steps the wrong way at the 63/64 carries because bit 6, made lighter to
 
 ## CPU time
 
-CI is over its budget of 200 CPU-minutes. The last clean-clone run of `.ci/run`, on commit 9fa7707 with an empty HOME on the 8-core machine, took 85.8 minutes of wall time and 469 CPU-minutes (user time from bash's `time`), while two other simulations shared the machine. signoff/comparator.toml took 2.4 minutes and 9.1 CPU-minutes, and signoff/divsar.toml 83 minutes and 460 CPU-minutes, of which the planted faults took 156 s. That commit held a calibration logic that was taken out again afterwards (doc/failures.md, Burst-end mean moved the typical levels past half an LSB), so its figures in the table below stand for the present design in CPU, and the Results above still come from the run of 0b18979. The run before, on 0b18979, took 133 minutes and 576 CPU-minutes, 48 of the minutes in the planted faults, because the switch discharge fault then reran the model bench's twenty samples. signoff ran eight benches at once, each with one simulation at a time. The table comes from python/divsar/runtime.py on the run's folder and gives ngspice's CPU time.
+CI kept within its budget of 200 CPU-minutes, by under 5 %, in the clean-clone run of `.ci/run` on commit 5d1edad, with an empty HOME on an 8-core machine with nothing else running. That run took 30.0 minutes of wall time and 190.9 CPU-minutes (189.9 user and 1.0 system, from bash's `time`): signoff/comparator.toml 1.0 minute and 3.9 CPU-minutes, and signoff/divsar.toml 28.9 minutes and 186.9 CPU-minutes, of which the planted faults took 67 s. CPU time follows the machine. The run of 9fa7707, whose circuits and benches cost the same in CPU, took 469 CPU-minutes and 85.8 minutes on an earlier machine with two other simulations beside it, where a core conversion at typ took about twice the CPU (the levels bench at typ with nothing else running: 33 CPU-minutes there, 17 here in the 10 ohm run of doc/datasheet.md), and a machine as slow would take CI past the budget again. signoff ran eight benches at once, each with one simulation at a time. The table comes from python/divsar/runtime.py on the run of 5d1edad and gives ngspice's CPU time.
 
 | Bench | Corners or samples | ngspice runs | CPU minutes | Longest run, minutes |
 |---|---|---|---|---|
-| levels | typ, slow_cold, slow_hot, fast_cold | 15, 15, 15, 16 | 57, 57, 56, 69 | 18.5 (fast_cold, the run that ngspice retried with a 50 ps step) |
-| trimwalk | typ | 24 | 70 | 12.7 |
-| offsets | 30 samples at typ | 223 | 41 | 0.3 |
-| model | five samples at each of four corners | 55 a corner, 77 at typ with the temperature step | 9 to 11, 17 at typ (ngspice only) | 0.4 |
-| sine | typ | 8 | 26 | 25 |
-| trim | four | 12 each | 8 to 10 each | 1.3 |
-| zeroing | typ, slow_cold | 8 each | 10, 10 | 9.7 |
-| dac | four | 1 each | 4 to 6 each | 5.5 |
-| switch, ron | four each | 1 each | 1.3 to 2.0, and under 0.1 | 2.0 |
+| levels | typ, slow_cold, slow_hot, fast_cold | 15, 15, 16, 16 | 18.8, 18.5, 21.5, 23.7 | 6.1 (fast_cold) |
+| trimwalk | typ | 24 | 23.4 | 5.4 |
+| offsets | 30 samples at typ | 223 | 12.7 | 0.1 |
+| model | five samples at each of four corners | 55 a corner, 77 at typ with the temperature step | 3.1 to 3.5, 5.4 at typ (ngspice only) | 0.1 |
+| sine | typ | 8 | 8.6 | 8.4 |
+| trim | four | 12 each | 2.4 to 3.0 each | 0.3 |
+| zeroing | typ, slow_cold | 8 each | 3.0, 3.2 | 3.0 |
+| dac | four | 1 each | 1.8 to 1.9 each | 1.9 |
+| switch, ron | four each | 1 each | 0.6, and under 0.1 | 0.6 |
 
-The whole run's ngspice time adds up to 506 minutes in runtime.py's table, more than the run's CPU time because up to ten simulations and routings shared the 8 cores. The model's Icarus runs, the flow and the planted faults are not counted there. The flow bench takes about 15 CPU-minutes, most of it in detailed routing on one thread, and the sine bench routes the same logic again beside its ngspice run. The levels take the largest share: 64 levels at four corners are at least 256 conversions of the transistor core, at about 25 s of CPU each at typ on a quiet machine with the extracted comparator's fingers merged (33 CPU-minutes for the typ levels with the model's calibration) and about 45 s with every core busy in CI, where the levels came to 239 CPU-minutes, and the budget cannot be met while the specification's 64 levels run on the transistor core at every corner in CI (ci_cpu in signoff/pending, doc/failures.md). The converter decks use abstol=1e-9, vntol=1e-5 and KLU, which took 14 % off a conversion and read the same codes. A looser chgtol halved the threshold searches but moved their thresholds by up to 1.9 mV, a 0.2 ns step read wrong codes, and a 0.3 ns maximum step took as many Newton iterations as the 0.1 ns one, so none of them was kept. In a 30 ns core run at typ 91 % of the time was device evaluation (1,786 Newton iterations over 5,798 equations), and one capacitor per DAC bit in place of the 254 unit capacitors of each side took only 3 % off.
+The whole run's ngspice time adds up to 169.5 minutes in runtime.py's table. The model's Icarus runs, the flow and the planted faults are not counted there. In that run the flow bench took 9.3 CPU-minutes, 492 s of them in detailed routing on one thread, and the sine bench routed the same logic again beside its ngspice run in 9.4 CPU-minutes. The levels take the largest share, 82.5 CPU-minutes: 64 levels at four corners are at least 256 conversions of the transistor core, with the extracted comparator's fingers merged. ngspice retried one levels run at slow_hot and one at fast_cold with a 50 ps step after "timestep too small". On the earlier machine a conversion took about 25 s of CPU at typ when the machine was quiet and about 45 s with every core busy, and the levels came to 239 CPU-minutes in the run of 9fa7707 (doc/failures.md). The converter decks use abstol=1e-9, vntol=1e-5 and KLU, which took 14 % off a conversion and read the same codes. A looser chgtol halved the threshold searches but moved their thresholds by up to 1.9 mV, a 0.2 ns step read wrong codes, and a 0.3 ns maximum step took as many Newton iterations as the 0.1 ns one, so none of them was kept. In a 30 ns core run at typ 91 % of the time was device evaluation (1,786 Newton iterations over 5,798 equations), and one capacitor per DAC bit in place of the 254 unit capacitors of each side took only 3 % off.
 
 `make mc SEED=7` took 12.5 minutes of CPU and 6.6 minutes of wall time on the merged extracted comparator, with `DIVSAR_PROCESSES=1` while other simulations shared the machine. Its two samples read 0.17 mV sigma after trim and printed every comparator's offset before and after trim, and the reference's before and after zeroing (+2.2 to -0.7 mV and -34.3 to +0.1 mV). From a clean clone with an empty HOME, `make netlist layout pex` took 5.3 CPU-minutes and `make netlist layout cal` 11.5, and both ended with every row met or pending.
 
