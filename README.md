@@ -62,7 +62,7 @@ The trim steps the wrong way at the 63/64 carries because bit 6, made lighter to
 
 ## CPU time
 
-CI kept within its budget of 200 CPU-minutes, by under 5 %, in the clean-clone run of `.ci/run` on commit 5d1edad, with an empty HOME on an 8-core machine with nothing else running. That run took 30.0 minutes of wall time and 190.9 CPU-minutes (189.9 user and 1.0 system, from bash's `time`): signoff/comparator.toml 1.0 minute and 3.9 CPU-minutes, and signoff/divsar.toml 28.9 minutes and 186.9 CPU-minutes, of which the planted faults took 67 s. CPU time follows the machine. The run of 9fa7707, whose circuits and benches cost the same in CPU, took 469 CPU-minutes and 85.8 minutes on an earlier machine with two other simulations beside it, where a core conversion at typ took about twice the CPU (the levels bench at typ with nothing else running: 33 CPU-minutes there, 17 here in the 10 ohm run of doc/datasheet.md), and a machine as slow would take CI past the budget again. signoff ran eight benches at once, each with one simulation at a time. The table comes from python/divsar/runtime.py on the run of 5d1edad and gives ngspice's CPU time.
+CI meets its budget of 200 CPU-minutes or misses it with the machine's speed. Two clean-clone runs of `.ci/run` on the same circuits and benches, on commits 5d1edad and 6a28c8e (only documents and the pending list changed between them), each with an empty HOME on the same 8-core machine with nothing else running, took 190.9 and 239.9 CPU-minutes (user and system time from bash's `time`) and 30.0 and 36.6 minutes of wall time. Every bench took about 30 % more CPU in the second run (169.5 against 220.0 ngspice minutes in runtime.py's table), so the difference is the machine's and not the design's. In the run of 5d1edad signoff/comparator.toml took 1.0 minute and 3.9 CPU-minutes, and signoff/divsar.toml 28.9 minutes and 186.9 CPU-minutes, of which the planted faults took 67 s. The run of 9fa7707, whose circuits and benches cost the same in CPU, took 469 CPU-minutes and 85.8 minutes on an earlier machine with two other simulations beside it, where a core conversion at typ took about twice the CPU (the levels bench at typ with nothing else running: 33 CPU-minutes there, 17 here in the 10 ohm run of doc/datasheet.md). ci_cpu stays in signoff/pending. signoff ran eight benches at once, each with one simulation at a time. The table comes from python/divsar/runtime.py on the run of 5d1edad and gives ngspice's CPU time.
 
 | Bench | Corners or samples | ngspice runs | CPU minutes | Longest run, minutes |
 |---|---|---|---|---|
@@ -76,7 +76,7 @@ CI kept within its budget of 200 CPU-minutes, by under 5 %, in the clean-clone r
 | dac | four | 1 each | 1.8 to 1.9 each | 1.9 |
 | switch, ron | four each | 1 each | 0.6, and under 0.1 | 0.6 |
 
-The whole run's ngspice time adds up to 169.5 minutes in runtime.py's table. The model's Icarus runs, the flow and the planted faults are not counted there. In that run the flow bench took 9.3 CPU-minutes, 492 s of them in detailed routing on one thread, and the sine bench routed the same logic again beside its ngspice run in 9.4 CPU-minutes. The levels take the largest share, 82.5 CPU-minutes: 64 levels at four corners are at least 256 conversions of the transistor core, with the extracted comparator's fingers merged. ngspice retried one levels run at slow_hot and one at fast_cold with a 50 ps step after "timestep too small". On the earlier machine a conversion took about 25 s of CPU at typ when the machine was quiet and about 45 s with every core busy, and the levels came to 239 CPU-minutes in the run of 9fa7707 (doc/failures.md). The converter decks use abstol=1e-9, vntol=1e-5 and KLU, which took 14 % off a conversion and read the same codes. A looser chgtol halved the threshold searches but moved their thresholds by up to 1.9 mV, a 0.2 ns step read wrong codes, and a 0.3 ns maximum step took as many Newton iterations as the 0.1 ns one, so none of them was kept. In a 30 ns core run at typ 91 % of the time was device evaluation (1,786 Newton iterations over 5,798 equations), and one capacitor per DAC bit in place of the 254 unit capacitors of each side took only 3 % off.
+The ngspice time of the run of 5d1edad adds up to 169.5 minutes in runtime.py's table. The model's Icarus runs, the flow and the planted faults are not counted there. In the run of 5d1edad the flow bench took 9.3 CPU-minutes, 492 s of them in detailed routing on one thread (12.5 and 647 s in the run of 6a28c8e), and the sine bench routed the same logic again beside its ngspice run in 9.4 CPU-minutes. The levels take the largest share, 82.5 CPU-minutes (107.1 in the run of 6a28c8e): 64 levels at four corners are at least 256 conversions of the transistor core, with the extracted comparator's fingers merged. ngspice retried one levels run at slow_hot and one at fast_cold with a 50 ps step after "timestep too small". On the earlier machine a conversion took about 25 s of CPU at typ when the machine was quiet and about 45 s with every core busy, and the levels came to 239 CPU-minutes in the run of 9fa7707 (doc/failures.md). The converter decks use abstol=1e-9, vntol=1e-5 and KLU, which took 14 % off a conversion and read the same codes. A looser chgtol halved the threshold searches but moved their thresholds by up to 1.9 mV, a 0.2 ns step read wrong codes, and a 0.3 ns maximum step took as many Newton iterations as the 0.1 ns one, so none of them was kept. In a 30 ns core run at typ 91 % of the time was device evaluation (1,786 Newton iterations over 5,798 equations), and one capacitor per DAC bit in place of the 254 unit capacitors of each side took only 3 % off.
 
 `make mc SEED=7` took 12.5 minutes of CPU and 6.6 minutes of wall time on the merged extracted comparator, with `DIVSAR_PROCESSES=1` while other simulations shared the machine. Its two samples read 0.17 mV sigma after trim and printed every comparator's offset before and after trim, and the reference's before and after zeroing (+2.2 to -0.7 mV and -34.3 to +0.1 mV). From a clean clone with an empty HOME, `make netlist layout pex` took 5.3 CPU-minutes and `make netlist layout cal` 11.5, and both ended with every row met or pending.
 

@@ -206,7 +206,7 @@ With COARSE at 3 codes the logic bench failed locked and coarse_then_fine in the
 
 ## A longer maximum step does not save CPU
 
-A 4-conversion core run at typ (extracted comparators) with a maximum step of 0.3 ns instead of the 0.1 ns that `.tran 0.1n` sets accepted 840 time points against 1,329, but it needed 6,355 Newton iterations against 6,378, with 257 rejected steps against 189, so its CPU time was the same (128 s against 128 s), and it read one bit of its first conversion differently. About 90 % of a run's time is the devices' evaluation, once an iteration, so the iteration count sets the CPU, and longer steps take more iterations each. A run with a 25 ps maximum step took 235 s. The step stays at 0.1 ns.
+A 4-conversion core run at typ (extracted comparators) with a maximum step of 0.3 ns instead of the 0.1 ns that `.tran 0.1n` sets accepted 840 time points against 1,329, but it needed 6,355 Newton iterations against 6,378, with 257 rejected steps against 189, so its CPU time was the same (128 s against 128 s), and it read one bit of its first conversion differently. About 90 % of a run's time is the devices' evaluation, once an iteration, so the iteration count sets the CPU, and longer steps take more iterations each. A run with a 25 ps maximum step took 235 s. The step stays at 0.1 ns (ci_cpu in signoff/pending).
 
 ## Power by block
 
