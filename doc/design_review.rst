@@ -146,7 +146,7 @@ The plan was reviewed twice by reading it against the specification, before any 
      - The CI run took 94 minutes and 483 CPU-minutes under load, and the sine bench ran past its limit.
      - serious
      - Trim checked at the carries only, threshold searches with four decisions a run and a 100 ps step, on-resistances in a short deck that the planted fault reruns, command benches running one ngspice process at a time with signoff on every core, shorter decision and zeroing runs.
-     - CI prints the CPU time of each configuration and a table of simulation time per bench and corner (README). Clean-clone runs of the same design took 190.9 and 239.9 CPU-minutes against 200 on one machine (README, CPU time), and earlier runs on a slower machine about three times the budget, listed in signoff/pending (ci_cpu).
+     - CI prints the CPU time of each configuration and a table of simulation time per bench and corner (README). The total still goes over the budget in some runs, listed in signoff/pending (ci_cpu) with its figures.
 
 The plan as changed by the cases above (seven-bit trim, new output stage, gated REFSEL and matched clock paths, zeroing from reset, and the changed benches) was reviewed once more by reading it against the specification, with short Python replays and estimates and no simulation. Its findings follow.
 
