@@ -1,5 +1,6 @@
 """divsar flow: divsar_cal through the stock OpenROAD flow at 40 MHz, then its routed netlist's slack and power."""
 
+import os
 import pathlib
 import sys
 
@@ -11,7 +12,7 @@ from divsar import flow  # noqa: E402
 
 def main():
     try:
-        result = flow.flow(ROOT / "build" / "flow")
+        result = flow.shared(os.environ["SIGNOFF_DIR"])
     except flow.FlowError as error:
         raise SystemExit(f"flow: {error}") from None
     for (corner, kind), value in sorted(result.slacks.items()):

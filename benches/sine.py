@@ -17,9 +17,9 @@ AMPLITUDE = 0.8 * 10 ** (-1 / 20)
 def main():
     corner = converter.Corner.from_signoff()
 
-    # logic's flow and activity run, beside the ngspice runs
+    # routed logic of this signoff run, beside the ngspice runs; the flow bench may be routing it
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
-    logic = pool.submit(flow.flow, corner.folder / "flow")
+    logic = pool.submit(flow.shared, corner.folder)
 
     codes = trims.search(corner)
     count = WARM_UP + SAMPLES

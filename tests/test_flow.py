@@ -1,3 +1,4 @@
+import concurrent.futures
 import pathlib
 
 import pytest
@@ -37,3 +38,40 @@ def test_result_takes_the_worse_corner():
     result = flow.Result(0, slacks, 180.0)
     assert result.setup_slack_ns() == 0.9
     assert result.hold_slack_ns() == 0.1
+
+
+def test_result_survives_json():
+    slacks = {("slow", "setup"): 1.2, ("fast", "setup"): 0.9, ("slow", "hold"): 0.3, ("fast", "hold"): 0.1}
+    result = flow.Result(2, slacks, 180.5)
+    assert flow.Result.from_json(result.to_json()) == result
+
+
+def test_run_folder_is_above_spec(tmp_path):
+    assert flow.run_folder(tmp_path / "spec" / "sine" / "typ") == tmp_path.resolve()
+    with pytest.raises(flow.FlowError):
+        flow.run_folder(tmp_path / "sine" / "typ")
+
+
+def test_benches_of_one_run_route_once(tmp_path, monkeypatch):
+    calls = []
+
+    def fake_flow(work):
+        calls.append(work)
+        return flow.Result(0, {("slow", "setup"): 1.0, ("fast", "setup"): 1.0, ("slow", "hold"): 0.1,
+                               ("fast", "hold"): 0.1}, 150.0)
+
+    monkeypatch.setattr(flow, "flow", fake_flow)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        results = list(pool.map(flow.shared, [tmp_path / "spec" / "sine" / "typ", tmp_path / "spec" / "flow"]))
+    assert len(calls) == 1
+    assert results[0] == results[1]
+
+
+def test_a_failed_route_fails_every_bench(tmp_path, monkeypatch):
+    def failing_flow(work):
+        raise flow.FlowError("make failed")
+
+    monkeypatch.setattr(flow, "flow", failing_flow)
+    for bench in ("sine", "flow"):
+        with pytest.raises(flow.FlowError, match="make failed"):
+            flow.shared(tmp_path / "spec" / bench / "typ")

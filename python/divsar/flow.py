@@ -1,6 +1,7 @@
 """divsar_cal through the stock OpenROAD flow, its gate-level activity around the core model, and its report."""
 
 import dataclasses
+import fcntl
 import json
 import os
 import pathlib
@@ -37,6 +38,16 @@ class Result:
 
     def hold_slack_ns(self):
         return min(self.slacks["slow", "hold"], self.slacks["fast", "hold"])
+
+    def to_json(self):
+        slacks = [[corner, kind, value] for (corner, kind), value in sorted(self.slacks.items())]
+        return json.dumps({"violations": self.violations, "slacks": slacks, "power_uw": self.power_uw})
+
+    @classmethod
+    def from_json(cls, text):
+        saved = json.loads(text)
+        slacks = {(corner, kind): value for corner, kind, value in saved["slacks"]}
+        return cls(saved["violations"], slacks, saved["power_uw"])
 
     def activity(self):
         return (f"gate-level Icarus run of the routed netlist around the core model ({PARAMETERS.name}), "
@@ -103,3 +114,36 @@ def flow(work):
     except FlowError as error:
         raise FlowError(f"{error} ({report})") from None
     return Result(violations, slacks, power_uw)
+
+
+def run_folder(signoff_dir):
+    """The folder of the signoff run that a bench's SIGNOFF_DIR lies in: the parent of its spec folder."""
+    folder = pathlib.Path(signoff_dir).resolve()
+    for parent in folder.parents:
+        if parent.name == "spec":
+            return parent.parent
+    raise FlowError(f"no spec folder above {folder}")
+
+
+def shared(signoff_dir):
+    """The routed logic of this signoff run.
+
+    The flow and sine benches both need it and may run at once, so the first to ask routes it under a
+    lock and the other reads its result, or its error, when the lock is released.
+    """
+    folder = run_folder(signoff_dir)
+    saved = folder / "logic_flow.json"
+    with open(folder / "logic_flow.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if saved.exists():
+            text = saved.read_text()
+            if text.startswith("error: "):
+                raise FlowError(text[len("error: "):])
+            return Result.from_json(text)
+        try:
+            result = flow(folder / "logic_flow")
+        except FlowError as error:
+            saved.write_text(f"error: {error}")
+            raise
+        saved.write_text(result.to_json())
+        return result

@@ -54,7 +54,7 @@ These rows missed and stand in signoff/pending with their reasons and earlier at
 | dac_termination | within +/-0.1 Cu | +0.21 to +0.46 Cu, worst at fast_cold |
 | power | at most 500 uW | 630 uW at typ: 439 uW analog core, 191 uW routed logic |
 
-The power row counts the whole IP. The sine bench measures the analog core's power from VDD and VREF over its 32 conversions on transistors, and in parallel takes the calibration logic through the OpenROAD flow to its routed netlist, runs that netlist in Icarus around the core model in normal operation (conversions 20,000 to 24,000 after reset, calibration settled, near-Nyquist sine) and reads the routed netlist's power report at typical Liberty, clock tree included. It prints core_power_uw, logic_power_uw and their sum power_uw. The row misses by 130 uW: the logic is 131 uW over its 60 uW budget, and the analog core 9 uW over its 430 uW, where the DAC drivers alone draw 145 uW from VDD against their 50 uW (doc/failures.md, Power by block).
+The power row counts the whole IP. The sine bench measures the analog core's power from VDD and VREF over its 32 conversions on transistors, and in parallel takes the calibration logic's routed netlist, which runs through the OpenROAD flow once in a signoff run for both this bench and the flow bench, runs that netlist in Icarus around the core model in normal operation (conversions 20,000 to 24,000 after reset, calibration settled, near-Nyquist sine) and reads the routed netlist's power report at typical Liberty, clock tree included. It prints core_power_uw, logic_power_uw and their sum power_uw. The row misses by 130 uW: the logic is 131 uW over its 60 uW budget, and the analog core 9 uW over its 430 uW, where the DAC drivers alone draw 145 uW from VDD against their 50 uW (doc/failures.md, Power by block).
 
 signoff/divsar.toml plants three faults: the sampling switch's gate left unboosted (row switch_ron), the bit counters' skip on an undecided reference dropped (logic_bench), and the sampling switch's gate discharge device drawn 0.3 um wide instead of 3 um, so that the switch turns off slowly and the held sample errs by up to 19 mV depending on the input. The CI run above caught all three (faults 3 of 3, 48 minutes of wall time, most of it the model fault, which then reran the model bench's twenty samples two at a time), and the layout fault of signoff/comparator.toml as well. The discharge fault now fails its own row, model_sndr_fast_cold, which holds model_sndr's 45 dB on the first two samples at fast_cold, so that its rerun is two model samples, and the clean-clone CI run of 9fa7707 caught all three faults in 156 s. With the fault in place, `signoff sim signoff/divsar.toml model --samples 2` read 37.2 and 37.4 dB at fast_cold, but 46.9 and 47.3 dB at slow_hot and 48.2 and 48.4 dB at slow_cold, which still meet the row.
 

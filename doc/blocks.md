@@ -177,7 +177,7 @@ The model reads tests/cases/logic_core.par, or tests/cases/logic_core_saturate.p
 | stale_step_skipped | a disagreement forced in both settle conversions leaves the bit codes moved by the add alone |
 | valid_low_without_done, valid_follows_done | VALID is low for the conversion whose DONE was forced low, and follows DONE in the undecided case |
 
-The flow bench (benches/flow.py, `make flow`) takes the logic through the stock OpenROAD flow for sg13g2_stdcell at 40 MHz with the slow and fast Liberty corners and a 5 % derate (flow/config.mk, flow/divsar_cal.sdc). It then runs the routed netlist in Icarus with the kit's cell models around the real-number core model, with the logic bench's parameters (tests/cases/logic_core.par) and its near-Nyquist sine, and flow/report.tcl reads the VCD of conversions 20,000 to 24,000 after reset with the routed parasitics at the typical Liberty corner for the power figure. The window lies in normal operation with calibration settled: in the logic bench's normal run every trim stays within a code of its final value from about conversion 20,000 on, and the counters step 5 times in the window. The steps live in python/divsar/flow.py, which the sine bench calls too for the logic's share of the power row. The gate-level run of 24,000 conversions takes 12 s of CPU.
+The flow bench (benches/flow.py, `make flow`) takes the logic through the stock OpenROAD flow for sg13g2_stdcell at 40 MHz with the slow and fast Liberty corners and a 5 % derate (flow/config.mk, flow/divsar_cal.sdc). It then runs the routed netlist in Icarus with the kit's cell models around the real-number core model, with the logic bench's parameters (tests/cases/logic_core.par) and its near-Nyquist sine, and flow/report.tcl reads the VCD of conversions 20,000 to 24,000 after reset with the routed parasitics at the typical Liberty corner for the power figure. The window lies in normal operation with calibration settled: in the logic bench's normal run every trim stays within a code of its final value from about conversion 20,000 on, and the counters step 5 times in the window. The steps live in python/divsar/flow.py. The sine bench needs the same routed netlist for the logic's share of the power row, so in a signoff run the flow runs once, in the run's logic_flow folder, for whichever of the two benches asks first, and the other waits for its result. The gate-level run of 24,000 conversions takes 12 s of CPU.
 
 | Figure | Value | Bench, run |
 |---|---|---|
