@@ -115,7 +115,7 @@ clean:
 
 # each block's shortest bench at the crossed corners, one run at a time; not part of CI
 CROSSED := ff_hot_low ss_cold_high sf_cold sf_hot fs_cold fs_hot ss_bcs ff_wcs
-CROSSED_BENCHES ?= ron switch dac decision noise
+CROSSED_BENCHES ?= ron switch dac decision noise trim
 crossed: extracted
 	@mkdir -p build/crossed
 	@status=0; for corner in $(CROSSED); do for bench in $(CROSSED_BENCHES); do \

@@ -167,7 +167,7 @@ The plan as changed by the cases above (seven-bit trim, new output stage, gated 
    * - 29
      - The largest trim step was quoted at fast_cold, though mV per code grows with temperature. An estimate from the trim's dependence on overdrive puts the step at fast and hot near 2.4 to 2.7 mV, over the 2 mV budget.
      - serious
-     - The trim bench runs at the crossed corner ff_hot_low (fast, 1.08 V, 110 C), and doc/corners.md gives its step.
+     - Open. The trim bench at ff_hot_low (fast, 1.08 V, 110 C) read ordinary steps up to 2.34 mV and the -64/-63 carry at -2.54 mV (doc/corners.md). A finer code is needed at the hot corners.
      - ``trim`` at ff_hot_low (make crossed).
    * - 30
      - Adding the reference counter's net change to every bit counter after a requested burst is right only for a drift common to all comparators. A change of mV per code moves each comparator by an amount proportional to its own code, whose sign is random, so in a Monte Carlo of 2,000 samples the add made the worst bit-to-reference error larger in 72 % of them.

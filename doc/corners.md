@@ -50,7 +50,22 @@ Every row held. One run failed: at ss_cold_high the switch bench found no operat
 | sf_cold | 0.821 | -80.5, +82.9 | 0.332 |
 | fs_cold | 0.678 | -102.1, +105.8 | 0.342 |
 
-The comparator_noise row (1.0 mV) held everywhere, but three crossed corners miss the 0.8 mV budget: 0.969 mV at ff_hot_low (fast, 1.08 V, 110 C), 0.900 mV at fs_hot and 0.816 mV at sf_hot, where no locked corner goes above 0.778 mV. The noise grows with temperature, and the low supply leaves the shortest integration. The narrower pair that the DAC's gain asked for (doc/failures.md) raised the noise from the 0.936 mV that the 2.4/0.3 um pair read at ff_hot_low. The budget miss is listed in signoff/pending (noise_budget_crossed). The decision row held at both skewed corners. The trim bench and the converter's benches were not run at the crossed corners, so the step at fast and hot that design review case 29 estimates is still unmeasured.
+The comparator_noise row (1.0 mV) held everywhere, but three crossed corners miss the 0.8 mV budget: 0.969 mV at ff_hot_low (fast, 1.08 V, 110 C), 0.900 mV at fs_hot and 0.816 mV at sf_hot, where no locked corner goes above 0.778 mV. The noise grows with temperature, and the low supply leaves the shortest integration. The narrower pair that the DAC's gain asked for (doc/failures.md) raised the noise from the 0.936 mV that the 2.4/0.3 um pair read at ff_hot_low. The budget miss is listed in signoff/pending (noise_budget_crossed). The decision row held at both skewed corners. The converter's benches were not run at the crossed corners.
+
+`trim` on the extracted comparator at every crossed corner, one run each. The step column gives the largest step away from the -64/-63 and 63/64 carries, whose wrong-way steps are listed beside it. Each threshold is bracketed to 0.2 mV, so a step reads within about 0.2 mV.
+
+| Corner | Range (mV) | Largest step (mV) | Carries -64/-63 and 63/64 (mV) |
+|---|---|---|---|
+| ff_hot_low | 151.3 | 2.34 (31 to 32) | -2.54, -1.41 |
+| ss_cold_high | 79.5 | 1.31 | -1.53, 0.00 |
+| sf_cold | 80.9 | 1.31 | -1.72, +0.19 |
+| sf_hot | 117.0 | 2.02 (31 to 32) | -2.12, -0.60 |
+| fs_cold | 103.2 | 1.72 | -1.86, -0.91 |
+| fs_hot | 140.3 | 2.05 (31 to 32) | -2.09, -1.51 |
+| ss_bcs | 69.7 | 1.21 | -1.45, -0.10 |
+| ff_wcs | 121.5 | 1.71 | -2.63, -0.54 |
+
+mV per code follows the input pair's I_D/g_m, which grows with temperature, so the hot crossings step furthest. At ff_hot_low the ordinary steps reach 2.34 mV (31 to 32) and 2.15 mV (-2 to -1 and 1 to 2) against the 2 mV of trim_step, which no locked corner shows away from the carries (fast_cold reads at most 2.0 mV there), and fs_hot and sf_hot read 2.05 and 2.02 mV. This is the step near 2.4 to 2.7 mV that design review case 29 estimated for fast and hot. The wrong-way carries miss at every crossing as at the locked corners. The range holds everywhere but at ss_bcs, where it reads 69.7 mV as at slow_cold, the least sensitive locked corner. Both misses are listed in signoff/pending (trim_step_crossed, and the trim rows of the locked corners). A finer code would bring the step at fast and hot under 2 mV, and it needs a wider trim bus in the comparator, the logic and the model.
 
 ## DAC and delay cell
 
