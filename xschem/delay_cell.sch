@@ -5,7 +5,7 @@ V {}
 S {.param units=1
 .param octaves='log(units)/log(2)'
 .param resistor_um='2+octaves'
-.param charge_ff='2.2+1.2*octaves+0.24*octaves*octaves'
+.param charge_ff='2.6+1.15*octaves+0.6*octaves*octaves-0.06*octaves*octaves*octaves'
 .param discharge_ff='10+4*octaves+0.55*octaves*octaves'
 .param charge_side='1e-6*(sqrt(0.0256+6*charge_ff)-0.16)/3'
 .param discharge_side='1e-6*(sqrt(0.0256+6*discharge_ff)-0.16)/3'}
@@ -25,7 +25,7 @@ C {lab_pin.sym} -20 120 0 0 {name=l10 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 20 90 0 0 {name=l11 sig_type=std_logic lab=stage1}
 C {lab_pin.sym} 20 150 0 0 {name=l12 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 120 0 0 {name=l13 sig_type=std_logic lab=VSS}
-T {input stage, inv_1 size,\nso the comparator sees its usual load} -60 200 0 0 0.3 0.3 {}
+T {input stage} -60 200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 0 0 0 {name=MP2 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 230 0 0 0 {name=l14 sig_type=std_logic lab=stage1}
 C {lab_pin.sym} 270 -30 0 0 {name=l15 sig_type=std_logic lab=VDD}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 520 -80 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 650 -100 0 0 {name=CCHARGE model=cap_cmim w=charge_side l=charge_side m=1 spiceprefix=X}
 C {lab_pin.sym} 650 -130 0 0 {name=l32 sig_type=std_logic lab=charged}
 C {lab_pin.sym} 650 -70 0 0 {name=l33 sig_type=std_logic lab=VSS}
-T {PMOS timed path. A copy of the driver's VREF PMOS\n(1.6 um, half a half-unit) charges its MIM through rppd,\nwhose 170 ppm/K keeps the RC part flat over temperature\nand holds the typ and fast delays up.\nResistor 2 + log2(units) um long, 0.5 um wide.\nMIM 2.2 + 1.2 n + 0.24 n^2 fF, n = log2(units).\nThe 1.5 um NMOS empties the MIM directly for a fast reset.} 440 -520 0 0 0.3 0.3 {}
+T {PMOS timed path. A copy of the driver's VREF PMOS charges its MIM\nthrough rppd, which keeps the RC part flat over temperature and holds\nthe typ and fast delays up. It sets the delay at the cold corners.\nMIM 2.6 + 1.15 n + 0.6 n^2 - 0.06 n^3 fF, n = log2(units). It grows\nless from bit 6 to bit 7, because bit 7 already takes 0.95 ns of\nits 1 ns at slow_cold, while bits 2 to 6 at fs_cold need the length.} 440 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=MP4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -300 0 0 {name=l34 sig_type=std_logic lab=charged}
 C {lab_pin.sym} 820 -330 0 0 {name=l35 sig_type=std_logic lab=VDD}
@@ -80,7 +80,7 @@ C {lab_pin.sym} 480 400 0 0 {name=l50 sig_type=std_logic lab=stage2}
 C {lab_pin.sym} 520 370 0 0 {name=l51 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 520 430 0 0 {name=l52 sig_type=std_logic lab=discharged}
 C {lab_pin.sym} 520 400 0 0 {name=l53 sig_type=std_logic lab=VREF}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 520 0 0 {name=MN6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 520 0 0 {name=MN6 l=0.52u w=0.48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 520 0 0 {name=l54 sig_type=std_logic lab=stage2}
 C {lab_pin.sym} 520 490 0 0 {name=l55 sig_type=std_logic lab=discharged}
 C {lab_pin.sym} 520 550 0 0 {name=l56 sig_type=std_logic lab=VSS}
@@ -88,7 +88,7 @@ C {lab_pin.sym} 520 520 0 0 {name=l57 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 650 460 0 0 {name=CDISCHARGE model=cap_cmim w=discharge_side l=discharge_side m=1 spiceprefix=X}
 C {lab_pin.sym} 650 430 0 0 {name=l58 sig_type=std_logic lab=discharged}
 C {lab_pin.sym} 650 490 0 0 {name=l59 sig_type=std_logic lab=VSS}
-T {NMOS timed path. A copy of the driver's NMOS, gate at VDD,\nempties a MIM precharged to VREF. It is mobility limited and\nslows when hot as the DAC's tail does, so it sets the slow_hot delay.\n0.3 um NMOS, MIM 10 + 4 n + 0.55 n^2 fF.\nThe 1.6 um PMOS precharges from VREF between conversions.} 440 600 0 0 0.3 0.3 {}
+T {NMOS timed path. An NMOS with the driver's gate drive (VDD) empties a MIM\nprecharged to VREF. It sets the delay at the hot corners. A long channel\nis mobility limited, so its current falls with heat more than a 0.13 um\ndevice's does, as the drivers' settling tail slows. At 0.13 um this path\nran short at ff_hot_low and fs_hot, where the rppd path runs short as well.\nMIM 10 + 4 n + 0.55 n^2 fF.} 440 640 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=MP7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 400 0 0 {name=l60 sig_type=std_logic lab=discharged}
 C {lab_pin.sym} 820 370 0 0 {name=l61 sig_type=std_logic lab=VDD}
@@ -132,3 +132,26 @@ C {lab_pin.sym} 1670 90 0 0 {name=l89 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1670 150 0 0 {name=l90 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1670 120 0 0 {name=l91 sig_type=std_logic lab=VSS}
 T {buffer to the next comparator's clock} 1590 200 0 0 0.3 0.3 {}
+T {1.12 um, as in inv_1} 60 -20 0 0 0.2 0.2 {}
+T {0.74 um, as in inv_1} 60 110 0 0 0.2 0.2 {}
+T {1.12 um, inv_1 size} 310 -20 0 0 0.2 0.2 {}
+T {0.74 um, inv_1 size} 310 110 0 0 0.2 0.2 {}
+T {1.6 um, half the driver's width\nper half-unit} 560 -330 0 0 0.2 0.2 {}
+T {2 + n um by 0.5 um,\nlonger for the upper bits} 560 -215 0 0 0.2 0.2 {}
+T {1.5 um, empties the MIM\nfor a fast reset} 560 -95 0 0 0.2 0.2 {}
+T {size from the MIM formula above} 690 -110 0 0 0.2 0.2 {}
+T {0.5 um, with MN4 sets the trip} 860 -320 0 0 0.2 0.2 {}
+T {0.6 um, trip near VDD/2} 860 -200 0 0 0.2 0.2 {}
+T {0.75 um, drives the NAND input} 1110 -320 0 0 0.2 0.2 {}
+T {0.5 um, drives the NAND input} 1110 -200 0 0 0.2 0.2 {}
+T {1.6 um, precharges from VREF\nbetween conversions} 560 370 0 0 0.2 0.2 {}
+T {0.48/0.52 um, long channel\nfor the hot corners} 560 500 0 0 0.2 0.2 {}
+T {size from the MIM formula below} 690 450 0 0 0.2 0.2 {}
+T {0.5 um, with MN7 sets the trip} 860 380 0 0 0.2 0.2 {}
+T {0.3 um, trip near VDD/2} 860 500 0 0 0.2 0.2 {}
+T {0.75 um, either pull-up alone\nends OUT at reset} 1360 -20 0 0 0.2 0.2 {}
+T {0.75 um, as MP8} 1510 -20 0 0 0.2 0.2 {}
+T {1 um, two in series} 1360 100 0 0 0.2 0.2 {}
+T {1 um, two in series} 1360 220 0 0 0.2 0.2 {}
+T {2 um, drives an inv_4 clock input} 1710 -20 0 0 0.2 0.2 {}
+T {1 um, reset edge} 1710 100 0 0 0.2 0.2 {}

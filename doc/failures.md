@@ -160,7 +160,28 @@ A 3-conversion core run at typ (extracted comparators) took 138 s of CPU with ng
 
 ## Delay margin at the crossed corners
 
-The DAC bench at the crossed corners read the delay margin at 1.20 at ff_hot_low, 1.26 at fs_hot and 1.29 at fs_cold, below the 1.3 of the budget, where every locked corner held it (doc/corners.md). The delay cell's PMOS-timed path is mostly rppd and MIM, so it grows by 2 % at the fs corners where the drivers' slow PMOS stretches the settling by 17 %, and it shortens with bcs passives at ff_hot_low where the hot drivers at 1.08 V settle nearly as slowly as at typ. A 20 % larger MIM in the NMOS-timed path raised ff_hot_low only to 1.28 and cost 75 ps at slow_hot, and slow_cold already uses 0.952 of its 1 ns, so the fix is a delay path that follows the drivers' PMOS. Not fixed yet, listed in signoff/pending.
+The DAC bench at the crossed corners read the delay margin at 1.20 at ff_hot_low, 1.26 at fs_hot and 1.29 at fs_cold, below the 1.3 of the budget, where every locked corner held it (doc/corners.md). The delay cell's PMOS-timed path is mostly rppd and MIM, so it grows by 2 % at the fs corners where the drivers' slow PMOS stretches the settling by 17 %, and it shortens with bcs passives at ff_hot_low where the hot drivers at 1.08 V settle nearly as slowly as at typ. A 20 % larger MIM in the NMOS-timed path raised ff_hot_low only to 1.28 and cost 75 ps at slow_hot, and slow_cold already uses 0.952 of its 1 ns, so the fix is a delay path that follows the drivers' PMOS. Listed in signoff/pending.
+
+The NMOS-timed path now has a 0.48/0.52 um NMOS in place of 0.3/0.13 um. A long channel is limited by mobility, so its current falls with heat more than a short one's, as the drivers' settling tail does. Divided by the DAC's settling, bit 7 of the old path read 17 % less at ff_hot_low than at slow_cold, and the new one reads 10 % more (scratch deck of the seven cells with the dac bench's stand-ins, loads and supplies, divided by the settling of the dac runs with the old cell, not kept). This path now sets the delay at the hot corners, and the rppd path still sets it at the cold ones. The rppd path's MIM is now 2.6 + 1.15 n + 0.6 n^2 - 0.06 n^3 fF (n = log2 of the bit's units), 12 to 24 % more than before for bits 1 to 6, where fs_cold was short, and about the same for bit 7, which already takes 0.95 ns at slow_cold. The dac bench then reads (schematic DAC and delay cells, extracted comparators, one run each):
+
+| Corner | Delay margin, old cell | Delay margin | Delay cell time (ns) | Delay cell reset (ns) |
+|---|---|---|---|---|
+| typ | 1.389 | 1.449 | 0.604 | 0.255 |
+| slow_cold | 1.347 | 1.399 | 0.950 | 0.418 |
+| slow_hot | 1.378 | 1.479 | 0.912 | 0.413 |
+| fast_cold | 1.513 | 1.572 | 0.470 | 0.165 |
+| ff_hot_low | 1.201 | 1.378 | 0.526 | 0.254 |
+| ss_cold_high | 1.396 | 1.437 | 0.899 | 0.244 |
+| sf_cold | 1.401 | 1.376 | 0.655 | 0.319 |
+| sf_hot | 1.322 | 1.431 | 0.671 | 0.315 |
+| fs_cold | 1.294 | 1.348 | 0.672 | 0.338 |
+| fs_hot | 1.262 | 1.428 | 0.697 | 0.334 |
+| ss_bcs | 1.394 | 1.391 | 0.860 | 0.410 |
+| ff_wcs | 1.481 | 1.520 | 0.542 | 0.167 |
+
+The lowest margin is now fs_cold's bit 6, because the rppd path, divided by the settling, still reads 5 to 11 % less at fs_cold than at slow_cold (scratch deck). The seven delays at slow_cold add up to 5.16 ns against 5.01 ns before. In a 4-conversion core run at typ (scratch copy of spice/divsar_core.spice with the delay cells on their own VDD and VREF branches, extracted comparators, not kept), read over conversions 2 and 3, the delay cells drew 24.2 uW from VDD against 23.3 uW with the old cell, and 9.6 uW from VREF against 9.1 uW. Both runs read the same codes.
+
+A replica PMOS that carries more of the charging resistance, as the drivers' output PMOS does, tracked worse in the scratch deck. With 0.8 um and half the rppd, or 0.5 um and a quarter of it, the PMOS-timed delay at fs_cold fell by another 1 to 3 % against slow_cold, because both corners have the slow PMOS while the DAC at slow_cold is slowed by its slow NMOS and wcs capacitors as well. A threshold inverter skewed low (0.3/2 um) gained about 1 % at fs_cold and took the reset at slow_cold to 0.51 ns. A 25 % larger MIM in the old NMOS-timed path read 1.29 at ff_hot_low and 1.016 ns at slow_cold. None of these was kept.
 
 ## Trim walk read three comparators on the wrong side
 
