@@ -179,7 +179,7 @@ The NMOS-timed path now has a 0.48/0.52 um NMOS in place of 0.3/0.13 um. A long 
 | ss_bcs | 1.394 | 1.391 | 0.860 | 0.410 |
 | ff_wcs | 1.481 | 1.520 | 0.542 | 0.167 |
 
-The lowest margin is now fs_cold's bit 6, because the rppd path, divided by the settling, still reads 5 to 11 % less at fs_cold than at slow_cold (scratch deck). The seven delays at slow_cold add up to 5.16 ns against 5.01 ns before. In a 4-conversion core run at typ (scratch copy of spice/divsar_core.spice with the delay cells on their own VDD and VREF branches, extracted comparators, not kept), read over conversions 2 and 3, the delay cells drew 24.2 uW from VDD against 23.3 uW with the old cell, and 9.6 uW from VREF against 9.1 uW. Both runs read the same codes.
+The lowest margin is now fs_cold's bit 6, because the rppd path, divided by the settling, still reads 5 to 11 % less at fs_cold than at slow_cold (scratch deck). The seven delays at slow_cold add up to 5.16 ns against 5.01 ns before. In a 4-conversion core run at typ (scratch copy of spice/divsar_core.spice with the delay cells on their own VDD and VREF branches, extracted comparators, not kept), read over conversions 2 and 3, the delay cells drew 24.2 uW from VDD against 23.3 uW with the old cell, and 9.6 uW from VREF against 9.1 uW. Both runs read the same codes. The same core run at slow_cold read the same codes with DONE high in conversions 2 to 4, and its bit loop, from comparator 7's clock to comparator 0's VALID, took 15.31 to 15.55 ns against 15.14 to 15.51 ns with the old cell, within the 18.75 ns after track.
 
 A replica PMOS that carries more of the charging resistance, as the drivers' output PMOS does, tracked worse in the scratch deck. With 0.8 um and half the rppd, or 0.5 um and a quarter of it, the PMOS-timed delay at fs_cold fell by another 1 to 3 % against slow_cold, because both corners have the slow PMOS while the DAC at slow_cold is slowed by its slow NMOS and wcs capacitors as well. A threshold inverter skewed low (0.3/2 um) gained about 1 % at fs_cold and took the reset at slow_cold to 0.51 ns. A 25 % larger MIM in the old NMOS-timed path read 1.29 at ff_hot_low and 1.016 ns at slow_cold. None of these was kept.
 
