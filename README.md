@@ -58,7 +58,7 @@ The power row counts the whole IP. The sine bench measures the analog core's pow
 
 signoff/divsar.toml plants three faults: the sampling switch's gate left unboosted (row switch_ron), the bit counters' skip on an undecided reference dropped (logic_bench), and the sampling switch's gate discharge device drawn 0.3 um wide instead of 3 um, so that the switch turns off slowly and the held sample errs by up to 19 mV depending on the input. The CI run above caught all three (faults 3 of 3, 48 minutes of wall time, most of it the model fault, which then reran the model bench's twenty samples two at a time), and the layout fault of signoff/comparator.toml as well. The discharge fault now fails its own row, model_sndr_fast_cold, which holds model_sndr's 45 dB on the first two samples at fast_cold, so that its rerun is two model samples, and the clean-clone CI run of 9fa7707 caught all three faults in 156 s. With the fault in place, `signoff sim signoff/divsar.toml model --samples 2` read 37.2 and 37.4 dB at fast_cold, but 46.9 and 47.3 dB at slow_hot and 48.2 and 48.4 dB at slow_cold, which still meet the row.
 
-The trim steps the wrong way at the 63/64 carries because bit 6, made lighter to suit the schematic, is too light once drawn. The N side's carry is worse than the P side's (-2.2 against -0.5 mV at typ), because the N side's bit 6 weighs 1.25 mV less than the P side's while its bits 0 to 5 weigh 0.45 mV more. Its cause was not found. In the extraction each of the P side's trim nets carries about 5 fF more wiring capacitance than its N-side twin, and SP6 carries 2.33 fF to CLK where SN6 carries 0.015 fF. The crossed corners are in doc/corners.md, where the delay margin, the noise budget and the trim step miss at some crossings (each listed in signoff/pending), the review cases and their runs in doc/design_review.rst, and the design failures in doc/failures.md.
+The trim steps the wrong way at the 63/64 carries because bit 6, made lighter to suit the schematic, is too light once drawn. The N side's carry is worse than the P side's (-2.2 against -0.5 mV at typ), because the N side's bit 6 weighs 1.25 mV less than the P side's while its bits 0 to 5 weigh 0.45 mV more. Its cause was not found. In the extraction each of the P side's trim nets carries about 5 fF more wiring capacitance than its N-side twin, and SP6 carries 2.33 fF to CLK where SN6 carries 0.015 fF. The crossed corners are in doc/corners.md, where the noise budget and the trim step miss at some crossings (both listed in signoff/pending), the review cases and their runs in doc/design_review.rst, and the design failures in doc/failures.md.
 
 ## CPU time
 

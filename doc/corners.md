@@ -50,7 +50,7 @@ Every row held. One run failed: at ss_cold_high the switch bench found no operat
 | sf_cold | 0.821 | -80.5, +82.9 | 0.332 |
 | fs_cold | 0.678 | -102.1, +105.8 | 0.342 |
 
-The comparator_noise row (1.0 mV) held everywhere, but three crossed corners miss the 0.8 mV budget: 0.969 mV at ff_hot_low (fast, 1.08 V, 110 C), 0.900 mV at fs_hot and 0.816 mV at sf_hot, where no locked corner goes above 0.778 mV. The noise grows with temperature, and the low supply leaves the shortest integration. The narrower pair that the DAC's gain asked for (doc/failures.md) raised the noise from the 0.936 mV that the 2.4/0.3 um pair read at ff_hot_low. The budget miss is listed in signoff/pending (noise_budget_crossed). The decision row held at both skewed corners. The converter's benches were not run at the crossed corners.
+The comparator_noise row (1.0 mV) held everywhere, but three crossed corners miss the 0.8 mV budget: 0.969 mV at ff_hot_low (fast, 1.08 V, 110 C), 0.900 mV at fs_hot and 0.816 mV at sf_hot, where no locked corner goes above 0.778 mV. The noise grows with temperature, and the low supply leaves the shortest integration. The narrower pair that the DAC's gain asked for (doc/failures.md) raised the noise from the 0.936 mV that the 2.4/0.3 um pair read at ff_hot_low. The budget miss is listed in signoff/pending (noise_budget_crossed). The decision row held at both skewed corners. The converter ran at one crossing only (Converter, below).
 
 `trim` on the extracted comparator at every crossed corner, one run each. The step column gives the largest step away from the -64/-63 and 63/64 carries, whose wrong-way steps are listed beside it. Each threshold is bracketed to 0.2 mV, so a step reads within about 0.2 mV.
 
@@ -69,17 +69,21 @@ mV per code follows the input pair's I_D/g_m, which grows with temperature, so t
 
 ## DAC and delay cell
 
-`dac` (schematic DAC, drivers and delay cell, extracted comparators fired in turn) at every crossed corner, one run each.
+`dac` (schematic DAC, drivers and delay cell, extracted comparators fired in turn) at every crossed corner, one run each, with the present delay cell.
 
 | Corner | VREF dip (mV) | Termination (Cu) | Delay margin, worst bit | Delay cell time (ns) | VREF decoupling (pF) | Delay cell reset (ns) |
 |---|---|---|---|---|---|---|
-| ff_hot_low | 1.42 | +0.48 | 1.20 | 0.459 | 504 | 0.255 |
-| ss_cold_high | 1.60 | +0.21 | 1.40 | 0.897 | 483 | 0.245 |
-| sf_cold | 1.55 | +0.32 | 1.40 | 0.667 | 486 | 0.320 |
-| sf_hot | 1.57 | +0.32 | 1.32 | 0.620 | 476 | 0.316 |
-| fs_cold | 1.46 | +0.32 | 1.29 | 0.672 | 504 | 0.339 |
-| fs_hot | 1.48 | +0.32 | 1.26 | 0.616 | 496 | 0.335 |
-| ss_bcs | 1.41 | +0.47 | 1.39 | 0.863 | 472 | 0.411 |
-| ff_wcs | 1.63 | +0.20 | 1.48 | 0.540 | 521 | 0.168 |
+| ff_hot_low | 1.42 | +0.48 | 1.38 | 0.526 | 504 | 0.254 |
+| ss_cold_high | 1.60 | +0.21 | 1.44 | 0.899 | 483 | 0.244 |
+| sf_cold | 1.55 | +0.32 | 1.38 | 0.655 | 486 | 0.319 |
+| sf_hot | 1.57 | +0.32 | 1.43 | 0.671 | 476 | 0.315 |
+| fs_cold | 1.46 | +0.32 | 1.35 | 0.672 | 505 | 0.338 |
+| fs_hot | 1.48 | +0.32 | 1.43 | 0.697 | 496 | 0.334 |
+| ss_bcs | 1.41 | +0.47 | 1.39 | 0.860 | 472 | 0.410 |
+| ff_wcs | 1.63 | +0.20 | 1.52 | 0.542 | 521 | 0.167 |
 
-The delay margin (at least 1.3) missed at three crossings: 1.20 at ff_hot_low, 1.26 at fs_hot and 1.29 at fs_cold, each at the upper bits. The delay cell's output still comes after the DAC has settled to 0.1 LSB there, so the converter keeps working, but without the margin the budget asks for. At ff_hot_low the DAC settles in 0.38 ns for bit 7, nearly as slowly as at typ (0.41 ns), because the heat and the low supply weaken the drivers, while the delay cell, timed by rppd and MIM at their low (bcs) values, shortens to 0.46 ns. At the fs corners the drivers' slow PMOS stretches the settling by 17 % over typ, while the delay cell's PMOS-timed path, whose delay is mostly the rppd and MIM, grows by 2 %. A run with a 20 % larger MIM in the NMOS-timed path raised the margin at ff_hot_low only to 1.28 and took the delay cell time at slow_hot from 0.856 to 0.931 ns, and at slow_cold the delay cell already takes 0.952 ns of its 1 ns, so the delay cell needs a path that tracks the drivers' PMOS rather than a longer delay. The miss is listed in signoff/pending (delay_margin_crossed). The termination misses at every crossing as at the locked corners (signoff/pending).
+The first delay cell missed the delay margin (at least 1.3) at three crossings: 1.20 at ff_hot_low, 1.26 at fs_hot and 1.29 at fs_cold. At ff_hot_low the hot drivers at 1.08 V settle nearly as slowly as at typ, while that cell, timed by rppd and MIM at their low (bcs) values, shortened to 0.46 ns. At the fs corners the drivers' slow PMOS stretched the settling by 17 % over typ, and the cell's rppd path grew by 2 %. The present cell's NMOS-timed path has a long-channel device that slows with heat as the drivers' settling does, and its rppd path has more MIM for the middle bits (doc/failures.md, Delay margin at the crossed corners). It holds every row of the table above, and fs_cold's bit 6 is now the lowest margin. The termination misses at every crossing as at the locked corners (signoff/pending).
+
+## Converter
+
+We ran `levels` (64 levels and four extra ones on the transistor core, with the trims that the model's calibration finds at that corner) at ff_hot_low, where the drivers are weakest against the delay cell and the trim steps furthest, once with each delay cell (`signoff sim corners/crossed.toml levels --corner ff_hot_low`, not part of `make crossed`). Every conversion decided, and the reference agreed with its bit in every one. With the present cell the levels at codes 2 to 58 and the extra one at code 3 read one code low (16 of 68), and every level from code 62 up read right, so the worst error is 1 LSB, within levels_corners. The first cell read the same way on codes 2 to 62 and 3 (17 levels). The low quarter's shift is the same with both cells, so it does not come from the delay, and it was not traced further. The dac bench at this corner reads a gain error of -0.48 LSB and a termination of +0.48 Cu, the largest of any corner.

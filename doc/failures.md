@@ -160,7 +160,7 @@ A 3-conversion core run at typ (extracted comparators) took 138 s of CPU with ng
 
 ## Delay margin at the crossed corners
 
-The DAC bench at the crossed corners read the delay margin at 1.20 at ff_hot_low, 1.26 at fs_hot and 1.29 at fs_cold, below the 1.3 of the budget, where every locked corner held it (doc/corners.md). The delay cell's PMOS-timed path is mostly rppd and MIM, so it grows by 2 % at the fs corners where the drivers' slow PMOS stretches the settling by 17 %, and it shortens with bcs passives at ff_hot_low where the hot drivers at 1.08 V settle nearly as slowly as at typ. A 20 % larger MIM in the NMOS-timed path raised ff_hot_low only to 1.28 and cost 75 ps at slow_hot, and slow_cold already uses 0.952 of its 1 ns, so the fix is a delay path that follows the drivers' PMOS. Listed in signoff/pending.
+The DAC bench at the crossed corners read the delay margin at 1.20 at ff_hot_low, 1.26 at fs_hot and 1.29 at fs_cold, below the 1.3 of the budget, where every locked corner held it (doc/corners.md). The delay cell's PMOS-timed path is mostly rppd and MIM, so it grows by 2 % at the fs corners where the drivers' slow PMOS stretches the settling by 17 %, and it shortens with bcs passives at ff_hot_low where the hot drivers at 1.08 V settle nearly as slowly as at typ. A 20 % larger MIM in the NMOS-timed path raised ff_hot_low only to 1.28 and cost 75 ps at slow_hot, and slow_cold already uses 0.952 of its 1 ns, so we looked for a delay path that follows the drivers.
 
 The NMOS-timed path now has a 0.48/0.52 um NMOS in place of 0.3/0.13 um. A long channel is limited by mobility, so its current falls with heat more than a short one's, as the drivers' settling tail does. Divided by the DAC's settling, bit 7 of the old path read 17 % less at ff_hot_low than at slow_cold, and the new one reads 10 % more (scratch deck of the seven cells with the dac bench's stand-ins, loads and supplies, divided by the settling of the dac runs with the old cell, not kept). This path now sets the delay at the hot corners, and the rppd path still sets it at the cold ones. The rppd path's MIM is now 2.6 + 1.15 n + 0.6 n^2 - 0.06 n^3 fF (n = log2 of the bit's units), 12 to 24 % more than before for bits 1 to 6, where fs_cold was short, and about the same for bit 7, which already takes 0.95 ns at slow_cold. The dac bench then reads (schematic DAC and delay cells, extracted comparators, one run each):
 
