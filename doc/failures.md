@@ -260,3 +260,7 @@ The block deck split into one deck for the sampling switches and one for the del
 ## Burst-end mean moved the typical levels past half an LSB
 
 A logic in which every zeroing burst ends with the reference on the rounded mean of its last 32 codes (design review case 49), together with a lock timer for LOCKED and the answers to design review cases 55 to 66, passed its logic bench, but the clean-clone CI run of 9fa7707 then failed levels_typical, model_agreement and levels_reference_agrees at typ (`levels`, transistor core with extracted comparators, trims from the model's calibration). The nominal die's reference ended its burst on code -1 instead of code 0. Its threshold is -0.49 mV at code -1 and +0.68 mV at code 0, so the mean chose the nearer code, and the bit comparators followed it to codes -2 to 0. Eighteen levels from code 182 upwards then read one code high (1 LSB against 0.5), the model read 182 and 186 one code below the transistors (model_diff_lsb = 1), and the reference disagreed with its bit in 3 conversions. With the reference on code 0 the same levels read 0 LSB at typ, so the top of the range has less than about 0.5 mV of margin at typ, and the old logic's pass rested on where its dither stopped. That logic was taken out again (the reverts of the merges fe7d23a and 9fa7707 on main hold it). It can come back once the levels at typ hold with the reference on its nearer code, which asks for more margin at the top of the range (the static budget's gain terms at code 254) rather than for another burst end.
+
+## Reference disagreed with comparator 0 at fast_cold
+
+With the present delay cell the clean-clone CI run of 97767be missed levels_reference_agrees by one conversion at fast_cold (`levels`, transistor core with extracted comparators). The model's calibration at that corner now trims comparator 0 to code -1 (its mean over the last 5,000 conversions is -1.00) while the reference holds code 0, so their thresholds lie about one trim code apart, about 1.4 mV at fast_cold. At level 250 the residue that reached the LSB fell between the two. Comparator 0 read 1, the reference beside it read 0, which is the bit that the level's code has, and the level read 251. Four more levels near the top of the range read one code high in the same run (174, 238, 242 and 246), all within levels_corners. The same near-tie is what the background calibration acts on in normal operation, and the row counts it because it cannot tell a near-tie from a reference that is wired wrong. The CI run of f9efdac, with the first delay cell and the trims that the model found with it, read no disagreement, and the run of 0b18979 read three levels one code high at fast_cold (194, 218 and 242). We have not yet found which of the new trims or the new delay timing moved the top of the range at fast_cold, and the row stands in signoff/pending.
