@@ -42,6 +42,25 @@ def test_results_keep_the_largest_magnitude_per_corner(order):
     assert rows["decision_time"]["corners"] == {"slow_cold": -0.9, "typ": 0.66}
 
 
+def test_rows_with_a_lower_bound_keep_the_smallest():
+    text = "row,where,value,unit,netlist\n" + "".join(
+        f"model_sndr,slow_hot,{value},dB,configured\n" for value in (47.9, 46.4, 48.1))
+    assert datasheet.results(text, {"model_sndr"})["model_sndr"]["corners"] == {"slow_hot": 46.4}
+
+
+def test_floor_rows_have_a_lower_bound_alone():
+    text = """
+[[spec]]
+name = "delay_margin"
+min = 1.3
+[[spec]]
+name = "reference_skew"
+min = -30
+max = 30
+"""
+    assert datasheet.floor_rows(text) == {"delay_margin"}
+
+
 def test_sampled_rows_take_the_corner_before_the_comma():
     text = 'row,where,value,unit,netlist\noffset_sigma_trimmed,"typ, sigma of 30 samples",0.39,mV,configured\n'
     assert datasheet.results(text)["offset_sigma_trimmed"]["corners"] == {"typ": 0.39}

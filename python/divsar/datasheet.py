@@ -64,8 +64,12 @@ def record(path):
     return {column: table[:, index] for index, column in enumerate(model.COLUMNS)}
 
 
-def results(values_csv):
-    """Each row of values.csv with its unit, netlist and the value of largest magnitude at every corner."""
+def results(values_csv, floors=()):
+    """Each row of values.csv with its unit, netlist and its worst value at every corner.
+
+    The worst value is the smallest for a row in floors, which has a lower bound alone, and the one of
+    largest magnitude for any other row.
+    """
     rows = {}
     for row in csv.DictReader(values_csv.splitlines()):
         corner = row["where"].split(",")[0].split()[0]
@@ -75,11 +79,21 @@ def results(values_csv):
             raise DatasheetError(f"row {row['row']} at {row['where']}: {row['value']!r} is not a number")
         entry = rows.setdefault(row["row"], {"unit": row["unit"], "netlist": row["netlist"], "corners": {}})
         known = entry["corners"].get(corner)
-        if known is None or abs(value) > abs(known):
+        if known is None:
+            entry["corners"][corner] = value
+        elif row["row"] in floors:
+            entry["corners"][corner] = min(known, value)
+        elif abs(value) > abs(known):
             entry["corners"][corner] = value
     if not rows:
         raise DatasheetError("values.csv holds no rows")
     return rows
+
+
+def floor_rows(*configurations):
+    """Names of the [[spec]] rows that have a lower bound and no upper one."""
+    return {spec["name"] for text in configurations for spec in tomllib.loads(text).get("spec", [])
+            if "min" in spec and "max" not in spec}
 
 
 def limits(*configurations):
@@ -181,8 +195,9 @@ def plots(run_folder, out, source):
 
 
 def results_table(run_folder, configurations, source):
-    rows = results((run_folder / "spec" / "values.csv").read_text())
-    bounds = limits(*(path.read_text() for path in configurations))
+    texts = [path.read_text() for path in configurations]
+    rows = results((run_folder / "spec" / "values.csv").read_text(), floor_rows(*texts))
+    bounds = limits(*texts)
     lines = [f"<!-- {GENERATED.format(source=source)} -->", "",
              "| Row | Limit | " + " | ".join(CORNERS) + " | Unit |",
              "|---|---|" + "---|" * len(CORNERS) + "---|"]

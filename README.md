@@ -18,7 +18,7 @@ Eight StrongARM comparators, one per bit, fire in turn on the residue of a split
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` on an 8-core machine, on commit 0b18979, with an empty HOME. signoff/comparator.toml ended SIGNOFF PASS. signoff/divsar.toml ended SIGNOFF FAIL, because the flow bench's detailed routing outlasted the bench's 30-minute limit with every core busy, so flow_violations, flow_setup_slack and flow_hold_slack gave no value in that run. The limit is now 90 minutes, and the same flow, run inside the sine bench of that CI run, routed with no violation, 1.136 ns of setup slack and 0.096 ns of hold slack. Apart from the flow rows, every row that failed stands in signoff/pending. The comparator figures come from its extracted netlist (Magic, capacitance only, with its parallel fingers merged as doc/layout.md explains), and every transistor bench of signoff/divsar.toml simulates the nine comparators extracted and the other blocks as schematics with estimated wire loads. The model's figures come from the real-number model with its own block runs on the extracted comparator, and the logic's from its RTL and its routed netlist. signoff prints "on the schematic" beside rows whose benches also hold kit standard cells or other schematic blocks.
+The figures below come from one clean-clone run of `.ci/run` on an 8-core machine, on commit 97767be, with an empty HOME. signoff/comparator.toml ended SIGNOFF PASS. signoff/divsar.toml ended SIGNOFF FAIL, because levels_reference_agrees missed by one conversion at fast_cold and was not yet in signoff/pending, where it now stands (below). Every other row that failed stands in signoff/pending. The comparator figures come from its extracted netlist (Magic, capacitance only, with its parallel fingers merged as doc/layout.md explains), and every transistor bench of signoff/divsar.toml simulates the nine comparators extracted and the other blocks as schematics with estimated wire loads. The model's figures come from the real-number model with its own block runs on the extracted comparator, and the logic's from its RTL and its routed netlist. signoff prints "on the schematic" beside rows whose benches also hold kit standard cells or other schematic blocks.
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
@@ -28,17 +28,17 @@ The figures below come from one clean-clone run of `.ci/run` on an 8-core machin
 | offset_sigma_trimmed | at most 1.5 mV | 0.33 mV over 30 samples at typ | extracted, `offsets` |
 | offset_sigma_raw | printed | 8.1 mV over the same 30 samples | as above |
 | levels_typical | at most 0.5 LSB at typ | 0 LSB on all 68 levels, VREF through 2 ohm | transistors, `levels`, typ |
-| levels_corners | at most 1 LSB at every corner | 0 LSB on all 68 levels at typ, slow_cold and slow_hot, and 1 LSB on three levels at fast_cold (codes 194, 218 and 242 read one high, all in the one run that ngspice retried with a 50 ps step after "timestep too small"), with trim codes from the model's calibration | transistors, `levels` |
+| levels_corners | at most 1 LSB at every corner | 0 LSB on all 68 levels at typ, slow_cold and slow_hot, and 1 LSB on five levels at fast_cold (codes 174, 238, 242, 246 and 250 read one high), with trim codes from the model's calibration | transistors, `levels` |
 | model_agreement | at most 0.5 LSB at typ | 0 LSB: the model's code equals the transistors' on all 64 levels | model and transistors, `levels`, typ |
-| power | at most 500 uW | 630 uW at typ, missed: 439 uW analog core (274 uW from VDD, 165 uW from VREF) and 191 uW routed logic (below) | transistors and routed logic, `sine`, typ |
-| sine_sndr (printed) | | 48.2 dB, 32-sample coherent sine | transistors, `sine`, typ |
+| power | at most 500 uW | 627 uW at typ, missed: 436 uW analog core (271 uW from VDD, 166 uW from VREF) and 191 uW routed logic (below) | transistors and routed logic, `sine`, typ |
+| sine_sndr (printed) | | 48.4 dB, 32-sample coherent sine | transistors, `sine`, typ |
 | model_sndr | at least 45 dB | 46.43 dB at worst (slow_hot); 47.59 typ, 48.15 slow_cold, 47.50 fast_cold | model, five samples a corner |
 | model_dnl, model_inl | above -0.9 LSB, within 1 LSB | -0.41 LSB and 0.42 LSB at worst (slow_hot) | model |
 | model_convergence | at most 20,000 conversions | 8,595 at worst at slow_cold; missed at the other corners (below) | model |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0, three listed misses (below) | RTL around the model in Icarus, `logic` |
-| flow rows | no violation or negative slack | no value in the CI run (time-out, above); 0 routing violations, setup slack 1.136 ns, hold slack 0.096 ns in a run of the flow bench of its own on the same RTL | routed logic, `flow` |
+| flow rows | no violation or negative slack | 0 routing violations, setup slack 1.136 ns, hold slack 0.096 ns | routed logic, `flow` |
 
-The project's own rows held as well: every levels conversion finished and the reference agreed with its bit in every one, both values of D0 and D1 were read, and the reference's clock stayed within 2.0 ps of its bit's clock at every corner. Zeroing from the supply ramp at typ and slow_cold crossed once, with no code on the wrong side, on the code of the comparator's own search, with the bit chain idle and the reference deciding in every zeroing conversion. The trim walk at typ read all 44 of its tests right. The near-tie loser stays clear of the driver's switching point at every corner. Three checks of the logic bench fail around the model and stand as listed misses (logic_locked_late in signoff/pending): LOCKED waits for every counter's second reversal, and with a coarse step of 3 codes a counter can reverse once onto its target and not disagree with the reference again within the bench's record.
+The project's own rows held as well: every levels conversion finished, both values of D0 and D1 were read, and the reference's clock stayed within 1.7 ps of its bit's clock at every corner. The reference agreed with its bit in every levels conversion but one at fast_cold (below). Zeroing from the supply ramp at typ and slow_cold crossed once, with no code on the wrong side, on the code of the comparator's own search, with the bit chain idle and the reference deciding in every zeroing conversion. The trim walk at typ read all 44 of its tests right. The near-tie loser stays clear of the driver's switching point at every corner. Three checks of the logic bench fail around the model and stand as listed misses (logic_locked_late in signoff/pending): LOCKED waits for every counter's second reversal, and with a coarse step of 3 codes a counter can reverse once onto its target and not disagree with the reference again within the bench's record.
 
 The levels run on the transistor core with the trim codes that the model's own calibration finds at the same corner. The levels bench runs the model's block runs for the nominal die, calibrates the model from reset with rtl/divsar_cal.sv for 40,000 conversions, and takes each comparator's rounded mean code over the last 5,000 (doc/model.md). At typ it also runs the model with those codes held on the same levels, and model_agreement takes the largest difference between the model's code and the transistors'. Since the levels sit at code centres, this figure reads 0 or at least 1 LSB (design review case 50).
 
@@ -52,9 +52,10 @@ These rows missed and stand in signoff/pending with their reasons and earlier at
 | trim_monotonic | no wrong-way step | 2 at every corner, the 63/64 carries of both signs (-2.19 and -0.48 mV at typ, -2.63 and -0.54 mV at fast_cold) |
 | comparator_input_capacitance | at most 3 fF | 6.7 to 7.2 fF fired, 3.3 fF in reset |
 | dac_termination | within +/-0.1 Cu | +0.21 to +0.46 Cu, worst at fast_cold |
-| power | at most 500 uW | 630 uW at typ: 439 uW analog core, 191 uW routed logic |
+| power | at most 500 uW | 627 uW at typ: 436 uW analog core, 191 uW routed logic |
+| levels_reference_agrees | no disagreement | 1 at fast_cold: at level 250 comparator 0 (trim code -1) read 1 and the reference (code 0) read 0, on a residue between their thresholds (doc/failures.md) |
 
-The power row counts the whole IP. The sine bench measures the analog core's power from VDD and VREF over its 32 conversions on transistors, and in parallel takes the calibration logic's routed netlist, which runs through the OpenROAD flow once in a signoff run for both this bench and the flow bench, runs that netlist in Icarus around the core model in normal operation (conversions 20,000 to 24,000 after reset, calibration settled, near-Nyquist sine) and reads the routed netlist's power report at typical Liberty, clock tree included. It prints core_power_uw, logic_power_uw and their sum power_uw. The row misses by 130 uW: the logic is 131 uW over its 60 uW budget, and the analog core 9 uW over its 430 uW, where the DAC drivers alone draw 145 uW from VDD against their 50 uW (doc/failures.md, Power by block).
+The power row counts the whole IP. The sine bench measures the analog core's power from VDD and VREF over its 32 conversions on transistors, and in parallel takes the calibration logic's routed netlist, which runs through the OpenROAD flow once in a signoff run for both this bench and the flow bench, runs that netlist in Icarus around the core model in normal operation (conversions 20,000 to 24,000 after reset, calibration settled, near-Nyquist sine) and reads the routed netlist's power report at typical Liberty, clock tree included. It prints core_power_uw, logic_power_uw and their sum power_uw. The row misses by 127 uW: the logic is 131 uW over its 60 uW budget, and the analog core 6 uW over its 430 uW, where the DAC drivers alone draw 145 uW from VDD against their 50 uW (doc/failures.md, Power by block).
 
 signoff/divsar.toml plants three faults: the sampling switch's gate left unboosted (row switch_ron), the bit counters' skip on an undecided reference dropped (logic_bench), and the sampling switch's gate discharge device drawn 0.3 um wide instead of 3 um, so that the switch turns off slowly and the held sample errs by up to 19 mV depending on the input. The CI run above caught all three (faults 3 of 3, 48 minutes of wall time, most of it the model fault, which then reran the model bench's twenty samples two at a time), and the layout fault of signoff/comparator.toml as well. The discharge fault now fails its own row, model_sndr_fast_cold, which holds model_sndr's 45 dB on the first two samples at fast_cold, so that its rerun is two model samples, and the clean-clone CI run of 9fa7707 caught all three faults in 156 s. With the fault in place, `signoff sim signoff/divsar.toml model --samples 2` read 37.2 and 37.4 dB at fast_cold, but 46.9 and 47.3 dB at slow_hot and 48.2 and 48.4 dB at slow_cold, which still meet the row.
 

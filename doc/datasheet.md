@@ -39,12 +39,12 @@ After reset the logic runs four ordinary conversions with VALID low, so that the
 **Trim range.** A bit comparator differs from the reference by about 10 mV rms. The trim reaches ±70 mV at slow_cold, where a code is worth least, which is about 7 sigma. The mV per code follows I_D/g_m of the input pair and roughly doubles from slow_cold to fast_cold, so the trim has 127 codes a sign to keep its step near 2 mV at the most sensitive corner.
 
 ## Results
-The figures come from one clean-clone CI run of commit 0b18979 (`.ci/run`, signoff/divsar.toml), and doc/datasheet/results.md lists every row of that run at every corner, written by `make datasheet` from the run's spec/values.csv. Comparator figures come from its extracted netlist, converter figures from transistor runs of the whole core with the nine comparators extracted and the other blocks as schematics, and the calibration figures from the real-number model, whose parameters come from block runs of the extracted comparator at the same corner.
+The figures come from one clean-clone CI run of commit 97767be (`.ci/run`, signoff/divsar.toml), and doc/datasheet/results.md lists every row of that run at every corner, written by `make datasheet` from the run's spec/values.csv. Comparator figures come from its extracted netlist, converter figures from transistor runs of the whole core with the nine comparators extracted and the other blocks as schematics, and the calibration figures from the real-number model, whose parameters come from block runs of the extracted comparator at the same corner.
 
 | Figure | Specification | Result | Source |
 |---|---|---|---|
 | Static levels, typical | within 0.5 LSB | 0 LSB on all 68 levels | transistors, `levels` |
-| Static levels, every corner | within 1 LSB | 0 LSB at typ, slow_cold and slow_hot, 1 LSB on three levels at fast_cold | transistors, `levels`, trim codes from the model's calibration |
+| Static levels, every corner | within 1 LSB | 0 LSB at typ, slow_cold and slow_hot, 1 LSB on five levels at fast_cold | transistors, `levels`, trim codes from the model's calibration |
 | Model against transistors, typical | within 0.5 LSB | the same code on all 64 levels | model and transistors, `levels` |
 | Decision at 1 mV | at most 1.3 ns | 1.096 ns at slow_cold, 0.664 at typ | extracted, `decision` |
 | Comparator noise | at most 1.0 mV rms | 0.78 mV at slow_hot | extracted, `noise` (estimate from .noise) |
@@ -53,9 +53,9 @@ The figures come from one clean-clone CI run of commit 0b18979 (`.ci/run`, signo
 | DNL, calibrated | above -0.9 LSB | -0.41 LSB at worst | model |
 | INL, calibrated | within 1 LSB | 0.42 LSB at worst | model |
 | Convergence | within 20,000 conversions | met at slow_cold only (8,595 at worst), about 33,000 to 35,000 at worst at the other corners | model |
-| Power at typ | at most 500 uW | 630 uW: 439 uW analog core and 191 uW routed logic | transistors and routed logic, `sine` at typ |
+| Power at typ | at most 500 uW | 627 uW: 436 uW analog core and 191 uW routed logic | transistors and routed logic, `sine` at typ |
 
-The convergence and the power miss. Both stand in signoff/pending with their reasons and in doc/failures.md.
+The convergence and the power miss. At fast_cold the reference disagreed once with comparator 0 in the levels, on a residue that lay between their thresholds one trim code apart (levels_reference_agrees). All three stand in signoff/pending with their reasons and in doc/failures.md.
 
 The static levels ran with VREF through 2 ohm, and through 10 ohm levels near both ends of the span read one code off at typical (the levels bench at typ on transistors with the model's trims, run once outside CI on a copy of commit f1a543d whose VREF resistor was 10 ohm: codes 2 to 54 one low and 210 to 254 one high, 26 of the 68 levels), so a reference buffer and its wiring must stay within 2 ohm.
 

@@ -5,16 +5,16 @@
 | levels_typical | at most 0.5 | 0 |  |  |  | LSB |
 | levels_corners | at most 1 | 0 | 0 | 0 | 1 | LSB |
 | model_agreement | at most 0.5 | 0 |  |  |  | LSB |
-| power | at most 500 | 630.2 |  |  |  | uW |
+| power | at most 500 | 627.2 |  |  |  | uW |
 | decision_time | at most 1.3 | 0.664 | 1.096 | 0.9589 | 0.4693 | ns |
 | decision_time_stretch | at most 0.9 (stretch) | 0.664 | 1.096 | 0.9589 | 0.4693 | ns |
 | comparator_noise | at most 1 | 0.6248 | 0.4952 | 0.7782 | 0.5762 | mV |
 | offset_sigma_trimmed | at most 1.5 | 0.3266 |  |  |  | mV |
 | offset_sigma_raw | printed (stretch) | 8.124 |  |  |  | mV |
-| model_sndr | at least 45 | 48.15 | 48.38 | 47.91 | 48.19 | dB |
-| model_sndr_stretch | at least 47 (stretch) | 48.15 | 48.38 | 47.91 | 48.19 | dB |
+| model_sndr | at least 45 | 47.59 | 48.15 | 46.43 | 47.5 | dB |
+| model_sndr_stretch | at least 47 (stretch) | 47.59 | 48.15 | 46.43 | 47.5 | dB |
 | model_dnl | at least -0.9 | -0.2925 | -0.271 | -0.4093 | -0.3282 | LSB |
-| model_inl | at most 1 | 0.3409 | 0.25 | 0.4209 | 0.3865 | LSB |
+| model_inl | at most 1 | 0.3409 | 0.2697 | 0.4209 | 0.3865 | LSB |
 | model_convergence | at most 20000 | 3.298e+04 | 8595 | 3.314e+04 | 3.495e+04 | conversions |
 | model_sndr_before | printed (stretch) | 42.38 | 41.89 | 42.34 | 42.54 | dB |
 | model_dnl_before | printed (stretch) | -1 | -1 | -1 | -1 | LSB |
@@ -22,24 +22,27 @@
 | model_dc_convergence | printed (stretch) | 4e+04 | 643 | 4e+04 | 4e+04 | conversions |
 | logic_bench | at most 0 | 0 |  |  |  | failures |
 | logic_reset | at most 0 | 0 |  |  |  | outputs |
+| flow_violations | at most 0 | 0 |  |  |  | violations |
+| flow_setup_slack | at least 0 | 1.136 |  |  |  | ns |
+| flow_hold_slack | at least 0 | 0.096 |  |  |  | ns |
 | levels_all_decided | at most 0 | 0 | 0 | 0 | 0 | conversions |
-| levels_reference_agrees | at most 0 | 0 | 0 | 0 | 0 | conversions |
+| levels_reference_agrees | at most 0 | 0 | 0 | 0 | 1 | conversions |
 | levels_lsb_both_values | at most 0 | 0 | 0 | 0 | 0 | values |
-| reference_skew | at most 30, at least -30 | 0.8 | 1.5 | 2 | 0.4 | ps |
+| reference_skew | at most 30, at least -30 | 0.9 | 1.7 | 1.7 | 1 | ps |
 | zeroing_single_crossing | at most 1, at least 1 | 1 | 1 |  |  | crossings |
 | zeroing_wrong_side | at most 0 | 0 | 0 |  |  | codes |
 | zeroing_crossing_code | at most 1, at least -1 | 0 | 0 |  |  | codes |
 | zeroing_bit_chain_idle | at most 0 | 0 | 0 |  |  | conversions |
 | zeroing_reference_decides | at most 0 | 0 | 0 |  |  | conversions |
 | trimwalk_wrong_moves | at most 0 | 0 |  |  |  | decisions |
-| sine_sndr | printed (stretch) | 48.23 |  |  |  | dB |
+| sine_sndr | printed (stretch) | 48.38 |  |  |  | dB |
 | trim_range | at least 70 | 109 | 69.71 | 105.5 | 121.5 | mV |
 | trim_step | at most 2 | 2.188 | 1.446 | 1.904 | 2.633 | mV |
 | trim_monotonic | at most 0 | 2 | 2 | 2 | 2 | steps |
 | decision_budget | at most 1.1 | 0.664 | 1.096 | 0.9589 | 0.4693 | ns |
 | near_tie_loser | at least 0 | 0.3388 | 0.3833 | 0.2734 | 0.2991 | V |
 | near_tie_loser_peak | printed (stretch) | 0.2665 | 0.1589 | 0.2711 | 0.3662 | V |
-| comparator_energy | printed (stretch) | 119.5 | 88.94 | 95.78 | 150.7 | fJ |
+| comparator_energy | printed (stretch) | 119.3 | 88.94 | 95.67 | 150.7 | fJ |
 | comparator_noise_budget | at most 0.8 | 0.6248 | 0.4952 | 0.7782 | 0.5762 | mV |
 | comparator_input_capacitance | at most 3 | 6.954 | 6.71 | 6.733 | 7.226 | fF |
 | comparator_reset_capacitance | printed (stretch) | 3.306 | 3.28 | 3.278 | 3.332 | fF |
@@ -50,9 +53,10 @@
 | zero_switch_capacitance | at most 3 | 2.866 | 2.944 | 2.971 | 2.77 | fF |
 | dac_vref_dip | at most 3 | 1.544 | 1.568 | 1.604 | 1.46 | mV |
 | dac_termination | at most 0.1, at least -0.1 | 0.3298 | 0.2129 | 0.2078 | 0.4622 | Cu |
-| delay_margin | at least 1.3 | 1.511 | 1.449 | 1.408 | 1.628 | ratio |
-| delay_cell_time | at most 1 | 0.6025 | 0.9523 | 0.8558 | 0.4687 | ns |
+| delay_margin | at least 1.3 | 1.449 | 1.399 | 1.479 | 1.572 | ratio |
+| delay_cell_time | at most 1 | 0.6038 | 0.9502 | 0.9117 | 0.4696 | ns |
 | vref_decoupling | at least 200 | 490.6 | 482.5 | 472.2 | 510 | pF |
-| delay_cell_reset | at most 0.5 | 0.2554 | 0.4192 | 0.414 | 0.1652 | ns |
+| delay_cell_reset | at most 0.5 | 0.2545 | 0.4181 | 0.4129 | 0.1647 | ns |
 | switch_capacitance | printed (stretch) | 23.54 | 23.73 | 23.9 | 23.31 | fF |
 | zero_switch_resistance | printed (stretch) | 5096 | 5.053e+04 | 1.026e+04 | 2044 | ohm |
+| model_sndr_fast_cold | at least 45 |  |  |  | 47.51 | dB |
