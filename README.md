@@ -63,21 +63,21 @@ The trim steps the wrong way at the 63/64 carries because bit 6, made lighter to
 
 ## CPU time
 
-CI meets its budget of 200 CPU-minutes or misses it with the machine's speed. Two clean-clone runs of `.ci/run` on the same circuits and benches, on commits 5d1edad and 6a28c8e (only documents and the pending list changed between them), each with an empty HOME on the same 8-core machine with nothing else running, took 190.9 and 239.9 CPU-minutes (user and system time from bash's `time`) and 30.0 and 36.6 minutes of wall time. Every bench took about 30 % more CPU in the second run (169.5 against 220.0 ngspice minutes in runtime.py's table), so the difference is the machine's and not the design's. In the run of 5d1edad signoff/comparator.toml took 1.0 minute and 3.9 CPU-minutes, and signoff/divsar.toml 28.9 minutes and 186.9 CPU-minutes, of which the planted faults took 67 s. The run of 9fa7707, whose circuits and benches cost the same in CPU, took 469 CPU-minutes and 85.8 minutes on an earlier machine with two other simulations beside it, where a core conversion at typ took about twice the CPU (the levels bench at typ with nothing else running: 33 CPU-minutes there, 17 here in the 10 ohm run of doc/datasheet.md). ci_cpu stays in signoff/pending. signoff ran eight benches at once, each with one simulation at a time. The table comes from python/divsar/runtime.py on the run of 5d1edad and gives ngspice's CPU time.
+CI meets its budget of 200 CPU-minutes or misses it with the machine's speed. The table gives ngspice's CPU time in the clean-clone run of `.ci/run` on commit fa5c57c, with an empty HOME on an 8-core machine with nothing else running, from python/divsar/runtime.py. signoff ran eight benches at once, each with one simulation at a time. That run took 227.5 CPU-minutes (user and system time from bash's `time`) and 35.5 minutes of wall time: signoff/comparator.toml 1.2 minutes and 4.5 CPU-minutes, and signoff/divsar.toml 34.1 minutes and 222.8 CPU-minutes, of which the planted faults took 70 s.
 
 | Bench | Corners or samples | ngspice runs | CPU minutes | Longest run, minutes |
 |---|---|---|---|---|
-| levels | typ, slow_cold, slow_hot, fast_cold | 15, 15, 16, 16 | 18.8, 18.5, 21.5, 23.7 | 6.1 (fast_cold) |
-| trimwalk | typ | 24 | 23.4 | 5.4 |
-| offsets | 30 samples at typ | 223 | 12.7 | 0.1 |
-| model | five samples at each of four corners | 55 a corner, 77 at typ with the temperature step | 3.1 to 3.5, 5.4 at typ (ngspice only) | 0.1 |
-| sine | typ | 8 | 8.6 | 8.4 |
-| trim | four | 12 each | 2.4 to 3.0 each | 0.3 |
-| zeroing | typ, slow_cold | 8 each | 3.0, 3.2 | 3.0 |
-| dac | four | 1 each | 1.8 to 1.9 each | 1.9 |
-| switch, ron | four each | 1 each | 0.6, and under 0.1 | 0.6 |
+| levels | typ, slow_cold, slow_hot, fast_cold | 16, 15, 15, 17 | 25.3, 23.4, 22.5, 31.9 | 7.5 (fast_cold) |
+| trimwalk | typ | 24 | 28.4 | 6.1 |
+| sine | typ | 9 | 21.2 | 13.2 |
+| offsets | 30 samples at typ | 223 | 15.1 | 0.1 |
+| model | five samples at each of four corners | 55 a corner, 77 at typ with the temperature step | 4.0 to 4.3, 5.7 at typ (ngspice only) | 0.2 |
+| trim | four | 12 each | 2.8 to 3.5 each | 0.4 |
+| zeroing | typ, slow_cold | 8 each | 4.1, 4.3 | 4.1 |
+| dac | four | 1 each | 2.0 to 2.2 each | 2.2 |
+| switch, ron | four each | 1 each | 0.6 to 0.7, and under 0.1 | 0.7 |
 
-The ngspice time of the run of 5d1edad adds up to 169.5 minutes in runtime.py's table. The model's Icarus runs, the flow and the planted faults are not counted there. In the run of 5d1edad the flow bench took 9.3 CPU-minutes, 492 s of them in detailed routing on one thread (12.5 and 647 s in the run of 6a28c8e), and the sine bench routed the same logic again beside its ngspice run in 9.4 CPU-minutes. The levels take the largest share, 82.5 CPU-minutes (107.1 in the run of 6a28c8e): 64 levels at four corners are at least 256 conversions of the transistor core, with the extracted comparator's fingers merged. ngspice retried one levels run at slow_hot and one at fast_cold with a 50 ps step after "timestep too small". On the earlier machine a conversion took about 25 s of CPU at typ when the machine was quiet and about 45 s with every core busy, and the levels came to 239 CPU-minutes in the run of 9fa7707 (doc/failures.md). The converter decks use abstol=1e-9, vntol=1e-5 and KLU, which took 14 % off a conversion and read the same codes. A looser chgtol halved the threshold searches but moved their thresholds by up to 1.9 mV, a 0.2 ns step read wrong codes, and a 0.3 ns maximum step took as many Newton iterations as the 0.1 ns one, so none of them was kept. In a 30 ns core run at typ 91 % of the time was device evaluation (1,786 Newton iterations over 5,798 equations), and one capacitor per DAC bit in place of the 254 unit capacitors of each side took only 3 % off.
+The ngspice time adds up to 218.2 minutes. The model's Icarus runs, the flow and the planted faults are not counted there. The flow now runs once in a signoff run, for the flow bench or the sine bench, whichever asks first, where the sine bench used to route the same logic again (9.4 CPU-minutes in the run of 5d1edad). The sine bench's run and three levels runs (typ, and two at fast_cold) stopped with "timestep too small" at node vdd and were rerun with a 50 ps step, which took the sine to 21.2 CPU-minutes from the 8.6 of the run of 5d1edad, where it ran through. Runs of the same circuits and benches on this machine took 190.9 (5d1edad), 239.9 (6a28c8e) and 226.0 CPU-minutes (f9efdac) with the first delay cell and the twice-routed logic, and 258.5 (97767be) and 227.5 (fa5c57c) with the present delay cell, where only documents and the pending list changed between 97767be and fa5c57c. Every bench moves together by up to about 30 % between runs, so the difference is the machine's and not the design's. A run of cefe0d5, which damped the trapezoidal rule with xmu=0.49, took 230.0 CPU-minutes: its sine and two of the three levels runs ran through, but another fast_cold levels run stopped where it had not, and it was not kept (doc/failures.md). The levels take the largest share: 64 levels at four corners are at least 256 conversions of the transistor core, with the extracted comparator's fingers merged. The run of 9fa7707 took 469 CPU-minutes and 85.8 minutes on an earlier machine with two other simulations beside it, where a core conversion at typ took about twice the CPU. The converter decks use abstol=1e-9, vntol=1e-5 and KLU, which took 14 % off a conversion and read the same codes. A looser chgtol halved the threshold searches but moved their thresholds by up to 1.9 mV, a 0.2 ns step read wrong codes, and a 0.3 ns maximum step took as many Newton iterations as the 0.1 ns one, so none of them was kept. In a 30 ns core run at typ 91 % of the time was device evaluation (1,786 Newton iterations over 5,798 equations), and one capacitor per DAC bit in place of the 254 unit capacitors of each side took only 3 % off. ci_cpu stays in signoff/pending.
 
 `make mc SEED=7` took 12.5 minutes of CPU and 6.6 minutes of wall time on the merged extracted comparator, with `DIVSAR_PROCESSES=1` while other simulations shared the machine. Its two samples read 0.17 mV sigma after trim and printed every comparator's offset before and after trim, and the reference's before and after zeroing (+2.2 to -0.7 mV and -34.3 to +0.1 mV). From a clean clone with an empty HOME, `make netlist layout pex` took 5.3 CPU-minutes and `make netlist layout cal` 11.5, and both ended with every row met or pending.
 

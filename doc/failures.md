@@ -264,3 +264,7 @@ A logic in which every zeroing burst ends with the reference on the rounded mean
 ## Reference disagreed with comparator 0 at fast_cold
 
 With the present delay cell the clean-clone CI run of 97767be missed levels_reference_agrees by one conversion at fast_cold (`levels`, transistor core with extracted comparators). The model's calibration at that corner now trims comparator 0 to code -1 (its mean over the last 5,000 conversions is -1.00) while the reference holds code 0, so their thresholds lie about one trim code apart, about 1.4 mV at fast_cold. At level 250 the residue that reached the LSB fell between the two. Comparator 0 read 1, the reference beside it read 0, which is the bit that the level's code has, and the level read 251. Four more levels near the top of the range read one code high in the same run (174, 238, 242 and 246), all within levels_corners. The same near-tie is what the background calibration acts on in normal operation, and the row counts it because it cannot tell a near-tie from a reference that is wired wrong. The CI run of f9efdac, with the first delay cell and the trims that the model found with it, read no disagreement, and the run of 0b18979 read three levels one code high at fast_cold (194, 218 and 242). We have not yet found which of the new trims or the new delay timing moved the top of the range at fast_cold, and the row stands in signoff/pending.
+
+## Runs that stop at node vdd
+
+Converter runs now and then stop with "timestep too small" at node vdd and are run again with a 50 ps step, which costs a run's failed part and about 1.4 times a whole run. In the clean-clone CI run of fa5c57c the sine stopped at 637.7 ns and three levels runs stopped (typ, and two at fast_cold), and the sine took 21.2 CPU-minutes where it had taken 8.6. We ran the four stopped decks again with the trapezoidal rule damped by xmu=0.49. Three ran through, and the two levels runs of them that could be compared, with a typ run that had not stopped, read every decision as before, while the sine's LSBs differed in four of its 34 conversions from its 50 ps rerun. The fast_cold run that still stopped did so at 407 ns instead of 101 ns. A whole CI run with the damping (cefe0d5, not on main) ran the sine through but stopped another fast_cold levels run, and took 230.0 CPU-minutes against 227.5, so the damping was not kept. The same run read no disagreement between the reference and comparator 0 at fast_cold and put the levels that read one code high there at codes 210, 230, 246 and 254, so the near-tie of the present run moves with the integration.
