@@ -50,7 +50,7 @@ Every row held. One run failed: at ss_cold_high the switch bench found no operat
 | sf_cold | 0.821 | -80.5, +82.9 | 0.332 |
 | fs_cold | 0.678 | -102.1, +105.8 | 0.342 |
 
-The comparator_noise row (1.0 mV) held everywhere, but three crossed corners miss the 0.8 mV budget: 0.969 mV at ff_hot_low (fast, 1.08 V, 110 C), 0.900 mV at fs_hot and 0.816 mV at sf_hot, where no locked corner goes above 0.778 mV. The noise grows with temperature, and the low supply leaves the shortest integration. The narrower pair that the DAC's gain asked for (doc/failures.md) raised the noise from the 0.936 mV that the 2.4/0.3 um pair read at ff_hot_low. The budget miss is listed in signoff/pending (noise_budget_crossed). The decision row held at both skewed corners. The converter ran at one crossing only (Converter, below).
+The comparator_noise row (1.0 mV) held everywhere, but three crossed corners miss the 0.8 mV budget: 0.969 mV at ff_hot_low (fast, 1.08 V, 110 C), 0.900 mV at fs_hot and 0.816 mV at sf_hot, where no locked corner goes above 0.778 mV. The noise grows with temperature, and the low supply leaves the shortest integration. The narrower pair that the DAC's gain asked for (doc/failures.md) raised the noise from the 0.936 mV that the 2.4/0.3 um pair read at ff_hot_low. The budget miss is listed in signoff/pending (noise_budget_crossed). The decision row held at both skewed corners.
 
 `trim` on the extracted comparator at every crossed corner, one run each. The step column gives the largest step away from the -64/-63 and 63/64 carries, whose wrong-way steps are listed beside it. Each threshold is bracketed to 0.2 mV, so a step reads within about 0.2 mV.
 
